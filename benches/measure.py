@@ -1,0 +1,192 @@
+"""jampll measurement code: ngspice raw files, edges, phase error, residual and supply power.
+
+Product code with its own tests (tests/test_measure.py). Every function fails loudly, with a
+message that names the file or the signal, when its input is missing or cannot give an answer.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A waveform or a log that cannot give the asked figure."""
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ASCII, real data) into {vector name: numpy array}.
+
+    Names are lower case as ngspice writes them, e.g. 'time', 'v(ref)', 'i(vdda)'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform file {path} is missing")
+    data = path.read_bytes()
+    names, npoints, nvars, flags = [], None, None, ""
+    pos = 0
+    while True:
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise MeasureError(f"{path}: raw header ends before its data")
+        line = data[pos:end].decode("latin-1").rstrip("\r")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            flags = line.split(":", 1)[1].strip().lower()
+        elif key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if nvars is None:
+                raise MeasureError(f"{path}: no variable count before the variable list")
+            for _ in range(nvars):
+                end = data.find(b"\n", pos)
+                fields = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line {fields!r}")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            break
+    if nvars is None or npoints is None or len(names) != nvars:
+        raise MeasureError(f"{path}: raw header lacks the variable or point count")
+    if "complex" in flags:
+        raise MeasureError(f"{path}: complex data (an AC or noise plot), not a transient")
+    if key == "binary":
+        need = npoints * nvars * 8
+        if len(data) - pos < need:
+            raise MeasureError(f"{path}: {len(data) - pos} bytes of data where {need} were expected")
+        table = np.frombuffer(data, dtype="<f8", count=npoints * nvars, offset=pos).reshape(npoints, nvars)
+    else:
+        numbers = []
+        for token in data[pos:].decode("latin-1").split():
+            try:
+                numbers.append(float(token))
+            except ValueError:
+                continue  # the point index column is an integer token too: kept; a text token is skipped
+        per_point = nvars + 1  # ASCII values carry the point's index first
+        if len(numbers) < npoints * per_point:
+            raise MeasureError(f"{path}: {len(numbers)} numbers where {npoints * per_point} were expected")
+        table = np.array(numbers[: npoints * per_point]).reshape(npoints, per_point)[:, 1:]
+    return {name: table[:, i].copy() for i, name in enumerate(names)}
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses level going up, linearly interpolated between samples."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("rising_edges needs two equal arrays of at least two samples")
+    below = v[:-1] < level
+    above = v[1:] >= level
+    k = np.nonzero(below & above)[0]
+    frac = (level - v[k]) / (v[k + 1] - v[k])
+    return t[k] + frac * (t[k + 1] - t[k])
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Phase error of each reference edge, as div edge time minus ref edge time (s).
+
+    Positive when the reference leads (it came early). Each reference edge is paired with the
+    divider edge nearest to it, which must lie within half a reference period; reference edges
+    before the first or after the last divider edge are dropped.
+    """
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    if ref_edges.size == 0:
+        raise MeasureError("no rising edge of the reference")
+    if div_edges.size == 0:
+        raise MeasureError("no rising edge of the divided clock")
+    errors, times = [], []
+    for tr in ref_edges:
+        j = np.searchsorted(div_edges, tr)
+        candidates = [div_edges[i] for i in (j - 1, j) if 0 <= i < div_edges.size]
+        td = min(candidates, key=lambda x: abs(x - tr))
+        if abs(td - tr) <= period / 2:
+            errors.append(td - tr)
+            times.append(tr)
+    if not errors:
+        raise MeasureError("no divider edge within half a period of any reference edge")
+    return np.array(times), np.array(errors)
+
+
+def residual_pct(errors, last=20):
+    """Peak-to-peak phase error over the last `last` cycles as a share of the starting error (%)."""
+    errors = np.asarray(errors, float)
+    if errors.size < last + 1:
+        raise MeasureError(f"{errors.size} phase-error samples; the residual needs at least {last + 1}")
+    start = abs(errors[0])
+    if start == 0:
+        raise MeasureError("the starting phase error is zero, so no residual can be formed")
+    tail = errors[-last:]
+    return 100.0 * (tail.max() - tail.min()) / start
+
+
+def settle_time(times, errors, share=0.01, last=20):
+    """First reference edge time after which every window of `last` cycles has a peak-to-peak phase
+    error within `share` of the starting error; None if the run never gets there."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if errors.size < last + 1:
+        raise MeasureError(f"{errors.size} phase-error samples; settling needs at least {last + 1}")
+    bound = share * abs(errors[0])
+    ok_from = None
+    for k in range(errors.size - last, -1, -1):
+        window = errors[k : k + last]
+        if window.max() - window.min() <= bound:
+            ok_from = k
+        else:
+            break
+    return None if ok_from is None else float(times[ok_from])
+
+
+def mean_power(t, supplies, t0, t1):
+    """Mean power (W) drawn from the supplies over [t0, t1].
+
+    supplies: list of (volts, current array) with ngspice's sign for a voltage source's current
+    (positive flowing into its + node, so a supply that delivers power shows a negative current).
+    """
+    t = np.asarray(t, float)
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"power window {t0:.3e} .. {t1:.3e} s lies outside the run {t[0]:.3e} .. {t[-1]:.3e} s")
+    grid = np.linspace(t0, t1, 20001)
+    total = 0.0
+    for volts, current in supplies:
+        current = np.asarray(current, float)
+        if current.shape != t.shape:
+            raise MeasureError("a supply current has another length than the time vector")
+        total += -volts * np.trapezoid(np.interp(grid, t, current), grid) / (t1 - t0)
+    return total
+
+
+def parse_curve(text, tag="curve"):
+    """Data lines 'curve band B vctrl V f_ghz F' of a bench log, as a list of (band, vctrl, f_ghz)."""
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            fields = dict(zip(words[1::2], words[2::2]))
+            points.append((int(fields["band"]), float(fields["vctrl"]), float(fields["f_ghz"])))
+        except (KeyError, ValueError):
+            raise MeasureError(f"unparsed {tag} line: {line.strip()!r}") from None
+    if not points:
+        raise MeasureError(f"no '{tag}' line in the ring bench's log")
+    return points
+
+
+def pick_band(points, f_target, v_low, v_high):
+    """Band and control voltage that give f_target inside the window [v_low, v_high], choosing the
+    band whose crossing lies nearest the window's middle. Returns (band, vctrl, slope in GHz/V)."""
+    middle = 0.5 * (v_low + v_high)
+    best = None
+    for band in sorted({p[0] for p in points}):
+        curve = sorted((v, f) for b, v, f in points if b == band)
+        for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+            if f0 == f1 or not (min(f0, f1) <= f_target <= max(f0, f1)):
+                continue
+            v = v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+            if v_low <= v <= v_high and (best is None or abs(v - middle) < abs(best[1] - middle)):
+                best = (band, v, (f1 - f0) / (v1 - v0))
+    if best is None:
+        raise MeasureError(f"no band reaches {f_target} GHz inside {v_low} .. {v_high} V")
+    return best

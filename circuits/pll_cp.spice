@@ -1,0 +1,155 @@
+* pll_cp: current-steering charge pump with hold, preset and window comparators (jampll)
+*
+* Ports: vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi
+*   up/upb, dn/dnb  full-rail complementary pairs from pll_pfd; UP active = up high, DN active = dn high
+*   hold            high: every unit steered to the dummy node (tristate)
+*   preset          high: vctrl driven to vmid = vdd/2 (about 1 kohm Thevenin, > 0.3 mA); low: released
+*   p1 p0           00, 01, 10 -> P = 4, 5, 6 units of 40 uA each way (Icp = 10 uA x N)
+*   ib              10 uA that pll_bias sinks out of the pin; a diode-connected PFET from vdda feeds it
+*   vctrl           pump output (filter node cp)
+*   vlo / vhi       full-rail flags: vctrl below about 0.278 vdd (0.50 V at 1.8 V) / above 0.722 vdd (1.30 V)
+*
+* Topology (after Carmo et al., "A 3.4-mW 2.4-GHz frequency synthesizer in 0.18 um CMOS", current-steering pump):
+*   every unit is a 40 uA source (PFET, UP) or sink (NFET, DN) whose current always flows, through one
+*   switch of a pair either into vctrl or into the dummy node 'dmy', which a unity-gain two-stage op-amp
+*   holds at vctrl. The units are three groups: A (4 units, always on), B (1 unit, p0), C (2 units, p1);
+*   a group that p disables has its mirror gate tied to its rail (off, no current anywhere).
+*   hold enters the switch drive through one NAND2 and one NOR2 per side, so up and dn see the same gate.
+*   All mirrors hang from one 10 uA PFET diode at ib; a 10 uA copy feeds one NFET diode (node nb).
+*
+* Sizes: the mirror finger is the unit of current: PFET W=10 L=2 and NFET W=5 L=2 each carry 10 uA;
+* L = 2 um keeps the output current flat over the 0.9 V control window (channel-length modulation),
+* and the long fingers keep mirror flicker noise low. Junction areas: W x 0.29 um diffusion.
+
+.subckt pll_cp vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi
+
+* ---------------- bias: ib diode (10 uA in), NFET diode nb (10 uA)
+xpib  ib  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ one PFET finger = 10 uA reference (diode)
+xpnb  nb  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ 1:1 copy, 10 uA into the NFET diode
+xnnb  nb  nb  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ one NFET finger = 10 uA reference (diode)
+
+* ---------------- ratio bits: group gate nodes pga/pgb/pgc (PFET) and nga/ngb/ngc (NFET)
+xip0p p0b p0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ static inverter, minimum-ish
+xip0n p0b p0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xip1p p1b p1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xip1n p1b p1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* group B (p0): pass the bias when p0 high, else clamp the gate to the rail (source off)
+xpgb  ib  p0b  pgb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass, carries no DC current
+xpub  pgb p0   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ clamp to vdda when disabled
+xngb  nb  p0   ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ pass
+xndb  ngb p0b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ clamp to vss when disabled
+* group C (p1)
+xpgc  ib  p1b  pgc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xpuc  pgc p1   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xngc  nb  p1   ngc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ---------------- switch drive: hold folded into one NAND2 and one NOR2 each side
+xihp  holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xihn  holdb hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* su_o = NAND(up, holdb): gate of the UP output PFETs (low = UP into vctrl)
+xa1p su_o up    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ NAND2 pull-up, ~60 ps into ~25 fF of switch gates
+xa2p su_o holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xa1n su_o up    sa1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ series pair, 2x an inverter's NFET
+xa2n sa1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+* su_d = NOR(upb, hold): gate of the UP dummy PFETs (low = UP into dmy)
+xb1p sb1  upb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}  $ NOR2 series pull-up, 2x
+xb2p su_d hold  sb1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xb1n su_d upb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+xb2n su_d hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+* sd_o = NOR(dnb, hold): gate of the DN output NFETs (high = DN from vctrl)
+xc1p sc1  dnb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xc2p sd_o hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xc1n sd_o dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+xc2n sd_o hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+* sd_d = NAND(dn, holdb): gate of the DN dummy NFETs (high = DN from dmy)
+xd1p sd_d dn    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xd2p sd_d holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xd1n sd_d dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+
+* ---------------- UP sources (PFET, 4 fingers a unit) and their steering pairs
+xsua sua ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=16 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group A: 4 units x 4 fingers = 160 uA
+xsub sub pgb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=4  ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group B: 1 unit = 40 uA (p0)
+xsuc suc pgc vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=8  ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group C: 2 units = 80 uA (p1)
+* steering PFETs: 4 um a unit (W/L 27) so the drop stays under 0.1 V at vctrl = vdd - 0.45
+xoua vctrl su_o sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to vctrl
+xdua dmy   su_d sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to dummy
+xoub vctrl su_o sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xdub dmy   su_d sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xouc vctrl su_o suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xduc dmy   su_d suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* ---------------- DN sinks (NFET, 4 fingers a unit) and their steering pairs
+xsda sda nb  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group A: 160 uA
+xsdb sdb ngb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4  ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group B: 40 uA (p0)
+xsdc sdc ngc vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8  ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group C: 80 uA (p1)
+* steering NFETs: 2 um a unit (mobility ~2.5x the PFET's)
+xoda vctrl sd_o sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xdda dmy   sd_d sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xodb vctrl sd_o sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xddb dmy   sd_d sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xodc vctrl sd_o sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xddc dmy   sd_d sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* ---------------- dummy buffer: two-stage op-amp in unity gain, dmy follows vctrl
+* stage 1: lvt NFET pair (low common-mode limit, reaches vctrl = 0.45 V), lvt PFET mirror load;
+* stage 2: lvt PFET common source (a 16x copy of the mirror, so no systematic offset) over a 160 uA NFET sink.
+xbt   bt  nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}          $ tail 10 uA (one finger)
+xb1   bd  dmy  bt  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ pair: wide for weak inversion, small Vgs
+xb2   bx  vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+xb3   bd  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ mirror diode 5 uA
+xb4   bx  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xbo   dmy bx   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=32 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 32 x 5 uA = 160 uA at balance, sources mA when bx falls
+xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 160 uA sink: absorbs an UP-only unbalance of up to 160 uA
+xcc   bx  dmy  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1                                                                     $ Miller cap ~0.2 pF: unity gain ~ 50 MHz
+xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                                                                 $ 1 pF on the dummy: a 300 ps unbalanced pulse moves it < 70 mV
+
+* ---------------- preset: switched divider (2 x 2 kohm) onto vctrl through a transmission gate;
+* when released the divider midpoint pm is parked on dmy (= vctrl), so the open gate sees ~0 V: no leakage.
+xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xptop pa presetb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~60 ohm on, small beside 2 kohm
+xpbot pb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}          $ ~60 ohm on, matched to the PFET
+xrtop pa pm vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm: (2000-221)*1.409/325-0.247 um
+xrbot pm pb vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm
+xtvn  pm preset  vctrl vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}  $ to vctrl while preset
+xtvp  pm presetb vctrl vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+xtdn  pm presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ park pm on dmy when released
+xtdp  pm preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ---------------- window comparators, thresholds from a ladder 100k : 160k : 100k (5 uA)
+xrl1 vdda vrh vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
+xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=160   $ ~160 kohm
+xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
+* vlo: PFET pair (common mode near 0.5 V), NFET mirror load, NFET gain stage, inverter
+xlt   lt  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ tail 10 uA
+xl1   ld  vrl  lt  vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xl2   lx  vctrl lt vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xl3   ld  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xl4   lx  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xl5   ly  lx   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}      $ lx high (vrl > vctrl) -> ly low
+xl6   ly  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}     $ 5 uA load
+xl7   vlo ly   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xl8   vlo ly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* vhi: NFET pair (common mode near 1.3 V), PFET mirror load, PFET gain stage, inverter
+xht   ht  nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ tail 10 uA
+xh1   hd  vrh  ht  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xh2   hx  vctrl ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xh3   hd  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xh4   hx  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xh5   hy  hx   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ hx low (vctrl > vrh) -> hy high
+xh6   hy  nb   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}  $ 5 uA load
+xh7   hyb hy   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xh8   hyb hy   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xh9   vhi hyb  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xh10  vhi hyb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+
+* ---------------- estimated wire loads
+cw_vctrl vctrl vss 20f   $ estimated wire load: pump output bus across 7 units and the preset gate
+cw_dmy   dmy   vss 20f   $ estimated wire load: dummy bus across 7 units
+cw_su    su_o  vss 5f    $ estimated wire load: switch-gate line
+cw_sud   su_d  vss 5f    $ estimated wire load
+cw_sdo   sd_o  vss 5f    $ estimated wire load
+cw_sdd   sd_d  vss 5f    $ estimated wire load
+.ends pll_cp
