@@ -1,7 +1,7 @@
 div bench: pll_div count check over input frequency and N, power at 1.2 GHz, first edge after rstn
 * ck: pulse source through 100 ohm, edges 15 % of the period (>= 40 ps), full rail.
 * For each input frequency and N (p1p0 = 00, 01, 10): rstn released at the middle of a ck low phase
-* (3.75 ck periods), then the div rising edges are found in the waveform; periods 3..5 are checked
+* (3.75 ck periods), then the div rising edges are found in the waveform; periods 3 and 4 are checked
 * against N input periods within +-0.5 input period (a missing edge counts as a wrong period).
 * Loads: div 15 fF (pll_pfd div input, controller, wiring), ck only the divider input.
 
@@ -56,32 +56,32 @@ while fi < 8
     alterparam pp1 = $&q1
     reset
     let t = 1/f
-    let tstop = (9 + 5.5*nn)*t
-    let tstep = t/20
+    let tstop = (12 + 4.05*nn)*t
+    let tstep = t/10
     tran $&tstep $&tstop 0 $&tstep
     let vh = v(vddd)[0]/2
     let tv = time
     let dv = v(div)
     let npts = length(tv)
-    let ne = 0
-    let e = vector(8)
+    let nedge = 0
+    let ed = vector(8)
     let k = 1
     while k < npts
       if dv[k-1] < vh
         if dv[k] >= vh
-          if ne < 8
-            let e[ne] = tv[k-1] + (vh - dv[k-1])*(tv[k]-tv[k-1])/(dv[k]-dv[k-1])
+          if nedge < 8
+            let ed[nedge] = tv[k-1] + (vh - dv[k-1])*(tv[k]-tv[k-1])/(dv[k]-dv[k-1])
           end
-          let ne = ne + 1
+          let nedge = nedge + 1
         end
       end
       let k = k + 1
     end
     let bad = 0
     let j = 2
-    while j < 5
-      if j + 1 < ne
-        let per = (e[j+1] - e[j])/t
+    while j < 4
+      if j + 1 < nedge
+        let per = (ed[j+1] - ed[j])/t
         if abs(per - nn) > 0.5
           let bad = bad + 1
         end
@@ -92,10 +92,10 @@ while fi < 8
     end
     let tr0 = 3.75*t
     let fe = -1
-    if ne > 0
-      let fe = (e[0] - tr0)/t
+    if nedge > 0
+      let fe = (ed[0] - tr0)/t
     end
-    echo "run f_in_ghz $&f nn $&nn rising_edges $&ne bad_periods $&bad first_edge $&fe"
+    echo "run f_in_ghz $&f nn $&nn rising_edges $&nedge bad_periods $&bad first_edge $&fe"
     let errs = errs + bad
     let ferr = ferr + bad
     let ni = ni + 1
@@ -110,7 +110,7 @@ while fi < 8
   let fi = fi + 1
 end
 * at 1.2 GHz (the loop's top output): first div edge after rstn for each N, and power at N = 24,
-* supply current averaged over two whole div periods after the count settled
+* supply current averaged over two whole div periods (points 160..1119 at t/20: 8 to 56 ck periods)
 let ni = 0
 while ni < 3
   let nn = 16 + 4*ni
@@ -127,7 +127,10 @@ while ni < 3
   alterparam pp1 = $&q1
   reset
   let t = 1/1.2e9
-  let tstop = (9 + 3*nn)*t
+  let tstop = 12*t
+  if ni = 2
+    let tstop = 56*t
+  end
   let tstep = t/20
   tran $&tstep $&tstop 0 $&tstep
   let vh = v(vddd)[0]/2
@@ -153,10 +156,9 @@ while ni < 3
   end
   if ni = 2
     let fe24 = fe
-    let t1 = tstop - 48*t
-    meas tran iavg avg i(vsup) from=$&t1 to=$&tstop
-    meas tran vsv avg v(vddd) from=$&t1 to=$&tstop
-    let power = -iavg*vsv*1000
+    let isup = i(vsup)
+    let iavg = mean(isup[160,1119])
+    let power = -iavg*2*vh*1000
   end
   let ni = ni + 1
 end

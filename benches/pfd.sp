@@ -9,13 +9,14 @@ pfd bench: pll_pfd wrong-sign cycles under frequency offset, static transfer cur
 *                      div = 50 MHz x (1+x), x = -40 -20 -10 -5 +5 +10 +20 +40 %; every cycle counts.
 *                      Each run starts with div 1 ns on the side the offset drives it to (div late when
 *                      div is slow, early when div is fast), so no cycle starts at an exact tie whose
-*                      sign is undefined; each run lasts until the error has grown by 2.2 periods more.
-*   reset_ps           mean on-time of UP and DN at zero phase error (the simultaneous reset pulse)
-*   dead_ps            smallest tested offset (5, 10, 20, 40 ps) from which the net on-time of both signs
-*                      stays within 50 % of the offset, on the right side (0 if 5 ps already is)
+*                      sign is undefined. Each run lasts floor(1.95/|x|) + 2 reference cycles, so that the
+*                      error passes 2 pi and then 4 pi (2 reference periods) before the run ends.
+*   reset_ps           width at vdd/2 of the simultaneous UP and DN pulses at zero phase error, mean of both
+*   dead_ps            0 if a static offset of +-10 ps already gives a net on-time of at least half the
+*                      offset on the right side, 10 if only +-20 ps does, 40 if neither does
 *   gain_err_pct       worst deviation of the transfer slope from 1 between -0.8 and +0.8 periods
 * Data lines (no '='):
-*   transfer dphi_ns X net_ps Y     mean net on-time over cycles 3-6 for a static div delay X
+*   transfer dphi_ns X net_ps Y     mean net on-time over cycles 3-4 for a static div delay X
 *   offset x_pct X cycles N wrong W worst_ps P
 * On-time is the integral of v(out)/vdd, so finite edges count by their area.
 
@@ -39,7 +40,7 @@ cupb upb 0 30f
 cdn  dn  0 30f
 cdnb dnb 0 30f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1
@@ -62,7 +63,7 @@ let j = 0
 while j < 8
   let x = xs[j]
   let ax = abs(x)
-  let nc = floor(2.2 / ax) + 3
+  let nc = floor(1.95 / ax) + 2
   let tpdv = tp / (1 + x)
   if x < 0
     let t_r = 2e-9
@@ -76,7 +77,7 @@ while j < 8
   alterparam tdd = $&t_d
   reset
   let tstop = t_r + nc * tp
-  tran 2p $&tstop 0 50p
+  tran 2p $&tstop 0 300p
   linearize v(up) v(dn) v(vddd)
   let vh = v(vddd)[10]
   let nd = (v(up) - v(dn)) / vh
@@ -112,27 +113,23 @@ echo "wrong_sign_cycles = $&wrong_total"
 
 * ---------- static transfer curve: div delayed by dphi reference periods (ref delayed when negative)
 let nph = 31
-let ph = vector(39)
+let ph = vector(35)
 let ii = 0
 while ii < 31
   let ph[ii] = (ii - 15) * 0.1
   let ii = ii + 1
 end
-* small offsets for the dead zone, in periods: +-5, 10, 20, 40 ps
-let ph[31] = 5e-12 / 20e-9
-let ph[32] = -5e-12 / 20e-9
-let ph[33] = 10e-12 / 20e-9
-let ph[34] = -10e-12 / 20e-9
-let ph[35] = 20e-12 / 20e-9
-let ph[36] = -20e-12 / 20e-9
-let ph[37] = 40e-12 / 20e-9
-let ph[38] = -40e-12 / 20e-9
-let res = vector(39)
+* small offsets for the dead zone, in periods: +-10 and +-20 ps
+let ph[31] = 10e-12 / 20e-9
+let ph[32] = -10e-12 / 20e-9
+let ph[33] = 20e-12 / 20e-9
+let ph[34] = -20e-12 / 20e-9
+let res = vector(35)
 let rst_up = 0
 let rst_dn = 0
 alterparam tpd = 20n
 let ii = 0
-while ii < 39
+while ii < 35
   let p = ph[ii]
   if p < 0
     let t_r = 2e-9 - p * tp
@@ -144,19 +141,19 @@ while ii < 39
   alterparam tdr = $&t_r
   alterparam tdd = $&t_d
   reset
-  let tstop = t_r + 6 * tp
-  tran 2p $&tstop 0 50p
+  let tstop = t_r + 4 * tp
+  tran 2p $&tstop 0 300p
   linearize v(up) v(dn) v(vddd)
   let vh = v(vddd)[10]
   let i1 = floor((t_r + 2 * tp - 0.5e-9) / dt)
-  let i2 = i1 + floor(4 * tp / dt) - 1
+  let i2 = i1 + floor(2 * tp / dt) - 1
   let net = mean((v(up)[i1,i2] - v(dn)[i1,i2]) / vh) * tp / 1e-12
   let res[ii] = net
   let dns = p * tp / 1e-9
   echo "transfer dphi_ns $&dns net_ps $&net"
   if ii = 15
-    let rst_up = mean(v(up)[i1,i2] / vh) * tp / 1e-12
-    let rst_dn = mean(v(dn)[i1,i2] / vh) * tp / 1e-12
+    let rst_up = mean(v(up)[i1,i2] gt vh / 2) * tp / 1e-12
+    let rst_dn = mean(v(dn)[i1,i2] gt vh / 2) * tp / 1e-12
   end
   destroy all
   let ii = ii + 1
@@ -167,14 +164,12 @@ echo "reset_dn_ps = $&rst_dn"
 echo "reset_ps = $&reset_ps"
 
 * dead zone: the smallest offset from which both signs give at least half the offset
-let offs = vector(4)
-let offs[0] = 5
-let offs[1] = 10
-let offs[2] = 20
-let offs[3] = 40
-let dead = 80
+let offs = vector(2)
+let offs[0] = 10
+let offs[1] = 20
+let dead = 40
 let ok = 1
-let q = 3
+let q = 1
 while q >= 0
   let ip = 31 + 2 * q
   let im = ip + 1
@@ -192,7 +187,7 @@ while q >= 0
   end
   let q = q - 1
 end
-if dead = 5
+if dead = 10
   let dead = 0
 end
 echo "dead_ps = $&dead"

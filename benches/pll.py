@@ -7,12 +7,17 @@
                     Prints residual_pct, power_mw, the run's length and wall time.
     pll.py cost     the same deck for JAMPLL_COST_US (default 0.2) us of the whole loop: sec_per_us.
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
+    pll.py settle   the ring deck and the settling run only (the first of the two-run form).
+    pll.py div      the ring deck, then the divider's deck at eight frequencies from the ring's lowest
+                    (band 0, vctrl 0) to 1.15 x its highest (band 7, vdd): count_errors, f_max_ghz.
+    JAMPLL_MODE, where set, takes the place of the mode word (so that make can choose it through signoff sim).
 
 It runs under signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_CORNER set), or by `make loop`, `make loop-cost` and `make swaps`, which call signoff sim.
 Every simulation that fails, and every figure that cannot be formed, ends the run with exit 1.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -23,6 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 F_TARGET_GHZ = 1.2
 F_REF = 50e6
@@ -101,7 +107,8 @@ def netlist(behavioural):
     params = ".param " + " ".join(f"{k}={v:.6e}" if k != "beh_n" else f"{k}={int(v)}" for k, v in BEH_PARAMS.items())
     kept = [text for name, text in cells.items() if name not in behavioural]
     swapped = [beh[name] for name in behavioural]
-    return "\n".join([params] + kept + swapped) + "\n"
+    globals_ = [line for line in beh_text.splitlines() if line.lower().startswith(".global")] if behavioural else []
+    return "\n".join(globals_ + [params] + kept + swapped) + "\n"
 
 
 def deck_body(path):
@@ -110,24 +117,74 @@ def deck_body(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def ring_curve(workdir):
-    """Run the ring bench at the corner and return its curve points and its log."""
+def ring_log(workdir):
+    """Run the ring bench at the corner and return its log."""
     deck = "\n".join([f"* ring bench for the loop at {env('SIGNOFF_CORNER')}",
                       f".include {env('SIGNOFF_HEADER')}", f".include {workdir / 'cells.spice'}",
                       deck_body(ROOT / "benches/ring.sp")])
     (workdir / "cells.spice").parent.mkdir(parents=True, exist_ok=True)
     (workdir / "cells.spice").write_text(netlist([]))
-    log = ngspice(deck, "ring", workdir, minutes=20)
-    return measure.parse_curve(log)
+    return ngspice(deck, "ring", workdir, minutes=20)
+
+
+def ring_curve(workdir):
+    """The ring bench's curve points at the corner."""
+    return measure.parse_curve(ring_log(workdir))
+
+
+def figure(log, name):
+    """The number that a bench log prints as 'name = number'."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise BenchError(f"the log prints no '{name} = number'")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"'{name} = {match.group(1)}' is not a number") from None
+
+
+def divider_range(workdir):
+    """The div command bench: the ring deck at the corner gives band 0 at vctrl 0 (f_bot) and band 7 at
+    vdd (f_top); the divider's own deck then counts at eight input frequencies from f_bot to 1.15 x f_top."""
+    log = ring_log(workdir / "ring")
+    f_bot, f_top = figure(log, "f_bot_ghz"), figure(log, "f_top_ghz")
+    # eight points from f_bot to 1.15 f_top, rounded outward to 10 MHz (round numbers also keep the
+    # deck's source breakpoints apart)
+    lo, hi = math.floor(f_bot * 100) / 100, math.ceil(1.15 * f_top * 100) / 100
+    points = [round(lo + (hi - lo) * k / 7, 2) for k in range(8)]
+    points[-1] = hi
+    body = deck_body(ROOT / "benches/div.sp")
+    block = re.search(r"let flist = vector\(8\)\n(?:let flist\[\d\] = \S+\n){8}", body)
+    if not block:
+        raise BenchError("benches/div.sp has no block of eight 'let flist[k] = ...' lines to set")
+    lines = "let flist = vector(8)\n" + "".join(f"let flist[{k}] = {f * 1e9:.6e}\n" for k, f in enumerate(points))
+    body = body.replace(block.group(0), lines)
+    cells_file = workdir / "div" / "cells.spice"
+    cells_file.parent.mkdir(parents=True, exist_ok=True)
+    cells_file.write_text(netlist([]))
+    deck = "\n".join([f"* divider over the ring's range at {env('SIGNOFF_CORNER')}",
+                      f".include {env('SIGNOFF_HEADER')}", f".include {cells_file}", body])
+    log = ngspice(deck, "div", workdir / "div", minutes=30)
+    print(f"f_bot_ghz = {f_bot}")
+    print(f"f_top_ghz = {f_top}")
+    print(f"f_tested_top_ghz = {points[-1]:.4f}")
+    print(f"count_errors = {figure(log, 'count_errors'):g}")
+    print(f"f_max_ghz = {figure(log, 'f_max_ghz'):g}")
+    return 0
 
 
 def filter_nodes(cells_file):
-    """Internal node of pll_lf that holds C2 (the only one that .ic must also set)."""
+    """Internal node of pll_lf that holds C2 (the only inner node that .ic must also set): the one that
+    a '* c2-node: NAME' line names, else the first node of the element called c2 or xc2."""
     text = subckts(Path(cells_file).read_text()).get("pll_lf", "")
     match = re.search(r"^\*\s*c2-node:\s*(\S+)", text, re.M | re.I)
-    if not match:
-        raise BenchError("pll_lf does not name its C2 node in a '* c2-node: NAME' line")
-    return match.group(1)
+    if match:
+        return match.group(1)
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("c2", "xc2"):
+            return words[1]
+    raise BenchError("pll_lf names no C2 node (no '* c2-node: NAME' line and no element c2 or xc2)")
 
 
 def loop_deck(cells_file, choice, t_ref1, t_stop, t_max, raw, save_all=False):
@@ -192,9 +249,11 @@ def run_loop(workdir, behavioural, choice, t_stop_after, name, vdd):
     workdir.mkdir(parents=True, exist_ok=True)
     cells_file = workdir / "cells.spice"
     cells_file.write_text(netlist(behavioural))
-    # 50 steps a cycle of the ring; where the divider is XSPICE, 200, because its bridge takes each
-    # edge at a time step
-    t_max = 1 / ((200 if "pll_div" in behavioural else 50) * F_TARGET_GHZ * 1e9)
+    # 50 steps a cycle of the ring where a transistor block sees its clock; where nothing on
+    # transistors does (behavioural ring, divider, gate and buffer), 50 ps, since only the detector's
+    # pulses and the divided phase then need resolving
+    fast = {"pll_ring", "pll_div", "pll_gate", "pll_buf"}
+    t_max = 50e-12 if fast <= set(behavioural) else 1 / (50 * F_TARGET_GHZ * 1e9)
     t_div1 = first_div_edge(workdir, cells_file, choice, t_max, vdd)
     period_div = N_RATIO / (F_TARGET_GHZ * 1e9)
     # the first compared div edge is the second one after release (a full count), the ref 2 ns ahead
@@ -222,21 +281,24 @@ def settling_model(workdir, band, vctrl, slope, vdd):
     """The specification's settling run: behavioural ring, divider, gate and buffer fitted to the
     ring deck at this corner; bias, detector, pump and filter on transistors."""
     times, errors, wave, t_ref1, wall = run_loop(workdir / "settle", ["pll_ring", "pll_div", "pll_gate", "pll_buf"],
-                                                 (band, vctrl), 4e-6, "settle", vdd)
-    settle = measure.settle_time(times, errors)
+                                                 (band, vctrl), 2.5e-6, "settle", vdd)
+    # settled when every 20-cycle window stays within half the residual's limit (0.5 % of the start)
+    settle = measure.settle_time(times, errors, share=0.005)
     if settle is None:
-        raise BenchError("the settling model did not settle within 4 us")
+        raise BenchError("the settling model did not settle within 2.5 us")
     return settle - t_ref1, times, errors
 
 
 def main(argv):
-    mode = argv[1] if len(argv) > 1 else ""
-    if mode not in ("loop", "cost", "swaps"):
+    mode = os.environ.get("JAMPLL_MODE") or (argv[1] if len(argv) > 1 else "")
+    if mode not in ("loop", "cost", "swaps", "settle", "div"):
         print(__doc__)
         return 2
     vdd = float(env("SIGNOFF_VDD"))
     workdir = Path(env("SIGNOFF_DIR"))
     start = time.time()
+    if mode == "div":
+        return divider_range(workdir)
     band, vctrl, slope = choose(workdir, vdd)
     if mode == "cost":
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))
@@ -252,6 +314,8 @@ def main(argv):
         return 0
     settle, _, _ = settling_model(workdir, band, vctrl, slope, vdd)
     print(f"settle_model_us = {settle * 1e6:.3f}")
+    if mode == "settle":
+        return 0
     run_after = settle * 1.25 + (LAST + 2) * T_REF
     if mode == "swaps":
         order = ["pll_bias", "pll_lf", "pll_cp", "pll_pfd", "pll_gate", "pll_buf", "pll_div", "pll_ring"]
@@ -272,6 +336,9 @@ def main(argv):
         out.write("# t_ref_s phase_error_s (div edge minus ref edge), generated by benches/pll.py\n")
         for t, e in zip(times, errors):
             out.write(f"{t:.6e} {e:.6e}\n")
+    grid = np.arange(wave["time"][0], wave["time"][-1], 1e-9)
+    np.savetxt(workdir / "vctrl.txt", np.c_[grid, np.interp(grid, wave["time"], wave["v(xcore.vctrl)"])],
+               header="t_s vctrl_v (the pump's output node), generated by benches/pll.py", fmt="%.6e")
     print(f"band = {band}")
     print(f"vctrl_start_v = {vctrl:.4f}")
     print(f"start_error_ns = {errors[0] * 1e9:.4f}")

@@ -3,7 +3,7 @@
 * Ports: vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi
 *   up/upb, dn/dnb  full-rail complementary pairs from pll_pfd; UP active = up high, DN active = dn high
 *   hold            high: every unit steered to the dummy node (tristate)
-*   preset          high: vctrl driven to vmid = vdd/2 (about 1 kohm Thevenin, > 0.3 mA); low: released
+*   preset          high: vctrl driven to vmid = vdd/2 (about 1.1 kohm Thevenin, > 0.3 mA); low: released
 *   p1 p0           00, 01, 10 -> P = 4, 5, 6 units of 40 uA each way (Icp = 10 uA x N)
 *   ib              10 uA that pll_bias sinks out of the pin; a diode-connected PFET from vdda feeds it
 *   vctrl           pump output (filter node cp)
@@ -17,15 +17,17 @@
 *   hold enters the switch drive through one NAND2 and one NOR2 per side, so up and dn see the same gate.
 *   All mirrors hang from one 10 uA PFET diode at ib; a 10 uA copy feeds one NFET diode (node nb).
 *
-* Sizes: the mirror finger is the unit of current: PFET W=10 L=2 and NFET W=5 L=2 each carry 10 uA;
+* Sizes: the mirror finger is the unit of current: PFET W=20 L=2 and NFET W=5 L=2 each carry 10 uA;
+* the PFET finger is wide (20 um) to lower V_SG, so that the ib pin stays >= 0.4 V above vss for
+* pll_bias's sink (0.42 V at ss_cold, 0.35 V with a 10 um finger, benches/pump.sp);
 * L = 2 um keeps the output current flat over the 0.9 V control window (channel-length modulation),
 * and the long fingers keep mirror flicker noise low. Junction areas: W x 0.29 um diffusion.
 
 .subckt pll_cp vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi
 
 * ---------------- bias: ib diode (10 uA in), NFET diode nb (10 uA)
-xpib  ib  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ one PFET finger = 10 uA reference (diode)
-xpnb  nb  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ 1:1 copy, 10 uA into the NFET diode
+xpib  ib  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ one PFET finger = 10 uA reference (diode)
+xpnb  nb  ib  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ 1:1 copy, 10 uA into the NFET diode
 xnnb  nb  nb  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ one NFET finger = 10 uA reference (diode)
 
 * ---------------- ratio bits: group gate nodes pga/pgb/pgc (PFET) and nga/ngb/ngc (NFET)
@@ -34,14 +36,18 @@ xip0n p0b p0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.
 xip1p p1b p1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xip1n p1b p1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 * group B (p0): pass the bias when p0 high, else clamp the gate to the rail (source off)
-xpgb  ib  p0b  pgb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass, carries no DC current
+xpgb  ib  p0b  pgb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass gate (PFET half), carries no DC current
+xpgbn ib  p0   pgb vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ NFET half: ib sits ~1 V below vdda, too low for the PFET alone at ss_cold
 xpub  pgb p0   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ clamp to vdda when disabled
-xngb  nb  p0   ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ pass
+xngb  nb  p0   ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ pass gate (NFET half)
+xngbp nb  p0b  ngb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ PFET half
 xndb  ngb p0b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ clamp to vss when disabled
 * group C (p1)
 xpgc  ib  p1b  pgc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xpgcn ib  p1   pgc vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xpuc  pgc p1   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xngc  nb  p1   ngc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xngcp nb  p1b  ngc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ---------------- switch drive: hold folded into one NAND2 and one NOR2 each side
@@ -69,9 +75,9 @@ xd1n sd_d dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as=
 xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
 
 * ---------------- UP sources (PFET, 4 fingers a unit) and their steering pairs
-xsua sua ib  vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=16 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group A: 4 units x 4 fingers = 160 uA
-xsub sub pgb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=4  ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group B: 1 unit = 40 uA (p0)
-xsuc suc pgc vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=8  ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ group C: 2 units = 80 uA (p1)
+xsua sua ib  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=16 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ group A: 4 units x 4 fingers = 160 uA
+xsub sub pgb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=4  ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ group B: 1 unit = 40 uA (p0)
+xsuc suc pgc vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=8  ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ group C: 2 units = 80 uA (p1)
 * steering PFETs: 4 um a unit (W/L 27) so the drop stays under 0.1 V at vctrl = vdd - 0.45
 xoua vctrl su_o sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to vctrl
 xdua dmy   su_d sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to dummy
@@ -101,35 +107,42 @@ xb2   bx  vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} a
 xb3   bd  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ mirror diode 5 uA
 xb4   bx  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xbo   dmy bx   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=32 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 32 x 5 uA = 160 uA at balance, sources mA when bx falls
-xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 160 uA sink: absorbs an UP-only unbalance of up to 160 uA
-xcc   bx  dmy  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1                                                                     $ Miller cap ~0.2 pF: unity gain ~ 50 MHz
-xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                                                                 $ 1 pF on the dummy: a 300 ps unbalanced pulse moves it < 70 mV
+xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 160 uA sink: holds dmy while DN alone is on (UP current into dmy) up to 160 uA; P = 5, 6 then lean on xcd for short pulses
+xcc   bx  dmy  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1                                                                     $ Miller cap 0.21 pF (2 fF/um^2 x 10.15^2)
+xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                                                                 $ 0.98 pF on the dummy: a 300 ps unbalanced 240 uA pulse moves it < 75 mV
 
-* ---------------- preset: switched divider (2 x 2 kohm) onto vctrl through a transmission gate;
-* when released the divider midpoint pm is parked on dmy (= vctrl), so the open gate sees ~0 V: no leakage.
-xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
-xptop pa presetb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~60 ohm on, small beside 2 kohm
-xpbot pb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}          $ ~60 ohm on, matched to the PFET
-xrtop pa pm vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm: (2000-221)*1.409/325-0.247 um
-xrbot pm pb vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm
-xtvn  pm preset  vctrl vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}  $ to vctrl while preset
-xtvp  pm presetb vctrl vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
-xtdn  pm presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ park pm on dmy when released
-xtdp  pm preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* ---------------- preset: switched divider (2 x 2 kohm, Thevenin ~1.1 kohm) straight onto vctrl.
+* Each end is a T-switch: two series switches whose middle node (ta, tb) is parked on dmy (= vctrl)
+* while preset is low, so the switch next to the resistor sees ~0 V and leaks nothing into vctrl;
+* the outer switch's leakage flows into dmy, which the buffer absorbs. (A transmission gate at vctrl,
+* the first cut, sat near mid-rail with V_GS ~ V_T at ss_cold and stretched the settling; see
+* docs/failures/pump-preset-tgate.md.)
+xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ drives ~0.3 pF of switch gates
+xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
+xpt2  ua presetb ta   vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm; V_SD ~ 0 when released
+xnb1  tb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
+xnb2  ub preset  tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+xrtop ua vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm: (2000-221)*1.409/325-0.247 um
+xrbot vctrl ub vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm
+* park switches (transmission gates, on while preset is low; they carry only leakage)
+xkan  ta presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xkap  ta preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ---------------- window comparators, thresholds from a ladder 100k : 160k : 100k (5 uA)
 xrl1 vdda vrh vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
 xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=160   $ ~160 kohm
 xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
 * vlo: PFET pair (common mode near 0.5 V), NFET mirror load, NFET gain stage, inverter
-xlt   lt  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ tail 10 uA
+xlt   lt  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ tail 10 uA
 xl1   ld  vrl  lt  vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xl2   lx  vctrl lt vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xl3   ld  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xl4   lx  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xl5   ly  lx   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}      $ lx high (vrl > vctrl) -> ly low
-xl6   ly  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}     $ 5 uA load
+xl6   ly  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}  $ 5 uA load (half a finger)
 xl7   vlo ly   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xl8   vlo ly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 * vhi: NFET pair (common mode near 1.3 V), PFET mirror load, PFET gain stage, inverter

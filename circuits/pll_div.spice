@@ -10,6 +10,10 @@
 *   m+ = NOR(a, b) AND mi         m: modulus out, high for one input period per chain cycle
 * mi of the last cell is tied high. m of cell 1 clocks the toggle flip-flop.
 * Every TSPC flip-flop is 'o+ = x', with x a static complex gate during clock low.
+* Hold rule: an output that falls right after an edge (one stage) must not reach, through an
+* inverter, the pull-down of a flip-flop on the same clock, or it cuts that flip-flop's stage-2
+* evaluation short (seen at ss_hot, docs/failures/div-hold-race.md). So b is stored inverted,
+* bb+ = NAND(m, p), and every same-clock input enters as a rising or non-inverted signal.
 *
 * rstn low: the ck gate holds the divide-by-2 clock low and every cell clock falls low, so each
 * TSPC output node floats (clock nfet off, precharged stage-2 node keeps the output pfet off) and
@@ -56,36 +60,50 @@ Xn5 k y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Xnr o rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset o to 0 while the clock is held low (no contention: n4, p4 off); minimum size
 .ends pll_div_ffnor3
 
+.subckt pll_div_ffnand2 vdd vss c a b o rstn
+* TSPC flip-flop, o+ = NAND(a, b) at the rising edge of c; rstn low sets o (with c low). 12 transistors.
+Xp1a s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 1 pull-up, parallel pair above the clock pfet
+Xp1b s1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 1 pull-up, parallel pair
+Xp2 x c s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; stage 1 clock pfet next to x: isolates x from s1 while c is high (no charge sharing onto x)
+Xn1a x a s3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 1 pull-down, 2-stack: 0.84 um each discharges x in ~50 ps
+Xn1b s3 b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 1 pull-down, 2-stack
+Xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; stage 2 precharge of y in clock low; 1 um recharges y within ~60 ps
+Xn2 y x m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; stage 2 evaluate: y falls fast so the output dip at the edge stays small
+Xn3 m c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; stage 2 clock foot, sized with n2
+Xp4 o y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; stage 3 pull-up of o; pfet about 2x weaker per um than the lvt nfet
+Xn4 o c k vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 3 clocked pull-down (2-stack)
+Xn5 k y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 3 pull-down gated by y
+Xpr o rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set o to 1 while the clock is held low (no contention: n4, p4 off); minimum size
+.ends pll_div_ffnand2
+
 .subckt pll_div_inv vdd vss i o wn=0.42 wp=0.84
 * static inverter, sizes from the instance
 Xn o i vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  ; nfet, width from instance
 Xp o i vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  ; pfet 2x nfet for equal edges
 .ends pll_div_inv
 
-.subckt pll_div_cell vdd vss c mi p a m rst
+.subckt pll_div_cell vdd vss c mi p a m rst rstn
 * 2/3 cell: divides c by 2, or by 3 once per chain cycle when p = 1 and mi was high at the
-* start of the output period. a = output (clock of the next cell), m = modulus out. 44 transistors.
+* start of the output period. a = output (clock of the next cell), m = modulus out. 42 transistors.
 Xfa vdd vss c a b a rst pll_div_ffnor2   ; a+ = NOR(a, b)
 Xmi vdd vss mi mib pll_div_inv wn=0.42 wp=0.84   ; mi complement (changes once per output period: minimum size)
 Xfm vdd vss c a b mib m rst pll_div_ffnor3   ; m+ = NOR(a, b) AND mi
-Xmb vdd vss m mb pll_div_inv wn=0.42 wp=0.84   ; m complement for the b flip-flop (minimum: one gate load)
-Xpb vdd vss p pb pll_div_inv wn=0.42 wp=0.84   ; static p complement
-Xfb vdd vss c mb pb b rst pll_div_ffnor2   ; b+ = NOR(mb, pb) = m AND p
+Xfb vdd vss c m p bb rstn pll_div_ffnand2   ; bb+ = NAND(m, p): b+ = m AND p, stored inverted (hold-safe, see header)
+Xbi vdd vss bb b pll_div_inv wn=0.42 wp=0.84   ; b = NOT bb (two NOR loads: minimum)
 .ends pll_div_cell
 
-.subckt pll_div_cell_last vdd vss c p a m rst
-* last 2/3 cell of the chain: mi tied high, so m+ = NOR(a, b). 40 transistors.
+.subckt pll_div_cell_last vdd vss c p a m rst rstn
+* last 2/3 cell of the chain: mi tied high, so m+ = NOR(a, b). 38 transistors.
 Xfa vdd vss c a b a rst pll_div_ffnor2   ; a+ = NOR(a, b)
 Xfm vdd vss c a b m rst pll_div_ffnor2   ; m+ = NOR(a, b) (mi = 1)
-Xmb vdd vss m mb pll_div_inv wn=0.42 wp=0.84   ; m complement for the b flip-flop
-Xpb vdd vss p pb pll_div_inv wn=0.42 wp=0.84   ; static p complement
-Xfb vdd vss c mb pb b rst pll_div_ffnor2   ; b+ = m AND p
+Xfb vdd vss c m p bb rstn pll_div_ffnand2   ; bb+ = NAND(m, p): b+ = m AND p, stored inverted (hold-safe, see header)
+Xbi vdd vss bb b pll_div_inv wn=0.42 wp=0.84   ; b = NOT bb (two NOR loads: minimum)
 .ends pll_div_cell_last
 
 .subckt pll_div vddd vss ck p0 p1 rstn div
 * ports: vddd, vss supplies; ck rail-to-rail clock from pll_ring; p1 p0 ratio bits (00, 01, 10 give
 * N = 16, 20, 24; change only while rstn is low); rstn low resets (div low); div to pll_pfd and the
-* controller (15 fF). About 150 transistors, 32 of them the kit flip-flop.
+* controller (15 fF). 136 transistors: 104 own, 32 in the kit flip-flop.
 Xrst vddd vss rstn rst pll_div_inv wn=0.42 wp=0.84   ; active-high reset for the nfet reset devices (static)
 * ck gate: c0 = ck AND rstn, holds the divide-by-2 clock low in reset
 Xga ckb ck gs vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; NAND2 nfet on ck: 1.5 um (2-stack) for a ~40 ps fall; with gp about 4 fF on ck
@@ -107,11 +125,11 @@ Xd9 k2 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xdr q2 rstn vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset q2 high (c1 low) while c0 is held low; minimum
 Xc1i vddd vss q2 c1 pll_div_inv wn=1.0 wp=2.0   ; cell-1 clock: 12 clock gates (~14 fF) + wire
 cw_c1 c1 vss 2f   ; estimated wire load
-Xc1 vddd vss c1 m2 p0 a1 m1 rst pll_div_cell   ; first 2/3 cell (lvt), mi from cell 2
+Xc1 vddd vss c1 m2 p0 a1 m1 rst rstn pll_div_cell   ; first 2/3 cell (lvt), mi from cell 2
 Xa1i vddd vss a1 a1b pll_div_inv wn=0.42 wp=0.84   ; buffer a1 -> c2 (a1 itself must stay lightly loaded)
 Xa1j vddd vss a1b c2 pll_div_inv wn=0.84 wp=1.68   ; cell-2 clock driver (12 clock gates)
 cw_c2 c2 vss 2f   ; estimated wire load
-Xc2 vddd vss c2 p1 a2 m2 rst pll_div_cell_last   ; second 2/3 cell, mi = 1
+Xc2 vddd vss c2 p1 a2 m2 rst rstn pll_div_cell_last   ; second 2/3 cell, mi = 1
 * toggle flip-flop: kit flip-flop with asynchronous clear, clocked by m1 (one rise per chain cycle)
 * static, so div holds through the long low phase of m1 at 0.3 GHz and 125 C
 Xt m1 qn rstn vss vss vddd vddd div qn sky130_fd_sc_hd__dfrbp_1   ; CLK D RESET_B VGND VNB VPB VPWR Q Q_N

@@ -14,17 +14,22 @@
 *                 weff = w - 0.001 um for w >= 0.69 um
 
 .subckt pll_lf cp vco vss
-.param c1_t = 4.9p c2_t = 72p c3_t = 0.49p r2_t = 4.0k r3_t = 20k
+* c2-node: nc2
+* Targets re-sized from the first cut (4.9 pF, 72 pF, 4.0 kohm, 0.49 pF, 20 kohm at 300 MHz/V) for the
+* ring's measured gain at the typical lock point, 366 MHz/V (ring bench at tt, band 2 at 0.99 V, via the
+* loop bench's ring run): every impedance x 300/366, so every time constant, and with them 1.8 MHz and
+* 53.9 deg of the continuous-time open loop (model/filter.py), stay as in the first cut.
+.param c1_t = 5.98p c2_t = 87.8p c3_t = 0.598p r2_t = 3.28k r3_t = 16.4k
 
 * MIM units: small unit 15.5 x 15.5 um = 0.4898 pF (C1, C3); large unit 30 x 30 um = 1.8181 pF (C2)
 .param cu_s = {2.0e-15*(15.5+0.15)*(15.5+0.15)}
 .param cu_l = {2.0e-15*(30+0.15)*(30+0.15)}
-.param n_c1 = {max(1, floor(c1_t/cu_s + 0.5))}   $ 4.9 pF  / 0.4898 pF -> 10 units = 4.898 pF
-.param n_c2 = {max(1, floor(c2_t/cu_l + 0.5))}   $ 72 pF   / 1.8181 pF -> 40 units = 72.72 pF
-.param n_c3 = {max(1, floor(c3_t/cu_s + 0.5))}   $ 0.49 pF / 0.4898 pF -> 1 unit  = 0.4898 pF
+.param n_c1 = {max(1, floor(c1_t/cu_s + 0.5))}   $ 5.98 pF / 0.4898 pF -> 12 units = 5.878 pF
+.param n_c2 = {max(1, floor(c2_t/cu_l + 0.5))}   $ 87.8 pF / 1.8181 pF -> 48 units = 87.27 pF
+.param n_c3 = {max(1, floor(c3_t/cu_s + 0.5))}   $ 0.598 pF / 0.4898 pF -> 1 unit = 0.4898 pF (C3 <= C1/10 kept)
 * res_high_po lengths: R2 on the 1.41 um width (weff 1.409, head 221 ohm), R3 on 0.69 um (weff 0.689, head 409 ohm)
-.param l_r2 = {(r2_t - 345.83/(1.409+0.1558))*1.409/325 - 0.247}   $ 4.0 kohm -> 16.14 um, one device
-.param l_r3 = {(r3_t - 345.83/(0.689+0.1558))*0.689/325 - 0.247}   $ 20 kohm  -> 41.29 um, one device
+.param l_r2 = {(r2_t - 345.83/(1.409+0.1558))*1.409/325 - 0.247}   $ 3.28 kohm -> 13.0 um, one device
+.param l_r3 = {(r3_t - 345.83/(0.689+0.1558))*0.689/325 - 0.247}   $ 16.4 kohm -> 33.7 um, one device
 
 xc1 cp  vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m={n_c1}       $ C1: n_c1 units in parallel
 xr2 cp  nc2 vss sky130_fd_pr__res_high_po_1p41 l={l_r2}             $ R2: wide body for matching and low 1/f

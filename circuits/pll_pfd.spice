@@ -3,117 +3,165 @@
 * After J. P. Carmo et al., "A 3.4-mW 2.4-GHz frequency synthesizer in 0.18 um CMOS", section III.
 *
 * State, as a saturating count of (ref edges - div edges) in -2..+2:
-*   qu  UP flop    clk ref, D = !md   set by a ref edge unless a DN memory is pending
-*   qd  DN flop    clk div, D = !mu   set by a div edge unless an UP memory is pending
-*   mu  UP memory  clk ref, D = qu    a ref edge that arrives while UP is already on (error past +2 pi)
-*   md  DN memory  clk div, D = qd    a div edge that arrives while DN is already on (error past -2 pi)
-*   qu & qd -> reset pulse (NAND, INV, NOR, flop clear) clears qu and qd: the normal tri-state PFD.
-*   Each div rising edge makes a short pulse that clears mu: with mu set, that div edge is absorbed
-*   (qd samples !mu = 0) and only the memory is cleared, so UP stays fully on with no reset glitch.
-*   Each ref rising edge clears md in the same way. Beyond +-2 pi the output therefore holds its
-*   maximum with the right sign instead of restarting from zero.
-*   rst high clears all four flops (asynchronous, through the NOR gates).
+*   qu  UP flop    clk ref   set by a ref edge unless the DN memory md holds it cleared
+*   qd  DN flop    clk div   set by a div edge unless the UP memory mu holds it cleared
+*   mu  UP memory  clk ref   set by a ref edge that arrives while UP is already on (error past +2 pi);
+*                            held cleared while qu = 0, cleared by a short pulse on each div rising edge
+*   md  DN memory  clk div   mirror of mu
+*   With mu set, a div edge finds qd held cleared and only clears mu (the edge is absorbed), so UP stays
+*   fully on with no reset glitch; beyond +-2 pi the output holds its maximum with the right sign.
+*   qu & qd set -> reset c clears both: the tri-state PFD. rst high clears qu and qd; with qu = qd = 0
+*   the memories are held cleared too.
+*
+* Each flop is a true-single-phase edge-triggered stage with data tied high (8 to 10 transistors):
+*   x  (armed node)  precharged high while clk is low, through a series pFET for each clear input;
+*                    pulled low by any clear input (one nFET each). Once cleared while clk is high it
+*                    stays low until clk falls, so a clear released inside the high phase absorbs that edge.
+*   y  (= !Q)        low when clk rises with x high (nFET stack clk, x); pulled high by a pFET on x low.
+* A memory held cleared while its clk rises, and released inside the high phase, therefore ignores that
+* edge: this is how each memory samples the "old" UP/DN and how each main flop samples "!memory".
+*
+* Reset: cb is a C-element on ua = qu and da = qd (the first inverters after yu, yd), c = !cb clears
+* both main flops. cb falls only when both flops are set, and rises only when ua and da are both low
+* again, i.e. when both y nodes are high and both flops are cleared (x low, y high). The release is
+* derived from the cleared state of both flops, so the clear lasts long enough at every corner by
+* construction (no minimum-pulse-width race, unlike a NOR/AOI that releases on the first Q to fall).
+* The UP/DN overlap (the reset pulse) is y fall + ua rise + cb fall + c rise + x fall + y rise, plus the
+* output stages' rise/fall difference: about 7 gate delays of real transistors, no added delay line.
+* cb's series nFET pair at L = 0.18 um is the trim: an nFET stack's delay grows when hot, while the
+* flop's y rise and the pFET-driven edges grow when cold at ss and 1.71 V; the two keep the overlap's
+* temperature swing small. Bench pfd, reset_ps: tt 209, ss_cold 254, ss_hot 280.5, ff_cold 163.5,
+* ff_hot 188 (docs/failures/pfd-ss-cold-clear-release.md).
+* Memory clear (scratch transient, div edge while ref is low): the pv pulse is 332 ps wide at ss_cold and
+* 194 ps at ff_hot; y of mu crosses 0.8 V 222 ps and 140 ps before it ends (49 and 58 ps with L = 0.8).
+*
+* Dynamic nodes: x and y of each flop are held by charge for at most one clock phase, then driven
+* again. cb floats high for as long as only one flop is set (us when saturated); it stays at 1.87 V or more over 2 us at
+* ff_hot with div stopped (scratch transient): its pFET side leaks more than its nFET pair. y floating low
+* creeps up to 0.26 V over a 10 ns low phase at ff_hot (same run), far from the 0.9 V threshold
+* of the next inverter. With a reference that stops, the flops lose their state after several us; the
+* pump is held at tristate within one reference period of a stop (architecture), so this is harmless.
 *
 * Ports: vddd vss ref div rst up upb dn dnb. Inputs full rail; rst active high.
-* Outputs: up/upb and dn/dnb, complementary pairs with matched delay: the true output goes through two
-* inverters, the complement through an always-on transmission gate and one inverter.
-* Each output is sized for the pump's 6 units x 2 switch gates (about 25 fF) plus 5 fF wire.
+* Outputs: up/upb and dn/dnb, complementary pairs with matched delay: after ua = !yu (= qu), the true
+* output goes through two inverters, the complement through an always-on transmission gate and one
+* inverter. Each output drives the pump's 6 units x 2 switch gates (about 25 fF) plus 5 fF of wire.
 *
-* Devices: kit sky130_fd_sc_hd__dfrtp_1 for the four flops (28 transistors each), kit 1.8 V FETs
-* elsewhere. Diffusion 0.29 um each side: ad = as = W*0.29, pd = ps = 2*(W+0.29) (um, um^2).
-* Transistor count: 4 x 28 (flops) + 64 (own) = 176.
+* Devices: kit 1.8 V FETs only. Diffusion 0.29 um each side: ad = as = W*0.29, pd = ps = 2*(W+0.29)
+* (um, um^2). Transistor count: 8 input buffers + 2 x 10 main flops + 2 x 10 memories (with their
+* output inverter) + 6 reset C-element and driver + 2 x 6 edge pulses + 2 x 10 outputs = 86.
 
 .subckt pll_pfd vddd vss ref div rst up upb dn dnb
 
 * ---- input buffers: restore the incoming edges and isolate the source from the flops' clock pins
-* first inverter small (its gate is the block's input capacitance), second one drives 2 flops + pulse gen
 xrb1n rb  ref vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: light load on the ref line
 xrb1p rb  ref vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility, balanced threshold
-xri1n ri  rb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 2 flop clocks + pulse chain (~8 fF)
+xri1n ri  rb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 2 flop clocks (~4 fF + wire)
 xri1p ri  rb  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n, sharp clock edge
 xdb1n db  div vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as ref path (matched delay)
 xdb1p db  div vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as ref path
 xdi1n di  db  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as ref path
 xdi1p di  db  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as ref path
-cw_ri ri vss 2f $ estimated wire load: clock net to two flops and the pulse chain
-cw_di di vss 2f $ estimated wire load: clock net to two flops and the pulse chain
+cw_ri ri vss 2f $ estimated wire load: clock net to two flops
+cw_di di vss 2f $ estimated wire load: clock net to two flops
 
-* ---- the four flops (kit cells)
-xfu ri  mdb rsud vss vss vddd vddd qu sky130_fd_sc_hd__dfrtp_1
-xfd di  mub rsud vss vss vddd vddd qd sky130_fd_sc_hd__dfrtp_1
-xmu ri  qu  rsmu vss vss vddd vddd mu sky130_fd_sc_hd__dfrtp_1
-xmd di  qd  rsmd vss vss vddd vddd md sky130_fd_sc_hd__dfrtp_1
+* ---- UP flop qu: clk ri, cleared by c, md or rst
+xqu1p xu1 ri  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge: has a whole low phase, minimum
+xqu2p xu2 c   xu1  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series: no precharge while cleared (no contention)
+xqu3p xu3 md  xu2  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series, as above
+xqu4p xu  rst xu3  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series, as above
+xqu1n xu  c   vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clear by reset: fast, x is empty long before c releases
+xqu2n xu  md  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold cleared by the DN memory: static, minimum
+xqu3n xu  rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst is static: minimum
+xqu5p yu  xu  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ y rise on clear: 4x min, part of the overlap; drives ~6 fF (ua inverter, mu clear)
+xqu4n yu  ri  su   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ set on clk edge: 2-stack, 3x min for a sharp y fall
+xqu5n su  xu  vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 2-stack, as above
+cw_yu yu vss 1f $ estimated wire load: y to outputs, C-element and memory
 
-* ---- memory complements for the main flops' D inputs
-xmubn mub mu vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one D pin, not timing critical
-xmubp mub mu vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmdbn mdb md vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmdbp mdb md vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* ---- DN flop qd: clk di, cleared by c, mu or rst (same sizes as qu)
+xqd1p xd1 di  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xqd2p xd2 c   xd1  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series
+xqd3p xd3 mu  xd2  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series
+xqd4p xd  rst xd3  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series
+xqd1n xd  c   vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clear by reset: fast
+xqd2n xd  mu  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold cleared by the UP memory
+xqd3n xd  rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst static
+xqd5p yd  xd  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ y rise on clear
+xqd4n yd  di  sd   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ set on clk edge, 2-stack
+xqd5n sd  xd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 2-stack
+cw_yd yd vss 1f $ estimated wire load
 
-* ---- reset path of the tri-state PFD: rsud = !( (qu & qd) | rst ), NAND -> INV -> NOR
-* The path delay plus the flops' clear time sets the UP/DN overlap (reset pulse) to 150-300 ps;
-* the inverter uses L = 0.5 um as the real delay element that sets it.
-xn1a nb1 qu vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair: 2x to match the single pull-up
-xn1b nb  qd nb1  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-xp1a nb  qu vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
-xp1b nb  qd vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
-xbd1n bd nb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: the reset delay element
-xbd1p bd nb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long L: the reset delay element
-* rsud NOR(bd, rst): drives two RESET_B pins
-xn2a rsud bd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls RESET_B low fast: clears both flops
-xn2b rsud rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst is static: minimum
-xp2a rs1  rst vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up: 2x
-xp2b rsud bd  rs1  vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up: 2x, releases reset
-cw_rsud rsud vss 1f $ estimated wire load: reset net to two flops
+* ---- reset: cb = C-element(ua, da), c = !cb (see the header): falls when both flops are set, and
+* rises only when both are cleared again.
+xc1n cb  ua  kc2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.18: trims the overlap to ~209 ps at tt, hot-slow against the cold-slow rest
+xc2n kc2 da  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+xc1p kc1 ua  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release once both flops are clear: prompt
+xc2p cb  da  kc1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+xc3n c   cb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clear of two flops (~5 fF)
+xc3p c   cb  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n, fast rise
+cw_c c vss 1f $ estimated wire load: reset net to two flops
 
-* ---- clear pulse for mu on each div rising edge: pd = NOR(db, e2), e2 = di delayed by two inverters
-* pulse width ~ db fall to e2 rise; e1 long L so that the pulse outlasts the flop's clear time
-xe1n e1 di vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: sets pulse width
-xe1p e1 di vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long L: sets pulse width
-xe2n e2 e1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xe2p e2 e1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xpd1n pdv db vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
-xpd2n pdv e2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
-xpd1p pd1 db vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-xpd2p pdv e2 pd1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-* rsmu = NOR(pdv, rst)
-xm1n rsmu pdv vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one RESET_B pin
-xm2n rsmu rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst static
-xm1p rm1  rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-xm2p rsmu pdv rm1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
+* ---- edge pulses: pv high for a few gate delays after each div rising edge (clears mu),
+* pr after each ref rising edge (clears md). pv = NOR(db, ev), ev = db inverted through a slow inverter.
+xev1n ev  db  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falls fast on div fall (pulse has ended by then)
+xev1p ev  db  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1.2, slow rise: pulse 194-332 ps, clears the memory with >= 140 ps to spare
+xpv1n pv  db  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xpv2n pv  ev  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xpv1p kv1 db  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
+xpv2p pv  ev  kv1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
+xer1n er  rb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of ev
+xer1p er  rb  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1.2: pulse width, as ev
+xpr1n pr  rb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xpr2n pr  er  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xpr1p kr1 rb  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
+xpr2p pr  er  kr1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
 
-* ---- clear pulse for md on each ref rising edge (mirror of the above)
-xf1n f1 ri vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: sets pulse width
-xf1p f1 ri vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long L: sets pulse width
-xf2n f2 f1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xf2p f2 f1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xpr1n prf rb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
-xpr2n prf f2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
-xpr1p pr1 rb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-xpr2p prf f2 pr1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-* rsmd = NOR(prf, rst)
-xk1n rsmd prf vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one RESET_B pin
-xk2n rsmd rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst static
-xk1p rk1  rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
-xk2p rsmd prf rk1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-up 2x
+* ---- UP memory mu: clk ri, held cleared by yu (qu = 0), cleared by pv
+xmu1p xm1 ri  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xmu2p xm2 yu  xm1  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series: no precharge while cleared
+xmu3p xmu pv  xm2  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series, as above
+xmu1n xmu yu  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held cleared while qu = 0
+xmu2n xmu pv  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared by the div edge pulse
+xmu4p ymu xmu vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ y rise on clear: one inverter load
+xmu3n ymu ri  smu  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set on clk edge, 2-stack
+xmu4n smu xmu vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2-stack
+xmu5n mu  ymu vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mu for qd's clear: two gates, minimum
+xmu5p mu  ymu vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 
-* ---- output stages, UP side: up = qu through two inverters, upb = !qu through transmission gate + inverter
-xua1n ua qu vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pre-driver: fan-out ~5 into the driver
-xua1p ua qu vddd vddd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x n
-xtun  ut vddd qu vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate: delay equal to the pre-driver
-xtup  ut vss  qu vddd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate
-xuon up  ua vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 fF load, ~60 ps edges
-xuop up  ua vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x n
-xubn upb ut vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as up driver
-xubp upb ut vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as up driver
+* ---- DN memory md: clk di, held cleared by yd (qd = 0), cleared by pr (same sizes as mu)
+xmd1p xn1 di  vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xmd2p xn2 yd  xn1  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series
+xmd3p xmd pr  xn2  vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series
+xmd1n xmd yd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held cleared while qd = 0
+xmd2n xmd pr  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared by the ref edge pulse
+xmd4p ymd xmd vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ y rise on clear
+xmd3n ymd di  smd  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set on clk edge, 2-stack
+xmd4n smd xmd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2-stack
+xmd5n md  ymd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ md for qu's clear, minimum
+xmd5p md  ymd vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+
+* ---- output stages: a = !y (= Q), then the true output through two inverters and the complement
+* through an always-on transmission gate and one inverter (matched delay)
+xuu1n ua yu vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ qu = !yu: light load on the flop's y node
+xuu1p ua yu vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n; drives ~10 fF (next inverter, pass gate, C-element)
+xuu2n upd ua vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver: fan-out ~2 into the driver
+xuu2p upd ua vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+xtun  ut vddd ua vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass gate: delay equal to the pre-driver
+xtup  ut vss  ua vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass gate
+xou1n up  upd vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF load: wide so that the output's rise/fall difference moves little with corner
+xou1p up  upd vddd vddd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n
+xou2n upb ut vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the up driver
+xou2p upb ut vddd vddd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the up driver
 
 * ---- output stages, DN side (same sizes)
-xda1n da qd vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pre-driver
-xda1p da qd vddd vddd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x n
-xtdn  dt vddd qd vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate
-xtdp  dt vss  qd vddd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate
-xdon dn  da vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 fF load
-xdop dn  da vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x n
-xdbn dnb dt vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as dn driver
-xdbp dnb dt vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as dn driver
+xud1n da yd vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ qd = !yd: light load on the flop's y node
+xud1p da yd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n; drives ~10 fF (next inverter, pass gate, C-element)
+xud2n dnd da vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver: fan-out ~2 into the driver
+xud2p dnd da vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+xtdn  dt vddd da vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass gate: delay equal to the pre-driver
+xtdp  dt vss  da vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass gate
+xod1n dn  dnd vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF load: wide so that the output's rise/fall difference moves little with corner
+xod1p dn  dnd vddd vddd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n
+xod2n dnb dt vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the dn driver
+xod2p dnb dt vddd vddd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the dn driver
 .ends pll_pfd

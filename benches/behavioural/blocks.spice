@@ -8,6 +8,10 @@
 * Logic threshold of every behavioural input: vdd/2.
 
 .param beh_f0=1.2e9 beh_v0=0.9 beh_kv=300e6 beh_n=24
+* The behavioural ring also drives its phase (in cycles) onto the global node beh_phase, from which the
+* behavioural divider forms div directly: no edge is quantised to a time step, so the settling run can
+* take long steps between the detector's pulses. The behavioural divider needs the behavioural ring.
+.global beh_phase
 
 * ---- bias: one ideal 10 uA sink per output while en is high
 .subckt pll_bias vdda vss en ib_cp ib_ring ib_div ib_pfd
@@ -46,13 +50,13 @@ blo vlo vss v = {vdd}*(v(vctrl,vss) < 0.5)
 bhi vhi vss v = {vdd}*(v(vctrl,vss) > {vdd - 0.5})
 .ends pll_cp
 
-* ---- loop filter: ideal R and C with the first-cut values of the architecture's loop budget.
+* ---- loop filter: ideal R and C with the values that circuits/pll_lf.spice builds at typical.
 .subckt pll_lf cp vco vss
 * c2-node: n2
-c1 cp vss 4.9p
-r2 cp n2 4.0k
-c2 n2 vss 72p
-r3 cp vco 20k
+c1 cp vss 5.88p
+r2 cp n2 3.28k
+c2 n2 vss 87.3p
+r3 cp vco 16.4k
 c3 vco vss 0.49p
 .ends pll_lf
 
@@ -63,20 +67,17 @@ c3 vco vss 0.49p
 bf vss ph i = (v(en,vss) > {vdd/2}) * max({beh_f0} + {beh_kv}*(v(vctrl,vss) - {beh_v0}), 1e6) * 1e-12
 cph ph vss 1e-12
 .ic v(ph)=0
+bphase beh_phase 0 v = v(ph,vss)
 bck ck vss v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*v(ph,vss))))
 bp1 ph1 vss v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*(v(ph,vss) - 1/6))))
 bp2 ph2 vss v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*(v(ph,vss) - 1/3))))
 rib vdda ib 60k
 .ends pll_ring
 
-* ---- divider: an XSPICE frequency divider by beh_n; rstn and the p pins are not read.
+* ---- divider: div rises each time the ring's phase passes a multiple of beh_n cycles, with about
+* 100 ps edges (tanh of a sine of the divided phase); rstn and the p pins are not read.
 .subckt pll_div vddd vss ck p0 p1 rstn div
-.model beh_adc2 adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01})
-.model beh_dac2 dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
-.model beh_fdiv d_fdiv(div_factor={beh_n} high_cycles={beh_n/2} i_count=0 rise_delay=10p fall_delay=10p)
-ain [ck] [dck] beh_adc2
-adiv dck ddiv beh_fdiv
-aout [ddiv] [div] beh_dac2
+bdiv div vss v = {vdd}*0.5*(1 + tanh(30*sin(2*pi*v(beh_phase)/{beh_n})))
 .ends pll_div
 
 * ---- clock gate: ck AND en, no synchroniser (the behavioural loop never toggles en while running).

@@ -1,0 +1,19 @@
+# bias: output current noise far above 1e-16 /Hz at 1 MHz (not met)
+
+**What failed.** The bias bench's .noise (ib_cp into a noiseless 1 kohm sense at 0.45 V) gives
+S_I/I^2 at 1 MHz of 10^-12.78 = 1.7e-13 /Hz at tt (ib_div: 6.2e-13 /Hz), against the target 1e-16 /Hz.
+The spectrum is nearly flat from 100 kHz to 10 MHz (white). Integrated over 1 kHz-100 MHz at tt, the largest
+contributors are the thermal (id) noise of the output device itself and of its mirror diode, then M1 and the
+lvt PMOS mirrors; each stage of the chain (core, PMOS copy, NMOS diode, output) adds its own.
+
+**Cause.** The target is below the thermal floor of any MOS mirror at 10 uA. For a device of transconductance
+efficiency gm/I, S_I/I^2 >= 4kT * gamma * (gm/I) / I; at I = 10 uA and 300 K that is 1.1e-15 * gm/I, so 1e-16
+needs gm/I below 0.1 /V (an overdrive of about 20 V). Source degeneration helps only down to about
+4kT/(I * V_R): 1e-16 needs V_R = 16 V. The pin headroom (0.26 V at ss, 1.71 V, -40 C with the pfet_01v8
+consumer diode) forces a low overdrive, i.e. a high gm/I (estimated 15-20 /V for the 16/8 um output device).
+
+**Fix.** None in this first cut. What can still be gained: a consumer diode of pfet_01v8_lvt gives about 0.5 V
+more headroom, which allows 0.3-0.4 V of degeneration or a W/L of 0.5 in the output mirror (about 5x lower
+S_I/I^2); the rest has to come from the consumer's own low-pass (the ring's band mirror filtered to 50 kHz,
+as planned in the architecture). The jitter budget line for bias noise should be recomputed from the
+measured 1.7e-13 /Hz.

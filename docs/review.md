@@ -1,0 +1,30 @@
+# jampll design review table
+
+Findings of the plan's design review (the jampll design review of the architecture, findings R1 to R9)
+and of the second review of the plan (cases S1 to S3), each with its status in this tree and the run
+that shows it closed or will show it. "Open" means the part or its test is not built yet; every open
+item also stands in `signoff/pending`.
+
+## First review (R1 to R9)
+
+| finding | subject | status | run that shows it closed |
+|---|---|---|---|
+| R1 | band search ends one band low; CHECK rejects it | open: the controller and the model are not built | `model` bench (cal_fail count over ring curves shifted by one band step, every ratio and corner) and a cocotb case; the ring bench already prints `overlap_min_pct` for the design overlap of 45 % |
+| R2 | ref and div edges coincide in lock; reaction to reference loss ran on the lost reference | open: the controller is not built. The detector's `rst` input that clears its memory is built (`pll_pfd`) | `logic` bench: steady lock of 10,000 cycles with div skew swept +-300 ps; reference stop at each skew (ref_loss_cycles); stop inside CLOSE |
+| R3 | the ring outruns the divider | partly built: TSPC ÷2 and first 2/3 cell on lvt devices; `benches/div.sp` sweeps the divider's input frequency | the `div` command bench (ring + divider decks) printing count_errors and f_max_ghz beside f_top_ghz at every corner; not built yet |
+| R4 | nothing returned to the band search | partly built: the pump's window comparators (vlo, vhi) exist | cocotb cases 24 → 16, 16 → 24, drift, vctrl held at a rail (controller and model not built) |
+| R5 | the gate's enable came unsynchronised into the ck domain | built: two-flop synchroniser on ck's falling edge inside `pll_gate`, and the ring stops with ck low | `gate` bench (en swept across a whole ck period at every corner); the ring + gate + buffer deck that drops both enables at 20 phases is not built yet |
+| R6 | bias noise drives the ring's frequency | partly built: band units always on and steered, their mirror gate low-passed, with a start-up bypass (`byp`) | the ring deck's `bias_sens` and the `jitter` bench (not built) |
+| R7 | constant-gm temperature swing | built in `pll_bias` (a V_GS/R branch on the pump and ring currents); see its bench for the measured flatness | `bias` bench (current at -40, 27, 125 °C); the model's bw and pm at all five corners (not built); ring coverage on the extracted ring (not built) |
+| R8 | the whole transistor loop's cost | measured: `make loop-cost` (seconds per simulated µs at tt) and the loop bench's `loop_wall_s`; the two-run form's settling run is built into `benches/pll.py` and sets the transistor run's length | `make loop-cost`, `loop` bench |
+| R9 | first count began before vctrl reached vmid; start-up times typed in | partly built: the pump's preset driver (≥ 0.3 mA) and the pump bench's `preset_settle_ns` with the real filter; the bias bench prints `startup_us` | the model's cold start printing its parts (not built) |
+
+## Second review of the plan (S1 to S3)
+
+Each case was read against the plan and held for it.
+
+| case | subject | status | run that shows it closed |
+|---|---|---|---|
+| S1 | The band-current filter (50 kHz, about 3.2 µs) had no bypass control and no bench timed the ring's start-up, so a search could count a ring that is still speeding up. | Built in part: `pll_ring` has a `byp` input that shorts the filter's resistor while it is high; the controller is to hold `byp` through BIAS and release it at BIAS's end. Not built: the ring deck that times the frequency's settling from bias_en with the release included, and the use of that time in the model and the controller's wait. | a ring start-up deck (bias + ring from `en`, byp released) printing the settling time; the model's cold start and the RTL's BIAS wait reading it |
+| S2 | When the reference returns, `refloss` can release its overrides one or two div cycles after the first edge, while `seq` is still in LOCKED, so the gate passes an unlocked clock. | Rule for the controller (not built): `refloss` latches its overrides of hold, gate_en and lock until `seq` has entered CLOSE and acknowledges; the output stays closed from loss to relock. | logic bench case: gate_en low at every cycle from loss to relock |
+| S3 | The clock gate had no reset, so flops that power up holding 1 pass one or two start-up pulses when the ring first starts. | Built: `pll_gate` has `rstn` (wired to ring_en in `jampll_core`) that clears both synchroniser flops and the latch while the ring is stopped. | `gate` bench case (d): flops and latch started at 1, rstn low, ck stopped; no output pulse until en is raised and synchronised |
