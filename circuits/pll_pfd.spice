@@ -30,7 +30,7 @@
 * output stages' rise/fall difference: about 7 gate delays of real transistors, no added delay line.
 * cb's series nFET pair at L = 0.18 um is the trim: an nFET stack's delay grows when hot, while the
 * flop's y rise and the pFET-driven edges grow when cold at ss and 1.71 V; the two keep the overlap's
-* temperature swing small. Bench pfd, reset_ps: tt 209, ss_cold 254, ss_hot 280.5, ff_cold 163.5,
+* temperature swing small. Bench pfd, reset_ps: tt 208.5, ss_cold 254.5, ss_hot 281.5, ff_cold 164,
 * ff_hot 188 (docs/failures/pfd-ss-cold-clear-release.md).
 * Memory clear (scratch transient, div edge while ref is low): the pv pulse is 332 ps wide at ss_cold and
 * 194 ps at ff_hot; y of mu crosses 0.8 V 222 ps and 140 ps before it ends (49 and 58 ps with L = 0.8).
@@ -93,7 +93,7 @@ cw_yd yd vss 1f $ estimated wire load
 
 * ---- reset: cb = C-element(ua, da), c = !cb (see the header): falls when both flops are set, and
 * rises only when both are cleared again.
-xc1n cb  ua  kc2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.18: trims the overlap to ~209 ps at tt, hot-slow against the cold-slow rest
+xc1n cb  ua  kc2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.18: trims the overlap to ~208 ps at tt, hot-slow against the cold-slow rest
 xc2n kc2 da  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
 xc1p kc1 ua  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release once both flops are clear: prompt
 xc2p cb  da  kc1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above

@@ -20,5 +20,5 @@ cannot be too short at any corner. The overlap is about 7 gate delays; a nFET pa
 C-element (slower when hot) offsets the cold-slow rest, and 2.0/4.0 um output drivers keep the outputs'
 rise/fall difference from moving the width. Block: 86 transistors (first cut 178).
 Bench `pfd` through signoff, one corner at a time (signoff sim build/dev/pfd2.toml pfd --corner C):
-reset_ps tt 209, ss_cold 254, ss_hot 280.5, ff_cold 163.5, ff_hot 188; wrong_sign_cycles 0, dead_ps 0
-and gain_err_pct 0.53-0.90 at all five corners; 71-104 s of wall time a corner.
+reset_ps tt 208.5, ss_cold 254.5, ss_hot 281.5, ff_cold 164, ff_hot 188; wrong_sign_cycles 0, dead_ps 0
+and gain_err_pct 0.55-0.86 at all five corners; 79-104 s of wall time a corner.
