@@ -190,3 +190,33 @@ def pick_band(points, f_target, v_low, v_high):
     if best is None:
         raise MeasureError(f"no band reaches {f_target} GHz inside {v_low} .. {v_high} V")
     return best
+
+
+def spur_dbc(t, v, f_carrier, f_offset, t0, t1):
+    """Largest sideband at f_carrier +- f_offset relative to the carrier (dBc), from the spectrum of v
+    over [t0, t1].
+
+    The window must hold a whole number of carrier and offset periods (the settled loop's last
+    reference cycles do), so that both tones fall on exact bins and a plain rectangular window
+    leaks nothing. v is resampled on a uniform grid of 64 points per carrier period.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"spur window {t0:.3e} .. {t1:.3e} s lies outside the run {t[0]:.3e} .. {t[-1]:.3e} s")
+    span = t1 - t0
+    cycles_c, cycles_o = span * f_carrier, span * f_offset
+    if abs(cycles_c - round(cycles_c)) > 1e-3 or abs(cycles_o - round(cycles_o)) > 1e-3 or round(cycles_o) < 1:
+        raise MeasureError(f"the spur window of {span:.4e} s holds {cycles_c:.3f} carrier and {cycles_o:.3f} "
+                           "offset periods; both must be whole")
+    n = int(round(cycles_c)) * 64
+    grid = t0 + span * np.arange(n) / n
+    x = np.interp(grid, t, v)
+    spectrum = np.abs(np.fft.rfft(x - x.mean()))
+    k_c, k_o = int(round(cycles_c)), int(round(cycles_o))
+    if k_c + k_o >= spectrum.size or k_c - k_o <= 0:
+        raise MeasureError("the sidebands fall outside the spectrum")
+    carrier = spectrum[k_c]
+    if carrier <= 0:
+        raise MeasureError("no carrier in the window")
+    side = max(spectrum[k_c + k_o], spectrum[k_c - k_o])
+    return 20 * np.log10(max(side, 1e-300) / carrier)

@@ -25,8 +25,10 @@ rb1 b1s b1 100
 rb2 b2s b2 100
 rbyp byps byp 100
 ren ens en 100
-* pll_bias's 10 uA sink (bench stand-in until pll_bias is wired)
-ibias ib 0 dc 10u
+* the ring's bias current comes from pll_bias itself (its ib_ring output), so that the curves are those
+* of the loop at this corner; pll_bias runs from its own source so that power_mw is the ring's alone
+vddb vddb 0 {vdd}
+xbias vddb 0 vddb vddb ib vddb vddb pll_bias
 * vctrl comes from the loop filter's R3/C3, a low impedance at these frequencies: a source
 vvc vctrl 0 0.9
 xr vdda 0 en vctrl b0 b1 b2 ib ck ph1 ph2 byp pll_ring

@@ -32,9 +32,9 @@ xnnb  nb  nb  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.
 
 * ---------------- ratio bits: group gate nodes pga/pgb/pgc (PFET) and nga/ngb/ngc (NFET)
 xip0p p0b p0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ static inverter, minimum-ish
-xip0n p0b p0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
-xip1p p1b p1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xip1n p1b p1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xip0n p0b p0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ static inverter, minimum-ish, half the PFET W
+xip1p p1b p1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ static inverter, minimum-ish
+xip1n p1b p1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ static inverter, minimum-ish, half the PFET W
 * group B (p0): pass the bias when p0 high, else clamp the gate to the rail (source off)
 xpgb  ib  p0b  pgb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass gate (PFET half), carries no DC current
 xpgbn ib  p0   pgb vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ NFET half: ib sits ~1 V below vdda, too low for the PFET alone at ss_cold
@@ -43,36 +43,36 @@ xngb  nb  p0   ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29
 xngbp nb  p0b  ngb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ PFET half
 xndb  ngb p0b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}    $ clamp to vss when disabled
 * group C (p1)
-xpgc  ib  p1b  pgc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xpgcn ib  p1   pgc vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xpuc  pgc p1   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xngc  nb  p1   ngc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xngcp nb  p1b  ngc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xpgc  ib  p1b  pgc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass gate (PFET half), as group B; carries no DC current
+xpgcn ib  p1   pgc vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ NFET half, as group B: ib too low for the PFET alone at ss_cold
+xpuc  pgc p1   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ clamp to vdda when disabled; minimum size, logic only
+xngc  nb  p1   ngc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ pass gate (NFET half), as group B
+xngcp nb  p1b  ngc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ PFET half, as group B
+xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ clamp to vss when disabled; minimum size, logic only
 
 * ---------------- switch drive: hold folded into one NAND2 and one NOR2 each side
-xihp  holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xihn  holdb hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xihp  holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ hold inverter, static, minimum-ish
+xihn  holdb hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ hold inverter, static, minimum-ish, half the PFET W
 * su_o = NAND(up, holdb): gate of the UP output PFETs (low = UP into vctrl)
 xa1p su_o up    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ NAND2 pull-up, ~60 ps into ~25 fF of switch gates
-xa2p su_o holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xa2p su_o holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, same as xa1p
 xa1n su_o up    sa1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ series pair, 2x an inverter's NFET
-xa2n sa1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xa2n sa1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
 * su_d = NOR(upb, hold): gate of the UP dummy PFETs (low = UP into dmy)
 xb1p sb1  upb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}  $ NOR2 series pull-up, 2x
-xb2p su_d hold  sb1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-xb1n su_d upb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
-xb2n su_d hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+xb2p su_d hold  sb1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x
+xb1n su_d upb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
+xb2n su_d hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
 * sd_o = NOR(dnb, hold): gate of the DN output NFETs (high = DN from vctrl)
-xc1p sc1  dnb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-xc2p sd_o hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-xc1n sd_o dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
-xc2n sd_o hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}
+xc1p sc1  dnb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x (as su_d)
+xc2p sd_o hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x (as su_d)
+xc1n sd_o dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
+xc2n sd_o hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
 * sd_d = NAND(dn, holdb): gate of the DN dummy NFETs (high = DN from dmy)
-xd1p sd_d dn    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
-xd2p sd_d holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
-xd1n sd_d dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
-xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+xd1p sd_d dn    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, ~60 ps into ~25 fF of switch gates (as su_o)
+xd2p sd_d holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, same as xd1p
+xd1n sd_d dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
+xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
 
 * ---------------- UP sources (PFET, 4 fingers a unit) and their steering pairs
 xsua sua ib  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=16 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ group A: 4 units x 4 fingers = 160 uA
@@ -81,31 +81,31 @@ xsuc suc pgc vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=8  ad={20*0.29} as={20
 * steering PFETs: 4 um a unit (W/L 27) so the drop stays under 0.1 V at vctrl = vdd - 0.45
 xoua vctrl su_o sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to vctrl
 xdua dmy   su_d sua vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ A to dummy
-xoub vctrl su_o sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xdub dmy   su_d sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xouc vctrl su_o suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xduc dmy   su_d suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xoub vctrl su_o sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ B to vctrl: m = 1 unit of 4 um
+xdub dmy   su_d sub vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ B to dummy: m = 1 unit of 4 um
+xouc vctrl su_o suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ C to vctrl: m = 2 units of 4 um
+xduc dmy   su_d suc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ C to dummy: m = 2 units of 4 um
 
 * ---------------- DN sinks (NFET, 4 fingers a unit) and their steering pairs
 xsda sda nb  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group A: 160 uA
 xsdb sdb ngb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4  ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group B: 40 uA (p0)
 xsdc sdc ngc vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8  ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ group C: 80 uA (p1)
 * steering NFETs: 2 um a unit (mobility ~2.5x the PFET's)
-xoda vctrl sd_o sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xdda dmy   sd_d sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xodb vctrl sd_o sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xddb dmy   sd_d sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xodc vctrl sd_o sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xddc dmy   sd_d sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xoda vctrl sd_o sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ A to vctrl: m = 4 units of 2 um
+xdda dmy   sd_d sda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ A to dummy: m = 4 units of 2 um
+xodb vctrl sd_o sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ B to vctrl: m = 1 unit of 2 um
+xddb dmy   sd_d sdb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ B to dummy: m = 1 unit of 2 um
+xodc vctrl sd_o sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ C to vctrl: m = 2 units of 2 um
+xddc dmy   sd_d sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ C to dummy: m = 2 units of 2 um
 
 * ---------------- dummy buffer: two-stage op-amp in unity gain, dmy follows vctrl
 * stage 1: lvt NFET pair (low common-mode limit, reaches vctrl = 0.45 V), lvt PFET mirror load;
-* stage 2: lvt PFET common source (a 16x copy of the mirror, so no systematic offset) over a 160 uA NFET sink.
+* stage 2: lvt PFET common source (32 copies of the 5 uA mirror load, 160 uA, so no systematic offset) over a 160 uA NFET sink.
 xbt   bt  nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}          $ tail 10 uA (one finger)
 xb1   bd  dmy  bt  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ pair: wide for weak inversion, small Vgs
-xb2   bx  vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+xb2   bx  vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ pair: same as xb1 for matching
 xb3   bd  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ mirror diode 5 uA
-xb4   bx  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xb4   bx  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ mirror load: same as xb3 for matching, 5 uA
 xbo   dmy bx   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=32 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 32 x 5 uA = 160 uA at balance, sources mA when bx falls
 xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 160 uA sink: holds dmy while DN alone is on (UP current into dmy) up to 160 uA; P = 5, 6 then lean on xcd for short pulses
 xcc   bx  dmy  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1                                                                     $ Miller cap 0.21 pF (2 fF/um^2 x 10.15^2)
@@ -118,18 +118,18 @@ xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                     
 * the first cut, sat near mid-rail with V_GS ~ V_T at ss_cold and stretched the settling; see
 * docs/failures/pump-preset-tgate.md.)
 xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ drives ~0.3 pF of switch gates
-xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ preset inverter NFET, half the PFET W
 xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
 xpt2  ua presetb ta   vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm; V_SD ~ 0 when released
 xnb1  tb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
-xnb2  ub preset  tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
-xrtop ua vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm: (2000-221)*1.409/325-0.247 um
-xrbot vctrl ub vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ 2 kohm
+xnb2  ub preset  tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ ~40 ohm, as xnb1; V_DS ~ 0 when released
+xrtop ua vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm: 325 ohm/sq x (8.4+0.247)/1.409 + 221 ohm heads
+xrbot vctrl ub vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm, as xrtop (equal halves set vdd/2)
 * park switches (transmission gates, on while preset is low; they carry only leakage)
-xkan  ta presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xkap  ta preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xkan  ta presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkap  ta preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 
 * ---------------- window comparators, thresholds from a ladder 100k : 160k : 100k (5 uA)
 xrl1 vdda vrh vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
@@ -137,26 +137,26 @@ xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=160   $ ~160 kohm
 xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
 * vlo: PFET pair (common mode near 0.5 V), NFET mirror load, NFET gain stage, inverter
 xlt   lt  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ tail 10 uA
-xl1   ld  vrl  lt  vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xl2   lx  vctrl lt vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xl3   ld  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xl4   lx  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xl1   ld  vrl  lt  vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ input pair, 5 uA a side; L = 0.5 um for matching over minimum
+xl2   lx  vctrl lt vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ input pair, same as xl1 for matching
+xl3   ld  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ NFET mirror load, 5 uA; L = 1 um for matching
+xl4   lx  ld   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ NFET mirror load, same as xl3
 xl5   ly  lx   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}      $ lx high (vrl > vctrl) -> ly low
 xl6   ly  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}  $ 5 uA load (half a finger)
-xl7   vlo ly   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xl8   vlo ly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xl7   vlo ly   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ output inverter, minimum-ish
+xl8   vlo ly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ output inverter, minimum-ish, half the PFET W
 * vhi: NFET pair (common mode near 1.3 V), PFET mirror load, PFET gain stage, inverter
 xht   ht  nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ tail 10 uA
-xh1   hd  vrh  ht  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xh2   hx  vctrl ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xh3   hd  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xh4   hx  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xh1   hd  vrh  ht  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ input pair, 5 uA a side; L = 0.5 um for matching over minimum
+xh2   hx  vctrl ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ input pair, same as xh1 for matching
+xh3   hd  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ PFET mirror load, 5 uA; L = 1 um for matching
+xh4   hx  hd   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ PFET mirror load, same as xh3
 xh5   hy  hx   vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ hx low (vctrl > vrh) -> hy high
 xh6   hy  nb   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}  $ 5 uA load
-xh7   hyb hy   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xh8   hyb hy   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
-xh9   vhi hyb  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xh10  vhi hyb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xh7   hyb hy   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ inverter, minimum-ish
+xh8   hyb hy   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ inverter, minimum-ish, half the PFET W
+xh9   vhi hyb  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ output inverter, minimum-ish
+xh10  vhi hyb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ output inverter, minimum-ish, half the PFET W
 
 * ---------------- estimated wire loads
 cw_vctrl vctrl vss 20f   $ estimated wire load: pump output bus across 7 units and the preset gate

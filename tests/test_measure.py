@@ -149,3 +149,35 @@ def test_curve_missing_or_garbled():
         measure.parse_curve("f_low_ghz = 0.5\n")
     with pytest.raises(measure.MeasureError, match="unparsed"):
         measure.parse_curve("curve band x vctrl 0.9 f_ghz 1.2\n")
+
+
+def _window():
+    t = np.linspace(0, 600e-9, 600001)
+    return t, 100e-9, 500e-9  # 400 ns: 480 carrier and 20 reference periods
+
+
+def test_spur_of_phase_modulation_known_answer():
+    t, t0, t1 = _window()
+    beta = 0.02  # narrow-band PM: each sideband beta/2 of the carrier -> 20 log10(0.01) = -40 dBc
+    v = np.cos(2 * np.pi * 1.2e9 * t + beta * np.sin(2 * np.pi * 50e6 * t))
+    assert measure.spur_dbc(t, v, 1.2e9, 50e6, t0, t1) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_picks_the_larger_sideband_in_both_orders():
+    t, t0, t1 = _window()
+    wc, wr = 2 * np.pi * 1.2e9, 2 * np.pi * 50e6
+    upper = np.cos(wc * t) + 0.03 * np.cos((wc + wr) * t) + 0.001 * np.cos((wc - wr) * t)
+    lower = np.cos(wc * t) + 0.001 * np.cos((wc + wr) * t) + 0.03 * np.cos((wc - wr) * t)
+    expect = 20 * np.log10(0.03)
+    assert measure.spur_dbc(t, upper, 1.2e9, 50e6, t0, t1) == pytest.approx(expect, abs=0.05)
+    assert measure.spur_dbc(t, lower, 1.2e9, 50e6, t0, t1) == pytest.approx(expect, abs=0.05)
+
+
+def test_spur_square_wave_clean_and_window_checks():
+    t, t0, t1 = _window()
+    square = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * 1.2e9 * t)))  # a clock with smooth edges
+    assert measure.spur_dbc(t, square, 1.2e9, 50e6, t0, t1) < -80
+    with pytest.raises(measure.MeasureError, match="whole"):
+        measure.spur_dbc(t, square, 1.2e9, 50e6, t0, t1 - 3e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.spur_dbc(t, square, 1.2e9, 50e6, t0, 700e-9)
