@@ -45,7 +45,69 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet) and from simulation in ngspice with
+the kit's models at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each at
+-40 and 125 °C, resistors and capacitors at their matching corner). They were made on 2026-12-20 by
+`signoff sim signoff/jampll.toml ring pump pfd gate div --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` and
+`signoff sim signoff/jampll.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` (the same benches that
+`signoff run` judges in CI). "Worst" is the corner nearest the limit.
+
+| row (locked limits) | limit | worst figure | corner | all five corners | bench and run | from |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 0.8 GHz | 0.754 GHz | ff_cold | 0.529 … 0.754 | `ring` deck | schematic |
+| range_high | ≥ 1.2 GHz | 1.531 GHz | ss_hot | 1.531 … 2.390 | `ring` deck | schematic |
+| band_overlap | ≥ 10 % | 33.5 % | ss_hot | 33.5 … 49.2 | `ring` deck | schematic |
+| no_runt | ≥ 40 % | 48.6 % | ss_hot | 48.6 … 49.7 (start-up pulses 0 everywhere) | `gate` deck | schematic |
+| ref_loss_flag | ≤ 8 cycles | not built | | | `logic` (controller not written) | |
+| hold_tristate | ≤ 20 ns | 0.586 ns | ss_cold | 0.415 … 0.586 | `pump` deck | schematic |
+| cold_start | ≤ 15 µs | not built | | | `model` (model not written) | |
+| bandwidth_low / _high | 1 … 3.5 MHz | not built | | | `model` | |
+| phase_margin | ≥ 45° | not built | | | `model` | |
+| jitter | ≤ 12 ps | not built | | | `jitter` | |
+| lock_typical | ≤ 1 % | 0.115 % | tt | | `loop` command, whole transistor loop | schematic |
+| lock | ≤ 1 % | 0.345 % | ss_cold | 0.050 … 0.345 | `loop` command, whole transistor loop | schematic |
+| model_agreement | ≤ 20 % | not built | | | `loop` (needs the model) | |
+| ref_spur | ≤ -35 dBc | -69.8 dBc | ss_cold | -79.0 … -69.8 | `loop`, last 20 reference cycles | schematic |
+| power | ≤ 16 mW | 2.72 mW | tt | (2.24 … 3.48 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
+| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck (±5 … ±40 % offsets) | schematic |
+| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.88 GHz at ff_cold) | `div` command (ring deck, then divider deck) | schematic |
+| pump_window | ≤ 10 % | 3.19 % | ss_cold | 2.29 … 3.19 | `pump` deck | schematic |
+| logic_failures, logic_cases, reset_unknowns | | not built | | | `logic` | |
+| setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
+| static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | |
+| duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | |
+
+Rows marked "not built" are unmet and stand in `signoff/pending` with their reasons, with the parts of
+the specification not yet built (controller, model, jitter bench, ring layout, the four faults, flow,
+datasheet).
+
+The whole transistor loop (every block of `circuits/` through `jampll_core`, 100 fF on clk_out, the
+reference through 100 Ω with 100 ps edges, the controller's static levels as sources) starts from the
+band and vctrl that its own ring run gives for 1.2 GHz, with the reference 2 ns early (1.949 … 1.952 ns
+at the first compared edge), and runs for 1.5 × the settling model's time plus 22 reference cycles:
+
+| corner | band | vctrl at start | settling model | run | residual | static phase error (nominal) | spur | power | loop wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 0.938 V | 0.70 µs | 1.52 µs | 0.115 % | -57 ps | -73.2 dBc | 2.72 mW | 1680 s |
+| ss_hot | 4 | 0.780 V | 0.92 µs | 1.86 µs | 0.110 % | -43 ps | -76.3 dBc | 2.44 mW | 1820 s |
+| ss_cold | 3 | 0.881 V | 0.62 µs | 1.40 µs | 0.345 % | -134 ps | -69.8 dBc | 2.24 mW | 1564 s |
+| ff_cold | 1 | 0.854 V | 0.48 µs | 1.19 µs | 0.082 % | -46 ps | -72.1 dBc | 3.10 mW | 1446 s |
+| ff_hot | 1 | 1.145 V | 0.60 µs | 1.37 µs | 0.050 % | -39 ps | -79.0 dBc | 3.48 mW | 1487 s |
+
+Static phase error here is the mean over the last 20 cycles of one nominal run (div edge minus ref
+edge), not the stretch row's figure, which needs 20 mismatch samples. The spur is read from the
+spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is the deterministic
+ripple's spur only. Wall times are for one ngspice thread with eight such runs sharing the machine.
+
+![lock transient](docs/plots/lock_transient_loop_tt.png)
+
+`docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle and vctrl, loop bench at tt
+(above). `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt.
+`docs/swaps.md`: the lock re-run as each block was swapped from behavioural to transistors.
+Loop cost (review finding R8): `make loop-cost` measured LOOPCOST seconds of one ngspice thread per
+simulated µs of the whole loop at tt; a whole loop bench takes 33 to 39 minutes a corner (ring deck,
+settling model, pre-run, loop), over the 30 minutes at which the specification allows its two-run form;
+the loop bench still runs the whole loop at every corner, and the five start together in CI.
 
 ## Tools the project needs
 

@@ -11,13 +11,13 @@ item also stands in `signoff/pending`.
 |---|---|---|---|
 | R1 | band search ends one band low; CHECK rejects it | open: the controller and the model are not built | `model` bench (cal_fail count over ring curves shifted by one band step, every ratio and corner) and a cocotb case; the ring bench already prints `overlap_min_pct` for the design overlap of 45 % |
 | R2 | ref and div edges coincide in lock; reaction to reference loss ran on the lost reference | open: the controller is not built. The detector's `rst` input that clears its memory is built (`pll_pfd`) | `logic` bench: steady lock of 10,000 cycles with div skew swept +-300 ps; reference stop at each skew (ref_loss_cycles); stop inside CLOSE |
-| R3 | the ring outruns the divider | partly built: TSPC ÷2 and first 2/3 cell on lvt devices; `benches/div.sp` sweeps the divider's input frequency | the `div` command bench (ring + divider decks) printing count_errors and f_max_ghz beside f_top_ghz at every corner; not built yet |
+| R3 | the ring outruns the divider | built: TSPC ÷2 and first 2/3 cell on nfet_01v8_lvt (their PFETs are pfet_01v8: the kit's lvt PFET has models at L < 0.35 µm only from W = 5 µm, too much clock load); the `div` command bench (`benches/pll.py div`) runs the ring deck at the corner, then counts the divider at eight frequencies from band 0 at vctrl 0 to 1.15 × band 7 at vdd | `div` bench at every corner: count_errors, f_max_ghz beside f_bot_ghz and f_top_ghz; the model's miscount above the divider's top is not built |
 | R4 | nothing returned to the band search | partly built: the pump's window comparators (vlo, vhi) exist | cocotb cases 24 → 16, 16 → 24, drift, vctrl held at a rail (controller and model not built) |
 | R5 | the gate's enable came unsynchronised into the ck domain | built: two-flop synchroniser on ck's falling edge inside `pll_gate`, and the ring stops with ck low | `gate` bench (en swept across a whole ck period at every corner); the ring + gate + buffer deck that drops both enables at 20 phases is not built yet |
-| R6 | bias noise drives the ring's frequency | partly built: band units always on and steered, their mirror gate low-passed, with a start-up bypass (`byp`) | the ring deck's `bias_sens` and the `jitter` bench (not built) |
-| R7 | constant-gm temperature swing | built in `pll_bias` (a V_GS/R branch on the pump and ring currents); see its bench for the measured flatness | `bias` bench (current at -40, 27, 125 °C); the model's bw and pm at all five corners (not built); ring coverage on the extracted ring (not built) |
+| R6 | bias noise drives the ring's frequency | partly built: band units always on and steered, their mirror gate low-passed (about 45 kHz), with a start-up bypass (`byp`). Open: the bias's output noise is S_I/I² ≈ 1.7e-13 /Hz at 1 MHz at tt (bias bench's .noise), far above the plan's 1e-16, which a 10 µA mirror with a few hundred mV of headroom cannot reach (docs/failures/bias-output-noise.md); the jitter budget's bias line must be recomputed from the measured figure and the band filter | the ring deck's `bias_sens` and the `jitter` bench (neither built) |
+| R7 | constant-gm temperature swing | built in `pll_bias`: a V_GS/R branch on ib_cp and ib_ring; the bias bench printed I(125 °C)/I(-40 °C) − 1 of 1.4 % (ss) to 5.7 % (ff) for those two outputs, against 58–62 % for the plain constant-gm outputs (`signoff sim build/dev/bias.toml bias` at each corner, during design); their level still moves with the resistor corner, 9.1 µA (ss_cold) to 12.6 µA (ff_hot) | `bias` bench; the model's bw and pm at all five corners (not built); ring coverage on the extracted ring (not built) |
 | R8 | the whole transistor loop's cost | measured: `make loop-cost` (seconds per simulated µs at tt) and the loop bench's `loop_wall_s`; the two-run form's settling run is built into `benches/pll.py` and sets the transistor run's length | `make loop-cost`, `loop` bench |
-| R9 | first count began before vctrl reached vmid; start-up times typed in | partly built: the pump's preset driver (≥ 0.3 mA) and the pump bench's `preset_settle_ns` with the real filter; the bias bench prints `startup_us` | the model's cold start printing its parts (not built) |
+| R9 | first count began before vctrl reached vmid; start-up times typed in | partly built: the pump's preset driver (0.57–0.91 mA) and the pump bench's `preset_settle_ns` with the real filter; the bias bench prints `startup_us` (0.15–0.22 µs). Open: preset settling is about 1.2 µs at tt for vctrl and longer for C2's node, above the plan's 0.5 µs, because C2 sits behind R2 (R2·C2 ≈ 290 ns); the cold-start budget's line must use the measured time | the model's cold start printing its parts (not built) |
 
 ## Second review of the plan (S1 to S3)
 
