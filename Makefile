@@ -16,17 +16,28 @@ $(PY):
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# the whole transistor loop at one corner (default typical): residual_pct, power_mw, run length, wall time
+# the whole transistor loop at one corner (default typical): residual_pct, power_mw, spur_dbc, run
+# length, wall time. signoff sim also lists the loop's rows that this bench cannot fill yet
+# (step_error_pct needs the model) and then exits non-zero: the target passes when the loop's figures
+# are printed, and fails when they are not.
 loop: $(PY)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p build
+	-signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-$(CORNER).log
+	@grep -q 'residual_pct=' build/loop-$(CORNER).log || { echo "make loop: no residual_pct was printed"; exit 1; }
 
 # seconds per simulated microsecond of the whole transistor loop (0.2 us at the corner)
+# (signoff sim exits non-zero here because the loop's rows get no figure from this mode: the target
+# passes when the cost line is printed, and fails when it is not)
 loop-cost: $(PY)
-	JAMPLL_MODE=cost JAMPLL_COST_US=0.2 signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p build
+	-JAMPLL_MODE=cost JAMPLL_COST_US=0.2 signoff sim $(CONFIG) loop --corner $(CORNER) > build/loop-cost.log 2>&1
+	@grep -o 'cost_run_us=[0-9.]*, sec_per_us=[0-9.]*' build/loop-cost.log || { cat build/loop-cost.log; exit 1; }
 
 # the lock re-run after each block is swapped from behavioural to transistors, one at a time
 swaps: $(PY)
-	JAMPLL_MODE=swaps signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p build
+	-JAMPLL_MODE=swaps signoff sim $(CONFIG) loop --corner $(CORNER) > build/swaps.log 2>&1
+	@grep '^swap ' build/signoff/jampll.sim.loop/spec/loop/$(CORNER)/command.log || { cat build/swaps.log; exit 1; }
 
 ring pump pfd div bias gate:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

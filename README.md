@@ -104,8 +104,8 @@ ripple's spur only. Wall times are for one ngspice thread with eight such runs s
 `docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle and vctrl, loop bench at tt
 (above). `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt.
 `docs/swaps.md`: the lock re-run as each block was swapped from behavioural to transistors.
-Loop cost (review finding R8): `make loop-cost` measured LOOPCOST seconds of one ngspice thread per
-simulated µs of the whole loop at tt; a whole loop bench takes 33 to 39 minutes a corner (ring deck,
+Loop cost (review finding R8): `make loop-cost` measured 1054.5 seconds of one ngspice thread per
+simulated µs of the whole loop at tt (with eight other runs sharing the machine); a whole loop bench takes 33 to 39 minutes a corner (ring deck,
 settling model, pre-run, loop), over the 30 minutes at which the specification allows its two-run form;
 the loop bench still runs the whole loop at every corner, and the five start together in CI.
 
