@@ -50,7 +50,9 @@ the kit's models at the five corners of the locked limits (tt; ss at 1.71 V and 
 -40 and 125 °C, resistors and capacitors at their matching corner). They were made on 2026-12-20 by
 `signoff sim signoff/jampll.toml ring pump pfd gate div --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` and
 `signoff sim signoff/jampll.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` (the same benches that
-`signoff run` judges in CI). "Worst" is the corner nearest the limit.
+`signoff run` judges in CI). "Worst" is the corner nearest the limit. CI's own run (`.ci/run` on a fresh
+clone, `signoff run signoff/jampll.toml`, the same day) gave the same worst figures for every met row and
+ended in SIGNOFF OPEN: 12 of 25 rows met, the other 13 on the pending list.
 
 | row (locked limits) | limit | worst figure | corner | all five corners | bench and run | from |
 |---|---|---|---|---|---|---|
