@@ -104,7 +104,7 @@ ripple's spur only. Wall times are for one ngspice thread with eight such runs s
 ![lock transient](docs/plots/lock_transient_loop_tt.png)
 
 `docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle and vctrl, loop bench at tt
-(above). `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt.
+(above; drawn by `benches/plots.py lock` from that run's folder). `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt (`benches/plots.py ring`).
 `docs/swaps.md`: the lock re-run as each block was swapped from behavioural to transistors.
 Loop cost (review finding R8): `make loop-cost` measured 1054.5 seconds of one ngspice thread per
 simulated µs of the whole loop at tt (with eight other runs sharing the machine); a whole loop bench takes 33 to 39 minutes a corner (ring deck,
@@ -133,6 +133,6 @@ sign-off, as CI runs it). CI is `.ci/run`.
 ## Layout of the tree
 
 `circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop, settling model, divider range,
-cost, swaps), `measure.py` (edges, phase error, residual, power), `behavioural/blocks.spice` (bench models
+cost, swaps), `measure.py` (edges, phase error, residual, power, spur), `plots.py` (the PNGs of `docs/plots`), `behavioural/blocks.spice` (bench models
 with the blocks' ports); `model/` loop-filter gain; `signoff/` configuration, locked limits, pending list;
 `docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code, with its cases.
