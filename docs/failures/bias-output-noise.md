@@ -1,7 +1,7 @@
 # bias: output current noise far above 1e-16 /Hz at 1 MHz (not met)
 
 **What failed.** The bias bench's .noise (ib_cp into a noiseless 1 kohm sense at 0.45 V) gives
-S_I/I^2 at 1 MHz of 10^-12.78 = 1.7e-13 /Hz at tt (ib_div: 6.2e-13 /Hz), against the target 1e-16 /Hz.
+S_I/I^2 at 1 MHz of 10^-12.78 = 1.7e-13 /Hz at tt (signoff sim signoff/jampll.toml bias --corner tt, 2026-12-20) (ib_div: 6.2e-13 /Hz), against the target 1e-16 /Hz.
 The spectrum is nearly flat from 100 kHz to 10 MHz (white). Integrated over 1 kHz-100 MHz at tt, the largest
 contributors are the thermal (id) noise of the output device itself and of its mirror diode, then M1 and the
 lvt PMOS mirrors; each stage of the chain (core, PMOS copy, NMOS diode, output) adds its own.

@@ -2,7 +2,7 @@
 
 **What failed.** First cut of pll_gate: every latch cleared through a NAND/NOR in its output, an extra
 inverter made le from the gate latch, and the output NAND took ck straight from the pin while the latches
-ran on two inverters' delayed phases. In a scratch deck at 1.9 GHz, tt (build/dev/gate/quick.sp, one
+ran on two inverters' delayed phases. In a scratch deck at 1.9 GHz, tt (a scratch deck quick.sp, not kept, one
 enable), le rose 316 ps after ck fell, 53 ps after the next ck rising edge (half period 263 ps), so the
 first enabled gck pulse was 226 ps (86 % of a half period) instead of a full high phase. A slow corner
 would have moved this into a runt.

@@ -19,6 +19,6 @@ after both x have fallen). The release is derived from the cleared state of both
 cannot be too short at any corner. The overlap is about 7 gate delays; a nFET pair at L = 0.18 um in the
 C-element (slower when hot) offsets the cold-slow rest, and 2.0/4.0 um output drivers keep the outputs'
 rise/fall difference from moving the width. Block: 86 transistors (first cut 178).
-Bench `pfd` through signoff, one corner at a time (signoff sim build/dev/pfd2.toml pfd --corner C):
+Bench `pfd` through signoff, one corner at a time (signoff sim of a scratch configuration with the same cell and deck as signoff/jampll.toml, pfd --corner C; the same figures came from signoff sim signoff/jampll.toml pfd at all five corners on 2026-12-20):
 reset_ps tt 208.5, ss_cold 254.5, ss_hot 281.5, ff_cold 164, ff_hot 188; wrong_sign_cycles 0, dead_ps 0
 and gain_err_pct 0.55-0.86 at all five corners; 79-104 s of wall time a corner.
