@@ -1,7 +1,7 @@
 # gate: output duty 53 % with p/n = 2 in every stage
 
 **What failed.** With PMOS twice the NMOS width in every stage of pll_gate and pll_buf, out was high for
-53.06 % of the period at 1.2 GHz, tt (scratch deck a scratch deck duty.sp, not kept), and the gate bench printed
+53.06 % of the period at 1.2 GHz, tt (a scratch deck duty.sp, not kept), and the gate bench printed
 min_pulse_pct = 46.9 and duty_pct = 53.05 at tt: outside the 48-52 % duty row.
 
 **Cause.** Per-stage crossings showed two stages whose output rose about 11 ps and 16 ps later than it
