@@ -20,8 +20,38 @@ package jampll_pkg;
   localparam int ACQUIRE_TIMEOUT_CYCLES = 256;// ACQUIRE gives up to SEARCH after this
   localparam int ACQUIRE_TRIES        = 3;    // the third failed acquisition ends in CAL_FAIL
   localparam int RAIL_CYCLES          = 32;   // vlo or vhi this long in ACQUIRE or LOCKED asks for a search
+  // Relock through a new search: the gate is closed first (STOP), then the pump is held and preset to
+  // vmid with the divider held (PRESET) before the first SAR count. The preset wait covers the pump
+  // bench's preset settling of 0.85 to 1.62 us over the five corners (schematic), with margin.
+  localparam int PRESET_WAIT_CYCLES   = 90;   // 1.8 us of hold and preset before a re-search
+  localparam int STOP_WAIT_CYCLES     = 8;    // least wait in STOP after gate_en falls (covers the div-domain synchroniser)
+  localparam int STOP_TIMEOUT_CYCLES  = 32;   // STOP goes on without the div domain's answer (a stopped divider) after this
+  localparam int CLOSE_RESTART_CYCLES = 2;    // CLOSE holds the divider this long, then releases it on a reference edge
+  localparam int SAR_FIRST_BAND       = 4;    // the SAR's first trial band (MSB set), also the band held through BIAS
+  localparam int LOCKDET_COUNT_BITS   = 10;   // width of the div-clocked Gray counter (wraps far above 64 ref cycles of the fastest div)
   // ---- divided-clock domain (div)
   localparam int REFLOSS_HOLD_DIV     = 2;    // div cycles with no reference toggle before hold, gate and lock are overridden
   localparam int REFLOSS_FLAG_DIV     = 6;    // div cycles with no reference toggle before ref_lost is raised
   localparam int SHUTDOWN_GATE_DIV    = 4;    // div cycles between gate_en low and hold in shut-down
+  localparam int REFLOSS_COUNT_BITS   = 4;    // width of refloss's saturating miss counter (holds REFLOSS_FLAG_DIV)
+  // ---- register block (pclk domain, APB3, 8-bit registers at byte addresses)
+  localparam int ADDR_CTRL            = 0;    // CTRL: bit 0 enable, 1 power-down, 2 band override, 3 relock (write 1; reads 0)
+  localparam int ADDR_RATIO           = 1;    // RATIO: bits 1:0 p1p0 (00, 01, 10 = N 16, 20, 24; 11 refused with pslverr)
+  localparam int ADDR_BAND            = 2;    // BAND: bits 2:0 the override band
+  localparam int ADDR_STATUS          = 3;    // STATUS: 0 lock, 1 ref_lost, 2 cal_fail, 3 loss of lock (sticky, write 1 clears), 6:4 band in use
+  localparam int ADDR_STATE           = 4;    // STATE: bits 3:0 the sequencer's state (read only)
+  localparam int RATIO_RESET          = 2;    // RATIO after presetn: p1p0 = 10, N = 24 (1.2 GHz)
+  localparam int RATIO_REFUSED        = 3;    // the RATIO value that is refused
+  // ---- the sequencer's states, as STATE reads them
+  localparam int ST_OFF               = 0;    // bias and ring off
+  localparam int ST_BIAS              = 1;    // bias on, hold, preset, pfd_rst; byp high, then released
+  localparam int ST_SEARCH            = 2;    // SAR over the band bits at vmid
+  localparam int ST_PICK              = 3;    // bands c and c+1 counted, the nearer kept; CHECK
+  localparam int ST_CLOSE             = 4;    // preset released, divider restarted on a reference edge, hold and pfd_rst released
+  localparam int ST_ACQUIRE           = 5;    // loop closed, waiting for lock
+  localparam int ST_LOCKED            = 6;    // lock declared, output open
+  localparam int ST_CAL_FAIL          = 7;    // the search cannot succeed; output closed until a register write
+  localparam int ST_STOP              = 8;    // output closed, waiting SHUTDOWN_GATE_DIV div cycles
+  localparam int ST_PRESET            = 9;    // hold, preset, divider held (ratio applied) before a re-search
+  localparam int ST_SHUT              = 10;   // hold, then ring off, then bias off
 endpackage

@@ -1,0 +1,54 @@
+// jampll_lockdet: each clock counts its own edges (design review R2). A Gray counter clocked by div
+// counts divider periods; the reference domain reads it on ref's falling edge through two flops, so
+// that in lock, where ref and div rise together, it is sampled half a period away from its change,
+// and at any other time a sample is off by at most one count. The sequencer takes differences of
+// cnt over whole numbers of reference cycles (SAR and PICK counts, lock windows).
+`timescale 1ns / 1ps
+module jampll_lockdet
+  import jampll_pkg::*;
+(
+  input  logic                          div,
+  input  logic                          rst_div_n,   // div-domain reset
+  input  logic                          ref_clk,
+  input  logic                          rst_ref_n,   // reference-domain reset
+  output logic [LOCKDET_COUNT_BITS-1:0] cnt          // divider periods counted, binary, reference domain
+);
+  localparam int W = LOCKDET_COUNT_BITS;
+
+  logic [W-1:0] bin_q, gray_q;   // div domain: binary count and its Gray code, both flops
+  logic [W-1:0] s1, s2;          // reference domain, ref's falling edge
+
+  function automatic logic [W-1:0] to_gray(input logic [W-1:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  always_ff @(posedge div or negedge rst_div_n) begin
+    if (!rst_div_n) begin
+      bin_q  <= '0;
+      gray_q <= '0;
+    end else begin
+      bin_q  <= bin_q + 1'b1;
+      gray_q <= to_gray(bin_q + 1'b1);
+    end
+  end
+
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      s1 <= '0;
+      s2 <= '0;
+    end else begin
+      s1 <= gray_q;
+      s2 <= s1;
+    end
+  end
+
+  // Gray to binary, in the reference domain (s2 is stable from ref's falling edge to the next one)
+  function automatic logic [W-1:0] to_bin(input logic [W-1:0] g);
+    logic [W-1:0] b;
+    b[W-1] = g[W-1];
+    for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  assign cnt = to_bin(s2);
+endmodule
