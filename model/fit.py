@@ -1,0 +1,372 @@
+"""Fit the sampled model at one corner from the project's own block decks.
+
+fit_corner(workdir) runs, inside a signoff run ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER,
+$SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached:
+  ring      benches/ring.sp       the eight tuning curves, pll_ring fed by pll_bias
+  pump      benches/pump.sp       up and down currents over the window at P = 4, 5, 6; comparator
+                                  thresholds; preset settling into pll_lf
+  pfd       benches/pfd.sp        the detector's static transfer and reset pulse
+  filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
+  ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
+                                  BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp
+and returns Params. The parsers and the figures below are pure functions with known-answer tests
+(tests/test_model_fit.py); a missing or unparsed line is an error.
+
+Data lines read (no '=' in them):
+  ring : curve band B vctrl V f_ghz F                 (and 'f_top_ghz = X')
+  pump : curve p P dir up|dn vctrl V i_ua I            (and 'vlo_threshold_v = X', 'vhi_threshold_v = X',
+                                                        'preset_settle_ns = X', 'preset_c2_settle_ns = X')
+  pfd  : transfer dphi_ns X net_ps Y                   (and 'reset_ps = X')
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from .params import T_REF, Params
+from .pkg import read_pkg
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+SETTLE_TOL = 0.01        # the ring has settled when its frequency stays within 1 % of its final value
+FINAL_SPAN = 0.5e-6      # the final frequency: mean over the record's last 0.5 us
+BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FitError(f"{name} is not set: the model is fitted only inside a signoff run")
+    return value
+
+
+# ------------------------------------------------------------------ running the decks
+def ngspice(deck, name, workdir, minutes=30):
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / f"{name}.sp").write_text(deck)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        try:
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
+        except subprocess.TimeoutExpired:
+            raise FitError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|fatal|aborted|singular matrix|timestep too small", line, re.I)
+           and "no error" not in line.lower()]
+    if code != 0 or bad:
+        raise FitError(f"{name}: ngspice failed (exit {code}); see {log}: {bad[:3]}")
+    return text
+
+
+def deck_body(path):
+    """A bench deck without its title line and its includes (the header and cells come from signoff)."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def run_bench(name, body, workdir, minutes=30):
+    folder = workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.spice"
+    cells.write_text(Path(env("SIGNOFF_NETLIST")).read_text())
+    deck = "\n".join([f"* {name} for the model at {env('SIGNOFF_CORNER')}", f".include {env('SIGNOFF_HEADER')}",
+                      f".include {cells}", body])
+    return ngspice(deck, name, folder, minutes)
+
+
+# ------------------------------------------------------------------ parsers (pure)
+def figure(log, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise FitError(f"the log prints no '{name} = number'")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise FitError(f"'{name} = {match.group(1)}' is not a number") from None
+
+
+def data_lines(log, tag, keys):
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        fields = dict(zip(words[1::2], words[2::2]))
+        try:
+            rows.append({k: (fields[k] if conv is str else conv(fields[k])) for k, conv in keys.items()})
+        except (KeyError, ValueError):
+            raise FitError(f"unparsed '{tag}' line: {line.strip()!r}") from None
+    if not rows:
+        raise FitError(f"no '{tag}' line in the log")
+    return rows
+
+
+def parse_ring(log):
+    """{band: (vctrl list, f_hz list)} of the ring deck's curve lines."""
+    rows = data_lines(log, "curve", {"band": int, "vctrl": float, "f_ghz": float})
+    ring = {}
+    for r in rows:
+        ring.setdefault(r["band"], []).append((r["vctrl"], r["f_ghz"] * 1e9))
+    if sorted(ring) != list(range(8)):
+        raise FitError(f"ring curves for bands {sorted(ring)}, not 0..7")
+    out = {}
+    for band, points in ring.items():
+        points.sort()
+        v = [p[0] for p in points]
+        if len(set(v)) != len(v) or len(v) < 3:
+            raise FitError(f"ring band {band}: repeated or too few vctrl points {v}")
+        out[band] = (v, [p[1] for p in points])
+    return out
+
+
+def parse_pump(log):
+    """(vctrl grid, {P: up A}, {P: down A}) of the pump deck's curve lines."""
+    rows = data_lines(log, "curve", {"p": int, "dir": str, "vctrl": float, "i_ua": float})
+    table = {}
+    for r in rows:
+        if r["dir"] not in ("up", "dn"):
+            raise FitError(f"pump curve direction {r['dir']!r}")
+        table.setdefault((r["p"], r["dir"]), []).append((r["vctrl"], r["i_ua"] * 1e-6))
+    grids = set()
+    for key in table:
+        table[key].sort()
+        grids.add(tuple(round(v, 6) for v, _ in table[key]))
+    if sorted(table) != [(p, d) for p in (4, 5, 6) for d in ("dn", "up")]:
+        raise FitError(f"pump curves for {sorted(table)}, not up and dn at P = 4, 5, 6")
+    if len(grids) != 1:
+        raise FitError("the pump's curves are on different vctrl grids")
+    grid = list(grids.pop())
+    up = {p: [i for _, i in table[(p, "up")]] for p in (4, 5, 6)}
+    dn = {p: [i for _, i in table[(p, "dn")]] for p in (4, 5, 6)}
+    return grid, up, dn
+
+
+def parse_pfd(log):
+    """(phase error s, net on-time s) lists of the detector's transfer lines, sorted by the error."""
+    rows = data_lines(log, "transfer", {"dphi_ns": float, "net_ps": float})
+    pts = sorted((r["dphi_ns"] * 1e-9, r["net_ps"] * 1e-12) for r in rows)
+    return [p[0] for p in pts], [p[1] for p in pts]
+
+
+def fit_transfer(err, net, period=T_REF, span=0.8):
+    """Slope and offset (s) of the net on-time against the phase error over |error| <= span periods.
+    The slope must be positive and the transfer must not fall anywhere inside +-2 pi (no inversion)."""
+    err, net = np.asarray(err, float), np.asarray(net, float)
+    inside = np.abs(err) <= span * period + 1e-15
+    if inside.sum() < 3:
+        raise FitError("fewer than three transfer points inside the linear range")
+    slope, offset = np.polyfit(err[inside], net[inside], 1)
+    if not slope > 0:
+        raise FitError(f"the detector's transfer slope is {slope:.3f}: inverted")
+    within = np.abs(err) < period
+    if np.any(np.diff(net[within]) < -0.05 * period):
+        raise FitError("the detector's measured transfer falls inside +-2 pi")
+    return float(slope), float(offset)
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level (linear interpolation)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def startup_settling(t, v_ck, level, t0, tol=SETTLE_TOL, bin_s=BIN, final_span=FINAL_SPAN):
+    """The ring's start-up from a record of ck: frequency per bin_s bin (edge count over the bin's
+    time), relative to the mean frequency over the last final_span; returns (settle time after t0:
+    the end of the last bin outside tol, bin centres after t0, relative errors). A ring that never
+    runs, or a record too short for its final span, is an error."""
+    edges = rising_edges(t, v_ck, level)
+    edges = edges[edges >= t0]
+    t_end = float(np.asarray(t)[-1])
+    if edges.size < 20 or t_end - t0 < 4 * final_span:
+        raise FitError(f"the start-up record holds {edges.size} ck edges over {(t_end - t0) * 1e6:.2f} us")
+    tail = edges[edges >= t_end - final_span]
+    if tail.size < 10:
+        raise FitError("the ring is not running at the end of the start-up record")
+    f_final = (tail.size - 1) / (tail[-1] - tail[0])
+    starts = t0 + bin_s * np.arange(int((t_end - t0) / bin_s))
+    rel = np.empty(starts.size)
+    for k, s in enumerate(starts):
+        inside = edges[(edges >= s) & (edges < s + bin_s)]
+        rel[k] = ((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else 0.0) / f_final - 1
+    bad = np.nonzero(np.abs(rel) > tol)[0]
+    settle = 0.0 if bad.size == 0 else float(starts[bad[-1]] + bin_s - t0)
+    if settle > t_end - t0 - final_span:
+        raise FitError(f"the ring has not settled within the record ({settle * 1e6:.2f} us)")
+    return settle, starts + bin_s / 2 - t0, rel, f_final
+
+
+def fit_filter(f, z11, z21, v_sh, i_sh):
+    """C1, C2, R2, C3, R3 of C1 || (R2 + C2) at cp, R3 to vco, C3 at vco, from AC data: z11 = v(cp),
+    z21 = v(vco) for 1 A into cp; v_sh = v(cp) and i_sh = current through a short at vco (second
+    copy). Fails if the fitted network misses the data by more than 2 %."""
+    f, z11, z21, v_sh, i_sh = (np.asarray(x) for x in (f, z11, z21, v_sh, i_sh))
+    w = 2 * math.pi * f
+    r3 = float(np.median((v_sh / i_sh).real))
+    y = 1 / v_sh - 1 / r3                         # sC1 + sC2 / (1 + s R2 C2)
+
+    def shunt(x, s):
+        c1, c2, r2 = np.exp(x)
+        return s * c1 + s * c2 / (1 + s * r2 * c2)
+
+    def res(x):
+        d = (shunt(x, 1j * w) - y) / np.abs(y)
+        return np.r_[d.real, d.imag]
+
+    c_low = float((y[0] / (1j * w[0])).real)
+    r_hi = float(1 / y[-1].real) if y[-1].real > 0 else 1e3
+    sol = least_squares(res, np.log([c_low / 15, c_low, r_hi]), method="lm", xtol=1e-12, ftol=1e-12)
+    c1, c2, r2 = (float(v) for v in np.exp(sol.x))
+    # C3: z11 / z21 = 1 + s R3 C3
+    ratio = z11 / z21 - 1
+    mid = (w * r3 * 1e-12 > 1e-3) & (np.abs(ratio) < 10)
+    if mid.sum() < 3:
+        raise FitError("too few AC points to read R3 C3")
+    c3 = float(np.median(ratio[mid].imag / (w[mid] * r3)))
+    # check against the whole record
+    s = 1j * w
+    y3 = s * c3 / (1 + s * r3 * c3)
+    z_fit = 1 / (shunt(np.log([c1, c2, r2]), s) + y3)
+    miss = float(np.max(np.abs(z_fit / z11 - 1)))
+    if miss > 0.02:
+        raise FitError(f"the fitted filter misses the AC data by {miss * 100:.1f} %")
+    return {"c1": c1, "c2": c2, "r2": r2, "c3": c3, "r3": r3}
+
+
+def fit_preset(c1, c2, c3, r2, r3, vdd, settle_s, tol=0.01):
+    """Thevenin resistance of the preset driver to vdd/2 at which the network, every node from 0 V,
+    brings v1 within tol of vdd/2 after settle_s (the pump deck's preset_settle_ns): the model's preset."""
+    from .loop import filter_matrices, step_matrices
+
+    class P:
+        pass
+
+    p = P()
+    p.c1, p.c2, p.c3, p.r2, p.r3 = c1, c2, c3, r2, r3
+
+    def last_outside(r):
+        p.r_preset = r
+        a, b = filter_matrices(p, preset=True)
+        h = settle_s / 400
+        e, g = step_matrices(a, b, h)
+        x = np.zeros(3)
+        last = 0.0
+        for k in range(1, 1601):
+            x = e @ x + g * (vdd / 2 / r)
+            if abs(x[0] - vdd / 2) > tol:
+                last = k * h
+        return last - settle_s
+
+    lo, hi = 1.0, 1e6
+    if last_outside(lo) > 0 or last_outside(hi) < 0:
+        raise FitError(f"no preset resistance gives the measured settling of {settle_s * 1e9:.0f} ns")
+    return brentq(last_outside, lo, hi, xtol=0.5)
+
+
+# ------------------------------------------------------------------ decks of the model
+FILTER_DECK = """* pll_lf by AC: 1 A into cp; a second copy with vco shorted through an ammeter
+iac1 0 cp1 dc 0 ac 1
+xlf1 cp1 vco1 0 pll_lf
+cw1 vco1 0 10f
+rdc1 cp1 0 1g
+iac2 0 cp2 dc 0 ac 1
+xlf2 cp2 vco2 0 pll_lf
+vsh vco2 0 0
+rdc2 cp2 0 1g
+.control
+set num_threads=1
+ac dec 10 10k 300meg
+wrdata filter_ac.txt v(cp1) v(vco1) v(cp2) i(vsh)
+.endc
+.end
+"""
+
+
+def filter_ac(workdir):
+    """Run the filter's AC deck; returns the fitted elements. (The 1 Gohm DC paths give the deck an
+    operating point; at 10 kHz they are 1e-3 of C1 + C2's admittance and below the 2 % check.)"""
+    run_bench("filter", FILTER_DECK, workdir, minutes=5)
+    data = np.loadtxt(workdir / "filter" / "filter_ac.txt")
+    if data.ndim != 2 or data.shape[1] < 16:
+        raise FitError("filter_ac.txt: unexpected columns")
+    f = data[:, 0]
+    col = lambda k: data[:, 4 * k + 1] + 1j * data[:, 4 * k + 2]  # noqa: E731  (wrdata: x re im per vector)
+    return fit_filter(f, col(0), col(1), col(2), col(3))
+
+
+def startup_deck(pkg, ramp):
+    body = deck_body(ROOT / "benches/ringstart.sp")
+    tbyp = pkg["BYP_RELEASE_CYCLES"] * T_REF
+    t0 = 10e-6 if ramp else 0.1e-6
+    stop = t0 + 4e-6
+    for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
+                          (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
+                          (r"^tran .*$", f"tran 20p {stop:.6e} 0 20p")):
+        body, n = re.subn(pattern, line, body, flags=re.M)
+        if n != 1:
+            raise FitError(f"benches/ringstart.sp has {n} lines matching {pattern!r}, not 1")
+    return body, t0
+
+
+def read_raw(path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure  # the project's raw-file reader (tested in tests/test_measure.py)
+    return measure.read_raw(path)
+
+
+def ring_startup(workdir, pkg, vdd):
+    """Both start-up cases: {case: (settle s, t list, rel list, f_final)}."""
+    out = {}
+    for ramp in (False, True):
+        name = "ringstart_ramp" if ramp else "ringstart_step"
+        body, t0 = startup_deck(pkg, ramp)
+        run_bench(name, body, workdir, minutes=40)
+        wave = read_raw(workdir / name / "ringstart.raw")
+        out["ramp" if ramp else "step"] = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0)
+    return out
+
+
+def fit_corner(workdir, pkg=None, log=print):
+    """Params at the signoff run's corner, measured in folders under workdir."""
+    workdir = Path(workdir)
+    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
+    pkg = pkg or read_pkg()
+    notes = {}
+    ring_log = run_bench("ring", deck_body(ROOT / "benches/ring.sp"), workdir, minutes=20)
+    ring = parse_ring(ring_log)
+    f_top = figure(ring_log, "f_top_ghz") * 1e9
+    pump_log = run_bench("pump", deck_body(ROOT / "benches/pump.sp"), workdir, minutes=20)
+    grid, up, dn = parse_pump(pump_log)
+    pfd_log = run_bench("pfd", deck_body(ROOT / "benches/pfd.sp"), workdir, minutes=20)
+    err, net = parse_pfd(pfd_log)
+    gain, offset = fit_transfer(err, net)
+    lf = filter_ac(workdir)
+    t_preset = figure(pump_log, "preset_settle_ns") * 1e-9
+    notes["preset_c2_settle_s"] = figure(pump_log, "preset_c2_settle_ns") * 1e-9
+    r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
+    starts = ring_startup(workdir, pkg, vdd)
+    worst = max(starts, key=lambda k: starts[k][0])
+    settle, t_rel, rel, _ = starts[worst]
+    notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
+    notes["f_div_max_source"] = "1.15 x f_top: the divider_count row's tested range (R3)"
+    params = Params(
+        corner=corner, vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a=up, icp_dn_a=dn,
+        pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
+        pfd_reset_s=figure(pfd_log, "reset_ps") * 1e-12, c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"],
+        r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=0.0, t_ring_settle_s=settle, t_preset_s=t_preset,
+        r_preset=r_pre, vlo_v=figure(pump_log, "vlo_threshold_v"), vhi_v=figure(pump_log, "vhi_threshold_v"),
+        startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
+    return params

@@ -1,0 +1,397 @@
+"""jampll loop sampled once per reference cycle, on the parameters measured at one corner (Params).
+
+The analog macro (Plant) advances one reference period T = 20 ns a call:
+
+  detector  a tri-state state D in -2 .. 2: a reference edge raises it, a divider edge lowers it, each
+            clipped at +-2 (the missed-edge memory), so that beyond +-2 pi UP (or DN) stays fully on and
+            the gain never inverts. UP flows while D > 0, DN while D < 0, each scaled by the slope of the
+            detector's measured transfer; when an edge closes a pulse (D back to 0) the measured
+            offset of the transfer adds its net on-time, and the reset pulse, in which both are on,
+            adds (I_up - I_dn) t_reset.
+  pump      I_up(P, v1), I_dn(P, v1) measured over the window (held beyond it); hold steers all of it
+            away; preset drives v1 towards vdd/2 through its fitted Thevenin resistance.
+  filter    nodes v1 (C1, pump), v2 (C2 behind R2), v3 (C3 behind R3, the ring's input):
+                C1 v1' = i - (v1 - v2)/R2 - (v1 - v3)/R3 + (vdd/2 - v1)/R_pre [preset]
+                C2 v2' = (v1 - v2)/R2
+                C3 v3' = (v1 - v3)/R3
+            advanced by the exact exponential x(t + h) = E(h) x + F(h) u over each piece of the cycle
+            in which the current u is constant (the pulse, the rest of the cycle in 16 pieces).
+  ring      f = f_band(v3) (the band's measured curve) x (1 + its measured start-up error at this time
+            from bias_en); the ring's phase is the integral of f over each piece (trapezoid).
+  divider   an edge each N ring cycles from its restart; above its top frequency it miscounts and
+            counts at half the ring's rate (reads slow, R3).
+
+The sampled loop at a lock point (open_loop, loop_gain) is the same equations linearised: a charge
+Icp e_k enters C1 at each reference edge, and e_{k+1} follows by the exact exponential of
+[v1 v2 v3 integral(v3)] over one period.
+"""
+import math
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq
+
+from .params import RATIOS, T_REF, UNITS
+
+PIECES = 16
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def filter_matrices(params, preset=False):
+    """(A, B) of x' = A x + B u, x = (v1, v2, v3), u the current into v1 (A)."""
+    g2, g3 = 1 / params.r2, 1 / params.r3
+    gp = 1 / params.r_preset if preset else 0.0
+    c1, c2, c3 = params.c1, params.c2, params.c3
+    a = np.array([[-(g2 + g3 + gp) / c1, g2 / c1, g3 / c1],
+                  [g2 / c2, -g2 / c2, 0.0],
+                  [g3 / c3, 0.0, -g3 / c3]])
+    b = np.array([1 / c1, 0.0, 0.0])
+    return a, b
+
+
+def step_matrices(a, b, h):
+    """E = exp(A h) and F = integral_0^h exp(A s) ds B, from one exponential of the augmented matrix."""
+    n = a.shape[0]
+    m = np.zeros((n + 1, n + 1))
+    m[:n, :n] = a * h
+    m[:n, n] = b * h
+    e = expm(m)
+    return e[:n, :n], e[:n, n]
+
+
+class Plant:
+    """The analog macro once per reference cycle (the controller's view).
+
+    shift: the ring's curves scaled by (f(band c+1)/f(band c)) ** shift at vdd/2 (a shift of 1 moves
+    every curve by one band step); factor: the curves times this; drift_per_cycle: a further relative
+    change of the curves each cycle (for cases that cannot succeed or drift)."""
+
+    def __init__(self, params, n=24, shift=0.0, factor=1.0, drift_per_cycle=0.0):
+        self.p = params
+        self.n = n
+        self.vmid = params.vdd / 2
+        step = np.mean([params.f_ring(b + 1, self.vmid) / params.f_ring(b, self.vmid) for b in range(7)])
+        self.scale = factor * step ** shift
+        self.drift = drift_per_cycle
+        self.band_step = step
+        self.mats = {}
+        for preset in (False, True):
+            a, b = filter_matrices(params, preset)
+            self.mats[preset] = (a, b, step_matrices(a, b, T_REF / PIECES))
+        self.x = np.zeros(3)          # v1, v2, v3
+        self.t = 0.0                  # start of the current cycle
+        self.t_bias = None            # time at which bias_en rose
+        self.d = 0                    # detector state
+        self.phi = 0.0                # ring cycles counted by the divider since its restart
+        self.edges = 0                # divider edges since its restart
+        self.div_running = False
+        self.ref_edges = []           # absolute times of reference edges since the divider's restart
+        self.div_times = []           # absolute times of divider edges since its restart
+        self.cycles = 0
+
+    def set_state(self, vctrl, band=None):
+        """Every filter node at vctrl (the loop deck's .ic)."""
+        self.x = np.array([vctrl, vctrl, vctrl], float)
+
+    # ---- pieces
+    def ring_f(self, band, v3, t):
+        if self.t_bias is None:
+            return 0.0
+        rel = self.p.startup_rel_at(t - self.t_bias)
+        scale = self.scale * (1 + self.drift) ** self.cycles
+        return self.p.f_ring(band, v3) * scale * (1 + rel)
+
+    def counted(self, f):
+        return f if f <= self.p.f_div_max_hz else 0.5 * f
+
+    def current(self, ctrl, v1):
+        if ctrl["hold"] or not ctrl["bias_en"] or ctrl["pfd_rst"] or self.d == 0:
+            return 0.0
+        up, dn = self.p.icp(UNITS[RATIOS[ctrl["p"]]], v1)
+        return self.p.pfd_gain * (up if self.d > 0 else -dn)
+
+    def impulse(self, ctrl):
+        """Charge of a closed pulse pair: the transfer's offset and the reset pulse's mismatch."""
+        if ctrl["hold"] or not ctrl["bias_en"]:
+            return
+        up, dn = self.p.icp(UNITS[RATIOS[ctrl["p"]]], self.x[0])
+        off = self.p.pfd_offset_s
+        q = (up if off > 0 else dn) * off + (up - dn) * self.p.pfd_reset_s
+        self.x[0] += q / self.p.c1
+
+    def edge(self, ctrl, up):
+        before = self.d
+        self.d = min(self.d + 1, 2) if up else max(self.d - 1, -2)
+        if before != 0 and self.d == 0:
+            self.impulse(ctrl)
+
+    def advance(self, ctrl, h, u, preset):
+        a, b, (e_std, f_std) = self.mats[preset]
+        if abs(h - T_REF / PIECES) < 1e-15:
+            e, f = e_std, f_std
+        else:
+            e, f = step_matrices(a, b, h)
+        drive = u + (self.vmid / self.p.r_preset if preset else 0.0)
+        return e @ self.x + f * drive
+
+    def cycle(self, ctrl):
+        """One reference period. ctrl: bias_en, ring_en, byp, band, p, hold, preset, pfd_rst, div_rstn,
+        gate_en, ref_ok. Returns div_edges (s within this cycle), vlo, vhi, vctrl (the pump's node),
+        vco (the ring's node), f_ring_hz, phase_err_s (the latest paired divider-minus-reference edge)."""
+        ctrl = dict(ctrl)
+        for key in ("bias_en", "ring_en", "byp", "band", "p", "hold", "preset", "pfd_rst", "div_rstn", "gate_en",
+                    "ref_ok"):
+            if key not in ctrl:
+                raise ModelError(f"cycle() needs the control '{key}'")
+        if ctrl["p"] not in RATIOS or not 0 <= ctrl["band"] <= 7:
+            raise ModelError(f"p = {ctrl['p']} or band = {ctrl['band']} out of range")
+        if RATIOS[ctrl["p"]] != self.n and ctrl["div_rstn"] and self.div_running:
+            raise ModelError("p changed while the divider runs (it may change only while it is held)")
+        self.n = RATIOS[ctrl["p"]]
+        t0 = self.t
+        if ctrl["bias_en"] and self.t_bias is None:
+            self.t_bias = t0
+        if not ctrl["bias_en"]:
+            self.t_bias = None
+        running = bool(ctrl["bias_en"] and ctrl["ring_en"])
+        preset = bool(ctrl["preset"] and ctrl["bias_en"])
+        band = int(ctrl["band"])
+        if not ctrl["div_rstn"]:
+            self.phi, self.edges, self.div_running = 0.0, 0, False
+            self.ref_edges, self.div_times = [], []
+        elif not self.div_running:
+            self.div_running = True
+        if ctrl["pfd_rst"]:
+            self.d = 0
+        if ctrl["ref_ok"]:
+            if self.div_running:
+                self.ref_edges.append(t0)
+            if not ctrl["pfd_rst"]:
+                self.edge(ctrl, True)
+        edges = []
+        t = 0.0
+        f_a = self.ring_f(band, self.x[2], t0) if running else 0.0
+        while t < T_REF * (1 - 1e-12):
+            h = min(T_REF / PIECES * (math.floor(t / (T_REF / PIECES) + 1e-9) + 1), T_REF) - t
+            u = self.current(ctrl, self.x[0])
+            x_b = self.advance(ctrl, h, u, preset)
+            f_b = self.ring_f(band, x_b[2], t0 + t + h) if running else 0.0
+            dphi = 0.5 * (self.counted(f_a) + self.counted(f_b)) * h
+            target = self.n * (self.edges + 1)
+            if self.div_running and dphi > 0 and self.phi + dphi >= target:
+                # an edge inside this piece: advance to it, then go on with the detector's new state
+                frac = (target - self.phi) / dphi
+                h_e = max(h * frac, 1e-15)
+                self.x = self.advance(ctrl, h_e, u, preset)
+                f_e = self.ring_f(band, self.x[2], t0 + t + h_e) if running else 0.0
+                self.phi = target
+                self.edges += 1
+                t += h_e
+                f_a = f_e
+                edges.append(t)
+                self.div_times.append(t0 + t)
+                if not ctrl["pfd_rst"]:
+                    self.edge(ctrl, False)
+                continue
+            self.x = x_b
+            self.phi += dphi if self.div_running else 0.0
+            t += h
+            f_a = f_b
+        self.t = t0 + T_REF
+        self.cycles += 1
+        pairs = min(len(self.ref_edges), len(self.div_times))
+        err = self.div_times[pairs - 1] - self.ref_edges[pairs - 1] if pairs else float("nan")
+        v1 = float(self.x[0])
+        return {"div_edges": edges, "vlo": v1 < self.p.vlo_v, "vhi": v1 > self.p.vhi_v, "vctrl": v1,
+                "vco": float(self.x[2]), "f_ring_hz": f_a, "phase_err_s": err}
+
+
+# ---------------------------------------------------------------- the sampled loop, linearised
+def lock_point(params, n, band):
+    """vctrl (V) of 50 MHz x N in the band, Kvco there (Hz/V), and Icp (mean of up and down, A)."""
+    f = n / T_REF
+    v = params.vctrl_for(band, f)
+    if v is None:
+        raise ModelError(f"{params.corner}: band {band} does not reach {f / 1e9:.3f} GHz")
+    up, dn = params.icp(UNITS[n], v)
+    return v, params.kvco(band, v), 0.5 * (up + dn) * params.pfd_gain
+
+
+def loop_gain(params, n, band, f_hz):
+    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop at the lock point of 50 MHz x N in the
+    band (positive convention: the closed loop is L / (1 + L))."""
+    _, kvco, icp = lock_point(params, n, band)
+    a3, b3 = filter_matrices(params)
+    a = np.zeros((4, 4))
+    a[:3, :3] = a3
+    a[3, 2] = 1.0                                   # psi' = v3
+    ad = expm(a * T_REF)
+    b = np.r_[b3, 0.0]                              # a charge impulse into C1 at the reference edge
+    c = np.array([0, 0, 0, 1.0])
+    gain = icp * kvco * T_REF / n                   # e_k (s) -> charge; integral(v3) -> timing (s)
+    z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(f_hz, float)) * T_REF)
+    out = np.empty(z.shape, complex)
+    adb = ad @ b
+    for k, zk in enumerate(z):
+        out[k] = gain * (c @ np.linalg.solve(zk * np.eye(4) - ad, adb))
+    return out
+
+
+def open_loop(params, n, band):
+    """(unity-gain frequency in Hz, phase margin in degrees) of the sampled loop at the lock point."""
+    f = np.logspace(4, math.log10(0.499 / T_REF), 600)
+    mag = np.abs(loop_gain(params, n, band, f))
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if k.size != 1:
+        raise ModelError(f"{params.corner}: {k.size} unity-gain crossings at N = {n}, band {band}")
+    lo, hi = f[k[0]], f[k[0] + 1]
+    fc = brentq(lambda x: abs(loop_gain(params, n, band, x)[0]) - 1, lo, hi, xtol=1.0)
+    pm = 180 + math.degrees(np.angle(loop_gain(params, n, band, fc)[0]))
+    return fc, pm
+
+
+# ---------------------------------------------------------------- runs of the plant
+def idle(p_code, band):
+    return {"bias_en": 1, "ring_en": 1, "byp": 0, "band": band, "p": p_code, "hold": 0, "preset": 0, "pfd_rst": 0,
+            "div_rstn": 1, "gate_en": 0, "ref_ok": True}
+
+
+def phase_step(params, n, band, vctrl0, err0_s, cycles):
+    """Phase error (s, divider edge minus reference edge) per reference cycle of the closed loop,
+    started as the loop deck is: every filter node at vctrl0, the ring long settled, the divider's
+    first compared edge err0_s after the reference edge (err0_s > 0: the reference early)."""
+    p_code = {v: k for k, v in RATIOS.items()}[n]
+    plant = Plant(params, n)
+    plant.set_state(vctrl0)
+    plant.t_bias = -1.0                             # bias and ring long settled
+    f0 = params.f_ring(band, vctrl0)
+    ctrl = idle(p_code, band)
+    # the divider restarts at t = 0 with its phase set so that its first edge falls at T + err0
+    plant.div_running = True
+    plant.phi = plant.n - (T_REF + err0_s) * plant.counted(f0)
+    plant.edges = 0
+    plant.d = 0
+    errors = []
+    first = True
+    for _ in range(cycles + 2):
+        out = plant.cycle(dict(ctrl, ref_ok=not first))
+        if first:
+            plant.ref_edges = []
+            first = False
+    pairs = min(len(plant.ref_edges), len(plant.div_times))
+    errors = [plant.div_times[k] - plant.ref_edges[k] for k in range(pairs)]
+    if len(errors) < cycles:
+        raise ModelError(f"phase_step: {len(errors)} paired edges, not {cycles}")
+    del out
+    return np.array(errors[:cycles])
+
+
+def count_window(plant, ctrl, cycles):
+    total = 0
+    last = None
+    for _ in range(cycles):
+        last = plant.cycle(ctrl)
+        total += len(last["div_edges"])
+    return total, last
+
+
+def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_us=60.0):
+    """The controller's cold start (the sequence of the architecture, with the package's constants)
+    on the plant: OFF -> BIAS -> SEARCH -> PICK (with CHECK) -> CLOSE -> ACQUIRE -> LOCKED.
+    Returns total_us and its parts (bias, search, pick, acquire, lock), the band, whether it ended
+    in CAL_FAIL, and the phase error's settling (for information)."""
+    p_code = {v: k for k, v in RATIOS.items()}[n]
+    plant = Plant(params, n, shift=shift, factor=factor, drift_per_cycle=drift_per_cycle)
+    us = T_REF * 1e6
+    parts = {"bias_us": 0.0, "search_us": 0.0, "pick_us": 0.0, "acquire_us": 0.0, "lock_us": 0.0}
+    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": 0, "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
+            "div_rstn": 0, "gate_en": 0, "ref_ok": True}
+    for k in range(pkg["BIAS_WAIT_CYCLES"]):
+        ctrl["byp"] = int(k < pkg["BYP_RELEASE_CYCLES"])
+        plant.cycle(ctrl)
+    parts["bias_us"] = pkg["BIAS_WAIT_CYCLES"] * us
+    ctrl["byp"] = 0
+    ctrl["div_rstn"] = 1
+    band = 0
+    result = {"cal_fail": False, "searches": 0}
+    tries = 0
+    limit = int(max_us / us)
+    while True:
+        tries += 1
+        result["searches"] = tries
+        # SEARCH: successive approximation over the band bits at vdd/2, higher band if the count is short
+        c0 = plant.cycles
+        band = 0
+        for bit in (2, 1, 0):
+            trial = band | (1 << bit)
+            ctrl["band"] = trial
+            count_window(plant, ctrl, pkg["SEARCH_SETTLE_CYCLES"])
+            count, _ = count_window(plant, ctrl, pkg["SEARCH_COUNT_CYCLES"])
+            if count < pkg["SEARCH_COUNT_CYCLES"]:
+                band = trial
+        parts["search_us"] += (plant.cycles - c0) * us
+        # PICK: bands c and c+1 over PICK_COUNT_CYCLES each, keep the nearer; CHECK its count
+        c0 = plant.cycles
+        counts = {}
+        for b in (band, band + 1):
+            if b > 7:
+                continue
+            ctrl["band"] = b
+            count_window(plant, ctrl, pkg["SEARCH_SETTLE_CYCLES"])
+            counts[b], _ = count_window(plant, ctrl, pkg["PICK_COUNT_CYCLES"])
+        target = pkg["PICK_COUNT_CYCLES"]
+        band = min(counts, key=lambda b: (abs(counts[b] - target), b))
+        ctrl["band"] = band
+        parts["pick_us"] += (plant.cycles - c0) * us
+        result["pick_counts"] = counts
+        if abs(counts[band] - target) > pkg["CHECK_TOL_COUNTS"]:
+            result["cal_fail"] = True
+            break
+        # CLOSE: release preset, hold and pfd_rst; one short divider restart on a reference edge
+        c0 = plant.cycles
+        plant.cycle(dict(ctrl, div_rstn=0))
+        ctrl.update(preset=0, hold=0, pfd_rst=0, div_rstn=1)
+        # ACQUIRE: windows of LOCK_WINDOW_CYCLES divider edges; LOCK_WINDOWS good ones in a row: LOCKED
+        good = 0
+        rail = 0
+        locked = False
+        acquire_cycles = 0
+        window_start = []
+        while acquire_cycles < pkg["ACQUIRE_TIMEOUT_CYCLES"]:
+            window_start.append(plant.cycles)
+            count = 0
+            for _ in range(pkg["LOCK_WINDOW_CYCLES"]):
+                out = plant.cycle(ctrl)
+                count += len(out["div_edges"])
+                rail = rail + 1 if (out["vlo"] or out["vhi"]) else 0
+                acquire_cycles += 1
+                if rail >= pkg["RAIL_CYCLES"]:
+                    break
+            if rail >= pkg["RAIL_CYCLES"]:
+                break
+            good = good + 1 if abs(count - pkg["LOCK_WINDOW_CYCLES"]) <= pkg["LOCK_TOL_COUNTS"] else 0
+            if good >= pkg["LOCK_WINDOWS"]:
+                locked = True
+                break
+        if locked:
+            first_good = window_start[-pkg["LOCK_WINDOWS"]]
+            parts["acquire_us"] += (first_good - c0) * us
+            parts["lock_us"] += (plant.cycles - first_good) * us
+            break
+        parts["acquire_us"] += (plant.cycles - c0) * us
+        if tries >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
+            result["cal_fail"] = True
+            break
+        # back to SEARCH with hold, preset and pfd_rst (the sequencer re-enters BIAS's holds)
+        ctrl.update(preset=1, hold=1, pfd_rst=1)
+    result.update(parts)
+    result["total_us"] = sum(parts.values())
+    result["band"] = band
+    # for information: the first cycle after which |phase error| stays below 1 % of T
+    errors = np.array([plant.div_times[k] - plant.ref_edges[k]
+                       for k in range(min(len(plant.ref_edges), len(plant.div_times)))])
+    result["final_err_ns"] = float(errors[-1] * 1e9) if errors.size else float("nan")
+    return result
