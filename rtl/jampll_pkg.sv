@@ -30,10 +30,14 @@ package jampll_pkg;
   localparam int SAR_FIRST_BAND       = 4;    // the SAR's first trial band (MSB set), also the band held through BIAS
   localparam int LOCKDET_COUNT_BITS   = 10;   // width of the div-clocked Gray counter (wraps far above 64 ref cycles of the fastest div)
   // ---- divided-clock domain (div)
-  localparam int REFLOSS_HOLD_DIV     = 2;    // div cycles with no reference toggle before hold, gate and lock are overridden
-  localparam int REFLOSS_FLAG_DIV     = 6;    // div cycles with no reference toggle before ref_lost is raised
+  // refloss samples the reference's toggle on div's falling edge through two flops and compares two
+  // samples: the first missing toggle can be counted REFLOSS_SYNC_LAG_DIV div cycles after the last
+  // reference edge.
+  localparam int REFLOSS_HOLD_DIV     = 2;    // div falling edges in a row with no reference toggle before hold, gate and lock are overridden
+  localparam int REFLOSS_FLAG_DIV     = 6;    // ref_lost within this many div cycles of the last reference edge (loop closed)
+  localparam int REFLOSS_SYNC_LAG_DIV = 3;    // div cycles from the last reference edge to the first countable miss
   localparam int SHUTDOWN_GATE_DIV    = 4;    // div cycles between gate_en low and hold in shut-down
-  localparam int REFLOSS_COUNT_BITS   = 4;    // width of refloss's saturating miss counter (holds REFLOSS_FLAG_DIV)
+  localparam int REFLOSS_COUNT_BITS   = 4;    // refloss's saturating miss counter; with the loop open ref_lost waits for it to saturate (15 misses)
   // ---- register block (pclk domain, APB3, 8-bit registers at byte addresses)
   localparam int ADDR_CTRL            = 0;    // CTRL: bit 0 enable, 1 power-down, 2 band override, 3 relock (write 1; reads 0)
   localparam int ADDR_RATIO           = 1;    // RATIO: bits 1:0 p1p0 (00, 01, 10 = N 16, 20, 24; 11 refused with pslverr)

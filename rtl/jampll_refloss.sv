@@ -5,7 +5,10 @@
 //     reference edge seen, and each falling edge of div without one is a miss;
 //   - after REFLOSS_HOLD_DIV misses, while the sequencer has the loop closed (armed), the override
 //     is set: it drives hold and clears gate_en and lock itself, OR-ed with the sequencer's own;
-//   - after REFLOSS_FLAG_DIV misses, ref_lost is raised;
+//   - ref_lost is raised REFLOSS_FLAG_DIV div cycles after the last reference edge while armed (the
+//     synchroniser's lag, REFLOSS_SYNC_LAG_DIV, included), or when the miss count saturates while not
+//     armed (in the search the divider may run over three times faster than ref, and a few misses
+//     in a row are normal there);
 //   - both stay latched (second review, S2) until the reference toggles again AND the sequencer, in
 //     CLOSE, acknowledges with its own gate request already low; the output therefore stays closed
 //     from the loss to the relock.
@@ -34,7 +37,7 @@ module jampll_refloss
   localparam logic [CW-1:0] MISS_MAX  = '1;
   localparam logic [CW-1:0] HOLD_N    = CW'(REFLOSS_HOLD_DIV);
   localparam logic [CW-1:0] HOLD_M1   = CW'(REFLOSS_HOLD_DIV - 1);
-  localparam logic [CW-1:0] FLAG_M1   = CW'(REFLOSS_FLAG_DIV - 1);
+  localparam logic [CW-1:0] FLAG_M1   = CW'(REFLOSS_FLAG_DIV - REFLOSS_SYNC_LAG_DIV - 1);
   localparam int SW = $clog2(SHUTDOWN_GATE_DIV + 1);
   localparam logic [SW-1:0] SHUT_N    = SW'(SHUTDOWN_GATE_DIV);
 
@@ -59,7 +62,7 @@ module jampll_refloss
   assign seen      = t2 ^ t3;
   // this falling edge is at least the HOLD-th (FLAG-th) one in a row without a reference toggle
   assign hold_miss = !seen && (miss >= HOLD_M1);
-  assign flag_miss = !seen && (miss >= FLAG_M1);
+  assign flag_miss = !seen && (a2 ? (miss >= FLAG_M1) : (miss == MISS_MAX));
   assign ovr_set   = a2 && hold_miss;
   // the reference is back: toggles again, with fewer misses than the hold count since the last one
   assign back           = seen || (miss < HOLD_N);

@@ -1,0 +1,250 @@
+"""cocotb harness of the logic bench: jampll_ctrl (Icarus) closed around the sampled model of the
+analog macro (model.loop.Plant), an APB3 master, and recorders of the controller's outputs.
+
+Timing. Reference edge k is at T_k = T0 + k * 20 ns of simulation time. One nanosecond before it the
+harness reads the controller's outputs (the macro's controls) and advances the plant over the cycle
+[T_k, T_k+1) with them; the plant returns the divider's rising edges in that cycle, which are driven
+onto `div` (each falling edge half a divider period later), shifted by `skew_ps` (design review R2:
+ref and div edges coincident within +-300 ps). The macro therefore sees a control one reference
+cycle after the controller changes it (the controller's outputs are flops of the reference domain,
+or of the divider's, and every sequencer step lasts cycles). vlo and vhi follow the plant's pump node
+each cycle. `ref_on = False` stops the reference (no edges, and the plant's ref_ok is False).
+"""
+import heapq
+import json
+import math
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Lock, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model.loop import Plant
+from model.params import RATIOS, Params
+
+T_REF_PS = 20000
+SAMPLE_BEFORE_PS = 1000
+PCLK_NS = 13              # the bus clock: asynchronous to the reference (76.9 MHz)
+RELOCK_LIMIT_PS = 15e6    # each (re)lock within 15 us of model time
+
+OUTPUTS = ("bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "preset", "pfd_rst", "div_rstn",
+           "gate_en", "lock", "ref_lost", "prdata", "pready", "pslverr")
+WATCHED = ("lock", "gate_en", "ref_lost", "hold", "ring_en", "bias_en", "div_rstn", "p0", "p1")
+
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+def load_params():
+    path = os.environ.get("JAMPLL_PARAMS")
+    if not path:
+        raise RuntimeError("JAMPLL_PARAMS (the fitted model's parameters) is not set")
+    with open(path) as f:
+        return Params.from_json(f.read())
+
+
+def record_result(case, ok, **figures):
+    path = os.environ.get("JAMPLL_RESULTS")
+    if not path:
+        raise RuntimeError("JAMPLL_RESULTS is not set")
+    with open(path, "a") as f:
+        f.write(json.dumps({"case": case, "ok": ok, **figures}) + "\n")
+
+
+def now_ps():
+    return get_sim_time("ps")
+
+
+class Harness:
+    def __init__(self, dut, params, shift=0.0, factor=1.0, skew_ps=0.0):
+        self.dut = dut
+        self.params = params
+        self.plant = Plant(params, n=24, shift=shift, factor=factor)
+        self.base_scale = self.plant.scale
+        self.skew_ps = skew_ps
+        self.ref_on = True
+        self.k = 0
+        self.t_next = None
+        self.heap = []
+        self.seq = 0
+        self.ref_edges = []       # rising edges of ref_clk (ps)
+        self.div_edges = []       # rising edges of div (ps)
+        self.changes = {name: [] for name in WATCHED}
+        self.cycles = []          # per cycle: (T_k, state, ctrl, plant output)
+        self.hooks = []
+        self.apb_lock = Lock()
+        self.running = False
+        self.div_level = 0
+
+    # ---------------------------------------------------------------- start and reset
+    async def start(self, reset_cycles=5):
+        dut = self.dut
+        for name, value in (("presetn", 0), ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0),
+                            ("pwdata", 0), ("vlo", 0), ("vhi", 0), ("div", 0), ("ref_clk", 0)):
+            getattr(dut, name).value = value
+        cocotb.start_soon(Clock(dut.pclk, PCLK_NS, unit="ns").start())
+        for name in WATCHED:
+            cocotb.start_soon(self._watch(name))
+        await Timer(1, unit="ns")
+        t = now_ps()
+        self.t_next = (math.floor(t / T_REF_PS) + 1) * T_REF_PS + T_REF_PS
+        self.running = True
+        cocotb.start_soon(self._loop())
+        await self.cycles_wait(reset_cycles)
+        await RisingEdge(dut.pclk)
+        dut.presetn.value = 1
+        await self.cycles_wait(3)
+
+    async def _watch(self, name):
+        sig = getattr(self.dut, name)
+        last = None
+        while True:
+            value = sig.value
+            v = int(value) if value.is_resolvable else str(value)
+            if v != last:
+                self.changes[name].append((now_ps(), v))
+                last = v
+            await sig.value_change
+
+    # ---------------------------------------------------------------- the reference and divider
+    def _push(self, t, name, value):
+        self.seq += 1
+        heapq.heappush(self.heap, (t, self.seq, name, value))
+
+    async def _until(self, t_end):
+        dut = self.dut
+        while self.heap and self.heap[0][0] < t_end:
+            t, _, name, value = heapq.heappop(self.heap)
+            dt = t - now_ps()
+            if dt > 0:
+                await Timer(dt, unit="ps")
+            if name == "ref":
+                dut.ref_clk.value = value
+                if value:
+                    self.ref_edges.append(t)
+            elif name == "div":
+                if value != self.div_level:
+                    dut.div.value = value
+                    self.div_level = value
+                    if value:
+                        self.div_edges.append(t)
+        dt = t_end - now_ps()
+        if dt > 0:
+            await Timer(dt, unit="ps")
+
+    def sample(self):
+        dut = self.dut
+        ctrl = {}
+        for name in ("bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "preset", "pfd_rst",
+                     "div_rstn", "gate_en"):
+            value = getattr(dut, name).value
+            check(value.is_resolvable, f"{name} = {value} at {now_ps()} ps")
+            ctrl[name] = int(value)
+        ctrl["band"] = ctrl.pop("b0") + 2 * ctrl.pop("b1") + 4 * ctrl.pop("b2")
+        ctrl["p"] = ctrl.pop("p0") + 2 * ctrl.pop("p1")
+        check(ctrl["p"] in RATIOS, f"p = {ctrl['p']} reaches the macro")
+        ctrl["ref_ok"] = self.ref_on
+        return ctrl
+
+    def state(self):
+        return int(self.dut.u_seq.st.value)
+
+    async def _loop(self):
+        dut = self.dut
+        while self.running:
+            t_k = self.t_next
+            await self._until(t_k - SAMPLE_BEFORE_PS)
+            ctrl = self.sample()
+            out = self.plant.cycle(ctrl)
+            dut.vlo.value = int(out["vlo"])
+            dut.vhi.value = int(out["vhi"])
+            if ctrl["ref_ok"]:
+                self._push(t_k, "ref", 1)
+                self._push(t_k + T_REF_PS // 2, "ref", 0)
+            if out["div_edges"] and out["f_ring_hz"] > 0:
+                half = 0.5 * self.plant.n / out["f_ring_hz"] * 1e12
+                for te in out["div_edges"]:
+                    tr = t_k + round(te * 1e12 + self.skew_ps)
+                    self._push(tr, "div", 1)
+                    self._push(tr + round(half), "div", 0)
+            self.cycles.append((t_k, self.state(), ctrl, out))
+            self.k += 1
+            self.t_next = t_k + T_REF_PS
+            for hook in list(self.hooks):
+                hook(self, ctrl, out)
+
+    async def cycles_wait(self, n):
+        target = self.k + n
+        while self.k < target:
+            await Timer(T_REF_PS, unit="ps")
+
+    async def wait_for(self, predicate, limit_ps, what):
+        """Wait until predicate() holds (checked each reference cycle); fail after limit_ps."""
+        t0 = now_ps()
+        while not predicate():
+            check(now_ps() - t0 <= limit_ps, f"{what}: not within {limit_ps / 1e6:.1f} us")
+            await Timer(T_REF_PS, unit="ps")
+        return now_ps() - t0
+
+    # ---------------------------------------------------------------- ring drift (R4)
+    def set_scale(self, rel):
+        """The ring's curves scaled by (1 + rel) from now on (a drift of the ring's speed)."""
+        self.plant.scale = self.base_scale * (1 + rel)
+
+    # ---------------------------------------------------------------- APB3 master
+    async def apb(self, addr, data=None):
+        """One APB3 transfer: a write when data is given, else a read. Returns (prdata, pslverr)."""
+        dut = self.dut
+        async with self.apb_lock:
+            await RisingEdge(dut.pclk)
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.pwrite.value = int(data is not None)
+            dut.paddr.value = addr
+            dut.pwdata.value = 0 if data is None else data
+            await RisingEdge(dut.pclk)
+            dut.penable.value = 1
+            await ReadOnly()
+            check(dut.pready.value.is_resolvable and int(dut.pready.value) == 1, "pready not 1 in the access phase")
+            err = int(dut.pslverr.value)
+            rdata = int(dut.prdata.value)
+            await RisingEdge(dut.pclk)
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            return rdata, err
+
+    async def write(self, addr, data, refused=False):
+        _, err = await self.apb(addr, data)
+        check(err == int(refused), f"write {data:#x} to {addr}: pslverr = {err}, expected {int(refused)}")
+
+    async def read(self, addr):
+        rdata, err = await self.apb(addr)
+        check(err == 0, f"read of {addr}: pslverr")
+        return rdata
+
+    # ---------------------------------------------------------------- helpers for the cases
+    def last_change(self, name):
+        return self.changes[name][-1] if self.changes[name] else (None, None)
+
+    def value(self, name):
+        return int(getattr(self.dut, name).value)
+
+    def rises_after(self, name, t0):
+        return [t for t, v in self.changes[name] if t > t0 and v == 1]
+
+    def falls_after(self, name, t0):
+        return [t for t, v in self.changes[name] if t > t0 and v == 0]
+
+    def f_error(self):
+        """Relative error of the ring's frequency from N x 50 MHz at the last cycle."""
+        _, _, ctrl, out = self.cycles[-1]
+        target = RATIOS[ctrl["p"]] * 50e6
+        return out["f_ring_hz"] / target - 1
