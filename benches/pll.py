@@ -11,6 +11,8 @@
     pll.py settle   the ring deck and the settling run only (the first of the two-run form).
     pll.py div      the ring deck, then the divider's deck at eight frequencies from the ring's lowest
                     (band 0, vctrl 0) to 1.15 x its highest (band 7, vdd): count_errors, f_max_ghz.
+    pll.py model    the sampled model fitted at the corner (model/bench.py): cold_start_us, bw_min_mhz,
+                    bw_max_mhz, pm_min_deg, cal_fail_count.
     JAMPLL_MODE, where set, takes the place of the mode word (so that make can choose it through signoff sim).
 
 It runs under signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
@@ -291,7 +293,7 @@ def settling_model(workdir, band, vctrl, slope, vdd):
 
 def main(argv):
     mode = os.environ.get("JAMPLL_MODE") or (argv[1] if len(argv) > 1 else "")
-    if mode not in ("loop", "cost", "swaps", "settle", "div"):
+    if mode not in ("loop", "cost", "swaps", "settle", "div", "model"):
         print(__doc__)
         return 2
     vdd = float(env("SIGNOFF_VDD"))
@@ -299,6 +301,10 @@ def main(argv):
     start = time.time()
     if mode == "div":
         return divider_range(workdir)
+    if mode == "model":
+        sys.path.insert(0, str(ROOT))
+        import model.bench
+        return model.bench.main(workdir)
     band, vctrl, slope = choose(workdir, vdd)
     if mode == "cost":
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))

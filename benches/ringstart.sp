@@ -13,7 +13,8 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 * (tied to the supply through 100 ohm), byp falling tbyp after the ramp's end. Times are counted from
 * ten (step) or from the ramp's end (ramp).
 *
-* Output: the raw file ringstart.raw with v(ck) and v(vdda); the model bench's Python
+* Output: the raw file ringstart.raw with v(ck), v(vdda), the ring's bias current i(vmib) and its band
+* mirror's gate before and after the filter (xring.nd, xring.ngf); the model bench's Python
 * (model/fit.py, startup_settling) reads the ring's frequency cycle by cycle from ck's rising edges
 * and times its settling. No figure is computed in this deck.
 
@@ -41,7 +42,9 @@ rb2 b2s b2r 100
 rb1 0 b1r 100
 rb0 0 b0r 100
 
-xbias vdda 0 enr ibcp ibring vdda vdda pll_bias
+xbias vdda 0 enr ibcp ibbias vdda vdda pll_bias
+* ammeter of the ring's bias current (0 V)
+vmib ibbias ibring 0
 xlcp ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vcp cp 0 {vdd/2}
 xlf cp vco 0 pll_lf
@@ -57,8 +60,8 @@ cw_vco vco 0 10f
 
 .control
 set num_threads=1
-save v(ck) v(vdda)
+save v(ck) v(vdda) i(vmib) v(xring.nd) v(xring.ngf)
 tran 20p 4.1u 0 20p
-write ringstart.raw v(ck) v(vdda)
+write ringstart.raw v(ck) v(vdda) i(vmib) v(xring.nd) v(xring.ngf)
 .endc
 .end

@@ -1,0 +1,127 @@
+"""The model command bench (benches/pll.py model): fit the sampled model at the signoff run's corner
+from the block decks (model/fit.py), then print, in the rows' units:
+
+  cold_start_us     the longest cold start over N = 16, 20, 24 (BIAS wait, SAR search, PICK and CHECK,
+                    CLOSE, acquisition, two lock windows), with its parts for that ratio and the total
+                    at each ratio
+  bw_min_mhz, bw_max_mhz, pm_min_deg
+                    unity-gain frequency and phase margin of the sampled open loop at each ratio, at the
+                    band that the search picks and at each neighbour whose lock point also lies inside
+                    the pump's comparator window (a relock may end there)
+  cal_fail_count    cold starts that end in CAL_FAIL over ring curves shifted across one whole band
+                    step (-0.5 .. +0.5 of the mean band step, 21 shifts) at each ratio (R1), and the
+                    worst cold start among those that succeed
+  check_reach_counts the least reach, in PICK counts, from vdd/2 to the comparators' thresholds over the
+                    bands at this corner: the widest CHECK tolerance that the ring allows
+and the measured start-up times (ring settling after byp's release, step and ramp; preset settling).
+Every figure is from the model fitted at this corner to the schematic's block decks.
+"""
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import loop
+from .fit import fit_corner
+from .params import T_REF
+from .pkg import read_pkg
+
+SHIFTS = np.linspace(-0.5, 0.5, 21)
+
+
+def check_reach(params, pkg):
+    """Least reach of any band, in PICK counts: the count that a band reads at vdd/2 may differ from
+    PICK_COUNT_CYCLES by this much and the band still reach the target between the comparators."""
+    target = pkg["PICK_COUNT_CYCLES"]
+    reach = []
+    for band in range(8):
+        f_mid = params.f_ring(band, params.vdd / 2)
+        f_lo = params.f_ring(band, params.vlo_v)
+        f_hi = params.f_ring(band, params.vhi_v)
+        reach.append(min(target - target * f_mid / f_hi, target * f_mid / f_lo - target))
+    return min(reach)
+
+
+def loop_figures(params, n, band):
+    """[(band, fc Hz, pm deg)] at the band and at each neighbour whose lock point lies between the
+    comparators' thresholds."""
+    out = []
+    for b in (band - 1, band, band + 1):
+        if not 0 <= b <= 7:
+            continue
+        v = params.vctrl_for(b, n / T_REF)
+        if b != band and (v is None or not params.vlo_v < v < params.vhi_v):
+            continue
+        fc, pm = loop.open_loop(params, n, b)
+        out.append((b, fc, pm))
+    return out
+
+
+def main(workdir):
+    start = time.time()
+    workdir = Path(workdir)
+    pkg = read_pkg()
+    params = fit_corner(workdir, pkg)
+    fit_s = time.time() - start
+    (workdir / "params.json").write_text(params.to_json())      # a record of this run, read by nothing
+    starts, bws, pms = {}, [], []
+    for n in (16, 20, 24):
+        r = loop.cold_start(params, pkg, n)
+        if r["cal_fail"]:
+            print(f"note N = {n}: the cold start ends in CAL_FAIL (pick counts {r.get('pick_counts')})")
+        starts[n] = r
+        print(f"model N = {n}: band {r['band']}, pick counts {r.get('pick_counts')}, cold start {r['total_us']:.2f} us"
+              f" (bias {r['bias_us']:.2f}, search {r['search_us']:.2f}, pick {r['pick_us']:.2f}, acquire "
+              f"{r['acquire_us']:.2f}, lock {r['lock_us']:.2f}), searches {r['searches']}")
+        for b, fc, pm in loop_figures(params, n, r["band"]):
+            v, kvco, icp = loop.lock_point(params, n, b)
+            print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "
+                  f"fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg")
+            bws.append(fc)
+            pms.append(pm)
+    worst = max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
+    w = starts[worst]
+    fails, shifted = 0, []
+    for n in (16, 20, 24):
+        for s in SHIFTS:
+            r = loop.cold_start(params, pkg, n, shift=float(s))
+            if r["cal_fail"]:
+                fails += 1
+                print(f"note CAL_FAIL at N = {n}, ring shifted {s:+.2f} band step (pick counts {r.get('pick_counts')})")
+            else:
+                shifted.append(r["total_us"])
+    # a CAL_FAIL at the unshifted ring has no cold start: the row must then fail, so it reads as
+    # the model's give-up time
+    total = float("inf") if w["cal_fail"] else w["total_us"]
+    print(f"cold_start_us = {total:.3f}")
+    print(f"cold_start_ratio_n = {worst}")
+    for part in ("bias", "search", "pick", "acquire", "lock"):
+        print(f"cold_start_{part}_us = {w[part + '_us']:.3f}")
+    for n in (16, 20, 24):
+        print(f"cold_start_n{n}_us = {starts[n]['total_us']:.3f}")
+    print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
+    print(f"pm_min_deg = {min(pms):.3f}")
+    print(f"cal_fail_count = {fails}")
+    print(f"cal_cases = {len(SHIFTS) * 3}")
+    print(f"cold_start_shifted_max_us = {max(shifted) if shifted else float('inf'):.3f}")
+    print(f"check_reach_counts = {check_reach(params, pkg):.2f}")
+    print(f"check_tol_counts = {pkg['CHECK_TOL_COUNTS']}")
+    print(f"bias_wait_us = {pkg['BIAS_WAIT_CYCLES'] * T_REF * 1e6:.3f}")
+    print(f"byp_release_us = {pkg['BYP_RELEASE_CYCLES'] * T_REF * 1e6:.3f}")
+    for case in ("step", "ramp"):
+        print(f"ring_settle_{case}_us = {params.notes[f'ring_settle_{case}_s'] * 1e6:.3f}")
+    print(f"preset_settle_us = {params.t_preset_s * 1e6:.3f}")
+    print(f"preset_c2_settle_us = {params.notes['preset_c2_settle_s'] * 1e6:.3f}")
+    print(f"filter c1 {params.c1 * 1e12:.3f} pF c2 {params.c2 * 1e12:.2f} pF r2 {params.r2 / 1e3:.3f} kohm "
+          f"c3 {params.c3 * 1e12:.3f} pF r3 {params.r3 / 1e3:.2f} kohm (AC at the corner); preset "
+          f"{params.r_preset:.0f} ohm; detector slope {params.pfd_gain:.4f}, offset {params.pfd_offset_s * 1e12:.1f} ps")
+    print(f"fit_wall_s = {fit_s:.0f}")
+    print(f"bench_wall_s = {time.time() - start:.0f}")
+    return 0 if np.isfinite(total) else 1
+
+
+if __name__ == "__main__":
+    import os
+    import sys
+    sys.exit(main(os.environ["SIGNOFF_DIR"]))

@@ -1,0 +1,176 @@
+"""Known-answer tests of the sampled model's equations (model/loop.py, model/params.py, model/pkg.py)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import loop  # noqa: E402
+from model.params import Params, ParamsError, T_REF  # noqa: E402
+from model.pkg import PkgError, read_pkg  # noqa: E402
+import model_cases as mc  # noqa: E402
+
+PKG = read_pkg()
+
+
+# ---- the package of constants
+def test_pkg_reads_every_constant(tmp_path):
+    src = Path(__file__).resolve().parent.parent / "rtl" / "jampll_pkg.sv"
+    text = src.read_text()
+    assert PKG["SEARCH_COUNT_CYCLES"] == 32 and PKG["PICK_COUNT_CYCLES"] == 64
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text(text.replace("localparam int SEARCH_COUNT_CYCLES  = 32;", "localparam int SEARCH_COUNT_CYCLES  = 3 2;"))
+    with pytest.raises(PkgError):
+        read_pkg(garbled)
+    missing = tmp_path / "missing.sv"
+    missing.write_text("\n".join(line for line in text.splitlines() if "PICK_COUNT_CYCLES" not in line))
+    with pytest.raises(PkgError):
+        read_pkg(missing)
+    twice = tmp_path / "twice.sv"
+    twice.write_text(text + "\n  localparam int LOCK_WINDOWS = 3;\n")
+    with pytest.raises(PkgError):
+        read_pkg(twice)
+    with pytest.raises(PkgError):
+        read_pkg(tmp_path / "nothing.sv")
+
+
+# ---- parameters
+def test_params_round_trip_and_bad_input():
+    p = mc.params()
+    q = Params.from_json(p.to_json())
+    assert q.f_ring(3, 0.9) == pytest.approx(mc.F0 * mc.STEP ** 3)
+    assert q.kvco(3, 0.9) == pytest.approx(mc.KVCO, rel=1e-6)
+    assert q.vctrl_for(3, mc.F0 * mc.STEP ** 3 + 40e6) == pytest.approx(1.0, abs=1e-3)
+    ring = dict(p.ring)
+    del ring[7]
+    with pytest.raises(ParamsError):
+        mc.params(ring=ring)
+    with pytest.raises(ParamsError):
+        mc.params(c2=0.0)
+
+
+# ---- the filter's exact exponential against its closed form
+def test_filter_step_matches_closed_form():
+    p = mc.params(c3=1e-18, r3=1.0)            # R3-C3 negligible: v1 is C1 || (R2 + C2) alone
+    a, b = loop.filter_matrices(p)
+    i, t = 100e-6, 7e-9
+    e, f = loop.step_matrices(a, b, t)
+    v1 = (f * i)[0]
+    assert v1 == pytest.approx(mc.rc_closed_form(i, t, p.c1, p.c2, p.r2), rel=1e-6)
+    # the pieces of the plant add up to the same: 20 ns of UP at 240 uA in 16 pieces
+    e1, f1 = loop.step_matrices(a, b, T_REF / 16)
+    x = np.zeros(3)
+    for _ in range(16):
+        x = e1 @ x + f1 * 240e-6
+    assert x[0] == pytest.approx(mc.rc_closed_form(240e-6, T_REF, p.c1, p.c2, p.r2), rel=1e-6)
+    # and not half or twice of it, nor of the other sign
+    assert x[0] > 0 and abs(x[0] / mc.rc_closed_form(240e-6, T_REF, p.c1, p.c2, p.r2) - 1) < 0.01
+
+
+def test_preset_pulls_to_vdd_half():
+    p = mc.params(c3=1e-18, r3=1.0, c2=1e-18, r2=1.0, r_preset=1000.0)
+    a, b = loop.filter_matrices(p, preset=True)
+    e, f = loop.step_matrices(a, b, 5e-9)
+    v = (f * (0.9 / 1000.0))[0]                  # from 0 V: one RC of C1 = 6 pF and 1 kohm is 6 ns
+    assert v == pytest.approx(0.9 * (1 - math.exp(-5e-9 / (1000.0 * (6e-12 + 2e-18)))), rel=1e-4)
+
+
+# ---- the sampled loop's gain against a case with an analytic crossover
+def test_loop_gain_known_crossover():
+    # C1, C3 tiny and C2 huge: L = Icp Kvco R2 / (N s) -> unity at Icp Kvco R2 / (2 pi N), margin
+    # 90 deg less the sampler's half-period delay (360 fc T / 2 deg)
+    p = mc.params(c1=1e-15, c2=1e-6, c3=1e-16, r3=10.0, r2=2.0e3)
+    n = 24
+    band = 6
+    v, kvco, icp = loop.lock_point(p, n, band)
+    fc_expect = icp * kvco * p.r2 / (2 * math.pi * n)
+    fc, pm = loop.open_loop(p, n, band)
+    assert fc == pytest.approx(fc_expect, rel=0.03)
+    assert pm == pytest.approx(90 - 180 * fc * T_REF, abs=1.5)
+    # twice the pump current: twice the bandwidth
+    q = mc.params(c1=1e-15, c2=1e-6, c3=1e-16, r3=10.0, r2=4.0e3)
+    assert loop.open_loop(q, n, band)[0] == pytest.approx(2 * fc, rel=0.03)
+
+
+def test_sampled_gain_meets_continuous_gain_at_low_frequency():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import filter as lf
+    p = mc.params()
+    v, kvco, icp = loop.lock_point(p, 24, 3)
+    f = np.array([20e3, 100e3])
+    ls = loop.loop_gain(p, 24, 3, f)
+    lc = lf.open_loop(f, icp, kvco, 24, p.c1, p.c2, p.r2, p.c3, p.r3)
+    assert np.allclose(np.abs(ls), np.abs(lc), rtol=0.01)
+    assert np.allclose(np.angle(ls), np.angle(lc), atol=math.radians(1.5))
+
+
+# ---- the closed loop
+def test_phase_step_sign_and_settling():
+    p = mc.params()
+    band = 6
+    f = 24 * 50e6
+    v0 = p.vctrl_for(band, f)
+    for err0 in (2e-9, -2e-9):
+        e = loop.phase_step(p, 24, band, v0, err0, 60)
+        assert e[0] == pytest.approx(err0, abs=5e-12)
+        assert abs(e[1]) < abs(e[0])               # the first correction has the right sign
+        assert abs(e[-1]) < 0.05 * abs(err0)       # settled within 60 cycles (fc ~ 2 MHz)
+    # ring 2 ns early (err0 < 0) is the mirror image of late, to first order
+    up = loop.phase_step(p, 24, band, v0, 1e-9, 20)
+    dn = loop.phase_step(p, 24, band, v0, -1e-9, 20)
+    assert np.allclose(up, -dn, atol=0.05e-9)
+
+
+def test_plant_counts_n_ring_cycles_per_divider_edge():
+    p = mc.params()
+    plant = loop.Plant(p, n=20)
+    plant.t_bias = -1.0
+    plant.set_state(0.9)
+    ctrl = loop.idle(1, 2)
+    ctrl.update(hold=1, pfd_rst=1)
+    edges = sum(len(plant.cycle(ctrl)["div_edges"]) for _ in range(100))
+    expect = 100 * T_REF * mc.F0 * mc.STEP ** 2 / 20
+    assert abs(edges - expect) <= 1
+    # above the divider's top it counts at half the rate (R3: reads slow)
+    slow = loop.Plant(mc.params(f_div_max_hz=0.5e9), n=20)
+    slow.t_bias = -1.0
+    slow.set_state(0.9)
+    edges = sum(len(slow.cycle(ctrl)["div_edges"]) for _ in range(100))
+    assert abs(edges - expect / 2) <= 1
+
+
+def test_detector_holds_beyond_two_pi():
+    # ring 30 % slow at hold-free, pfd running: UP must stay on (net charge positive every cycle)
+    p = mc.params()
+    plant = loop.Plant(p, n=24, factor=0.7)
+    plant.t_bias = -1.0
+    plant.set_state(0.9)
+    ctrl = loop.idle(2, 3)
+    v = [plant.cycle(ctrl)["vctrl"] for _ in range(60)]
+    assert np.all(np.diff(v) > 0)
+
+
+def test_cold_start_parts_and_pick():
+    p = mc.params()
+    for n in (16, 20, 24):
+        r = loop.cold_start(p, PKG, n)
+        assert not r["cal_fail"]
+        # the pick is the band whose count at vdd/2 is nearest the target
+        counts = {b: 64 * mc.F0 * mc.STEP ** b / (n * 50e6) for b in range(8)}
+        assert r["band"] == min(counts, key=lambda b: abs(counts[b] - 64))
+        assert r["bias_us"] == pytest.approx(PKG["BIAS_WAIT_CYCLES"] * 0.02)
+        assert r["search_us"] == pytest.approx(3 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["SEARCH_COUNT_CYCLES"]) * 0.02)
+        assert r["pick_us"] == pytest.approx(2 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["PICK_COUNT_CYCLES"]) * 0.02)
+        assert r["lock_us"] == pytest.approx(PKG["LOCK_WINDOWS"] * PKG["LOCK_WINDOW_CYCLES"] * 0.02)
+        assert r["total_us"] == pytest.approx(sum(r[k] for k in ("bias_us", "search_us", "pick_us", "acquire_us",
+                                                                   "lock_us")))
+        assert abs(r["final_err_ns"]) < 0.2
+
+
+def test_cold_start_that_cannot_succeed_fails():
+    p = mc.params()
+    r = loop.cold_start(p, PKG, 24, factor=0.3)    # every band far too slow
+    assert r["cal_fail"]
