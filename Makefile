@@ -10,7 +10,7 @@ venv: $(PY)
 $(PY):
 	python3 -m venv .venv
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PY) -m pip install --quiet numpy scipy matplotlib pytest cocotb==2.1.0
 
 # the project's tests: measurement code against signals of known answer
 test: $(PY)

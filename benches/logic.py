@@ -29,7 +29,7 @@ from logic_measure import MeasureError, junit_counts  # noqa: E402  (tb/logic_me
 RTL = ["jampll_pkg.sv", "jampll_sync.sv", "jampll_rstsync.sv", "jampll_regs.sv", "jampll_lockdet.sv",
        "jampll_refloss.sv", "jampll_seq.sv", "jampll_ctrl.sv"]
 TOP = "jampll_ctrl"
-CASES_MODULE = "logic_cases"
+CASES_MODULE = __import__("os").environ.get("JAMPLL_CASES", "logic_cases")
 
 
 class BenchError(RuntimeError):

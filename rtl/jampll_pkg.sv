@@ -36,6 +36,7 @@ package jampll_pkg;
   localparam int REFLOSS_HOLD_DIV     = 2;    // div falling edges in a row with no reference toggle before hold, gate and lock are overridden
   localparam int REFLOSS_FLAG_DIV     = 6;    // ref_lost within this many div cycles of the last reference edge (loop closed)
   localparam int REFLOSS_SYNC_LAG_DIV = 3;    // div cycles from the last reference edge to the first countable miss
+  localparam int REFLOSS_ARM_CYCLES   = 4;    // ref cycles after a divider restart before refloss is armed (its samples from before the hold are stale)
   localparam int SHUTDOWN_GATE_DIV    = 4;    // div cycles between gate_en low and hold in shut-down
   localparam int REFLOSS_COUNT_BITS   = 4;    // refloss's saturating miss counter; with the loop open ref_lost waits for it to saturate (15 misses)
   // ---- register block (pclk domain, APB3, 8-bit registers at byte addresses)

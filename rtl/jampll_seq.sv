@@ -251,12 +251,13 @@ module jampll_seq
               step_n = 2'd1;  tmr_n = '0;  div_rstn_n = 1'b0;
             end
           end else begin
-            // divider held: the ratio may change; then one release on this reference edge
-            div_rstn_n = 1'b0;
+            // divider held: the ratio may change; then one release on this reference edge. refloss is
+            // disarmed until the divider has run REFLOSS_ARM_CYCLES (its samples are stale after a hold)
+            div_rstn_n = 1'b0;  armed_n = 1'b0;
             if (tmr == TW'(0)) p_r_n = ratio_now;
             if (tmr == TW'(CLOSE_RESTART_CYCLES - 1)) begin
               st_n = S_ACQUIRE;  tmr_n = '0;  acq_n = '0;  good_n = '0;  rail_n = '0;  base_n = cnt;
-              div_rstn_n = 1'b1;  pfd_rst_n = 1'b0;  hold_n = 1'b0;  preset_n = 1'b0;  armed_n = 1'b1;
+              div_rstn_n = 1'b1;  pfd_rst_n = 1'b0;  hold_n = 1'b0;  preset_n = 1'b0;
             end
           end
         end
@@ -264,6 +265,7 @@ module jampll_seq
         S_ACQUIRE, S_LOCKED: begin
           tmr_n = tmr + 1'b1;
           acq_n = acq + 1'b1;
+          if ((st == S_ACQUIRE) && (acq == TW'(REFLOSS_ARM_CYCLES - 1))) armed_n = 1'b1;
           rail_n = rail_now ? ((rail == RW'(RAIL_CYCLES)) ? rail : rail + 1'b1) : '0;
           if (tmr == TW'(LOCK_WINDOW_CYCLES - 1)) begin
             tmr_n = '0;  base_n = cnt;

@@ -70,6 +70,7 @@ class Harness:
         self.base_scale = self.plant.scale
         self.skew_ps = skew_ps
         self.ref_on = True
+        self.k_ref_off = -10**9    # the last cycle without a reference edge
         self.k = 0
         self.t_next = None
         self.heap = []
@@ -162,6 +163,8 @@ class Harness:
             t_k = self.t_next
             await self._until(t_k - SAMPLE_BEFORE_PS)
             ctrl = self.sample()
+            if not ctrl["ref_ok"]:
+                self.k_ref_off = self.k
             out = self.plant.cycle(ctrl)
             dut.vlo.value = int(out["vlo"])
             dut.vhi.value = int(out["vhi"])
@@ -238,10 +241,13 @@ class Harness:
         return int(getattr(self.dut, name).value)
 
     def rises_after(self, name, t0):
-        return [t for t, v in self.changes[name] if t > t0 and v == 1]
+        """Times (ps) after t0 at which the output went from 0 to 1 (its first recorded value is no edge)."""
+        ch = self.changes[name]
+        return [t for (_, a), (t, b) in zip(ch, ch[1:]) if t > t0 and a == 0 and b == 1]
 
     def falls_after(self, name, t0):
-        return [t for t, v in self.changes[name] if t > t0 and v == 0]
+        ch = self.changes[name]
+        return [t for (_, a), (t, b) in zip(ch, ch[1:]) if t > t0 and a == 1 and b == 0]
 
     def f_error(self):
         """Relative error of the ring's frequency from N x 50 MHz at the last cycle."""

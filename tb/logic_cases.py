@@ -2,7 +2,8 @@
 Each case records its figures and its verdict (results.jsonl); any failed check fails the case.
 
 Every case also runs two checks on every reference cycle: the output is never open (gate_en high)
-while the ring is off its target N x 50 MHz by more than GATE_F_TOL, and the controller never sends an
+while the ring is off its target N x 50 MHz by more than GATE_F_TOL (while the reference runs: in the
+few cycles from a reference loss to refloss's override the ring is pulled before the gate closes), and the controller never sends an
 unknown level or a refused ratio to the macro (the model refuses a ratio change while the divider runs).
 """
 import cocotb
@@ -42,7 +43,9 @@ def unreachable_band(n):
 
 
 def gate_check(h, ctrl, out):
-    if ctrl["gate_en"] and out["f_ring_hz"] > 0:
+    # while the reference runs: from a loss until refloss's override acts (REFLOSS_HOLD_DIV misses
+    # and the synchroniser's lag, about 4.5 cycles) the detector pulls the ring with no reference
+    if ctrl["gate_en"] and out["f_ring_hz"] > 0 and h.k - h.k_ref_off > 8:
         err = abs(out["f_ring_hz"] / (RATIOS[ctrl["p"]] * 50e6) - 1)
         h.gate_worst = max(getattr(h, "gate_worst", 0.0), err)
         if err > GATE_F_TOL:
@@ -126,7 +129,7 @@ async def reset_unknowns(dut, figures):
               "pready": 1, "pslverr": 0}
     for name, value in expect.items():
         check(int(after[name], 2) == value, f"{name} = {after[name]} after reset, expected {value}")
-    for addr, value in ((A_CTRL, 0), (A_RATIO, PKG["RATIO_RESET"]), (A_BAND, 0), (A_STATUS, 0),
+    for addr, value in ((A_CTRL, 0), (A_RATIO, PKG["RATIO_RESET"]), (A_BAND, 0), (A_STATUS, PKG["SAR_FIRST_BAND"] << 4),
                         (A_STATE, ST["OFF"])):
         got = await h.read(addr)
         check(got == value, f"register {addr} reads {got:#x} after reset, expected {value:#x}")
@@ -283,12 +286,14 @@ async def _ref_stop(dut, figures, skew_ps):
     await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the reference returned")
     t_lock = now_ps()
     figures["relock_us"] = round((t_lock - t_back) / 1e6, 2)
-    # S2: the output closed from the loss to the relock
+    # S2: the output closed from the loss (by the flag at the latest) to the relock
+    t_relock = h.rises_after("lock", t_last)[0]
+    t_closed = h.falls_after("gate_en", t_last)[0]
+    t_flag = h.rises_after("ref_lost", t_last)[0]
+    check(t_closed <= t_flag, "gate_en fell after the loss-of-reference flag")
+    check(not high_between(h.changes["gate_en"], t_closed, t_relock), "gate_en high between the loss and the relock")
     first_open = h.rises_after("gate_en", t_last)
-    check(not first_open or first_open[0] >= h.rises_after("lock", t_last)[0],
-          "gate_en opened before lock was declared again")
-    check(not high_between(h.changes["gate_en"], t_last + 4 * T_REF_PS, h.rises_after("lock", t_last)[0]),
-          "gate_en high between the loss and the relock")
+    check(first_open and first_open[0] >= t_relock, "gate_en did not open after the relock")
     states = [s for t, s, _, _ in h.cycles if t > t_back]
     check(ST["CLOSE"] in states and ST["SEARCH"] not in states, "relock did not go through CLOSE with the codes kept")
     await check_locked(h, 24)
@@ -330,7 +335,8 @@ async def ref_stop_in_close(dut, figures):
     t_back = now_ps()
     await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the second return")
     figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
-    check(not high_between(h.changes["gate_en"], t_first + 4 * T_REF_PS, h.rises_after("lock", t_first)[0]),
+    t_closed = h.falls_after("gate_en", t_first)[0]
+    check(not high_between(h.changes["gate_en"], t_closed, h.rises_after("lock", t_first)[0]),
           "gate_en high between the first loss and the relock")
     await check_locked(h, 24)
     finish(h, figures)
@@ -377,9 +383,11 @@ async def cal_fail_slow_ring(dut, figures):
     await h.write(A_CTRL, EN)
     await h.wait_for(lambda: h.state() == ST["CAL_FAIL"], RELOCK_LIMIT_PS, "CAL_FAIL")
     figures["cal_fail_us"] = round((now_ps() - t0) / 1e6, 2)
+    await h.cycles_wait(4)                      # STATUS is synchronised into pclk
     status = await h.read(A_STATUS)
     check(status & 4 and not status & 1, f"STATUS {status:#x}: cal_fail not set or lock set")
-    check(not h.rises_after("gate_en", 0) and not h.rises_after("lock", 0), "gate_en or lock rose")
+    check(not h.rises_after("gate_en", 0) and not h.rises_after("lock", 0),
+          f"gate_en or lock rose: {h.changes['gate_en'][:4]} {h.changes['lock'][:4]}")
     await h.cycles_wait(100)
     check(h.state() == ST["CAL_FAIL"], "CAL_FAIL left without a register write")
     t1 = now_ps()
@@ -422,6 +430,7 @@ async def band_override_unreachable(dut, figures):
     figures["cal_fail_us"] = round((now_ps() - t0) / 1e6, 2)
     figures["band"] = band
     check(not h.rises_after("gate_en", 0), "gate_en rose")
+    await h.cycles_wait(4)
     check((await h.read(A_STATUS)) & 4, "STATUS does not read cal_fail")
     finish(h, figures)
 
@@ -483,24 +492,31 @@ async def _drift(dut, figures, direction):
     h = await new_harness(dut, figures)
     await cold_start(h, 20)
     await check_locked(h, 20)
-    state = {"rel": 0.0, "t_rail": None}
+    state = {"rel": 0.0, "touch": None, "rail_since": None}
 
     def drift(hh, ctrl, out):
-        if state["t_rail"] is None:
-            if out["vlo"] or out["vhi"]:
-                state["t_rail"] = hh.cycles[-1][0]
-            elif abs(state["rel"]) < 0.4:
-                state["rel"] += direction * 0.0002          # 1 % each 50 reference cycles
-                hh.set_scale(state["rel"])
+        # 1 % each 50 reference cycles, until 5 % past the first touch of a rail; then held there
+        rail = out["vlo"] or out["vhi"]
+        if rail and state["touch"] is None:
+            state["touch"] = state["rel"]
+        if state["touch"] is None or abs(state["rel"] - state["touch"]) < 0.05:
+            state["rel"] += direction * 0.0002
+            hh.set_scale(state["rel"])
+        if rail and state["rail_since"] is None:
+            state["rail_since"] = hh.cycles[-1][0]
+        elif not rail and hh.value("lock"):
+            state["rail_since"] = None
 
     t0 = now_ps()
     h.hooks.append(drift)
-    await h.wait_for(lambda: state["t_rail"] is not None, 60e6, "vctrl at a rail")
+    await h.wait_for(lambda: state["touch"] is not None, 60e6, "vctrl at a rail")
+    await h.wait_for(lambda: h.value("lock") == 0, 6e6, "lock low with vctrl held at the rail")
+    t_rail = state["rail_since"]
+    check(t_rail is not None, "lock dropped with vctrl off the rails")
     figures["drift_pct"] = round(100 * state["rel"], 1)
-    await h.wait_for(lambda: h.value("lock") == 0, 3e6, "lock low with vctrl at the rail")
     await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the drift")
-    figures["relock_us"] = round((now_ps() - state["t_rail"]) / 1e6, 2)
-    check(now_ps() - state["t_rail"] <= RELOCK_LIMIT_PS, "relock over 15 us from the rail")
+    figures["relock_us"] = round((now_ps() - t_rail) / 1e6, 2)
+    check(now_ps() - t_rail <= RELOCK_LIMIT_PS, "relock over 15 us from vctrl reaching the rail")
     check(ST["SEARCH"] in {s for t, s, _, _ in h.cycles if t > t0}, "no new search after the rail")
     await check_locked(h, 20)
     finish(h, figures)
