@@ -8,7 +8,7 @@ unknown level or a refused ratio to the macro (the model refuses a ratio change 
 """
 import cocotb
 
-from harness import RELOCK_LIMIT_PS, T_REF_PS, Harness, check, load_params, now_ps, record_result
+from harness import RELOCK_LIMIT_PS, Harness, check, load_params, now_ps, record_result
 from logic_measure import high_between, ref_loss_cycles, unknown_bits
 from model.params import RATIOS
 from model.pkg import read_pkg
@@ -270,6 +270,19 @@ async def stop_reference(h, cycles):
     return t_last, loss, hold_cycles
 
 
+def relock_time(h, t_back):
+    """The reference edge (ps) at which the sequencer, after the reference's return at t_back, has
+    passed CLOSE and is in LOCKED again."""
+    seen_close = False
+    for t, s, _, _ in h.cycles:
+        if t <= t_back:
+            continue
+        seen_close = seen_close or s == ST["CLOSE"]
+        if seen_close and s == ST["LOCKED"]:
+            return t
+    return None
+
+
 async def _ref_stop(dut, figures, skew_ps):
     h = await new_harness(dut, figures, skew_ps=skew_ps)
     await cold_start(h, 24)
@@ -283,15 +296,18 @@ async def _ref_stop(dut, figures, skew_ps):
     check(status & 2, "STATUS does not read ref_lost")
     h.ref_on = True
     t_back = now_ps()
-    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the reference returned")
-    t_lock = now_ps()
-    figures["relock_us"] = round((t_lock - t_back) / 1e6, 2)
-    # S2: the output closed from the loss (by the flag at the latest) to the relock
-    t_relock = h.rises_after("lock", t_last)[0]
+    await h.wait_for(lambda: relock_time(h, t_back) is not None, RELOCK_LIMIT_PS,
+                     "the sequencer through CLOSE to LOCKED after the reference returned")
+    await h.wait_for(lambda: h.value("lock") == 1, 1e6, "the lock pin after LOCKED")
+    figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
+    # S2: the output closed from the loss (by the flag at the latest) until the sequencer has been
+    # through CLOSE and ACQUIRE and declares lock again
+    t_relock = relock_time(h, t_back)
     t_closed = h.falls_after("gate_en", t_last)[0]
     t_flag = h.rises_after("ref_lost", t_last)[0]
     check(t_closed <= t_flag, "gate_en fell after the loss-of-reference flag")
     check(not high_between(h.changes["gate_en"], t_closed, t_relock), "gate_en high between the loss and the relock")
+    check(not high_between(h.changes["lock"], t_closed, t_relock), "lock high between the loss and the relock")
     first_open = h.rises_after("gate_en", t_last)
     check(first_open and first_open[0] >= t_relock, "gate_en did not open after the relock")
     states = [s for t, s, _, _ in h.cycles if t > t_back]
@@ -333,11 +349,14 @@ async def ref_stop_in_close(dut, figures):
     check(max(loss1, loss2) <= 8, f"ref_lost after {loss1}, {loss2} divided-clock cycles")
     h.ref_on = True
     t_back = now_ps()
-    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the second return")
+    await h.wait_for(lambda: relock_time(h, t_back) is not None, RELOCK_LIMIT_PS,
+                     "the sequencer through CLOSE to LOCKED after the second return")
+    await h.wait_for(lambda: h.value("lock") == 1, 1e6, "the lock pin after LOCKED")
     figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
     t_closed = h.falls_after("gate_en", t_first)[0]
-    check(not high_between(h.changes["gate_en"], t_closed, h.rises_after("lock", t_first)[0]),
-          "gate_en high between the first loss and the relock")
+    t_relock = relock_time(h, t_back)
+    check(not high_between(h.changes["gate_en"], t_closed, t_relock), "gate_en high between the first loss and the relock")
+    check(not high_between(h.changes["lock"], t_closed, t_relock), "lock high between the first loss and the relock")
     await check_locked(h, 24)
     finish(h, figures)
 

@@ -47,20 +47,18 @@ def high_between(changes, t_start, t_end, initial=None):
         raise MeasureError("interval ends before it starts")
     value = initial
     for t, v in changes:
-        if v not in (0, 1):
-            raise MeasureError(f"value {v!r} at {t} ps is not 0 or 1")
         if t <= t_start:
-            value = v
+            value = v               # values before the interval only matter as the one in force at its start
             continue
         if t >= t_end:
             break
-        if value is None:
-            raise MeasureError("value before the interval unknown")
+        if value not in (0, 1) or v not in (0, 1):
+            raise MeasureError(f"value {value!r} or {v!r} in the interval (at {t} ps) is not 0 or 1")
         if value == 1 or v == 1:
             return True
         value = v
-    if value is None:
-        raise MeasureError("value in the interval unknown")
+    if value not in (0, 1):
+        raise MeasureError(f"value {value!r} in the interval is not 0 or 1")
     return value == 1
 
 

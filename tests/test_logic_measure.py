@@ -82,6 +82,10 @@ def test_high_between_garbled_or_unknown_fails():
     with pytest.raises(MeasureError):
         high_between([(0, "x")], 0, 10)
     with pytest.raises(MeasureError):
+        high_between([(0, 0), (5, "z")], 0, 10)
+    # an unknown value before the interval, replaced before it starts, does not matter
+    assert high_between([(0, "x"), (3, 0)], 5, 10) is False
+    with pytest.raises(MeasureError):
         high_between([(20, 0)], 0, 10)          # value at the start unknown
     with pytest.raises(MeasureError):
         high_between(None, 0, 10)
