@@ -8,10 +8,10 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 * 50 ps edges. vctrl is vdd/2 (the pump's preset) through the loop filter's R3 and C3 (pll_lf, its cp
 * node held by a source: the preset's own settling is timed by the pump bench).
 *
-* Case (set by the model bench through .param ramp, with the tran line's stop time t0 + 4 us): ramp = 0, the supply present and bias_en steps at
-* ten; ramp = 1, the supply ramps from 0 to vdd over 10 us and bias_en, ring_en and byp follow it
-* (tied to the supply through 100 ohm), byp falling tbyp after the ramp's end. Times are counted from
-* ten (step) or from the ramp's end (ramp).
+* Case (set by the model bench through .param ramp, with the tran line's stop time): ramp = 0, the
+* supply present, bias_en and ring_en step at ten; ramp = 1, the supply ramps from 0 to vdd over 10 us,
+* bias_en and byp follow it (through 100 ohm), ring_en steps at the ramp's end, byp falls tbyp after
+* it. Times are counted from t0: ten (step) or the ramp's end (ramp).
 *
 * Output: the raw file ringstart.raw with v(ck), v(vdda), the ring's bias current i(vmib) and its band
 * mirror's gate before and after the filter (xring.nd, xring.ngf); the model bench's Python
@@ -29,12 +29,14 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 * supply: present from t = 0 (step), or ramping from 0 to vdd over trise (ramp)
 vdda vdda 0 pwl(0 {vdrop} {ramp > 0.5 ? trise : 1n} {vdd})
 * controller levels, each through 100 ohm (a flop's output resistance) with 50 ps edges (step) or
-* following the supply (ramp): bias_en and ring_en (one level here), byp (high with them, low tbyp
-* after t0) and b2 (band 4, the SAR's first trial)
+* following the supply (ramp): bias_en, byp (high with it, low tbyp after t0) and b2 (band 4, the
+* SAR's first trial); ring_en steps at t0 in both cases (in a ramp the ring starts when the supply is up)
 .param ta = {ramp > 0.5 ? 0 : ten}
 .param tb = {ramp > 0.5 ? trise : ten + 50p}
 ven ens 0 pwl(0 0 {ta} 0 {tb} {vdd})
 ren ens enr 100
+vrg rgs 0 pwl(0 0 {t0} 0 {t0 + 50p} {vdd})
+rrg rgs rgr 100
 vbyp byps 0 pwl(0 0 {ta} 0 {tb} {vdd} {t0 + tbyp} {vdd} {t0 + tbyp + 50p} 0)
 rbyp byps bypr 100
 vb2 b2s 0 pwl(0 0 {ta} 0 {tb} {vdd})
@@ -48,7 +50,7 @@ vmib ibbias ibring 0
 xlcp ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vcp cp 0 {vdd/2}
 xlf cp vco 0 pll_lf
-xring vdda 0 enr vco b0r b1r b2r ibring ck ph1 ph2 bypr pll_ring
+xring vdda 0 rgr vco b0r b1r b2r ibring ck ph1 ph2 bypr pll_ring
 * ck: the divider's first TSPC stage and the clock gate, 10 fF, plus 5 fF of wire; ph1, ph2 5 fF each
 cck ck 0 15f
 cph1 ph1 0 5f

@@ -51,3 +51,80 @@ def bandwidth_and_margin(icp, kvco_hz, n, c1, c2, r2, c3, r3):
     fc = math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
     pm = 180 + math.degrees(np.angle(open_loop([fc], icp, kvco_hz, n, c1, c2, r2, c3, r3)[0]))
     return fc, pm
+
+
+# ---------------------------------------------------------------- closed-form sizing and the kit's units
+def carmo(icp, kvco_hz, n, fc, pm_deg, atten_db, f_ref):
+    """Third-order passive filter from the closed-form equations (Carmo et al., section IV, equations
+    1 to 6): the time constants from the unity-gain frequency fc, the phase margin and the attenuation
+    at the reference, then C1, C2, R2, and C3 = C1/10 with R3 = T3/C3. icp in A, kvco in Hz/V."""
+    wc = 2 * math.pi * fc
+    phi = math.radians(pm_deg)
+    t3 = math.sqrt(10 ** (atten_db / 10) - 1) / (2 * math.pi * f_ref)     # eq. (1): reference attenuation
+    t1 = (1 / math.cos(phi) - math.tan(phi)) / wc - t3                    # eq. (2): T1 + T3 from the margin
+    if t1 <= 0:
+        raise ValueError("the attenuation's pole T3 leaves no room for T1 at this margin and bandwidth")
+    t2 = 1 / (wc ** 2 * (t1 + t3))                                        # eq. (3): the zero
+    c1 = (icp * kvco_hz * t1 / (n * wc ** 2 * t2)
+          * math.sqrt((1 + (wc * t2) ** 2) / ((1 + (wc * t1) ** 2) * (1 + (wc * t3) ** 2))))  # eq. (4)
+    c2 = c1 * (t2 / t1 - 1)                                               # eq. (5)
+    r2 = t2 / c2                                                          # eq. (6)
+    c3 = c1 / 10
+    return {"c1": c1, "c2": c2, "r2": r2, "c3": c3, "r3": t3 / c3}
+
+
+# kit data (models_capacitors.spice, models_resistors.spice, parameters_cap_nom.spice,
+# parameters_res_nom.spice): sw_cap_mim_ca = 2e-15 F/um^2, sw_cap_mim_dw = 0.15 um;
+# sw_sky130_fd_pr__res_high_po_rs = 325 ohm/sq; the head resistance and effective width as in pll_lf
+MIM_F_PER_UM2 = 2.0e-15
+MIM_DW_UM = 0.15
+RHPO_SHEET = 325.0
+
+
+def mim_unit(side_um):
+    return MIM_F_PER_UM2 * (side_um + MIM_DW_UM) ** 2
+
+
+def units(values, small_um=15.5, large_um=30.0):
+    """The kit's units for a filter: C1 and C3 in small MIM squares (at least 1), C2 in large ones;
+    C3 is kept at most C1/10 by rounding it down when it would pass."""
+    cs, cl = mim_unit(small_um), mim_unit(large_um)
+    n1 = max(1, round(values["c1"] / cs))
+    n2 = max(1, round(values["c2"] / cl))
+    n3 = max(1, round(values["c3"] / cs))
+    while n3 > 1 and n3 * cs > n1 * cs / 10:
+        n3 -= 1
+    if n3 * cs > n1 * cs / 10 + 1e-18:
+        raise ValueError(f"C3 of one unit is above C1/10 with C1 of {n1} units")
+    return {"n1": n1, "n2": n2, "n3": n3, "c1": n1 * cs, "c2": n2 * cl, "c3": n3 * cs,
+            "r2": values["r2"], "r3": values["r3"]}
+
+
+def size_for_kvco(kvcos_hz, evaluate=None, icp_per_n=10e-6, fc=1.8e6, pm_deg=55.0, atten_db=10.0, f_ref=50e6,
+                  rounds=6):
+    """The filter for the measured oscillator gains kvcos_hz (Hz/V, at the lock points over the
+    corners, ratios and bands that the loop uses; Icp = icp_per_n x N, so Icp Kvco / N moves with Kvco
+    alone): the closed-form design (carmo) at the geometric middle of the gains, so that the phase
+    peak sits at the geometric middle of the corners' unity-gain frequencies; then, when evaluate is
+    given (values -> list of (fc Hz, pm deg) of the sampled loop over every case), the design's fc and
+    margin are trimmed until the geometric middle of the cases' fc is fc and the margin at the middle
+    case is pm_deg. Returns (values, design fc, design margin)."""
+    k = np.asarray(kvcos_hz, float)
+    if k.size == 0 or np.any(k <= 0):
+        raise ValueError("no positive Kvco to size for")
+    k_mid = math.sqrt(k.min() * k.max())
+    n = 24
+    fc_d, pm_d = fc, pm_deg
+    values = carmo(icp_per_n * n, k_mid, n, fc_d, pm_d, atten_db, f_ref)
+    if evaluate is None:
+        return values, fc_d, pm_d
+    for _ in range(rounds):
+        got = evaluate(values)
+        f = np.array([g[0] for g in got])
+        pm = np.array([g[1] for g in got])
+        mid = math.sqrt(f.min() * f.max())
+        pm_mid = pm[np.argmin(np.abs(np.log(f / mid)))]
+        fc_d *= fc / mid
+        pm_d += pm_deg - pm_mid
+        values = carmo(icp_per_n * n, k_mid, n, fc_d, pm_d, atten_db, f_ref)
+    return values, fc_d, pm_d

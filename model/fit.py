@@ -26,6 +26,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
 from .params import T_REF, Params
@@ -34,7 +35,7 @@ from .pkg import read_pkg
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 SETTLE_TOL = 0.01        # the ring has settled when its frequency stays within 1 % of its final value
-FINAL_SPAN = 0.5e-6      # the final frequency: mean over the record's last 0.5 us
+FINAL_SPAN = 0.5e-6      # the start-up record's last 0.5 us must lie within SETTLE_TOL
 BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
 
 
@@ -55,14 +56,16 @@ def ngspice(deck, name, workdir, minutes=30):
     (workdir / ".spiceinit").write_text(SPICEINIT)
     (workdir / f"{name}.sp").write_text(deck)
     log = workdir / f"{name}.log"
-    with open(log, "w") as out:
+    err = workdir / f"{name}.err"
+    # stdout and stderr apart: ngspice's notes on stderr would otherwise split the data lines
+    with open(log, "w") as out, open(err, "w") as out_err:
         try:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=out_err,
                                   stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
         except subprocess.TimeoutExpired:
             raise FitError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    bad = [line for line in (text + "\n" + err.read_text(errors="replace")).splitlines()
            if re.search(r"\berror\b|fatal|aborted|singular matrix|timestep too small", line, re.I)
            and "no error" not in line.lower()]
     if code != 0 or bad:
@@ -183,20 +186,16 @@ def rising_edges(t, v, level):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def startup_settling(t, v_ck, level, t0, tol=SETTLE_TOL, bin_s=BIN, final_span=FINAL_SPAN):
-    """The ring's start-up from a record of ck: frequency per bin_s bin (edge count over the bin's
-    time), relative to the mean frequency over the last final_span; returns (settle time after t0:
-    the end of the last bin outside tol, bin centres after t0, relative errors). A ring that never
-    runs, or a record too short for its final span, is an error."""
+def startup_settling(t, v_ck, level, t0, f_final, tol=SETTLE_TOL, bin_s=BIN):
+    """The ring's start-up from a record of ck: its frequency in bin_s bins (edges over the bin's time)
+    relative to f_final (the ring deck's frequency of the same band and vctrl at this corner); returns
+    (settle time after t0: the end of the last bin outside tol, bin centres after t0, relative errors).
+    A ring that has not settled by the record's last 0.5 us, or never runs, is an error."""
     edges = rising_edges(t, v_ck, level)
     edges = edges[edges >= t0]
     t_end = float(np.asarray(t)[-1])
-    if edges.size < 20 or t_end - t0 < 4 * final_span:
+    if edges.size < 20 or t_end - t0 < 4 * FINAL_SPAN:
         raise FitError(f"the start-up record holds {edges.size} ck edges over {(t_end - t0) * 1e6:.2f} us")
-    tail = edges[edges >= t_end - final_span]
-    if tail.size < 10:
-        raise FitError("the ring is not running at the end of the start-up record")
-    f_final = (tail.size - 1) / (tail[-1] - tail[0])
     starts = t0 + bin_s * np.arange(int((t_end - t0) / bin_s))
     rel = np.empty(starts.size)
     for k, s in enumerate(starts):
@@ -204,9 +203,23 @@ def startup_settling(t, v_ck, level, t0, tol=SETTLE_TOL, bin_s=BIN, final_span=F
         rel[k] = ((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else 0.0) / f_final - 1
     bad = np.nonzero(np.abs(rel) > tol)[0]
     settle = 0.0 if bad.size == 0 else float(starts[bad[-1]] + bin_s - t0)
-    if settle > t_end - t0 - final_span:
-        raise FitError(f"the ring has not settled within the record ({settle * 1e6:.2f} us)")
-    return settle, starts + bin_s / 2 - t0, rel, f_final
+    if settle > t_end - t0 - FINAL_SPAN:
+        raise FitError(f"the ring is not within {tol * 100:g} % of {f_final / 1e9:.4f} GHz by the record's last "
+                       f"{FINAL_SPAN * 1e6:g} us (last bin outside at {settle * 1e6:.2f} us)")
+    return settle, starts + bin_s / 2 - t0, rel
+
+
+def settle_time(t, y, t0, tol):
+    """Time after t0 after which y stays within tol (relative) of its last value; the record's last
+    tenth must lie within it."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    final = y[-1]
+    if final == 0:
+        raise FitError("the record ends at zero")
+    bad = np.nonzero((np.abs(y / final - 1) > tol) & (t >= t0))[0]
+    if bad.size and t[bad[-1]] > t0 + 0.9 * (t[-1] - t0):
+        raise FitError("the record is still moving in its last tenth")
+    return 0.0 if bad.size == 0 else float(t[bad[-1] + 1] - t0)
 
 
 def fit_filter(f, z11, z21, v_sh, i_sh):
@@ -300,10 +313,10 @@ def filter_ac(workdir):
     operating point; at 10 kHz they are 1e-3 of C1 + C2's admittance and below the 2 % check.)"""
     run_bench("filter", FILTER_DECK, workdir, minutes=5)
     data = np.loadtxt(workdir / "filter" / "filter_ac.txt")
-    if data.ndim != 2 or data.shape[1] < 16:
-        raise FitError("filter_ac.txt: unexpected columns")
+    if data.ndim != 2 or data.shape[1] != 12 or data.shape[0] < 20:
+        raise FitError("filter_ac.txt: not 4 complex vectors (12 columns) over at least 20 frequencies")
     f = data[:, 0]
-    col = lambda k: data[:, 4 * k + 1] + 1j * data[:, 4 * k + 2]  # noqa: E731  (wrdata: x re im per vector)
+    col = lambda k: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]  # noqa: E731  (wrdata: f, re, im per vector)
     return fit_filter(f, col(0), col(1), col(2), col(3))
 
 
@@ -311,7 +324,7 @@ def startup_deck(pkg, ramp):
     body = deck_body(ROOT / "benches/ringstart.sp")
     tbyp = pkg["BYP_RELEASE_CYCLES"] * T_REF
     t0 = 10e-6 if ramp else 0.1e-6
-    stop = t0 + 4e-6
+    stop = t0 + tbyp + 1.5e-6
     for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
                           (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
                           (r"^tran .*$", f"tran 20p {stop:.6e} 0 20p")):
@@ -327,15 +340,18 @@ def read_raw(path):
     return measure.read_raw(path)
 
 
-def ring_startup(workdir, pkg, vdd):
-    """Both start-up cases: {case: (settle s, t list, rel list, f_final)}."""
+def ring_startup(workdir, pkg, vdd, f_final):
+    """Both start-up cases: {case: (ring settle s, t list, rel list, bias settle s)}; f_final is the
+    ring deck's band 4 at vdd/2 at this corner."""
     out = {}
     for ramp in (False, True):
         name = "ringstart_ramp" if ramp else "ringstart_step"
         body, t0 = startup_deck(pkg, ramp)
         run_bench(name, body, workdir, minutes=40)
         wave = read_raw(workdir / name / "ringstart.raw")
-        out["ramp" if ramp else "step"] = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0)
+        ring = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0, f_final)
+        bias = settle_time(wave["time"], wave["i(vmib)"], t0, 0.02)
+        out["ramp" if ramp else "step"] = ring + (bias,)
     return out
 
 
@@ -357,16 +373,17 @@ def fit_corner(workdir, pkg=None, log=print):
     t_preset = figure(pump_log, "preset_settle_ns") * 1e-9
     notes["preset_c2_settle_s"] = figure(pump_log, "preset_c2_settle_ns") * 1e-9
     r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
-    starts = ring_startup(workdir, pkg, vdd)
+    starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)))
     worst = max(starts, key=lambda k: starts[k][0])
     settle, t_rel, rel, _ = starts[worst]
     notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
+    notes.update({f"bias_settle_{k}_s": v[3] for k, v in starts.items()})
     notes["f_div_max_source"] = "1.15 x f_top: the divider_count row's tested range (R3)"
     params = Params(
         corner=corner, vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a=up, icp_dn_a=dn,
         pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
         pfd_reset_s=figure(pfd_log, "reset_ps") * 1e-12, c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"],
-        r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=0.0, t_ring_settle_s=settle, t_preset_s=t_preset,
+        r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=max(v[3] for v in starts.values()), t_ring_settle_s=settle, t_preset_s=t_preset,
         r_preset=r_pre, vlo_v=figure(pump_log, "vlo_threshold_v"), vhi_v=figure(pump_log, "vhi_threshold_v"),
         startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
     return params

@@ -8,8 +8,8 @@ package jampll_pkg;
   // BIAS: bias on, hold, preset and pfd_rst asserted, byp high then released; the wait covers the
   // longest measured bias start-up, preset settling and ring settling after byp's release over the
   // five corners, with margin (ring start-up deck and pump bench).
-  localparam int BIAS_WAIT_CYCLES     = 100;  // 2.0 us (to be set from the measured settling)
-  localparam int BYP_RELEASE_CYCLES   = 50;   // byp released this many cycles into BIAS
+  localparam int BIAS_WAIT_CYCLES     = 125;  // 2.5 us (to be set from the measured settling)
+  localparam int BYP_RELEASE_CYCLES   = 100;  // byp released this many cycles into BIAS (2.0 us)
   localparam int SEARCH_SETTLE_CYCLES = 5;    // 0.1 us after each band change before a count
   localparam int SEARCH_COUNT_CYCLES  = 32;   // reference cycles a SAR trial counts divider edges over
   localparam int PICK_COUNT_CYCLES    = 64;   // reference cycles each of bands c and c+1 is counted in PICK

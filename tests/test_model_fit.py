@@ -94,15 +94,28 @@ def test_startup_settling_known_answer():
     edges = np.array(edges)
     t = np.sort(np.r_[np.linspace(0, edges[-1], 20), edges - 1e-12, edges + 1e-12, (edges[:-1] + edges[1:]) / 2])
     v = square(edges, t)
-    settle, tc, rel, f_final = fit.startup_settling(t, v, 0.5, t0)
+    settle, tc, rel = fit.startup_settling(t, v, 0.5, t0, f0)
     assert settle == pytest.approx(tau * math.log(20), abs=fit.BIN + 5e-9)
-    assert f_final == pytest.approx(f0, rel=2e-3)
     assert rel[0] == pytest.approx(-0.2 * math.exp(-0.025e-6 / tau), abs=0.01)
+    assert tc[0] == pytest.approx(fit.BIN / 2)
+    # against a final value 2 % higher the ring never settles within 1 %: refused
+    with pytest.raises(FitError):
+        fit.startup_settling(t, v, 0.5, t0, 1.02 * f0)
     # a ring that stops half-way is refused, and so is a flat line
     with pytest.raises(FitError):
-        fit.startup_settling(t, np.where(t < 2e-6, v, 0.0), 0.5, t0)
+        fit.startup_settling(t, np.where(t < 2e-6, v, 0.0), 0.5, t0, f0)
     with pytest.raises(FitError):
-        fit.startup_settling(t, np.zeros_like(t), 0.5, t0)
+        fit.startup_settling(t, np.zeros_like(t), 0.5, t0, f0)
+
+
+def test_settle_time_known_answer():
+    t = np.linspace(0, 5e-6, 5001)
+    y = 10e-6 * (1 - np.exp(-t / 0.2e-6))
+    assert fit.settle_time(t, y, 0.0, 0.02) == pytest.approx(0.2e-6 * math.log(50), abs=2e-9)
+    # measured from a later t0
+    assert fit.settle_time(t, y, 0.1e-6, 0.02) == pytest.approx(0.2e-6 * math.log(50) - 0.1e-6, abs=2e-9)
+    with pytest.raises(FitError):
+        fit.settle_time(t, np.r_[y[:-1], 20e-6], 0.0, 0.02)
 
 
 def filter_ac_data(c1, c2, r2, c3, r3):
