@@ -11,6 +11,8 @@ from the block decks (model/fit.py), then print, in the rows' units:
   cal_fail_count    cold starts that end in CAL_FAIL over ring curves shifted across one whole band
                     step (-0.5 .. +0.5 of the mean band step, 21 shifts) at each ratio (R1), and the
                     worst cold start among those that succeed
+  pick_error_max_counts  the largest |count - PICK_COUNT_CYCLES| of the kept band over those shifts:
+                    CHECK_TOL_COUNTS must be at least this, or CHECK rejects a good ring
   check_reach_counts the least reach, in PICK counts, from vdd/2 to the comparators' thresholds over the
                     bands at this corner: the widest CHECK tolerance that the ring allows
 and the measured start-up times (ring settling after byp's release, step and ramp; preset settling).
@@ -81,10 +83,12 @@ def main(workdir):
             pms.append(pm)
     worst = max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
     w = starts[worst]
-    fails, shifted = 0, []
+    fails, shifted, pick_err = 0, [], 0
     for n in (16, 20, 24):
         for s in SHIFTS:
             r = loop.cold_start(params, pkg, n, shift=float(s))
+            if "pick_counts" in r:
+                pick_err = max(pick_err, abs(r["pick_counts"][r["band"]] - pkg["PICK_COUNT_CYCLES"]))
             if r["cal_fail"]:
                 fails += 1
                 print(f"note CAL_FAIL at N = {n}, ring shifted {s:+.2f} band step (pick counts {r.get('pick_counts')})")
@@ -106,6 +110,7 @@ def main(workdir):
     print(f"cal_cases = {len(SHIFTS) * 3}")
     print(f"cold_start_shifted_max_us = {max(shifted) if shifted else float('inf'):.3f}")
     print(f"check_reach_counts = {check_reach(params, pkg):.2f}")
+    print(f"pick_error_max_counts = {pick_err}")
     print(f"check_tol_counts = {pkg['CHECK_TOL_COUNTS']}")
     print(f"bias_wait_us = {pkg['BIAS_WAIT_CYCLES'] * T_REF * 1e6:.3f}")
     print(f"byp_release_us = {pkg['BYP_RELEASE_CYCLES'] * T_REF * 1e6:.3f}")

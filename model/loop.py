@@ -52,6 +52,26 @@ def filter_matrices(params, preset=False):
     return a, b
 
 
+class Exponential:
+    """exp(A h) x + integral_0^h exp(A s) ds B u for any h, from one eigen-decomposition of A (an RC
+    network's A has real eigenvalues, one of them 0 when no resistor goes to ground)."""
+
+    def __init__(self, a, b):
+        lam, v = np.linalg.eig(a)
+        if np.max(np.abs(lam.imag)) > 1e-6 * np.max(np.abs(lam)):
+            raise ModelError("the filter's matrix has complex eigenvalues: not an RC network")
+        self.lam = lam.real
+        self.v = v.real
+        self.vinv = np.linalg.inv(self.v)
+        self.bq = self.vinv @ b
+
+    def step(self, x, u, h):
+        lh = self.lam * h
+        small = np.abs(lh) < 1e-9
+        phi = np.where(small, h * (1 + lh / 2), np.expm1(lh) / np.where(small, 1.0, self.lam))
+        return self.v @ (np.exp(lh) * (self.vinv @ x) + phi * self.bq * u)
+
+
 def step_matrices(a, b, h):
     """E = exp(A h) and F = integral_0^h exp(A s) ds B, from one exponential of the augmented matrix."""
     n = a.shape[0]
@@ -77,10 +97,7 @@ class Plant:
         self.scale = factor * step ** shift
         self.drift = drift_per_cycle
         self.band_step = step
-        self.mats = {}
-        for preset in (False, True):
-            a, b = filter_matrices(params, preset)
-            self.mats[preset] = (a, b, step_matrices(a, b, T_REF / PIECES))
+        self.exp = {preset: Exponential(*filter_matrices(params, preset)) for preset in (False, True)}
         self.x = np.zeros(3)          # v1, v2, v3
         self.t = 0.0                  # start of the current cycle
         self.t_bias = None            # time at which bias_en rose
@@ -129,13 +146,8 @@ class Plant:
             self.impulse(ctrl)
 
     def advance(self, ctrl, h, u, preset):
-        a, b, (e_std, f_std) = self.mats[preset]
-        if abs(h - T_REF / PIECES) < 1e-15:
-            e, f = e_std, f_std
-        else:
-            e, f = step_matrices(a, b, h)
         drive = u + (self.vmid / self.p.r_preset if preset else 0.0)
-        return e @ self.x + f * drive
+        return self.exp[preset].step(self.x, drive, h)
 
     def cycle(self, ctrl):
         """One reference period. ctrl: bias_en, ring_en, byp, band, p, hold, preset, pfd_rst, div_rstn,
@@ -307,7 +319,7 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
     plant = Plant(params, n, shift=shift, factor=factor, drift_per_cycle=drift_per_cycle)
     us = T_REF * 1e6
     parts = {"bias_us": 0.0, "search_us": 0.0, "pick_us": 0.0, "acquire_us": 0.0, "lock_us": 0.0}
-    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": 0, "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
+    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": pkg.get("SAR_FIRST_BAND", 4), "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
             "div_rstn": 0, "gate_en": 0, "ref_ok": True}
     for k in range(pkg["BIAS_WAIT_CYCLES"]):
         ctrl["byp"] = int(k < pkg["BYP_RELEASE_CYCLES"])
@@ -350,9 +362,11 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         if abs(counts[band] - target) > pkg["CHECK_TOL_COUNTS"]:
             result["cal_fail"] = True
             break
-        # CLOSE: release preset, hold and pfd_rst; one short divider restart on a reference edge
+        # CLOSE: release preset; the divider held CLOSE_RESTART_CYCLES and released on a reference edge
+        # together with hold and pfd_rst
         c0 = plant.cycles
-        plant.cycle(dict(ctrl, div_rstn=0))
+        for _ in range(pkg.get("CLOSE_RESTART_CYCLES", 1)):
+            plant.cycle(dict(ctrl, preset=0, div_rstn=0))
         ctrl.update(preset=0, hold=0, pfd_rst=0, div_rstn=1)
         # ACQUIRE: windows of LOCK_WINDOW_CYCLES divider edges; LOCK_WINDOWS good ones in a row: LOCKED
         good = 0
@@ -385,8 +399,13 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         if tries >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
             result["cal_fail"] = True
             break
-        # back to SEARCH with hold, preset and pfd_rst (the sequencer re-enters BIAS's holds)
+        # back to SEARCH through STOP and PRESET: hold, preset and pfd_rst, the divider held, for
+        # STOP_WAIT_CYCLES + PRESET_WAIT_CYCLES (counted in the acquisition that failed)
         ctrl.update(preset=1, hold=1, pfd_rst=1)
+        c0 = plant.cycles
+        for _ in range(pkg.get("STOP_WAIT_CYCLES", 0) + pkg.get("PRESET_WAIT_CYCLES", pkg["BIAS_WAIT_CYCLES"])):
+            plant.cycle(dict(ctrl, div_rstn=0))
+        parts["acquire_us"] += (plant.cycles - c0) * us
     result.update(parts)
     result["total_us"] = sum(parts.values())
     result["band"] = band

@@ -174,3 +174,14 @@ def test_cold_start_that_cannot_succeed_fails():
     p = mc.params()
     r = loop.cold_start(p, PKG, 24, factor=0.3)    # every band far too slow
     assert r["cal_fail"]
+
+
+def test_eigen_step_matches_the_matrix_exponential():
+    p = mc.params()
+    for preset in (False, True):
+        a, b = loop.filter_matrices(p, preset)
+        ex = loop.Exponential(a, b)
+        x = np.array([0.3, 0.8, 1.1])
+        for h in (1e-12, 1.25e-9, 7e-9, 3e-6):
+            e, f = loop.step_matrices(a, b, h)
+            assert np.allclose(ex.step(x, 2e-4, h), e @ x + f * 2e-4, rtol=1e-9, atol=1e-12)
