@@ -74,7 +74,8 @@ def main(workdir):
         starts[n] = r
         print(f"model N = {n}: band {r['band']}, pick counts {r.get('pick_counts')}, cold start {r['total_us']:.2f} us"
               f" (bias {r['bias_us']:.2f}, search {r['search_us']:.2f}, pick {r['pick_us']:.2f}, acquire "
-              f"{r['acquire_us']:.2f}, lock {r['lock_us']:.2f}), searches {r['searches']}")
+              f"{r['acquire_us']:.2f}, lock {r['lock_us']:.2f}), searches {r['searches']}; phase error within 1 % of T "
+              f"{r.get('phase_settle_us', float('nan')):.2f} us after the divider's restart")
         for b, fc, pm in loop_figures(params, n, r["band"]):
             v, kvco, icp = loop.lock_point(params, n, b)
             print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "

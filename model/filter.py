@@ -96,8 +96,10 @@ def units(values, small_um=15.5, large_um=30.0):
         n3 -= 1
     if n3 * cs > n1 * cs / 10 + 1e-18:
         raise ValueError(f"C3 of one unit is above C1/10 with C1 of {n1} units")
+    # R3 keeps the attenuation's time constant T3 on the C3 that the units give
+    t3 = values["r3"] * values["c3"]
     return {"n1": n1, "n2": n2, "n3": n3, "c1": n1 * cs, "c2": n2 * cl, "c3": n3 * cs,
-            "r2": values["r2"], "r3": values["r3"]}
+            "r2": values["r2"], "r3": t3 / (n3 * cs)}
 
 
 def size_for_kvco(kvcos_hz, evaluate=None, icp_per_n=10e-6, fc=1.8e6, pm_deg=55.0, atten_db=10.0, f_ref=50e6,
@@ -128,3 +130,62 @@ def size_for_kvco(kvcos_hz, evaluate=None, icp_per_n=10e-6, fc=1.8e6, pm_deg=55.
         pm_d += pm_deg - pm_mid
         values = carmo(icp_per_n * n, k_mid, n, fc_d, pm_d, atten_db, f_ref)
     return values, fc_d, pm_d
+
+
+def resize_from_runs(params_list, pm_deg=55.0, fc=1.8e6):
+    """Size the filter for the corners' fitted models (model/params.py Params, one a corner, tt among
+    them): the cases are each ratio at the band that the model's search picks and at each neighbour
+    whose lock point lies between the comparators; each corner's filter is the new design times that
+    corner's measured R and C relative to tt (the kit's resistor and capacitor corners). Returns
+    (values, units, per-case figures)."""
+    import dataclasses
+
+    from . import bench, loop
+    from .pkg import read_pkg
+
+    pkg = read_pkg()
+    tt = [p for p in params_list if p.corner == "tt"]
+    if len(tt) != 1:
+        raise ValueError("resize_from_runs needs exactly one tt corner")
+    tt = tt[0]
+    cases, kvcos = [], []
+    for p in params_list:
+        scale_r, scale_c = p.r2 / tt.r2, p.c2 / tt.c2
+        for n in (16, 20, 24):
+            band = loop.cold_start(p, pkg, n)["band"]
+            for b, _, _ in bench.loop_figures(p, n, band):
+                cases.append((p, n, b, scale_r, scale_c))
+                kvcos.append(loop.lock_point(p, n, b)[1])
+
+    def evaluate(values):
+        out = []
+        for p, n, b, sr, sc in cases:
+            # the cell's wire loads (50 fF on C2's node, 20 fF + the core's 10 fF on the ring's node)
+            q = dataclasses.replace(p, c1=values["c1"] * sc, c2=values["c2"] * sc + 50e-15,
+                                    c3=values["c3"] * sc + 30e-15,
+                                    r2=values["r2"] * sr, r3=values["r3"] * sr)
+            out.append(loop.open_loop(q, n, b))
+        return out
+
+    values, fc_d, pm_d = size_for_kvco(kvcos, evaluate, fc=fc, pm_deg=pm_deg)
+    u = units(values)
+    figures = [(p.corner, n, b, *g) for (p, n, b, _, _), g in zip(cases, evaluate(u))]
+    return values, u, figures, (fc_d, pm_d)
+
+
+if __name__ == "__main__":
+    import sys
+
+    from .params import Params
+
+    runs = [Params.from_json(open(path).read()) for path in sys.argv[1:]]
+    values, u, figures, design = resize_from_runs(runs)
+    print("design fc %.3f MHz, margin %.2f deg (closed form, before trimming on the sampled loop)" %
+          (design[0] / 1e6, design[1]))
+    print("values: " + ", ".join(f"{k} {v:.4e}" for k, v in values.items()))
+    print("units: " + ", ".join(f"{k} {v}" for k, v in u.items()))
+    for corner, n, b, f, pm in figures:
+        print(f"  {corner:8s} N = {n} band {b}: fc {f / 1e6:.3f} MHz, pm {pm:.1f} deg")
+    f = [g[3] for g in figures]
+    pm = [g[4] for g in figures]
+    print(f"bw {min(f) / 1e6:.3f} .. {max(f) / 1e6:.3f} MHz, pm_min {min(pm):.1f} deg")

@@ -171,14 +171,19 @@ class Plant:
         running = bool(ctrl["bias_en"] and ctrl["ring_en"])
         preset = bool(ctrl["preset"] and ctrl["bias_en"])
         band = int(ctrl["band"])
+        restart = False
         if not ctrl["div_rstn"]:
             self.phi, self.edges, self.div_running = 0.0, 0, False
             self.ref_edges, self.div_times = [], []
         elif not self.div_running:
+            # the divider restarts on this reference edge: its first edge comes N ring cycles later,
+            # against the next reference edge; the restarting edge itself is neither paired nor seen
+            # by the detector (whose reset the controller releases with the divider)
             self.div_running = True
+            restart = True
         if ctrl["pfd_rst"]:
             self.d = 0
-        if ctrl["ref_ok"]:
+        if ctrl["ref_ok"] and not restart:
             if self.div_running:
                 self.ref_edges.append(t0)
             if not ctrl["pfd_rst"]:
@@ -413,4 +418,11 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
     errors = np.array([plant.div_times[k] - plant.ref_edges[k]
                        for k in range(min(len(plant.ref_edges), len(plant.div_times)))])
     result["final_err_ns"] = float(errors[-1] * 1e9) if errors.size else float("nan")
+    # for information: from the last CLOSE, the time after which the phase error stays within 1 % of T
+    if errors.size:
+        bad = np.nonzero(np.abs(errors) > 0.01 * T_REF)[0]
+        last = plant.ref_edges[bad[-1] + 1] if bad.size and bad[-1] + 1 < len(plant.ref_edges) else None
+        first = plant.ref_edges[0] - T_REF
+        result["phase_settle_us"] = ((last - first) * 1e6 if bad.size and last is not None
+                                     else (0.0 if not bad.size else float("nan")))
     return result
