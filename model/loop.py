@@ -52,6 +52,26 @@ def filter_matrices(params, preset=False):
     return a, b
 
 
+class Exponential:
+    """exp(A h) x + integral_0^h exp(A s) ds B u for any h, from one eigen-decomposition of A (an RC
+    network's A has real eigenvalues, one of them 0 when no resistor goes to ground)."""
+
+    def __init__(self, a, b):
+        lam, v = np.linalg.eig(a)
+        if np.max(np.abs(lam.imag)) > 1e-6 * np.max(np.abs(lam)):
+            raise ModelError("the filter's matrix has complex eigenvalues: not an RC network")
+        self.lam = lam.real
+        self.v = v.real
+        self.vinv = np.linalg.inv(self.v)
+        self.bq = self.vinv @ b
+
+    def step(self, x, u, h):
+        lh = self.lam * h
+        small = np.abs(lh) < 1e-9
+        phi = np.where(small, h * (1 + lh / 2), np.expm1(lh) / np.where(small, 1.0, self.lam))
+        return self.v @ (np.exp(lh) * (self.vinv @ x) + phi * self.bq * u)
+
+
 def step_matrices(a, b, h):
     """E = exp(A h) and F = integral_0^h exp(A s) ds B, from one exponential of the augmented matrix."""
     n = a.shape[0]
@@ -77,10 +97,7 @@ class Plant:
         self.scale = factor * step ** shift
         self.drift = drift_per_cycle
         self.band_step = step
-        self.mats = {}
-        for preset in (False, True):
-            a, b = filter_matrices(params, preset)
-            self.mats[preset] = (a, b, step_matrices(a, b, T_REF / PIECES))
+        self.exp = {preset: Exponential(*filter_matrices(params, preset)) for preset in (False, True)}
         self.x = np.zeros(3)          # v1, v2, v3
         self.t = 0.0                  # start of the current cycle
         self.t_bias = None            # time at which bias_en rose
@@ -129,13 +146,8 @@ class Plant:
             self.impulse(ctrl)
 
     def advance(self, ctrl, h, u, preset):
-        a, b, (e_std, f_std) = self.mats[preset]
-        if abs(h - T_REF / PIECES) < 1e-15:
-            e, f = e_std, f_std
-        else:
-            e, f = step_matrices(a, b, h)
         drive = u + (self.vmid / self.p.r_preset if preset else 0.0)
-        return e @ self.x + f * drive
+        return self.exp[preset].step(self.x, drive, h)
 
     def cycle(self, ctrl):
         """One reference period. ctrl: bias_en, ring_en, byp, band, p, hold, preset, pfd_rst, div_rstn,
@@ -159,14 +171,19 @@ class Plant:
         running = bool(ctrl["bias_en"] and ctrl["ring_en"])
         preset = bool(ctrl["preset"] and ctrl["bias_en"])
         band = int(ctrl["band"])
+        restart = False
         if not ctrl["div_rstn"]:
             self.phi, self.edges, self.div_running = 0.0, 0, False
             self.ref_edges, self.div_times = [], []
         elif not self.div_running:
+            # the divider restarts on this reference edge: its first edge comes N ring cycles later,
+            # against the next reference edge; the restarting edge itself is neither paired nor seen
+            # by the detector (whose reset the controller releases with the divider)
             self.div_running = True
+            restart = True
         if ctrl["pfd_rst"]:
             self.d = 0
-        if ctrl["ref_ok"]:
+        if ctrl["ref_ok"] and not restart:
             if self.div_running:
                 self.ref_edges.append(t0)
             if not ctrl["pfd_rst"]:
@@ -307,7 +324,7 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
     plant = Plant(params, n, shift=shift, factor=factor, drift_per_cycle=drift_per_cycle)
     us = T_REF * 1e6
     parts = {"bias_us": 0.0, "search_us": 0.0, "pick_us": 0.0, "acquire_us": 0.0, "lock_us": 0.0}
-    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": 0, "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
+    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": pkg.get("SAR_FIRST_BAND", 4), "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
             "div_rstn": 0, "gate_en": 0, "ref_ok": True}
     for k in range(pkg["BIAS_WAIT_CYCLES"]):
         ctrl["byp"] = int(k < pkg["BYP_RELEASE_CYCLES"])
@@ -350,9 +367,11 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         if abs(counts[band] - target) > pkg["CHECK_TOL_COUNTS"]:
             result["cal_fail"] = True
             break
-        # CLOSE: release preset, hold and pfd_rst; one short divider restart on a reference edge
+        # CLOSE: release preset; the divider held CLOSE_RESTART_CYCLES and released on a reference edge
+        # together with hold and pfd_rst
         c0 = plant.cycles
-        plant.cycle(dict(ctrl, div_rstn=0))
+        for _ in range(pkg.get("CLOSE_RESTART_CYCLES", 1)):
+            plant.cycle(dict(ctrl, preset=0, div_rstn=0))
         ctrl.update(preset=0, hold=0, pfd_rst=0, div_rstn=1)
         # ACQUIRE: windows of LOCK_WINDOW_CYCLES divider edges; LOCK_WINDOWS good ones in a row: LOCKED
         good = 0
@@ -385,8 +404,13 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         if tries >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
             result["cal_fail"] = True
             break
-        # back to SEARCH with hold, preset and pfd_rst (the sequencer re-enters BIAS's holds)
+        # back to SEARCH through STOP and PRESET: hold, preset and pfd_rst, the divider held, for
+        # STOP_WAIT_CYCLES + PRESET_WAIT_CYCLES (counted in the acquisition that failed)
         ctrl.update(preset=1, hold=1, pfd_rst=1)
+        c0 = plant.cycles
+        for _ in range(pkg.get("STOP_WAIT_CYCLES", 0) + pkg.get("PRESET_WAIT_CYCLES", pkg["BIAS_WAIT_CYCLES"])):
+            plant.cycle(dict(ctrl, div_rstn=0))
+        parts["acquire_us"] += (plant.cycles - c0) * us
     result.update(parts)
     result["total_us"] = sum(parts.values())
     result["band"] = band
@@ -394,4 +418,11 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
     errors = np.array([plant.div_times[k] - plant.ref_edges[k]
                        for k in range(min(len(plant.ref_edges), len(plant.div_times)))])
     result["final_err_ns"] = float(errors[-1] * 1e9) if errors.size else float("nan")
+    # for information: from the last CLOSE, the time after which the phase error stays within 1 % of T
+    if errors.size:
+        bad = np.nonzero(np.abs(errors) > 0.01 * T_REF)[0]
+        last = plant.ref_edges[bad[-1] + 1] if bad.size and bad[-1] + 1 < len(plant.ref_edges) else None
+        first = plant.ref_edges[0] - T_REF
+        result["phase_settle_us"] = ((last - first) * 1e6 if bad.size and last is not None
+                                     else (0.0 if not bad.size else float("nan")))
     return result
