@@ -173,12 +173,49 @@ async def cold_start_n24(dut, figures):
 
 # ------------------------------------------------------------------------------------------ R1: ring shifted
 async def _shift(dut, figures, n, shift):
-    """The ring's curves moved by half a band step either way (R1): the search still ends in lock."""
+    """The ring's curves moved by a quarter and by half a band step either way (with the unshifted cold
+    starts, across one band step, R1): the search still ends in lock."""
     h = await new_harness(dut, figures, shift=shift)
     t = await cold_start(h, n)
     figures["lock_us"] = round(t / 1e6, 2)
     await check_locked(h, n)
     finish(h, figures)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_down_n16(dut, figures):
+    await _shift(dut, figures, 16, -0.25)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_up_n16(dut, figures):
+    await _shift(dut, figures, 16, 0.25)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_down_n20(dut, figures):
+    await _shift(dut, figures, 20, -0.25)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_up_n20(dut, figures):
+    await _shift(dut, figures, 20, 0.25)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_down_n24(dut, figures):
+    await _shift(dut, figures, 24, -0.25)
+
+
+@cocotb.test()
+@logic_case
+async def band_shift_quarter_up_n24(dut, figures):
+    await _shift(dut, figures, 24, 0.25)
 
 
 @cocotb.test()
