@@ -71,6 +71,7 @@ class Harness:
         self.skew_ps = skew_ps
         self.ref_on = True
         self.k_ref_off = -10**9    # the last cycle without a reference edge
+        self.k_step = -10**9       # the last cycle of a sudden step of the ring's speed
         self.k = 0
         self.t_next = None
         self.heap = []
@@ -197,9 +198,12 @@ class Harness:
         return now_ps() - t0
 
     # ---------------------------------------------------------------- ring drift (R4)
-    def set_scale(self, rel):
-        """The ring's curves scaled by (1 + rel) from now on (a drift of the ring's speed)."""
+    def set_scale(self, rel, step=False):
+        """The ring's curves scaled by (1 + rel) from now on (a drift of the ring's speed); step marks
+        a sudden change (a disturbance that the lock detector needs a window to see)."""
         self.plant.scale = self.base_scale * (1 + rel)
+        if step:
+            self.k_step = self.k
 
     # ---------------------------------------------------------------- APB3 master
     async def apb(self, addr, data=None):

@@ -45,7 +45,9 @@ def unreachable_band(n):
 def gate_check(h, ctrl, out):
     # while the reference runs: from a loss until refloss's override acts (REFLOSS_HOLD_DIV misses
     # and the synchroniser's lag, about 4.5 cycles) the detector pulls the ring with no reference
-    if ctrl["gate_en"] and out["f_ring_hz"] > 0 and h.k - h.k_ref_off > 8:
+    # and outside a lock window after a sudden step of the ring's speed (the lock detector's window)
+    quiet = h.k - h.k_ref_off > 8 and h.k - h.k_step > PKG["LOCK_WINDOW_CYCLES"] * 2 + 8
+    if ctrl["gate_en"] and out["f_ring_hz"] > 0 and quiet:
         err = abs(out["f_ring_hz"] / (RATIOS[ctrl["p"]] * 50e6) - 1)
         h.gate_worst = max(getattr(h, "gate_worst", 0.0), err)
         if err > GATE_F_TOL:
@@ -606,3 +608,26 @@ async def relock_request(dut, figures):
     await check_locked(h, 16)
     finish(h, figures)
 
+
+
+@cocotb.test()
+@logic_case
+async def loss_of_lock_sticky(dut, figures):
+    """A sudden step of the ring's speed by 25 % while locked (beyond what the band reaches): the lock
+    detector sees a window off by more than LOCK_TOL_COUNTS, the output closes, STATUS keeps the loss
+    of lock until written with 1, and the loop locks again (through a new search)."""
+    h = await new_harness(dut, figures)
+    await cold_start(h, 20)
+    await check_locked(h, 20)
+    t0 = now_ps()
+    h.set_scale(0.25, step=True)
+    await h.wait_for(lambda: h.value("lock") == 0, 2e6, "loss of lock after the step")
+    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the step")
+    figures["relock_us"] = round((now_ps() - t0) / 1e6, 2)
+    await check_locked(h, 20)
+    status = await h.read(A_STATUS)
+    check(status & 8, f"STATUS {status:#x} lost the loss of lock")
+    await h.write(A_STATUS, 8)
+    status = await h.read(A_STATUS)
+    check(not status & 8 and status & 1, f"STATUS {status:#x} after writing 1 to the sticky bit")
+    finish(h, figures)
