@@ -1,24 +1,40 @@
-pfd bench: pll_pfd wrong-sign cycles under frequency offset, static transfer curve, reset pulse
+pfd bench: pll_pfd sign of the net charge under frequency offsets and near +-2 pi, transfer, reset pulse
 *
-* ref (50 MHz) and div come from pulse sources with 80 ps edges through 100 ohm; rst through 100 ohm.
-* Each output carries the pump's 6 units x 2 switch gates (25 fF) plus 5 fF of wire.
-* The whole deck is one circuit; the control block changes the sources' timing with alterparam.
+* The deck only simulates: every run writes up and dn with wrdata into its own file, and one line for it
+* in pfd_runs.txt (file, kind, timing). benches/pfd_post.py (the bench's post script) reads them and
+* computes every figure: wrong_sign_cycles, reset_ps, dead_ps, gain_err_pct and the transfer lines.
 *
-* Figures:
-*   wrong_sign_cycles  reference cycles whose net UP-minus-DN on-time has the wrong sign, summed over
-*                      div = 50 MHz x (1+x), x = -40 -20 -10 -5 +5 +10 +20 +40 %; every cycle counts.
-*                      Each run starts with div 1 ns on the side the offset drives it to (div late when
-*                      div is slow, early when div is fast), so no cycle starts at an exact tie whose
-*                      sign is undefined. Each run lasts floor(1.95/|x|) + 2 reference cycles, so that the
-*                      error passes 2 pi and then 4 pi (2 reference periods) before the run ends.
-*   reset_ps           width at vdd/2 of the simultaneous UP and DN pulses at zero phase error, mean of both
-*   dead_ps            0 if a static offset of +-10 ps already gives a net on-time of at least half the
-*                      offset on the right side, 10 if only +-20 ps does, 40 if neither does
-*   gain_err_pct       worst deviation of the transfer slope from 1 between -0.8 and +0.8 periods
-* Data lines (no '='):
-*   transfer dphi_ns X net_ps Y     mean net on-time over cycles 3-4 for a static div delay X
-*   offset x_pct X cycles N wrong W worst_ps P
-* On-time is the integral of v(out)/vdd, so finite edges count by their area.
+* Sources: ref (50 MHz) and div are pulse sources with 80 ps edges through 100 ohm (the divider's and the
+* pad's output resistance); rst (the controller's pfd_rst) falls at 1 ns through 100 ohm, so every run
+* starts from a cleared detector. The first ref edge is at tr, the first div edge at td.
+* Load: each output drives one gate of pll_cp's switch drive (up, dn: a NAND2 input, pFET 1.5/0.15 +
+* nFET 1.5/0.15; upb, dnb: a NOR2 input, pFET 3/0.15 + nFET 0.75/0.15). At Cox = 8.3 fF/um2 (kit toxe
+* 4.15 nm) with overlap and Miller that is 6 to 8 fF; with 5 fF of estimated wire, 15 fF on each output.
+*
+* Runs (kind in pfd_runs.txt):
+*   offset  div = 50 MHz x (1 + x). The phase error (div edge k minus ref edge k, unwrapped from the
+*           first pair) starts on the side that the offset drives it to and grows every cycle, so it has
+*           one sign for the whole run and never passes an exact tie.
+*           x = -40 -20 -10 -5 +5 +10 +20 +40 %: from 1 ns, for floor(1.95/|x|) + 2 reference cycles,
+*           so the error passes 2 pi and then 4 pi.
+*           x = -3 -2 -1.3 -1 -0.7 -0.5 +0.5 +0.7 +1 +1.3 +2 +3 %: two runs each, one from 2 pi - 2 ns
+*           and one from 4 pi - 2 ns, each until the error has grown by 4 ns (ceil(4 ns / drift) + 2
+*           cycles), so every crossing of 2 pi and 4 pi is passed in steps of 100 to 600 ps a cycle.
+*           A run that starts at 2 pi - 2 ns has ref first and div 18 ns later: the detector is then in
+*           the same state (UP on, memories clear) as after a slow approach from zero.
+*   static  div delayed by D = +19.00, +19.02, ... +21.00 ns (ref first), and ref delayed by the same D
+*           (div first): 20 ps steps across +-(2 pi - 1 ns ... 2 pi + 1 ns), 4 reference cycles after
+*           the later first edge.
+*   transfer  static phase p = -1.5 ... +1.5 periods in 0.1 steps, and +-10, +-20 ps: div delayed
+*           (ref delayed when p < 0), 4 reference cycles.
+*
+* How the sign is judged (benches/pfd_post.py): cycle k is the window from 0.5 ns before ref edge k to
+* 0.5 ns before ref edge k+1 (ref edge k = tr + k tref), for every window wholly inside the run. Its net
+* on-time is the integral of (v(up) - v(dn)) / vdd over the window (finite edges count by their area).
+* Its phase error is div edge k minus ref edge k, (td + k tdiv) - (tr + k tref). The cycle is wrong when
+* the net on-time does not have the sign of the phase error (a net of exactly zero is wrong too); a
+* cycle whose phase error is exactly zero (a tie) is not counted. wrong_sign_cycles counts the wrong
+* cycles of every offset and static run.
 
 .param tref = 20n
 .param tdr = 2n
@@ -34,23 +50,22 @@ rrst rsts rst 100
 
 xdut vddd 0 ref div rst up upb dn dnb pll_pfd
 
-* load: charge pump, 6 units x 2 switch gates (~25 fF) + 5 fF estimated wire, on each output
-cup  up  0 30f
-cupb upb 0 30f
-cdn  dn  0 30f
-cdnb dnb 0 30f
+* load: one input gate of pll_cp's switch drive (6 to 8 fF) + 5 fF estimated wire, on each output
+cup  up  0 15f
+cupb upb 0 15f
+cdn  dn  0 15f
+cdnb dnb 0 15f
 
 .options method=trap trtol=1
 
 .control
 set num_threads=1
 let tp = 20e-9
-let dt = 2e-12
-let wrong_total = 0
-let ntrans = 0
+echo "pfd_runs 1" > pfd_runs.txt
+let nrun = 0
 
-* ---------- frequency offsets
-let xs = vector(8)
+* ---------- frequency offsets: large (from 1 ns), then small (from 2 pi - 2 ns and 4 pi - 2 ns)
+let xs = vector(20)
 let xs[0] = -0.40
 let xs[1] = -0.20
 let xs[2] = -0.10
@@ -59,17 +74,41 @@ let xs[4] = 0.05
 let xs[5] = 0.10
 let xs[6] = 0.20
 let xs[7] = 0.40
+let xs[8] = -0.03
+let xs[9] = -0.02
+let xs[10] = -0.013
+let xs[11] = -0.01
+let xs[12] = -0.007
+let xs[13] = -0.005
+let xs[14] = 0.005
+let xs[15] = 0.007
+let xs[16] = 0.01
+let xs[17] = 0.013
+let xs[18] = 0.02
+let xs[19] = 0.03
 let j = 0
-while j < 8
-  let x = xs[j]
-  let ax = abs(x)
-  let nc = floor(1.95 / ax) + 2
+while j < 28
+  if j < 8
+    let x = xs[j]
+    let lag0 = 1e-9
+    let nc = floor(1.95 / abs(x)) + 2
+  else
+    let jj = 8 + floor((j - 8) / 2)
+    let x = xs[jj]
+    let tpdv = tp / (1 + x)
+    let drift = abs(tpdv - tp)
+    let lag0 = tp - 2e-9
+    if (j - 8) - 2 * floor((j - 8) / 2) = 1
+      let lag0 = 2 * tp - 2e-9
+    end
+    let nc = ceil(4e-9 / drift) + 2
+  end
   let tpdv = tp / (1 + x)
   if x < 0
     let t_r = 2e-9
-    let t_d = 3e-9
+    let t_d = 2e-9 + lag0
   else
-    let t_r = 3e-9
+    let t_r = 2e-9 + lag0
     let t_d = 2e-9
   end
   alterparam tpd = $&tpdv
@@ -78,56 +117,55 @@ while j < 8
   reset
   let tstop = t_r + nc * tp
   tran 2p $&tstop 0 300p
-  linearize v(up) v(dn) v(vddd)
-  let vh = v(vddd)[10]
-  let nd = (v(up) - v(dn)) / vh
-  let k = 0
-  let wr = 0
-  let worst = 1
-  while k < nc
-    let i1 = floor((t_r + k * tp - 0.5e-9) / dt)
-    let i2 = i1 + floor(tp / dt) - 1
-    let net = mean(nd[i1,i2]) * tp / 1e-12
-    if x > 0
-      let net = -net
-    end
-    if net < 0
-      let wr = wr + 1
-    end
-    if net < worst * 1e9
-      let worst = net / 1e9
-    end
-    let k = k + 1
-  end
-  let xp = x * 100
-  let wps = worst * 1e9
-  if x > 0
-    let wps = -wps
-  end
-  echo "offset x_pct $&xp cycles $&nc wrong $&wr worst_ps $&wps"
-  let wrong_total = wrong_total + wr
+  let vh = v(vddd)[1]
+  wrdata pfd_run_$&nrun v(up) v(dn)
+  echo "run pfd_run_$&nrun offset x $&x tref $&tp tdiv $&tpdv tr $&t_r td $&t_d tstop $&tstop vdd $&vh" >> pfd_runs.txt
+  let nrun = nrun + 1
   destroy all
   let j = j + 1
 end
-echo "wrong_sign_cycles = $&wrong_total"
 
-* ---------- static transfer curve: div delayed by dphi reference periods (ref delayed when negative)
-let nph = 31
+* ---------- static sweep across +-(2 pi - 1 ns ... 2 pi + 1 ns) in 20 ps steps
+alterparam tpd = 20n
+let s = 0
+while s < 2
+  let ii = 0
+  while ii <= 100
+    let dly = 19e-9 + ii * 20e-12
+    if s = 0
+      let t_r = 2e-9
+      let t_d = 2e-9 + dly
+      let tstop = t_d + 4 * tp
+    else
+      let t_r = 2e-9 + dly
+      let t_d = 2e-9
+      let tstop = t_r + 4 * tp
+    end
+    alterparam tdr = $&t_r
+    alterparam tdd = $&t_d
+    reset
+    tran 2p $&tstop 0 300p
+    let vh = v(vddd)[1]
+    wrdata pfd_run_$&nrun v(up) v(dn)
+    echo "run pfd_run_$&nrun static x 0 tref $&tp tdiv $&tp tr $&t_r td $&t_d tstop $&tstop vdd $&vh" >> pfd_runs.txt
+    let nrun = nrun + 1
+    destroy all
+    let ii = ii + 1
+  end
+  let s = s + 1
+end
+
+* ---------- transfer: static phase p periods (31 points, -1.5 ... 1.5), then +-10 and +-20 ps
 let ph = vector(35)
 let ii = 0
 while ii < 31
   let ph[ii] = (ii - 15) * 0.1
   let ii = ii + 1
 end
-* small offsets for the dead zone, in periods: +-10 and +-20 ps
 let ph[31] = 10e-12 / 20e-9
 let ph[32] = -10e-12 / 20e-9
 let ph[33] = 20e-12 / 20e-9
 let ph[34] = -20e-12 / 20e-9
-let res = vector(35)
-let rst_up = 0
-let rst_dn = 0
-alterparam tpd = 20n
 let ii = 0
 while ii < 35
   let p = ph[ii]
@@ -143,68 +181,14 @@ while ii < 35
   reset
   let tstop = t_r + 4 * tp
   tran 2p $&tstop 0 300p
-  linearize v(up) v(dn) v(vddd)
-  let vh = v(vddd)[10]
-  let i1 = floor((t_r + 2 * tp - 0.5e-9) / dt)
-  let i2 = i1 + floor(2 * tp / dt) - 1
-  let net = mean((v(up)[i1,i2] - v(dn)[i1,i2]) / vh) * tp / 1e-12
-  let res[ii] = net
-  let dns = p * tp / 1e-9
-  echo "transfer dphi_ns $&dns net_ps $&net"
-  if ii = 15
-    let rst_up = mean(v(up)[i1,i2] gt vh / 2) * tp / 1e-12
-    let rst_dn = mean(v(dn)[i1,i2] gt vh / 2) * tp / 1e-12
-  end
+  let vh = v(vddd)[1]
+  wrdata pfd_run_$&nrun v(up) v(dn)
+  echo "run pfd_run_$&nrun transfer x 0 tref $&tp tdiv $&tp tr $&t_r td $&t_d tstop $&tstop vdd $&vh" >> pfd_runs.txt
+  let nrun = nrun + 1
   destroy all
   let ii = ii + 1
 end
-let reset_ps = (rst_up + rst_dn) / 2
-echo "reset_up_ps = $&rst_up"
-echo "reset_dn_ps = $&rst_dn"
-echo "reset_ps = $&reset_ps"
-
-* dead zone: the smallest offset from which both signs give at least half the offset
-let offs = vector(2)
-let offs[0] = 10
-let offs[1] = 20
-let dead = 40
-let ok = 1
-let q = 1
-while q >= 0
-  let ip = 31 + 2 * q
-  let im = ip + 1
-  let good = 0
-  if res[ip] >= 0.5 * offs[q]
-    if res[im] <= -0.5 * offs[q]
-      let good = 1
-    end
-  end
-  if good = 0
-    let ok = 0
-  end
-  if ok = 1
-    let dead = offs[q]
-  end
-  let q = q - 1
-end
-if dead = 10
-  let dead = 0
-end
-echo "dead_ps = $&dead"
-
-* slope of the linear part against 1 (ideal: net on-time = phase offset), -0.8 .. +0.8 periods
-let gerr = 0
-let ii = 7
-while ii <= 23
-  if ii <> 15
-    let ideal = (ii - 15) * 0.1 * tp / 1e-12
-    let e = abs(res[ii] - res[15] - ideal) / abs(ideal) * 100
-    if e > gerr
-      let gerr = e
-    end
-  end
-  let ii = ii + 1
-end
-echo "gain_err_pct = $&gerr"
+echo "end $&nrun" >> pfd_runs.txt
+echo "pfd deck: $&nrun runs written"
 .endc
 .end
