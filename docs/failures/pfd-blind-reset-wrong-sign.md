@@ -3,10 +3,10 @@
 **What failed.** The first cut's detector (kit-free TSPC flops, C-element reset, memories held clear while
 their main flop was clear) on the repaired bench `pfd` (offsets down to +-0.5 %, static sweep across
 +-(2 pi - 1 ns ... 2 pi + 1 ns) in 20 ps steps; `signoff sim signoff/jampll.toml pfd --corner tt`,
-schematic, 2026-12-20, circuit as in the commit before this fix): wrong_sign_cycles = 245 at tt, 32 of
-them in the small-offset runs (+-0.5 ... +-1.3 %: 2 to 7 a run, worst -616.7 ps at +0.5 %) and 213 in the
-static sweep (every static delay from 19.26 to 20.00 ns and its mirror gave DN-first cycles, worst
--750.5 ps at 19.26 ns). The old bench (+-5 ... +-40 % only) stepped over all of them.
+schematic, 2026-12-20, with circuits/pll_pfd.spice as in commit 5a4865c): wrong_sign_cycles = 245 at tt,
+32 of them in the small-offset runs (+-0.5 ... +-1.3 %: 1 to 7 a run, worst -616.7 ps at +0.5 %) and 213 in the
+static sweep (every div delay from 19.26 to 19.98 ns gave DN-first cycles, and every ref delay from
+19.26 to 20.00 ns UP-first ones; worst -750.5 ps at 19.26 ns). The old bench (+-5 ... +-40 % only) stepped over all of them.
 
 **Cause.** When div lands shortly before the next ref edge (error just below +2 pi), the div edge sets qd
 and starts the reset; a ref edge that arrives while the reset still clears qu finds qu's x held low and
