@@ -1,6 +1,7 @@
 bias bench: pll_bias currents, temperature flatness, start-up from en and from a supply ramp, power
-* Three copies of pll_bias, each output loaded as a consumer loads it: a diode-connected pfet_01v8
-* (W = 2 um, L = 1 um) from that copy's supply, through a 0 V ammeter (positive = current sunk by the block).
+* Three copies of pll_bias, each output loaded as a consumer loads it: a diode-connected pfet_01v8 from that
+* copy's supply (W = 20 um, L = 2 um on ib_cp, as the pump's ib diode; W = 2 um, L = 1 um on the others),
+* through a 0 V ammeter (positive = current sunk by the block).
 *   xa: supply {vdd}, en high            -> DC currents, power, flatness (op at -40 and 125 C)
 *   xb: supply {vdd}, en steps up at 0.2 us (50 ps edge, 100 ohm source)      -> start-up from en
 *   xc: supply ramps 0 -> {vdd} from 0.2 us to 10.2 us, en follows the supply (100 ohm)  -> start-up from ramp
@@ -17,7 +18,7 @@ vma_cp acpl acp 0
 vma_ring aringl aring 0
 vma_div adivl adiv 0
 vma_pfd apfdl apfd 0
-xla1 acpl acpl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla1 acpl acpl vda vda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
 xla2 aringl aringl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla3 adivl adivl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla4 apfdl apfdl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,7 +32,7 @@ vmb_cp bcpl bcp 0
 vmb_ring bringl bring 0
 vmb_div bdivl bdiv 0
 vmb_pfd bpfdl bpfd 0
-xlb1 bcpl bcpl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb1 bcpl bcpl vdb vdb sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
 xlb2 bringl bringl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb3 bdivl bdivl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb4 bpfdl bpfdl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,7 +45,7 @@ vmc_cp ccpl ccp 0
 vmc_ring cringl cring 0
 vmc_div cdivl cdiv 0
 vmc_pfd cpfdl cpfd 0
-xlc1 ccpl ccpl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlc1 ccpl ccpl vdc vdc sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
 xlc2 cringl cringl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc3 cdivl cdivl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc4 cpfdl cpfdl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,10 +1,13 @@
-* pll_bias: constant-gm bias for jampll, with start-up, enable and flat outputs
+* pll_bias: constant-gm bias for jampll, with start-up, enable, a flat-in-temperature ring current and a
+* corner-independent pump current
 *
 * Ports: vdda vss en ib_cp ib_ring ib_div ib_pfd
 *   en       high = run; low = core, start-up and every output off (leakage only)
 *   ib_*     each a 10 uA current SUNK from the consumer's pin to vss by an NMOS mirror drain;
 *            the consumer's pin is a diode-connected PFET from its supply.
-*            ib_cp, ib_ring: flat current  I = Icore/3 + (4/3)*Vgs5/R2   (I(125 C)/I(-40 C) = 1 +- 0.1)
+*            ib_ring: flat-in-temperature current  I = Icore/3 + (4/3)*Vgs5/R2   (I(125 C)/I(-40 C) = 1 +- 0.1);
+*                     its level still follows the resistor corner (lower at ss with res high, higher at ff with res low)
+*            ib_cp:   the pump's reference, from a cell of its own that also cancels the resistor corner (below)
 *            ib_div, ib_pfd: plain constant-gm current (4/3)*Icore (rises with temperature, tracks logic speed)
 *
 * Core: beta multiplier.  M2 is 4x M1 with R1 in its source, so
@@ -12,6 +15,15 @@
 *   It rises with temperature (mobility falls), about 1.6x from -40 to 125 C at tt.
 * V_GS/R cell: M5 (fed with Icore) and follower M6 hold Vgs5 across R2, so Ivgs = Vgs5/R2 (about 5.7 uA),
 *   which falls with temperature (Vth falls, res_high_po rises).  The sum Icore/3 + (4/3)*Ivgs is flat.
+* ib_cp cell (the pump's current must sit within its row's 10 % of P x 40 uA at every corner, and the kit
+*   moves res_high_po by about +-12 % with the resistor corner, which the locked corners pair with ss (res high)
+*   and ff (res low)): I3 = (Vsg(xm7) - Vgs(xm8)) / R3, with xm7 a pfet_01v8_lvt in strong inversion carrying
+*   I3 itself and xm8 an nfet_01v8 diode carrying I3.  The lvt PFET's threshold moves with the process corner
+*   several times more than the NFET's, so at ss the difference rises about as much as R3 rises, and at ff it
+*   falls as R3 falls; over temperature xm7's threshold and mobility terms, xm8's threshold and R3's own
+*   coefficient nearly cancel.  The cell is self-biased (xm7's current is a PMOS copy of 2 x I3 less the I3
+*   that R3 takes), has a start-up of its own like the core's, and shares only the supply and en with the rest.
+*   (docs/failures/bias-cp-resistor-corner.md; the bias and pump benches print the result at every corner.)
 * Start-up: while the core carries no current vn is low, xsk is off, the weak xsup pulls st high and xss pulls
 *   vp down, which turns the PMOS mirror on.  Once vn rises, xsk pulls st low and xss is off.
 * PMOS mirrors are pfet_01v8_lvt: the plain pfet_01v8 needs 1.2-1.4 V of Vsg at these currents, which leaves no
@@ -61,8 +73,30 @@ xmp8 ns pd6 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd
 * NMOS mirror unit 16/8 (128 um2): long L and large area for low flicker noise and mirror accuracy; W/L = 2
 * keeps Vds,sat near 0.15 V, since the consumer's pfet_01v8 diode leaves only ~0.25 V at ss, 1.71 V, -40 C
 xmns ns ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ NMOS mirror unit 16/8 (see above), diode for the flat sum ~10.4 uA
-xocp ib_cp ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmns: flat 10 uA for the pump
-xorg ib_ring ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmns: flat 10 uA for the ring
+xorg ib_ring ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmns: about 10 uA for the ring
+xdns vss ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ gate load only (drain = source = vss, no current): keeps ns loaded as when it also fed the pump, so ib_ring's bandwidth and noise stay as they were
+
+* ---- ib_cp cell: I3 = (Vsg(xm7) - Vgs(xm8)) / R3, about 10 uA at every corner (see the header)
+xm7 vss vss cr cr sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the PFET reference: lvt (its threshold carries the process corner); W/L = 1/2 puts it in strong inversion at 10 uA, so its Vsg sits about 0.6 V above xm8's Vgs; gate and drain at vss, n-well on its own source cr
+xr3 cr cq vss sky130_fd_pr__res_high_po_0p35 l=55.5   $ R3 ~56 kohm (about 1.0 kohm per um of length at 0.35 um): V(R3) ~0.59 V -> I3 ~10 uA at tt, 27 C; its length sets the level
+xm8 cq cq vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ the NFET diode that carries I3 (W/L = 4, about 0.69 V); plain nfet_01v8, whose threshold moves little with the corner
+xm9 cc cq vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1:1 copy of I3, same unit as xm8
+xm10 cpr cr cc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, gate on cr: holds xm9's drain at cr - Vgs (0.6-0.75 V), near xm8's, so the copy holds at both supply ends (xm7's Vsg, and with it I3, is steep in its current)
+xm11 cpr cpr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ PMOS diode for I3; L = 4 um keeps the copies' error from channel-length modulation small (their drains sit 0.35-0.65 V below vdda)
+xm12 cr cpr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 2 x I3 into cr: one I3 for R3, one for xm7
+* start-up of the cell (as the core's): while cq is low, xk2 is off, the weak xsu2 pulls st2 high and xs2 pulls
+* cpr down, which turns xm12 on; once I3 runs, xk2 holds st2 low and xs2 is off
+xsu2 st2 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L = 16 um: weak pull-up, as xsup (same bin)
+xsc2 st2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds st2 low while en is low; minimum size, logic only
+xk2 st2 cq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ senses the cell (cq 0.65-0.75 V running, only ~0.2 V above threshold at cold): W/L = 10 beats xsu2 (W/L = 1/16) by >100x, so st2 sits near vss and xs2 is off
+xs2 cpr st2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ kicks cpr down while st2 is high; small, so it does not load cpr once st2 is low
+xm14 cs cpr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 1:1 copy of I3 into the output diode
+xmcs cs cs vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ the 16/8 NMOS mirror unit (as xmns), diode for I3
+xocp ib_cp cs vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmcs: about 10 uA for the pump
+* clamps while en is low (no DC when on)
+xccp cpr en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size: holds cpr at vdda while off, no DC
+xccq cq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size: holds cq at vss while off, no DC
+xccs cs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size: holds cs at vss while off, no DC
 
 * ---- constant-gm outputs: (4/3)*Icore ~ 10.2 uA into xmnd
 xmp9 nd vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ m = 4 of the core m = 3: (4/3)*Icore
@@ -73,6 +107,7 @@ xopf ib_pfd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58
 * ---- estimated wire loads (block not drawn): gate nets across the mirror rows, and each output's stub
 cw_vp vp vss 10f   $ estimated wire load: vp gate net across the PMOS mirror row
 cw_ns ns vss 10f   $ estimated wire load: ns gate net across the NMOS mirror row
+cw_cs cs vss 10f   $ estimated wire load: cs gate net to the pump's output device
 cw_nd nd vss 10f   $ estimated wire load: nd gate net across the NMOS mirror row
 cw_cp ib_cp vss 10f   $ estimated wire load: output stub
 cw_ring ib_ring vss 10f   $ estimated wire load: output stub

@@ -14,12 +14,12 @@
 *   switch of a pair either into vctrl or into the dummy node 'dmy', which a unity-gain two-stage op-amp
 *   holds at vctrl. The units are three groups: A (4 units, always on), B (1 unit, p0), C (2 units, p1);
 *   a group that p disables has its mirror gate tied to its rail (off, no current anywhere).
-*   hold enters the switch drive through one NAND2 and one NOR2 per side, so up and dn see the same gate.
+*   hold enters the switch drive in a first stage (NAND2/NOR2); inverters drive the switch gates.
 *   All mirrors hang from one 10 uA PFET diode at ib; a 10 uA copy feeds one NFET diode (node nb).
 *
 * Sizes: the mirror finger is the unit of current: PFET W=20 L=2 and NFET W=5 L=2 each carry 10 uA;
-* the PFET finger is wide (20 um) to lower V_SG, so that the ib pin stays >= 0.4 V above vss for
-* pll_bias's sink (0.42 V at ss_cold, 0.35 V with a 10 um finger, benches/pump.sp);
+* the PFET finger is wide (20 um) to lower V_SG, so that the ib pin stays about 0.4 V above vss at ss_cold
+* for pll_bias's sink (docs/failures/pump-ib-headroom.md);
 * L = 2 um keeps the output current flat over the 0.9 V control window (channel-length modulation),
 * and the long fingers keep mirror flicker noise low. Junction areas: W x 0.29 um diffusion.
 
@@ -50,29 +50,53 @@ xngc  nb  p1   ngc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29
 xngcp nb  p1b  ngc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ PFET half, as group B
 xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ clamp to vss when disabled; minimum size, logic only
 
-* ---------------- switch drive: hold folded into one NAND2 and one NOR2 each side
-xihp  holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ hold inverter, static, minimum-ish
-xihn  holdb hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}   $ hold inverter, static, minimum-ish, half the PFET W
-* su_o = NAND(up, holdb): gate of the UP output PFETs (low = UP into vctrl)
-xa1p su_o up    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ NAND2 pull-up, ~60 ps into ~25 fF of switch gates
-xa2p su_o holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, same as xa1p
-xa1n su_o up    sa1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ series pair, 2x an inverter's NFET
-xa2n sa1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
-* su_d = NOR(upb, hold): gate of the UP dummy PFETs (low = UP into dmy)
-xb1p sb1  upb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}  $ NOR2 series pull-up, 2x
-xb2p su_d hold  sb1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x
-xb1n su_d upb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
-xb2n su_d hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
-* sd_o = NOR(dnb, hold): gate of the DN output NFETs (high = DN from vctrl)
-xc1p sc1  dnb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x (as su_d)
-xc2p sd_o hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, 2x (as su_d)
-xc1n sd_o dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
-xc2n sd_o hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)}   $ NOR2 parallel pull-down, an inverter's NFET (0.75)
-* sd_d = NAND(dn, holdb): gate of the DN dummy NFETs (high = DN from dmy)
-xd1p sd_d dn    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, ~60 ps into ~25 fF of switch gates (as su_o)
-xd2p sd_d holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, same as xd1p
-xd1n sd_d dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
-xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ series pair, 2x an inverter's NFET
+* ---------------- switch drive: two stages for each of the four switch gates
+* Stage 1 folds hold in (a NAND2 or a NOR2 a gate); stage 2 is an inverter that drives the switch gates.
+* For matched UP and DN charge, what counts is that each output switch conducts for the width of its input
+* pulse: stage 1 is sized for equal rise and fall delay (PFET/NFET drive ratio about 2.5: NAND2 Wp = 1.25 Wn
+* with two NMOS in series, NOR2 Wp = 5 Wn with two PMOS in series), so both sides see the same stage-1
+* timing, and the output-gate drivers of stage 2 are trimmed as said below. (The first cut had one stage, NAND2 for the UP output and NOR2 for the
+* DN output, with unequal rise and fall: UP made before it broke and DN broke before it made, and matched
+* pulses gave net UP charge; docs/failures/pump-switch-drive-skew.md.)
+*   gua  = NAND(up, holdb)   low while UP is active  -> su_d = INV(gua): UP dummy PFETs off while UP is active
+*   gub  = NOR(upb, hold)    high while UP is active -> su_o = INV(gub): UP output PFETs on (low)
+*   gda  = NAND(dn, holdb)   low while DN is active  -> sd_o = INV(gda): DN output NFETs on (high)
+*   gdb  = NOR(dnb, hold)    high while DN is active -> sd_d = INV(gdb): DN dummy NFETs off (low)
+* With hold high: gua = gda = 1, gub = gdb = 0, so both output switches are off and both dummies on.
+xihp  holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ hold inverter: drives four stage-1 gates, static in use
+xihn  holdb hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)}   $ hold inverter NFET, Wp/Wn = 2.5
+* stage 1 (load: one stage-2 inverter, about 10 fF)
+xa1p gua up    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up, Wp = 1.25 Wn
+xa2p gua holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 pull-up (hold)
+xa1n gua up    sa1  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ NAND2 series pull-down, Wn = 1.2
+xa2n sa1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ NAND2 series pull-down (hold)
+xb1p sb1  upb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up, Wp = 5 Wn
+xb2p gub   hold  sb1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 series pull-up (hold)
+xb1n gub   upb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 pull-down, Wn = 0.6
+xb2n gub   hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 pull-down (hold)
+xd1p gda dn    vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 as gua
+xd2p gda holdb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ NAND2 as gua
+xd1n gda dn    sd1  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ NAND2 as gua
+xd2n sd1  holdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ NAND2 as gua
+xc1p sc1  dnb   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 as gub
+xc2p gdb   hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}   $ NOR2 as gub
+xc1n gdb   dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 as gub
+xc2n gdb   hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 as gub
+* stage 2: inverters sized to their switch-gate load (UP: 7 units x 4 um PFET gates, about 45 fF with wire;
+* DN: 7 units x 2 um NFET gates, about 25 fF). The dummy-gate drivers are balanced (Wp = 2.5 Wn). The two
+* output-gate drivers are trimmed from balance by the bench's matched-pulse charge: a PFET switch turns on
+* only once its gate is a threshold below its source, late in the gate's fall, and an NFET switch late in
+* its rise, so the UP output driver has a weaker pull-down (turn-on) and a stronger pull-up (turn-off), and
+* the DN output driver a stronger pull-up (turn-on) and a weaker pull-down (turn-off), until matched UP and
+* DN pulses deliver the same charge at every corner (net_charge_ps, benches/pump.sp).
+xeup su_d gua vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ UP dummy gate driver, PFET
+xeun su_d gua vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ UP dummy gate driver, NFET
+xfup su_o gub vdda vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}   $ UP output gate driver: pull-up = turn-off, strong (trimmed, see above)
+xfun su_o gub vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ UP output gate driver: pull-down = turn-on, weak (trimmed)
+xgup sd_o gda vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ DN output gate driver: pull-up = turn-on, strong (trimmed)
+xgun sd_o gda vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)}   $ DN output gate driver: pull-down = turn-off, weak (trimmed)
+xhup sd_d gdb vdda vdda sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad={2.75*0.29} as={2.75*0.29} pd={2*(2.75+0.29)} ps={2*(2.75+0.29)}   $ DN dummy gate driver, PFET, balanced at 0.55 of the UP dummy driver (0.55 of the load)
+xhun sd_d gdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad={1.1*0.29} as={1.1*0.29} pd={2*(1.1+0.29)} ps={2*(1.1+0.29)}   $ DN dummy gate driver, NFET
 
 * ---------------- UP sources (PFET, 4 fingers a unit) and their steering pairs
 xsua sua ib  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=16 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ group A: 4 units x 4 fingers = 160 uA
@@ -100,14 +124,16 @@ xddc dmy   sd_d sdc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad={2*0.29} as={2
 
 * ---------------- dummy buffer: two-stage op-amp in unity gain, dmy follows vctrl
 * stage 1: lvt NFET pair (low common-mode limit, reaches vctrl = 0.45 V), lvt PFET mirror load;
-* stage 2: lvt PFET common source (32 copies of the 5 uA mirror load, 160 uA, so no systematic offset) over a 160 uA NFET sink.
+* stage 2: lvt PFET common source (64 copies of the 5 uA mirror load, 320 uA, so no systematic offset) over a 320 uA NFET sink.
+* The sink must take the whole UP current when DN alone is on (P x 40 uA, up to 240 uA at P = 6, into the dummy
+* node) with the common-source device still conducting: 320 uA leaves a third in hand.
 xbt   bt  nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}          $ tail 10 uA (one finger)
 xb1   bd  dmy  bt  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ pair: wide for weak inversion, small Vgs
 xb2   bx  vctrl bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ pair: same as xb1 for matching
 xb3   bd  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ mirror diode 5 uA
 xb4   bx  bd   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ mirror load: same as xb3 for matching, 5 uA
-xbo   dmy bx   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=32 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 32 x 5 uA = 160 uA at balance, sources mA when bx falls
-xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 160 uA sink: holds dmy while DN alone is on (UP current into dmy) up to 160 uA; P = 5, 6 then lean on xcd for short pulses
+xbo   dmy bx   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=64 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 64 x 5 uA = 320 uA at balance, sources mA when bx falls
+xbs   dmy nb   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=32 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}        $ 320 uA sink (32 fingers of 10 uA): holds dmy while DN alone is on, which steers all P x 40 uA of UP (<= 240 uA) into dmy
 xcc   bx  dmy  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1                                                                     $ Miller cap 0.21 pF (2 fF/um^2 x 10.15^2)
 xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                                                                 $ 0.98 pF on the dummy: a 300 ps unbalanced 240 uA pulse moves it < 75 mV
 

@@ -17,3 +17,12 @@ more headroom, which allows 0.3-0.4 V of degeneration or a W/L of 0.5 in the out
 S_I/I^2); the rest has to come from the consumer's own low-pass (the ring's band mirror filtered to 50 kHz,
 as planned in the architecture). The jitter budget line for bias noise should be recomputed from the
 measured 1.7e-13 /Hz.
+
+**Later: ib_cp from its own cell.** Since ib_cp comes from the corner-compensating cell
+(docs/failures/bias-cp-resistor-corner.md), its S_I/I^2 at 1 MHz is 10^-11.82 = 1.5e-12 /Hz at tt and
+10^-11.66 to 10^-11.99 over the five corners (`signoff sim signoff/jampll.toml bias`, each corner,
+schematic, 2026-12-20), about eight times the old output's. The cell's NFET diode and its copy dominate
+(thermal and flicker), raised by the cell's positive current feedback (loop gain about 0.6). ib_ring is
+unchanged. The pump's reference is common to its UP and DN units, so in lock, where both are on for the
+same reset pulse, this noise reaches the loop only through the units' mismatch; the jitter bench must
+still count it.
