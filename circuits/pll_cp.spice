@@ -83,18 +83,19 @@ xc2p gdb   hold  sc1  vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*
 xc1n gdb   dnb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 as gub
 xc2n gdb   hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ NOR2 as gub
 * stage 2: inverters sized to their switch-gate load (UP: 7 units x 4 um PFET gates, about 45 fF with wire;
-* DN: 7 units x 2 um NFET gates, about 25 fF). The dummy-gate drivers are balanced (Wp = 2.5 Wn). The two
-* output-gate drivers are trimmed from balance by the bench's matched-pulse charge: a PFET switch turns on
-* only once its gate is a threshold below its source, late in the gate's fall, and an NFET switch late in
-* its rise, so the UP output driver has a weaker pull-down (turn-on) and a stronger pull-up (turn-off), and
-* the DN output driver a stronger pull-up (turn-on) and a weaker pull-down (turn-off), until matched UP and
-* DN pulses deliver the same charge at every corner (net_charge_ps, benches/pump.sp).
+* DN: 7 units x 2 um NFET gates, about 25 fF). The dummy-gate drivers and the UP output driver are balanced
+* (Wp = 2.4-2.5 Wn; the UP output driver 1.2 times the dummy's, for short edges). The DN output driver is
+* trimmed from balance, by simulation and not by a closed-form rule: with balanced drivers the UP output
+* switch still conducted for longer than the DN one (switch-gate thresholds, charge shared with the source
+* nodes), so the DN output driver has a strong pull-up (turn-on) and a weak pull-down (turn-off), set so that
+* matched UP and DN pulses deliver the same charge, and the gain on either side of zero stays near the
+* setting, at every corner (net_charge_ps, gain_*_ratio_p*, benches/pump.sp).
 xeup su_d gua vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}   $ UP dummy gate driver, PFET
 xeun su_d gua vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ UP dummy gate driver, NFET
-xfup su_o gub vdda vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}   $ UP output gate driver: pull-up = turn-off, strong (trimmed, see above)
-xfun su_o gub vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}   $ UP output gate driver: pull-down = turn-on, weak (trimmed)
-xgup sd_o gda vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ DN output gate driver: pull-up = turn-on, strong (trimmed)
-xgun sd_o gda vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)}   $ DN output gate driver: pull-down = turn-off, weak (trimmed)
+xfup su_o gub vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ UP output gate driver, PFET: pull-up = turn-off
+xfun su_o gub vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}   $ UP output gate driver, NFET: pull-down = turn-on (Wp/Wn = 2.4, balanced)
+xgup sd_o gda vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ DN output gate driver, PFET: pull-up = turn-on, strong (trimmed, see above)
+xgun sd_o gda vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}   $ DN output gate driver, NFET: pull-down = turn-off, weak (trimmed)
 xhup sd_d gdb vdda vdda sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad={2.75*0.29} as={2.75*0.29} pd={2*(2.75+0.29)} ps={2*(2.75+0.29)}   $ DN dummy gate driver, PFET, balanced at 0.55 of the UP dummy driver (0.55 of the load)
 xhun sd_d gdb vss  vss  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad={1.1*0.29} as={1.1*0.29} pd={2*(1.1+0.29)} ps={2*(1.1+0.29)}   $ DN dummy gate driver, NFET
 

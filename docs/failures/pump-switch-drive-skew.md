@@ -13,11 +13,11 @@ than its input pulse and the DN output switch shorter.
 
 **Fix.** Two stages for every switch gate: NAND2/NOR2 with hold, sized for equal rise and fall delay, then
 an inverter sized to its switch-gate load. Balanced inverters alone still left net UP charge of 30 to 50 ps
-of the setting over the five corners (pump bench, matched pulses; schematic, 2026-12-20, the runs before
-the trim), because a PFET switch turns on only once its gate has fallen a threshold below its source, late
-in the edge, and an NFET switch late in its rise. The two output-gate drivers are therefore trimmed: the UP
-driver's pull-down (turn-on) weakened and its pull-up (turn-off) strengthened, the DN driver's pull-up
-(turn-on) strengthened and its pull-down (turn-off) weakened. The pump bench now prints the net charge of
+of the setting over the five corners (`signoff sim signoff/jampll.toml pump`, each corner, schematic, 2026-12-20, before
+the trim). The output-gate drivers were then trimmed by simulation: weakening the UP driver's turn-on
+brought the net charge within 8 ps but raised the UP gain just above zero to 1.07-1.21 of the setting (same bench, same day); the
+kept trim leaves the UP output driver balanced and gives the DN output driver a strong pull-up (turn-on)
+and a weak pull-down (turn-off). The pump bench now prints the net charge of
 matched 300 ps pulses at P = 4, 5, 6 as ps of the setting (net_charge_ps) and the gain just above and below
 zero (gain_up_ratio_p*, gain_dn_ratio_p*) at every corner; the figures after the fix are in the review
 table's runs.
