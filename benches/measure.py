@@ -84,29 +84,105 @@ def rising_edges(t, v, level):
     return t[k] + frac * (t[k + 1] - t[k])
 
 
-def phase_errors(ref_edges, div_edges, period):
-    """Phase error of each reference edge, as div edge time minus ref edge time (s).
+def phase_errors(ref_edges, div_edges, period, t_end):
+    """Phase error of each reference edge, as div edge time minus ref edge time (s), and the times of
+    those reference edges.
 
     Positive when the reference leads (it came early). Each reference edge is paired with the
-    divider edge nearest to it, which must lie within half a reference period; reference edges
-    before the first or after the last divider edge are dropped.
+    divider edge nearest to it, which must lie within half a reference period. Every reference edge
+    from the first to half a period before the run's end (t_end) must be paired, one divider edge
+    each, and no divider edge in that span may be left over: a divider that stops, skips or adds an
+    edge fails here instead of giving a residual from the cycles that still pair. Reference edges in
+    the last half period are not compared (their divider edge may fall after the run's end).
     """
     ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
     if ref_edges.size == 0:
         raise MeasureError("no rising edge of the reference")
     if div_edges.size == 0:
         raise MeasureError("no rising edge of the divided clock")
-    errors, times = [], []
-    for tr in ref_edges:
+    compared = ref_edges[ref_edges + period / 2 <= t_end]
+    if compared.size == 0:
+        raise MeasureError("no reference edge lies half a period before the run's end")
+    errors = []
+    for tr in compared:
         j = np.searchsorted(div_edges, tr)
         candidates = [div_edges[i] for i in (j - 1, j) if 0 <= i < div_edges.size]
         td = min(candidates, key=lambda x: abs(x - tr))
-        if abs(td - tr) <= period / 2:
-            errors.append(td - tr)
-            times.append(tr)
-    if not errors:
-        raise MeasureError("no divider edge within half a period of any reference edge")
-    return np.array(times), np.array(errors)
+        if abs(td - tr) > period / 2:
+            raise MeasureError(f"the reference edge at {tr:.4e} s has no divider edge within half a period "
+                               "(a divider that stopped or skipped)")
+        errors.append(td - tr)
+    paired = compared + np.array(errors)
+    if np.any(np.diff(paired) <= 0):
+        raise MeasureError("two reference edges paired with one divider edge")
+    span = div_edges[(div_edges >= compared[0] - period / 2) & (div_edges <= compared[-1] + period / 2)]
+    if span.size != compared.size:
+        raise MeasureError(f"{span.size} divider edges against {compared.size} reference edges "
+                           "(a divider that adds edges)")
+    return compared, np.array(errors)
+
+
+def counts_per_period(div_edges, fast_edges):
+    """Number of rising edges of the fast clock in each period of the divided clock, [div_k, div_k+1):
+    the divider's count, read from the clock that it divides."""
+    div_edges, fast_edges = np.asarray(div_edges, float), np.asarray(fast_edges, float)
+    if div_edges.size < 2:
+        raise MeasureError(f"{div_edges.size} divider edges; a count needs at least 2")
+    if fast_edges.size == 0:
+        raise MeasureError("no rising edge of the divided clock's input")
+    if fast_edges[0] > div_edges[0] or fast_edges[-1] < div_edges[-1]:
+        raise MeasureError("the fast clock's edges do not span the divider's periods")
+    idx = np.searchsorted(fast_edges, div_edges)
+    return np.diff(idx)
+
+
+def step_error_pct(model_errors, transistor_errors):
+    """The model's agreement with the transistor loop on a phase step: the largest difference
+    |model - transistors| over the compared reference cycles, as a share of the step (the largest
+    |phase error| of the transistor run), in %.
+
+    Both arrays are phase errors per reference cycle from the same start (index 0 is the first compared
+    edge). The model must give at least as many cycles as the transistor run; every transistor cycle is
+    compared.
+    """
+    model = np.asarray(model_errors, float).ravel()
+    tran = np.asarray(transistor_errors, float).ravel()
+    if tran.size == 0:
+        raise MeasureError("no phase error of the transistor run to compare")
+    if model.size < tran.size:
+        raise MeasureError(f"the model gives {model.size} cycles where the transistor run has {tran.size}")
+    if not (np.all(np.isfinite(model[: tran.size])) and np.all(np.isfinite(tran))):
+        raise MeasureError("a phase error that is not a number")
+    step = np.max(np.abs(tran))
+    if step == 0:
+        raise MeasureError("the transistor run has no phase step")
+    return 100.0 * np.max(np.abs(model[: tran.size] - tran)) / step
+
+
+def search_band(points, n, f_ref, v_mid, count_cycles, pick_cycles, bands=8):
+    """The controller's band search on a measured ring curve: a SAR over the band bits at v_mid, which
+    keeps a bit when the divider's count over count_cycles reference cycles is short of count_cycles
+    (that band is too slow), then PICK, which counts the SAR's band c and c + 1 over pick_cycles
+    cycles and keeps the one whose count lies nearer pick_cycles (c on a tie). Counts are whole divider
+    edges: floor(f / n * cycles / f_ref). Returns (band, {band: pick count}).
+    """
+    def f_at(band):
+        curve = sorted((v, f) for b, v, f in points if b == band)
+        if len(curve) < 2 or not curve[0][0] <= v_mid <= curve[-1][0]:
+            raise MeasureError(f"the ring curve of band {band} does not span {v_mid} V")
+        return np.interp(v_mid, [v for v, _ in curve], [f for _, f in curve]) * 1e9
+
+    def count(band, cycles):
+        return int(np.floor(f_at(band) / n * cycles / f_ref + 1e-9))
+
+    code = 0
+    for bit in reversed(range(int(np.log2(bands)))):
+        trial = code | (1 << bit)
+        if count(trial, count_cycles) < count_cycles:
+            code = trial
+    picks = {c: count(c, pick_cycles) for c in (code, code + 1) if c < bands}
+    band = min(picks, key=lambda c: (abs(picks[c] - pick_cycles), c))
+    return band, picks
 
 
 def residual_pct(errors, last=20):

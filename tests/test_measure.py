@@ -38,18 +38,124 @@ def test_rising_edges_ignores_falling():
 
 def test_phase_error_sign_and_size():
     ref = 5e-9 + T * np.arange(30)
-    late = measure.phase_errors(ref, ref + 1e-9, T)[1]
-    early = measure.phase_errors(ref, ref - 0.5e-9, T)[1]
+    end = ref[-1] + T / 2
+    late = measure.phase_errors(ref, ref + 1e-9, T, end)[1]
+    early = measure.phase_errors(ref, ref - 0.5e-9, T, end)[1]
+    assert late.size == 30 and early.size == 30
     assert np.allclose(late, 1e-9)     # the reference leads: positive, exactly 1 ns (not 2, not -1)
     assert np.allclose(early, -0.5e-9)
 
 
 def test_phase_error_pairs_nearest_edge_only():
     ref = T * np.arange(10)
-    div = T * np.arange(10) + 0.6 * T  # 0.6 T late = 0.4 T early of the next: nearest is the next one
-    times, errors = measure.phase_errors(ref, div, T)
+    div = T * np.arange(-1, 10) + 0.6 * T  # 0.6 T late = 0.4 T early of the next: nearest is the next one
+    times, errors = measure.phase_errors(ref, div[div > -T / 2], T, 9.5 * T)
     assert np.allclose(errors, -0.4 * T)
-    assert times.size == 9  # the last reference edge has no divider edge after it
+    assert times.size == 10
+
+
+def test_phase_error_last_half_period_not_compared():
+    ref = 5e-9 + T * np.arange(10)
+    div = ref[:-1] + 2e-9  # the last divider edge would fall after the run's end
+    times, errors = measure.phase_errors(ref, div, T, ref[-1] + 1e-9)
+    assert times.size == 9 and np.allclose(errors, 2e-9)
+
+
+def test_phase_error_divider_that_stops_fails():
+    ref = 5e-9 + T * np.arange(60)
+    div = ref + 0.1e-9
+    stopped = div[:30]  # the divider stops halfway; 30 cycles would still pair
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.phase_errors(ref, stopped, T, ref[-1] + T)
+    skipped = np.delete(div, 10)  # one missing edge mid-run
+    with pytest.raises(measure.MeasureError, match="stopped or skipped"):
+        measure.phase_errors(ref, skipped, T, ref[-1] + T)
+
+
+def test_phase_error_extra_divider_edge_fails():
+    ref = 5e-9 + T * np.arange(20)
+    div = np.sort(np.append(ref + 0.1e-9, ref[5] + 0.55 * T))  # an extra edge between two pairs
+    with pytest.raises(measure.MeasureError, match="adds edges"):
+        measure.phase_errors(ref, div, T, ref[-1] + T)
+
+
+def test_counts_per_period_known_and_wrong():
+    fast = np.arange(0, 2000) * (T / 24)
+    div = T * np.arange(0, 50) + 1e-12
+    counts = measure.counts_per_period(div, fast)
+    assert counts.size == 49 and np.all(counts == 24)
+    div12 = (T / 2) * np.arange(0, 50) + 1e-12  # a divider that divides by 12
+    assert np.all(measure.counts_per_period(div12, fast) == 12)
+    with pytest.raises(measure.MeasureError):
+        measure.counts_per_period(div[:1], fast)
+    with pytest.raises(measure.MeasureError):
+        measure.counts_per_period(T * np.arange(0, 200), fast)  # past the fast clock's edges
+
+
+def test_step_error_known_and_both_orders():
+    tran = 2e-9 * np.exp(-np.arange(60) / 8.0)
+    model = tran.copy()
+    model[3] += 0.3e-9   # 15 % of the 2 ns step
+    model[40] -= 0.1e-9  # 5 %
+    assert measure.step_error_pct(model, tran) == pytest.approx(15.0)
+    # the larger difference last in the run, and the other sign
+    model2 = tran.copy()
+    model2[3] += 0.1e-9
+    model2[50] -= 0.5e-9
+    assert measure.step_error_pct(model2, tran) == pytest.approx(25.0)
+    # the share is of the transistor run's step, not the model's: a model twice as large differs by 100 %
+    assert measure.step_error_pct(2 * tran, tran) == pytest.approx(100.0)
+    assert measure.step_error_pct(-tran, tran) == pytest.approx(200.0)  # wrong sign
+    # a negative step
+    assert measure.step_error_pct(-model, -tran) == pytest.approx(15.0)
+    # a model that gives more cycles than compared: only the run's cycles count
+    assert measure.step_error_pct(np.append(tran, 5e-9), tran) == pytest.approx(0.0)
+
+
+def test_step_error_missing_or_garbled_fails():
+    tran = 2e-9 * np.exp(-np.arange(30) / 8.0)
+    with pytest.raises(measure.MeasureError, match="no phase error"):
+        measure.step_error_pct(tran, [])
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.step_error_pct([], tran)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.step_error_pct(tran[:10], tran)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.step_error_pct(np.where(np.arange(30) == 4, np.nan, tran), tran)
+    with pytest.raises(measure.MeasureError, match="no phase step"):
+        measure.step_error_pct(tran, np.zeros(30))
+
+
+def _bands(fs_at_mid):
+    """Ring curve points: band b gives fs_at_mid[b] GHz at 0.9 V, 0.3 GHz/V."""
+    return [(b, v, f + 0.3 * (v - 0.9)) for b, f in enumerate(fs_at_mid) for v in (0.45, 0.9, 1.35)]
+
+
+def test_search_band_known_answers():
+    # counts over 32 cycles at N = 24: floor(f / 24 * 32 * 20 ns) -> 32 needs f >= 1.2 GHz
+    fs = [0.80, 0.90, 1.00, 1.10, 1.17, 1.26, 1.36, 1.46]
+    band, picks = measure.search_band(_bands(fs), 24, 50e6, 0.9, 32, 64)
+    # SAR: 4 (1.17, short: keep) -> 6 (1.36, long: drop) -> 5 (1.26, long: drop) -> c = 4;
+    # PICK over 64 cycles: band 4 counts 62, band 5 counts 67: 4 is nearer
+    assert picks == {4: 62, 5: 67}
+    assert band == 4
+    fs2 = [0.80, 0.90, 1.00, 1.10, 1.12, 1.21, 1.36, 1.46]
+    band2, picks2 = measure.search_band(_bands(fs2), 24, 50e6, 0.9, 32, 64)
+    assert picks2 == {4: 59, 5: 64} and band2 == 5  # the SAR's c + 1 when it is nearer
+    # the same curves listed in the other order give the same pick
+    assert measure.search_band(_bands(fs2)[::-1], 24, 50e6, 0.9, 32, 64)[0] == 5
+    # every band too fast: the SAR ends at 0 and PICK keeps 0 or 1
+    assert measure.search_band(_bands([1.3 + 0.1 * b for b in range(8)]), 24, 50e6, 0.9, 32, 64)[0] == 0
+    # every band too slow: band 7, with no c + 1
+    band7, picks7 = measure.search_band(_bands([0.5 + 0.05 * b for b in range(8)]), 24, 50e6, 0.9, 32, 64)
+    assert band7 == 7 and list(picks7) == [7]
+
+
+def test_search_band_curve_not_spanning_fails():
+    points = [p for p in _bands([0.8 + 0.1 * b for b in range(8)]) if not (p[0] == 4 and p[1] == 0.45)]
+    points = [p for p in points if not (p[0] == 4 and p[1] == 0.9)]
+    with pytest.raises(measure.MeasureError, match="band 4"):
+        measure.search_band(points, 24, 50e6, 0.9, 32, 64)
 
 
 def test_residual_known_and_both_orders():
@@ -106,9 +212,9 @@ def test_garbled_raw_fails(tmp_path):
 
 def test_no_edges_fails():
     with pytest.raises(measure.MeasureError, match="reference"):
-        measure.phase_errors([], [1e-9], T)
+        measure.phase_errors([], [1e-9], T, 1e-6)
     with pytest.raises(measure.MeasureError, match="divided"):
-        measure.phase_errors([1e-9], [], T)
+        measure.phase_errors([1e-9], [], T, 1e-6)
 
 
 @pytest.mark.parametrize("filetype", ["binary", "ascii"])
@@ -122,7 +228,7 @@ def test_real_ngspice_raw(tmp_path, filetype):
     wave = measure.read_raw(tmp_path / "two_sines.raw")
     a = measure.rising_edges(wave["time"], wave["v(a)"], 0.9)
     b = measure.rising_edges(wave["time"], wave["v(b)"], 0.9)
-    errors = measure.phase_errors(a, b, T)[1]
+    errors = measure.phase_errors(a, b, T, wave['time'][-1])[1]
     assert np.allclose(errors, 1e-9, atol=2e-12)
     current = wave["i(va)"]
     assert np.allclose(current, -wave["v(a)"] / 1e3, atol=1e-9)  # ngspice's sign: into the + node

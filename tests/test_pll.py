@@ -57,3 +57,59 @@ def test_netlist_swaps_only_the_named_blocks(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text(full.replace(".subckt pll_cp", ".subckt pll_cpx"))
     with pytest.raises(pll.BenchError, match="pll_cp"):
         pll.netlist([])
+
+
+def test_behavioural_ring_follows_the_measured_curve(tmp_path, monkeypatch):
+    full = "".join(f".subckt {b} a b\nr1 a b 1k\n.ends {b}\n" for b in pll.BLOCKS)
+    (tmp_path / "cells.spice").write_text(full)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(pll, "BEH_CURVE", [(0.45, 1.0), (0.9, 1.2), (1.35, 1.35)])
+    ring = pll.subckts(pll.netlist(["pll_ring", "pll_div"]))["pll_ring"]
+    assert "pwl(v(vctrl,vss), 0.4500, 1.000000e+09, 0.9000, 1.200000e+09, 1.3500, 1.350000e+09)" in ring
+    assert pll.BEH_LINE not in ring
+    monkeypatch.setattr(pll, "BEH_CURVE", [])
+    assert pll.BEH_LINE in pll.subckts(pll.netlist(["pll_ring"]))["pll_ring"]
+
+
+def test_kit_cells_from_the_kit_netlist(tmp_path, monkeypatch):
+    kit = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
+    kit.mkdir(parents=True)
+    (kit / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X a VGND VNB nfet\n.ends\n"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nfet\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = pll.kit_cells(["sky130_fd_sc_hd__buf_2"])
+    assert ".subckt sky130_fd_sc_hd__buf_2" in text and "inv_1" not in text
+    # a cell that the netlist already defines is not added twice
+    assert pll.kit_cells(["sky130_fd_sc_hd__buf_2"], text).strip() == ""
+    with pytest.raises(pll.BenchError, match="lack"):
+        pll.kit_cells(["sky130_fd_sc_hd__buf_16"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(pll.BenchError, match="missing"):
+        pll.kit_cells(["sky130_fd_sc_hd__buf_2"])
+
+
+def test_loop_deck_levels_through_kit_cells(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST)
+    for name, value in (("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", "h.spice")):
+        monkeypatch.setenv(name, value)
+    deck = pll.loop_deck(cells, 5, 0.9, 50e-9, 1e-6, 1e-11, "x.raw", preset=True)
+    for name in pll.LEVELS:
+        assert f"xl_{name} {name}_in 0 0 vctl vctl {name} sky130_fd_sc_hd__buf_2" in deck
+    # band 5 = 101: b0 and b2 high, b1 low
+    assert "vb0 b0_in 0 1.8" in deck and "vb1 b1_in 0 0" in deck and "vb2 b2_in 0 1.8" in deck
+    # preset, hold and pfd_rst are released together at CLOSE, 3 ns before the first reference edge
+    close = "pwl(0 {vdd} 4.700000e-08 {vdd} 4.710000e-08 0)"
+    for name in ("preset", "hold", "pfd_rst"):
+        assert f"v{name} {name}_in 0 {close}" in deck
+    assert "v(xcore.xlf.nq)=0.90000" in deck
+    no_preset = pll.loop_deck(cells, 5, 0.9, 50e-9, 1e-6, 1e-11, "x.raw", preset=False)
+    assert "vpreset preset_in 0 0" in no_preset
+
+
+def test_read_pkg_reads_the_controller_constants():
+    pkg = pll.read_pkg()
+    text = (ROOT / "rtl/jampll_pkg.sv").read_text()
+    for name in ("SEARCH_COUNT_CYCLES", "PICK_COUNT_CYCLES"):
+        assert f"localparam int {name}" in text and f"= {pkg[name]};" in text
