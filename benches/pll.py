@@ -18,6 +18,8 @@
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
     pll.py div      the ring deck, then the divider's deck at eight frequencies from the ring's lowest
                     (band 0, vctrl 0) to 1.15 x its highest (band 7, vdd): count_errors, f_max_ghz.
+    pll.py model    the sampled model fitted at the corner (model/bench.py): cold_start_us, bw_min_mhz,
+                    bw_max_mhz, pm_min_deg, cal_fail_count.
     JAMPLL_MODE, where set, takes the place of the mode word (so that make can choose it through signoff sim).
 
 It runs under signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
@@ -449,7 +451,7 @@ def check_count_and_sign(run, vdd):
 
 def main(argv):
     mode = os.environ.get("JAMPLL_MODE") or (argv[1] if len(argv) > 1 else "")
-    if mode not in ("loop", "cost", "swaps", "div"):
+    if mode not in ("loop", "cost", "swaps", "div", "model"):
         print(__doc__)
         return 2
     vdd = float(env("SIGNOFF_VDD"))
@@ -457,6 +459,10 @@ def main(argv):
     start = time.time()
     if mode == "div":
         return divider_range(workdir)
+    if mode == "model":
+        sys.path.insert(0, str(ROOT))
+        import model.bench
+        return model.bench.main(workdir)
     band, v_lock, slope, f_mid = choose(workdir, vdd)
     v_preset = vdd / 2
     if mode == "cost":
