@@ -370,14 +370,20 @@ def lock_point(points, band, vdd):
     return vctrl, slope
 
 
-def choose(workdir, vdd):
+def choose(workdir, vdd, model_band=None):
     """The ring deck at the corner, the controller's search on its curve at the preset level vdd/2 (the
-    search's counts and windows from the controller's package), the lock point in the band found."""
+    search's counts and windows from the controller's package), the lock point in the band found.
+    Where the model's cold start (the same search on the plant fitted at this corner) gives a band,
+    that band is the start's, and the search here is its cross-check."""
     points = ring_curve(workdir / "ring")
     pkg = read_pkg()
     v_mid = vdd / 2
     band, picks = measure.search_band(points, N_RATIO, F_REF, v_mid, pkg["SEARCH_COUNT_CYCLES"],
                                       pkg["PICK_COUNT_CYCLES"])
+    if model_band is not None and model_band != band:
+        print(f"note: the search on the ring deck's curve picks band {band}, the model's cold start band "
+              f"{model_band}; the start takes the model's")
+        band = model_band
     vctrl, slope = lock_point(points, band, vdd)
     curve = sorted((v, f) for b, v, f in points if b == band)
     f_mid = float(np.interp(v_mid, [v for v, _ in curve], [f for _, f in curve]))
@@ -463,7 +469,19 @@ def main(argv):
         sys.path.insert(0, str(ROOT))
         import model.bench
         return model.bench.main(workdir)
-    band, v_lock, slope, f_mid = choose(workdir, vdd)
+    model, params, model_band = (load_model() if mode == "loop" else None), None, None
+    if model:
+        fit, loop = model
+        t0 = time.time()
+        pkg = read_pkg()
+        params = fit.fit_corner(workdir / "fit", pkg, log=lambda *a, **k: print(*a, file=sys.stderr))
+        print(f"model_fit_wall_s = {time.time() - t0:.0f}")
+        cold = loop.cold_start(params, pkg, N_RATIO)
+        if cold["cal_fail"]:
+            raise BenchError(f"the model's cold start ends in CAL_FAIL at N = {N_RATIO} (pick counts {cold.get('pick_counts')})")
+        model_band = cold["band"]
+        print(f"model: the cold start's search picks band {model_band} (pick counts {cold.get('pick_counts')})")
+    band, v_lock, slope, f_mid = choose(workdir, vdd, model_band)
     v_preset = vdd / 2
     if mode == "cost":
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))
@@ -488,16 +506,11 @@ def main(argv):
             print(f"swap {block or 'none (all behavioural)'}: residual {measure.residual_pct(run.errors, LAST):.3f} % "
                   f"start {run.errors[0] * 1e9:.3f} ns wall {run.wall:.0f} s")
         return 0
-    model = load_model()
     # ---- the preset start: the searched band, vctrl under the pump's preset, the reference 2 ns early.
     # Its run length: the settling time from that start (the model's, else the behavioural settling
     # run's), a quarter again, and the 20 cycles read (and 2 of edge margin).
-    params, settle = None, None
+    settle = None
     if model:
-        fit, loop = model
-        t0 = time.time()
-        params = fit.fit_corner(workdir / "fit")
-        print(f"model_fit_wall_s = {time.time() - t0:.0f}")
         pre = np.asarray(loop.phase_step(params, N_RATIO, band, v_preset, LEAD_NS * 1e-9, 1000), float)
         t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=0.01)
         if t_settle is None:
