@@ -16,16 +16,17 @@ $(PY):
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# the whole transistor loop at one corner (default typical): residual_pct, power_mw, spur_dbc, run
-# length, wall time. signoff sim also lists the loop's rows that this bench cannot fill yet
-# (step_error_pct needs the model) and then exits non-zero: the target passes when the loop's figures
-# are printed, and fails when they are not.
+# the loop bench at one corner (default typical), from the preset start after the controller's search:
+# the whole transistor loop, or the specification's two-run form where that would pass 30 minutes;
+# residual_pct, step_error_pct (against the sampled model), power_mw, spur_dbc, band, start, run lengths,
+# wall times, each naming its run. signoff sim exits non-zero when any of the corner's rows fails: the
+# target passes when the loop's figures are printed, and fails when they are not.
 loop: $(PY)
 	@mkdir -p build
 	-signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-$(CORNER).log
 	@grep -q 'residual_pct=' build/loop-$(CORNER).log || { echo "make loop: no residual_pct was printed"; exit 1; }
 
-# seconds per simulated microsecond of the whole transistor loop (0.2 us at the corner)
+# seconds per simulated microsecond of the whole transistor loop (0.2 us at the corner, preset start)
 # (signoff sim exits non-zero here because the loop's rows get no figure from this mode: the target
 # passes when the cost line is printed, and fails when it is not)
 loop-cost: $(PY)

@@ -49,6 +49,12 @@ WINDOW = (0.45, None)  # control window: 0.45 V .. vdd - 0.45 V
 T_RING_ON = 1e-9       # ring_en rises here
 T_DIV_RELEASE = 12e-9  # div_rstn rises here (the ring has settled its swing by then)
 LAST = 20              # cycles in the residual
+# settled: every later window of LAST cycles has a peak-to-peak phase error within this share of the
+# start, half the lock rows' 1 %, since the transistor loop's slow tail (the filter's R2-C2 doublet and
+# its static phase error) keeps moving after the behavioural run and the model have reached 1 % (the
+# first preset-start run, `signoff sim signoff/jampll.toml loop --corner tt`, schematic, 2026-12-20, run
+# for 1.25 x its 1 % settling time, read 0.70 %)
+SETTLE_SHARE = 0.005
 T_SETTLE_MAX = 4e-6    # the settling run's length after the first compared edge where the model is not there
 # seconds of one ngspice thread per simulated us of the whole transistor loop at tt, with eight runs
 # sharing the machine's eight cores as in CI (make loop-cost, schematic, 2026-12-20: 1054.5 s/us then;
@@ -430,7 +436,7 @@ def settle_run(workdir, band, start, preset, vdd, t_run):
     divider, gate and buffer; bias, detector, pump and filter on transistors."""
     run = run_loop(workdir, ["pll_ring", "pll_div", "pll_gate", "pll_buf"], band, start, preset, t_run,
                    "settle", vdd)
-    settle = measure.settle_time(run.times, run.errors, share=0.01)
+    settle = measure.settle_time(run.times, run.errors, share=SETTLE_SHARE)
     if settle is None:
         raise BenchError(f"the settling run ({workdir.name}) did not settle within {t_run * 1e6:.2f} us")
     return run, settle - run.t_ref1
@@ -512,7 +518,7 @@ def main(argv):
     settle = None
     if model:
         pre = np.asarray(loop.phase_step(params, N_RATIO, band, v_preset, LEAD_NS * 1e-9, 1000), float)
-        t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=0.01)
+        t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=SETTLE_SHARE)
         if t_settle is None:
             raise BenchError("the model does not settle within 1000 cycles from the preset start")
         print(f"settle_us = {t_settle * 1e6:.3f}  (model, preset start)")
@@ -541,7 +547,7 @@ def main(argv):
             print(f"settle_wall_s = {time.time() - t0:.0f}")
         if model:
             step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
-            step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=0.01)
+            step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=SETTLE_SHARE)
             if step_settle is None:
                 raise BenchError("the model does not settle within 1000 cycles from the phase step")
             print(f"step_settle_us = {step_settle * 1e6:.3f}  (model, phase step in lock)")
@@ -563,7 +569,7 @@ def main(argv):
     power = measure.mean_power(wave["time"], [(vdd, wave["i(vdda)"]), (vdd, wave["i(vddd)"])], t0, t1)
     spur = measure.spur_dbc(wave["time"], wave["v(clk_out)"], F_TARGET_GHZ * 1e9, F_REF, t0, t1)
     res_loop = measure.residual_pct(run.errors, LAST)
-    print(f"form = {form}")
+    print(f"note: the {form} form")
     print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
     print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop)")
     print(f"loop_count = {N_RATIO} in each of {cycles} divided periods  (run loop)")
