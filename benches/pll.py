@@ -448,7 +448,9 @@ def check_count_and_sign(run, vdd):
     wave = run.wave
     div = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
     fast = measure.rising_edges(wave["time"], wave["v(clk_out)"], vdd / 2)
-    div = div[div > run.t_ref1 - T_REF / 2]
+    # the divided periods after the first compared edge that end before the run's last clk_out edge
+    # (the gate and buffer delay clk_out, so a last divider edge may fall after it)
+    div = div[(div > run.t_ref1 - T_REF / 2) & (div <= fast[-1])]
     counts = measure.counts_per_period(div, fast)
     if counts.min() != N_RATIO or counts.max() != N_RATIO:
         raise BenchError(f"run {run.name}: the divider counted {counts.min()} .. {counts.max()}, not {N_RATIO}")
