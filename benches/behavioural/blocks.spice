@@ -1,9 +1,9 @@
 * jampll behavioural blocks: the same subcircuit names and ports as the transistor blocks in circuits/,
 * so that a loop deck can take any mix of the two (the swap sequence of `benches/pll.py swaps`).
 * They are bench models, never part of the IP: B-sources, ideal R and C, and XSPICE digital gates.
-* The ring's frequency curve comes from .param values that benches/pll.py writes from the ring
-* bench at the corner (beh_f0 at beh_v0, slope beh_kv), so this file is the settling model of the
-* specification's two-run form.
+* The ring's frequency line comes from .param values (beh_f0 at beh_v0, slope beh_kv); benches/pll.py
+* replaces that line by pwl() of the band's measured curve from the ring bench at the corner, so that
+* this file is the settling model of the specification's two-run form.
 *
 * Logic threshold of every behavioural input: vdd/2.
 

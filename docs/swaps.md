@@ -1,5 +1,9 @@
 # The lock re-run after each block swap (typical corner)
 
+This record predates the loop bench's preset start (design review of the first loop, Q10) and its
+controller levels through kit buffer cells; `make swaps` now starts from the lock point of the band that
+the controller's search picks, with those cells, and has not been re-run since.
+
 The loop was first closed on behavioural blocks (`benches/behavioural/blocks.spice`: B-sources, ideal R
 and C, an XSPICE detector; the same subcircuit names and ports as `circuits/`), then each block was
 swapped for its first-cut transistors, one at a time, and the lock re-run from the same start: band 2,
