@@ -117,6 +117,8 @@ def main(workdir):
     print(f"byp_release_us = {pkg['BYP_RELEASE_CYCLES'] * T_REF * 1e6:.3f}")
     for case in ("step", "ramp"):
         print(f"ring_settle_{case}_us = {params.notes[f'ring_settle_{case}_s'] * 1e6:.3f}")
+        print(f"ring_tail_tau_{case}_us = {params.notes[f'ring_tail_tau_{case}_s'] * 1e6:.3f}")
+        print(f"bias_settle_{case}_us = {params.notes[f'bias_settle_{case}_s'] * 1e6:.3f}")
     print(f"preset_settle_us = {params.t_preset_s * 1e6:.3f}")
     print(f"preset_c2_settle_us = {params.notes['preset_c2_settle_s'] * 1e6:.3f}")
     print(f"filter c1 {params.c1 * 1e12:.3f} pF c2 {params.c2 * 1e12:.2f} pF r2 {params.r2 / 1e3:.3f} kohm "

@@ -186,11 +186,18 @@ def rising_edges(t, v, level):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def startup_settling(t, v_ck, level, t0, f_final, tol=SETTLE_TOL, bin_s=BIN):
+def startup_settling(t, v_ck, level, t0, f_final, tail_from, tol=SETTLE_TOL, bin_s=BIN):
     """The ring's start-up from a record of ck: its frequency in bin_s bins (edges over the bin's time)
-    relative to f_final (the ring deck's frequency of the same band and vctrl at this corner); returns
-    (settle time after t0: the end of the last bin outside tol, bin centres after t0, relative errors).
-    A ring that has not settled by the record's last 0.5 us, or never runs, is an error."""
+    relative to f_final (the ring deck's frequency of the same band and vctrl at this corner).
+
+    Where the record's last FINAL_SPAN lies within tol, the settling time is the end of the last bin
+    outside tol. Where it does not, the tail from tail_from (after byp's release, when the band
+    mirror's gate settles through its filter alone) must be one exponential, rel = a exp(-t / tau),
+    read from a straight-line fit of ln|rel| (its points of one sign, the fit's worst point within
+    tol / 4 of the record); the settling time is where that exponential falls to tol, and the record
+    is extended along it to there. Returns (settle time after t0, bin centres after t0, relative
+    errors, tau or 0 when not extrapolated). A ring that never runs, or a tail that is not one
+    settling exponential, is an error."""
     edges = rising_edges(t, v_ck, level)
     edges = edges[edges >= t0]
     t_end = float(np.asarray(t)[-1])
@@ -201,12 +208,26 @@ def startup_settling(t, v_ck, level, t0, f_final, tol=SETTLE_TOL, bin_s=BIN):
     for k, s in enumerate(starts):
         inside = edges[(edges >= s) & (edges < s + bin_s)]
         rel[k] = ((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else 0.0) / f_final - 1
+    centres = starts + bin_s / 2 - t0
     bad = np.nonzero(np.abs(rel) > tol)[0]
     settle = 0.0 if bad.size == 0 else float(starts[bad[-1]] + bin_s - t0)
-    if settle > t_end - t0 - FINAL_SPAN:
-        raise FitError(f"the ring is not within {tol * 100:g} % of {f_final / 1e9:.4f} GHz by the record's last "
-                       f"{FINAL_SPAN * 1e6:g} us (last bin outside at {settle * 1e6:.2f} us)")
-    return settle, starts + bin_s / 2 - t0, rel
+    if settle <= t_end - t0 - FINAL_SPAN:
+        return settle, centres, rel, 0.0
+    tail = centres >= tail_from - t0
+    x, y = centres[tail], rel[tail]
+    if x.size < 10 or not (np.all(y > 0) or np.all(y < 0)):
+        raise FitError(f"the ring is not within {tol * 100:g} % of {f_final / 1e9:.4f} GHz by the record's end, "
+                       "and its tail is not of one sign")
+    slope, icpt = np.polyfit(x, np.log(np.abs(y)), 1)
+    model = np.sign(y[0]) * np.exp(icpt + slope * x)
+    if not slope < 0 or np.max(np.abs(model - y)) > tol / 4:
+        raise FitError(f"the ring's start-up tail is not one settling exponential (slope {slope:.3e} /s, "
+                       f"worst miss {np.max(np.abs(model - y)) * 100:.2f} %)")
+    tau = -1 / slope
+    settle = float(tau * (icpt - math.log(tol)))
+    more = centres[-1] + bin_s * np.arange(1, int((settle + 2 * bin_s - centres[-1]) / bin_s) + 1)
+    rel = np.r_[rel, np.sign(y[0]) * np.exp(icpt + slope * more)]
+    return settle, np.r_[centres, more], rel, float(tau)
 
 
 def settle_time(t, y, t0, tol):
@@ -341,7 +362,8 @@ def read_raw(path):
 
 
 def ring_startup(workdir, pkg, vdd, f_final):
-    """Both start-up cases: {case: (ring settle s, t list, rel list, bias settle s)}; f_final is the
+    """Both start-up cases: {case: (ring settle s, t list, rel list, bias settle s, tail's tau s or 0)};
+    f_final is the
     ring deck's band 4 at vdd/2 at this corner."""
     out = {}
     for ramp in (False, True):
@@ -349,9 +371,10 @@ def ring_startup(workdir, pkg, vdd, f_final):
         body, t0 = startup_deck(pkg, ramp)
         run_bench(name, body, workdir, minutes=40)
         wave = read_raw(workdir / name / "ringstart.raw")
-        ring = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0, f_final)
+        tail_from = t0 + pkg["BYP_RELEASE_CYCLES"] * T_REF + 0.2e-6
+        settle, tc, rel, tau = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0, f_final, tail_from)
         bias = settle_time(wave["time"], wave["i(vmib)"], t0, 0.02)
-        out["ramp" if ramp else "step"] = ring + (bias,)
+        out["ramp" if ramp else "step"] = (settle, tc, rel, bias, tau)
     return out
 
 
@@ -378,6 +401,7 @@ def fit_corner(workdir, pkg=None, log=print):
     settle, t_rel, rel, _ = starts[worst]
     notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
     notes.update({f"bias_settle_{k}_s": v[3] for k, v in starts.items()})
+    notes.update({f"ring_tail_tau_{k}_s": v[4] for k, v in starts.items()})
     notes["f_div_max_source"] = "1.15 x f_top: the divider_count row's tested range (R3)"
     params = Params(
         corner=corner, vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a=up, icp_dn_a=dn,

@@ -94,18 +94,35 @@ def test_startup_settling_known_answer():
     edges = np.array(edges)
     t = np.sort(np.r_[np.linspace(0, edges[-1], 20), edges - 1e-12, edges + 1e-12, (edges[:-1] + edges[1:]) / 2])
     v = square(edges, t)
-    settle, tc, rel = fit.startup_settling(t, v, 0.5, t0, f0)
+    settle, tc, rel, tail = fit.startup_settling(t, v, 0.5, t0, f0, t0 + 0.5e-6)
     assert settle == pytest.approx(tau * math.log(20), abs=fit.BIN + 5e-9)
     assert rel[0] == pytest.approx(-0.2 * math.exp(-0.025e-6 / tau), abs=0.01)
-    assert tc[0] == pytest.approx(fit.BIN / 2)
-    # against a final value 2 % higher the ring never settles within 1 %: refused
+    assert tc[0] == pytest.approx(fit.BIN / 2) and tail == 0.0
+    # against a final value 2 % higher the ring never settles within 1 % and its tail is not an
+    # exponential towards it: refused
     with pytest.raises(FitError):
-        fit.startup_settling(t, v, 0.5, t0, 1.02 * f0)
+        fit.startup_settling(t, v, 0.5, t0, 1.02 * f0, t0 + 0.5e-6)
     # a ring that stops half-way is refused, and so is a flat line
     with pytest.raises(FitError):
-        fit.startup_settling(t, np.where(t < 2e-6, v, 0.0), 0.5, t0, f0)
+        fit.startup_settling(t, np.where(t < 2e-6, v, 0.0), 0.5, t0, f0, t0 + 0.5e-6)
     with pytest.raises(FitError):
-        fit.startup_settling(t, np.zeros_like(t), 0.5, t0, f0)
+        fit.startup_settling(t, np.zeros_like(t), 0.5, t0, f0, t0 + 0.5e-6)
+
+
+def test_startup_settling_extrapolates_a_slow_tail():
+    # f(t) = 1 GHz (1 - 0.08 exp(-t / 3 us)): within 1 % only after 3 us x ln(8) = 6.24 us, past the
+    # 4 us record; the tail's exponential gives it
+    t0, tau, f0 = 0.1e-6, 3e-6, 1e9
+    edges = [t0]
+    while edges[-1] < t0 + 4e-6:
+        x = edges[-1] - t0
+        edges.append(edges[-1] + 1 / (f0 * (1 - 0.08 * math.exp(-x / tau))))
+    edges = np.array(edges)
+    t = np.sort(np.r_[edges - 1e-12, edges + 1e-12, (edges[:-1] + edges[1:]) / 2])
+    settle, tc, rel, tail = fit.startup_settling(t, square(edges, t), 0.5, t0, f0, t0 + 1e-6)
+    assert tail == pytest.approx(tau, rel=0.02)
+    assert settle == pytest.approx(tau * math.log(8), rel=0.02)
+    assert tc[-1] >= settle and abs(rel[-1]) < 0.0101
 
 
 def test_settle_time_known_answer():
