@@ -10,9 +10,13 @@ from the block decks (model/fit.py), then print, in the rows' units:
                     the pump's comparator window (a relock may end there)
   cal_fail_count    cold starts that end in CAL_FAIL over ring curves shifted across one whole band
                     step (-0.5 .. +0.5 of the mean band step, 21 shifts) at each ratio (R1), and the
-                    worst cold start among those that succeed
-  pick_error_max_counts  the largest |count - PICK_COUNT_CYCLES| of the kept band over those shifts:
-                    CHECK_TOL_COUNTS must be at least this, or CHECK rejects a good ring
+                    worst cold start among those that succeed; cal_fail_reachable_count counts those
+                    in which some band of the shifted ring reaches the target between the comparators, and
+                    check_rejects_reachable_count those of them that CHECK itself rejected (R1: 0)
+  pick_error_max_counts  the largest |count - PICK_COUNT_CYCLES| of the kept band over the shifts
+                    whose ring can reach the target: CHECK_TOL_COUNTS must be at least this
+  check_reach_max_counts the largest reach of any band: a CHECK tolerance of at least this rejects
+                    no band that reaches the target
   check_reach_counts the least reach, in PICK counts, from vdd/2 to the comparators' thresholds over the
                     bands at this corner: the widest CHECK tolerance that the ring allows
 and the measured start-up times (ring settling after byp's release, step and ramp; preset settling).
@@ -31,17 +35,34 @@ from .pkg import read_pkg
 SHIFTS = np.linspace(-0.5, 0.5, 21)
 
 
-def check_reach(params, pkg):
-    """Least reach of any band, in PICK counts: the count that a band reads at vdd/2 may differ from
-    PICK_COUNT_CYCLES by this much and the band still reach the target between the comparators."""
+def reaches(params, pkg):
+    """[(up, down)] of each band, in PICK counts: how far below (up) and above (down) PICK_COUNT_CYCLES
+    the band's count at vdd/2 may lie and the band still reach the target between the comparators."""
     target = pkg["PICK_COUNT_CYCLES"]
-    reach = []
+    out = []
     for band in range(8):
         f_mid = params.f_ring(band, params.vdd / 2)
         f_lo = params.f_ring(band, params.vlo_v)
         f_hi = params.f_ring(band, params.vhi_v)
-        reach.append(min(target - target * f_mid / f_hi, target * f_mid / f_lo - target))
-    return min(reach)
+        out.append((target - target * f_mid / f_hi, target * f_mid / f_lo - target))
+    return out
+
+
+def check_reach(params, pkg):
+    """Least reach of any band, in PICK counts (either direction)."""
+    return min(min(r) for r in reaches(params, pkg))
+
+
+def check_reach_max(params, pkg):
+    """Largest reach of any band, in PICK counts: a CHECK tolerance at least this rejects no band that
+    can reach the target (R1)."""
+    return max(max(r) for r in reaches(params, pkg))
+
+
+def reachable(params, n, scale):
+    """Whether some band, its curve times scale, has the lock point of 50 MHz x N between the comparators."""
+    f = n / T_REF
+    return any(params.f_ring(b, params.vlo_v) * scale <= f <= params.f_ring(b, params.vhi_v) * scale for b in range(8))
 
 
 def loop_figures(params, n, band):
@@ -59,6 +80,11 @@ def loop_figures(params, n, band):
     return out
 
 
+def worst_ratio(starts):
+    """The ratio of the worst cold start: a CAL_FAIL first, else the longest."""
+    return max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
+
+
 def main(workdir):
     start = time.time()
     workdir = Path(workdir)
@@ -66,11 +92,21 @@ def main(workdir):
     params = fit_corner(workdir, pkg)
     fit_s = time.time() - start
     (workdir / "params.json").write_text(params.to_json())      # a record of this run, read by nothing
+    code = report(params, pkg)
+    print(f"fit_wall_s = {fit_s:.0f}")
+    print(f"bench_wall_s = {time.time() - start:.0f}")
+    return code
+
+
+def report(params, pkg):
+    """Every figure of the bench from the fitted model; returns the exit code (1 if a cold start at
+    the unshifted ring ends in CAL_FAIL, so that the row cannot read a number)."""
     starts, bws, pms = {}, [], []
     for n in (16, 20, 24):
         r = loop.cold_start(params, pkg, n)
         if r["cal_fail"]:
-            print(f"note N = {n}: the cold start ends in CAL_FAIL (pick counts {r.get('pick_counts')})")
+            print(f"note N = {n}: the cold start ends in CAL_FAIL ({r.get('fail_reason')}; pick counts "
+                  f"{r.get('pick_counts')})")
         starts[n] = r
         print(f"model N = {n}: band {r['band']}, pick counts {r.get('pick_counts')}, cold start {r['total_us']:.2f} us"
               f" (bias {r['bias_us']:.2f}, search {r['search_us']:.2f}, pick {r['pick_us']:.2f}, acquire "
@@ -82,17 +118,23 @@ def main(workdir):
                   f"fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg")
             bws.append(fc)
             pms.append(pm)
-    worst = max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
+    worst = worst_ratio(starts)
     w = starts[worst]
-    fails, shifted, pick_err = 0, [], 0
+    fails, false_fails, check_fails, shifted, pick_err = 0, 0, 0, [], 0
     for n in (16, 20, 24):
         for s in SHIFTS:
+            plant = loop.Plant(params, n, shift=float(s))
+            can = reachable(params, n, plant.scale)
             r = loop.cold_start(params, pkg, n, shift=float(s))
-            if "pick_counts" in r:
+            if "pick_counts" in r and can:
                 pick_err = max(pick_err, abs(r["pick_counts"][r["band"]] - pkg["PICK_COUNT_CYCLES"]))
             if r["cal_fail"]:
                 fails += 1
-                print(f"note CAL_FAIL at N = {n}, ring shifted {s:+.2f} band step (pick counts {r.get('pick_counts')})")
+                false_fails += int(can)
+                check_fails += int(can and r.get("fail_reason") == "check")
+                print(f"note CAL_FAIL ({r.get('fail_reason')}) at N = {n}, ring shifted {s:+.2f} band step "
+                      f"(pick counts {r.get('pick_counts')}); "
+                      f"{'a band reaches the target between the comparators' if can else 'no band reaches the target'}")
             else:
                 shifted.append(r["total_us"])
     # a CAL_FAIL at the unshifted ring has no cold start: the row must then fail, so it reads as
@@ -108,9 +150,12 @@ def main(workdir):
     print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
     print(f"pm_min_deg = {min(pms):.3f}")
     print(f"cal_fail_count = {fails}")
+    print(f"cal_fail_reachable_count = {false_fails}")
+    print(f"check_rejects_reachable_count = {check_fails}")
     print(f"cal_cases = {len(SHIFTS) * 3}")
     print(f"cold_start_shifted_max_us = {max(shifted) if shifted else float('inf'):.3f}")
     print(f"check_reach_counts = {check_reach(params, pkg):.2f}")
+    print(f"check_reach_max_counts = {check_reach_max(params, pkg):.2f}")
     print(f"pick_error_max_counts = {pick_err}")
     print(f"check_tol_counts = {pkg['CHECK_TOL_COUNTS']}")
     print(f"bias_wait_us = {pkg['BIAS_WAIT_CYCLES'] * T_REF * 1e6:.3f}")
@@ -124,12 +169,12 @@ def main(workdir):
     print(f"filter c1 {params.c1 * 1e12:.3f} pF c2 {params.c2 * 1e12:.2f} pF r2 {params.r2 / 1e3:.3f} kohm "
           f"c3 {params.c3 * 1e12:.3f} pF r3 {params.r3 / 1e3:.2f} kohm (AC at the corner); preset "
           f"{params.r_preset:.0f} ohm; detector slope {params.pfd_gain:.4f}, offset {params.pfd_offset_s * 1e12:.1f} ps")
-    print(f"fit_wall_s = {fit_s:.0f}")
-    print(f"bench_wall_s = {time.time() - start:.0f}")
     return 0 if np.isfinite(total) else 1
 
 
 if __name__ == "__main__":
-    import os
+    # python -m model.bench PARAMS.json: the figures again from a run's record (for design work)
     import sys
-    sys.exit(main(os.environ["SIGNOFF_DIR"]))
+
+    from .params import Params
+    sys.exit(report(Params.from_json(Path(sys.argv[1]).read_text()), read_pkg()))

@@ -366,6 +366,7 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         result["pick_counts"] = counts
         if abs(counts[band] - target) > pkg["CHECK_TOL_COUNTS"]:
             result["cal_fail"] = True
+            result["fail_reason"] = "check"
             break
         # CLOSE: release preset; the divider held CLOSE_RESTART_CYCLES and released on a reference edge
         # together with hold and pfd_rst
@@ -403,6 +404,7 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         parts["acquire_us"] += (plant.cycles - c0) * us
         if tries >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
             result["cal_fail"] = True
+            result["fail_reason"] = "rail" if rail >= pkg["RAIL_CYCLES"] else "acquire timeout"
             break
         # back to SEARCH through STOP and PRESET: hold, preset and pfd_rst, the divider held, for
         # STOP_WAIT_CYCLES + PRESET_WAIT_CYCLES (counted in the acquisition that failed)

@@ -185,3 +185,21 @@ def test_eigen_step_matches_the_matrix_exponential():
         for h in (1e-12, 1.25e-9, 7e-9, 3e-6):
             e, f = loop.step_matrices(a, b, h)
             assert np.allclose(ex.step(x, 2e-4, h), e @ x + f * 2e-4, rtol=1e-9, atol=1e-12)
+
+
+def test_bench_reach_and_worst_pick():
+    from model import bench
+    p = mc.params()
+    r = bench.reaches(p, PKG)
+    # linear bands: f = f0 + K (v - 0.9); up reach 64 - 64 f0 / (f0 + 0.4 K), down 64 f0 / (f0 - 0.4 K) - 64
+    f0 = mc.F0 * mc.STEP ** 2
+    assert r[2][0] == pytest.approx(64 - 64 * f0 / (f0 + 0.4 * mc.KVCO), rel=1e-6)
+    assert r[2][1] == pytest.approx(64 * f0 / (f0 - 0.4 * mc.KVCO) - 64, rel=1e-6)
+    assert bench.check_reach_max(p, PKG) == pytest.approx(max(r[0][1], r[0][0]))
+    assert bench.check_reach(p, PKG) == pytest.approx(min(r[7]))
+    assert bench.reachable(p, 24, 1.0) and not bench.reachable(p, 24, 0.3)
+    # the worst ratio is the longest cold start, and a CAL_FAIL outranks any time, in either order
+    a = {16: {"cal_fail": False, "total_us": 9.0}, 20: {"cal_fail": False, "total_us": 8.0}}
+    assert bench.worst_ratio(a) == 16 and bench.worst_ratio(dict(reversed(list(a.items())))) == 16
+    b = {16: {"cal_fail": False, "total_us": 9.0}, 24: {"cal_fail": True, "total_us": 7.0}}
+    assert bench.worst_ratio(b) == 24 and bench.worst_ratio(dict(reversed(list(b.items())))) == 24
