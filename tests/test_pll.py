@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,3 +114,28 @@ def test_read_pkg_reads_the_controller_constants():
     text = (ROOT / "rtl/jampll_pkg.sv").read_text()
     for name in ("SEARCH_COUNT_CYCLES", "PICK_COUNT_CYCLES"):
         assert f"localparam int {name}" in text and f"= {pkg[name]};" in text
+
+
+def _run(n_fast, vctrl_slope, errors, preset=False):
+    """A synthetic run: clk_out at n_fast edges a divided period of 20 ns, vctrl a ramp."""
+    t = np.linspace(0, 1.2e-6, 1_200_001)
+    div = 0.9 * (1 + np.sin(2 * np.pi * t / 20e-9 - np.pi / 2 + 1e-3))
+    fast = 0.9 * (1 + np.sin(2 * np.pi * n_fast * t / 20e-9 - np.pi / 2 + 1e-3))
+    wave = {"time": t, "v(div)": div, "v(clk_out)": fast, "v(xcore.vctrl)": 0.9 + vctrl_slope * t}
+    times = 20e-9 * np.arange(1, len(errors) + 1)
+    return pll.Run("case", [], 2, 0.9, preset, 19e-9, t[-1], wave, times, np.asarray(errors), 0.0, 0.9)
+
+
+def test_count_and_sign_known_answers():
+    shrinking = 2e-9 * np.exp(-np.arange(40) / 8.0)
+    cycles, dv = pll.check_count_and_sign(_run(24, 1e4, shrinking), 1.8)
+    assert cycles >= 50 and dv == pytest.approx(1e4 * 5 * 20e-9, rel=1e-6)   # vctrl up 1 mV over 5 cycles
+    # the reference late (negative start): vctrl must fall
+    pll.check_count_and_sign(_run(24, -1e4, -shrinking), 1.8)
+    with pytest.raises(pll.BenchError, match="wrong sign"):
+        pll.check_count_and_sign(_run(24, -1e4, shrinking), 1.8)
+    with pytest.raises(pll.BenchError, match="wrong sign"):    # vctrl right, but the error grows
+        pll.check_count_and_sign(_run(24, 1e4, shrinking[::-1]), 1.8)
+    pll.check_count_and_sign(_run(24, 1e4, shrinking[::-1], preset=True), 1.8)  # a frequency step may grow first
+    with pytest.raises(pll.BenchError, match="counted 23"):
+        pll.check_count_and_sign(_run(23, 1e4, shrinking), 1.8)
