@@ -431,14 +431,21 @@ def load_model():
     return fit, loop
 
 
-def settle_run(workdir, band, start, preset, vdd, t_run):
+def settle_run(workdir, band, start, preset, vdd, t_run, timed=True):
     """The settling run: behavioural ring (the band's measured curve from the ring deck at this corner),
-    divider, gate and buffer; bias, detector, pump and filter on transistors."""
+    divider, gate and buffer; bias, detector, pump and filter on transistors. Returns the run and its
+    settling time after the first compared edge. Where the run is timed (it sets another run's length),
+    a run that never settles fails; where the model has set its length (timed=False), its residual is
+    the figure and the row judges it, and the settling time may be None: the behavioural divider's
+    edges wander by a few ps (its tanh edges on 50 ps steps), which can keep the half-bar criterion
+    from holding while the residual stays under the row's 1 %."""
     run = run_loop(workdir, ["pll_ring", "pll_div", "pll_gate", "pll_buf"], band, start, preset, t_run,
                    "settle", vdd)
     settle = measure.settle_time(run.times, run.errors, share=SETTLE_SHARE)
     if settle is None:
-        raise BenchError(f"the settling run ({workdir.name}) did not settle within {t_run * 1e6:.2f} us")
+        if timed:
+            raise BenchError(f"the settling run ({workdir.name}) did not settle within {t_run * 1e6:.2f} us")
+        return run, None
     return run, settle - run.t_ref1
 
 
@@ -545,7 +552,9 @@ def main(argv):
         # again and the 20 cycles read
         if settle is None:
             t0 = time.time()
-            settle, _ = settle_run(workdir / "settle", band, v_preset, True, vdd, t_run)
+            settle, t_beh = settle_run(workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
+            print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
+                                      if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
             print(f"settle_wall_s = {time.time() - t0:.0f}")
         if model:
             step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
