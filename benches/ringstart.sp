@@ -13,8 +13,7 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 * bias_en and byp follow it (through 100 ohm), ring_en steps at the ramp's end, byp falls tbyp after
 * it. Times are counted from t0: ten (step) or the ramp's end (ramp).
 *
-* Output: the raw file ringstart.raw with v(ck), v(vdda), the ring's bias current i(vmib) and its band
-* mirror's gate before and after the filter (xring.nd, xring.ngf); the model bench's Python
+* Output: the raw file ringstart.raw with v(ck), v(vdda) and the ring's bias current i(vmib); the model bench's Python
 * (model/fit.py, startup_settling) reads the ring's frequency cycle by cycle from ck's rising edges
 * and times its settling. No figure is computed in this deck.
 
@@ -62,8 +61,8 @@ cw_vco vco 0 10f
 
 .control
 set num_threads=1
-save v(ck) v(vdda) i(vmib) v(xring.nd) v(xring.ngf)
+save v(ck) v(vdda) i(vmib)
 tran 20p 4.1u 0 20p
-write ringstart.raw v(ck) v(vdda) i(vmib) v(xring.nd) v(xring.ngf)
+write ringstart.raw v(ck) v(vdda) i(vmib)
 .endc
 .end

@@ -398,7 +398,7 @@ def fit_corner(workdir, pkg=None, log=print):
     r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
     starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)))
     worst = max(starts, key=lambda k: starts[k][0])
-    settle, t_rel, rel, _ = starts[worst]
+    settle, t_rel, rel, _, _ = starts[worst]
     notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
     notes.update({f"bias_settle_{k}_s": v[3] for k, v in starts.items()})
     notes.update({f"ring_tail_tau_{k}_s": v[4] for k, v in starts.items()})
