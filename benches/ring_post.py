@@ -189,6 +189,8 @@ def figures(vdd, points):
         margins.append(margin)
     out["lock_margin_mv"] = min(margins)
     out["locks"] = locks
+    duties = [duty_pct(p["rise"], p["fall"]) for key, p in points.items() if v_lo - TOL_V <= key[1] <= v_hi + TOL_V]
+    out["duty_range"] = (min(duties), max(duties))
     out["kvco_by_band"] = kv
     out["overlap_by_band"] = overlaps
     return out
@@ -207,6 +209,7 @@ def report(text):
     for target, (band, v, margin) in fig["locks"].items():
         where = f"vctrl {v:.4f} V" if v is not None else "not reached inside the window"
         lines.append(f"note lock {target:g} GHz band {band} {where} margin {margin:.1f} mV")
+    lines.append("note duty over every window point {:.2f} .. {:.2f} %".format(*fig["duty_range"]))
     lines.append("note kvco by band " + " ".join(f"{k:.1f}" for k in fig["kvco_by_band"]) + " MHz/V")
     lines.append("note overlap by band " + " ".join(f"{o:.1f}" for o in fig["overlap_by_band"]) + " %")
     return lines
