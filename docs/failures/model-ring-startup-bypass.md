@@ -1,0 +1,26 @@
+# model: the ring's frequency had not settled when the search began (second review S1, R9, P2)
+
+**What failed.** The ring start-up deck (benches/ringstart.sp, run by the model bench: pll_bias into
+pll_ring, bias_en, ring_en and byp rising together, byp released BYP_RELEASE_CYCLES later, band 4 at
+vdd/2) was first run with byp released at 1 us (BYP_RELEASE_CYCLES = 50) and a BIAS wait of 2 us. With
+byp released at 2 us and the first ring (`signoff sim signoff/jampll.toml model`, schematic,
+2026-12-20) the ring was within 1 % of the ring deck's frequency 1.2 us after bias_en at tt and 1.8 us
+at ss_hot, but at ss_cold the fit stopped: "the ring is not within 1 % of 1.3293 GHz by the record's
+last 0.5 us (last bin outside at 3.50 us)", i.e. still slow 1.5 us after byp's release.
+
+**Cause.** The band units' mirror gate is low-passed to about 45 kHz (res_high_po and 8.2 pF MIM, a time
+constant of about 3.5 us) against the bias's noise (R6); byp shorts the resistor while the bias starts.
+Whatever error that gate still has when byp is released then decays with the filter's own time
+constant, microseconds, and the ring's frequency with it. In the first ring the bypass was a standard
+nfet_01v8 between two nodes near 0.8 V: at ss_cold (1.71 V, -40 C) its gate drive is below its
+threshold with body effect, so the bypass barely conducted and the gate charged through the resistor
+alone; and a release at 1 us, before the reference diode's node has settled (it also charges the
+filter's MIM through the bypass), leaves the gate short of its final value.
+
+**Fix.** BYP_RELEASE_CYCLES = 100 (2 us) in the controller's package, so that the reference diode has
+settled before the filter is released. The model fit no longer assumes a settled ring: it reads the
+ring's frequency in 50 ns bins against the ring deck's value, and where the record ends unsettled it
+times the settling along the tail's exponential (checked to be one exponential), so that the model's
+BIAS wait searches the ring as it then is (P2). The bypass device belongs to pll_ring: the redesigned
+ring (merged from its own line of work) bypasses with an nfet_01v8_lvt; its settling with byp released at 2 us
+is in the model bench's figures ring_settle_step_us and ring_settle_ramp_us at each corner.
