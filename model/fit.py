@@ -222,7 +222,8 @@ def startup_settling(t, v_ck, level, t0, f_final, tail_from, tol=SETTLE_TOL, bin
     model = np.sign(y[0]) * np.exp(icpt + slope * x)
     if not slope < 0 or np.max(np.abs(model - y)) > tol / 4:
         raise FitError(f"the ring's start-up tail is not one settling exponential (slope {slope:.3e} /s, "
-                       f"worst miss {np.max(np.abs(model - y)) * 100:.2f} %)")
+                       f"worst miss {np.max(np.abs(model - y)) * 100:.2f} %); the record ends "
+                       f"{rel[-1] * 100:+.2f} % from the ring deck's {f_final / 1e9:.4f} GHz")
     tau = -1 / slope
     settle = float(tau * (icpt - math.log(tol)))
     more = centres[-1] + bin_s * np.arange(1, int((settle + 2 * bin_s - centres[-1]) / bin_s) + 1)
