@@ -37,6 +37,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 SETTLE_TOL = 0.01        # the ring has settled when its frequency stays within 1 % of its final value
 FINAL_SPAN = 0.5e-6      # the start-up record's last 0.5 us must lie within SETTLE_TOL
 BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
+TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settling: refused
 
 
 class FitError(RuntimeError):
@@ -194,7 +195,7 @@ def startup_settling(t, v_ck, level, t0, f_final, tail_from, tol=SETTLE_TOL, bin
     outside tol. Where it does not, the tail from tail_from (after byp's release, when the band
     mirror's gate settles through its filter alone) must be one exponential, rel = a exp(-t / tau),
     read from a straight-line fit of ln|rel| (its points of one sign, the fit's worst point within
-    tol / 4 of the record); the settling time is where that exponential falls to tol, and the record
+    tol / 4 of the record, its time constant at most TAU_MAX); the settling time is where that exponential falls to tol, and the record
     is extended along it to there. Returns (settle time after t0, bin centres after t0, relative
     errors, tau or 0 when not extrapolated). A ring that never runs, or a tail that is not one
     settling exponential, is an error."""
@@ -225,6 +226,10 @@ def startup_settling(t, v_ck, level, t0, f_final, tail_from, tol=SETTLE_TOL, bin
                        f"worst miss {np.max(np.abs(model - y)) * 100:.2f} %); the record ends "
                        f"{rel[-1] * 100:+.2f} % from the ring deck's {f_final / 1e9:.4f} GHz")
     tau = -1 / slope
+    if tau > TAU_MAX:
+        raise FitError(f"the ring's start-up tail settles with a time constant of {tau * 1e6:.1f} us, beyond "
+                       f"{TAU_MAX * 1e6:g} us; the record ends {rel[-1] * 100:+.2f} % from the ring deck's "
+                       f"{f_final / 1e9:.4f} GHz")
     settle = float(tau * (icpt - math.log(tol)))
     more = centres[-1] + bin_s * np.arange(1, int((settle + 2 * bin_s - centres[-1]) / bin_s) + 1)
     rel = np.r_[rel, np.sign(y[0]) * np.exp(icpt + slope * more)]

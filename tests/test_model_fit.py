@@ -167,3 +167,17 @@ def test_preset_resistance_known_answer():
     assert got == pytest.approx(r, rel=0.01)
     with pytest.raises(FitError):
         fit.fit_preset(c1, 1e-18, 1e-18, 1.0, 1.0, 1.8, 1e-15)
+
+
+def test_startup_settling_refuses_a_tail_to_an_offset():
+    # f(t) = 1 GHz (0.8 - 0.02 exp(-t / 1 us)): settles 20 % below the deck; ln|rel| falls so slowly
+    # that its fitted time constant is far beyond TAU_MAX
+    t0, f0 = 0.1e-6, 1e9
+    edges = [t0]
+    while edges[-1] < t0 + 4e-6:
+        x = edges[-1] - t0
+        edges.append(edges[-1] + 1 / (f0 * (0.8 - 0.02 * math.exp(-x / 1e-6))))
+    edges = np.array(edges)
+    t = np.sort(np.r_[edges - 1e-12, edges + 1e-12, (edges[:-1] + edges[1:]) / 2])
+    with pytest.raises(FitError):
+        fit.startup_settling(t, square(edges, t), 0.5, t0, f0, t0 + 1e-6)

@@ -1,4 +1,4 @@
-# model: the redesigned ring settles far below the ring deck's frequency at ss_cold (open)
+# model: the redesigned ring settles far below the ring deck's frequency (open)
 
 **What failed.** With the redesigned ring merged, the model bench at ss_cold (`signoff sim
 signoff/jampll.toml model --corner ss_cold`, schematic, 2026-12-20) stopped in the fit: the ring
@@ -6,7 +6,12 @@ start-up deck's record (band 4, vctrl = vdd/2, byp released at 2 us) ends far fr
 frequency for the same band and vctrl (1.1675 GHz), and not as a settling exponential. Read from that
 run's start-up records in 50 ns bins: in the step case the ring runs at 0.920 GHz 2 us after bias_en and
 0.928 GHz at 3.4 us (-20.5 %); in the ramp case, where ring_en rises with the bias long settled, it
-starts at 1.016 GHz 0.2 us after ring_en and falls to 0.960 GHz by 1.5 us, where it stays (-17.8 %).
+starts at 1.016 GHz 0.2 us after ring_en and falls to 0.960 GHz by 1.5 us, where it stays (-17.8 %). At tt (same command, `--corner tt`, the same day) the fit stopped on
+the ramp case, ending -17.29 % from the deck's 1.3219 GHz; read from that run's records, the step case
+runs at 1.0685 GHz 2.1 us after bias_en and 1.0740 GHz at 3.4 us (-18.7 %), the ramp case at
+1.1963 GHz 0.2 us after ring_en and 1.0934 GHz from 2.1 us on (-17.3 %). The step case had passed the
+fit's tail check as a very slow exponential; the fit now also refuses a tail whose time constant
+exceeds 10 us.
 
 **Cause.** Not found yet. The bias current into the ring is the same in both decks' terms (9.03 uA at
 the end of both start-up records). The ring deck reads each point 8 ns after en rises from the
@@ -14,6 +19,6 @@ operating point; the start-up record shows the ring's frequency falling for abou
 ring_en, so a node of the ring that settles in microseconds (its rail, the V-to-I's diode, the
 restorers' coupling) is a candidate, and the ring deck's curves would then not be the running ring's.
 
-**Fix.** None in the model: its fit refuses a start-up record that does not end within 1 % of the ring
+**Fix.** None in the model (the question is for pll_ring and its deck): its fit refuses a start-up record that does not end within 1 % of the ring
 deck or on one settling exponential, so the model's rows stay unmeasured at this corner until the
 ring deck and the running ring agree. The bench prints how far the record ends from the ring deck.
