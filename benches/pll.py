@@ -489,7 +489,10 @@ def main(argv):
         fit, loop = model
         t0 = time.time()
         pkg = read_pkg()
-        params = fit.fit_corner(workdir / "fit", pkg, log=lambda *a, **k: print(*a, file=sys.stderr))
+        # the loop starts after CLOSE, on a settled ring: its fit leaves out the start-up decks, which the
+        # model bench runs for the cold start
+        params = fit.fit_corner(workdir / "fit", pkg, log=lambda *a, **k: print(*a, file=sys.stderr),
+                                startup=False)
         print(f"model_fit_wall_s = {time.time() - t0:.0f}")
         cold = loop.cold_start(params, pkg, N_RATIO)
         if cold["cal_fail"]:

@@ -4,18 +4,23 @@ fit_corner(workdir) runs, inside a signoff run ($SIGNOFF_HEADER, $SIGNOFF_NETLIS
 $SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached:
   ring      benches/ring.sp       the eight tuning curves, pll_ring fed by pll_bias
   pump      benches/pump.sp       up and down currents over the window at P = 4, 5, 6; comparator
-                                  thresholds; preset settling into pll_lf
-  pfd       benches/pfd.sp        the detector's static transfer and reset pulse
+                                  thresholds; preset settling into pll_lf (figures by the bench's own
+                                  post script, benches/pump_post.py, run on the deck's folder)
+  pfd       benches/pfd.sp        the detector's static transfer and reset pulse: the deck's transfer
+                                  runs only (its sign sweeps are the pfd bench's, not the model's),
+                                  figures by the bench's own post script, benches/pfd_post.py
   filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
   ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
                                   BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp
-and returns Params. The parsers and the figures below are pure functions with known-answer tests
+and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks (the loop bench's
+fit, which starts the loop after CLOSE and needs only the settled ring): the Params then carry no
+start-up record and zero start-up times, which only cold_start reads. The parsers and the figures below are pure functions with known-answer tests
 (tests/test_model_fit.py); a missing or unparsed line is an error.
 
 Data lines read (no '=' in them):
   ring : curve band B vctrl V f_ghz F                 (and 'f_top_ghz = X')
-  pump : curve p P dir up|dn vctrl V i_ua I            (and 'vlo_threshold_v = X', 'vhi_threshold_v = X',
-                                                        'preset_settle_ns = X', 'preset_c2_settle_ns = X')
+  pump : cur p P vctrl V up_ua U dn_ua D              (and 'vlo_threshold_v = X', 'vhi_threshold_v = X',
+         (both currents positive magnitudes)            'preset_settle_ns = X', 'preset_c2_settle_ns = X')
   pfd  : transfer dphi_ns X net_ps Y                   (and 'reset_ps = X')
 """
 import math
@@ -136,25 +141,47 @@ def parse_ring(log):
 
 
 def parse_pump(log):
-    """(vctrl grid, {P: up A}, {P: down A}) of the pump deck's curve lines."""
-    rows = data_lines(log, "curve", {"p": int, "dir": str, "vctrl": float, "i_ua": float})
+    """(vctrl grid, {P: up A}, {P: down A}) of the pump bench's 'cur' lines (its post script's output)."""
+    rows = data_lines(log, "cur", {"p": int, "vctrl": float, "up_ua": float, "dn_ua": float})
     table = {}
     for r in rows:
-        if r["dir"] not in ("up", "dn"):
-            raise FitError(f"pump curve direction {r['dir']!r}")
-        table.setdefault((r["p"], r["dir"]), []).append((r["vctrl"], r["i_ua"] * 1e-6))
+        table.setdefault(r["p"], []).append((r["vctrl"], r["up_ua"] * 1e-6, r["dn_ua"] * 1e-6))
+    if sorted(table) != [4, 5, 6]:
+        raise FitError(f"pump curves for P = {sorted(table)}, not 4, 5, 6")
     grids = set()
     for key in table:
         table[key].sort()
-        grids.add(tuple(round(v, 6) for v, _ in table[key]))
-    if sorted(table) != [(p, d) for p in (4, 5, 6) for d in ("dn", "up")]:
-        raise FitError(f"pump curves for {sorted(table)}, not up and dn at P = 4, 5, 6")
+        grids.add(tuple(round(v, 6) for v, _, _ in table[key]))
     if len(grids) != 1:
         raise FitError("the pump's curves are on different vctrl grids")
     grid = list(grids.pop())
-    up = {p: [i for _, i in table[(p, "up")]] for p in (4, 5, 6)}
-    dn = {p: [i for _, i in table[(p, "dn")]] for p in (4, 5, 6)}
+    if len(set(grid)) != len(grid):
+        raise FitError("the pump's curve repeats a vctrl point")
+    up = {p: [u for _, u, _ in table[p]] for p in (4, 5, 6)}
+    dn = {p: [d for _, _, d in table[p]] for p in (4, 5, 6)}
     return grid, up, dn
+
+
+def run_post(script, folder, vdd):
+    """Run a bench's post script (benches/SCRIPT) on a finished deck's folder; its printed lines."""
+    env_ = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{vdd}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script), str(folder)], cwd=ROOT, env=env_,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    (Path(folder) / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FitError(f"benches/{script} failed on {folder} (exit {done.returncode}): {done.stderr.strip()[:300]}")
+    return done.stdout
+
+
+def pfd_transfer_deck():
+    """The detector deck with its transfer runs only: the blocks from '* ---------- frequency offsets'
+    up to '* ---------- transfer' (the sign sweeps) are left out."""
+    body = deck_body(ROOT / "benches/pfd.sp")
+    start = body.find("* ---------- frequency offsets")
+    end = body.find("* ---------- transfer")
+    if start < 0 or end < 0 or end < start:
+        raise FitError("benches/pfd.sp lacks its '* ---------- frequency offsets' or '* ---------- transfer' block")
+    return body[:start] + body[end:]
 
 
 def parse_pfd(log):
@@ -384,8 +411,9 @@ def ring_startup(workdir, pkg, vdd, f_final):
     return out
 
 
-def fit_corner(workdir, pkg=None, log=print):
-    """Params at the signoff run's corner, measured in folders under workdir."""
+def fit_corner(workdir, pkg=None, log=print, startup=True):
+    """Params at the signoff run's corner, measured in folders under workdir (start-up decks left out
+    when startup is False)."""
     workdir = Path(workdir)
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     pkg = pkg or read_pkg()
@@ -393,27 +421,34 @@ def fit_corner(workdir, pkg=None, log=print):
     ring_log = run_bench("ring", deck_body(ROOT / "benches/ring.sp"), workdir, minutes=20)
     ring = parse_ring(ring_log)
     f_top = figure(ring_log, "f_top_ghz") * 1e9
-    pump_log = run_bench("pump", deck_body(ROOT / "benches/pump.sp"), workdir, minutes=20)
+    run_bench("pump", deck_body(ROOT / "benches/pump.sp"), workdir, minutes=30)
+    pump_log = run_post("pump_post.py", workdir / "pump", vdd)
     grid, up, dn = parse_pump(pump_log)
-    pfd_log = run_bench("pfd", deck_body(ROOT / "benches/pfd.sp"), workdir, minutes=20)
+    run_bench("pfd", pfd_transfer_deck(), workdir, minutes=20)
+    pfd_log = run_post("pfd_post.py", workdir / "pfd", vdd)
     err, net = parse_pfd(pfd_log)
     gain, offset = fit_transfer(err, net)
     lf = filter_ac(workdir)
     t_preset = figure(pump_log, "preset_settle_ns") * 1e-9
     notes["preset_c2_settle_s"] = figure(pump_log, "preset_c2_settle_ns") * 1e-9
     r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
-    starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)))
-    worst = max(starts, key=lambda k: starts[k][0])
-    settle, t_rel, rel, _, _ = starts[worst]
-    notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
-    notes.update({f"bias_settle_{k}_s": v[3] for k, v in starts.items()})
-    notes.update({f"ring_tail_tau_{k}_s": v[4] for k, v in starts.items()})
+    if startup:
+        starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)))
+        worst = max(starts, key=lambda k: starts[k][0])
+        settle, t_rel, rel, _, _ = starts[worst]
+        t_bias = max(v[3] for v in starts.values())
+        notes.update({f"ring_settle_{k}_s": v[0] for k, v in starts.items()})
+        notes.update({f"bias_settle_{k}_s": v[3] for k, v in starts.items()})
+        notes.update({f"ring_tail_tau_{k}_s": v[4] for k, v in starts.items()})
+    else:
+        settle, t_rel, rel, t_bias = 0.0, [], [], 0.0
+        notes["startup"] = "not measured in this fit (startup=False): the ring is taken as settled"
     notes["f_div_max_source"] = "1.15 x f_top: the divider_count row's tested range (R3)"
     params = Params(
         corner=corner, vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a=up, icp_dn_a=dn,
         pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
         pfd_reset_s=figure(pfd_log, "reset_ps") * 1e-12, c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"],
-        r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=max(v[3] for v in starts.values()), t_ring_settle_s=settle, t_preset_s=t_preset,
+        r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=t_bias, t_ring_settle_s=settle, t_preset_s=t_preset,
         r_preset=r_pre, vlo_v=figure(pump_log, "vlo_threshold_v"), vhi_v=figure(pump_log, "vhi_threshold_v"),
         startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
     return params

@@ -38,14 +38,15 @@ def test_parse_ring():
 
 
 def pump_log(drop=None):
+    """The pump bench's post-script lines: 'cur p P vctrl V up_ua U dn_ua D' (both magnitudes)."""
     lines = []
     for p in (4, 5, 6):
-        for d in ("up", "dn"):
-            if (p, d) == drop:
-                continue
-            for k in range(3):
-                v = 0.45 + 0.45 * k
-                lines.append(f"curve p {p} dir {d} vctrl {v:.2f} i_ua {p * 40 + (k if d == 'up' else -k)}")
+        if p == drop:
+            continue
+        for k in range(3):
+            v = 0.45 + 0.45 * k
+            lines.append(f"cur p {p} vctrl {v:.3f} up_ua {p * 40 + k:.3f} dn_ua {p * 40 - k:.3f}")
+    lines.append("window_error_pct = 1.2")
     return "\n".join(lines)
 
 
@@ -53,10 +54,21 @@ def test_parse_pump():
     grid, up, dn = fit.parse_pump(pump_log())
     assert grid == [0.45, 0.9, 1.35]
     assert up[6] == pytest.approx([240e-6, 241e-6, 242e-6]) and dn[4] == pytest.approx([160e-6, 159e-6, 158e-6])
+    # up and down are not swapped: at P = 5 up rises and down falls along the window
+    assert up[5][2] > up[5][0] and dn[5][2] < dn[5][0]
     with pytest.raises(FitError):
-        fit.parse_pump(pump_log(drop=(5, "dn")))
+        fit.parse_pump(pump_log(drop=5))
     with pytest.raises(FitError):
-        fit.parse_pump(pump_log().replace("dir up", "dir sideways", 1))
+        fit.parse_pump(pump_log().replace("up_ua 240.000", "up_ua many", 1))
+    with pytest.raises(FitError):
+        fit.parse_pump("window_error_pct = 1.2\n")
+
+
+def test_pfd_transfer_deck_keeps_only_the_transfer_runs():
+    deck = fit.pfd_transfer_deck()
+    assert "* ---------- transfer" in deck
+    assert "frequency offsets" not in deck and "static sweep" not in deck
+    assert ".control" in deck and ".endc" in deck
 
 
 def test_transfer_fit_and_inversion():
