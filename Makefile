@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test loop loop-cost swaps ring pump pfd div bias gate signoff pending clean
+.PHONY: venv test loop loop-cost swaps ring pump pfd div bias gate model logic signoff pending clean
 
 venv: $(PY)
 $(PY):
@@ -40,7 +40,8 @@ swaps: $(PY)
 	-JAMPLL_MODE=swaps signoff sim $(CONFIG) loop --corner $(CORNER) > build/swaps.log 2>&1
 	@grep '^swap ' build/signoff/jampll.sim.loop/spec/loop/$(CORNER)/command.log || { cat build/swaps.log; exit 1; }
 
-ring pump pfd div bias gate:
+# one bench at CORNER (logic has no corners: the RTL in Icarus around the model fitted at tt)
+ring pump pfd div bias gate model logic: $(PY)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the whole sign-off, every bench at every corner (as CI runs it)

@@ -49,8 +49,9 @@ class BenchError(Exception):
     """The bench's output cannot be read or does not hold what the figures need."""
 
 
-def read_manifest(path):
-    """Runs listed in pfd_runs.txt, as dicts with file, kind and the float FIELDS."""
+def read_manifest(path, need=None):
+    """Runs listed in pfd_runs.txt, as dicts with file, kind and the float FIELDS. Every kind in need
+    (default: all of KINDS) must have a run; the model's fit runs the transfer runs alone."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
@@ -90,7 +91,7 @@ def read_manifest(path):
         raise BenchError(f"{path}: no end line (the deck did not finish)")
     if end != len(runs):
         raise BenchError(f"{path}: end line says {end} runs, {len(runs)} listed")
-    for kind in KINDS:
+    for kind in (KINDS if need is None else need):
         if not any(r["kind"] == kind for r in runs):
             raise BenchError(f"{path}: no {kind} run")
     return runs
@@ -248,10 +249,10 @@ def gain_err_pct(points, tref):
     return worst
 
 
-def analyse(folder):
-    """Every figure and data line of the bench, as a list of lines to print."""
+def analyse(folder, need=None):
+    """Every figure and data line of the bench, as a list of lines to print (need: see read_manifest)."""
     folder = Path(folder)
-    runs = read_manifest(folder / "pfd_runs.txt")
+    runs = read_manifest(folder / "pfd_runs.txt", need)
     out = []
     wrong = {"offset": 0, "static": 0}
     points = {}

@@ -173,6 +173,20 @@ def run_post(script, folder, vdd):
     return done.stdout
 
 
+def pfd_transfer_lines(folder):
+    """The detector bench's transfer and reset lines (benches/pfd_post.py's analysis) from a run of
+    pfd_transfer_deck(), which has transfer runs only."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pfd_post  # the detector bench's own figures (tested in tests/test_pfd_post.py)
+    try:
+        lines = pfd_post.analyse(folder, need=("transfer",))
+    except pfd_post.BenchError as error:
+        raise FitError(f"the detector's transfer runs in {folder}: {error}") from None
+    text = "\n".join(lines) + "\n"
+    (Path(folder) / "post.log").write_text(text)
+    return text
+
+
 def pfd_transfer_deck():
     """The detector deck with its transfer runs only: the blocks from '* ---------- frequency offsets'
     up to '* ---------- transfer' (the sign sweeps) are left out."""
@@ -425,7 +439,7 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
     pump_log = run_post("pump_post.py", workdir / "pump", vdd)
     grid, up, dn = parse_pump(pump_log)
     run_bench("pfd", pfd_transfer_deck(), workdir, minutes=20)
-    pfd_log = run_post("pfd_post.py", workdir / "pfd", vdd)
+    pfd_log = pfd_transfer_lines(workdir / "pfd")
     err, net = parse_pfd(pfd_log)
     gain, offset = fit_transfer(err, net)
     lf = filter_ac(workdir)

@@ -373,3 +373,21 @@ def test_static_line_settled_leaves_out_the_first_cycle(tmp_path):
     rows = pfd_post.cycle_nets(r, t, up, dn)
     assert pfd_post.judge(rows)[2] == pytest.approx(-300e-12, abs=1e-14)
     assert pfd_post.judge(rows[1:])[2] == pytest.approx(5e-9, abs=1e-14)
+
+
+def test_transfer_runs_alone_for_the_model_fit(tmp_path):
+    """The model's fit runs the transfer runs only: the bench's analysis refuses such a folder, the
+    fit's (need=("transfer",)) reads the same transfer lines from it."""
+    make_folder(tmp_path)
+    full = [ln for ln in pfd_post.analyse(tmp_path) if ln.startswith("transfer ")]
+    man = tmp_path / "pfd_runs.txt"
+    kept = [ln for ln in man.read_text().splitlines() if not ln.startswith(("run f0 ", "run f1 ", "end"))]
+    man.write_text("\n".join(kept + [f"end {len(kept) - 1}"]) + "\n")
+    with pytest.raises(pfd_post.BenchError, match="no offset run"):
+        pfd_post.analyse(tmp_path)
+    alone = pfd_post.analyse(tmp_path, need=("transfer",))
+    assert [ln for ln in alone if ln.startswith("transfer ")] == full
+    assert figures(alone)["reset_ps"] == pytest.approx(210, abs=0.2)
+    man.write_text("pfd_runs 1\nend 0\n")
+    with pytest.raises(pfd_post.BenchError, match="no transfer run"):
+        pfd_post.analyse(tmp_path, need=("transfer",))

@@ -28,3 +28,25 @@ Each case was read against the plan and held for it.
 | S1 | The band-current filter (50 kHz, about 3.2 µs) had no bypass control and no bench timed the ring's start-up, so a search could count a ring that is still speeding up. | Built in part: `pll_ring` has a `byp` input that shorts the filter's resistor while it is high; the controller is to hold `byp` through BIAS and release it at BIAS's end. Not built: the ring deck that times the frequency's settling from bias_en with the release included, and the use of that time in the model and the controller's wait. | a ring start-up deck (bias + ring from `en`, byp released) printing the settling time; the model's cold start and the RTL's BIAS wait reading it |
 | S2 | When the reference returns, `refloss` can release its overrides one or two div cycles after the first edge, while `seq` is still in LOCKED, so the gate passes an unlocked clock. | Rule for the controller (not built): `refloss` latches its overrides of hold, gate_en and lock until `seq` has entered CLOSE and acknowledges; the output stays closed from loss to relock. | logic bench case: gate_en low at every cycle from loss to relock |
 | S3 | The clock gate had no reset, so flops that power up holding 1 pass one or two start-up pulses when the ring first starts. | Built: `pll_gate` has `rstn` (wired to ring_en in `jampll_core`) that clears both synchroniser flops and the latch while the ring is stopped. | `gate` bench case (d): flops and latch started at 1, rstn low, ck stopped; no output pulse until en is raised and synchronised |
+
+## Review of the first loop (Q1 to Q11)
+
+A review of the first loop (netlists, benches and short single-block runs at the corners, schematic)
+found eleven faults. Each row gives the failing case, the fix, and the run that shows it closed, or why
+it is still open. "On its own line of work" means that the fix was built and run at block level on the
+date given, but is not in this tree: it changes the ring, which moves the whole loop, and the whole loop
+was not re-run with it in this tree; those items also stand in `signoff/pending`.
+
+| finding | where | failing case | status and fix | run that shows it |
+|---|---|---|---|---|
+| Q1 | pll_pfd, pfd bench | offsets of ±0.7 … ±3 % (the bench had ±5 … ±40 %) gave wrong-sign cycles at tt. On the repaired bench the first cut gives 245 wrong-sign cycles at tt: 32 from offsets of ±0.5 … ±1.3 % (worst −616.7 ps at +0.5 %), 213 from the static sweep, where DN fires alone when div lands up to 0.74 ns before the next ref edge (worst −750.5 ps at 19.26 ns) | closed. The memories take a ref edge that lands inside the reset, so UP stays on (UP = qu or mu); each div edge is consumed once (a free flag and a delayed consume pulse). The bench adds offsets of ±0.5 … ±3 % (two starts each) and a static sweep of the div and the ref delay over 19 … 21 ns in 20 ps steps; its figures are computed by `benches/pfd_post.py` (known-answer tests in `tests/test_pfd_post.py`) | `signoff sim signoff/jampll.toml pfd --corner C`, each of the five corners, schematic, 2026-12-20: wrong_sign_cycles 0 at every corner, reset_ps 163.2 (ff_cold) … 274.0 (ss_hot), dead_ps 0, gain_err_pct 0.40 … 0.56 |
+| Q2 | pump bench, pll_bias ib_cp | the bench fed an ideal 10 µA; from pll_bias the error from P × 40 µA reached 21–27 % at ff | closed. The bench feeds each pump copy from its own pll_bias; ib_cp comes from a cell of its own, I = (Vsg of an lvt PFET − Vgs of an NFET diode)/R, whose voltage moves with the process corner as the resistor does, so the paired resistor corner cancels; ib_ring, ib_div and ib_pfd are unchanged | `signoff sim signoff/jampll.toml pump --corner C`, five corners, schematic, 2026-12-20: window_error_pct 1.79 … 6.04 (limit 10); `bias` bench: i_cp_ua 9.91 … 10.55 (was 9.13 … 12.58) |
+| Q3 | pll_cp switch drive | with matched detector pulses the pump gave net UP charge, about 53 ps tt and 158 ps ss_cold | closed. Two-stage drive (NAND2/NOR2 with hold, then inverters) for all four switches; the pump bench prints the net charge of matched 300 ps pulses and the gain just above and below zero | same pump runs: net_charge_ps 2.4 … 7.5 (target 50), gain 0.99 … 1.09 on both sides |
+| Q4 | pll_cp dummy buffer | its 160 µA sink took up to 240 µA with DN alone, and the dummy node rose to 1.65–1.77 V | closed. A 320 µA sink; the bench prints the dummy-to-vctrl offset with DN alone at every P | same pump runs: dummy_offset_mv 2.3 … 8.1 |
+| Q5 | pump bench, hold_tristate | tristate was timed with UP only | closed. Four cases, UP or DN on at either end of the window; the worst is the figure | same pump runs: tristate_ns 0.30 … 0.53 (limit 20), DN the worst case at every corner |
+| Q6 | pll_ring duty; gate and divider benches | ck's duty at the 1.2 GHz lock point ran 38 % (ff_cold) … 60 % (ss_hot); the gate and divider benches fed an ideal 50 % clock; driven by the ring itself, the gate bench reads min_pulse_pct 36.27 at ff_cold with this tree's ring | open in this tree. On its own line of work: AC-coupled slicer restorers in the ring (duty 48.6 … 51.0 % at the 1.2 GHz point, ring bench at five corners, 2026-12-20), and gate and divider benches driven by the ring at its lock point (gate bench with that ring: 47.59 % ff_cold, 43.39 % ss_hot; the other corners not run). This tree's gate bench still feeds a 50 % clock | not yet: `signoff/pending` (ring-redesign) |
+| Q7 | pll_ring noise | the starving current's S_I/I² was 2.5e-12 /Hz at 10 kHz and 2.3e-14 at 1 MHz (tt), 17–25 ps through the loop | open in this tree. On its own line of work: a band bank of degenerated PFET units driving the rail directly (no summing diode), with a `ringnoise` bench: S_I/I² 2.1e-13 … 8.0e-13 at 10 kHz and 4.8e-16 … 6.9e-16 at 1 MHz over the five corners (2026-12-20). The `jitter` bench is built on its own line of work as well | not yet: `signoff/pending` (jitter, ring-redesign) |
+| Q8 | pll_ring range at ff_cold | 0.8 GHz locked only 28 mV above vlo | open in this tree; on its own line of work the ring bench prints lock_margin_mv, 185 … 356 mV over the five corners | not yet: `signoff/pending` (ring-redesign) |
+| Q9 | measure.phase_errors | unpaired reference edges were dropped, so a divider that stops mid-run still gave a residual | closed. phase_errors fails unless every reference edge from the first to half a period before the run's end has its own divider edge within half a period, with no spare divider edge | `make test` (tests/test_measure.py: a divider that stops halfway, one skipped edge, one extra edge) |
+| Q10 | loop bench | it started at the exact lock vctrl with ideal controller levels | closed. The loop starts as the silicon does after CLOSE: the band that the model's cold start picks on the plant fitted at the corner, vctrl held by the pump's own preset until CLOSE, the reference 2 ns early; each controller level from a kit buffer cell (sky130_fd_sc_hd__buf_2); the run length from the model; the specification's two-run form where the whole run would pass 30 minutes | `signoff run signoff/jampll.toml` (loop bench, five corners), see the README's results |
+| Q11 | benches, docs, CI | deck-computed figures without known-answer tests; scratch figures in comments and notes; untrue comments; div.sp at 10 steps a cycle; CI parsed the verdict line | closed for the detector (benches/pfd_post.py), the pump (benches/pump_post.py), the loop (step_error_pct, count and sign checks), pll_lf's comments (48-unit C2; C3 = C1/12) and pll_bias's ("flat 10 uA" removed), and CI (`.ci/run` judges `signoff run` by its exit status). Open in this tree: the ring overlap, gate minimum pulse and divider periods are still computed in their decks, and div.sp still steps 10 a cycle; their Python figures with known-answer tests are on the ring and chain lines of work | `make test`; the rest not yet (`signoff/pending`: ring-redesign) |
