@@ -3,8 +3,9 @@
 jampll is the clock IP for the forwarded clock of a die-to-die link: an integer-N charge-pump PLL on
 SKY130 at 1.8 V that turns a 50 MHz reference into 0.8, 1.0 or 1.2 GHz (N = 16, 20, 24) for the
 transmit clock lane (100 fF). It is delivered as a hard macro: eight analog blocks as hand-written
-ngspice subcircuits on the kit's devices (`circuits/`), a SystemVerilog controller (`rtl/`, not yet
-written), and a sampled model (`model/`, not yet written).
+ngspice subcircuits on the kit's devices (`circuits/`), a SystemVerilog controller (`rtl/`,
+`jampll_ctrl`) with its self-checking cocotb bench (`tb/`), and a sampled model fitted at each corner
+(`model/`).
 
 What sets it apart, and is in this first loop: a phase-frequency detector with a missed-edge memory, so
 that it has no gain-inversion region (beyond ±2π it holds UP or DN fully on with the right sign), and a
@@ -22,7 +23,7 @@ gain Icp·Kvco/N does not move with the ratio.
              │  pll_bias (constant-gm core, flat outputs) ─► one 10 µA current to the pump and to the ring  │
              └──────▲──────────────────────────────────────────────────────────────────────┬──────────────┘
                     │ bias_en ring_en byp band p hold preset pfd_rst div_rstn gate_en      │ div, vlo, vhi
-             ┌──────┴──────────── jampll_ctrl (SystemVerilog, not yet written) ◄────────────┘
+             ┌──────┴──────────── jampll_ctrl (SystemVerilog, rtl/) ◄──────────────────────┘
  APB3 ◄────► │ regs (pclk) · seq, lockdet (ref) · refloss (div) · synchronisers            │──► lock, ref_lost
              └──────────────────────────────────────────────────────────────────────────────┘
 ```
@@ -31,9 +32,9 @@ Blocks (one a file in `circuits/`, wired by `circuits/jampll_core.spice`):
 
 | block | ports | what it is |
 |---|---|---|
-| `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_cp and ib_ring add a V_GS/R branch for a flat current |
-| `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with a missed-edge memory and a transistor reset delay |
-| `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, unity-gain dummy buffer, hold (tristate), preset (vdd/2), window comparators |
+| `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_ring adds a V_GS/R branch for a current flat in temperature; ib_cp comes from a cell of its own, (Vsg of an lvt PFET − Vgs of an NFET)/R, whose voltage follows the process corner as the resistor does, so that the pump's current holds over the paired resistor corners |
+| `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with pending-edge memories (UP = qu or mu, DN = qd or md), each edge taken once, and a C-element reset through a transistor delay: no gain inversion |
+| `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, two-stage matched switch drive, unity-gain dummy buffer sinking 320 µA, hold (tristate), preset (vdd/2), window comparators |
 | `pll_lf` | cp vco vss | C1 ∥ (R2 + C2), R3–C3; cap_mim_m3_1 and res_high_po |
 | `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-starved lvt stages, V-to-I of vctrl plus 3-bit steered band current (filtered mirror, bypassed by `byp`), keep-alive; stops with ck low |
 | `pll_div` | vddd vss ck p0 p1 rstn div | TSPC ÷2 → two 2/3 cells (Vaucher) → toggle flip-flop ÷2 |
@@ -117,8 +118,9 @@ the loop bench still runs the whole loop at every corner, and the five start tog
   bench at the five corners of the locked limits and judges each figure. Only a run whose last line is
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending`, which CI prints.
-- ngspice (45) with the SKY130 kit under `$PDK_ROOT`; Python 3 with numpy, scipy, matplotlib and pytest
-  (installed into `.venv` by `make venv`).
+- ngspice (45) with the SKY130 kit under `$PDK_ROOT`; Icarus Verilog (`iverilog`, for the controller's
+  bench; `.ci/run` installs Debian's package where it is missing); Python 3 with numpy, scipy,
+  matplotlib, pytest and cocotb (installed into `.venv` by `make venv`).
 
 ## Two commands on a fresh machine
 
@@ -127,12 +129,18 @@ the loop bench still runs the whole loop at every corner, and the five start tog
 
 `make loop CORNER=ss_hot` runs another corner. Other targets: `make loop-cost` (seconds per simulated µs of
 the whole loop), `make swaps` (the lock re-run as each block is swapped from behavioural to transistors),
-`make ring`, `pump`, `pfd`, `div`, `gate`, `bias` (one bench at `CORNER`), `make signoff` (the whole
-sign-off, as CI runs it). CI is `.ci/run`.
+`make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model` (one bench at `CORNER`), `make logic` (the
+controller's bench, at tt), `make signoff` (the whole sign-off, as CI runs it). CI is `.ci/run`.
 
 ## Layout of the tree
 
-`circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop, settling model, divider range,
-cost, swaps), `measure.py` (edges, phase error, residual, power, spur), `plots.py` (the PNGs of `docs/plots`), `behavioural/blocks.spice` (bench models
-with the blocks' ports); `model/` loop-filter gain; `signoff/` configuration, locked limits, pending list;
-`docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code, with its cases.
+`circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop and model benches, divider range,
+cost, swaps), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
+`pump_post.py` (the detector's and the pump's figures from their decks' data), `ringstart.sp` (the ring's
+start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNGs of `docs/plots`),
+`behavioural/blocks.spice` (bench models with the blocks' ports); `rtl/` the controller (`jampll_ctrl`,
+its blocks, and `jampll_pkg.sv`, the constants that the RTL and the model both read); `tb/` its cocotb
+cases around the model; `model/` the sampled model (`loop.py`), its fit from the block decks (`fit.py`),
+its bench (`bench.py`) and the filter's sizing (`filter.py`); `signoff/` configuration, locked limits,
+pending list; `docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code
+and the model, with its cases, and the planted faults (`tests/faults/`).
