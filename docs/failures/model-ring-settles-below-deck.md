@@ -1,6 +1,7 @@
 # model: the redesigned ring settles far below the ring deck's frequency (open)
 
-**What failed.** With the redesigned ring merged, the model bench at ss_cold (`signoff sim
+**What failed.** With the redesigned ring (on its own line of work, not in this tree) merged into the model's
+line of work, the model bench at ss_cold (`signoff sim
 signoff/jampll.toml model --corner ss_cold`, schematic, 2026-12-20) stopped in the fit: the ring
 start-up deck's record (band 4, vctrl = vdd/2, byp released at 2 us) ends far from the ring deck's
 frequency for the same band and vctrl (1.1675 GHz), and not as a settling exponential. Read from that

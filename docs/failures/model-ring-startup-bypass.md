@@ -22,5 +22,6 @@ settled before the filter is released. The model fit no longer assumes a settled
 ring's frequency in 50 ns bins against the ring deck's value, and where the record ends unsettled it
 times the settling along the tail's exponential (checked to be one exponential), so that the model's
 BIAS wait searches the ring as it then is (P2). The bypass device belongs to pll_ring: the redesigned
-ring (merged from its own line of work) bypasses with an nfet_01v8_lvt; its start-up at ss_cold is the
-subject of model-ring-settles-below-deck.md.
+ring (on its own line of work, not in this tree) bypasses with an nfet_01v8_lvt, and its start-up at
+ss_cold is the subject of model-ring-settles-below-deck.md; this tree's ring keeps the plain nfet_01v8,
+so its start-up at ss_cold stays open (signoff/pending).
