@@ -315,6 +315,12 @@ def count_window(plant, ctrl, cycles):
     return total, last
 
 
+def check_tol(pkg, n):
+    """CHECK's tolerance in counts at ratio N, as the controller forms it: CHECK_TOL_COUNTS x 16/N in
+    integer arithmetic (CHECK_TOL_COUNTS x 4 // P, P = N/4)."""
+    return (pkg["CHECK_TOL_COUNTS"] * 4) // (n // 4)
+
+
 def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_us=60.0):
     """The controller's cold start (the sequence of the architecture, with the package's constants)
     on the plant: OFF -> BIAS -> SEARCH -> PICK (with CHECK) -> CLOSE -> ACQUIRE -> LOCKED.
@@ -364,7 +370,7 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         ctrl["band"] = band
         parts["pick_us"] += (plant.cycles - c0) * us
         result["pick_counts"] = counts
-        if abs(counts[band] - target) > pkg["CHECK_TOL_COUNTS"]:
+        if abs(counts[band] - target) > check_tol(pkg, n):
             result["cal_fail"] = True
             result["fail_reason"] = "check"
             break

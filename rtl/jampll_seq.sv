@@ -2,7 +2,7 @@
 //   OFF -> BIAS (bias and ring on; hold, preset and pfd_rst asserted, divider held; byp high for
 //   BYP_RELEASE_CYCLES, then released; BIAS_WAIT_CYCLES in all) -> SEARCH (SAR over the band bits at
 //   vmid: a trial band whose count over SEARCH_COUNT_CYCLES is short keeps its bit) -> PICK (bands c
-//   and c+1 counted over PICK_COUNT_CYCLES each, the nearer kept; CHECK: within CHECK_TOL_COUNTS of
+//   and c+1 counted over PICK_COUNT_CYCLES each, the nearer kept; CHECK: within check_tol (CHECK_TOL_COUNTS x 16/N) of
 //   the target, else CAL_FAIL) -> CLOSE (preset released; the divider held CLOSE_RESTART_CYCLES and
 //   released on a reference edge together with hold and pfd_rst) -> ACQUIRE -> LOCKED (gate and lock).
 //   Loss of lock in LOCKED (a window off by more than LOCK_TOL_COUNTS) closes the gate and returns to
@@ -123,6 +123,19 @@ module jampll_seq
     return (a >= bb) ? (a - bb) : (bb - a);
   endfunction
 
+  // CHECK's tolerance at the ratio in use. CHECK_TOL_COUNTS is the N = 16 figure; at a higher ratio the
+  // band that reaches the target is a faster one, whose reach (as a share of its frequency, which is what
+  // a count of PICK_COUNT_CYCLES measures) is smaller, so the tolerance scales as 16/N = 4/P. A ring too
+  // slow for the ratio is then refused by CHECK instead of by three acquisition time-outs (R1).
+  logic [CW-1:0] check_tol;
+  always_comb begin
+    case (p_r)
+      2'd0:    check_tol = CW'(CHECK_TOL_COUNTS);               // N = 16
+      2'd1:    check_tol = CW'((CHECK_TOL_COUNTS * 4) / 5);     // N = 20
+      default: check_tol = CW'((CHECK_TOL_COUNTS * 4) / 6);     // N = 24
+    endcase
+  end
+
   logic rail_now;
   assign rail_now = vlo_s | vhi_s;
 
@@ -215,7 +228,7 @@ module jampll_seq
             tmr_n = '0;  cnt_a_n = delta;
             if (band_c == BAND_TOP) begin
               // no band above: CHECK band c alone
-              if (absdiff(delta, PICK_COUNT_CYCLES) <= CW'(CHECK_TOL_COUNTS)) begin
+              if (absdiff(delta, PICK_COUNT_CYCLES) <= check_tol) begin
                 st_n = S_CLOSE;  step_n = 2'd0;  preset_n = 1'b0;
               end else begin
                 st_n = S_CALFAIL;  cal_fail_n = 1'b1;  div_rstn_n = 1'b0;
@@ -227,14 +240,14 @@ module jampll_seq
             tmr_n = '0;
             if (absdiff(delta, PICK_COUNT_CYCLES) < absdiff(cnt_a, PICK_COUNT_CYCLES)) begin
               band_r_n = band_c + 1'b1;
-              if (absdiff(delta, PICK_COUNT_CYCLES) <= CW'(CHECK_TOL_COUNTS)) begin
+              if (absdiff(delta, PICK_COUNT_CYCLES) <= check_tol) begin
                 st_n = S_CLOSE;  step_n = 2'd0;  preset_n = 1'b0;
               end else begin
                 st_n = S_CALFAIL;  cal_fail_n = 1'b1;  div_rstn_n = 1'b0;
               end
             end else begin
               band_r_n = band_c;
-              if (absdiff(cnt_a, PICK_COUNT_CYCLES) <= CW'(CHECK_TOL_COUNTS)) begin
+              if (absdiff(cnt_a, PICK_COUNT_CYCLES) <= check_tol) begin
                 st_n = S_CLOSE;  step_n = 2'd0;  preset_n = 1'b0;
               end else begin
                 st_n = S_CALFAIL;  cal_fail_n = 1'b1;  div_rstn_n = 1'b0;

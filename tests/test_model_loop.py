@@ -203,3 +203,10 @@ def test_bench_reach_and_worst_pick():
     assert bench.worst_ratio(a) == 16 and bench.worst_ratio(dict(reversed(list(a.items())))) == 16
     b = {16: {"cal_fail": False, "total_us": 9.0}, 24: {"cal_fail": True, "total_us": 7.0}}
     assert bench.worst_ratio(b) == 24 and bench.worst_ratio(dict(reversed(list(b.items())))) == 24
+
+
+def test_check_tolerance_scales_with_the_ratio_as_the_controller_forms_it():
+    # CHECK_TOL_COUNTS is the N = 16 figure; x 16/N in integer arithmetic (jampll_seq: TOL * 4 / P)
+    pkg = {"CHECK_TOL_COUNTS": 21}
+    assert [loop.check_tol(pkg, n) for n in (16, 20, 24)] == [21, 16, 14]
+    assert loop.check_tol({"CHECK_TOL_COUNTS": 12}, 24) == 8
