@@ -449,6 +449,11 @@ def settle_run(workdir, band, start, preset, vdd, t_run, timed=True):
     return run, settle - run.t_ref1
 
 
+def correction_span(run):
+    """What check_count_and_sign reads the first correction over, in words."""
+    return "the first compared cycle's pulse" if run.preset else "the first 5 cycles"
+
+
 def check_count_and_sign(run, vdd):
     """The divider's count (clk_out edges in each divided period after the first compared edge) and
     the sign of the first correction: vctrl must move the way that shrinks the starting error."""
@@ -461,12 +466,19 @@ def check_count_and_sign(run, vdd):
     counts = measure.counts_per_period(div, fast)
     if counts.min() != N_RATIO or counts.max() != N_RATIO:
         raise BenchError(f"run {run.name}: the divider counted {counts.min()} .. {counts.max()}, not {N_RATIO}")
-    t0, t1 = run.times[0], run.times[min(5, run.times.size - 1)]
+    if run.preset:
+        # a start with a frequency error as well: within a few cycles the frequency error may take over
+        # and turn the phase error through zero (a fast ring with the reference early), which is right;
+        # so the sign is that of the first compared cycle's own correction: vctrl from 1 ns before its
+        # reference edge to 1 ns after the later of its two edges, which brackets that cycle's pump pulse
+        t0, t1 = run.times[0] - 1e-9, run.times[0] + abs(run.errors[0]) + 1e-9
+    else:
+        t0, t1 = run.times[0], run.times[min(5, run.times.size - 1)]
     dv = np.interp(t1, wave["time"], wave["v(xcore.vctrl)"]) - np.interp(t0, wave["time"], wave["v(xcore.vctrl)"])
     shrinks = run.preset or abs(run.errors[5]) < abs(run.errors[0])  # a frequency step may first grow
     if np.sign(dv) != np.sign(run.errors[0]) or not shrinks:
         raise BenchError(f"run {run.name}: the first correction has the wrong sign (start {run.errors[0] * 1e9:.3f} ns, "
-                         f"vctrl moved {dv * 1e3:.1f} mV over 5 cycles)")
+                         f"vctrl moved {dv * 1e3:.1f} mV over {correction_span(run)})")
     return counts.size, dv
 
 
@@ -587,7 +599,7 @@ def main(argv):
     print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
     print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop)")
     print(f"loop_count = {N_RATIO} in each of {cycles} divided periods  (run loop)")
-    print(f"loop_first_correction_mv = {dv * 1e3:.2f}  (run loop, vctrl over the first 5 cycles)")
+    print(f"loop_first_correction_mv = {dv * 1e3:.2f}  (run loop, vctrl over {correction_span(run)})")
     print(f"residual_loop_pct = {res_loop:.4f}  (run loop)")
     residual = max(measure.residual_pct(r.errors, LAST) for r in residual_runs)
     print(f"residual_pct = {residual:.4f}  (the larger of runs {' and '.join(r.name for r in residual_runs)})")

@@ -137,5 +137,19 @@ def test_count_and_sign_known_answers():
     with pytest.raises(pll.BenchError, match="wrong sign"):    # vctrl right, but the error grows
         pll.check_count_and_sign(_run(24, 1e4, shrinking[::-1]), 1.8)
     pll.check_count_and_sign(_run(24, 1e4, shrinking[::-1], preset=True), 1.8)  # a frequency step may grow first
+    # a preset start is judged by the first compared cycle's pulse: vctrl up 50 mV over that pulse
+    # (reference early), then pulled down by a fast ring's frequency error, passes; the 5-cycle reading
+    # of a start in lock would call it wrong
+    rise_then_fall = _run(24, 0.0, shrinking, preset=True)
+    t = rise_then_fall.wave["time"]
+    rise_then_fall.wave["v(xcore.vctrl)"] = 0.9 + 0.05 * (t > 21e-9) - 1e6 * np.clip(t - 24e-9, 0, None)
+    cycles, dv = pll.check_count_and_sign(rise_then_fall, 1.8)
+    assert dv == pytest.approx(0.05, abs=1e-3)
+    in_lock = _run(24, 0.0, shrinking)
+    in_lock.wave["v(xcore.vctrl)"] = rise_then_fall.wave["v(xcore.vctrl)"]
+    with pytest.raises(pll.BenchError, match="first 5 cycles"):
+        pll.check_count_and_sign(in_lock, 1.8)
+    with pytest.raises(pll.BenchError, match="first compared cycle"):   # vctrl falls over the first pulse
+        pll.check_count_and_sign(_run(24, -1e4, shrinking, preset=True), 1.8)
     with pytest.raises(pll.BenchError, match="counted 23"):
         pll.check_count_and_sign(_run(23, 1e4, shrinking), 1.8)

@@ -46,71 +46,89 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and from simulation in ngspice with
-the kit's models at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each at
--40 and 125 °C, resistors and capacitors at their matching corner). They were made on 2026-12-20 by
-`signoff sim signoff/jampll.toml ring pump pfd gate div --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` and
-`signoff sim signoff/jampll.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` (the same benches that
-`signoff run` judges in CI). "Worst" is the corner nearest the limit. CI's own run (`.ci/run` on a fresh
-clone, `signoff run signoff/jampll.toml`, the same day) gave the same worst figures for every met row and
-ended in SIGNOFF OPEN: 12 of 25 rows met, the other 13 on the pending list.
+All figures below are from the schematic (no block is drawn yet) or from the sampled model fitted to the
+schematic's block decks, at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each
+at -40 and 125 °C, resistors and capacitors at their matching corner), made on 2026-12-20 by one run of
+`signoff run signoff/jampll.toml` on a fresh clone (`.ci/run`, the CI pre-run) of this tree as it stood
+before its last controller change (CHECK's tolerance scaled with the ratio, docs/failures/ctrl-check-tolerance-ratio.md).
+Two figures come from re-running parts of that run on its own fitted records with that change: the logic
+bench's cocotb cases (on the record that the logic bench fitted at tt) and the model bench's figures (by
+`python -m model.bench` on each corner's record); both are marked below. "Worst" is the corner nearest
+the limit. Rows not met, or whose bench is not in this tree, stand in `signoff/pending`.
 
-| row (locked limits) | limit | worst figure | corner | all five corners | bench and run | from |
+| row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
 |---|---|---|---|---|---|---|
 | range_low | ≤ 0.8 GHz | 0.754 GHz | ff_cold | 0.529 … 0.754 | `ring` deck | schematic |
 | range_high | ≥ 1.2 GHz | 1.531 GHz | ss_hot | 1.531 … 2.390 | `ring` deck | schematic |
 | band_overlap | ≥ 10 % | 33.5 % | ss_hot | 33.5 … 49.2 | `ring` deck | schematic |
-| no_runt | ≥ 40 % | 48.6 % | ss_hot | 48.6 … 49.7 (start-up pulses 0 everywhere) | `gate` deck | schematic |
-| ref_loss_flag | ≤ 8 cycles | not built | | | `logic` (controller not written) | |
-| hold_tristate | ≤ 20 ns | 0.586 ns | ss_cold | 0.415 … 0.586 | `pump` deck | schematic |
-| cold_start | ≤ 15 µs | not built | | | `model` (model not written) | |
-| bandwidth_low / _high | 1 … 3.5 MHz | not built | | | `model` | |
-| phase_margin | ≥ 45° | not built | | | `model` | |
-| jitter | ≤ 12 ps | not built | | | `jitter` | |
-| lock_typical | ≤ 1 % | 0.115 % | tt | | `loop` command, whole transistor loop | schematic |
-| lock | ≤ 1 % | 0.345 % | ss_cold | 0.050 … 0.345 | `loop` command, whole transistor loop | schematic |
-| model_agreement | ≤ 20 % | not built | | | `loop` (needs the model) | |
-| ref_spur | ≤ -35 dBc | -69.8 dBc | ss_cold | -79.0 … -69.8 | `loop`, last 20 reference cycles | schematic |
-| power | ≤ 16 mW | 2.72 mW | tt | (2.24 … 3.48 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
-| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck (±5 … ±40 % offsets) | schematic |
-| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.88 GHz at ff_cold) | `div` command (ring deck, then divider deck) | schematic |
-| pump_window | ≤ 10 % | 3.19 % | ss_cold | 2.29 … 3.19 | `pump` deck | schematic |
-| logic_failures, logic_cases, reset_unknowns | | not built | | | `logic` | |
+| no_runt | ≥ 40 % | 48.6 % | ss_hot | 48.6 … 49.7 | `gate` deck (fed a 50 % source clock: review Q6, pending ring-redesign) | schematic |
+| ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL |
+| hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic |
+| cold_start | ≤ 15 µs | 8.80 µs | all | 8.80 at every corner and ratio (2.5 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows, tt) | `model` | model |
+| bandwidth_low | ≥ 1 MHz | 1.29 MHz | ss_hot | 1.29 … 2.27 | `model` | model |
+| bandwidth_high | ≤ 3.5 MHz | 2.52 MHz | ff_cold | 1.73 … 2.52 | `model` | model |
+| phase_margin | ≥ 45° | 50.3° | ss_cold | 50.3 … 54.5 | `model` | model |
+| jitter | ≤ 12 ps | not in this tree | | | `jitter` (on the ring's own line of work: pending) | |
+| lock_typical | ≤ 1 % | 0.420 % | tt | | `loop`, whole transistor loop from the preset start | schematic |
+| lock | ≤ 1 % | LOCK_WORST | LOCK_WORST_CORNER | LOCK_ALL | `loop` (table below) | schematic |
+| model_agreement | ≤ 20 % | 26.0 % (missed) | ss_hot | STEP_ALL | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
+| ref_spur | ≤ -35 dBc | SPUR_WORST | SPUR_WORST_CORNER | SPUR_ALL | `loop`, last 20 reference cycles of the transistor run | schematic |
+| power | ≤ 16 mW | 3.13 mW | tt | (POWER_ALL at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
+| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic |
+| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.88 GHz at ff_cold) | `div` command (ring deck, then divider deck fed by a source: pending ring-redesign) | schematic |
+| pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic |
+| logic_failures | 0 cases | 0 (re-run with the ratio-scaled CHECK; the pre-run read 1: docs/failures/ctrl-check-tolerance-ratio.md) | tt | | `logic` | model + RTL |
+| logic_cases | ≥ 8 cases | 32 | tt | | `logic` | model + RTL |
+| reset_unknowns | 0 outputs | 0 | tt | | `logic` (Icarus reset test) | RTL |
 | setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
 | static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | |
 | duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | |
 
-Rows marked "not built" are unmet and stand in `signoff/pending` with their reasons, with the parts of
-the specification not yet built (controller, model, jitter bench, ring layout, the four faults, flow,
-datasheet).
+Other figures of the same run: the pump's matched-pulse net charge 2.4 … 7.5 ps equivalent (target 50),
+the dummy buffer's offset with DN alone 2.3 … 8.1 mV, preset settling 0.85 … 1.62 µs; the detector's reset
+pulse 163 ps (ff_cold) … 274 ps (ss_hot); the ring's start-up within 1 % 0.80 … 1.85 µs after bias_en,
+except 11.2 µs at ss_cold (review R9); the model's search over 63 shifted rings a corner:
+check_rejects_reachable_count 0 at every corner (review R1).
 
-The whole transistor loop (every block of `circuits/` through `jampll_core`, 100 fF on clk_out, the
-reference through 100 Ω with 100 ps edges, the controller's static levels as sources) starts from the
-band and vctrl that its own ring run gives for 1.2 GHz, with the reference 2 ns early (1.949 … 1.952 ns
-at the first compared edge), and runs for 1.5 × the settling model's time plus 22 reference cycles:
+The whole-loop bench starts as the silicon does after CLOSE: the band that the controller's search picks
+on the model fitted at that corner, vctrl held at vdd/2 by the pump's own preset until CLOSE releases
+preset, hold and pfd_rst together, the reference 2 ns early, and every controller level from a kit buffer
+cell (sky130_fd_sc_hd__buf_2). Its run length comes from the model. Where the whole transistor run would
+pass 30 minutes at 1054.5 s of one thread per simulated µs, it takes the specification's two-run form: a
+settling run from the preset start with a behavioural ring (the band's measured curve), divider, gate and
+buffer, the rest on transistors; then the whole transistor loop alone, started at the band's lock point
+with the reference stepped 2 ns early, which shows the count (24 clk_out edges in every divided period)
+and the first correction's sign, and gives power, spur and the model comparison. Each figure names its run.
 
-| corner | band | vctrl at start | settling model | run | residual | static phase error (nominal) | spur | power | loop wall time |
+| corner | band | start (MHz off) | form | residual (run) | step_error vs model | spur | power | first correction | loop bench wall |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 0.938 V | 0.70 µs | 1.52 µs | 0.115 % | -57 ps | -73.2 dBc | 2.72 mW | 1680 s |
-| ss_hot | 4 | 0.780 V | 0.92 µs | 1.86 µs | 0.110 % | -43 ps | -76.3 dBc | 2.44 mW | 1820 s |
-| ss_cold | 3 | 0.881 V | 0.62 µs | 1.40 µs | 0.345 % | -134 ps | -69.8 dBc | 2.24 mW | 1564 s |
-| ff_cold | 1 | 0.854 V | 0.48 µs | 1.19 µs | 0.082 % | -46 ps | -72.1 dBc | 3.10 mW | 1446 s |
-| ff_hot | 1 | 1.145 V | 0.60 µs | 1.37 µs | 0.050 % | -39 ps | -79.0 dBc | 3.48 mW | 1487 s |
+| tt | 2 | −13.7 | whole run, 1.04 µs | 0.420 % (whole) | 5.4 % | −65.3 dBc | 3.13 mW | +10.3 mV | 1368 s |
+| ss_hot | 4 | +16.1 | two runs (estimate 2257 s) | 0.214 % (settling), 0.040 % (transistors) | 26.0 % | −84.5 dBc | 2.85 mW | +64.8 mV | 2170 s |
+| ss_cold | 3 | −8.8 | whole run, 0.94 µs | 0.499 % (whole) | 8.0 % | −60.7 dBc | 2.70 mW | +20.8 mV | 1352 s |
+| ff_cold | 1 | +45.7 | FFCOLD_FORM | FFCOLD_RES | FFCOLD_STEP | FFCOLD_SPUR | FFCOLD_POWER | FFCOLD_CORR | FFCOLD_WALL |
+| ff_hot | 1 | −68.5 | two runs (estimate 1993 s) | 0.031 % (settling), 0.043 % (transistors) | 11.9 % | −80.9 dBc | 3.73 mW | +37.8 mV | 1871 s |
 
-Static phase error here is the mean over the last 20 cycles of one nominal run (div edge minus ref
-edge), not the stretch row's figure, which needs 20 mismatch samples. The spur is read from the
-spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is the deterministic
-ripple's spur only. Wall times are for one ngspice thread with eight such runs sharing the machine.
+The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is
+the deterministic ripple's spur only. Wall times are of that CI pre-run on eight cores shared by all its
+benches. The model's step response misses the transistor loop's by 26 % at ss_hot (the row
+model_agreement, pending): there the band's gain at the lock point is the lowest of the five corners
+(214 MHz/V, ring deck), and the cause is not yet found.
 
 ![lock transient](docs/plots/lock_transient_loop_tt.png)
 
-`docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle and vctrl, loop bench at tt
-(above; drawn by `benches/plots.py lock` from that run's folder). `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt (`benches/plots.py ring`).
-`docs/swaps.md`: the lock re-run as each block was swapped from behavioural to transistors.
-Loop cost (review finding R8): `make loop-cost` measured 1054.5 seconds of one ngspice thread per
-simulated µs of the whole loop at tt (with eight other runs sharing the machine); a whole loop bench takes 33 to 39 minutes a corner (ring deck,
-settling model, pre-run, loop), over the 30 minutes at which the specification allows its two-run form;
-the loop bench still runs the whole loop at every corner, and the five start together in CI.
+`docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle (transistor loop and the
+fitted model from the same start) and vctrl, loop bench at tt from the preset start (drawn by
+`benches/plots.py lock` from that run's folder). `docs/plots/ring_tuning_tt.png`: the ring's eight bands
+fed by `pll_bias`, ring deck at tt (`benches/plots.py ring`, first loop's run). `docs/swaps.md`: the lock
+re-run as each block was swapped from behavioural to transistors (first loop).
+
+The controller (`rtl/jampll_ctrl.sv` and its blocks; 238 flops, each with an asynchronous reset; read by
+Icarus -g2012 and by Yosys's read_slang) has 32 cocotb cases in `tb/logic_cases.py`: cold start at each
+ratio; rings shifted by ±¼ and ±½ band step at each ratio; ratio changes both ways while locked; reference
+stop at −300, 0 and +300 ps of div skew and inside CLOSE; 10,000 cycles of steady lock with the skew swept
+±300 ps; a search that cannot succeed (a ring at half speed: CAL_FAIL at 6.22 µs) and an override band
+that cannot reach the target; band override; power-down; refused register writes; drift to either rail;
+relock request; loss of lock. Each cold start locks in 9.64 µs of model time, each relock within 9.7 µs.
 
 ## Tools the project needs
 
