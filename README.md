@@ -70,10 +70,10 @@ the limit. Rows not met, or whose bench is not in this tree, stand in `signoff/p
 | phase_margin | ≥ 45° | 50.3° | ss_cold | 50.3 … 54.5 | `model` | model |
 | jitter | ≤ 12 ps | not in this tree | | | `jitter` (on the ring's own line of work: pending) | |
 | lock_typical | ≤ 1 % | 0.420 % | tt | | `loop`, whole transistor loop from the preset start | schematic |
-| lock | ≤ 1 % | LOCK_WORST | LOCK_WORST_CORNER | LOCK_ALL | `loop` (table below) | schematic |
-| model_agreement | ≤ 20 % | 26.0 % (missed) | ss_hot | STEP_ALL | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
-| ref_spur | ≤ -35 dBc | SPUR_WORST | SPUR_WORST_CORNER | SPUR_ALL | `loop`, last 20 reference cycles of the transistor run | schematic |
-| power | ≤ 16 mW | 3.13 mW | tt | (POWER_ALL at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
+| lock | ≤ 1 % | 0.499 % | ss_cold | 0.038 … 0.499 | `loop` (table below) | schematic |
+| model_agreement | ≤ 20 % | 26.0 % (missed) | ss_hot | 5.4 (tt), 26.0 (ss_hot), 8.0 (ss_cold), 11.9 (ff_hot); ff_cold not printed (see below) | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
+| ref_spur | ≤ -35 dBc | -60.7 dBc | ss_cold | -84.5 … -60.7 | `loop`, last 20 reference cycles of the transistor run | schematic |
+| power | ≤ 16 mW | 3.13 mW | tt | (2.70 … 3.73 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
 | no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic |
 | divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.88 GHz at ff_cold) | `div` command (ring deck, then divider deck fed by a source: pending ring-redesign) | schematic |
 | pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic |
@@ -105,8 +105,14 @@ and the first correction's sign, and gives power, spur and the model comparison.
 | tt | 2 | −13.7 | whole run, 1.04 µs | 0.420 % (whole) | 5.4 % | −65.3 dBc | 3.13 mW | +10.3 mV | 1368 s |
 | ss_hot | 4 | +16.1 | two runs (estimate 2257 s) | 0.214 % (settling), 0.040 % (transistors) | 26.0 % | −84.5 dBc | 2.85 mW | +64.8 mV | 2170 s |
 | ss_cold | 3 | −8.8 | whole run, 0.94 µs | 0.499 % (whole) | 8.0 % | −60.7 dBc | 2.70 mW | +20.8 mV | 1352 s |
-| ff_cold | 1 | +45.7 | FFCOLD_FORM | FFCOLD_RES | FFCOLD_STEP | FFCOLD_SPUR | FFCOLD_POWER | FFCOLD_CORR | FFCOLD_WALL |
+| ff_cold | 1 | +45.7 | whole run, 1.39 µs | 0.038 % (whole)* | not printed* | −82.3 dBc* | 3.38 mW* | +61.1 mV (first pulse)* | stopped* |
 | ff_hot | 1 | −68.5 | two runs (estimate 1993 s) | 0.031 % (settling), 0.043 % (transistors) | 11.9 % | −80.9 dBc | 3.73 mW | +37.8 mV | 1871 s |
+
+\* At ff_cold the pre-run's loop bench locked (phase errors +1.94 ns at the start, 15 ps static at the
+end) but then stopped on its own check of the first correction's sign, read over five cycles, which a
+start with a frequency error turns through zero (docs/failures/loop-preset-correction-sign.md); the check
+now reads the first compared cycle's pulse. The starred figures were read again from that run's saved
+waveforms with benches/measure.py and the new check; step_error_pct at ff_cold was not formed.
 
 The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is
 the deterministic ripple's spur only. Wall times are of that CI pre-run on eight cores shared by all its
