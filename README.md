@@ -136,6 +136,16 @@ stop at −300, 0 and +300 ps of div skew and inside CLOSE; 10,000 cycles of ste
 that cannot reach the target; band override; power-down; refused register writes; drift to either rail;
 relock request; loss of lock. Each cold start locks in 9.64 µs of model time, each relock within 9.7 µs.
 
+Planted faults (`[[fault]]` entries of `signoff/jampll.toml`; each a patch in `tests/faults/` that signoff
+applies to a copy, whose first lines say that it is a deliberate test bug): the DN flop's memory clear
+taken from its own memory (caught by the `pfd` bench, no_gain_inversion; caught in the CI pre-run), R2
+drawn on the wide res_high_po body with the length computed for the narrow one, so half its value
+(caught by the `model` bench, phase_margin: the model on the pre-run's fitted records gives 33 … 42° at
+the five corners with R2 halved), and refloss releasing its overrides on the first returning reference
+toggle (caught by the `logic` bench: the four reference-loss cases fail on it, checked on the pre-run's
+tt record). A first filter fault, R2 on the narrow body (twice its value), was dropped: it left the pump
+bench's preset unsettled at the end of its record, so the model's fit stopped, which is no catch.
+
 ## Tools the project needs
 
 - **signoff**, the project's sign-off command (installed on the machine; `signoff help`). It runs every
