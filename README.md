@@ -141,7 +141,8 @@ applies to a copy, whose first lines say that it is a deliberate test bug): the 
 taken from its own memory (caught by the `pfd` bench, no_gain_inversion; caught in the CI pre-run), R2
 drawn on the wide res_high_po body with the length computed for the narrow one, so half its value
 (caught by the `model` bench, phase_margin: the model on the pre-run's fitted records gives 33 … 42° at
-the five corners with R2 halved), and refloss releasing its overrides on the first returning reference
+the five corners with R2 halved, and `signoff sim signoff/jampll.toml model --corner ff_hot` on a copy
+with the patch applied read pm_min_deg 32.9), and refloss releasing its overrides on the first returning reference
 toggle (caught by the `logic` bench: the four reference-loss cases fail on it, checked on the pre-run's
 tt record). A first filter fault, R2 on the narrow body (twice its value), was dropped: it left the pump
 bench's preset unsettled at the end of its record, so the model's fit stopped, which is no catch.
