@@ -16,7 +16,7 @@ item also stands in `signoff/pending`.
 | R5 | the gate's enable came unsynchronised into the ck domain | built: two-flop synchroniser on ck's falling edge inside `pll_gate`, and the ring stops with ck low. The `gate` bench sweeps en across a whole ck period (16 phases, 2 ps steps within ±20 ps of the falling edge, 5 ps near the rising edge, 4 ps over the first flop's sampling instant) at 1.2 GHz: min_pulse_pct 48.6–49.7 % over the five corners (`signoff sim signoff/jampll.toml gate`, schematic, 2026-12-20) | closed for the gate's own bench; the ring + gate + buffer deck (built on the ring's own line of work, not in this tree) that drops both enables at 20 phases is not built yet, and the ring's stop with ck low has no deck of its own yet; the controller's power-down runs in order (gate_en low, 6 div cycles, hold, ring_en low, bias_en low: logic bench case power_down), while presetn drops every output at once (open: `signoff/pending`, controller-presetn-order) |
 | R6 | bias noise drives the ring's frequency | partly built: band units always on and steered, their mirror gate low-passed (about 45 kHz), with a start-up bypass (`byp`). Open: the bias's output noise is S_I/I² ≈ 1.7e-13 /Hz at 1 MHz at tt (the bias bench's .noise, same run: 10^-12.78), far above the plan's 1e-16, which a 10 µA mirror with a few hundred mV of headroom cannot reach (docs/failures/bias-output-noise.md); the jitter budget's bias line must be recomputed from the measured figure and the band filter | the ring deck's `bias_sens` and the `jitter` bench (neither built) |
 | R7 | constant-gm temperature swing | built in `pll_bias`: a V_GS/R branch on ib_cp and ib_ring; the bias bench printed I(125 °C)/I(-40 °C) − 1 of 1.4 % (ss) to 5.7 % (ff) for those two outputs, against 58–62 % for the plain constant-gm outputs (`signoff sim signoff/jampll.toml bias --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, schematic, 2026-12-20); their level still moves with the resistor corner, 9.1 µA (ss_cold) to 12.6 µA (ff_hot) | `bias` bench; the model's bw and pm at all five corners (not built); ring coverage on the extracted ring (not built) |
-| R8 | the whole transistor loop's cost | measured, first loop: `make loop-cost` gave 1054.5 s of one ngspice thread per simulated µs at tt (about 500 MOSFETs, 50 steps a 1.2 GHz cycle), and the loop bench took 1446–1820 s for its loop and 33–39 minutes in all a corner; the two-run form's settling run (behavioural ring, divider, gate and buffer fitted to the corner's ring deck) is built into `benches/pll.py` and sets the transistor run's length; its ten-cycle transistor run is not built, since the whole loop runs at every corner | closed: `make loop-cost`, `loop` bench at every corner (README, results); from the preset start the loop bench chooses its form by the model's run length at 1054.5 s/µs: see the README's results |
+| R8 | the whole transistor loop's cost | measured, first loop: `make loop-cost` gave 1054.5 s of one ngspice thread per simulated µs at tt (about 500 MOSFETs, 50 steps a 1.2 GHz cycle), and the loop bench took 1446–1820 s for its loop and 33–39 minutes in all a corner; the two-run form's settling run (behavioural ring, divider, gate and buffer fitted to the corner's ring deck) is built into `benches/pll.py` and sets the transistor run's length; its ten-cycle transistor run is not built, since the whole loop runs at every corner | closed: `make loop-cost`, `loop` bench at every corner (README, results); from the preset start the loop bench chooses its form by the model's run length at 1054.5 s/µs (the whole run at tt, ss_cold and ff_cold, two runs at ss_hot and ff_hot in the CI pre-run: see the README's results); `make loop-cost` from the preset start gave 547.6 s/µs at tt, run on the loop bench's own line of work before the detector and pump repairs were merged, with about four runs sharing the machine |
 | R9 | first count began before vctrl reached vmid; start-up times typed in | partly built: the pump's preset driver (0.57–0.91 mA) and the pump bench's `preset_settle_ns` with the real filter; the bias bench prints `startup_us` (0.15–0.22 µs over the five corners, same bias run). Open: preset settling is 0.85–1.62 µs for vctrl over the five corners (`signoff sim signoff/jampll.toml pump`, same day) and longer for C2's node, above the plan's 0.5 µs, because C2 sits behind R2 (R2·C2 ≈ 290 ns); the cold-start budget's line must use the measured time | the model's cold start printing its parts (not built) |
 
 ## Second review of the plan (S1 to S3)
