@@ -1,20 +1,23 @@
-* ring bench: pll_ring tuning curves, coverage, Kvco, band overlap and power
+* ring bench: pll_ring tuning curves, ck edges and power at every band and control point
 *
-* Figures (row units):
-*   f_low_ghz           band 0 at vctrl = 0.45 V
-*   f_high_ghz          band 7 at vctrl = vdd - 0.45 V
-*   overlap_min_pct     least (f_hi(b) - f_lo(b+1)) / (f_hi(b) - f_lo(b)) * 100, window ends 0.45 / vdd-0.45 V
-*   kvco_min_mhz_per_v, kvco_max_mhz_per_v   slope (f(1.125 V) - f(0.675 V)) / 0.45 V at each band's middle
-*   f_bot_ghz, f_top_ghz  band 0 at vctrl = 0 and band 7 at vctrl = vdd (divider range)
-*   power_mw            mean vdda power of the ring (band bank, ring, restorers) at the point nearest 1.2 GHz
-* Data lines (no equals sign): curve band B vctrl V f_ghz F
-* Each point: en steps high at 0.2 ns (ring starts from its stopped state), 4 ns of settling are skipped,
-* and the period is the mean of 5 ck periods (rising crossings of vdd/2). Step at most 10 ps (>= 50 a cycle
-* up to 2 GHz).
+* The deck measures; benches/ring_post.py (run by signoff after the deck, `post` of the ring bench) computes
+* every figure from the data lines below and prints them:
+*   f_low_ghz, f_high_ghz, overlap_min_pct, kvco_min_mhz_per_v, kvco_max_mhz_per_v, power_mw, duty_pct,
+*   lock_margin_mv (and per-target notes).
+* The deck itself prints only f_bot_ghz (band 0 at vctrl = 0) and f_top_ghz (band 7 at vctrl = vdd), two
+* measured points that the divider bench reads from this deck's log.
+* Data lines (no equals sign):
+*   ringbench vdd V
+*   curve band B vctrl V f_ghz F                      (F = 5 / (6th - 1st rising ck crossing), GHz)
+*   edges band B vctrl V rise R1 .. R6 fall F1 .. F6 power_mw P vtop_v T
+*       R, F: ck's rising and falling crossings of vdd/2 (s) after the settling time; P: mean vdda power of
+*       the ring (band bank, ring, restorers) from R1 to R6; T: mean of the ring's rail vtop over the same time.
+* Each point: en steps high at 0.2 ns (the ring starts from its stopped state), 8 ns of settling are skipped
+* (rail and restorer coupling, tau ~1.6 ns). Step at most 7 ps: >= 50 steps a cycle up to 2.85 GHz.
 
 .csparam vddc = {vdd}
 vdda vdda 0 {vdd}
-* band bits and byp from the controller (about 100 ohm of flop output, 50 ps edges); en steps at 0.2 ns
+* band bits and byp from the controller (about 100 ohm of flop output, 60 ps edges); en steps at 0.2 ns
 vb0 b0s 0 0
 vb1 b1s 0 0
 vb2 b2s 0 0
@@ -44,17 +47,17 @@ cph2 ph2 0 5f
 set num_threads=1
 let vdd = vddc
 let vh = vdd/2
-let vl = vector(7)
+echo ringbench vdd $&vdd
+let vl = vector(9)
 let vl[0] = 0
 let vl[1] = 0.45
-let vl[2] = 0.675
-let vl[3] = 0.9
-let vl[4] = 1.125
-let vl[5] = vdd - 0.45
-let vl[6] = vdd
-let fr = vector(56)
-let pw = vector(56)
-let k = 0
+let vl[2] = 0.55
+let vl[3] = 0.675
+let vl[4] = 0.9
+let vl[5] = 1.125
+let vl[6] = vdd - 0.55
+let vl[7] = vdd - 0.45
+let vl[8] = vdd
 let b = 0
 while b < 8
   let bit0 = (b - 2*floor(b/2))*vdd
@@ -64,82 +67,53 @@ while b < 8
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
   let j = 0
-  while j < 7
+  while j < 9
     let vc = vl[j]
     alter vvc dc = $&vc
-    if j = 0
-      tran 10p 26n 0 10p
+    if b = 0
+      tran 7p 26n 0 7p
     else
-      tran 10p 16n 0 10p
+      if b < 3
+        tran 7p 22n 0 7p
+      else
+        tran 7p 18n 0 7p
+      end
     end
-    meas tran ta when v(ck)=$&vh rise=1 td=4n
-    meas tran tb when v(ck)=$&vh rise=6 td=4n
-    meas tran ia avg i(vdda) from=ta to=tb
-    let fq = 5/(tb - ta)/1e9
+    meas tran r1 when v(ck)=$&vh rise=1 td=8n
+    meas tran r2 when v(ck)=$&vh rise=2 td=8n
+    meas tran r3 when v(ck)=$&vh rise=3 td=8n
+    meas tran r4 when v(ck)=$&vh rise=4 td=8n
+    meas tran r5 when v(ck)=$&vh rise=5 td=8n
+    meas tran r6 when v(ck)=$&vh rise=6 td=8n
+    meas tran f1 when v(ck)=$&vh fall=1 td=8n
+    meas tran f2 when v(ck)=$&vh fall=2 td=8n
+    meas tran f3 when v(ck)=$&vh fall=3 td=8n
+    meas tran f4 when v(ck)=$&vh fall=4 td=8n
+    meas tran f5 when v(ck)=$&vh fall=5 td=8n
+    meas tran f6 when v(ck)=$&vh fall=6 td=8n
+    meas tran ia avg i(vdda) from=r1 to=r6
+    meas tran vt avg v(xr.vtop) from=r1 to=r6
+    let fq = 5/(r6 - r1)/1e9
     let pq = -ia*vdd*1e3
+    echo curve band $&b vctrl $&vc f_ghz $&fq
+    echo edges band $&b vctrl $&vc rise $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 fall $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 power_mw $&pq vtop_v $&vt
     set fs = "$&fq"
-    set ps = "$&pq"
     destroy all
-    let fr[k] = $fs
-    let pw[k] = $ps
-    echo curve band $&b vctrl $&vc f_ghz $fs
-    let k = k + 1
+    if b = 0
+      if j = 0
+        let f_bot = $fs
+      end
+    end
+    if b = 7
+      if j = 8
+        let f_top = $fs
+      end
+    end
     let j = j + 1
   end
   let b = b + 1
 end
-* figures
-let f_low = fr[1]
-let f_high = fr[7*7 + 5]
-let f_bot = fr[0]
-let f_top = fr[7*7 + 6]
-let ovmin = 1000
-let kmin = 1e9
-let kmax = 0
-let b = 0
-while b < 8
-  let kv = (fr[b*7 + 4] - fr[b*7 + 2])/0.45*1e3
-  if kv < kmin
-    let kmin = kv
-  end
-  if kv > kmax
-    let kmax = kv
-  end
-  if b < 7
-    let ov = (fr[b*7 + 5] - fr[(b + 1)*7 + 1])/(fr[b*7 + 5] - fr[b*7 + 1])*100
-    if ov < ovmin
-      let ovmin = ov
-    end
-  end
-  let b = b + 1
-end
-let best = 1e9
-let pbest = 0
-let k = 0
-while k < 56
-  let m = k - 7*floor(k/7)
-  if m > 0
-    if m < 6
-      if abs(fr[k] - 1.2) < best
-        let best = abs(fr[k] - 1.2)
-        let pbest = pw[k]
-        let fbest = fr[k]
-        let kbest = k
-      end
-    end
-  end
-  let k = k + 1
-end
-let bb = floor(kbest/7)
-let vb = vl[kbest - 7*bb]
-echo "f_low_ghz = $&f_low"
-echo "f_high_ghz = $&f_high"
-echo "overlap_min_pct = $&ovmin"
-echo "kvco_min_mhz_per_v = $&kmin"
-echo "kvco_max_mhz_per_v = $&kmax"
 echo "f_bot_ghz = $&f_bot"
 echo "f_top_ghz = $&f_top"
-echo "power_mw = $&pbest"
-echo note power point band $&bb vctrl $&vb f_ghz $&fbest
 .endc
 .end

@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Figures of the ring bench, computed from the data lines that benches/ring.sp writes.
+
+    ring_post.py [LOG]    reads LOG (default: $SIGNOFF_DIR/run.log, the deck's log under signoff's `post`)
+                          and prints the ring bench's figures as 'name = number'.
+
+Figures (the ring bench's rows read the first three):
+    f_low_ghz           band 0 at the low end of the control window (0.45 V)
+    f_high_ghz          band 7 at the high end of the control window (vdd - 0.45 V)
+    overlap_min_pct     least (f_hi(b) - f_lo(b+1)) / (f_hi(b) - f_lo(b)) * 100 over adjacent bands, window ends
+    kvco_min_mhz_per_v, kvco_max_mhz_per_v
+                        slope (f(1.125 V) - f(0.675 V)) / 0.45 V of each band, least and greatest
+    power_mw            mean vdda power of the ring at the window point nearest 1.2 GHz
+    duty_pct            ck's duty cycle (high time / period, crossings of vdd/2) at that same point
+    lock_margin_mv      least distance, over 0.8, 1.0 and 1.2 GHz, from the lock point to the nearer edge of
+                        vlo = 0.5 V .. vhi = vdd - 0.5 V, in the band that the search picks (the band whose
+                        frequency at vdd/2 is nearest the target); negative where that band does not reach the
+                        target inside the pump's window 0.45 .. vdd - 0.45 V
+Every input that is missing, garbled or incomplete raises RingDataError (exit 1): no figure is guessed.
+"""
+import os
+import sys
+from pathlib import Path
+
+WINDOW_EDGE = 0.45      # the pump's window: 0.45 V .. vdd - 0.45 V
+COMPARATOR_EDGE = 0.5   # vlo = 0.5 V, vhi = vdd - 0.5 V
+KVCO_POINTS = (0.675, 1.125)
+TARGETS_GHZ = (0.8, 1.0, 1.2)
+BANDS = range(8)
+TOL_V = 1e-6
+
+
+class RingDataError(RuntimeError):
+    pass
+
+
+def _floats(words, what, line):
+    try:
+        return [float(w) for w in words]
+    except ValueError:
+        raise RingDataError(f"unparsed {what} in line: {line.strip()!r}") from None
+
+
+def parse(text):
+    """(vdd, points) from a ring bench log. points: {(band, vctrl): dict(rise=[..], fall=[..], power_mw, vtop_v,
+    f_curve)}. Each 'edges' line needs its 'curve' line with the same band and vctrl."""
+    vdd, points, curves = None, {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "ringbench":
+            if len(words) != 3 or words[1] != "vdd":
+                raise RingDataError(f"unparsed ringbench line: {line.strip()!r}")
+            vdd = _floats(words[2:], "vdd", line)[0]
+        elif words[0] == "curve":
+            if len(words) != 7 or words[1::2] != ["band", "vctrl", "f_ghz"]:
+                raise RingDataError(f"unparsed curve line: {line.strip()!r}")
+            band, vctrl, f = _floats(words[2::2], "curve", line)
+            curves[(int(band), round(vctrl, 6))] = f
+        elif words[0] == "edges":
+            try:
+                i_rise, i_fall = words.index("rise"), words.index("fall")
+                i_pow, i_vt = words.index("power_mw"), words.index("vtop_v")
+            except ValueError:
+                raise RingDataError(f"unparsed edges line: {line.strip()!r}") from None
+            if words[1] != "band" or words[3] != "vctrl" or not (4 < i_rise < i_fall < i_pow < i_vt) \
+                    or len(words) != i_vt + 2 or i_pow + 2 != i_vt:
+                raise RingDataError(f"unparsed edges line: {line.strip()!r}")
+            band, vctrl = _floats(words[2:5:2], "band/vctrl", line)
+            rise = _floats(words[i_rise + 1:i_fall], "rise times", line)
+            fall = _floats(words[i_fall + 1:i_pow], "fall times", line)
+            power, vtop = _floats([words[i_pow + 1], words[i_vt + 1]], "power/vtop", line)
+            key = (int(band), round(vctrl, 6))
+            if key in points:
+                raise RingDataError(f"two edges lines for band {key[0]} vctrl {key[1]}")
+            points[key] = dict(rise=rise, fall=fall, power_mw=power, vtop_v=vtop)
+    if vdd is None:
+        raise RingDataError("no 'ringbench vdd V' line in the log")
+    if not points:
+        raise RingDataError("no 'edges' line in the log")
+    for key, point in points.items():
+        if key not in curves:
+            raise RingDataError(f"edges line for band {key[0]} vctrl {key[1]} has no curve line")
+        point["f_curve"] = curves[key]
+    return vdd, points
+
+
+def frequency_ghz(rise):
+    """Mean frequency from successive rising crossings (s): (n - 1) / (last - first), in GHz."""
+    if len(rise) < 2:
+        raise RingDataError(f"need two or more rising edges, got {len(rise)}")
+    if any(b <= a for a, b in zip(rise, rise[1:])):
+        raise RingDataError(f"rising edges not in time order: {rise}")
+    return (len(rise) - 1) / (rise[-1] - rise[0]) / 1e9
+
+
+def duty_pct(rise, fall):
+    """Mean high time over mean period, in %: for each rising edge but the last, the first falling edge after it
+    and before the next rising edge. A period with no falling edge (or two) is an error."""
+    frequency_ghz(rise)
+    fall = sorted(fall)
+    highs = []
+    for r0, r1 in zip(rise, rise[1:]):
+        inside = [f for f in fall if r0 < f < r1]
+        if len(inside) != 1:
+            raise RingDataError(f"{len(inside)} falling edges between rising edges at {r0:.6e} and {r1:.6e} s")
+        highs.append(inside[0] - r0)
+    period = (rise[-1] - rise[0]) / (len(rise) - 1)
+    return 100.0 * sum(highs) / len(highs) / period
+
+
+def curves(points):
+    """{band: sorted [(vctrl, f_ghz)]} with the frequency from the edges."""
+    out = {}
+    for (band, vctrl), point in points.items():
+        out.setdefault(band, []).append((vctrl, frequency_ghz(point["rise"])))
+    return {band: sorted(c) for band, c in out.items()}
+
+
+def at(curve, v):
+    """f at vctrl v of one band's curve: the grid point at v (the deck sweeps these exactly)."""
+    for vc, f in curve:
+        if abs(vc - v) < TOL_V:
+            return f
+    raise RingDataError(f"no point at vctrl {v:.4f} V")
+
+
+def interpolate(curve, v):
+    """f at v by straight lines between grid points (v inside the grid)."""
+    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+        if v0 - TOL_V <= v <= v1 + TOL_V:
+            return f0 + (f1 - f0) * (v - v0) / (v1 - v0)
+    raise RingDataError(f"vctrl {v:.4f} V lies outside the curve")
+
+
+def crossing(curve, f_target, v_low, v_high):
+    """vctrl at which the band's curve reaches f_target inside [v_low, v_high] (straight lines between grid
+    points, the curve rising), or None."""
+    pts = [(v, f) for v, f in curve if v_low - TOL_V <= v <= v_high + TOL_V]
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if f1 <= f0:
+            raise RingDataError(f"frequency does not rise from {v0:.3f} to {v1:.3f} V ({f0:.4f}, {f1:.4f} GHz)")
+        if f0 <= f_target <= f1:
+            return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0)
+    return None
+
+
+def figures(vdd, points):
+    """The ring bench's figures (a dict) from parse()'s output."""
+    c = curves(points)
+    missing = [b for b in BANDS if b not in c]
+    if missing:
+        raise RingDataError(f"bands {missing} have no points")
+    for (band, vctrl), point in points.items():
+        f_edges = frequency_ghz(point["rise"])
+        if abs(f_edges - point["f_curve"]) > 1e-4 * f_edges:
+            raise RingDataError(f"band {band} vctrl {vctrl}: curve line {point['f_curve']} GHz disagrees with its "
+                                f"edges ({f_edges:.6f} GHz)")
+    v_lo, v_hi = WINDOW_EDGE, vdd - WINDOW_EDGE
+    out = {"f_low_ghz": at(c[0], v_lo), "f_high_ghz": at(c[7], v_hi)}
+    overlaps = []
+    for b in BANDS[:-1]:
+        lo_b, hi_b, lo_next = at(c[b], v_lo), at(c[b], v_hi), at(c[b + 1], v_lo)
+        if hi_b <= lo_b:
+            raise RingDataError(f"band {b} spans nothing ({lo_b} .. {hi_b} GHz)")
+        overlaps.append(100.0 * (hi_b - lo_next) / (hi_b - lo_b))
+    out["overlap_min_pct"] = min(overlaps)
+    kv = [(at(c[b], KVCO_POINTS[1]) - at(c[b], KVCO_POINTS[0])) / (KVCO_POINTS[1] - KVCO_POINTS[0]) * 1e3
+          for b in BANDS]
+    out["kvco_min_mhz_per_v"], out["kvco_max_mhz_per_v"] = min(kv), max(kv)
+    window = [(abs(frequency_ghz(p["rise"]) - 1.2), key) for key, p in points.items()
+              if v_lo - TOL_V <= key[1] <= v_hi + TOL_V]
+    if not window:
+        raise RingDataError("no point inside the control window")
+    _, near = min(window)
+    out["power_mw"] = points[near]["power_mw"]
+    out["duty_pct"] = duty_pct(points[near]["rise"], points[near]["fall"])
+    out["duty_point"] = near
+    margins, locks = [], {}
+    for target in TARGETS_GHZ:
+        band = min(BANDS, key=lambda b: (abs(interpolate(c[b], vdd / 2) - target), b))
+        v = crossing(c[band], target, v_lo, v_hi)
+        if v is None:
+            margin = -1000.0
+        else:
+            margin = 1e3 * min(v - COMPARATOR_EDGE, (vdd - COMPARATOR_EDGE) - v)
+        locks[target] = (band, v, margin)
+        margins.append(margin)
+    out["lock_margin_mv"] = min(margins)
+    out["locks"] = locks
+    duties = [duty_pct(p["rise"], p["fall"]) for key, p in points.items() if v_lo - TOL_V <= key[1] <= v_hi + TOL_V]
+    out["duty_range"] = (min(duties), max(duties))
+    out["kvco_by_band"] = kv
+    out["overlap_by_band"] = overlaps
+    return out
+
+
+def report(text):
+    """Lines to print for a log's text."""
+    vdd, points = parse(text)
+    fig = figures(vdd, points)
+    lines = []
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_min_mhz_per_v", "kvco_max_mhz_per_v",
+                 "power_mw", "duty_pct", "lock_margin_mv"):
+        lines.append(f"{name} = {fig[name]:.6g}")
+    band, vctrl = fig["duty_point"]
+    lines.append(f"note power and duty point band {band} vctrl {vctrl:g}")
+    for target, (band, v, margin) in fig["locks"].items():
+        where = f"vctrl {v:.4f} V" if v is not None else "not reached inside the window"
+        lines.append(f"note lock {target:g} GHz band {band} {where} margin {margin:.1f} mV")
+    lines.append("note duty over every window point {:.2f} .. {:.2f} %".format(*fig["duty_range"]))
+    lines.append("note kvco by band " + " ".join(f"{k:.1f}" for k in fig["kvco_by_band"]) + " MHz/V")
+    lines.append("note overlap by band " + " ".join(f"{o:.1f}" for o in fig["overlap_by_band"]) + " %")
+    return lines
+
+
+def main(argv):
+    if len(argv) > 2:
+        sys.exit(__doc__)
+    if len(argv) == 2:
+        path = Path(argv[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("ring_post.py: SIGNOFF_DIR is not set and no log was named", file=sys.stderr)
+            return 1
+        path = Path(folder) / "run.log"
+    if not path.is_file():
+        print(f"ring_post.py: {path} is missing", file=sys.stderr)
+        return 1
+    try:
+        lines = report(path.read_text(errors="replace"))
+    except RingDataError as err:
+        print(f"ring_post.py: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
