@@ -13,7 +13,8 @@ Figures (the ring bench's rows read the first three):
     power_mw            mean vdda power of the ring at the window point nearest 1.2 GHz
     duty_pct            ck's duty cycle (high time / period, crossings of vdd/2) at that same point
     lock_margin_mv      least distance, over 0.8, 1.0 and 1.2 GHz, from the lock point to the nearer edge of
-                        vlo = 0.5 V .. vhi = vdd - 0.5 V, in the band that the search picks (the band whose
+                        vlo .. vhi, the pump's comparator thresholds from its ladder (110 : 150 : 100 kohm:
+                        vlo = 0.306 vdd, vhi = 0.722 vdd; 0.55 and 1.30 V at 1.8 V), in the band that the search picks (the band whose
                         frequency at vdd/2 is nearest the target); negative where that band does not reach the
                         target inside the pump's window 0.45 .. vdd - 0.45 V
 Every input that is missing, garbled or incomplete raises RingDataError (exit 1): no figure is guessed.
@@ -23,7 +24,8 @@ import sys
 from pathlib import Path
 
 WINDOW_EDGE = 0.45      # the pump's window: 0.45 V .. vdd - 0.45 V
-COMPARATOR_EDGE = 0.5   # vlo = 0.5 V, vhi = vdd - 0.5 V
+VLO_FRACTION = 110 / 360   # pll_cp's comparator ladder: vlo = 110 / (100 + 150 + 110) of vdd
+VHI_FRACTION = 260 / 360   # vhi = (150 + 110) / (100 + 150 + 110) of vdd
 KVCO_POINTS = (0.675, 1.125)
 TARGETS_GHZ = (0.8, 1.0, 1.2)
 BANDS = range(8)
@@ -184,7 +186,7 @@ def figures(vdd, points):
         if v is None:
             margin = -1000.0
         else:
-            margin = 1e3 * min(v - COMPARATOR_EDGE, (vdd - COMPARATOR_EDGE) - v)
+            margin = 1e3 * min(v - VLO_FRACTION * vdd, VHI_FRACTION * vdd - v)
         locks[target] = (band, v, margin)
         margins.append(margin)
     out["lock_margin_mv"] = min(margins)

@@ -7,7 +7,7 @@
 *   p1 p0           00, 01, 10 -> P = 4, 5, 6 units of 40 uA each way (Icp = 10 uA x N)
 *   ib              10 uA that pll_bias sinks out of the pin; a diode-connected PFET from vdda feeds it
 *   vctrl           pump output (filter node cp)
-*   vlo / vhi       full-rail flags: vctrl below about 0.278 vdd (0.50 V at 1.8 V) / above 0.722 vdd (1.30 V)
+*   vlo / vhi       full-rail flags: vctrl below about 0.306 vdd (0.55 V at 1.8 V) / above 0.722 vdd (1.30 V)
 *
 * Topology (after Carmo et al., "A 3.4-mW 2.4-GHz frequency synthesizer in 0.18 um CMOS", current-steering pump):
 *   every unit is a 40 uA source (PFET, UP) or sink (NFET, DN) whose current always flows, through one
@@ -158,10 +158,13 @@ xkap  ta preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0
 xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 
-* ---------------- window comparators, thresholds from a ladder 100k : 160k : 100k (5 uA)
+* ---------------- window comparators, thresholds from a ladder 100k : 150k : 110k (5 uA)
+* vlo sits above the ring's V-to-I knee: at ss_cold its lvt follower turns on near 0.55 V, and band 3 locked
+* 0.8 GHz at 0.49 V with Kvco 128 MHz/V (bw 0.79 MHz) under the former 0.278 vdd threshold (model bench at
+* ss_cold, schematic, 2026-12-21; docs/failures/cp-vlo-above-ring-knee.md); vhi stays at 0.722 vdd.
 xrl1 vdda vrh vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
-xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=160   $ ~160 kohm
-xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
+xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=150   $ ~150 kohm
+xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=110   $ ~110 kohm: vrl = 110/360 vdd
 * vlo: PFET pair (common mode near 0.5 V), NFET mirror load, NFET gain stage, inverter
 xlt   lt  ib   vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 m=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ tail 10 uA
 xl1   ld  vrl  lt  vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}   $ input pair, 5 uA a side; L = 0.5 um for matching over minimum

@@ -8,8 +8,8 @@ package jampll_pkg;
   // BIAS: bias on, hold, preset and pfd_rst asserted, byp high then released; the wait covers the
   // longest measured bias start-up, preset settling and ring settling after byp's release over the
   // five corners, with margin (ring start-up deck and pump bench).
-  localparam int BIAS_WAIT_CYCLES     = 125;  // 2.5 us: covers byp's release at 2 us and the preset's C2 settling (2.15 us at ss_hot, model bench)
-  localparam int BYP_RELEASE_CYCLES   = 100;  // byp released 2.0 us into BIAS, after the band mirror's reference has settled (S1)
+  localparam int BIAS_WAIT_CYCLES     = 250;  // 5.0 us: covers byp's release at 4 us, the ring's settling after it and the preset's C2 settling (model bench, ring start-up deck, five corners)
+  localparam int BYP_RELEASE_CYCLES   = 200;  // byp released 4.0 us into BIAS, after pll_bias's current into the band mirror has settled (S1; at 2 us the ring still ran 4-11 % slow)
   localparam int SEARCH_SETTLE_CYCLES = 5;    // 0.1 us after each band change before a count
   localparam int SEARCH_COUNT_CYCLES  = 32;   // reference cycles a SAR trial counts divider edges over
   localparam int PICK_COUNT_CYCLES    = 64;   // reference cycles each of bands c and c+1 is counted in PICK

@@ -113,11 +113,11 @@ def test_power_and_duty_at_point_nearest_1p2_ghz():
 def test_lock_margin_known():
     # f = 0.5 + 0.2 b + 0.4 (v - 0.45); at vdd/2 = 0.9 V: f = 0.68 + 0.2 b
     # 0.8 GHz -> band 1 (0.88 beats 0.68), crossing 0.7 V; 1.0 -> band 2 at 0.7 V; 1.2 -> band 3 at 0.7 V:
-    # each 200 mV inside vlo = 0.5 V
+    # each 150 mV inside vlo = 0.55 V (110/360 of 1.8 V)
     f = figs(log(linear()))
     assert f["locks"][0.8][0] == 1 and f["locks"][0.8][1] == pytest.approx(0.7, abs=2e-5)
     assert f["locks"][1.0][0] == 2 and f["locks"][1.2][0] == 3
-    assert f["lock_margin_mv"] == pytest.approx(200.0, abs=0.05)
+    assert f["lock_margin_mv"] == pytest.approx(150.0, abs=0.05)
 
 
 def shifted(band, df):
@@ -129,12 +129,12 @@ def test_lock_margin_worst_target_in_either_order():
     # band 1 up 50 MHz: 0.8 GHz now picks band 0 (0.68 beats 0.93), crossing 1.2 V: 100 mV below vhi = 1.3 V
     f = figs(log(shifted(1, 0.05)))
     assert f["locks"][0.8][0] == 0 and f["locks"][0.8][1] == pytest.approx(1.2, abs=2e-5)
-    assert f["locks"][1.2][2] == pytest.approx(200.0, abs=0.05)
+    assert f["locks"][1.2][2] == pytest.approx(150.0, abs=0.05)
     assert f["lock_margin_mv"] == pytest.approx(100.0, abs=0.05)
     # band 3 up 50 MHz: 1.2 GHz now picks band 2, crossing 1.2 V: the worst is now the 1.2 GHz target
     g = figs(log(shifted(3, 0.05)))
     assert g["locks"][1.2][0] == 2 and g["locks"][1.2][1] == pytest.approx(1.2, abs=2e-5)
-    assert g["locks"][0.8][2] == pytest.approx(200.0, abs=0.05)
+    assert g["locks"][0.8][2] == pytest.approx(150.0, abs=0.05)
     assert g["lock_margin_mv"] == pytest.approx(100.0, abs=0.05)
 
 
