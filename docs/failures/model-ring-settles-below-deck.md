@@ -1,4 +1,4 @@
-# model: the redesigned ring settles far below the ring deck's frequency (open)
+# model: the redesigned ring settles far below the ring deck's frequency (closed)
 
 **What failed.** With the redesigned ring (on its own line of work, not in this tree) merged into the model's
 line of work, the model bench at ss_cold (`signoff sim
@@ -23,3 +23,13 @@ restorers' coupling) is a candidate, and the ring deck's curves would then not b
 **Fix.** None in the model (the question is for pll_ring and its deck): its fit refuses a start-up record that does not end within 1 % of the ring
 deck or on one settling exponential, so the model's rows stay unmeasured at this corner until the
 ring deck and the running ring agree. The bench prints how far the record ends from the ring deck.
+
+**Closed.** The cause was the ring's start kick (pll_ring's note on it): with en low the rail rose to about
+vdda, and the ring's start coupled a step of about 0.9 V into the band units' filtered gate, so both the
+ring deck (which starts the ring at every point) and the start-up record ran on a gate that drifted back
+over microseconds. With the ring's stopped-state clamp on the rail, the model bench's fit accepted the
+start-up records at all five corners (`signoff sim signoff/jampll.toml model --corner C`, schematic,
+2026-12-21, byp released at 2 us): the ramp case settled within 1 % of the ring deck 0.05 to 0.50 us
+after ring_en; the step case ended on one settling exponential of 4.5 to 6.3 us, but 4 to 11 % slow
+at byp's release, which the controller's release and wait then had to cover
+(model-ring-startup-bypass.md).
