@@ -299,8 +299,9 @@ module jampll_seq
             end
           end
           if ((rail == RW'(RAIL_CYCLES - 1)) && rail_now) begin
-            // vctrl at a rail: a new search (R4)
+            // vctrl at a rail: a new search (R4); from LOCKED that is a loss of lock too (STATUS bit 3)
             gate_n = 1'b0;  lock_n = 1'b0;
+            if (st == S_LOCKED) lol_tgl_n = ~lol_tgl;
             if ((st == S_ACQUIRE) && (tries == NW'(ACQUIRE_TRIES - 1))) begin
               st_n = S_CALFAIL;  cal_fail_n = 1'b1;  hold_n = 1'b1;  preset_n = 1'b1;  pfd_rst_n = 1'b1;
               armed_n = 1'b0;
