@@ -1,172 +1,65 @@
-div bench: pll_div count check over input frequency and N, power at 1.2 GHz, first edge after rstn
-* ck: pulse source through 100 ohm, edges 15 % of the period (>= 40 ps), full rail.
-* For each input frequency and N (p1p0 = 00, 01, 10): rstn released at the middle of a ck low phase
-* (3.75 ck periods), then the div rising edges are found in the waveform; periods 3 and 4 are checked
-* against N input periods within +-0.5 input period (a missing edge counts as a wrong period).
-* Loads: div 15 fF (pll_pfd div input, controller, wiring), ck only the divider input.
+div: the divider counted from the ring itself: pll_bias -> pll_ring -> pll_div, N = 16, 20, 24 in turn
+* Run by benches/divrange.py (command bench `div`), once for each tested frequency, which includes the
+* corner's models and the cells above this body and writes stim.spice beside it: the band bits and the
+* pump-node voltage that set the ring's frequency, the ring's en, the divider's rstn and ratio bits
+* (p changes only while rstn holds the divider, as the controller does), the stop time and the largest
+* step (50 a cycle of the ring). The deck only writes its waveforms (div.raw); benches/divrange.py and
+* benches/chain_measure.py count the periods.
+*
+* Wiring as in jampll_core: pll_bias feeds the ring's ib; the ring's ck drives the divider and the
+* clock gate (closed, its real load on ck), the gate the buffer and the 100 fF lane; vctrl reaches the
+* ring through the loop filter (pll_lf: R3 and C3, with C1 and C2 held by a source at the pump node).
+* Controller levels come through 100 ohm with 60 ps edges; div is loaded by 15 fF (pll_pfd's div
+* input, the controller and the wire).
+*
+* Above the ring's own top (band 7 at vctrl = vdd) no setting of the ring reaches 1.15 x f_top: with
+* its pump node raised beyond vdd the ring saturates within about 1 % of f_top
+* (docs/failures/div-ring-top.md).
+* There, and only there, ck comes from a stand-in: a pulse source through 100 ohm whose duty and 20-80 %
+* rise and fall times are the ring's own, measured on ck in this bench's run at band 7, vctrl = vdd
+* (the ring's top), with the same loads on ck. It is a bench stimulus, outside the IP; benches/divrange.py
+* prints the duty and edges that each such run reached beside the ring's.
 
-.param fck=1.2e9 pp0=0 pp1=0
-.param tck={1/fck} trf={max(0.15/fck, 40e-12)}
+.include stim.spice
 
-vsup vddd 0 {vdd}
-vck ckin 0 pulse(0 {vdd} {0.25*tck-0.5*trf} {trf} {trf} {0.5*tck-trf} {tck})
-rck ckin ck 100
-vrst rstn 0 pwl(0 0 {3.75*tck-50e-12} 0 {3.75*tck+50e-12} {vdd})
-vp0 p0 0 {pp0*vdd}
-vp1 p1 0 {pp1*vdd}
-xdut vddd 0 ck p0 p1 rstn div pll_div
-cdiv div 0 15f   ; pll_pfd div input + controller + wiring estimate
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
 
-.options method=trap interp
+* controller levels through 100 ohm
+vbe bes 0 {vdd}
+rbe bes bias_en 100
+rb0 b0s b0 100
+rb1 b1s b1 100
+rb2 b2s b2 100
+rbyp byps byp 100
+rre rens ring_en 100
+rdr divrs div_rstn 100
+rp0 p0s p0 100
+rp1 p1s p1 100
+vge gens 0 0
+rge gens gate_en 100
+
+xbias vdda 0 bias_en ib_cp ib_ring vddd vddd pll_bias
+cw_ibrg ib_ring 0 10f $ estimated wire load as in jampll_core
+vcp cp 0 {vcp}
+xlf cp vco 0 pll_lf
+cw_vco vco 0 10f $ estimated wire load as in jampll_core
+* ck's driver comes from stim.spice: the ring itself (xring ... ck ... pll_ring), or above its top the
+* restored stand-in described above
+cw_ck ck 0 5f $ estimated wire load as in jampll_core
+xdiv vddd 0 ck p0 p1 div_rstn div pll_div
+cw_div div 0 15f $ pll_pfd's div input, the controller and the wire
+xgate vddd 0 ck gate_en gck ring_en pll_gate
+cw_gck gck 0 3f $ estimated wire load as in jampll_core
+xbuf vddd 0 gck clk_out pll_buf
+cload clk_out 0 100f $ the 100 fF clock lane
+
+.options method=trap
+
 .control
 set num_threads=1
-let flist = vector(8)
-let flist[0] = 0.3e9
-let flist[1] = 0.6e9
-let flist[2] = 1.0e9
-let flist[3] = 1.4e9
-let flist[4] = 1.8e9
-let flist[5] = 2.1e9
-let flist[6] = 2.4e9
-let flist[7] = 2.7e9
-let errs = 0
-let fmax = 0
-let okbelow = 1
-let power = 0
-let fe16 = 0
-let fe20 = 0
-let fe24 = 0
-let fi = 0
-while fi < 8
-  let f = flist[fi]
-  let ferr = 0
-  let ni = 0
-  while ni < 3
-    let nn = 16 + 4*ni
-    let q1 = 0
-    let q0 = 0
-    if ni = 1
-      let q0 = 1
-    end
-    if ni = 2
-      let q1 = 1
-    end
-    alterparam fck = $&f
-    alterparam pp0 = $&q0
-    alterparam pp1 = $&q1
-    reset
-    let t = 1/f
-    let tstop = (12 + 4.05*nn)*t
-    let tstep = t/10
-    tran $&tstep $&tstop 0 $&tstep
-    let vh = v(vddd)[0]/2
-    let tv = time
-    let dv = v(div)
-    let npts = length(tv)
-    let nedge = 0
-    let ed = vector(8)
-    let k = 1
-    while k < npts
-      if dv[k-1] < vh
-        if dv[k] >= vh
-          if nedge < 8
-            let ed[nedge] = tv[k-1] + (vh - dv[k-1])*(tv[k]-tv[k-1])/(dv[k]-dv[k-1])
-          end
-          let nedge = nedge + 1
-        end
-      end
-      let k = k + 1
-    end
-    let bad = 0
-    let j = 2
-    while j < 4
-      if j + 1 < nedge
-        let per = (ed[j+1] - ed[j])/t
-        if abs(per - nn) > 0.5
-          let bad = bad + 1
-        end
-      else
-        let bad = bad + 1
-      end
-      let j = j + 1
-    end
-    let tr0 = 3.75*t
-    let fe = -1
-    if nedge > 0
-      let fe = (ed[0] - tr0)/t
-    end
-    echo "run f_in_ghz $&f nn $&nn rising_edges $&nedge bad_periods $&bad first_edge $&fe"
-    let errs = errs + bad
-    let ferr = ferr + bad
-    let ni = ni + 1
-  end
-  if ferr = 0
-    if okbelow = 1
-      let fmax = f/1e9
-    end
-  else
-    let okbelow = 0
-  end
-  let fi = fi + 1
-end
-* at 1.2 GHz (the loop's top output): first div edge after rstn for each N, and power at N = 24,
-* supply current averaged over two whole div periods (points 160..1119 at t/20: 8 to 56 ck periods)
-let ni = 0
-while ni < 3
-  let nn = 16 + 4*ni
-  let q1 = 0
-  let q0 = 0
-  if ni = 1
-    let q0 = 1
-  end
-  if ni = 2
-    let q1 = 1
-  end
-  alterparam fck = 1.2e9
-  alterparam pp0 = $&q0
-  alterparam pp1 = $&q1
-  reset
-  let t = 1/1.2e9
-  let tstop = 12*t
-  if ni = 2
-    let tstop = 56*t
-  end
-  let tstep = t/20
-  tran $&tstep $&tstop 0 $&tstep
-  let vh = v(vddd)[0]/2
-  let tv = time
-  let dv = v(div)
-  let npts = length(tv)
-  let fe = -1
-  let k = 1
-  while k < npts
-    if dv[k-1] < vh
-      if dv[k] >= vh
-        let fe = (tv[k-1] + (vh - dv[k-1])*(tv[k]-tv[k-1])/(dv[k]-dv[k-1]) - 3.75*t)/t
-        let k = npts
-      end
-    end
-    let k = k + 1
-  end
-  if ni = 0
-    let fe16 = fe
-  end
-  if ni = 1
-    let fe20 = fe
-  end
-  if ni = 2
-    let fe24 = fe
-    let isup = i(vsup)
-    let iavg = mean(isup[160,1119])
-    let power = -iavg*2*vh*1000
-  end
-  let ni = ni + 1
-end
-echo "count_errors = $&errs"
-echo "f_max_ghz = $&fmax"
-echo "power_mw = $&power"
-echo "first_edge_cycles_n16 = $&fe16"
-echo "first_edge_cycles_n20 = $&fe20"
-echo "first_edge_cycles_n24 = $&fe24"
+save v(ck) v(div) v(div_rstn) v(p0) v(p1) i(vddd)
+tran 1p $&tstop 0 $&tmax
+write div.raw
 .endc
 .end

@@ -16,8 +16,6 @@
     pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us:
                     sec_per_us.
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
-    pll.py div      the ring deck, then the divider's deck at eight frequencies from the ring's lowest
-                    (band 0, vctrl 0) to 1.15 x its highest (band 7, vdd): count_errors, f_max_ghz.
     pll.py model    the sampled model fitted at the corner (model/bench.py): cold_start_us, bw_min_mhz,
                     bw_max_mhz, pm_min_deg, cal_fail_count.
     JAMPLL_MODE, where set, takes the place of the mode word (so that make can choose it through signoff sim).
@@ -27,7 +25,6 @@ SIGNOFF_CORNER set), or by `make loop`, `make loop-cost` and `make swaps`, which
 Every simulation that fails, and every figure that cannot be formed, ends the run with exit 1.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -173,36 +170,6 @@ def figure(log, name):
         return float(match.group(1))
     except ValueError:
         raise BenchError(f"'{name} = {match.group(1)}' is not a number") from None
-
-
-def divider_range(workdir):
-    """The div command bench: the ring deck at the corner gives band 0 at vctrl 0 (f_bot) and band 7 at
-    vdd (f_top); the divider's own deck then counts at eight input frequencies from f_bot to 1.15 x f_top."""
-    log = ring_log(workdir / "ring")
-    f_bot, f_top = figure(log, "f_bot_ghz"), figure(log, "f_top_ghz")
-    # eight points from f_bot to 1.15 f_top, rounded outward to 10 MHz (round numbers also keep the
-    # deck's source breakpoints apart)
-    lo, hi = math.floor(f_bot * 100) / 100, math.ceil(1.15 * f_top * 100) / 100
-    points = [round(lo + (hi - lo) * k / 7, 2) for k in range(8)]
-    points[-1] = hi
-    body = deck_body(ROOT / "benches/div.sp")
-    block = re.search(r"let flist = vector\(8\)\n(?:let flist\[\d\] = \S+\n){8}", body)
-    if not block:
-        raise BenchError("benches/div.sp has no block of eight 'let flist[k] = ...' lines to set")
-    lines = "let flist = vector(8)\n" + "".join(f"let flist[{k}] = {f * 1e9:.6e}\n" for k, f in enumerate(points))
-    body = body.replace(block.group(0), lines)
-    cells_file = workdir / "div" / "cells.spice"
-    cells_file.parent.mkdir(parents=True, exist_ok=True)
-    cells_file.write_text(netlist([]))
-    deck = "\n".join([f"* divider over the ring's range at {env('SIGNOFF_CORNER')}",
-                      f".include {env('SIGNOFF_HEADER')}", f".include {cells_file}", body])
-    log = ngspice(deck, "div", workdir / "div", minutes=30)
-    print(f"f_bot_ghz = {f_bot}")
-    print(f"f_top_ghz = {f_top}")
-    print(f"f_tested_top_ghz = {points[-1]:.4f}")
-    print(f"count_errors = {figure(log, 'count_errors'):g}")
-    print(f"f_max_ghz = {figure(log, 'f_max_ghz'):g}")
-    return 0
 
 
 def filter_nodes(cells_file):
@@ -484,14 +451,12 @@ def check_count_and_sign(run, vdd):
 
 def main(argv):
     mode = os.environ.get("JAMPLL_MODE") or (argv[1] if len(argv) > 1 else "")
-    if mode not in ("loop", "cost", "swaps", "div", "model"):
+    if mode not in ("loop", "cost", "swaps", "model"):
         print(__doc__)
         return 2
     vdd = float(env("SIGNOFF_VDD"))
     workdir = Path(env("SIGNOFF_DIR"))
     start = time.time()
-    if mode == "div":
-        return divider_range(workdir)
     if mode == "model":
         sys.path.insert(0, str(ROOT))
         import model.bench

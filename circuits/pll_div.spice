@@ -19,7 +19,8 @@
 * TSPC output node floats (clock nfet off, precharged stage-2 node keeps the output pfet off) and
 * one reset device sets it without contention: divide-by-2 output high (cell-1 clock low), all
 * cell states 0, toggle flip-flop cleared (div low). After rstn rises, the 5th ck rising edge
-* makes div rise for every N (cycle model and benches/div.sp); then div rises every N ck periods.
+* makes div rise for every N (cycle model, with rstn released within a ck low phase; a release near a
+* rising edge of ck may let that edge through or not); then div rises every N ck periods.
 *
 * Devices: nfet_01v8_lvt L=0.15 in all TSPC logic (speed; kit bins allow W >= 0.42 um).
 * pfet_01v8 (standard Vt) L=0.15 for the pfets: the kit's pfet_01v8_lvt has model bins at

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""jampll divider range (command bench `div`): the divider driven by the ring itself, from the ring's
+lowest frequency (band 0, control at 0 V) to 1.15 times its highest (band 7, control at vdd).
+
+    1. the tested points, on the ring itself with its real loads: its bottom (band 0 at vctrl = 0: f_bot),
+       bands 2, 4 and 6 at vdd/2, its top (band 7 at vdd: f_top); then two above the ring's top, 1.075
+       and 1.15 x f_top, where no setting of the ring reaches (its pump node raised past vdd saturates
+       it within about 1 % of f_top: docs/failures/div-ring-top.md): there ck comes from a stand-in with
+       the ring's own duty and 20-80 % edges, measured on ck at band 7, vdd in this bench's run (see
+       benches/div.sp);
+    2. the chain deck (benches/div.sp) at each point, 50 steps a ck cycle: N = 16, 20, 24 in turn, each
+       released from rstn, then at least 3 whole divider periods, each of which must hold exactly N
+       rising edges of the ring's own ck (benches/chain_measure.py count_errors). The frequency tested
+       is the one measured on ck in that run.
+
+Prints count_errors (the row), f_max_ghz (the highest tested frequency with every point at and below it
+counting right), f_bot_ghz and f_top_ghz (measured on ck in this bench, with its real loads),
+f_tested_top_ghz (highest ck frequency tested), bench_wall_s; and each point's ck frequency, duty and
+edges, so that the stand-in's can be read beside the ring's.
+A failed simulation, a missing waveform, or a top point short of 1.15 x f_top ends the run with exit 1.
+"""
+
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import chain  # noqa: E402
+import chain_measure as cm  # noqa: E402
+import measure  # noqa: E402
+from chain import BenchError, env  # noqa: E402
+
+ABOVE = (1.075, 1.15)  # the stand-in's points, as shares of the ring's top measured in this run
+T_PROBE = 30e-9       # a probe run's length (its last 20 ns give the ring's frequency)
+RATIOS = [(16, 0, 0), (20, 1, 0), (24, 0, 1)]   # N, p0, p1
+NEED = 2                                          # whole divider periods checked at each N
+EDGE = 60e-12
+T_ON = 0.5e-9
+T_BYP = 8e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
+TOP_SHARE = 1.15
+
+
+def pwl(name, node, events, vdd, start=0.0):
+    pts = [(0.0, start)]
+    for t, level in sorted(events):
+        if t <= pts[-1][0] + EDGE:
+            raise BenchError(f"{name}: steps closer than one edge at {t:.4e} s")
+        pts.append((t, pts[-1][1]))
+        pts.append((t + EDGE, level))
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {vdd * lv:.4f}" for t, lv in pts) + ")"
+
+
+def plan(f_ghz):
+    """The controller's edges for one point: (ring events, rstn events, p0 events, p1 events, segments,
+    stop time); segments are (N, release time, hold time)."""
+    per = 1e-9 / f_ghz
+    t = max(10e-9, 10 * per)
+    ring_ev, rst_ev, p0_ev, p1_ev, segs = [(T_ON, 1)], [], [], [], []
+    p0, p1 = 0, 0
+    for n, q0, q1 in RATIOS:
+        if q0 != p0:
+            p0_ev.append((t - 2 * per, q0))
+        if q1 != p1:
+            p1_ev.append((t - 2 * per, q1))
+        p0, p1 = q0, q1
+        hold = t + (8 + (NEED + 1.3) * n) * per
+        rst_ev += [(t, 1), (hold, 0)]
+        segs.append((n, t, hold))
+        t = hold + 5 * per
+    return ring_ev, rst_ev, p0_ev, p1_ev, segs, t
+
+
+def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=False):
+    """One chain run at a point: ck from the ring at (band, vcp), or, with stand_in = (duty %, rise ps,
+    fall ps) (20-80 %), from the stand-in source at f_ghz. probe=True runs 30 ns with the divider held,
+    at steps for 3 GHz, to read the ring's frequency before the counting run is sized."""
+    d = workdir / name
+    d.mkdir(parents=True, exist_ok=True)
+    ring_ev, rst_ev, p0_ev, p1_ev, segs, tstop = plan(f_ghz)
+    if probe:
+        rst_ev, p0_ev, p1_ev, segs, tstop = [], [], [], [], T_PROBE
+    if stand_in is None:
+        driver = ["xring vdda 0 ring_en vco b0 b1 b2 ib_ring ck ph1 ph2 byp pll_ring"]
+        what = f"band {band}, pump node at {vcp:.5f} V"
+    else:
+        duty, rise_ps, fall_ps = stand_in
+        per = 1e-9 / f_ghz
+        tr, tf = rise_ps * 1e-12 / 0.6, fall_ps * 1e-12 / 0.6   # 0-100 % ramps with those 20-80 % times
+        pw = duty / 100 * per - tr / 2 - tf / 2
+        if pw <= 0 or pw + tr + tf >= per:
+            raise BenchError(f"{name}: the ring's duty and edges do not fit a period at {f_ghz:.4f} GHz")
+        driver = ["* stand-in above the ring's top (see the deck's header): the ring's duty and edges",
+                  f"vcks cks 0 pulse(0 {{vdd}} {T_ON + 2e-9:.4e} {tr:.4e} {tf:.4e} {pw:.6e} {per:.6e})",
+                  "rcks cks ck 100"]
+        what = f"stand-in at {f_ghz:.4f} GHz, duty {duty:.2f} %, edges {rise_ps:.1f} / {fall_ps:.1f} ps"
+    lines = [f"* written by benches/divrange.py: {what}",
+             *chain.band_params(band or 0, vdd),
+             f".param vcp={vcp:.6f}",
+             f".csparam tstop={tstop:.6e}",
+             f".csparam tmax={1e-9 / (50 * f_ghz):.6e}",
+             *driver,
+             pwl("vre", "rens", ring_ev, vdd),
+             pwl("vbyp", "byps", [(T_BYP, 0)], vdd, start=1),
+             pwl("vdr", "divrs", rst_ev, vdd),
+             pwl("vp0", "p0s", p0_ev, vdd),
+             pwl("vp1", "p1s", p1_ev, vdd)]
+    (d / "stim.spice").write_text("\n".join(lines) + "\n")
+    chain.ngspice(chain.deck(f"div bench, {name}", chain.ROOT / "benches/div.sp"), "div", d)
+    wave = measure.read_raw(d / "div.raw")
+    for key in ("time", "v(ck)", "v(div)", "v(div_rstn)"):
+        if key not in wave:
+            raise BenchError(f"{name}: {key} is missing from {d / 'div.raw'}")
+    return wave, segs
+
+
+def main():
+    start = time.time()
+    vdd = float(env("SIGNOFF_VDD"))
+    workdir = Path(env("SIGNOFF_DIR"))
+    # the ring's settings, lowest first: its bottom (band 0 at 0 V), bands across the range at vdd/2,
+    # its top (band 7 at vdd); then the stand-in above the top, at shares of the top measured here
+    settings = [(0, 0.0), (2, vdd / 2), (4, vdd / 2), (6, vdd / 2), (7, vdd)]
+    results, errors_total, f_tested_top, ring_ck, f_bot, f_top = [], 0, 0.0, None, None, None
+    for k in range(len(settings) + len(ABOVE)):
+        stand_in, band, vcp = None, 0, 0.0
+        if k < len(settings):
+            band, vcp = settings[k]
+            wave, _ = run(workdir, f"probe{k}", vdd, 3.0, band, vcp, probe=True)
+            f = 1e-9 / cm.mean_period(wave["time"], wave["v(ck)"], vdd / 2, T_PROBE - 20e-9, T_PROBE)
+        else:
+            stand_in = ring_ck
+            f = f_top * ABOVE[k - len(settings)]
+        wave, segs = run(workdir, f"point{k}", vdd, f, band, vcp, stand_in)
+        t, ck, dv = wave["time"], wave["v(ck)"], wave["v(div)"]
+        ck_r, _ = cm.crossings(t, ck, vdd / 2)
+        div_r, _ = cm.crossings(t, dv, vdd / 2)
+        t0, t1 = segs[0][1], segs[-1][2]
+        f_meas = 1e-9 / cm.mean_period(t, ck, vdd / 2, t0, t1)
+        duty = cm.duty_pct(t, ck, vdd / 2, t0, t1)
+        rise_ps, fall_ps = cm.edge_rate_ps(t, ck, vdd, t0, t1)
+        if k == 0:
+            f_bot = f_meas
+        if k == len(settings) - 1:
+            ring_ck, f_top = (duty, rise_ps, fall_ps), f_meas
+        rst_r, _ = cm.crossings(t, wave["v(div_rstn)"], vdd / 2)
+        if rst_r.size != len(segs):
+            raise BenchError(f"point {k}: {rst_r.size} releases of the divider's rstn, not {len(segs)}")
+        point_err = []
+        for n, t_rel, t_hold in segs:
+            inside = div_r[(div_r > t_rel) & (div_r < t_hold)]
+            e, _ = cm.count_errors(ck_r, inside, n, t_rel, NEED)
+            point_err.append(e)
+        errs = sum(point_err)
+        errors_total += errs
+        results.append((f_meas, errs))
+        f_tested_top = max(f_tested_top, f_meas)
+        source = f"band {band} pump node {vcp:.4f} V" if stand_in is None else "stand-in"
+        print(f"point {k}: {source}, ck {f_meas:.4f} GHz, duty {duty:.2f} %, edges {rise_ps:.1f} / {fall_ps:.1f} ps: "
+              f"wrong periods N=16 {point_err[0]}, N=20 {point_err[1]}, N=24 {point_err[2]}")
+    if f_tested_top < TOP_SHARE * f_top * 0.995:
+        raise BenchError(f"the highest frequency tested, {f_tested_top:.4f} GHz, is short of 1.15 x f_top")
+    print(f"f_bot_ghz = {f_bot:.4f}")
+    print(f"f_top_ghz = {f_top:.4f}")
+    print(f"f_tested_top_ghz = {f_tested_top:.4f}")
+    print(f"count_errors = {errors_total}")
+    print(f"f_max_ghz = {cm.f_max(results):.4f}")
+    print(f"bench_wall_s = {time.time() - start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, cm.ChainMeasureError, measure.MeasureError) as error:
+        print(f"divrange.py: {error}", file=sys.stderr)
+        sys.exit(1)
