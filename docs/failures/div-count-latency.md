@@ -19,3 +19,7 @@ period away from any ck edge: the divider's edges moved by one common shift (T/2
 after ck's rising edge, a circular mean). One shift for all edges keeps a true N ± 1 period visible; a
 known-answer test puts div's edges 0.3 ps on either side of a ck edge in turn and still catches one
 N + 1 period among them (tests/test_div_measure.py).
+
+The same bench at ss_cold with the anchors counted every point right (count_errors = 0, f_max_ghz =
+2.1275, band 6 at 1.2978 GHz among them; `signoff sim signoff/jampll.toml div --corner ss_cold`,
+schematic, 2026-12-21).

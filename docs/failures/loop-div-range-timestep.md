@@ -12,3 +12,7 @@ other, where ngspice could not take a step. The same deck at round frequencies (
 
 **Fix:** `benches/pll.py div` rounds the range outward to 10 MHz and each point to 10 MHz. The same run
 then counted right at all eight points (0.60 … 2.29 GHz, count_errors = 0 at tt).
+
+**Later.** The `div` mode of benches/pll.py is gone: the div bench (benches/divrange.py) now counts on
+the ring's own ck at the ring's own settings and, above its top, on a stand-in at 1.075 and 1.15 × f_top
+as measured in the same run (div-ring-top.md); each run's frequency is the one measured on ck.
