@@ -238,9 +238,10 @@ def stopped_input_failures(ck_pulses, out_rises, windows, delay, whole):
 
     Each ck pulse that starts in [t0, t1) is paired with the output rising edges within whole/2 of its
     start plus the chain's delay. A whole pulse must have exactly one; so must a short pulse that the
-    stop did not cut. A pulse that the ring's stop itself cut (it began before t_stop, fell at or after
-    it, and is shorter than `whole`: the ring's en forces ck low through a NAND, so a stop in ck's high
-    phase ends that pulse early) may have none or one; where it reaches the output, its width is the
+    stop did not cut. A pulse that the ring's stop itself cut (the window's last ck pulse, falling at or
+    after t_stop and shorter than `whole`: the ring's en forces ck low through a NAND, so a stop in ck's
+    high phase ends that pulse early, and a pulse that rises within the NAND's delay after t_stop is cut
+    too) may have none or one; where it reaches the output, its width is the
     shortest-pulse figure's to judge. An output rising edge in [t0 + delay, t1 + delay) paired with no
     ck pulse is an extra one. Returns (failures, ck pulses, cut pulses, cut pulses that reached the
     output, output pulses)."""
@@ -257,11 +258,11 @@ def stopped_input_failures(ck_pulses, out_rises, windows, delay, whole):
             raise ChainMeasureError(f"no ck pulse in the open gate's window from {t0:.4e} s")
         out = rises[(rises >= t0 + delay) & (rises < t1 + delay)]
         used = np.zeros(out.size, bool)
-        for s, w in inside:
+        for idx, (s, w) in enumerate(inside):
             near = np.abs(out - (s + delay)) <= whole / 2
             k = int(np.sum(near))
             used |= near
-            if s < t_stop <= s + w and w < whole:
+            if idx == len(inside) - 1 and t_stop <= s + w and w < whole:
                 n_cut += 1
                 n_cut_out += min(k, 1)
                 fails += max(k - 1, 0)

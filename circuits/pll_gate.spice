@@ -1,8 +1,8 @@
 * pll_gate: synchronised latch-based clock gate with asynchronous clear (jampll_core)
 *
 * Ports: vddd vss ck en gck rstn
-*   ck    rail-to-rail clock from pll_ring (up to ~1.9 GHz); one inverter, 3.2 fF (charge of one rising
-*         edge over vdd, tt, scratch deck; budget 5 fF)
+*   ck    rail-to-rail clock from pll_ring (up to ~1.9 GHz); one inverter, 0.75 + 1.8 um of gate at
+*         L = 0.15 um, about 3 fF (estimate from the widths; budget 5 fF)
 *   en    asynchronous gate enable (ref domain), active high
 *   gck   gated clock, ck AND (en synchronised), to pll_buf (input ~4 fF)
 *   rstn  active low, asynchronous: clears both synchroniser flops and the gate latch (gck held low)
@@ -21,7 +21,7 @@
 
 .subckt pll_gate vddd vss ck en gck rstn
 * ---- clock phases: ckb = NOT ck, ckd = ck buffered (ckd also gates the output, so latch and gate share one clock)
-XNA ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ with PA: ck load 3.2 fF at tt (budget 5 fF)
+XNA ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ with PA: ck load about 3 fF (budget 5 fF)
 XPA ckb ck vddd vddd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ p/n 2.4: equal rise and fall delay (duty)
 XNB ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the NAND and 10 clock gates (~9 fF)
 XPB ckd ckb vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ p/n 2

@@ -244,3 +244,22 @@ def test_stopped_input_garbled_fails():
         cm.stopped_input_failures(ck, [], [(5e-9, 6e-9, 7e-9)], 0, 1e-10)     # no ck pulse in it
     with pytest.raises(cm.ChainMeasureError):
         cm.stopped_input_failures(ck, [], [(0.5e-9, 1.2e-9, 3e-9)], 0, 0)     # no whole width
+
+
+def test_stopped_input_pulse_rising_just_after_the_stop_is_cut():
+    # en falls 2 % of a period before ck's 6th rise; ck still rises (the NAND's delay) and is cut to
+    # 5 % of a period: that last pulse may pass or not; a short pulse before it may not be lost
+    starts = 1e-9 + PER * np.arange(6)
+    widths = np.full(6, 0.45 * PER)
+    widths[5] = 0.05 * PER
+    ck = list(zip(starts, widths))
+    win = [(0.9e-9, 1e-9 + 4.98 * PER, 1e-9 + 7 * PER)]
+    d, whole = 150e-12, 0.9 * 0.45 * PER
+    assert cm.stopped_input_failures(ck, starts[:5] + d, win, d, whole) == (0, 6, 1, 0, 5)
+    assert cm.stopped_input_failures(ck, starts + d, win, d, whole) == (0, 6, 1, 1, 6)
+    # the same short pulse not last in the window (ck ran on after it): it must pass
+    ck2 = ck + [(1e-9 + 6 * PER, 0.45 * PER)]
+    win2 = [(0.9e-9, 1e-9 + 4.98 * PER, 1e-9 + 7.5 * PER)]
+    out2 = np.append(starts[:5], 1e-9 + 6 * PER) + d
+    assert cm.stopped_input_failures(ck2, out2, win2, d, whole)[0] == 1
+

@@ -1,0 +1,24 @@
+# gate: the enable sweep's phases drift open at the cold corners
+
+**What failed.** The gate bench ended with "the sweep's phases, measured on the run's own ck, leave a
+gap wider than planned" at ss_cold (largest gap 2.05 ps within -20 .. +50 ps of ck's fall, against 2 ps
+allowed, and 5.45 ps about its rise, against 5.5 ps; steps planned at 1.6 and 4 ps), and, with the steps
+cut to 1.2, 3.6 and 3.5 ps, at ss_cold again (8.59 ps about the rise) and at ff_cold (6.90 ps within
++50 .. +90 ps, against 5 ps; 7.20 ps about the rise) (`signoff sim signoff/jampll.toml gate --corner
+ss_cold` and `--corner ff_cold`, schematic, 2026-12-21). No figure was printed: a check that cannot show
+its coverage fails.
+
+**Cause.** The sweep places each burst against ck's edges in a pre-run with the gate closed; the sweep
+run's own ck drifts from the pre-run's by a few picoseconds over the run (different time steps), and not
+evenly, so planned steps came apart in places. Finer planned steps alone did not close the gaps.
+
+**Fix.** The steps stay finer (1.2 ps about ck's fall, 3.5 ps about its rise, 3.6 ps after it), and where
+the reached phases, read on the run's own ck, still leave a gap wider than allowed, a second run
+places bursts a third of the allowed gap apart across each such gap; the coverage is read again over
+both runs, and a gap that is still too wide fails the bench. Both runs' failures, start-up pulses and
+shortest pulses count.
+
+With that, ss_cold's first run left 8.59 ps about the rise, the second run added 4 bursts there, and the
+two together left 3.59 ps (`signoff sim signoff/jampll.toml gate --corner ss_cold`, schematic,
+2026-12-21); at ff_cold 7 bursts more brought 6.90 ps after the fall to 3.79 ps and 7.20 ps about the
+rise to 4.16 ps (`... gate --corner ff_cold`, the same day); tt, ss_hot and ff_hot needed no second run.
