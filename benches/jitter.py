@@ -1,0 +1,967 @@
+#!/usr/bin/env python3
+"""jampll jitter bench: integrated jitter at 1.2 GHz (N = 24), 10 kHz to 25 MHz, at one corner.
+
+The figure is an ESTIMATE FROM SIMULATED SENSITIVITIES AND DEVICE NOISE. ngspice has no periodic
+noise analysis and its devices are silent in transient, so no transient here carries random noise and
+no jitter of a noiseless run is given as random jitter. The estimate is built from four kinds of run:
+
+1. Sensitivity (impulse sensitivity function, ISF). The ring (pll_ring fed by pll_bias, band and vctrl
+   at its own 1.2 GHz point at this corner, found from the model's fitted curve and then by a short
+   transient search) runs one transient with KICKS_PER_NODE small charge kicks on each ring node and on
+   the ring's supply rail (trapezoid current pulses of KICK_WIDTH_S, far shorter than a stage delay),
+   each at another phase of the cycle, several cycles apart. The shift of ck's rising edges after
+   each kick, against an unkicked reference run with the same breakpoints, gives the phase shift per
+   charge h(theta) = dphi/dq (rad/C); Gamma(theta) = q_max h(theta). Kicks of +q and -q give h
+   (their odd part), and a run at +2q checks that the kicks stay linear.
+2. Device noise (.noise at the cycle's bias points). At NOISE_PHASES phases of the reference run's
+   cycle the ring nodes and the rail are held by voltage sources at their values; .noise gives each
+   device's current noise into each held node (a CCVS reads the source's current), device by device,
+   flicker and thermal apart. Each device's noise is weighted by the ISF of the node(s) it drives:
+       baseband (flicker and thermal near dc):  <sum_m s_m h_m(theta) sqrt(S_dm(f, theta))>^2
+       thermal folded from the harmonics:       <(sum_m s_m h_m sqrt(S_dm,white))^2>
+   S_phi,open(f) = (both) / (2 pi f)^2, where s_m = -1 for the rail end of a device whose drain and
+   source are both held (its noise leaves one node and enters the other). This covers the ring's own
+   devices and the starving current (band bank, V-to-I, starving mirror, and pll_bias feeding it), which
+   reach the frequency through the rail's sensitivity h_rail, i.e. the measured df/dI.
+3. The pump (pll_cp fed by pll_bias, N = 24) at vctrl of the lock point: its output current noise with
+   up and down both on (the detector's reset pulse, length from the model's detector fit) and both off,
+   averaged over the reference cycle (duty d: flicker d^2, white d); referred to the detector's input
+   through the loop's Icp and shaped by N G/(1+G).
+4. The filter (pll_lf): .noise of v(vco) with the pump's node left open (a noiseless 100 Mohm holds
+   its dc), R2's and R3's noise, through Kvco (measured here) and 1/(1+G).
+The reference path (100 ohm source and the detector's input), the detector, the divider and the
+output path are a stated estimate (kT/C edge noise of EDGE_GATES gate transitions, see edge_sigma_s);
+the reference's own phase noise (a crystal outside this IP) is EXCLUDED.
+The loop's gain G(f) is the sampled model's (model.loop.loop_gain, with its unity-gain frequency and
+phase margin from model.loop.open_loop) at the 1.2 GHz lock point, fitted by this bench in its own folder
+at this corner by model.fit.fit_corner(workdir, startup=False): the ring, pump, detector and filter, as
+the loop bench fits them, without the ring start-up decks, which the loop gain does not use. The output
+phase noise S_phi(f) (rad^2/Hz, one-sided; L(f) = S_phi/2) is integrated from 10 kHz to 25 MHz:
+sigma_t = sqrt(int S_phi df) / (2 pi f0).
+
+Assumptions, beyond those above: the supplies are noiseless; the deck's 100 ohm drivers of the band bits,
+en and byp (the controller's outputs) are left out; all offsets (10 kHz .. 25 MHz) are far below f0, so
+each device's noise at the offset is up-converted by the ISF's dc term (flicker and thermal alike) and its
+thermal noise near the harmonics by the rest of the ISF; a rail kick is read 2.5 cycles after it, by when
+the rail has settled (the bench prints the spread of the shift inside each reading window); the pump's
+noise between the reset pulses (both switches steered away) counts for the rest of the cycle.
+
+Prints rms_ps (the row's figure), each source's own ps and share_<source>_pct of the variance, the ISF
+figures, the starving current's S_I/I^2 and the run's wall time; writes spectra.txt (input of
+`jitter.py plot`, which draws docs/plots/phase_noise_by_source_<corner>.png).
+
+    jitter.py run                          under signoff (command bench `jitter`)
+    jitter.py plot RUN_DIR OUT.png "caption"
+Every simulation that fails and every figure that cannot be formed ends the run with exit 1.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+import pll  # noqa: E402  (netlist and env helpers of the loop bench)
+from model.fit import FitError, fit_corner, ngspice  # noqa: E402  (the model's fit and its ngspice runner)
+
+BenchError = pll.BenchError
+
+F0 = 1.2e9                    # output frequency of the row
+N_RATIO = 24
+F_REF = 50e6
+F_LO, F_HI = 1e4, 25e6        # integration band of the row
+BOLTZMANN = 1.380649e-23
+
+# the ring's nodes as pll_ring names them (three stages) and its starved supply rail
+RING_NODES = ("x0", "x1", "x2")
+RAIL = "vtop"
+SUPPLY_PORT = "vdda"
+
+KICKS_PER_NODE = 12           # kicks on each ring node and on the rail: 48 in one transient
+KICK_SPACING_CYCLES = 7       # whole cycles between kicks (plus a phase step), so each settles
+SETTLE_CYCLES = 2.5           # edges read from this long after a kick
+KICK_Q_C = 0.4e-15            # charge of one kick (about 2 % of a ring node's q_max)
+KICK_RISE_S = 2e-12           # trapezoid: 2 ps rise, 3 ps flat, 2 ps fall (area 5 ps x peak)
+KICK_FLAT_S = 3e-12
+STEPS_PER_CYCLE = 200         # trap, 200 steps a cycle for jitter
+LINEARITY_MAX_PCT = 20.0      # +2q against +q: largest departure of h as a share of max |h|
+
+NOISE_PHASES = 24             # bias points over the cycle for .noise
+NOISE_DEC = 10                # .noise points a decade, 10 kHz .. 100 MHz
+
+# stated edge-noise estimate (reference input, detector, divider, ck restorer, gate, buffer)
+EDGE_NODE_C = 3e-15           # a gate's output node
+EDGE_SLEW = 0.6 * 1.8 / 50e-12  # 20-80 % of the rail in 50 ps
+REF_INPUT_C = 5e-15           # the detector's ref input (two gates and wire) behind the 100 ohm source
+REF_SLEW = 0.6 * 1.8 / 60e-12   # the reference's 100 ps 0-100 % edge, 20-80 %
+EDGE_GATES_LOOP = 4 + 12 + 3  # detector path, divider (TSPC /2, two 2/3 cells, TFF), ck restorer
+EDGE_GATES_OUT = 2 + 4        # clock gate and buffer chain after the loop (1.2 GHz edges)
+
+GROUPS = ("ring", "starve", "bias", "pump", "filter", "edges")
+GROUP_TEXT = {
+    "ring": "ring stages and restorers (pll_ring), ISF-weighted",
+    "starve": "band bank, keep-alive, V-to-I and starving mirror (pll_ring)",
+    "bias": "pll_bias current into the ring",
+    "pump": "pump and its bias (pll_cp, pll_bias), in band",
+    "filter": "filter resistors R2, R3 (pll_lf)",
+    "edges": "reference input, detector, divider, output path (stated kT/C estimate)",
+}
+
+
+class JitterError(RuntimeError):
+    """An input that cannot give the asked figure."""
+
+
+# ============================================================== measurement code (tested)
+def integrate_rms_s(f, s_phi, f0=F0, f_lo=F_LO, f_hi=F_HI):
+    """rms jitter (s) of a one-sided phase-noise density s_phi (rad^2/Hz) on the grid f (Hz, rising),
+    integrated from f_lo to f_hi: sqrt(int S_phi df) / (2 pi f0) (= sqrt(2 int L df) / (2 pi f0)).
+    Between grid points S_phi is a power law (straight in log-log), so a 1/f^2 slope integrates exactly;
+    a zero segment integrates as zero. f_lo and f_hi must lie inside the grid."""
+    f, s = np.asarray(f, float), np.asarray(s_phi, float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise JitterError("integrate_rms_s needs two equal 1-d arrays of at least two points")
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise JitterError("phase-noise density has a negative or non-finite value")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise JitterError("frequency grid is not positive and rising")
+    if not (f[0] <= f_lo * (1 + 1e-9) and f_hi <= f[-1] * (1 + 1e-9) and f_lo < f_hi):
+        raise JitterError(f"integration band {f_lo:g} .. {f_hi:g} Hz lies outside the grid {f[0]:g} .. {f[-1]:g} Hz")
+    # cut the grid to the band (log-log interpolation at the ends)
+    ends = loglog_interp(np.array([f_lo, f_hi]), f, s)
+    inside = (f > f_lo) & (f < f_hi)
+    fg = np.r_[f_lo, f[inside], f_hi]
+    sg = np.r_[ends[0], s[inside], ends[1]]
+    total = 0.0
+    for (fa, fb), (sa, sb) in zip(zip(fg[:-1], fg[1:]), zip(sg[:-1], sg[1:])):
+        if sa <= 0 or sb <= 0:
+            total += 0.5 * (sa + sb) * (fb - fa)
+            continue
+        k = math.log(sb / sa) / math.log(fb / fa)
+        if abs(k + 1) < 1e-9:
+            total += sa * fa * math.log(fb / fa)
+        else:
+            total += sa * fa / (k + 1) * ((fb / fa) ** (k + 1) - 1)
+    return math.sqrt(total) / (2 * math.pi * f0)
+
+
+def loglog_interp(x, xp, fp):
+    """Interpolation straight in log-log (zeros kept as zeros by linear interpolation)."""
+    xp, fp = np.asarray(xp, float), np.asarray(fp, float)
+    x = np.asarray(x, float)
+    if np.all(fp > 0):
+        return np.exp(np.interp(np.log(x), np.log(xp), np.log(fp)))
+    return np.interp(x, xp, fp)
+
+
+def kick_phase_shifts(ref_edges, run_edges, kick_times, period, settle_cycles=SETTLE_CYCLES):
+    """Phase shift (rad) that each kick leaves on ck, from the rising edges of a kicked run against the
+    unkicked reference run (same edges, paired in order). An edge that comes earlier is a phase advance
+    (positive). Each kick's shift is the mean edge displacement over the window from settle_cycles after
+    it to just before the next kick, less that of the window before it. Returns (shifts, largest
+    spread of the displacement inside a window, in rad: a settling check)."""
+    ref_edges, run_edges = np.asarray(ref_edges, float), np.asarray(run_edges, float)
+    kick_times = np.asarray(kick_times, float)
+    if ref_edges.size < 4 or run_edges.size < 4:
+        raise JitterError("fewer than four ck edges in a kick run")
+    if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
+        raise JitterError("kick times missing or not rising")
+    if ref_edges.size != run_edges.size:
+        raise JitterError(f"the kicked run has {run_edges.size} ck edges, the reference {ref_edges.size}")
+    shift = run_edges - ref_edges
+    if np.any(np.abs(shift) > period / 4):
+        raise JitterError("a kicked edge lies more than a quarter period from its reference edge")
+
+    def window(t0, t1):
+        sel = (ref_edges > t0) & (ref_edges < t1)
+        if not np.any(sel):
+            raise JitterError(f"no ck edge between {t0:.4e} and {t1:.4e} s to read a kick's shift")
+        return shift[sel]
+
+    before = window(kick_times[0] - 4 * period, kick_times[0] - 0.3 * period)
+    levels = [before.mean()]
+    spread = float(np.ptp(before))
+    ends = list(kick_times[1:]) + [ref_edges[-1] + 0.5 * period]
+    for t, t_next in zip(kick_times, ends):
+        w = window(t + settle_cycles * period, t_next - 0.3 * period)
+        levels.append(w.mean())
+        spread = max(spread, float(np.ptp(w)))
+    dt = np.diff(np.array(levels))
+    return -2 * math.pi * dt / period, 2 * math.pi * spread / period
+
+
+def kick_phases(ref_edges, kick_times):
+    """Phase (rad, 0 .. 2 pi) of each kick in the reference run's cycle, from the ck rising edge before
+    it and the one after."""
+    ref_edges = np.asarray(ref_edges, float)
+    out = []
+    for t in np.asarray(kick_times, float):
+        k = np.searchsorted(ref_edges, t) - 1
+        if k < 0 or k + 1 >= ref_edges.size:
+            raise JitterError(f"kick at {t:.4e} s lies outside the reference run's ck edges")
+        out.append(2 * math.pi * (t - ref_edges[k]) / (ref_edges[k + 1] - ref_edges[k]))
+    return np.array(out)
+
+
+def run_sensitivity(ref_edges, run_edges, kick_times, signs, charge, period):
+    """One kicked run's sensitivity: (phase of each kick in THIS run's own cycle (rad), h = dphi/dq
+    (rad/C), settling spread). Each kick's phase is read from the run's own edges, since the run's
+    earlier kicks have moved its phase against the reference run's."""
+    signs = np.asarray(signs, float)
+    if charge == 0 or signs.shape != np.asarray(kick_times).shape or np.any(np.abs(signs) != 1):
+        raise JitterError("kick signs must be +-1, one a kick, and the charge non-zero")
+    dphi, spread = kick_phase_shifts(ref_edges, run_edges, kick_times, period)
+    return kick_phases(run_edges, kick_times), dphi / (signs * charge), spread
+
+
+def node_isf(theta_ref, plus, minus, double):
+    """A node's h at the reference phases theta_ref from its runs at +q, -q and +2q, each (theta, h) at
+    its own phases: h is the mean of the +q and -q runs (their odd part: even terms cancel);
+    also the largest departure of +2q from +q as a share of max |h| (linearity, %)."""
+    hp = periodic_interp(theta_ref, *plus)
+    hm = periodic_interp(theta_ref, *minus)
+    h2 = periodic_interp(theta_ref, *double)
+    h = 0.5 * (hp + hm)
+    peak = np.max(np.abs(h))
+    if not peak > 0:
+        raise JitterError("the kicks moved no edge")
+    return h, 100 * float(np.max(np.abs(h2 - hp))) / peak
+
+
+def periodic_interp(theta, theta_p, values):
+    """Linear interpolation of a function of phase (period 2 pi) known at theta_p (any order)."""
+    theta_p, values = np.asarray(theta_p, float) % (2 * math.pi), np.asarray(values, float)
+    order = np.argsort(theta_p)
+    tp, vp = theta_p[order], values[order]
+    tp = np.r_[tp[-1] - 2 * math.pi, tp, tp[0] + 2 * math.pi]
+    vp = np.r_[vp[-1], vp, vp[0]]
+    return np.interp(np.asarray(theta, float) % (2 * math.pi), tp, vp)
+
+
+def gamma_stats(theta_p, gamma, points=720):
+    """(rms, dc) of a periodic ISF known at theta_p, over a uniform grid of its interpolant."""
+    grid = np.linspace(0, 2 * math.pi, points, endpoint=False)
+    g = periodic_interp(grid, theta_p, gamma)
+    return float(np.sqrt(np.mean(g ** 2))), float(np.mean(g))
+
+
+def device_phase_psd(f, h, s_total, s_flicker, sign):
+    """One device's open-loop phase noise (rad^2/Hz) from its cyclostationary noise.
+
+    h[m]: sensitivity (rad/C) of held node m at each of J bias-point phases (uniform over the cycle);
+    s_total[m], s_flicker[m]: its current noise density into node m (A^2/Hz), arrays J x F;
+    sign[m]: +1 or -1 (opposite for the two ends of a device whose drain and source are both held).
+        flicker: (mean over the cycle of sum_m sign h sqrt(S_fl))^2   (slow noise, up-converted by dc)
+        white:   mean over the cycle of (sum_m sign h sqrt(S_white))^2 (dc and every harmonic)
+    S_phi = (flicker + white) / (2 pi f)^2."""
+    f = np.asarray(f, float)
+    if not h:
+        raise JitterError("a device with no held node")
+    amp_fl = 0.0
+    amp_w = 0.0
+    for m in h:
+        hm = np.asarray(h[m], float)[:, None]
+        st, sf = np.asarray(s_total[m], float), np.asarray(s_flicker[m], float)
+        if st.shape != sf.shape or st.shape != (hm.shape[0], f.size):
+            raise JitterError(f"noise arrays of node {m} do not match the phases and frequencies")
+        sw = np.clip(st - sf, 0, None)
+        amp_fl = amp_fl + sign[m] * hm * np.sqrt(np.clip(sf, 0, None))
+        amp_w = amp_w + sign[m] * hm * np.sqrt(sw)
+    flicker = np.mean(amp_fl, axis=0) ** 2
+    white = np.mean(amp_w ** 2, axis=0)
+    return (flicker + white) / (2 * math.pi * f) ** 2
+
+
+def shaped(s_open, gain, kind):
+    """Output phase noise from an open-loop density: kind 'vco' (the ring's own, its bias, the filter:
+    |1/(1+G)|^2) or 'ref' (referred to the detector's input and multiplied by N already outside:
+    |G/(1+G)|^2)."""
+    gain = np.asarray(gain, complex)
+    s_open = np.asarray(s_open, float)
+    if gain.shape != s_open.shape:
+        raise JitterError("loop gain and density on different grids")
+    if kind == "vco":
+        return s_open * np.abs(1 / (1 + gain)) ** 2
+    if kind == "ref":
+        return s_open * np.abs(gain / (1 + gain)) ** 2
+    raise JitterError(f"unknown shaping {kind!r}")
+
+
+def white_edge_psd(sigma_s, f_edges):
+    """One-sided phase-noise density (rad^2/Hz, flat from 0 to f_edges/2) of white edge jitter sigma_s
+    on a clock of f_edges: S = (2 pi f_edges sigma)^2 / (f_edges / 2)."""
+    if sigma_s < 0 or f_edges <= 0:
+        raise JitterError("edge jitter and frequency must be positive")
+    return (2 * math.pi * f_edges * sigma_s) ** 2 / (f_edges / 2)
+
+
+def edge_sigma_s(temp_c, gates, node_c=EDGE_NODE_C, slew=EDGE_SLEW):
+    """Stated estimate of a chain's white edge jitter: each gate's output carries kT/C of noise from its
+    pull-up and pull-down (2 kT/C), read through its slew: sigma = sqrt(gates * 2 kT/C) / slew."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return math.sqrt(gates * 2 * kt / node_c) / slew
+
+
+def pump_average(s_total, s_flicker, duty, on):
+    """Time-averaged pump noise (A^2/Hz) from a state that lasts a share `duty` of the reference cycle
+    (on: up and down both on) or the rest (off). Slow (flicker) noise gated by a duty d keeps d^2 of its
+    density at baseband, white noise keeps d."""
+    if not 0 < duty < 1:
+        raise JitterError(f"pump duty {duty} is not between 0 and 1")
+    s_total, s_flicker = np.asarray(s_total, float), np.asarray(s_flicker, float)
+    if on:
+        return duty ** 2 * s_flicker + duty * np.clip(s_total - s_flicker, 0, None)
+    return (1 - duty) * s_total
+
+
+def shares_pct(group_rms_s):
+    """Each source's share (%) of the total variance; the total rms."""
+    if not group_rms_s:
+        raise JitterError("no source")
+    var = {k: v ** 2 for k, v in group_rms_s.items()}
+    total = sum(var.values())
+    if not total > 0:
+        raise JitterError("every source integrates to zero")
+    return {k: 100 * v / total for k, v in var.items()}, math.sqrt(total)
+
+
+def dominant(group_rms_s):
+    """The source with the largest rms (the first such name on a tie)."""
+    if not group_rms_s:
+        raise JitterError("no source")
+    return max(group_rms_s, key=lambda k: group_rms_s[k])
+
+
+# ---------------------------------------------------------------- noise raw files
+MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def noise_contributions(vectors):
+    """{device: (total density^2, flicker density^2)} (output units^2/Hz) from an ngspice noise1 plot's
+    vectors (read_raw of its raw file): 'onoise.DEV' and 'onoise.DEV.1overf' (MOS), 'onoise_DEV' and
+    'onoise_DEV_1overf' (resistors). Fails on a plot with no frequency or no device."""
+    if "frequency" not in vectors:
+        raise JitterError("noise file has no frequency vector")
+    if "onoise_spectrum" not in vectors:
+        raise JitterError("noise file has no onoise_spectrum (not a noise1 plot)")
+    total, flick = {}, {}
+    for name, v in vectors.items():
+        if name.startswith("onoise."):
+            rest = name[len("onoise."):]
+            head, _, tail = rest.rpartition(".")
+            if tail in MOS_PARTS and head:
+                if tail == "1overf":
+                    flick[head] = np.asarray(v) ** 2
+            else:
+                total[rest] = np.asarray(v) ** 2
+        elif name.startswith("onoise_") and name != "onoise_spectrum":
+            rest = name[len("onoise_"):]
+            if rest.endswith("_1overf"):
+                flick[rest[: -len("_1overf")]] = np.asarray(v) ** 2
+            elif not rest.endswith("_thermal"):
+                total[rest] = np.asarray(v) ** 2
+    if not total:
+        raise JitterError("noise file names no device contribution")
+    f = np.asarray(vectors["frequency"], float)
+    out = {}
+    for dev, s in total.items():
+        if s.shape != f.shape:
+            raise JitterError(f"noise of {dev} has another length than the frequency vector")
+        out[dev] = (s, flick.get(dev, np.zeros_like(s)))
+    return f, out
+
+
+def device_instance(dev):
+    """(top instance, instance inside it) of an ngspice device path, e.g. 'm.xr.xp0.msky130_...' ->
+    ('xr', 'xp0'); 'r.xlf.xr2.x0.r...' or 'xlf.xr2...' -> ('xlf', 'xr2'); a top-level device -> (name, '')."""
+    parts = dev.lower().split(".")
+    if len(parts) >= 2 and len(parts[0]) == 1 and parts[1].startswith("x"):
+        parts = parts[1:]
+    if len(parts) >= 2:
+        return parts[0], parts[1]
+    return parts[0], ""
+
+
+def subckt_devices(text):
+    """{instance: [nodes]} of the elements of one subcircuit's text (nodes up to the model name)."""
+    out = {}
+    lines, cur = [], ""
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+"):
+            cur += " " + line[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = line
+    if cur:
+        lines.append(cur)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        name = words[0].lower()
+        nodes = []
+        for w in words[1:]:
+            if "=" in w or w.lower().startswith("sky130_"):
+                break
+            nodes.append(w.lower())
+        out[name] = nodes
+    return out
+
+
+def subckt_models(text):
+    """{instance: model name} of the kit devices of one subcircuit's text."""
+    out = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            continue
+        for w in words[1:]:
+            if w.lower().startswith("sky130_"):
+                out[words[0].lower()] = w.lower()
+                break
+    return out
+
+
+def rail_feeders(subckts, top="pll_ring", rail=RAIL):
+    """Kit MOS devices inside `top` (and the subcircuits it instantiates) whose drain or source is the
+    rail and that are not ring-stage devices: the starving current's sources. Returns [(path below the
+    top instance, model)], e.g. ('xmst0', 'sky130_fd_pr__pfet_01v8_lvt') or ('xbank.xmka', ...)."""
+    if top not in subckts:
+        raise JitterError(f"no subcircuit {top}")
+    ring_devs = subckt_devices(subckts[top])
+    out = []
+
+    def walk(name, mapping, prefix, depth):
+        if depth > 4:
+            raise JitterError("subcircuits nested too deep")
+        text = subckts[name]
+        ports = text.splitlines()[0].split()[2:]
+        devices, models = subckt_devices(text), subckt_models(text)
+        for inst, nodes in devices.items():
+            mapped = [mapping.get(n, f"{prefix}{n}") for n in nodes]
+            if inst in models and "fet" in models[inst] and len(mapped) >= 4:
+                if rail in (mapped[0], mapped[2]):
+                    if depth > 0 or classify(f"m.xr.{inst}.m", ring_devs) == "starve":
+                        out.append((prefix + inst, models[inst]))
+            elif inst.startswith("x") and nodes and nodes[-1] in subckts:
+                sub = subckts[nodes[-1]]
+                sub_ports = sub.splitlines()[0].split()[2:]
+                walk(nodes[-1], dict(zip(sub_ports, mapped[:-1])), prefix + inst + ".", depth + 1)
+        return ports
+
+    walk(top, {}, "", 0)
+    return out
+
+
+def classify(dev, ring_devices, ring_nodes=RING_NODES):
+    """Noise group of a device of the ring-and-bias decks: 'bench' (a top-level element of the deck: the
+    100 ohm outputs of the controller's levels, not part of the IP), 'bias' (inside pll_bias), 'ring' (a ring
+    stage, its series switch, a restorer: any terminal on a ring node or a source/drain node shared
+    with such a device, other than the rail and the supplies), 'starve' (the rest of pll_ring)."""
+    top, inst = device_instance(dev)
+    if top == "xbias":
+        return "bias"
+    if not inst and not dev.lower().startswith("x"):
+        return "bench"
+    if top != "xr":
+        raise JitterError(f"device {dev} belongs to neither the ring nor its bias")
+    if inst not in ring_devices:
+        raise JitterError(f"device {dev}: instance {inst} is not in pll_ring")
+    touching = {n for n in ring_nodes}
+    stage = {name for name, nodes in ring_devices.items() if set(nodes[:3]) & touching}
+    shared = set()
+    common = {RAIL, SUPPLY_PORT, "vss", "0"}
+    for name in stage:
+        nodes = ring_devices[name]
+        if len(nodes) >= 3:
+            shared |= {nodes[0], nodes[2]} - common - touching
+    ring = stage | {name for name, nodes in ring_devices.items()
+                    if len(nodes) >= 3 and ({nodes[0], nodes[2]} & shared)}
+    return "ring" if inst in ring else "starve"
+
+
+def regroup(group, held):
+    """A pll_ring device put in 'starve' by the netlist whose noise reaches the ring nodes and not the rail
+    (a restorer hung on a ring node) is a ring device."""
+    if group == "starve" and RAIL not in held:
+        return "ring"
+    return group
+
+
+def held_signs(dev, ring_devices, held):
+    """+1 for each held node of a device; for a MOS whose drain and source are both held nodes, the
+    rail end (or the source end) gets -1: its channel noise leaves one and enters the other."""
+    top, inst = device_instance(dev)
+    signs = {m: 1.0 for m in held}
+    nodes = ring_devices.get(inst, []) if top == "xr" else []
+    if len(nodes) >= 4:
+        d, s = nodes[0], nodes[2]
+        if d in held and s in held and d != s:
+            signs[s] = -1.0
+    return signs
+
+
+# ============================================================== simulation
+def ring_probe(cells_text, nodes):
+    """pll_ring's subcircuit copied as pll_ring_probe with the given inner nodes added as ports (so that
+    a deck can kick them and hold them); fails when a node is not in the ring."""
+    ring = pll.subckts(cells_text).get("pll_ring")
+    if ring is None:
+        raise BenchError("the cells' netlist has no pll_ring")
+    lines = ring.splitlines()
+    body = "\n".join(lines[1:])
+    for node in nodes:
+        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", body, re.I):
+            raise BenchError(f"pll_ring has no node {node}: the bench's RING_NODES / RAIL must name its ring nodes")
+    head = lines[0].split()
+    if head[0].lower() != ".subckt":
+        raise BenchError("pll_ring's text does not start with .subckt")
+    k = 1
+    while k < len(lines) and lines[k].startswith("+"):
+        k += 1
+    header = " ".join([lines[0]] + [ln[1:] for ln in lines[1:k]]).split()
+    header[1] = "pll_ring_probe"
+    out = [" ".join(header + list(nodes))] + lines[k:-1] + [".ends pll_ring_probe"]
+    return "\n".join(out) + "\n"
+
+
+def write_cells(workdir):
+    """cells.spice of this bench: every cell, plus pll_ring_probe. Returns its path and the ring's devices."""
+    text = pll.netlist([])
+    probe = ring_probe(text, RING_NODES + (RAIL,))
+    path = workdir / "cells.spice"
+    path.write_text(text + probe)
+    return path, subckt_devices(pll.subckts(text)["pll_ring"])
+
+
+def ring_lines(cells, vdd, band, vctrl, en_step):
+    """pll_ring (probe copy) fed by pll_bias as in the ring deck: band bits and en through 100 ohm,
+    vctrl from a source (the filter's R3/C3 is a low impedance here), ck, ph1, ph2 loaded."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    en = f"pulse(0 {vdd} 0.2n 60p 60p 1 2)" if en_step else f"{vdd}"
+    return [
+        f".include {pll.env('SIGNOFF_HEADER')}",
+        f".include {cells}",
+        f"vdda vdda 0 {vdd}",
+        "* pll_bias from its own source; its ib_ring output feeds the ring",
+        f"vddb vddb 0 {vdd}",
+        "xbias vddb 0 vddb vddb ib vddb vddb pll_bias",
+        *[f"vb{i} b{i}s 0 {vdd * bit}\nrb{i} b{i}s b{i} 100" for i, bit in enumerate(bits)],
+        "vbyp byps 0 0\nrbyp byps byp 100",
+        f"ven ens 0 {en}\nren ens en 100",
+        f"vvc vctrl 0 dc {vctrl:.6f} ac 1",
+        "xr vdda 0 en vctrl b0 b1 b2 ib ck ph1 ph2 byp " + " ".join(RING_NODES + (RAIL,)) + " pll_ring_probe",
+        "cck ck 0 15f\ncph1 ph1 0 5f\ncph2 ph2 0 5f",
+        ".options method=trap",
+    ]
+
+
+def ring_frequency(workdir, cells, vdd, band, vctrl, tag):
+    """ck's frequency (Hz) at this band and vctrl: a 40 ns transient, mean period over 12 .. 40 ns."""
+    period = 1 / F0
+    tmax = period / 50
+    lines = [f"* ring frequency at band {band}, vctrl {vctrl:.5f} V"] + ring_lines(cells, vdd, band, vctrl, True) + [
+        ".control", "save v(ck)", f"tran {tmax:.4e} 40n 0 {tmax:.4e}", f"write f_{tag}.raw", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", f"f_{tag}", workdir, minutes=10)
+    wave = measure.read_raw(workdir / f"f_{tag}.raw")
+    edges = measure.rising_edges(wave["time"], wave["v(ck)"], vdd / 2)
+    edges = edges[edges > 12e-9]
+    if edges.size < 10:
+        raise BenchError(f"the ring gave {edges.size} ck edges after 12 ns at band {band}, vctrl {vctrl:.4f} V")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def lock_point(workdir, cells, vdd, params):
+    """Band (nearest the window's middle, from the model's fitted ring curve) and vctrl at which the ring
+    gives F0 here, by secant steps on short transients; and Kvco there (Hz/V) from +-20 mV."""
+    points = [(b, v, f / 1e9) for b, (vs, fs) in params.ring.items() for v, f in zip(vs, fs)]
+    band, v, slope = measure.pick_band(points, F0 / 1e9, 0.45, vdd - 0.45)
+    kv = slope * 1e9
+    f = None
+    for k in range(4):
+        f = ring_frequency(workdir, cells, vdd, band, v, f"s{k}")
+        print(f"lock search: band {band} vctrl {v:.5f} V -> {f / 1e9:.5f} GHz")
+        if abs(f / F0 - 1) < 5e-4:
+            break
+        v += (F0 - f) / kv
+        if not 0.3 < v < vdd - 0.3:
+            raise BenchError(f"the lock search left the control window (vctrl {v:.3f} V)")
+    else:
+        raise BenchError(f"the lock search did not reach {F0 / 1e9} GHz within 0.05 % (last {f / 1e9:.5f} GHz)")
+    f_lo = ring_frequency(workdir, cells, vdd, band, v - 0.02, "klo")
+    f_hi = ring_frequency(workdir, cells, vdd, band, v + 0.02, "khi")
+    return band, v, f, (f_hi - f_lo) / 0.04
+
+
+def kick_schedule(period, t_first):
+    """Kick centres, their nodes and signs: kick i on node i mod 4 (x0, x1, x2, rail), spaced
+    KICK_SPACING_CYCLES + 1/(4 K) cycles, so each node's kicks step 1/K of a cycle through the phase;
+    the sign alternates every round of four kicks, so that the run's phase does not drift far."""
+    nodes = RING_NODES + (RAIL,)
+    total = KICKS_PER_NODE * len(nodes)
+    step = (KICK_SPACING_CYCLES + 1 / total) * period
+    times = t_first + step * np.arange(total)
+    signs = np.array([1.0 if (i // len(nodes)) % 2 == 0 else -1.0 for i in range(total)])
+    return times, [nodes[i % len(nodes)] for i in range(total)], signs
+
+
+def kick_pwl(times, signs):
+    """PWL of a trapezoid of height sign (+-1) at each kick centre (2 ps rise, 3 ps flat, 2 ps fall)."""
+    half = KICK_FLAT_S / 2
+    pts = ["0 0"]
+    for t, sign in zip(times, signs):
+        for dt, v in ((-half - KICK_RISE_S, 0), (-half, sign), (half, sign), (half + KICK_RISE_S, 0)):
+            pts.append(f"{t + dt:.6e} {v:g}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def isf_runs(workdir, cells, vdd, band, vctrl, period):
+    """The kick transients: reference (kick gain 0), +q, -q, +2q, in one ngspice run."""
+    t_first = 15e-9
+    times, nodes, signs = kick_schedule(period, t_first)
+    t_stop = times[-1] + (KICK_SPACING_CYCLES + 1) * period
+    tmax = period / STEPS_PER_CYCLE
+    gain = KICK_Q_C / (KICK_FLAT_S + KICK_RISE_S)   # A per V of the unit trapezoid
+    lines = [f"* ISF kicks at band {band}, vctrl {vctrl:.5f} V"] + ring_lines(cells, vdd, band, vctrl, True)
+    for node in RING_NODES + (RAIL,):
+        sel = [k for k, n in enumerate(nodes) if n == node]
+        lines.append(f"vkw_{node} kw_{node} 0 {kick_pwl(times[sel], signs[sel])}")
+        lines.append(f"gk_{node} 0 {node} kw_{node} 0 0")
+    lines += [".control", "save v(ck) " + " ".join(f"v({n})" for n in RING_NODES + (RAIL,))]
+    for tag, scale in (("ref", 0.0), ("p", 1.0), ("m", -1.0), ("p2", 2.0)):
+        for node in RING_NODES + (RAIL,):
+            lines.append(f"alter @gk_{node}[gain] = {scale * gain:.6e}")
+        lines += [f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}", f"write isf_{tag}.raw", "destroy all"]
+    lines += [".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", "isf", workdir, minutes=30)
+    waves = {tag: measure.read_raw(workdir / f"isf_{tag}.raw") for tag in ("ref", "p", "m", "p2")}
+    return times, nodes, signs, waves
+
+
+def noise_runs(workdir, cells, vdd, band, vctrl, bias_points, starvers):
+    """.noise at each bias point with the ring nodes and rail held: for each held node, the current
+    noise into it (a CCVS reads the holding source); an AC point reads each ring node's capacitance."""
+    held = RING_NODES + (RAIL,)
+    lines = [f"* .noise at the cycle's bias points, band {band}, vctrl {vctrl:.5f} V"]
+    lines += ring_lines(cells, vdd, band, vctrl, False)
+    for m in held:
+        lines.append(f"vh_{m} {m} 0 dc {bias_points[0][m]:.6f} ac 0")
+        lines.append(f"hh_{m} o_{m} 0 vh_{m} 1")
+    lines += [".control", "op"]
+    for inst, model in starvers:
+        lines.append(f"print @m.xr.{inst}.m{model}[id]")
+    for j, point in enumerate(bias_points):
+        for m in held:
+            lines.append(f"alter vh_{m} dc = {point[m]:.6f}")
+        for m in held:
+            lines += [f"noise v(o_{m}) vvc dec {NOISE_DEC} 1e4 1e8 1", "setplot previous",
+                      f"write n_{j}_{m}.raw", "destroy all"]
+        for m in RING_NODES:
+            lines += [f"alter @vh_{m}[acmag] = 1", "ac lin 1 1e9 1e9",
+                      f"let cn = abs(imag(i(vh_{m})))/(2*pi*1e9)", f"echo cnode {j} {m} $&cn",
+                      f"alter @vh_{m}[acmag] = 0", "destroy all"]
+    lines += [".endc", ".end"]
+    log = ngspice("\n".join(lines) + "\n", "noise", workdir, minutes=30)
+    ids = [float(x) for x in re.findall(r"\[id\]\s*=\s*(\S+)", log)]
+    if len(ids) != len(starvers):
+        raise BenchError(f"the noise deck printed {len(ids)} starver currents, not {len(starvers)}")
+    caps = {}
+    for j, m, c in re.findall(r"^cnode (\d+) (\S+) (\S+)", log, re.M):
+        caps.setdefault(m, []).append(float(c))
+    if sorted(caps) != sorted(RING_NODES) or any(len(v) != len(bias_points) for v in caps.values()):
+        raise BenchError("the noise deck printed a node capacitance for some bias points only")
+    data = {}
+    f = None
+    for j in range(len(bias_points)):
+        for m in held:
+            fj, contrib = noise_contributions(measure.read_raw(workdir / f"n_{j}_{m}.raw"))
+            if f is None:
+                f = fj
+            elif fj.shape != f.shape or not np.allclose(fj, f):
+                raise BenchError("noise runs on different frequency grids")
+            for dev, (st, sf) in contrib.items():
+                data.setdefault(dev, {}).setdefault(m, [None] * len(bias_points))[j] = (st, sf)
+    return f, data, sum(abs(x) for x in ids), {m: float(np.mean(v)) for m, v in caps.items()}
+
+
+def pump_noise(workdir, cells, vdd, vctrl):
+    """Output current noise density (A^2/Hz) of pll_cp (fed by pll_bias, N = 24) into vctrl held at the
+    lock point, with up and down both on and both off: {state: (f, {device: (total, flicker)})}."""
+    lines = [f"* pump output current noise at vctrl {vctrl:.5f} V, N = 24",
+             f".include {pll.env('SIGNOFF_HEADER')}", f".include {cells}",
+             f"vddp vdda 0 {vdd}",
+             "* pll_bias: ib_cp feeds the pump; ib_ring, ib_div and ib_pfd sink from the supply",
+             "xbias vdda 0 vdda ib_cp vdda vdda vdda pll_bias",
+             "* up, dn and their complements, p1 p0 = 10 (N = 24), hold and preset low, through 100 ohm",
+             "vup ups 0 0\nrup ups up 100", f"vupb upbs 0 {vdd}\nrupb upbs upb 100",
+             "vdn dns 0 0\nrdn dns dn 100", f"vdnb dnbs 0 {vdd}\nrdnb dnbs dnb 100",
+             "vp0 p0 0 0", f"vp1 p1 0 {vdd}", "vhold hold 0 0", "vpre pre 0 0",
+             "xcp vdda 0 up upb dn dnb hold pre p0 p1 ib_cp vc vlo vhi pll_cp",
+             "cvlo vlo 0 5f\ncvhi vhi 0 5f",
+             f"vh vc 0 dc {vctrl:.6f} ac 1", "hh ocp 0 vh 1",
+             ".control"]
+    for tag, on in (("on", True), ("off", False)):
+        a, b = (vdd, 0) if on else (0, vdd)
+        lines += [f"alter vup dc = {a}", f"alter vupb dc = {b}", f"alter vdn dc = {a}", f"alter vdnb dc = {b}",
+                  f"noise v(ocp) vh dec {NOISE_DEC} 1e4 1e8 1", "setplot previous", f"write cp_{tag}.raw",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", "pump_noise", workdir, minutes=10)
+    return {tag: noise_contributions(measure.read_raw(workdir / f"cp_{tag}.raw")) for tag in ("on", "off")}
+
+
+def filter_noise(workdir, cells, vctrl):
+    """Voltage noise density (V^2/Hz) at the ring's control node from pll_lf's resistors, with the
+    pump's node held only by a noiseless 100 Mohm (the idle pump is a high impedance)."""
+    lines = [f"* filter noise at v(vco), vctrl {vctrl:.5f} V",
+             f".include {pll.env('SIGNOFF_HEADER')}", f".include {cells}",
+             "xlf cp vco 0 pll_lf",
+             "rdc cp vs 100meg noisy=0",
+             f"vs vs 0 dc {vctrl:.6f} ac 1",
+             ".control", f"noise v(vco) vs dec {NOISE_DEC} 1e4 1e8 1", "setplot previous", "write lf.raw",
+             ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", "filter_noise", workdir, minutes=10)
+    return noise_contributions(measure.read_raw(workdir / "lf.raw"))
+
+
+def bias_points_from(wave, t_before, period, phases, vdd):
+    """Node values of the reference run at the given phases of the cycle that starts at the last ck
+    rising edge before t_before; and that edge."""
+    t = wave["time"]
+    edges = measure.rising_edges(t, wave["v(ck)"], vdd / 2)
+    edges = edges[edges < t_before - period]
+    if edges.size < 2:
+        raise BenchError("no whole cycle in the reference run before the first kick")
+    t0 = edges[-1]
+    points = []
+    for th in phases:
+        tt = t0 + th / (2 * math.pi) * period
+        points.append({m: float(np.interp(tt, t, wave[f"v({m})"])) for m in RING_NODES + (RAIL,)})
+    return points, t0
+
+
+def run():
+    start = time.time()
+    workdir = Path(pll.env("SIGNOFF_DIR"))
+    vdd = float(pll.env("SIGNOFF_VDD"))
+    temp = float(pll.env("SIGNOFF_TEMP"))
+    corner = pll.env("SIGNOFF_CORNER")
+    workdir.mkdir(parents=True, exist_ok=True)
+    import model.loop
+
+    print("note: jitter is an ESTIMATE from simulated sensitivities (ISF from charge kicks) and device noise "
+          "(.noise at the cycle's bias points), shaped by the fitted model's loop gain; no transient carries noise")
+    # the loop's parts through the model's own fit (ring, pump, detector, filter); the start-up decks are
+    # left out, as in the loop bench: loop_gain reads the settled ring only
+    params = fit_corner(workdir / "model", log=lambda *a, **k: print(*a, file=sys.stderr), startup=False)
+    print(f"model_fit_wall_s = {time.time() - start:.0f}")
+    cells, ring_devs = write_cells(workdir)
+
+    band, vctrl, f_lock, kvco = lock_point(workdir / "lock", cells, vdd, params)
+    period = 1 / f_lock
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.5f}")
+    print(f"f_lock_ghz = {f_lock / 1e9:.5f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+
+    # ---- 1. the ISF
+    times, knodes, signs, waves = isf_runs(workdir / "isf", cells, vdd, band, vctrl, period)
+    edges = {tag: measure.rising_edges(w["time"], w["v(ck)"], vdd / 2) for tag, w in waves.items()}
+    ref = edges["ref"]
+    period = float(np.mean(np.diff(ref[ref > 10e-9])))
+    per_run, spreads = {}, {}
+    for tag, scale in (("p", 1.0), ("m", -1.0), ("p2", 2.0)):
+        theta_r, h_r, spreads[tag] = run_sensitivity(ref, edges[tag], times, signs, scale * KICK_Q_C, period)
+        per_run[tag] = (theta_r, h_r)
+    theta_k = kick_phases(ref, times)
+    h, theta_of = {}, {}
+    nonlin = 0.0
+    for node in RING_NODES + (RAIL,):
+        sel = np.array([n == node for n in knodes])
+        theta_of[node] = theta_k[sel]
+        runs = [(per_run[tag][0][sel], per_run[tag][1][sel]) for tag in ("p", "m", "p2")]
+        h[node], nl = node_isf(theta_of[node], *runs)
+        nonlin = max(nonlin, nl)
+    print(f"isf_kicks = {len(times)}")
+    print(f"isf_nonlinearity_pct = {nonlin:.2f}")
+    print(f"isf_settle_spread_mrad = {1e3 * max(spreads.values()):.3f}")
+    if nonlin > LINEARITY_MAX_PCT:
+        raise BenchError(f"the kicks are not linear: +2q departs {nonlin:.1f} % from +q (limit {LINEARITY_MAX_PCT} %)")
+
+    # ---- 2. device noise at the cycle's bias points
+    phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    points, _ = bias_points_from(waves["ref"], times[0], period, phases, vdd)
+    starvers = rail_feeders(pll.subckts(pll.netlist([])))
+    if not starvers:
+        raise BenchError(f"no device of pll_ring feeds its rail {RAIL}")
+    f, ndata, i_starve, caps = noise_runs(workdir / "noise", cells, vdd, band, vctrl, points, starvers)
+    swing = {m: float(np.ptp(waves["ref"][f"v({m})"][waves["ref"]["time"] > times[0] - 4 * period]))
+             for m in RING_NODES}
+    for m in RING_NODES:
+        qmax = caps[m] * swing[m]
+        g_rms, g_dc = gamma_stats(theta_of[m], h[m] * qmax)
+        print(f"gamma_rms_{m} = {g_rms:.4f}")
+        print(f"gamma_dc_{m} = {g_dc:.4f}")
+        print(f"qmax_{m}_fc = {qmax * 1e15:.2f}")
+    h_rail_rms, h_rail_dc = gamma_stats(theta_of[RAIL], h[RAIL])
+    print(f"rail_df_di_mhz_per_ua = {h_rail_dc / (2 * math.pi) / 1e12:.4f}")
+    print(f"rail_h_ripple_pct = {100 * math.sqrt(max(h_rail_rms ** 2 - h_rail_dc ** 2, 0)) / abs(h_rail_dc):.2f}")
+    h_at = {m: periodic_interp(phases, theta_of[m], h[m]) for m in h}
+    open_ring = {g: np.zeros_like(f) for g in ("ring", "starve", "bias")}
+    per_device = {}
+    s_i_starve = np.zeros_like(f)
+    for dev, per_node in ndata.items():
+        group = classify(dev, ring_devs)
+        if group == "bench":
+            continue   # the controller's 100 ohm outputs on the band bits, en and byp: not the IP's noise
+        nodes_used = {}
+        for m, rows in per_node.items():
+            if any(r is None for r in rows):
+                raise BenchError(f"device {dev}: noise into {m} missing at some bias point")
+            st = np.array([r[0] for r in rows])
+            if np.max(st) <= 1e-40:
+                continue
+            nodes_used[m] = (st, np.array([r[1] for r in rows]))
+        if not nodes_used:
+            continue
+        group = regroup(group, nodes_used)
+        signs = held_signs(dev, ring_devs, nodes_used)
+        s_dev = device_phase_psd(f, {m: h_at[m] for m in nodes_used}, {m: v[0] for m, v in nodes_used.items()},
+                                 {m: v[1] for m, v in nodes_used.items()}, signs)
+        open_ring[group] += s_dev
+        per_device[dev] = (group, s_dev)
+        if group in ("starve", "bias") and RAIL in nodes_used:
+            s_i_starve += np.mean(nodes_used[RAIL][0], axis=0)
+    rel = s_i_starve / i_starve ** 2
+    print(f"starve_current_ua = {i_starve * 1e6:.2f}")
+    print(f"starve_si_rel_10k = {float(loglog_interp(1e4, f, rel)):.3e}")
+    print(f"starve_si_rel_1m = {float(loglog_interp(1e6, f, rel)):.3e}")
+
+    # ---- 3. pump, 4. filter, 5. edges
+    gain = model.loop.loop_gain(params, N_RATIO, band, f)
+    fc, pm = model.loop.open_loop(params, N_RATIO, band)
+    print(f"loop_bw_mhz = {fc / 1e6:.3f}")
+    print(f"loop_pm_deg = {pm:.1f}")
+    _, _, icp = model.loop.lock_point(params, N_RATIO, band)
+    duty = params.pfd_reset_s * F_REF
+    pump = pump_noise(workdir / "noise", cells, vdd, vctrl)
+    s_cp = np.zeros_like(f)
+    for tag in ("on", "off"):
+        fp, contrib = pump[tag]
+        if fp.shape != f.shape or not np.allclose(fp, f):
+            raise BenchError("pump noise on another grid")
+        for st, sf in contrib.values():
+            s_cp += pump_average(st, sf, duty, tag == "on")
+    s_pump_in = (2 * math.pi / icp) ** 2 * s_cp * N_RATIO ** 2
+    fl_, lf = filter_noise(workdir / "noise", cells, vctrl)
+    s_vco = sum(st for st, _ in lf.values())
+    s_filter_open = kvco ** 2 * s_vco / f ** 2
+    sigma_loop = math.sqrt(edge_sigma_s(temp, EDGE_GATES_LOOP) ** 2
+                           + (math.sqrt(2 * BOLTZMANN * (temp + 273.15) / REF_INPUT_C) / REF_SLEW) ** 2)
+    sigma_out = edge_sigma_s(temp, EDGE_GATES_OUT)
+    s_edges = (N_RATIO ** 2 * white_edge_psd(sigma_loop, F_REF) * np.ones_like(f) * np.abs(gain / (1 + gain)) ** 2
+               + white_edge_psd(sigma_out, F0) * np.ones_like(f))
+    print(f"edge_sigma_loop_ps = {sigma_loop * 1e12:.4f}")
+    print(f"edge_sigma_out_ps = {sigma_out * 1e12:.4f}")
+    print(f"pump_duty_pct = {duty * 100:.3f}")
+
+    out = {
+        "ring": shaped(open_ring["ring"], gain, "vco"),
+        "starve": shaped(open_ring["starve"], gain, "vco"),
+        "bias": shaped(open_ring["bias"], gain, "vco"),
+        "pump": shaped(s_pump_in, gain, "ref"),
+        "filter": shaped(s_filter_open, gain, "vco"),
+        "edges": s_edges,
+    }
+    rms = {g: integrate_rms_s(f, out[g]) for g in GROUPS}
+    shares, total = shares_pct(rms)
+    total_psd = sum(out.values())
+    rms_ps = integrate_rms_s(f, total_psd) * 1e12
+    if abs(rms_ps - total * 1e12) > 0.02 * rms_ps:
+        raise BenchError(f"the sources' rms ({total * 1e12:.3f} ps together) do not add up to the total "
+                         f"({rms_ps:.3f} ps) within 2 %")
+    for g in GROUPS:
+        print(f"{g}_ps = {rms[g] * 1e12:.4f}")
+    for g in GROUPS:
+        print(f"share_{g}_pct = {shares[g]:.2f}")
+    print(f"note dominant source: {dominant(rms)} ({GROUP_TEXT[dominant(rms)]})")
+    dev_rms = {dev: integrate_rms_s(f, shaped(s_dev, gain, "vco")) for dev, (_, s_dev) in per_device.items()}
+    for dev in sorted(dev_rms, key=lambda d: -dev_rms[d])[:10]:
+        print(f"note device {dev} ({per_device[dev][0]}): {dev_rms[dev] * 1e12:.3f} ps alone")
+    open_total = open_ring["ring"] + open_ring["starve"] + open_ring["bias"]
+    print(f"ring_open_l_1mhz_dbc = {10 * math.log10(float(loglog_interp(1e6, f, open_total)) / 2):.2f}")
+    print(f"rms_ps = {rms_ps:.4f}")
+    with open(workdir / "spectra.txt", "w") as fh:
+        fh.write(f"# phase noise at {corner}, band {band}, vctrl {vctrl:.5f} V, {F0 / 1e9} GHz, N = {N_RATIO}: "
+                 "S_phi (rad^2/Hz, one-sided) of each source at the output; open_vco is the ring's open-loop sum; "
+                 "an estimate from simulated sensitivities and device noise, generated by benches/jitter.py\n")
+        fh.write("# f_hz " + " ".join(GROUPS) + " total open_vco\n")
+        for k in range(f.size):
+            fh.write(f"{f[k]:.6e} " + " ".join(f"{out[g][k]:.6e}" for g in GROUPS)
+                     + f" {total_psd[k]:.6e} {open_total[k]:.6e}\n")
+    print(f"bench_wall_s = {time.time() - start:.0f}")
+    return 0
+
+
+def plot(run_dir, out, caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    path = Path(run_dir) / "spectra.txt"
+    if not path.is_file():
+        raise JitterError(f"{path} is missing")
+    head = [ln for ln in path.read_text().splitlines() if ln.startswith("# f_hz")]
+    if not head:
+        raise JitterError(f"{path} has no column line")
+    names = head[0].split()[2:]
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise JitterError(f"{path}: {data.shape[1]} columns, the header names {len(names) + 1}")
+    f = data[:, 0]
+    keep = f <= F_HI * 1.0001
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for k, name in enumerate(names):
+        s = data[keep, k + 1]
+        if name == "open_vco":
+            ax.semilogx(f[keep], 10 * np.log10(np.clip(s / 2, 1e-30, None)), "k:", lw=1, label="ring, open loop")
+        else:
+            ax.semilogx(f[keep], 10 * np.log10(np.clip(s / 2, 1e-30, None)), lw=2.2 if name == "total" else 1.2,
+                        label=GROUP_TEXT.get(name, name) if name != "total" else "total")
+    ax.set_xlabel("offset from 1.2 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_ylim(-160, -40)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="upper right")
+    import textwrap
+    ax.set_title("\n".join(textwrap.wrap(caption, 95)), fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    return 0
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else ""
+    if mode == "run":
+        return run()
+    if mode == "plot" and len(argv) == 5:
+        return plot(*argv[2:])
+    print(__doc__)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, JitterError, FitError, measure.MeasureError) as error:
+        print(f"jitter.py: {error}", file=sys.stderr)
+        sys.exit(1)

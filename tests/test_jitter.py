@@ -1,0 +1,345 @@
+"""Tests of the jitter bench's measurement code (benches/jitter.py): known answers, both orders where a
+largest is picked, and missing or garbled inputs."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import jitter  # noqa: E402
+
+F = np.logspace(4, 8, 41)
+
+
+# ---------------------------------------------------------------- integration
+def test_flat_density_gives_closed_form_rms():
+    s = 1e-12 * np.ones_like(F)
+    want = math.sqrt(1e-12 * (25e6 - 1e4)) / (2 * math.pi * 1.2e9)
+    assert jitter.integrate_rms_s(F, s) == pytest.approx(want, rel=1e-9)
+    # twice the density is sqrt(2) the rms, not 2
+    assert jitter.integrate_rms_s(F, 2 * s) == pytest.approx(want * math.sqrt(2), rel=1e-9)
+
+
+def test_one_over_f2_density_integrates_exactly():
+    a = 1e2
+    s = a / F ** 2
+    want = math.sqrt(a * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 1.2e9)
+    assert jitter.integrate_rms_s(F, s) == pytest.approx(want, rel=1e-9)
+
+
+def test_band_limits_are_used():
+    s = np.where(F < 1e6, 1e-10, 0.0)
+    narrow = jitter.integrate_rms_s(F, s, f_lo=1e4, f_hi=1e5)
+    assert narrow == pytest.approx(math.sqrt(1e-10 * 9e4) / (2 * math.pi * 1.2e9), rel=1e-9)
+
+
+def test_integration_refuses_bad_input():
+    s = np.ones_like(F)
+    with pytest.raises(jitter.JitterError, match="outside"):
+        jitter.integrate_rms_s(F[5:], s[5:])            # grid starts above 10 kHz
+    with pytest.raises(jitter.JitterError, match="negative"):
+        jitter.integrate_rms_s(F, -s)
+    bad = s.copy()
+    bad[3] = np.nan
+    with pytest.raises(jitter.JitterError, match="non-finite"):
+        jitter.integrate_rms_s(F, bad)
+    with pytest.raises(jitter.JitterError, match="equal"):
+        jitter.integrate_rms_s(F, s[:-1])
+    with pytest.raises(jitter.JitterError, match="rising"):
+        jitter.integrate_rms_s(F[::-1], s)
+
+
+# ---------------------------------------------------------------- ISF from kicks
+T = 1 / 1.2e9
+
+
+def synthetic_kicks(steps_s, settle_edges=3, spacing=7):
+    """Reference edges k*T; kick i at (i*spacing + 10 + 0.25 + i/len) periods; after it, every later
+    edge moves by steps_s[i] (edges earlier for a negative step)."""
+    n = len(steps_s)
+    kicks = np.array([(10 + i * spacing + 0.25 + i / n) * T for i in range(n)])
+    ref = np.arange(0, 10 + n * spacing + 8) * T
+    run = ref.copy()
+    for t, step in zip(kicks, steps_s):
+        run[ref > t + 0.5 * T] += step
+    return ref, run, kicks
+
+
+def test_kick_shifts_known_answer_and_sign():
+    steps = [1e-13, -2e-13, 0.0, 5e-14]
+    ref, run, kicks = synthetic_kicks(steps)
+    dphi, spread = jitter.kick_phase_shifts(ref, run, kicks, T)
+    # an edge that comes later (positive step) is a phase lag (negative shift)
+    assert np.allclose(dphi, [-2 * math.pi * s / T for s in steps], atol=1e-12)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+
+
+def test_kick_shifts_refuse_bad_runs():
+    ref, run, kicks = synthetic_kicks([1e-13, 1e-13])
+    with pytest.raises(jitter.JitterError, match="edges"):
+        jitter.kick_phase_shifts(ref, run[:-1], kicks, T)
+    with pytest.raises(jitter.JitterError, match="not rising"):
+        jitter.kick_phase_shifts(ref, run, kicks[::-1], T)
+    with pytest.raises(jitter.JitterError, match="missing"):
+        jitter.kick_phase_shifts(ref, run, np.array([]), T)
+    far = run.copy()
+    far[-1] += T / 2
+    with pytest.raises(jitter.JitterError, match="quarter"):
+        jitter.kick_phase_shifts(ref, far, kicks, T)
+    # a kick with no edge in its reading window (the next kick comes too soon)
+    with pytest.raises(jitter.JitterError, match="no ck edge"):
+        jitter.kick_phase_shifts(ref, run, np.array([kicks[0], kicks[0] + 1.5 * T]), T)
+
+
+def test_kick_phases():
+    ref = np.arange(0, 20) * T
+    assert np.allclose(jitter.kick_phases(ref, [3.25 * T, 7.75 * T]), [math.pi / 2, 1.5 * math.pi])
+    with pytest.raises(jitter.JitterError, match="outside"):
+        jitter.kick_phases(ref, [25 * T])
+
+
+def test_run_sensitivity_reads_phase_in_the_runs_own_cycle_and_divides_by_signed_charge():
+    steps = [-1e-13, 1e-13, -2e-13]                      # edges: earlier, later, earlier
+    ref, run, kicks = synthetic_kicks(steps)
+    signs = np.array([1.0, -1.0, 1.0])
+    theta, h, _ = jitter.run_sensitivity(ref, run, kicks, signs, 2e-16, T)
+    dphi = np.array([2 * math.pi * 1e-13 / T, -2 * math.pi * 1e-13 / T, 2 * math.pi * 2e-13 / T])
+    assert np.allclose(h, dphi / (signs * 2e-16))
+    # the second kick's phase is read from the run's own edges, which the first kick moved 1e-13 s earlier
+    assert theta[1] == pytest.approx(2 * math.pi * (kicks[1] - (ref[17] - 1e-13)) / T, rel=1e-9)
+    assert theta[1] != pytest.approx(2 * math.pi * (kicks[1] - ref[17]) / T, rel=1e-6)
+    with pytest.raises(jitter.JitterError, match="signs"):
+        jitter.run_sensitivity(ref, run, kicks, np.array([1.0, 0.5, 1.0]), 2e-16, T)
+    with pytest.raises(jitter.JitterError, match="signs"):
+        jitter.run_sensitivity(ref, run, kicks, signs[:2], 2e-16, T)
+
+
+def test_node_isf_odd_part_and_linearity():
+    th = 2 * math.pi * np.arange(8) / 8
+    true = 1e13 * (0.3 + np.cos(th))
+    even = 2e12 * np.ones(8)                                # a quadratic term: +q and -q both see it
+    plus = (th, true + even)
+    minus = (th + 0.01, true - even)                         # read at slightly other phases
+    h, nl = jitter.node_isf(th, plus, minus, (th, true + 2 * even))
+    assert np.allclose(h, true, rtol=0.02, atol=2e11)
+    assert nl == pytest.approx(100 * 2e12 / np.max(np.abs(true)), rel=0.05)
+    with pytest.raises(jitter.JitterError, match="no edge"):
+        jitter.node_isf(th, (th, 0 * th), (th, 0 * th), (th, 0 * th))
+
+
+def test_gamma_stats_of_a_known_isf():
+    theta = np.linspace(0, 2 * math.pi, 48, endpoint=False)
+    g = 0.1 + 0.8 * np.cos(theta)
+    rms, dc = jitter.gamma_stats(theta[::-1], g[::-1])   # any order of the kick phases
+    assert dc == pytest.approx(0.1, abs=2e-3)
+    assert rms == pytest.approx(math.sqrt(0.1 ** 2 + 0.8 ** 2 / 2), rel=5e-3)
+
+
+# ---------------------------------------------------------------- cyclostationary weighting
+def test_device_psd_constant_isf_and_noise():
+    j = 8
+    h = {"x0": np.full(j, 2e13)}
+    st = {"x0": np.full((j, F.size), 4e-24)}
+    sf = {"x0": np.zeros((j, F.size))}
+    s = jitter.device_phase_psd(F, h, st, sf, {"x0": 1.0})
+    assert np.allclose(s, (2e13) ** 2 * 4e-24 / (2 * math.pi * F) ** 2)
+
+
+def test_device_psd_flicker_needs_dc_of_isf():
+    j = 24
+    theta = 2 * math.pi * np.arange(j) / j
+    h = {"x0": 1e13 * np.cos(theta)}            # no dc: flicker does not convert
+    fl = np.tile(1e-20 / F, (j, 1))
+    s = jitter.device_phase_psd(F, h, {"x0": fl}, {"x0": fl}, {"x0": 1.0})
+    assert np.max(s) < 1e-12 * np.max(1e26 * 1e-20 / F / (2 * math.pi * F) ** 2)
+    # white noise of the same level folds through the whole rms (1/2 of the square of the amplitude)
+    w = np.full((j, F.size), 1e-24)
+    s = jitter.device_phase_psd(F, h, {"x0": w}, {"x0": 0 * w}, {"x0": 1.0})
+    assert np.allclose(s, 0.5 * 1e26 * 1e-24 / (2 * math.pi * F) ** 2)
+
+
+def test_device_psd_two_held_ends_cancel_when_equal():
+    j = 4
+    h = {"x0": np.full(j, 3e13), "vtop": np.full(j, 3e13)}
+    st = {m: np.full((j, F.size), 1e-24) for m in h}
+    sf = {m: np.zeros((j, F.size)) for m in h}
+    s = jitter.device_phase_psd(F, h, st, sf, {"x0": 1.0, "vtop": -1.0})
+    assert np.max(s) == pytest.approx(0.0, abs=1e-30)
+    s = jitter.device_phase_psd(F, h, st, sf, {"x0": 1.0, "vtop": 1.0})
+    assert np.allclose(s, (6e13) ** 2 * 1e-24 / (2 * math.pi * F) ** 2)
+    with pytest.raises(jitter.JitterError, match="match"):
+        jitter.device_phase_psd(F, h, {m: v[:, :-1] for m, v in st.items()}, sf, {"x0": 1.0, "vtop": -1.0})
+
+
+def test_shaping_with_known_gain():
+    s = np.ones(3)
+    g = np.array([1.0, 3.0, 1j])
+    assert np.allclose(jitter.shaped(s, g, "vco"), [1 / 4, 1 / 16, 1 / 2])
+    assert np.allclose(jitter.shaped(s, g, "ref"), [1 / 4, 9 / 16, 1 / 2])
+    with pytest.raises(jitter.JitterError):
+        jitter.shaped(s, g[:2], "vco")
+    with pytest.raises(jitter.JitterError):
+        jitter.shaped(s, g, "loop")
+
+
+def test_white_edge_psd_integrates_back_to_sigma():
+    sigma = 0.3e-12
+    s = jitter.white_edge_psd(sigma, 50e6)
+    assert math.sqrt(s * 25e6) == pytest.approx(2 * math.pi * 50e6 * sigma, rel=1e-12)
+    # the same edge jitter on a flat density to f/2, read as time jitter, is sigma
+    f = np.logspace(0, math.log10(25e6), 50)
+    assert jitter.integrate_rms_s(f, np.full(f.size, s), f0=50e6, f_lo=1, f_hi=25e6) == pytest.approx(sigma, rel=1e-6)
+    assert jitter.edge_sigma_s(27, 4) == pytest.approx(2 * jitter.edge_sigma_s(27, 1), rel=1e-12)
+
+
+def test_pump_average():
+    st, sf = np.array([3.0, 3.0]), np.array([2.0, 0.0])
+    assert np.allclose(jitter.pump_average(st, sf, 0.1, True), [0.01 * 2 + 0.1 * 1, 0.1 * 3])
+    assert np.allclose(jitter.pump_average(st, sf, 0.1, False), [2.7, 2.7])
+    with pytest.raises(jitter.JitterError):
+        jitter.pump_average(st, sf, 1.5, True)
+
+
+def test_shares_and_dominant_in_both_orders():
+    a = {"ring": 3e-12, "bias": 4e-12}
+    b = {"bias": 4e-12, "ring": 3e-12}
+    for d in (a, b):
+        shares, total = jitter.shares_pct(d)
+        assert total == pytest.approx(5e-12)
+        assert shares["ring"] == pytest.approx(36.0) and shares["bias"] == pytest.approx(64.0)
+        assert jitter.dominant(d) == "bias"
+    assert jitter.dominant({"ring": 5e-12, "bias": 4e-12}) == "ring"
+    assert jitter.dominant({"bias": 4e-12, "ring": 5e-12}) == "ring"
+    with pytest.raises(jitter.JitterError):
+        jitter.shares_pct({})
+    with pytest.raises(jitter.JitterError):
+        jitter.shares_pct({"ring": 0.0})
+
+
+# ---------------------------------------------------------------- noise files and netlists
+def test_noise_contributions_reads_devices_and_flicker():
+    f = np.array([1e4, 1e5])
+    vec = {"frequency": f, "onoise_spectrum": np.array([3.0, 2.0]), "inoise_spectrum": np.ones(2),
+           "onoise.m.xr.xp0.msky130_fd_pr__pfet_01v8_lvt": np.array([2.0, 1.0]),
+           "onoise.m.xr.xp0.msky130_fd_pr__pfet_01v8_lvt.1overf": np.array([1.5, 0.5]),
+           "onoise.m.xr.xp0.msky130_fd_pr__pfet_01v8_lvt.id": np.array([1.3, 0.9]),
+           "onoise_r.xlf.xr2.x0.r1": np.array([1.0, 1.0]),
+           "onoise_r.xlf.xr2.x0.r1_thermal": np.array([1.0, 1.0]),
+           "onoise_r.xlf.xr2.x0.r1_1overf": np.array([0.0, 0.0])}
+    fo, c = jitter.noise_contributions(vec)
+    assert np.allclose(fo, f)
+    assert sorted(c) == ["m.xr.xp0.msky130_fd_pr__pfet_01v8_lvt", "r.xlf.xr2.x0.r1"]
+    st, sf = c["m.xr.xp0.msky130_fd_pr__pfet_01v8_lvt"]
+    assert np.allclose(st, [4.0, 1.0]) and np.allclose(sf, [2.25, 0.25])   # densities are squared
+    with pytest.raises(jitter.JitterError, match="frequency"):
+        jitter.noise_contributions({k: v for k, v in vec.items() if k != "frequency"})
+    with pytest.raises(jitter.JitterError, match="noise1"):
+        jitter.noise_contributions({"frequency": f, "v(a)": f})
+    with pytest.raises(jitter.JitterError, match="no device"):
+        jitter.noise_contributions({"frequency": f, "onoise_spectrum": f})
+
+
+RING = """.subckt pll_ring vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp
+xmst0 vtop vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 $ starver
+xmps vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.7
+xp0 x0 x2 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+xn0 x0 x2 s0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3
+xne0 s0 en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+xra0p a0 x0 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xrb0n b0o a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15
+xrf nd ngf vss sky130_fd_pr__res_high_po_0p35 l=450
+x1 x1 x0 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+x2 x2 x1 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+.ends pll_ring
+"""
+
+
+def test_classify_and_signs():
+    devs = jitter.subckt_devices(RING)
+    assert devs["xp0"] == ["x0", "x2", "vtop", "vtop"]
+    assert jitter.subckt_models(RING)["xmst0"] == "sky130_fd_pr__pfet_01v8_lvt"
+    name = "m.xr.{}.msky130_fd_pr__pfet_01v8_lvt"
+    assert jitter.classify(name.format("xp0"), devs) == "ring"
+    assert jitter.classify(name.format("xne0"), devs) == "ring"      # series switch below a stage
+    assert jitter.classify(name.format("xra0p"), devs) == "ring"     # restorer input on a ring node
+    assert jitter.classify(name.format("xmst0"), devs) == "starve"
+    assert jitter.classify(name.format("xrb0n"), devs) == "starve"   # restorer's second stage: no held node
+    assert jitter.classify("r.xr.xrf.x0.r1", devs) == "starve"
+    assert jitter.classify("m.xbias.xm1.msky130_fd_pr__nfet_01v8", devs) == "bias"
+    assert jitter.classify("rb0", devs) == "bench"
+    with pytest.raises(jitter.JitterError):
+        jitter.classify("m.xcp.xm1.msky130_fd_pr__nfet_01v8", devs)
+    with pytest.raises(jitter.JitterError):
+        jitter.classify(name.format("xgone"), devs)
+    assert jitter.regroup("starve", ["x0"]) == "ring"
+    assert jitter.regroup("starve", ["vtop"]) == "starve" and jitter.regroup("starve", ["x0", "vtop"]) == "starve"
+    assert jitter.regroup("bias", ["x0"]) == "bias"
+    assert jitter.held_signs(name.format("xp0"), devs, ["x0", "vtop"]) == {"x0": 1.0, "vtop": -1.0}
+    assert jitter.held_signs(name.format("xn0"), devs, ["x0"]) == {"x0": 1.0}
+    assert jitter.held_signs(name.format("xmst0"), devs, ["vtop"]) == {"vtop": 1.0}
+
+
+def test_ring_probe_adds_ports_and_refuses_unknown_nodes():
+    text = jitter.ring_probe(RING, ("x0", "x1", "x2", "vtop"))
+    first = text.splitlines()[0].split()
+    assert first[:2] == [".subckt", "pll_ring_probe"] and first[-4:] == ["x0", "x1", "x2", "vtop"]
+    assert text.rstrip().endswith(".ends pll_ring_probe")
+    assert "xmst0 vtop vbp" in text
+    with pytest.raises(jitter.BenchError, match="no node x3"):
+        jitter.ring_probe(RING, ("x0", "x3"))
+    with pytest.raises(jitter.BenchError, match="no pll_ring"):
+        jitter.ring_probe(RING.replace("pll_ring", "pll_other"), ("x0",))
+
+
+def test_kick_schedule_steps_each_node_through_the_cycle():
+    times, nodes, signs = jitter.kick_schedule(T, 15e-9)
+    per = jitter.KICKS_PER_NODE
+    assert len(times) == 4 * per and nodes[:4] == ["x0", "x1", "x2", "vtop"]
+    assert list(signs[:9]) == [1, 1, 1, 1, -1, -1, -1, -1, 1]
+    assert "1.5e-08 1" not in jitter.kick_pwl(times[:1], [-1.0]) and " -1 " in jitter.kick_pwl(times[:1], [-1.0])
+    ref = 15e-9 - 0.3 * T + np.arange(0, 600) * T          # a ck edge just before the first kick
+    ph = jitter.kick_phases(ref, times[0::4]) / (2 * math.pi)
+    steps = np.diff(ph) % 1
+    assert np.allclose(steps, 1 / per, atol=1e-9)
+
+
+def test_plot_refuses_missing_or_garbled_spectra(tmp_path):
+    with pytest.raises(jitter.JitterError, match="missing"):
+        jitter.plot(tmp_path, tmp_path / "out.png", "x")
+    (tmp_path / "spectra.txt").write_text("# f_hz ring total open_vco\n1e4 1 2\n")
+    with pytest.raises(jitter.JitterError, match="columns"):
+        jitter.plot(tmp_path, tmp_path / "out.png", "x")
+    (tmp_path / "spectra.txt").write_text("# f_hz ring total open_vco\n1e4 1 2 3\n1e5 1 2 3\n")
+    jitter.plot(tmp_path, tmp_path / "out.png", "x")
+    assert (tmp_path / "out.png").stat().st_size > 1000
+
+
+BANK = """.subckt pll_ring_bank vdda vss vctrl b0 ib vrail
+xmka vrail ngp ska vdda sky130_fd_pr__pfet_01v8 w=6 l=2 m=20
+xrk ska vdda vss sky130_fd_pr__res_high_po_0p35 l=10
+xsu0 vrail b0 d0 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xmu0 d0 ngp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2
+.ends pll_ring_bank
+.subckt pll_ring vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp
+xbank vdda vss vctrl b0 ib vtop pll_ring_bank $ starving current
+xp0 x0 x2 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+xn0 x0 x2 s0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3
+x1 x1 x0 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+x2 x2 x1 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+.ends pll_ring
+"""
+
+
+def test_rail_feeders_flat_and_nested():
+    import pll
+    flat = jitter.rail_feeders(pll.subckts(RING))
+    assert flat == [("xmst0", "sky130_fd_pr__pfet_01v8_lvt")]          # not the stages' or restorer's PFETs
+    nested = jitter.rail_feeders(pll.subckts(BANK))
+    assert sorted(nested) == [("xbank.xmka", "sky130_fd_pr__pfet_01v8"), ("xbank.xsu0", "sky130_fd_pr__pfet_01v8")]
+    devs = jitter.subckt_devices(pll.subckts(BANK)["pll_ring"])
+    assert jitter.classify("m.xr.xbank.xmka.msky130_fd_pr__pfet_01v8", devs) == "starve"
+    with pytest.raises(jitter.JitterError):
+        jitter.rail_feeders(pll.subckts(BANK), top="pll_nothing")
