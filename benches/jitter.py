@@ -5,10 +5,12 @@ The figure is an ESTIMATE FROM SIMULATED SENSITIVITIES AND DEVICE NOISE. ngspice
 noise analysis and its devices are silent in transient, so no transient here carries random noise and
 no jitter of a noiseless run is given as random jitter. The estimate is built from four kinds of run:
 
-1. Sensitivity (impulse sensitivity function, ISF). The ring (pll_ring fed by pll_bias, band and vctrl
-   at its own 1.2 GHz point at this corner, found from the model's fitted curve and then by a short
+1. Sensitivity (impulse sensitivity function, ISF). The ring (pll_ring fed by pll_bias, in the band
+   that the controller's search picks at this corner (the model's cold start on the fitted ring, as in the
+   loop bench), at the vctrl of its 1.2 GHz point, found from the model's fitted curve and then by a short
    transient search) runs one transient with KICKS_PER_NODE small charge kicks on each ring node and on
-   the ring's supply rail (trapezoid current pulses of KICK_WIDTH_S, far shorter than a stage delay),
+   the ring's supply rail (trapezoid current pulses: KICK_RISE_S up, KICK_FLAT_S flat, KICK_RISE_S down, far shorter than a
+   stage delay),
    each at another phase of the cycle, several cycles apart. The shift of ck's rising edges after
    each kick, against an unkicked reference run with the same breakpoints, gives the phase shift per
    charge h(theta) = dphi/dq (rad/C); Gamma(theta) = q_max h(theta). Kicks of +q and -q give h
@@ -71,6 +73,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import pll  # noqa: E402  (netlist and env helpers of the loop bench)
 from model.fit import FitError, fit_corner, ngspice  # noqa: E402  (the model's fit and its ngspice runner)
+from model.pkg import read_pkg  # noqa: E402
 
 BenchError = pll.BenchError
 
@@ -293,6 +296,52 @@ def shaped(s_open, gain, kind):
     if kind == "ref":
         return s_open * np.abs(gain / (1 + gain)) ** 2
     raise JitterError(f"unknown shaping {kind!r}")
+
+
+def output_spectra(f, gain, open_ring, s_cp, icp, s_vco, kvco, sigma_loop, sigma_out, n=N_RATIO,
+                   f_ref=F_REF, f0=F0):
+    """Each source's phase noise at the output (rad^2/Hz, one-sided), keyed by GROUPS:
+        ring, starve, bias: the ring's open-loop densities (open_ring), times |1/(1+G)|^2;
+        pump:   its time-averaged output current noise s_cp (A^2/Hz) referred to the detector's input
+                through Icp (a phase error theta gives a mean current Icp theta / 2 pi), times N^2 |G/(1+G)|^2;
+        filter: the voltage noise s_vco (V^2/Hz) at the ring's control node through Kvco (Hz/V):
+                Kvco^2 s_vco / f^2, times |1/(1+G)|^2;
+        edges:  white edge jitter sigma_loop at the reference rate (times N^2 |G/(1+G)|^2) and sigma_out
+                at the output rate (not shaped)."""
+    f = np.asarray(f, float)
+    if not icp > 0 or not kvco > 0:
+        raise JitterError("Icp and Kvco must be positive")
+    for name, arr in [("pump", s_cp), ("filter", s_vco)] + [(g, open_ring.get(g)) for g in ("ring", "starve", "bias")]:
+        if arr is None or np.shape(arr) != f.shape or not np.all(np.isfinite(arr)):
+            raise JitterError(f"the {name} density is missing, non-finite or on another grid")
+    s_pump_in = (2 * math.pi / icp) ** 2 * np.asarray(s_cp, float) * n ** 2
+    s_filter_open = kvco ** 2 * np.asarray(s_vco, float) / f ** 2
+    s_edges = (n ** 2 * white_edge_psd(sigma_loop, f_ref) * shaped(np.ones_like(f), gain, "ref")
+               + white_edge_psd(sigma_out, f0) * np.ones_like(f))
+    return {
+        "ring": shaped(open_ring["ring"], gain, "vco"),
+        "starve": shaped(open_ring["starve"], gain, "vco"),
+        "bias": shaped(open_ring["bias"], gain, "vco"),
+        "pump": shaped(s_pump_in, gain, "ref"),
+        "filter": shaped(s_filter_open, gain, "vco"),
+        "edges": s_edges,
+    }
+
+
+def totals(f, out, groups=GROUPS):
+    """(each source's rms in s, its share of the variance in %, the summed density, the total rms in s)
+    of the output spectra; the sources' rms must add (in quadrature) to the total's within 2 %."""
+    missing = [g for g in groups if g not in out]
+    if missing:
+        raise JitterError(f"no output spectrum for {missing}")
+    rms = {g: integrate_rms_s(f, out[g]) for g in groups}
+    shares, together = shares_pct(rms)
+    total_psd = sum(np.asarray(out[g], float) for g in groups)
+    total = integrate_rms_s(f, total_psd)
+    if abs(total - together) > 0.02 * total:
+        raise JitterError(f"the sources' rms ({together * 1e12:.3f} ps together) do not add up to the total "
+                          f"({total * 1e12:.3f} ps) within 2 %")
+    return rms, shares, total_psd, total
 
 
 def white_edge_psd(sigma_s, f_edges):
@@ -581,12 +630,15 @@ def ring_frequency(workdir, cells, vdd, band, vctrl, tag):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def lock_point(workdir, cells, vdd, params):
-    """Band (nearest the window's middle, from the model's fitted ring curve) and vctrl at which the ring
-    gives F0 here, by secant steps on short transients; and Kvco there (Hz/V) from +-20 mV."""
-    points = [(b, v, f / 1e9) for b, (vs, fs) in params.ring.items() for v, f in zip(vs, fs)]
-    band, v, slope = measure.pick_band(points, F0 / 1e9, 0.45, vdd - 0.45)
-    kv = slope * 1e9
+def lock_point(workdir, cells, vdd, params, band):
+    """vctrl at which the ring gives F0 in the given band (the one the controller's search picks), from the
+    model's fitted curve and then by secant steps on short transients; and Kvco there (Hz/V) from +-20 mV."""
+    v = params.vctrl_for(band, F0)
+    if v is None:
+        raise BenchError(f"band {band}'s fitted curve does not reach {F0 / 1e9} GHz")
+    kv = params.kvco(band, v)
+    if not kv > 0:
+        raise BenchError(f"band {band}'s fitted curve has no rising slope at {v:.3f} V")
     f = None
     for k in range(4):
         f = ring_frequency(workdir, cells, vdd, band, v, f"s{k}")
@@ -767,7 +819,12 @@ def run():
     print(f"model_fit_wall_s = {time.time() - start:.0f}")
     cells, ring_devs = write_cells(workdir)
 
-    band, vctrl, f_lock, kvco = lock_point(workdir / "lock", cells, vdd, params)
+    # the band that the controller's search picks at this corner (the model's cold start on the fitted ring),
+    # as in the loop bench: the silicon locks there
+    cold = model.loop.cold_start(params, read_pkg(), N_RATIO)
+    if cold["cal_fail"]:
+        raise BenchError(f"the model's cold start ends in CAL_FAIL at N = {N_RATIO}")
+    band, vctrl, f_lock, kvco = lock_point(workdir / "lock", cells, vdd, params, cold["band"])
     period = 1 / f_lock
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.5f}")
@@ -862,34 +919,19 @@ def run():
             raise BenchError("pump noise on another grid")
         for st, sf in contrib.values():
             s_cp += pump_average(st, sf, duty, tag == "on")
-    s_pump_in = (2 * math.pi / icp) ** 2 * s_cp * N_RATIO ** 2
     fl_, lf = filter_noise(workdir / "noise", cells, vctrl)
+    if fl_.shape != f.shape or not np.allclose(fl_, f):
+        raise BenchError("filter noise on another grid")
     s_vco = sum(st for st, _ in lf.values())
-    s_filter_open = kvco ** 2 * s_vco / f ** 2
     sigma_loop = math.sqrt(edge_sigma_s(temp, EDGE_GATES_LOOP) ** 2
                            + (math.sqrt(2 * BOLTZMANN * (temp + 273.15) / REF_INPUT_C) / REF_SLEW) ** 2)
     sigma_out = edge_sigma_s(temp, EDGE_GATES_OUT)
-    s_edges = (N_RATIO ** 2 * white_edge_psd(sigma_loop, F_REF) * np.ones_like(f) * np.abs(gain / (1 + gain)) ** 2
-               + white_edge_psd(sigma_out, F0) * np.ones_like(f))
     print(f"edge_sigma_loop_ps = {sigma_loop * 1e12:.4f}")
     print(f"edge_sigma_out_ps = {sigma_out * 1e12:.4f}")
     print(f"pump_duty_pct = {duty * 100:.3f}")
-
-    out = {
-        "ring": shaped(open_ring["ring"], gain, "vco"),
-        "starve": shaped(open_ring["starve"], gain, "vco"),
-        "bias": shaped(open_ring["bias"], gain, "vco"),
-        "pump": shaped(s_pump_in, gain, "ref"),
-        "filter": shaped(s_filter_open, gain, "vco"),
-        "edges": s_edges,
-    }
-    rms = {g: integrate_rms_s(f, out[g]) for g in GROUPS}
-    shares, total = shares_pct(rms)
-    total_psd = sum(out.values())
-    rms_ps = integrate_rms_s(f, total_psd) * 1e12
-    if abs(rms_ps - total * 1e12) > 0.02 * rms_ps:
-        raise BenchError(f"the sources' rms ({total * 1e12:.3f} ps together) do not add up to the total "
-                         f"({rms_ps:.3f} ps) within 2 %")
+    out = output_spectra(f, gain, open_ring, s_cp, icp, s_vco, kvco, sigma_loop, sigma_out)
+    rms, shares, total_psd, rms_s = totals(f, out)
+    rms_ps = rms_s * 1e12
     for g in GROUPS:
         print(f"{g}_ps = {rms[g] * 1e12:.4f}")
     for g in GROUPS:
@@ -924,9 +966,14 @@ def plot(run_dir, out, caption):
     if not head:
         raise JitterError(f"{path} has no column line")
     names = head[0].split()[2:]
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise JitterError(f"{path}: an unparsed line ({error})") from None
     if data.shape[1] != len(names) + 1:
         raise JitterError(f"{path}: {data.shape[1]} columns, the header names {len(names) + 1}")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: fewer than two rows, or a non-finite value")
     f = data[:, 0]
     keep = f <= F_HI * 1.0001
     fig, ax = plt.subplots(figsize=(7, 4.5))

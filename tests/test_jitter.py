@@ -343,3 +343,91 @@ def test_rail_feeders_flat_and_nested():
     assert jitter.classify("m.xr.xbank.xmka.msky130_fd_pr__pfet_01v8", devs) == "starve"
     with pytest.raises(jitter.JitterError):
         jitter.rail_feeders(pll.subckts(BANK), top="pll_nothing")
+
+
+def test_plot_refuses_a_garbled_line(tmp_path):
+    (tmp_path / "spectra.txt").write_text("# f_hz ring total open_vco\n1e4 1 2 3\n1e5 1 x 3\n")
+    with pytest.raises(jitter.JitterError, match="unparsed"):
+        jitter.plot(tmp_path, tmp_path / "out.png", "x")
+    (tmp_path / "spectra.txt").write_text("# f_hz ring total open_vco\n1e4 1 2 3\n")
+    with pytest.raises(jitter.JitterError, match="two rows"):
+        jitter.plot(tmp_path, tmp_path / "out.png", "x")
+
+
+# ---------------------------------------------------------------- the sources at the output
+def spectra_inputs(f):
+    zeros = np.zeros_like(f)
+    return {"ring": zeros, "starve": zeros, "bias": zeros}, zeros, zeros
+
+
+def test_output_spectra_pump_referred_through_icp_and_n():
+    f = np.array([1e4, 1e6, 1e8])
+    gain = np.array([1e6, 1.0 + 0j, 1e-6])           # G/(1+G) ~ 1, 1/2, ~ 0
+    ring, _, zeros = spectra_inputs(f)
+    s_cp = np.full(f.size, 1e-22)                    # A^2/Hz
+    out = jitter.output_spectra(f, gain, ring, s_cp, 200e-6, zeros, 300e6, 0.0, 0.0, n=24)
+    want = (2 * math.pi / 200e-6) ** 2 * 1e-22 * 24 ** 2
+    assert out["pump"][0] == pytest.approx(want, rel=1e-5)
+    assert out["pump"][1] == pytest.approx(want / 4, rel=1e-9)
+    assert out["pump"][2] < 1e-9 * want
+    # half the current (twice the referred noise) and the other ratio: not the same answer
+    assert jitter.output_spectra(f, gain, ring, s_cp, 100e-6, zeros, 300e6, 0, 0, n=24)["pump"][1] == \
+        pytest.approx(4 * want / 4, rel=1e-9)
+    assert jitter.output_spectra(f, gain, ring, s_cp, 200e-6, zeros, 300e6, 0, 0, n=16)["pump"][1] == \
+        pytest.approx(want / 4 * (16 / 24) ** 2, rel=1e-9)
+    for g in ("ring", "starve", "bias", "filter", "edges"):
+        assert np.all(out[g] == 0)
+
+
+def test_output_spectra_filter_through_kvco_and_vco_shaping():
+    f = np.array([1e4, 1e6, 1e8])
+    gain = np.array([1e6, 1.0 + 0j, 1e-6])           # 1/(1+G) ~ 0, 1/2, ~ 1
+    ring, _, zeros = spectra_inputs(f)
+    s_v = np.full(f.size, 1e-16)                      # V^2/Hz
+    out = jitter.output_spectra(f, gain, ring, zeros, 200e-6, s_v, 300e6, 0.0, 0.0)
+    assert out["filter"][2] == pytest.approx((300e6) ** 2 * 1e-16 / 1e16, rel=1e-5)
+    assert out["filter"][1] == pytest.approx((300e6) ** 2 * 1e-16 / 1e12 / 4, rel=1e-9)
+    assert out["filter"][0] < 1e-10 * (300e6) ** 2 * 1e-16 / 1e8
+    ring2 = dict(ring, starve=np.full(f.size, 8.0))
+    out = jitter.output_spectra(f, gain, ring2, zeros, 200e-6, zeros, 300e6, 0.0, 0.0)
+    assert out["starve"][1] == pytest.approx(2.0) and out["ring"][1] == 0
+
+
+def test_output_spectra_edges():
+    f = np.array([1e4, 1e6])
+    gain = np.array([1e9, 1e9])                       # in band: G/(1+G) = 1
+    ring, _, zeros = spectra_inputs(f)
+    out = jitter.output_spectra(f, gain, ring, zeros, 1e-4, zeros, 1e8, 0.2e-12, 0.1e-12, n=24)
+    want = 24 ** 2 * jitter.white_edge_psd(0.2e-12, 50e6) + jitter.white_edge_psd(0.1e-12, 1.2e9)
+    assert np.allclose(out["edges"], want, rtol=1e-8)
+
+
+def test_output_spectra_refuses_missing_or_garbled_input():
+    f = np.array([1e4, 1e6])
+    gain = np.array([2.0, 1.0])
+    ring, _, zeros = spectra_inputs(f)
+    with pytest.raises(jitter.JitterError, match="starve"):
+        jitter.output_spectra(f, gain, {"ring": zeros, "bias": zeros}, zeros, 1e-4, zeros, 1e8, 0, 0)
+    with pytest.raises(jitter.JitterError, match="pump"):
+        jitter.output_spectra(f, gain, ring, zeros[:1], 1e-4, zeros, 1e8, 0, 0)
+    with pytest.raises(jitter.JitterError, match="filter"):
+        jitter.output_spectra(f, gain, ring, zeros, 1e-4, np.array([0.0, np.nan]), 1e8, 0, 0)
+    with pytest.raises(jitter.JitterError, match="positive"):
+        jitter.output_spectra(f, gain, ring, zeros, 0.0, zeros, 1e8, 0, 0)
+
+
+def test_totals_known_answer_and_refusals():
+    s1 = 1e-12 * np.ones_like(F)
+    out = {g: np.zeros_like(F) for g in jitter.GROUPS}
+    out["ring"], out["pump"] = s1, 3 * s1
+    rms, shares, total_psd, total = jitter.totals(F, out)
+    one = math.sqrt(1e-12 * (25e6 - 1e4)) / (2 * math.pi * 1.2e9)
+    assert total == pytest.approx(2 * one, rel=1e-9)            # 1 + 3 = 4 times the variance
+    assert shares["ring"] == pytest.approx(25.0) and shares["pump"] == pytest.approx(75.0)
+    assert rms["pump"] == pytest.approx(math.sqrt(3) * one, rel=1e-9)
+    assert np.allclose(total_psd, 4 * s1)
+    with pytest.raises(jitter.JitterError, match="no output spectrum"):
+        jitter.totals(F, {g: v for g, v in out.items() if g != "filter"})
+    bad = dict(out, edges=np.full(F.size, np.nan))
+    with pytest.raises(jitter.JitterError):
+        jitter.totals(F, bad)
