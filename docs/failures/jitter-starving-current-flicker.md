@@ -35,10 +35,11 @@ variance):
 | ff_hot | 3, 0.900 V | 1.76 MHz, 54.2 deg | 4.13 | 2.76 (44.6 %) | 2.23 (29.2 %) | 1.30 (9.9 %) | 1.04 (6.3 %) | 1.30 (9.9 %) | 0.17 (0.2 %) | 6.9e-16 /Hz | 682 s |
 | ff_cold | 2, 0.952 V | 2.32 MHz, 54.7 deg | 3.39 | 2.51 (54.8 %) | 1.49 (19.4 %) | 1.14 (11.3 %) | 0.97 (8.2 %) | 0.85 (6.2 %) | 0.15 (0.2 %) | 6.0e-16 /Hz | 947 s |
 
-tt and ss_hot ran on the tree before the pump's vlo comparator ladder was re-cut (its ladder and the
+ss_hot ran on the tree before the pump's vlo comparator ladder was re-cut (its ladder and the
 controller's byp release and BIAS wait only; the loop filter, the ring and the pump's output stage are
-the same); ss_cold, ff_hot and ff_cold ran after it. The comparators' inputs reach vctrl through gate
-capacitance alone, so the pump's share is not moved by that change. The largest single devices are the
+the same); the other corners ran after it. tt ran on both: 3.5803 ps before, 3.5801 ps after (pump
+1.3219 and 1.3215 ps; bench wall 749 and 780 s), so the change does not move the estimate. The edges
+column is a stated kT/C estimate, not a simulation. The largest single devices are the
 band bank's degeneration resistors (xru2, xrvd, xrv: about 0.8 to 1.1 ps each alone, through the loop).
 The worst corner is ff_hot (4.13 ps), the corner of the lowest loop bandwidth (1.76 MHz); the row
 (at most 12 ps) holds at every corner with about three times margin.
