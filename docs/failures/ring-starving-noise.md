@@ -15,11 +15,13 @@ its own res_high_po source resistor (0.27 V at the unit's 3.33 uA, g_m*R ~ 2), a
 units drive the rail directly: no summing diode or mirror between them and the ring. The ring's stages are
 wider for their fixed loads, so it runs at more current at 1.2 GHz (the starving-current column below), which lowers
 S_I/I^2 for the same devices. The V-to-I is larger (lvt W = 8, L = 1) with a degenerated PFET mirror.
-The new bench `ringnoise` (`benches/ringnoise.py`) finds the ring's 1.2 GHz point as the controller's
-search would, holds vtop at its mean there and prints the starving current's S_I/I^2 at 10 kHz and 1 MHz.
+A design-time bench, `ringnoise`, found the ring's 1.2 GHz point as the controller's search would, held
+vtop at its mean there and printed the starving current's S_I/I^2 at 10 kHz and 1 MHz. It ran on the
+ring's own line of work before the ring joined this tree and is not kept: the `jitter` bench now
+carries the starving current's share in ps, at every corner, through the fitted loop.
 
-Results (`signoff sim signoff/jampll.toml ringnoise --corner C`, schematic, 2026-12-20), with pll_bias
-feeding the ring as in the core:
+Results (`signoff sim signoff/jampll.toml ringnoise --corner C`, schematic, 2026-12-20, on that line of
+work, the ring before its stopped-state clamp), with pll_bias feeding the ring as in the core:
 
 | corner | point (band, vctrl) | starving current | S_I/I^2 at 10 kHz | S_I/I^2 at 1 MHz |
 |---|---|---|---|---|
