@@ -5,8 +5,8 @@
 *         L = 0.15 um, about 3 fF (estimate from the widths; budget 5 fF)
 *   en    asynchronous gate enable (ref domain), active high
 *   gck   gated clock, ck AND (en synchronised), to pll_buf (input ~4 fF)
-*   rstn  active low, asynchronous: clears both synchroniser flops and the gate latch (gck held low); its fall
-*         acts about 2 ns late (rstr, below), its rise at once
+*   rstn  active low, asynchronous: clears both synchroniser flops at once, and the gate latch in ck's low
+*         phase (a gck pulse under way ends whole; a stopped ring rests with ck low, so the clear is prompt)
 *
 * Structure: transmission-gate latches, each with a clocked tristate keeper (no fight on write).
 *   L1 (transparent ck high) + L2 (transparent ck low) = flop F1, samples en on ck's falling edge
@@ -14,11 +14,13 @@
 *   L5 (transparent ck low, holds while ck high)        = the clock-gate latch
 *   gck = NOT NAND(ckd, le), ckd = ck through two inverters, the same clock that opens and closes L5
 * Clear: L1 clears through a NOR in its output (wins over any level on en); L2..L5 clear by one device
-* that forces the storage node, which never fights because each latch's input is itself cleared.
+* that forces the storage node, which never fights because each latch's input is itself cleared; L5's
+* device is in series with one on ckd, so the gate latch clears only while ck is low (the ring's stop ends
+* ck's last pulse whole, and this keeps the clear from cutting it: docs/failures/gate-ring-stop-runt.md).
 * Storage nodes (for a bench .ic or probe): m1 s1 m2 s2 l ; latch outputs q1a q1 q2a q2 le.
 * Enabled state: m1=0 s1=1 m2=0 s2=1 l=0 (le=1). Cleared state: m1=1 s1=0 m2=1 s2=0 l=1 (le=0).
 * Critical path (low phase): ckb rise / ckd fall -> L4 -> L5 -> le, must settle before ckd rises.
-* Device sizes: W/L in um; junctions ad=as=W*0.29 um^2, pd=ps=2*(W+0.29) um.  66 transistors.
+* Device sizes: W/L in um; junctions ad=as=W*0.29 um^2, pd=ps=2*(W+0.29) um.  61 transistors.
 
 .subckt pll_gate vddd vss ck en gck rstn
 * ---- clock phases: ckb = NOT ck, ckd = ck buffered (ckd also gates the output, so latch and gate share one clock)
@@ -28,21 +30,9 @@ XNB ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 XPB ckd ckb vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ p/n 2
 cw_ckb ckb vss 2f $ estimated wire load, clock net to five latches
 cw_ckd ckd vss 2f $ estimated wire load, clock net to five latches and the NAND
-* ---- the clear, held back: rstr = rstn OR (rstn delayed about 2 ns). rstn is the ring's en: a stop clears
-* the latches only after the ring has ended ck's last whole pulse (pll_ring stops its stage at once and
-* holds ck low ~2 ns later), so a clear never cuts a pulse that is under way (gate bench, case c;
-* docs/failures/gate-ring-stop-runt.md). A start releases the clear at once.
-XHI1N rsb rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rsb = NOT rstn, minimum: static control
-XHI1P rsb rstn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n 2
-XHR rsb rsy vss sky130_fd_pr__res_high_po_0p35 l=58 $ ~55 kohm: with XHC, rsy rises ~2 ns after rstn falls (> one ck period at 0.8 GHz)
-XHC rsy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ ~53 fF MIM: RC ~3 ns
-XHP1 rstr rsb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2(rsb, rsy) pull-up: rstr rises as soon as rstn does
-XHP2 rstr rsy vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 pull-up (rsy)
-XHN1 rstr rsb hq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 series pull-down: drives XNR, XPR, XC3, XC5 (~4 fF)
-XHN2 hq rsy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 series pull-down (rsy, the late input)
-* ---- static controls: rst = NOT rstr ; enb = NOT en
-XNR rst rstr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static control
-XPR rst rstr vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
+* ---- static controls: rst = NOT rstn ; enb = NOT en
+XNR rst rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static control
+XPR rst rstn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
 XNI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: en is asynchronous and slow
 XPI enb en vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n 2
 * ==== L1: F1 master, transparent while ck high; node m1 = NOT en; q1a = en; NOR clear (wins over any en)
@@ -75,7 +65,7 @@ XK3P1 k3p q2a vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XK3P2 m2 ckd k3p vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while latch holds
 XK3N2 m2 ckb k3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while latch holds
 XK3N1 k3n q2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-XC3 m2 rstr vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear: node to 1, beats 2-series keeper
+XC3 m2 rstn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear: node to 1, beats 2-series keeper
 * ==== L4: F2 slave, transparent while ck low; node s2 = en; q2 = NOT en; clear s2 to 0 (critical path)
 XT4N q2a ckb s2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ TG, wider: critical low-phase path
 XT4P q2a ckd s2 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ TG, wider: critical low-phase path
@@ -95,7 +85,8 @@ XK5P1 k5p le vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XK5P2 l ckb k5p vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while latch holds
 XK5N2 l ckd k5n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while latch holds
 XK5N1 k5n le vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-XC5 l rstr vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear: node to 1, beats 2-series keeper
+XC5A c5x ckd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate latch's clear acts only while ck is low: it never cuts a gck pulse under way
+XC5 l rstn c5x vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear: node to 1 (ck low: the keeper is off, and the TG brings the cleared q2 as well)
 * ---- gating: gckb = NAND(ckd, le), gck = NOT gckb; ckd nearest the output (late input)
 XNG1 gckb ckd g6x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair 1.0, sized with PG1 for duty
 XNG2 g6x le vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair

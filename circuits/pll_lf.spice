@@ -19,6 +19,11 @@
 * ring's measured gain at the typical lock point, 366 MHz/V (ring bench at tt, band 2 at 0.99 V, via the
 * loop bench's ring run): every impedance x 300/366, so every time constant, and with them 1.8 MHz and
 * 53.9 deg of the continuous-time open loop (model/filter.py), stay as in the first cut.
+* Kept for the redesigned ring: its gain at the loop's lock points is 253 .. 484 MHz/V over the five corners
+* (the bands that the search picks and their neighbours inside vlo .. vhi), and the sampled model gives
+* 1.45 .. 2.46 MHz and at least 50.0 deg there (model bench at the five corners, schematic, 2026-12-21:
+* figures formed from those runs' records, the ring start-up's ramp case left out; the CI run's figures
+* are in the README), inside the bandwidth and margin rows, so the filter was not re-sized.
 .param c1_t = 5.98p c2_t = 87.8p c3_t = 0.598p r2_t = 3.28k r3_t = 16.4k
 
 * MIM units: small unit 15.5 x 15.5 um = 0.4898 pF (C1, C3); large unit 30 x 30 um = 1.8181 pF (C2)
