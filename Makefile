@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test loop loop-cost swaps ring pump pfd div bias gate model logic signoff pending clean
+.PHONY: venv test loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
 
 venv: $(PY)
 $(PY):
@@ -41,7 +41,7 @@ swaps: $(PY)
 	@grep '^swap ' build/signoff/jampll.sim.loop/spec/loop/$(CORNER)/command.log || { cat build/swaps.log; exit 1; }
 
 # one bench at CORNER (logic has no corners: the RTL in Icarus around the model fitted at tt)
-ring pump pfd div bias gate model logic: $(PY)
+ring pump pfd div bias gate model jitter logic: $(PY)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the whole sign-off, every bench at every corner (as CI runs it)

@@ -34,11 +34,11 @@ Blocks (one a file in `circuits/`, wired by `circuits/jampll_core.spice`):
 |---|---|---|
 | `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_ring adds a V_GS/R branch for a current flat in temperature; ib_cp comes from a cell of its own, (Vsg of an lvt PFET − Vgs of an NFET)/R, whose voltage follows the process corner as the resistor does, so that the pump's current holds over the paired resistor corners |
 | `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with pending-edge memories (UP = qu or mu, DN = qd or md), each edge taken once, and a C-element reset through a transistor delay: no gain inversion |
-| `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, two-stage matched switch drive, unity-gain dummy buffer sinking 320 µA, hold (tristate), preset (vdd/2), window comparators |
+| `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, two-stage matched switch drive, unity-gain dummy buffer sinking 320 µA, hold (tristate), preset (vdd/2), window comparators (vlo 0.306 vdd, vhi 0.722 vdd) |
 | `pll_lf` | cp vco vss | C1 ∥ (R2 + C2), R3–C3; cap_mim_m3_1 and res_high_po |
-| `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-starved lvt stages, V-to-I of vctrl plus 3-bit steered band current (filtered mirror, bypassed by `byp`), keep-alive; stops with ck low |
+| `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-fed lvt stages on one rail; a band bank of degenerated PFET units (filtered mirror gate, bypassed by `byp`) and a keep-alive source the rail directly, with a band-scaled V-to-I of vctrl; AC-coupled slicer restorers for a duty near 50 %; a stopped-state clamp on the rail; en stops the stage at once, so ck's last pulse ends whole, and the restorers hold ck low about 2 ns later |
 | `pll_div` | vddd vss ck p0 p1 rstn div | TSPC ÷2 → two 2/3 cells (Vaucher) → toggle flip-flop ÷2 |
-| `pll_gate` | vddd vss ck en gck rstn | two-flop synchroniser on ck's falling edge, then a latch clock gate; `rstn` (the ring's enable) clears them |
+| `pll_gate` | vddd vss ck en gck rstn | two-flop synchroniser on ck's falling edge, then a latch clock gate; `rstn` (the ring's enable) clears the flops at once and the gate latch in ck's low phase, so a stop never cuts a pulse |
 | `pll_buf` | vddd vss in out | tapered inverter chain into the 100 fF lane |
 
 Two ports go beyond the plan's table, both from the second review of the plan (`docs/review.md`, S1 and
@@ -164,13 +164,14 @@ bench's preset unsettled at the end of its record, so the model's fit stopped, w
 
 `make loop CORNER=ss_hot` runs another corner. Other targets: `make loop-cost` (seconds per simulated µs of
 the whole loop), `make swaps` (the lock re-run as each block is swapped from behavioural to transistors),
-`make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model` (one bench at `CORNER`), `make logic` (the
+`make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model`, `jitter` (one bench at `CORNER`), `make logic` (the
 controller's bench, at tt), `make signoff` (the whole sign-off, as CI runs it). CI is `.ci/run`.
 
 ## Layout of the tree
 
-`circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop and model benches, divider range,
-cost, swaps), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
+`circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop and model benches, cost,
+swaps), `gate.py` and `divrange.py` (the gate and divider benches, driven by the ring; their figures in
+`chain_measure.py`), `jitter.py` (the jitter estimate), `ring_post.py` (the ring bench's figures), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
 `pump_post.py` (the detector's and the pump's figures from their decks' data), `ringstart.sp` (the ring's
 start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNGs of `docs/plots`),
 `behavioural/blocks.spice` (bench models with the blocks' ports); `rtl/` the controller (`jampll_ctrl`,

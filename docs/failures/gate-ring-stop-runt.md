@@ -1,4 +1,4 @@
-# gate: a ring stopped under an open gate puts a runt on the lane
+# gate: a ring stopped under an open gate puts a runt on the lane (closed)
 
 **What failed.** Case (c) of the gate bench stops the ring (its en low) while gate_en and the gate's
 rstn stay high, so that ck stops under an open gate. On the first line of work with the rebuilt ring
@@ -54,10 +54,17 @@ mid-level (0.94 V at its peak, read from that run's waveform). Every row: min_pu
 The list of cut widths is the bench's print, which still lists only pulses that began before en fell
 (at ss_hot the third, rising after en's crossing and never reaching the lane, is not listed).
 
-**Open: the fix is not in the gate or the buffer.** In the core the gate's rstn is ring_en itself, so a
-ring_en drop under an open gate also clears the gate asynchronously: the cut is the same. The lane is
-clean only when the gate closes before the ring stops, which the controller's ordered stop does (CTRL
-disable and power-down: gate_en low, then ring_en) and its presetn does not (it drops every output at
-once). The fix belongs to the ring (en taking effect only in ck's low phase, e.g. retimed by a latch
-that ck's low phase opens, so that a stop never cuts a pulse) or to the controller (presetn in the same
-order), with the gate's asynchronous clear then also acting only in ck's low phase.
+**Fix (circuits).** A stop must end ck's pulse whole, in the ring and in the gate:
+1. pll_ring: en still stops the stage at once (xne0 opens, so x0 can only rise, and it rises at its
+   natural time), but the restorers' NANDs now take enr = en OR (en delayed about 2 ns, res_high_po and a
+   small MIM), so they hold ck low only after the stage has stopped with ck low; a start is not delayed.
+2. pll_gate: its rstn (the ring's en) still clears the synchroniser at once, but the gate latch's clear
+   device is in series with one on ckd, so the latch clears only in ck's low phase (where the latch is
+   transparent and takes the cleared synchroniser's level anyway). A first try delayed the whole clear
+   by the same ~2 ns, and a stop of 1.7 ns then left the gate uncleared, so the ring's uneven first
+   periods after the restart reached the lane with gate_en low (a 23.2 % low pulse at ss_cold,
+   `signoff sim signoff/jampll.toml gate --corner ss_cold`, schematic, 2026-12-21): dropped.
+
+With both (`signoff sim signoff/jampll.toml gate --corner C`, schematic, 2026-12-21): no ck pulse cut by
+the ring's stop at any corner, failures 0, start-up pulses 0, and min_pulse_pct 48.81 (tt), 46.07
+(ss_hot), 46.76 (ss_cold), 47.17 (ff_hot); ff_cold and the CI run's figures are in the README.
