@@ -343,12 +343,14 @@ def lock_point(points, band, vdd):
     return vctrl, slope
 
 
-def choose(workdir, vdd, model_band=None):
+def choose(workdir, vdd, model_band=None, ring_text=None):
     """The ring deck at the corner, the controller's search on its curve at the preset level vdd/2 (the
     search's counts and windows from the controller's package), the lock point in the band found.
     Where the model's cold start (the same search on the plant fitted at this corner) gives a band,
-    that band is the start's, and the search here is its cross-check."""
-    points = ring_curve(workdir / "ring")
+    that band is the start's, and the search here is its cross-check. ring_text: the log of this
+    bench's own ring deck where it has already run it (the model's fit, in this same run folder), so
+    that the deck does not run twice."""
+    points = measure.parse_curve(ring_text) if ring_text is not None else ring_curve(workdir / "ring")
     pkg = read_pkg()
     v_mid = vdd / 2
     band, picks = measure.search_band(points, N_RATIO, F_REF, v_mid, pkg["SEARCH_COUNT_CYCLES"],
@@ -476,7 +478,10 @@ def main(argv):
             raise BenchError(f"the model's cold start ends in CAL_FAIL at N = {N_RATIO} (pick counts {cold.get('pick_counts')})")
         model_band = cold["band"]
         print(f"model: the cold start's search picks band {model_band} (pick counts {cold.get('pick_counts')})")
-    band, v_lock, slope, f_mid = choose(workdir, vdd, model_band)
+    # the fit has run the ring deck in this bench's own folder: its curve serves the start as well
+    fit_ring = workdir / "fit" / "ring" / "ring.log"
+    band, v_lock, slope, f_mid = choose(workdir, vdd, model_band,
+                                        fit_ring.read_text() if model and fit_ring.exists() else None)
     v_preset = vdd / 2
     if mode == "cost":
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))
