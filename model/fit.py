@@ -28,6 +28,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -379,10 +380,12 @@ wrdata filter_ac.txt v(cp1) v(vco1) v(cp2) i(vsh)
 """
 
 
-def filter_ac(workdir):
-    """Run the filter's AC deck; returns the fitted elements. (The 1 Gohm DC paths give the deck an
-    operating point; at 10 kHz they are 1e-3 of C1 + C2's admittance and below the 2 % check.)"""
-    run_bench("filter", FILTER_DECK, workdir, minutes=5)
+def filter_ac(workdir, run=True):
+    """Run the filter's AC deck (unless run is False: it has run already); returns the fitted elements.
+    (The 1 Gohm DC paths give the deck an operating point; at 10 kHz they are 1e-3 of C1 + C2's
+    admittance and below the 2 % check.)"""
+    if run:
+        run_bench("filter", FILTER_DECK, workdir, minutes=5)
     data = np.loadtxt(workdir / "filter" / "filter_ac.txt")
     if data.ndim != 2 or data.shape[1] != 12 or data.shape[0] < 20:
         raise FitError("filter_ac.txt: not 4 complex vectors (12 columns) over at least 20 frequencies")
@@ -411,7 +414,7 @@ def read_raw(path):
     return measure.read_raw(path)
 
 
-def ring_startup(workdir, pkg, vdd, f_final):
+def ring_startup(workdir, pkg, vdd, f_final, run=True):
     """Both start-up cases: {case: (ring settle s, t list, rel list, bias settle s, tail's tau s or 0)};
     f_final is the
     ring deck's band 4 at vdd/2 at this corner."""
@@ -419,7 +422,8 @@ def ring_startup(workdir, pkg, vdd, f_final):
     for ramp in (False, True):
         name = "ringstart_ramp" if ramp else "ringstart_step"
         body, t0 = startup_deck(pkg, ramp)
-        run_bench(name, body, workdir, minutes=40)
+        if run:
+            run_bench(name, body, workdir, minutes=40)
         wave = read_raw(workdir / name / "ringstart.raw")
         tail_from = t0 + pkg["BYP_RELEASE_CYCLES"] * T_REF + 0.2e-6
         settle, tc, rel, tau = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0, f_final, tail_from)
@@ -428,29 +432,45 @@ def ring_startup(workdir, pkg, vdd, f_final):
     return out
 
 
+def run_decks(workdir, jobs):
+    """Run the fit's decks side by side, each one single-threaded ngspice in its own folder under
+    workdir; jobs is {name: (deck body, minutes)}. Returns {name: log}; a deck that fails raises its
+    FitError once every deck has ended."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(run_bench, name, body, workdir, minutes)
+                   for name, (body, minutes) in jobs.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
 def fit_corner(workdir, pkg=None, log=print, startup=True):
     """Params at the signoff run's corner, measured in folders under workdir (start-up decks left out
-    when startup is False)."""
+    when startup is False). The decks are independent and run side by side (run_decks); their
+    figures are read after all have ended."""
     workdir = Path(workdir)
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     pkg = pkg or read_pkg()
     notes = {}
-    ring_log = run_bench("ring", deck_body(ROOT / "benches/ring.sp"), workdir, minutes=20)
+    # the time-outs allow for the decks sharing the cores with each other
+    jobs = {"ring": (deck_body(ROOT / "benches/ring.sp"), 40), "pump": (deck_body(ROOT / "benches/pump.sp"), 45),
+            "pfd": (pfd_transfer_deck(), 40), "filter": (FILTER_DECK, 10)}
+    if startup:
+        for ramp in (False, True):
+            jobs["ringstart_ramp" if ramp else "ringstart_step"] = (startup_deck(pkg, ramp)[0], 60)
+    logs = run_decks(workdir, jobs)
+    ring_log = logs["ring"]
     ring = parse_ring(ring_log)
     f_top = figure(ring_log, "f_top_ghz") * 1e9
-    run_bench("pump", deck_body(ROOT / "benches/pump.sp"), workdir, minutes=30)
     pump_log = run_post("pump_post.py", workdir / "pump", vdd)
     grid, up, dn = parse_pump(pump_log)
-    run_bench("pfd", pfd_transfer_deck(), workdir, minutes=20)
     pfd_log = pfd_transfer_lines(workdir / "pfd")
     err, net = parse_pfd(pfd_log)
     gain, offset = fit_transfer(err, net)
-    lf = filter_ac(workdir)
+    lf = filter_ac(workdir, run=False)
     t_preset = figure(pump_log, "preset_settle_ns") * 1e-9
     notes["preset_c2_settle_s"] = figure(pump_log, "preset_c2_settle_ns") * 1e-9
     r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
     if startup:
-        starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)))
+        starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)), run=False)
         worst = max(starts, key=lambda k: starts[k][0])
         settle, t_rel, rel, _, _ = starts[worst]
         t_bias = max(v[3] for v in starts.values())
