@@ -48,47 +48,50 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 All figures below are from the schematic (no block is drawn yet) or from the sampled model fitted to the
 schematic's block decks, at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each
-at -40 and 125 °C, resistors and capacitors at their matching corner), made on 2026-12-20 by one run of
-`signoff run signoff/jampll.toml` on a fresh clone (`.ci/run`, the CI pre-run) of this tree as it stood
-before its last controller change (CHECK's tolerance scaled with the ratio, docs/failures/ctrl-check-tolerance-ratio.md).
-Two figures come from re-running parts of that run on its own fitted records with that change: the logic
-bench's cocotb cases (on the record that the logic bench fitted at tt) and the model bench's figures (by
-`python -m model.bench` on each corner's record); both are marked below. "Worst" is the corner nearest
-the limit. Rows not met, or whose bench is not in this tree, stand in `signoff/pending`.
+at -40 and 125 °C, resistors and capacitors at their matching corner). They come from one run of
+`signoff run signoff/jampll.toml` on a fresh clone (`.ci/run`, the CI pre-run) of this tree at commit
+b26ea74, on 2026-12-21; its spec part ran to the end (every row below), and its fault part was stopped (see
+below). Four changes came after that commit, none in a circuit that a row's bench reads except as noted:
+the ring start-up decks' largest time step (20 → 100 ps: the ring's start-up figures move by 0.05–0.1 µs,
+docs/failures/model-startup-deck-cost.md), the model's decks run side by side, the loop bench reads the
+ring deck that its own fit has run, and the planted block fault moved from the detector to the pump.
+"Worst" is the corner nearest the limit. Rows not met, or whose bench is not built yet, stand in
+`signoff/pending`.
 
 | row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 0.8 GHz | 0.754 GHz | ff_cold | 0.529 … 0.754 | `ring` deck | schematic |
-| range_high | ≥ 1.2 GHz | 1.531 GHz | ss_hot | 1.531 … 2.390 | `ring` deck | schematic |
-| band_overlap | ≥ 10 % | 33.5 % | ss_hot | 33.5 … 49.2 | `ring` deck | schematic |
-| no_runt | ≥ 40 % | 48.6 % | ss_hot | 48.6 … 49.7 | `gate` deck (fed a 50 % source clock: review Q6, pending ring-redesign) | schematic |
+| range_low | ≤ 0.8 GHz | 0.529 GHz | ff_hot | 0.338 … 0.529 | `ring` deck, figures by benches/ring_post.py | schematic |
+| range_high | ≥ 1.2 GHz | 1.421 GHz | ss_hot | 1.421 … 2.323 | `ring` deck | schematic |
+| band_overlap | ≥ 10 % | 36.1 % | ss_hot | 36.1 … 51.9 | `ring` deck | schematic |
+| no_runt | ≥ 40 % | 46.07 % | ss_hot | 46.07 … 48.84 | `gate` command: pll_bias → pll_ring at its 1.2 GHz lock point → pll_gate → pll_buf into 100 fF; enable sweep, ordered shut-down, and the ring stopped under an open gate | schematic |
 | ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL |
 | hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic |
-| cold_start | ≤ 15 µs | 8.80 µs | all | 8.80 at every corner and ratio (2.5 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows, tt) | `model` | model |
-| bandwidth_low | ≥ 1 MHz | 1.29 MHz | ss_hot | 1.29 … 2.27 | `model` | model |
-| bandwidth_high | ≤ 3.5 MHz | 2.52 MHz | ff_cold | 1.73 … 2.52 | `model` | model |
-| phase_margin | ≥ 45° | 50.3° | ss_cold | 50.3 … 54.5 | `model` | model |
-| jitter | ≤ 12 ps | not in this tree | | | `jitter` (on the ring's own line of work: pending) | |
-| lock_typical | ≤ 1 % | 0.420 % | tt | | `loop`, whole transistor loop from the preset start | schematic |
-| lock | ≤ 1 % | 0.499 % | ss_cold | 0.038 … 0.499 | `loop` (table below) | schematic |
-| model_agreement | ≤ 20 % | 26.0 % (missed) | ss_hot | 5.4 (tt), 26.0 (ss_hot), 8.0 (ss_cold), 11.9 (ff_hot); ff_cold not printed (see below) | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
-| ref_spur | ≤ -35 dBc | -60.7 dBc | ss_cold | -84.5 … -60.7 | `loop`, last 20 reference cycles of the transistor run | schematic |
-| power | ≤ 16 mW | 3.13 mW | tt | (2.70 … 3.73 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
+| cold_start | ≤ 15 µs | 11.30 µs | all | 11.30 at every corner and ratio (5.0 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows) | `model` | model |
+| bandwidth_low | ≥ 1 MHz | 1.449 MHz | ss_hot | 1.449 … 2.018 | `model` | model |
+| bandwidth_high | ≤ 3.5 MHz | 2.462 MHz | ss_cold | 1.757 … 2.462 | `model` | model |
+| phase_margin | ≥ 45° | 50.0° | ss_cold | 50.0 … 54.0 | `model` | model |
+| jitter | ≤ 12 ps | 4.13 ps | ff_hot | 3.42 … 4.13 (tt 3.59, ss_hot 3.96, ss_cold 3.48, ff_cold 3.42) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner | estimate from schematic sensitivities and device noise |
+| lock_typical | ≤ 1 % | 0.361 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | schematic |
+| lock | ≤ 1 % | 0.685 % | ss_cold | 0.109 … 0.685 | `loop` (table below) | schematic |
+| model_agreement | ≤ 20 % | 15.2 % | ss_cold | 10.7 … 15.2 | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
+| ref_spur | ≤ -35 dBc | -74.9 dBc | ff_cold | -91.7 … -74.9 | `loop`, last 20 reference cycles of the transistor run | schematic |
+| power | ≤ 16 mW | 3.55 mW | tt | (2.98 … 4.44 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
 | no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic |
-| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.88 GHz at ff_cold) | `div` command (ring deck, then divider deck fed by a source: pending ring-redesign) | schematic |
+| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.87 GHz at ff_cold) | `div` command (benches/divrange.py): the ring's own ck from band 0 at 0 V to band 7 at vdd, a stand-in with the ring's measured duty and edges above its top | schematic |
 | pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic |
-| logic_failures | 0 cases | 0 (re-run with the ratio-scaled CHECK; the pre-run read 1: docs/failures/ctrl-check-tolerance-ratio.md) | tt | | `logic` | model + RTL |
+| logic_failures | 0 cases | 0 | tt | | `logic` | model + RTL |
 | logic_cases | ≥ 8 cases | 32 | tt | | `logic` | model + RTL |
 | reset_unknowns | 0 outputs | 0 | tt | | `logic` (Icarus reset test) | RTL |
 | setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
 | static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | |
 | duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | |
 
-Other figures of the same run: the pump's matched-pulse net charge 2.4 … 7.5 ps equivalent (target 50),
-the dummy buffer's offset with DN alone 2.3 … 8.1 mV, preset settling 0.85 … 1.62 µs; the detector's reset
-pulse 163 ps (ff_cold) … 274 ps (ss_hot); the ring's start-up within 1 % 0.80 … 1.85 µs after bias_en,
-except 11.2 µs at ss_cold (review R9); the model's search over 63 shifted rings a corner:
-check_rejects_reachable_count 0 at every corner (review R1).
+Other figures of the same run:
+- Ring: ck's duty at the point nearest 1.2 GHz is 48.6 … 51.0 % (ring deck). At the gate bench's lock point it is 48.6 … 51.1 % on ck and 46.4 … 50.7 % on clk_out. Kvco is 311 … 672 MHz/V over the bands. The lock margin from vlo/vhi is 134 … 331 mV.
+- Pump: the matched-pulse net charge is 2.4 … 7.4 ps equivalent (target 50). Preset settling is 0.85 … 1.62 µs.
+- Detector: its reset pulse is 163 ps (ff_cold) … 274 ps (ss_hot).
+- Start-up: the ring is within 1 % of its deck 1.95 … 3.30 µs after bias_en in the step case (byp released at 4 µs), and 0.05 … 0.50 µs after ring_en in the ramp case.
+- The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0 at every corner (review R1).
 
 The whole-loop bench starts as the silicon does after CLOSE: the band that the controller's search picks
 on the model fitted at that corner, vctrl held at vdd/2 by the pump's own preset until CLOSE releases
@@ -102,50 +105,56 @@ and the first correction's sign, and gives power, spur and the model comparison.
 
 | corner | band | start (MHz off) | form | residual (run) | step_error vs model | spur | power | first correction | loop bench wall |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | −13.7 | whole run, 1.04 µs | 0.420 % (whole) | 5.4 % | −65.3 dBc | 3.13 mW | +10.3 mV | 1368 s |
-| ss_hot | 4 | +16.1 | two runs (estimate 2257 s) | 0.214 % (settling), 0.040 % (transistors) | 26.0 % | −84.5 dBc | 2.85 mW | +64.8 mV | 2170 s |
-| ss_cold | 3 | −8.8 | whole run, 0.94 µs | 0.499 % (whole) | 8.0 % | −60.7 dBc | 2.70 mW | +20.8 mV | 1352 s |
-| ff_cold | 1 | +45.7 | whole run, 1.39 µs | 0.038 % (whole)* | not printed* | −82.3 dBc* | 3.38 mW* | +61.1 mV (first pulse)* | stopped* |
-| ff_hot | 1 | −68.5 | two runs (estimate 1993 s) | 0.031 % (settling), 0.043 % (transistors) | 11.9 % | −80.9 dBc | 3.73 mW | +37.8 mV | 1871 s |
-
-\* At ff_cold the pre-run's loop bench locked (phase errors +1.94 ns at the start, 15 ps static at the
-end) but then stopped on its own check of the first correction's sign, read over five cycles, which a
-start with a frequency error turns through zero (docs/failures/loop-preset-correction-sign.md); the check
-now reads the first compared cycle's pulse. The starred figures were read again from that run's saved
-waveforms with benches/measure.py and the new check; step_error_pct at ff_cold was not formed.
+| tt | 4 | +31.3 | two runs | 0.361 % (settling), 0.054 % (transistors) | 10.7 % | −81.3 dBc | 3.55 mW | +36.8 mV | 2715 s |
+| ss_hot | 6 | −13.9 | two runs | 0.542 % (settling), 0.113 % (transistors) | 13.3 % | −75.8 dBc | 3.17 mW | +49.8 mV | 2793 s |
+| ss_cold | 5 | −18.5 | two runs | 0.685 % (settling), 0.257 % (transistors) | 15.2 % | −84.4 dBc | 2.98 mW | +37.2 mV | 2887 s |
+| ff_hot | 3 | +17.3 | two runs | 0.656 % (settling), 0.020 % (transistors) | 10.8 % | −91.7 dBc | 4.44 mW | +35.3 mV | 2400 s |
+| ff_cold | 2 | −3.5 | whole run, 1.29 µs | 0.109 % (whole) | 11.6 % | −74.9 dBc | 4.07 mW | +61.4 mV (first pulse) | 2646 s |
 
 The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is
-the deterministic ripple's spur only. Wall times are of that CI pre-run on eight cores shared by all its
-benches. The model's step response misses the transistor loop's by 26 % at ss_hot (the row
-model_agreement, pending): there the band's gain at the lock point is the lowest of the five corners
-(214 MHz/V, ring deck), and the cause is not yet found.
+the deterministic ripple's spur only. The settling runs' residual (behavioural ring, from the preset start)
+is the larger at every two-run corner: the run length comes from the model's settling time, and the
+behavioural loop settles more slowly than the model (0.36 … 0.69 % against 1 %).
+
+Wall times of that pre-run, eight cores shared by all its benches (seconds a corner, tt / ss_hot / ss_cold /
+ff_hot / ff_cold where printed): gate 659 / 597 / 660 / 656 / 846; div 498 / 542 / 579 / 572 / 660; model 1934 /
+1876 / 2052 / 1863 / 2197; jitter 977 / 1006 / 1088 / 889 / 1129; loop as above; logic 1892 (tt). The whole spec
+part took 94 minutes. The fault part runs each fault's reruns on its share of the cores (8 / 3): the model
+fault's five model runs, two at a time, would have taken the run past CI's two hours, so that part was
+stopped. The model's decks now run side by side and its start-up decks step at most 100 ps: the model bench at
+ss_hot then took 308 s (`signoff sim signoff/jampll.toml model --corner ss_hot`, schematic, 2026-12-21, same
+figures, ring settling 3.35 µs), and the block fault moved to the pump bench (about 4 minutes a corner against the
+detector bench's 10–12); docs/failures/ci-fault-phase-cost.md. CI aims at 30 minutes; it does not meet that.
 
 ![lock transient](docs/plots/lock_transient_loop_tt.png)
 
 `docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle (transistor loop and the
 fitted model from the same start) and vctrl, loop bench at tt from the preset start (drawn by
-`benches/plots.py lock` from that run's folder). `docs/plots/ring_tuning_tt.png`: the ring's eight bands
-fed by `pll_bias`, ring deck at tt (`benches/plots.py ring`, first loop's run). `docs/swaps.md`: the lock
-re-run as each block was swapped from behavioural to transistors (first loop).
+`benches/plots.py lock` from the first loop's preset run, with the first ring; not re-drawn with this ring).
+`docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt (`benches/plots.py
+ring`, the ring's own line of work, 2026-12-20). `docs/plots/phase_noise_by_source_<corner>.png`: phase noise
+by source at 1.2 GHz, an estimate from simulated sensitivities and device noise (`signoff sim
+signoff/jampll.toml jitter --corner <corner>`, schematic, 2026-12-21). `docs/swaps.md`: the lock re-run as each
+block was swapped from behavioural to transistors (first loop).
 
-The controller (`rtl/jampll_ctrl.sv` and its blocks; 238 flops, each with an asynchronous reset; read by
-Icarus -g2012 and by Yosys's read_slang) has 32 cocotb cases in `tb/logic_cases.py`: cold start at each
-ratio; rings shifted by ±¼ and ±½ band step at each ratio; ratio changes both ways while locked; reference
-stop at −300, 0 and +300 ps of div skew and inside CLOSE; 10,000 cycles of steady lock with the skew swept
-±300 ps; a search that cannot succeed (a ring at half speed: CAL_FAIL at 6.22 µs) and an override band
-that cannot reach the target; band override; power-down; refused register writes; drift to either rail;
-relock request; loss of lock. Each cold start locks in 9.64 µs of model time, each relock within 9.7 µs.
+The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchronous reset; read by Icarus
+-g2012 and by Yosys's read_slang) has 32 cocotb cases in `tb/logic_cases.py`:
+- cold start at each ratio;
+- rings shifted by ±¼ and ±½ band step at each ratio;
+- ratio changes both ways while locked;
+- reference stop at −300, 0 and +300 ps of div skew, and inside CLOSE;
+- 10,000 cycles of steady lock with the skew swept ±300 ps;
+- a search that cannot succeed (a ring at half speed), and an override band that cannot reach the target;
+- band override, power-down, refused register writes, drift to either rail, relock request, and loss of lock.
 
-Planted faults (`[[fault]]` entries of `signoff/jampll.toml`; each a patch in `tests/faults/` that signoff
-applies to a copy, whose first lines say that it is a deliberate test bug): the DN flop's memory clear
-taken from its own memory (caught by the `pfd` bench, no_gain_inversion; caught in the CI pre-run), R2
-drawn on the wide res_high_po body with the length computed for the narrow one, so half its value
-(caught by the `model` bench, phase_margin: the model on the pre-run's fitted records gives 33 … 42° at
-the five corners with R2 halved, and `signoff sim signoff/jampll.toml model --corner ff_hot` on a copy
-with the patch applied read pm_min_deg 32.9), and refloss releasing its overrides on the first returning reference
-toggle (caught by the `logic` bench: the four reference-loss cases fail on it, checked on the pre-run's
-tt record). A first filter fault, R2 on the narrow body (twice its value), was dropped: it left the pump
-bench's preset unsettled at the end of its record, so the model's fit stopped, which is no catch.
+A lock lost to the rail check now sets STATUS's sticky loss of lock too (docs/failures/ctrl-rail-loss-of-lock.md).
+
+Planted faults are `[[fault]]` entries of `signoff/jampll.toml`. Each is a patch in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
+- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is caught by the `model` bench (phase_margin). On the pre-run's fitted records, R2 halved gives 34 … 44° at the five corners.
+- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window): 18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner ss_hot` on a patched copy, 2026-12-21.
+- refloss releasing its overrides on the first returning reference toggle. It is caught by the `logic` bench: the four reference-stop cases fail on the pre-run's tt record with the patch applied.
+
+The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of 2026-12-20. It left the list for the pump's, because of the fault part's time.
 
 ## Tools the project needs
 
