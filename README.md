@@ -126,13 +126,13 @@ ss_hot then took 308 s (`signoff sim signoff/jampll.toml model --corner ss_hot`,
 figures, ring settling 3.35 µs), and the block fault moved to the pump bench (about 4 minutes a corner against the
 detector bench's 10–12); docs/failures/ci-fault-phase-cost.md. CI aims at 30 minutes; it does not meet that.
 
-![lock transient](docs/plots/lock_transient_loop_tt.png)
+![lock transient](docs/plots/lock_transient_loop_ff_cold.png)
 
-`docs/plots/lock_transient_loop_tt.png`: phase error per reference cycle (transistor loop and the
-fitted model from the same start) and vctrl, loop bench at tt from the preset start (drawn by
-`benches/plots.py lock` from the first loop's preset run, with the first ring; not re-drawn with this ring).
+`docs/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop and
+the fitted model from the same start) and vctrl, loop bench at ff_cold from the preset start, the corner
+whose whole run stays under 30 minutes (drawn by `benches/plots.py lock` from the CI pre-run's loop folder).
 `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt (`benches/plots.py
-ring`, the ring's own line of work, 2026-12-20). `docs/plots/phase_noise_by_source_<corner>.png`: phase noise
+ring`, from the CI pre-run's ring log). `docs/plots/phase_noise_by_source_<corner>.png`: phase noise
 by source at 1.2 GHz, an estimate from simulated sensitivities and device noise (`signoff sim
 signoff/jampll.toml jitter --corner <corner>`, schematic, 2026-12-21). `docs/swaps.md`: the lock re-run as each
 block was swapped from behavioural to transistors (first loop).
