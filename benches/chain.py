@@ -4,13 +4,14 @@ Each bench measures what it needs itself, in its own $SIGNOFF_DIR.
 """
 
 import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+from model.fit import FitError  # noqa: E402  (the model's deck runner serves these benches too)
+from model.fit import ngspice as fit_ngspice  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -25,25 +26,13 @@ def env(name):
 
 
 def ngspice(deck, name, workdir, minutes=30):
-    """Run one ngspice deck in batch mode in workdir; returns its log. A failed run raises."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        try:
-            code = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|fatal|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower()]
-    if code != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {code}); see {log}: {bad[:3]}")
-    return text
+    """Run one ngspice deck in batch mode in workdir; returns its log. The model's runner
+    (model/fit.py: stdout and stderr apart, the same failure patterns), its failure raised as this
+    bench's."""
+    try:
+        return fit_ngspice(deck, name, workdir, minutes)
+    except FitError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck_body(path):
