@@ -30,6 +30,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -534,13 +535,8 @@ def main(argv):
         # ---- two runs: the settling run from the preset start (behavioural ring and divider), and the
         # transistor loop alone, started in lock (band and vctrl of the lock point), the reference
         # stepped 2 ns early, for its settling time (the model's, else a behavioural run's) a quarter
-        # again and the 20 cycles read
-        if settle is None:
-            t0 = time.time()
-            settle, t_beh = settle_run(workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
-            print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
-                                      if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
-            print(f"settle_wall_s = {time.time() - t0:.0f}")
+        # again and the 20 cycles read. Neither run reads the other: where the model sets the loop
+        # run's length, the two run side by side, each single-threaded ngspice in its own folder.
         if model:
             step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
             step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=SETTLE_SHARE)
@@ -550,7 +546,20 @@ def main(argv):
         else:
             _, step_settle = settle_run(workdir / "settle_step", band, v_lock, False, vdd, 2.5e-6)
             print(f"step_settle_us = {step_settle * 1e6:.3f}  (run settle_step: behavioural ring and divider, in lock)")
-        run = run_loop(workdir / "loop", [], band, v_lock, False, 1.25 * step_settle + (LAST + 2) * T_REF, "loop", vdd)
+        t_loop = 1.25 * step_settle + (LAST + 2) * T_REF
+        t0 = time.time()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = (pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
+                        if settle is None else None)
+            looping = pool.submit(run_loop, workdir / "loop", [], band, v_lock, False, t_loop, "loop", vdd)
+        # a run that failed raises here, once both have ended
+        run = looping.result()
+        if settling is not None:
+            settle, t_beh = settling.result()
+            print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
+                                      if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
+            print(f"settle_wall_s = {settle.wall:.0f}  (side by side with run loop)")
+        print(f"two_run_wall_s = {time.time() - t0:.0f}")
         form = "two-run"
         residual_runs = [settle, run]
     if settle is not None:

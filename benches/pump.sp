@@ -12,7 +12,8 @@
 * (the bench's post script) computes every figure from those files and prints it:
 *   win_p<P>_<up|dn>.dat    DC sweep of vctrl over 0.45 V .. vdd - 0.45 V in 45 equal steps (20 mV at 1.8 V), one ratio and one
 *                           side on (the other off, hold low): vctrl, current into vctrl, dummy node
-*   cmp_lo.dat, cmp_hi.dat  DC sweeps of vctrl across each comparator's threshold: vctrl, vlo / vhi
+*   cmp_lo.dat, cmp_hi.dat  DC sweeps of vctrl across each comparator's threshold (2 mV steps over +-20 mV
+*                           about the crossing of a 20 mV sweep): vctrl, vlo / vhi
 *   idle.dat                operating point at N = 24, hold low, no pulses, vctrl = vdd/2: supply current of
 *                           the pump (its own source), current into vctrl
 *   tri_<up|dn>_<lo|hi>.dat tristate: UP (or DN) on at N = 24 with vctrl at the window's low (or high) end,
@@ -148,11 +149,22 @@ alter @vdn[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
 alter @vdnb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter vp0 dc = 0
 alter vp1 dc = $&vd
-dc vc 0.40 0.60 0.004
+* a 20 mV sweep finds each threshold (no crossing: the meas fails and the deck with it), then a 2 mV sweep
+* over +-20 mV about it is written; every DC point here costs a dynamic gmin stepping under the kit's
+* compatibility mode (about 0.3 s), so the coarse pass saves two thirds of the points
+dc vc 0.40 0.60 0.02
+meas dc xlo when v(vlo)=$&vh2 fall=1
+let va = xlo - 0.02
+let vb = xlo + 0.02
+dc vc $&va $&vb 0.002
 wrdata cmp_lo.dat v(vlo)
-let vb = vd - 0.60
-let vt = vd - 0.40
-dc vc $&vb $&vt 0.002
+let va = vd - 0.60
+let vb = vd - 0.40
+dc vc $&va $&vb 0.02
+meas dc xhi when v(vhi)=$&vh2 rise=1
+let va = xhi - 0.02
+let vb = xhi + 0.02
+dc vc $&va $&vb 0.002
 wrdata cmp_hi.dat v(vhi)
 
 * ---- power at N = 24, hold low, no pulses, vctrl = vdd/2 (the pump's own supply)

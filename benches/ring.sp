@@ -13,7 +13,9 @@
 *       R, F: ck's rising and falling crossings of vdd/2 (s) after the settling time; P: mean vdda power of
 *       the ring (band bank, ring, restorers) from R1 to R6; T: mean of the ring's rail vtop over the same time.
 * Each point: en steps high at 0.2 ns (the ring starts from its stopped state), 8 ns of settling are skipped
-* (rail and restorer coupling, tau ~1.6 ns). Step at most 7 ps: >= 50 steps a cycle up to 2.85 GHz.
+* (rail and restorer coupling, tau ~1.6 ns). At vctrl = 0 the step is at most 7 ps (>= 50 steps a cycle up to
+* 2.85 GHz) and the run 26 ns (band 0), 22 ns (bands 1, 2) or 18 ns; at each later vctrl the previous point's
+* frequency, which the curve's rise makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
 
 .csparam vddc = {vdd}
 vdda vdda 0 {vdd}
@@ -70,14 +72,36 @@ while b < 8
   while j < 9
     let vc = vl[j]
     alter vvc dc = $&vc
+    let tfirst = 18e-9
+    if b < 3
+      let tfirst = 22e-9
+    end
     if b = 0
-      tran 7p 26n 0 7p
+      let tfirst = 26e-9
+    end
+    if j = 0
+      tran 7p $&tfirst 0 7p
     else
-      if b < 3
-        tran 7p 22n 0 7p
-      else
-        tran 7p 18n 0 7p
+      * after vctrl = 0 the previous point's frequency fs sets the run (the curve rises with vctrl): the
+      * step gives >= 50 steps a cycle up to kf x fs (2 after vctrl = 0, else 1.5), within 7 .. 20 ps, and
+      * the stop leaves 7.5 periods of fs after the 8 ns settling (6 rising edges need at most 6 periods
+      * at the point's own frequency), never longer than the band's first run
+      let kf = 1.5
+      if j = 1
+        let kf = 2
       end
+      let tmx = 1/(50*kf*$fs*1e9)
+      if tmx < 7e-12
+        let tmx = 7e-12
+      end
+      if tmx > 20e-12
+        let tmx = 20e-12
+      end
+      let tst = 8e-9 + 7.5/($fs*1e9)
+      if tst > tfirst
+        let tst = tfirst
+      end
+      tran 7p $&tst 0 $&tmx
     end
     meas tran r1 when v(ck)=$&vh rise=1 td=8n
     meas tran r2 when v(ck)=$&vh rise=2 td=8n

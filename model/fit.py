@@ -44,9 +44,13 @@ SETTLE_TOL = 0.01        # the ring has settled when its frequency stays within 
 FINAL_SPAN = 0.5e-6      # the start-up record's last 0.5 us must lie within SETTLE_TOL
 BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
 TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settling: refused
-START_TMAX = "100p"      # the start-up decks' largest time step: the ring's edges still get the error
+START_TMAX = "100p"      # the step start-up deck's largest time step: the ring's edges still get the error
                          # control's own short steps; against 20 ps the ring's frequency reads 0.1-0.2 %
                          # lower and the deck runs in half the time (docs/failures/model-startup-deck-cost.md)
+RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 us ramp, and once it runs the
+                         # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
+                         # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
+                         # against 453 s at ss_hot; docs/failures/ci-run-past-two-hours.md)
 
 
 class FitError(RuntimeError):
@@ -401,7 +405,7 @@ def startup_deck(pkg, ramp):
     stop = t0 + tbyp + 1.5e-6
     for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
                           (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
-                          (r"^tran .*$", f"tran 20p {stop:.6e} 0 {START_TMAX}")):
+                          (r"^tran .*$", f"tran 20p {stop:.6e} 0 {RAMP_TMAX if ramp else START_TMAX}")):
         body, n = re.subn(pattern, line, body, flags=re.M)
         if n != 1:
             raise FitError(f"benches/ringstart.sp has {n} lines matching {pattern!r}, not 1")
