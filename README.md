@@ -48,15 +48,11 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 All figures below are from the schematic (no block is drawn yet) or from the sampled model fitted to the
 schematic's block decks, at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each
-at -40 and 125 °C, resistors and capacitors at their matching corner). They come from one run of
-`signoff run signoff/jampll.toml` on a fresh clone (`.ci/run`, the CI pre-run) of this tree at commit
-b26ea74, on 2026-12-21; its spec part ran to the end (every row below), and its fault part was stopped (see
-below). Four changes came after that commit, none in a circuit that a row's bench reads except as noted:
-the ring start-up decks' largest time step (20 → 100 ps: the ring's start-up figures move by 0.05–0.1 µs,
-docs/failures/model-startup-deck-cost.md), the model's decks run side by side, the loop bench reads the
-ring deck that its own fit has run, and the planted block fault moved from the detector to the pump.
-"Worst" is the corner nearest the limit. Rows not met, or whose bench is not built yet, stand in
-`signoff/pending`.
+at -40 and 125 °C, resistors and capacitors at their matching corner). They come from one whole run of
+`.ci/run` on a fresh clone (the CI pre-run) of this tree at commit e8b81f4, on 2026-12-21: SIGNOFF OPEN,
+every measured row met, the three planted faults caught, 6092 s in all. The commits after it change only
+which of a bench's decks run side by side (gate, divider and jitter benches) and the docs. "Worst" is the
+corner nearest the limit. Rows not met, or whose bench is not built yet, stand in `signoff/pending`.
 
 | row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
 |---|---|---|---|---|---|---|
@@ -67,14 +63,14 @@ ring deck that its own fit has run, and the planted block fault moved from the d
 | ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL |
 | hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic |
 | cold_start | ≤ 15 µs | 11.30 µs | all | 11.30 at every corner and ratio (5.0 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows) | `model` | model |
-| bandwidth_low | ≥ 1 MHz | 1.449 MHz | ss_hot | 1.449 … 2.018 | `model` | model |
-| bandwidth_high | ≤ 3.5 MHz | 2.462 MHz | ss_cold | 1.757 … 2.462 | `model` | model |
-| phase_margin | ≥ 45° | 50.0° | ss_cold | 50.0 … 54.0 | `model` | model |
-| jitter | ≤ 12 ps | 4.13 ps | ff_hot | 3.42 … 4.13 (tt 3.59, ss_hot 3.96, ss_cold 3.48, ff_cold 3.42) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner | estimate from schematic sensitivities and device noise |
-| lock_typical | ≤ 1 % | 0.361 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | schematic |
-| lock | ≤ 1 % | 0.685 % | ss_cold | 0.109 … 0.685 | `loop` (table below) | schematic |
-| model_agreement | ≤ 20 % | 15.2 % | ss_cold | 10.7 … 15.2 | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
-| ref_spur | ≤ -35 dBc | -74.9 dBc | ff_cold | -91.7 … -74.9 | `loop`, last 20 reference cycles of the transistor run | schematic |
+| bandwidth_low | ≥ 1 MHz | 1.450 MHz | ss_hot | 1.450 … 2.018 | `model` | model |
+| bandwidth_high | ≤ 3.5 MHz | 2.466 MHz | ss_cold | 1.757 … 2.466 | `model` | model |
+| phase_margin | ≥ 45° | 49.99° | ss_cold | 49.99 … 54.0 | `model` | model |
+| jitter | ≤ 12 ps | 4.13 ps | ff_hot | 3.41 … 4.13 (tt 3.59, ss_hot 3.96, ss_cold 3.51, ff_cold 3.41) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner | estimate from schematic sensitivities and device noise |
+| lock_typical | ≤ 1 % | 0.142 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | schematic |
+| lock | ≤ 1 % | 0.697 % | ff_hot | 0.109 … 0.697 | `loop` (table below) | schematic |
+| model_agreement | ≤ 20 % | 15.6 % | ss_cold | 10.0 … 15.6 | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
+| ref_spur | ≤ -35 dBc | -74.9 dBc | ff_cold | -89.8 … -74.9 | `loop`, last 20 reference cycles of the transistor run | schematic |
 | power | ≤ 16 mW | 3.55 mW | tt | (2.98 … 4.44 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
 | no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic |
 | divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.87 GHz at ff_cold) | `div` command (benches/divrange.py): the ring's own ck from band 0 at 0 V to band 7 at vdd, a stand-in with the ring's measured duty and edges above its top | schematic |
@@ -90,7 +86,7 @@ Other figures of the same run:
 - Ring: ck's duty at the point nearest 1.2 GHz is 48.6 … 51.0 % (ring deck). At the gate bench's lock point it is 48.6 … 51.1 % on ck and 46.4 … 50.7 % on clk_out. Kvco is 311 … 672 MHz/V over the bands. The lock margin from vlo/vhi is 134 … 331 mV.
 - Pump: the matched-pulse net charge is 2.4 … 7.4 ps equivalent (target 50). Preset settling is 0.85 … 1.62 µs.
 - Detector: its reset pulse is 163 ps (ff_cold) … 274 ps (ss_hot).
-- Start-up: the ring is within 1 % of its deck 1.95 … 3.30 µs after bias_en in the step case (byp released at 4 µs), and 0.05 … 0.50 µs after ring_en in the ramp case.
+- Start-up: the ring is within 1 % of its deck 2.00 … 3.35 µs after bias_en in the step case (byp released at 4 µs), and 0.10 … 0.55 µs after ring_en in the ramp case.
 - The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0 at every corner (review R1).
 
 The whole-loop bench starts as the silicon does after CLOSE: the band that the controller's search picks
@@ -105,26 +101,28 @@ and the first correction's sign, and gives power, spur and the model comparison.
 
 | corner | band | start (MHz off) | form | residual (run) | step_error vs model | spur | power | first correction | loop bench wall |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | +31.3 | two runs | 0.361 % (settling), 0.054 % (transistors) | 10.7 % | −81.3 dBc | 3.55 mW | +36.8 mV | 2715 s |
-| ss_hot | 6 | −13.9 | two runs | 0.542 % (settling), 0.113 % (transistors) | 13.3 % | −75.8 dBc | 3.17 mW | +49.8 mV | 2793 s |
-| ss_cold | 5 | −18.5 | two runs | 0.685 % (settling), 0.257 % (transistors) | 15.2 % | −84.4 dBc | 2.98 mW | +37.2 mV | 2887 s |
-| ff_hot | 3 | +17.3 | two runs | 0.656 % (settling), 0.020 % (transistors) | 10.8 % | −91.7 dBc | 4.44 mW | +35.3 mV | 2400 s |
-| ff_cold | 2 | −3.5 | whole run, 1.29 µs | 0.109 % (whole) | 11.6 % | −74.9 dBc | 4.07 mW | +61.4 mV (first pulse) | 2646 s |
+| tt | 4 | +31.1 | two runs | 0.142 % (settling), 0.053 % (transistors) | 10.5 % | −81.2 dBc | 3.55 mW | +36.6 mV | 2451 s |
+| ss_hot | 6 | −14.1 | two runs | 0.323 % (settling), 0.115 % (transistors) | 14.0 % | −75.6 dBc | 3.17 mW | +49.4 mV | 2503 s |
+| ss_cold | 5 | −18.6 | two runs | 0.549 % (settling), 0.223 % (transistors) | 15.6 % | −89.4 dBc | 2.98 mW | +37.0 mV | 2499 s |
+| ff_hot | 3 | +17.0 | two runs | 0.697 % (settling), 0.024 % (transistors) | 10.0 % | −89.8 dBc | 4.44 mW | +35.0 mV | 1987 s |
+| ff_cold | 2 | −3.6 | whole run, 1.29 µs | 0.109 % (whole) | 12.0 % | −74.9 dBc | 4.07 mW | +61.4 mV (first pulse) | 2298 s |
 
 The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is
 the deterministic ripple's spur only. The settling runs' residual (behavioural ring, from the preset start)
 is the larger at every two-run corner: the run length comes from the model's settling time, and the
-behavioural loop settles more slowly than the model (0.36 … 0.69 % against 1 %).
+behavioural loop settles more slowly than the model (0.14 … 0.70 % against 1 %). It moves from run to run
+with the band's measured curve (the CI pre-run of b26ea74 read 0.36 … 0.69 %): the behavioural divider's
+edges fall on 50 ps steps (docs/failures/loop-behavioural-divider-quantisation.md).
 
-Wall times of that pre-run, eight cores shared by all its benches (seconds a corner, tt / ss_hot / ss_cold /
-ff_hot / ff_cold where printed): gate 659 / 597 / 660 / 656 / 846; div 498 / 542 / 579 / 572 / 660; model 1934 /
-1876 / 2052 / 1863 / 2197; jitter 977 / 1006 / 1088 / 889 / 1129; loop as above; logic 1892 (tt). The whole spec
-part took 94 minutes. The fault part runs each fault's reruns on its share of the cores (8 / 3): the model
-fault's five model runs, two at a time, would have taken the run past CI's two hours, so that part was
-stopped. The model's decks now run side by side and its start-up decks step at most 100 ps: the model bench at
-ss_hot then took 308 s (`signoff sim signoff/jampll.toml model --corner ss_hot`, schematic, 2026-12-21, same
-figures, ring settling 3.35 µs), and the block fault moved to the pump bench (about 4 minutes a corner against the
-detector bench's 10–12); docs/failures/ci-fault-phase-cost.md. CI aims at 30 minutes; it does not meet that.
+CI's time: the pre-run's spec part took 4837 s and its fault part 1217 s, 6092 s in all against CI's
+7200 s. The loop benches are the longest (1987 … 2503 s a corner, the transistor run 1543 … 2125 s of it);
+the model benches took 856 … 1127 s a corner with eight benches sharing the machine. The model fault's five
+model runs, two at a time, set the fault part's length. CI's own run of commit 511816b took 5934 s for its
+spec part and did not end its fault part within the two hours. Since then the ring deck steps by the
+frequency that it measures, the pump's comparators are swept coarse then fine, the ramp start-up deck steps
+up to 2 ns while the ring is stopped, the loop bench runs its settling and transistor runs side by side, and
+the gate, divider and jitter benches run their independent decks side by side
+(docs/failures/ci-run-past-two-hours.md). CI aims at 30 minutes; it does not meet that.
 
 ![lock transient](docs/plots/lock_transient_loop_ff_cold.png)
 
@@ -150,9 +148,9 @@ The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchron
 A lock lost to the rail check now sets STATUS's sticky loss of lock too (docs/failures/ctrl-rail-loss-of-lock.md).
 
 Planted faults are `[[fault]]` entries of `signoff/jampll.toml`. Each is a patch in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
-- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is caught by the `model` bench (phase_margin). On the pre-run's fitted records, R2 halved gives 34 … 44° at the five corners.
-- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window): 18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner ss_hot` on a patched copy, 2026-12-21.
-- refloss releasing its overrides on the first returning reference toggle. It is caught by the `logic` bench: the four reference-stop cases fail on the pre-run's tt record with the patch applied.
+- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is caught by the `model` bench (phase_margin). On the fitted records of the b26ea74 pre-run, R2 halved gives 34 … 44° at the five corners; it was caught again in the e8b81f4 pre-run.
+- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window): 18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner ss_hot` on a patched copy, 2026-12-21, and in the e8b81f4 pre-run.
+- refloss releasing its overrides on the first returning reference toggle. It is caught by the `logic` bench: the four reference-stop cases fail on the b26ea74 pre-run's tt record with the patch applied; it was caught again in the e8b81f4 pre-run.
 
 The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of 2026-12-20. It left the list for the pump's, because of the fault part's time.
 
