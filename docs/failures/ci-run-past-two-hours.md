@@ -14,8 +14,11 @@ CPU time. That sum was too large in two places.
   - The ring deck runs four times a corner (the ring bench and the fits of the model, loop and jitter
     benches), the pump deck four times as well.
   - In the pump deck, every DC point costs a dynamic gmin stepping under the kit's compatibility mode
-    (about 0.3 s a point against 0.03 s without it; the currents agree to 1e-5). Its 428 DC points
-    took most of its time.
+    (ngbehavior=hsa, which signoff sets). That is about 0.35 s a point against about 0.03 s without
+    it, in a 46-point window sweep run both ways by hand; the currents agree to 3e-5. Its 428 DC points
+    took most of its time. More iterations, nodesets on every node, KLU and the gmin options did not
+    remove the stepping. A PWL staircase in place of the sweep read 0.03-0.25 % off the DC values and
+    was no faster.
   - The ring deck held a 7 ps step and an 18-26 ns run at every point. That suits band 7 at vdd,
     but it is several times what a slow point needs.
 - The fault part. The model fault reruns the model bench at five corners, two at a time (each of the
@@ -34,12 +37,16 @@ CPU time. That sum was too large in two places.
   2 mV steps over +-20 mV around it: 64 points where there were 152.
   - vlo moved by 1 mV (the old vlo sweep had 4 mV steps); every other figure is unchanged. CPU fell
     from 259 to 222 s at ss_hot.
+- Ramp start-up deck (model/fit.py, RAMP_TMAX). It steps up to 2 ns: the ring is stopped through the
+  10 us ramp, and once it runs the error control sets its step. At ss_hot and ss_cold (the model bench
+  beside the same bench at 100 ps) every figure stayed the same but bias_settle_ramp_us (4.000 to
+  4.001). The deck took 370 s against 453 s at ss_hot.
 - Loop bench (benches/pll.py). The settling run and the transistor run read nothing of each other,
   so they now run side by side. This takes the settling run (about 300 s) off the loop bench's wall.
 
-The ring start-up decks' step bound was tried at 200 ps against 100 ps (model bench at tt and
-ss_cold): the figures moved only in their last digits, but the CPU time moved little, since the
-error control, not the bound, sets the step on the running ring. So the bound was left at 100 ps.
+A 200 ps step bound on both start-up decks was tried against 100 ps (model bench at tt: every figure
+the same). The decks' time moved little, since the error control, not the bound, sets the step on the
+running ring, so the step deck keeps 100 ps.
 - Gate, divider and jitter benches (benches/gate.py, divrange.py, jitter.py). Their decks that read
   nothing of each other run side by side: the gate bench's stop run beside its pre-run and sweep, the
   divider bench's five probes, then its five counting runs on the ring, then its two stand-in runs,
