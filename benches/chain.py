@@ -5,7 +5,6 @@ Each bench measures what it needs itself, in its own $SIGNOFF_DIR.
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,15 +33,6 @@ def ngspice(deck, name, workdir, minutes=30):
         return fit_ngspice(deck, name, workdir, minutes)
     except FitError as error:
         raise BenchError(str(error)) from None
-
-
-def side_by_side(calls):
-    """Each (function, *args) of calls run at once, in threads of its own (each runs one single-threaded
-    ngspice in its own folder); their results in order. A call that fails raises once every call has
-    ended."""
-    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
-        futures = [pool.submit(*call) for call in calls]
-    return [future.result() for future in futures]
 
 
 def deck_body(path):

@@ -113,59 +113,50 @@ def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=Fals
     return wave, segs
 
 
-def analyse(k, wave, segs, source, vdd):
-    """One point's figures from its counting run: (ck frequency GHz, wrong periods, duty %, rise ps,
-    fall ps); prints the point's line."""
-    t, ck, dv = wave["time"], wave["v(ck)"], wave["v(div)"]
-    ck_r, _ = cm.crossings(t, ck, vdd / 2)
-    div_r, _ = cm.crossings(t, dv, vdd / 2)
-    t0, t1 = segs[0][1], segs[-1][2]
-    f_meas = 1e-9 / cm.mean_period(t, ck, vdd / 2, t0, t1)
-    duty = cm.duty_pct(t, ck, vdd / 2, t0, t1)
-    rise_ps, fall_ps = cm.edge_rate_ps(t, ck, vdd, t0, t1)
-    rst_r, _ = cm.crossings(t, wave["v(div_rstn)"], vdd / 2)
-    if rst_r.size != len(segs):
-        raise BenchError(f"point {k}: {rst_r.size} releases of the divider's rstn, not {len(segs)}")
-    point_err = []
-    for n, t_rel, t_hold in segs:
-        inside = div_r[(div_r > t_rel) & (div_r < t_hold)]
-        e, _ = cm.count_errors(ck_r, inside, n, t_rel, NEED)
-        point_err.append(e)
-    print(f"point {k}: {source}, ck {f_meas:.4f} GHz, duty {duty:.2f} %, edges {rise_ps:.1f} / {fall_ps:.1f} ps: "
-          f"wrong periods N=16 {point_err[0]}, N=20 {point_err[1]}, N=24 {point_err[2]}")
-    return f_meas, sum(point_err), duty, rise_ps, fall_ps
-
-
 def main():
     start = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     workdir = Path(env("SIGNOFF_DIR"))
     # the ring's settings, lowest first: its bottom (band 0 at 0 V), bands across the range at vdd/2,
-    # its top (band 7 at vdd); then the stand-in above the top, at shares of the top measured here.
-    # The runs of each step read nothing of each other and run side by side (chain.side_by_side):
-    # the probes, then the counting runs on the ring, then the stand-in's
+    # its top (band 7 at vdd); then the stand-in above the top, at shares of the top measured here
     settings = [(0, 0.0), (2, vdd / 2), (4, vdd / 2), (6, vdd / 2), (7, vdd)]
-    probes = chain.side_by_side([(run, workdir, f"probe{k}", vdd, 3.0, band, vcp, None, True)
-                                 for k, (band, vcp) in enumerate(settings)])
-    freqs = [1e-9 / cm.mean_period(w["time"], w["v(ck)"], vdd / 2, T_PROBE - 20e-9, T_PROBE) for w, _ in probes]
-    ring_runs = chain.side_by_side([(run, workdir, f"point{k}", vdd, f, band, vcp)
-                                    for k, ((band, vcp), f) in enumerate(zip(settings, freqs))])
-    results, errors_total = [], 0
-    for k, ((band, vcp), (wave, segs)) in enumerate(zip(settings, ring_runs)):
-        f_meas, errs, duty, rise_ps, fall_ps = analyse(k, wave, segs, f"band {band} pump node {vcp:.4f} V", vdd)
-        results.append((f_meas, errs))
+    results, errors_total, f_tested_top, ring_ck, f_bot, f_top = [], 0, 0.0, None, None, None
+    for k in range(len(settings) + len(ABOVE)):
+        stand_in, band, vcp = None, 0, 0.0
+        if k < len(settings):
+            band, vcp = settings[k]
+            wave, _ = run(workdir, f"probe{k}", vdd, 3.0, band, vcp, probe=True)
+            f = 1e-9 / cm.mean_period(wave["time"], wave["v(ck)"], vdd / 2, T_PROBE - 20e-9, T_PROBE)
+        else:
+            stand_in = ring_ck
+            f = f_top * ABOVE[k - len(settings)]
+        wave, segs = run(workdir, f"point{k}", vdd, f, band, vcp, stand_in)
+        t, ck, dv = wave["time"], wave["v(ck)"], wave["v(div)"]
+        ck_r, _ = cm.crossings(t, ck, vdd / 2)
+        div_r, _ = cm.crossings(t, dv, vdd / 2)
+        t0, t1 = segs[0][1], segs[-1][2]
+        f_meas = 1e-9 / cm.mean_period(t, ck, vdd / 2, t0, t1)
+        duty = cm.duty_pct(t, ck, vdd / 2, t0, t1)
+        rise_ps, fall_ps = cm.edge_rate_ps(t, ck, vdd, t0, t1)
+        if k == 0:
+            f_bot = f_meas
+        if k == len(settings) - 1:
+            ring_ck, f_top = (duty, rise_ps, fall_ps), f_meas
+        rst_r, _ = cm.crossings(t, wave["v(div_rstn)"], vdd / 2)
+        if rst_r.size != len(segs):
+            raise BenchError(f"point {k}: {rst_r.size} releases of the divider's rstn, not {len(segs)}")
+        point_err = []
+        for n, t_rel, t_hold in segs:
+            inside = div_r[(div_r > t_rel) & (div_r < t_hold)]
+            e, _ = cm.count_errors(ck_r, inside, n, t_rel, NEED)
+            point_err.append(e)
+        errs = sum(point_err)
         errors_total += errs
-    f_bot, f_top = results[0][0], results[-1][0]
-    # the stand-in takes the ring's duty and edges at its top (band 7 at vdd), measured in this run
-    ring_ck = analyse_ck(ring_runs[-1], vdd)
-    above = [f_top * share for share in ABOVE]
-    stand_runs = chain.side_by_side([(run, workdir, f"point{len(settings) + j}", vdd, f, 0, 0.0, ring_ck)
-                                     for j, f in enumerate(above)])
-    for j, (wave, segs) in enumerate(stand_runs):
-        f_meas, errs, _, _, _ = analyse(len(settings) + j, wave, segs, "stand-in", vdd)
         results.append((f_meas, errs))
-        errors_total += errs
-    f_tested_top = max(f for f, _ in results)
+        f_tested_top = max(f_tested_top, f_meas)
+        source = f"band {band} pump node {vcp:.4f} V" if stand_in is None else "stand-in"
+        print(f"point {k}: {source}, ck {f_meas:.4f} GHz, duty {duty:.2f} %, edges {rise_ps:.1f} / {fall_ps:.1f} ps: "
+              f"wrong periods N=16 {point_err[0]}, N=20 {point_err[1]}, N=24 {point_err[2]}")
     if f_tested_top < TOP_SHARE * f_top * 0.995:
         raise BenchError(f"the highest frequency tested, {f_tested_top:.4f} GHz, is short of 1.15 x f_top")
     print(f"f_bot_ghz = {f_bot:.4f}")
@@ -175,15 +166,6 @@ def main():
     print(f"f_max_ghz = {cm.f_max(results):.4f}")
     print(f"bench_wall_s = {time.time() - start:.0f}")
     return 0
-
-
-def analyse_ck(ring_run, vdd):
-    """(duty %, rise ps, fall ps) of ck over a counting run's segments."""
-    wave, segs = ring_run
-    t, ck = wave["time"], wave["v(ck)"]
-    t0, t1 = segs[0][1], segs[-1][2]
-    rise_ps, fall_ps = cm.edge_rate_ps(t, ck, vdd, t0, t1)
-    return cm.duty_pct(t, ck, vdd / 2, t0, t1), rise_ps, fall_ps
 
 
 if __name__ == "__main__":

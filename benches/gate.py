@@ -37,7 +37,6 @@ uncovered phase ends the run with exit 1.
 
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from pathlib import Path
@@ -153,54 +152,6 @@ def main():
     ck_duty = cm.duty_pct(t, ck, vdd / 2, T_SWEEP, T_TRIM)
     startup = int(cm.crossings(t, trim["v(clk_out)"], vdd / 2)[0].size)  # the gate never opens here
 
-    # ---- stop run: steady output, case (c) and R5's shut-down. It reads nothing of the pre-run or the
-    # sweep, so it runs beside them (its own single-threaded ngspice in its own folder)
-    ring_ev, gate_ev, grst_ev = [(T_ON, 1)], [], [(T_ON, 1)]
-    t0 = 10e-9
-    gate_ev.append((t0, 1))
-    steady = (t0 + 6 * per, t0 + 16 * per)
-    # (c): the ring's en dropped at 10 phases with the gate's rstn and gate_en held high, so that ck
-    # stops under an open gate; then, as in the core, the gate's rstn (ring_en there) falls too, gate_en
-    # falls, the ring restarts 4 periods after the drop with the gate cleared, and gate_en rises 4 periods
-    # after the restart, as in R5 below (the controller raises it only after lock, microseconds later).
-    # Each restart sets the ring's phase anew, so each drop is placed 12 periods plus k/10 of a period
-    # after the previous restart (the first after the ring's start), and the phases reached are read
-    # afterwards: they must spread over the period with no gap over a third of it, as in R5 (the
-    # restart's latency moves them: a quarter was missed by 25.0 % at ss_hot).
-    t_prev = t0 + 8 * per
-    c_windows = []
-    t_open = t0 + 4 * per              # the gate is open from here (en through the synchroniser)
-    for k in range(10):
-        t_drop = t_prev + 12 * per + k * per / 10
-        t_up = t_drop + 4 * per
-        ring_ev += [(t_drop, 0), (t_up, 1)]
-        grst_ev += [(t_drop + 2 * per, 0), (t_up, 1)]
-        gate_ev += [(t_drop + 2 * per, 0), (t_up + 4 * per, 1)]
-        c_windows.append((t_open, t_drop + 2 * per))  # gate open .. ck stopped
-        t_open = t_up + 9 * per        # open again: gate_en 4 periods after the restart, two falling
-        t_prev = t_up                  # edges of ck and the latch
-    c_end = t_up + 9 * per
-    t_restart = t_up
-    # R5: gate_en low at 20 phases (10 periods after the last restart, plus k/20 of a period), then
-    # ring_en and rstn low at 20 phases in another order (16 periods after it, plus (7k mod 20)/20),
-    # stopped for 3 periods, restart, gate_en high 4 periods after the restart
-    r5_windows = []
-    for k in range(20):
-        t_dis = t_restart + 10 * per + k * per / 20
-        t_stop = t_restart + 16 * per + ((7 * k) % 20) * per / 20
-        t_en_prev = t_restart + 4 * per
-        if k:
-            r5_windows.append((t_en_prev, t_stop))
-        t_start = t_stop + 3 * per
-        gate_ev += [(t_dis, 0), (t_start + 4 * per, 1)]
-        ring_ev += [(t_stop, 0), (t_start, 1)]
-        grst_ev += [(t_stop, 0), (t_start, 1)]
-        t_restart = t_start
-    tr = t_restart + 10 * per
-    t_stop_run = tr + 2 * per
-    pool = ThreadPoolExecutor(max_workers=1)
-    stop_job = pool.submit(run, workdir, "stop", band, vcp, vdd, t_stop_run, ring_ev, gate_ev, grst_ev)
-
     # ---- the sweep's phases, each against ck's falling or rising edge (in this order: the finest steps
     # first, where the sweep's own ck has drifted least from the pre-run's; a few ps by the sweep's end)
     phases = [("fall", p) for p in np_range(*FINE)]
@@ -278,8 +229,51 @@ def main():
     print(f"sweep: shortest pulse {p_sweep:.2f} % ({kind_sweep}, at {t_sweep_min * 1e9:.3f} ns), "
           f"{n_bursts} bursts, failures {failures}")
 
-    stop = stop_job.result()
-    pool.shutdown()
+    # ---- stop run: steady output, case (c) and R5's shut-down
+    ring_ev, gate_ev, grst_ev = [(T_ON, 1)], [], [(T_ON, 1)]
+    t0 = 10e-9
+    gate_ev.append((t0, 1))
+    steady = (t0 + 6 * per, t0 + 16 * per)
+    # (c): the ring's en dropped at 10 phases with the gate's rstn and gate_en held high, so that ck
+    # stops under an open gate; then, as in the core, the gate's rstn (ring_en there) falls too, gate_en
+    # falls, the ring restarts 4 periods after the drop with the gate cleared, and gate_en rises 4 periods
+    # after the restart, as in R5 below (the controller raises it only after lock, microseconds later).
+    # Each restart sets the ring's phase anew, so each drop is placed 12 periods plus k/10 of a period
+    # after the previous restart (the first after the ring's start), and the phases reached are read
+    # afterwards: they must spread over the period with no gap over a third of it, as in R5 (the
+    # restart's latency moves them: a quarter was missed by 25.0 % at ss_hot).
+    t_prev = t0 + 8 * per
+    c_windows = []
+    t_open = t0 + 4 * per              # the gate is open from here (en through the synchroniser)
+    for k in range(10):
+        t_drop = t_prev + 12 * per + k * per / 10
+        t_up = t_drop + 4 * per
+        ring_ev += [(t_drop, 0), (t_up, 1)]
+        grst_ev += [(t_drop + 2 * per, 0), (t_up, 1)]
+        gate_ev += [(t_drop + 2 * per, 0), (t_up + 4 * per, 1)]
+        c_windows.append((t_open, t_drop + 2 * per))  # gate open .. ck stopped
+        t_open = t_up + 9 * per        # open again: gate_en 4 periods after the restart, two falling
+        t_prev = t_up                  # edges of ck and the latch
+    c_end = t_up + 9 * per
+    t_restart = t_up
+    # R5: gate_en low at 20 phases (10 periods after the last restart, plus k/20 of a period), then
+    # ring_en and rstn low at 20 phases in another order (16 periods after it, plus (7k mod 20)/20),
+    # stopped for 3 periods, restart, gate_en high 4 periods after the restart
+    r5_windows = []
+    for k in range(20):
+        t_dis = t_restart + 10 * per + k * per / 20
+        t_stop = t_restart + 16 * per + ((7 * k) % 20) * per / 20
+        t_en_prev = t_restart + 4 * per
+        if k:
+            r5_windows.append((t_en_prev, t_stop))
+        t_start = t_stop + 3 * per
+        gate_ev += [(t_dis, 0), (t_start + 4 * per, 1)]
+        ring_ev += [(t_stop, 0), (t_start, 1)]
+        grst_ev += [(t_stop, 0), (t_start, 1)]
+        t_restart = t_start
+    tr = t_restart + 10 * per
+    t_stop_run = tr + 2 * per
+    stop = run(workdir, "stop", band, vcp, vdd, t_stop_run, ring_ev, gate_ev, grst_ev)
     t, out, ck = stop["time"], stop["v(clk_out)"], stop["v(ck)"]
     out_r, _ = cm.crossings(t, out, vdd / 2)
     ck_r2, _ = cm.crossings(t, ck, vdd / 2)

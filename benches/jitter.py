@@ -63,7 +63,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -679,8 +678,7 @@ def kick_pwl(times, signs):
 
 
 def isf_runs(workdir, cells, vdd, band, vctrl, period):
-    """The kick transients: reference (kick gain 0), +q, -q, +2q, each its own ngspice run in its own
-    folder under workdir, the four side by side."""
+    """The kick transients: reference (kick gain 0), +q, -q, +2q, in one ngspice run."""
     t_first = 15e-9
     times, nodes, signs = kick_schedule(period, t_first)
     t_stop = times[-1] + (KICK_SPACING_CYCLES + 1) * period
@@ -692,17 +690,13 @@ def isf_runs(workdir, cells, vdd, band, vctrl, period):
         lines.append(f"vkw_{node} kw_{node} 0 {kick_pwl(times[sel], signs[sel])}")
         lines.append(f"gk_{node} 0 {node} kw_{node} 0 0")
     lines += [".control", "save v(ck) " + " ".join(f"v({n})" for n in RING_NODES + (RAIL,))]
-    tags = (("ref", 0.0), ("p", 1.0), ("m", -1.0), ("p2", 2.0))
-    decks = []
-    for tag, scale in tags:
-        alters = [f"alter @gk_{node}[gain] = {scale * gain:.6e}" for node in RING_NODES + (RAIL,)]
-        body = lines + alters + [f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}", f"write isf_{tag}.raw", ".endc", ".end"]
-        decks.append("\n".join(body) + "\n")
-    with ThreadPoolExecutor(max_workers=len(tags)) as pool:
-        futures = [pool.submit(ngspice, deck, "isf", workdir / tag, 30) for deck, (tag, _) in zip(decks, tags)]
-    for future in futures:
-        future.result()   # a run that failed raises here, once all four have ended
-    waves = {tag: measure.read_raw(workdir / tag / f"isf_{tag}.raw") for tag, _ in tags}
+    for tag, scale in (("ref", 0.0), ("p", 1.0), ("m", -1.0), ("p2", 2.0)):
+        for node in RING_NODES + (RAIL,):
+            lines.append(f"alter @gk_{node}[gain] = {scale * gain:.6e}")
+        lines += [f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}", f"write isf_{tag}.raw", "destroy all"]
+    lines += [".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", "isf", workdir, minutes=30)
+    waves = {tag: measure.read_raw(workdir / f"isf_{tag}.raw") for tag in ("ref", "p", "m", "p2")}
     return times, nodes, signs, waves
 
 

@@ -51,7 +51,7 @@ schematic's block decks, at the five corners of the locked limits (tt; ss at 1.7
 at -40 and 125 °C, resistors and capacitors at their matching corner). They come from one whole run of
 `.ci/run` on a fresh clone (the CI pre-run) of this tree at commit e8b81f4, on 2026-12-21: SIGNOFF OPEN,
 every measured row met, the three planted faults caught, 6092 s in all. The commits after it change only
-which of a bench's decks run side by side (gate, divider and jitter benches) and the docs. "Worst" is the
+the docs. "Worst" is the
 corner nearest the limit. Rows not met, or whose bench is not built yet, stand in `signoff/pending`.
 
 | row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
@@ -120,8 +120,7 @@ the model benches took 856 … 1127 s a corner with eight benches sharing the ma
 model runs, two at a time, set the fault part's length. CI's own run of commit 511816b took 5934 s for its
 spec part and did not end its fault part within the two hours. Since then the ring deck steps by the
 frequency that it measures, the pump's comparators are swept coarse then fine, the ramp start-up deck steps
-up to 2 ns while the ring is stopped, the loop bench runs its settling and transistor runs side by side, and
-the gate, divider and jitter benches run their independent decks side by side
+up to 2 ns while the ring is stopped, and the loop bench runs its settling and transistor runs side by side
 (docs/failures/ci-run-past-two-hours.md). CI aims at 30 minutes; it does not meet that.
 
 ![lock transient](docs/plots/lock_transient_loop_ff_cold.png)

@@ -47,16 +47,16 @@ CPU time. That sum was too large in two places.
 A 200 ps step bound on both start-up decks was tried against 100 ps (model bench at tt: every figure
 the same). The decks' time moved little, since the error control, not the bound, sets the step on the
 running ring, so the step deck keeps 100 ps.
-- Gate, divider and jitter benches (benches/gate.py, divrange.py, jitter.py). Their decks that read
-  nothing of each other run side by side: the gate bench's stop run beside its pre-run and sweep, the
-  divider bench's five probes, then its five counting runs on the ring, then its two stand-in runs,
-  and the jitter bench's four kick transients, each now its own ngspice run. No figure comes from a
-  different deck than before. This shortens each bench's wall time, so the loop benches, which come
-  after them in signoff's order, start sooner.
-
-**Measured.** `.ci/run` on a fresh clone at commit e8b81f4 (which has every change above but the last),
+**Measured.** `.ci/run` on a fresh clone at commit e8b81f4 (which has every change above),
 2026-12-21, schematic: 6092 s in all, SIGNOFF OPEN, every measured row met, the three faults caught. Its
 spec part took 4837 s, and its fault part 1217 s. CI's own run of 511816b had taken 5934 s for its spec part
 alone. The model fault's five model benches, two at a time (364 … 593 s each; R2 halved gave a phase
 margin of 33.6 … 44.2°), still set the fault part's length: ss_hot, then ss_cold, then ff_hot followed
 each other, 1211 s.
+
+Tried and taken back: the gate bench's stop run beside its pre-run and sweep, the divider bench's probes
+and counting runs side by side, and the jitter bench's four kick transients as four runs (commit 92dda43).
+Each bench's output stayed the same to the digit at tt and its own wall time halved or better
+(`signoff sim signoff/jampll.toml BENCH --corner tt`, schematic, 2026-12-21). But in `.ci/run` on a fresh
+clone of that commit the spec part took 5164 s against 4837 s: with every core already busy, more runs
+at once finish no sooner. The benches are back to running those decks one after another.
