@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
+.PHONY: venv test layout loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
 
 venv: $(PY)
 $(PY):
@@ -15,6 +15,20 @@ $(PY):
 # the project's tests: measurement code against signals of known answer
 test: $(PY)
 	$(PY) -m pytest -q tests
+
+# the ring's layout: Magic draws pll_ring from the kit's device generators (layout/ring.tcl) into
+# build/layout/pll_ring.gds. Magic goes on after a script error, so the target fails unless the script
+# printed its own last line and the GDS is there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pll_ring.gds
+build/layout/pll_ring.gds: layout/ring.tcl
+	@command -v magic >/dev/null || { echo "make layout: magic is not on PATH"; exit 1; }
+	@test -f $(MAGICRC) || { echo "make layout: no $(MAGICRC)"; exit 1; }
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  code=$$?; grep -q '^ring.tcl: wrote ' build/layout/magic.log && test -s $@ || \
+	  { cat build/layout/magic.log; echo "make layout: Magic did not write $@ (exit $$code)"; exit 1; }
+	@grep '^ring.tcl: ' build/layout/magic.log
 
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where that would pass 30 minutes;
