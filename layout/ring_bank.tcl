@@ -9,10 +9,11 @@
 #   band 0    : the b-inverters, the V-to-I follower xmv and the V-to-I source resistors, terminals up into C
 #   channel C : horizontal met3 tracks, one a net (V-to-I sources, b and not-b, vctrl, vtop, vdda, vss)
 #   row V     : the V-to-I lvt PFET units (W=4 L=1), diode (D) and base output (O) interleaved D O D O O D O D
-#               about the row's centre, the band shares split in halves at either end; then the steering switches
+#               about the row's centre, the band shares split in halves at either end, a dummy unit at each end;
+#               then the steering switches
 #   channel B : met3 tracks for the unit drains and gates (ngp, ib, vtop, d0..d2, dv, dv0..dv2)
 #   row P     : the PFET current units (W=6 L=2, gate ngp) in one row symmetric about the ib diode: b2 b1 b0 ka | ib |
-#               ka b0 b1 b2, each group split in halves
+#               ka b0 b1 b2, each group split in halves, a dummy unit at each end
 #   channel A : met3 tracks for the unit sources, the filter's ends (ib, ngp), byp and vdda
 #   band 3    : unit source resistors (to the vdda rail above), the bypass switch, the filter resistor xrf (a
 #               serpentine of 18 series segments of 25 um) and the filter MIM xcf (5 units)
@@ -22,7 +23,8 @@
 # Devices: sources of every MOS cell go one way (a met2 bar over its even strips), drains the other way (a met2
 # bar over the odd strips), the gate bar (met1 over the gate contacts) the drain's way; each then rises on met2
 # to its net's track and drops a via2 there. Each group has the generator's guard ring; n-wells of a row are one
-# well tied to vdda; the substrate is tied to vss by the inverters' and xmv's rings.
+# well tied to vdda; the substrate is tied to vss by the inverters' and xmv's rings. The dummies (gate, source and
+# drain on vdda) are dropped by LVS. draw stops with an error if two risers of different nets would touch.
 
 namespace eval bank {
     variable T      ;# track y (um) by "channel,net"
@@ -60,8 +62,10 @@ namespace eval bank {
     # a met2 riser from (x, y) to the track of net in channel ch, with its via2; the track's extent grows to x
     proc rise {ch net x y} {
         variable T; variable X
+        variable R
         set yt $T($ch,$net)
         rect metal2 [expr {$x-0.13}] [expr {min($y,$yt)}] [expr {$x+0.13}] [expr {max($y,$yt)}]
+        lappend R [list $net [expr {$x-0.13}] [expr {min($y,$yt)}] [expr {$x+0.13}] [expr {max($y,$yt)}]]
         v2 $x $yt
         if {![info exists X($ch,$net)]} { set X($ch,$net) [list $x $x] }
         lassign $X($ch,$net) a b
@@ -145,9 +149,26 @@ namespace eval bank {
         return [expr {$xj + 0.13}]
     }
 
+    # a check, not a router: two risers of different nets that come within met2 spacing of each other
+    proc clashes {} {
+        variable R
+        set n [llength $R]; set bad {}
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $R $i] na ax1 ay1 ax2 ay2
+            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                lassign [lindex $R $j] nb bx1 by1 bx2 by2
+                if {$na ne $nb && $ax1 < $bx2+0.16 && $bx1 < $ax2+0.16 && $ay1 < $by2+0.3 && $by1 < $ay2+0.3} {
+                    lappend bad [list $na $nb [g $ax1] [g $ay1] [g $by1]]
+                }
+            }
+        }
+        return $bad
+    }
+
     proc draw {} {
-        variable T; variable X; variable RAIL
-        array unset T; array unset X
+        variable T; variable X; variable RAIL; variable R
+        array unset T; array unset X; set R {}
+        load pll_ring_bank -silent
 
         # ---- channels: track centres, 1 um pitch ------------------------------------------------------
         set k 0
@@ -164,31 +185,34 @@ namespace eval bank {
 
         # ---- row P: current units, symmetric about the ib diode; halves as even as the counts allow -------
         # the ib diode's drain and gate both go to ib; every other unit's gate to ngp (all down into B)
-        set x 8.0
+        # a dummy unit (all terminals on vdda, dropped by LVS) at each end keeps the outer b2 fingers as far from
+        # the well's ends as the inner ones are from each other's guard rings
+        set xP0 8.0
+        set x [expr {[mos mdpa pfet_01v8 6 2 1 $xP0 $yP {A vdda} {A vdda} {A vdda}] + 0.8}]
         foreach {nm nf src drn} {
             mu2a 18 su2 d2   mu1a 9 su1 d1   mu0a 4 su0 d0   mkaa 7 ska vtop
             mr   3  sr  ib
             mkab 8 ska vtop  mu0b 5 su0 d0   mu1b 9 su1 d1   mu2b 18 su2 d2
         } {
             set gn [expr {$nm eq "mr" ? "ib" : "ngp"}]
-            if {$nm eq "mu2a"} { set xP0 $x }
             set x [expr {[mos $nm pfet_01v8 6 2 $nf $x $yP [list A $src] [list B $drn] [list B $gn]] + 0.8}]
         }
-        set xP1 [expr {$x - 0.8}]
+        set xP1 [mos mdpb pfet_01v8 6 2 1 $x $yP {A vdda} {A vdda} {A vdda}]
         rect nwell [expr {$xP0-0.265}] [expr {$yP-0.265}] [expr {$xP1+0.265}] [expr {$yP+7.925}]
         tap $xP0 [expr {$yP+4.0}]; rise A vdda [expr {$xP0}] [expr {$yP+4.0}]
 
         # ---- row V: V-to-I lvt units, D/O interleaved about the centre, band shares split at the ends ------
-        set x 8.0
+        set xV0 8.0
+        set x [expr {[mos mdva pfet_01v8_lvt 4 1 1 $xV0 $yV {C vdda} {C vdda} {C vdda}] + 0.8}]
         foreach {nm nf src drn} {
             mv2a 10 sv2 dv2  mv1a 5 sv1 dv1  mv0a 2 sv0 dv0
             mvd1 10 svd dv   mvo1 10 svo vtop  mvd2 10 svd dv   mvo2 10 svo vtop
             mvo3 10 svo vtop mvd3 10 svd dv    mvo4 10 svo vtop mvd4 10 svd dv
             mv0b 3 sv0 dv0   mv1b 5 sv1 dv1    mv2b 10 sv2 dv2
         } {
-            if {$nm eq "mv2a"} { set xV0 $x }
             set x [expr {[mos $nm pfet_01v8_lvt 4 1 $nf $x $yV [list C $src] [list B $drn] [list B dv]] + 0.8}]
         }
+        set x [expr {[mos mdvb pfet_01v8_lvt 4 1 1 $x $yV {C vdda} {C vdda} {C vdda}] + 0.8}]
         # steering switches (one W=4 or W=2 finger each; a wider switch is several in parallel): the unit
         # side up into B, vtop or vss down into C, gates from C
         set x [expr {$x + 0.6}]
@@ -209,7 +233,7 @@ namespace eval bank {
         tap $xV0 [expr {$yV+3.0}]; rise C vdda $xV0 [expr {$yV+3.0}]
 
         # ---- band 0: b-inverters, the V-to-I follower, the V-to-I resistors; all up into C ---------------
-        set x 8.0; set y0 1.3
+        set x 11.0; set y0 1.3
         foreach {nm dev W k} {ib0p pfet_01v8 0.84 0  ib1p pfet_01v8 0.84 1  ib2p pfet_01v8 0.84 2} {
             if {$k == 0} { set xi0 $x }
             set x [expr {[mos x$nm $dev $W 0.15 1 $x $y0 [list C vdda] [list C b${k}n] [list C b$k]] + 1.0}]
@@ -237,7 +261,7 @@ namespace eval bank {
         }
 
         # ---- band 3: unit source resistors (hanging from the rail), bypass switch, filter ----------------
-        set x 8.0; set y3 86.0
+        set x 11.5; set y3 86.0
         foreach {nm dev l b} {
             xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 22.12 ska
             xru0 res_high_po_0p35 8.03  su0   xru1 res_high_po_1p41 18.23 su1
@@ -262,19 +286,19 @@ namespace eval bank {
         v1 $c0 [expr {$y3 + 1.65}];  rise A ib  $c0 [expr {$y3 + 1.65}]
         v1 $c17 [expr {$y3 + 1.65}]; rise A ngp $c17 [expr {$y3 + 1.65}]
         set x [expr {$x + 0.83 * 18 + 0.5 + 2.0}]
-        # xcf: 5 MIM units of 28.62 um; top plates (ngp, met4) strapped below, bottom plates (met3) joined and
+        # xcf: 5 MIM units of 28.52 um; top plates (ngp, met4) strapped below, bottom plates (met3) joined and
         # tied up to the rail
         set ym [expr {$y3 + 2.2}]
         set xm0 $x
         for {set i 0} {$i < 5} {incr i} {
             set xm [expr {$xm0 + 32.0 * $i}]
             box [g $xm]um [g $ym]um [g $xm]um [g $ym]um
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf_$i w 28.62 l 28.62
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf_$i w 28.52 l 28.52
             rect metal4 [expr {$xm+10}] [expr {$ym-1.6}] [expr {$xm+19}] [expr {$ym+0.6}]
         }
-        set xm1 [expr {$xm0 + 32.0 * 4 + 30.48}]
-        rect metal4 [expr {$xm0+10}] [expr {$ym-2.2}] [expr {$xm1-11.48}] [expr {$ym-1.2}]
-        rect metal3 $xm0 [expr {$ym+29.02}] $xm1 [expr {$RAIL+1.0}]
+        set xm1 [expr {$xm0 + 32.0 * 4 + 30.38}]
+        rect metal4 [expr {$xm0+10}] [expr {$ym-2.2}] [expr {$xm1-11.38}] [expr {$ym-1.2}]
+        rect metal3 $xm0 [expr {$ym+28.92}] $xm1 [expr {$RAIL+1.0}]
         for {set xv [expr {$xm0+1.0}]} {$xv < $xm1-1.0} {set xv [expr {$xv+3.0}]} { v2 $xv [expr {$RAIL+0.5}] }
         v3 [expr {$xm0+11.0}] [expr {$ym-1.7}]
         v2 [expr {$xm0+11.0}] [expr {$ym-1.7}]
@@ -282,16 +306,19 @@ namespace eval bank {
         set xE [g [expr {max($xV1, $xm1, $xP1) + 3.0}]]
 
         # ---- spine: risers that join the tracks two channels share, at the left edge ---------------------
-        rect metal2 1.87 $T(C,vdda) 2.13 $RAIL
-        v2 2.0 $T(C,vdda); v2 2.0 $T(A,vdda)
-        foreach {xs n c1 c2} {2.8 ngp A B  3.6 ib A B  4.4 dv B C  5.2 vtop B C} {
-            rect metal2 [expr {$xs-0.13}] $T($c2,$n) [expr {$xs+0.13}] $T($c1,$n)
-            v2 $xs $T($c1,$n); v2 $xs $T($c2,$n)
+        # vdda and vtop carry the band's current (up to about 0.5 mA): 1 um wide, two vias at each joint
+        rect metal2 1.6 $T(C,vdda) 2.6 $RAIL
+        foreach xv {1.85 2.35} { v2 $xv $T(C,vdda); v2 $xv $T(A,vdda) }
+        foreach {xs n c1 c2 hw} {3.3 ngp A B 0.13  4.0 ib A B 0.13  4.7 dv B C 0.13  5.7 vtop B C 0.5} {
+            rect metal2 [expr {$xs-$hw}] $T($c2,$n) [expr {$xs+$hw}] $T($c1,$n)
+            foreach xv [expr {$hw > 0.2 ? [list [expr {$xs-0.25}] [expr {$xs+0.25}]] : $xs}] {
+                v2 $xv $T($c1,$n); v2 $xv $T($c2,$n)
+            }
             foreach c [list $c1 $c2] {
                 lassign $X($c,$n) a b; set X($c,$n) [list [expr {min($a,$xs)}] $b]
             }
         }
-        foreach c {A C} { lassign $X($c,vdda) a b; set X($c,vdda) [list 2.0 $b] }
+        foreach c {A C} { lassign $X($c,vdda) a b; set X($c,vdda) [list 1.85 $b] }
 
         # ---- pins: met2 squares on the boundary; their tracks run out to them ----------------------------
         set pins [dict create]
@@ -315,6 +342,8 @@ namespace eval bank {
             lassign $X($key) a b
             rect metal3 [expr {$a-0.25}] [expr {$T($key)-0.25}] [expr {$b+0.25}] [expr {$T($key)+0.25}]
         }
+        set bad [clashes]
+        if {[llength $bad]} { error "risers of different nets clash: $bad" }
         set out [dict create]
         dict for {n r} $pins { dict set out $n [concat [lindex $r 0] [lmap v [lrange $r 1 end] {g $v}]] }
         return $out
@@ -322,7 +351,6 @@ namespace eval bank {
 }
 
 if {![info exists ::ring_top]} {
-    load pll_ring_bank -silent
     set pins [bank::draw]
     dict for {n r} $pins {
         lassign $r layer x1 y1 x2 y2
