@@ -6,8 +6,7 @@
 # bank::draw, which builds the cell and returns its pins as a dict {name {layer llx lly urx ury}} in um.
 #
 # Floorplan (bottom to top), every wire drawn by hand in straight pieces:
-#   band 0    : the b-inverters, the V-to-I follower xmv and the V-to-I source resistors (the two long ones folded
-#               in two series halves, to keep the band low), terminals up into C
+#   band 0    : the b-inverters, the V-to-I follower xmv and the V-to-I source resistors, terminals up into C
 #   channel C : horizontal met3 tracks, one a net (V-to-I sources, b and not-b, vctrl, vtop, vdda, vss)
 #   row V     : the V-to-I lvt PFET units (W=4 L=1), diode (D) and base output (O) interleaved D O D O O D O D
 #               about the row's centre, the band shares split in halves at either end, a dummy unit at each end;
@@ -17,7 +16,7 @@
 #               ka b0 b1 b2, each group split in halves, a dummy unit at each end
 #   channel A : met3 tracks for the unit sources, the filter's ends (ib, ngp), byp and vdda
 #   band 3    : unit source resistors (to the vdda rail above), the bypass switch, the filter resistor xrf (a
-#               serpentine of 18 series segments of 25 um) and the filter MIM xcf (5 units)
+#               serpentine of 18 series segments) and the filter MIM xcf (5 units)
 #   vdda rail : met2 along the top edge
 # A spine of met2 risers at the left edge joins the tracks that two channels share; the ports other than vdda
 # sit on the left edge (vtop on the right), each a met2 square on its track.
@@ -30,7 +29,8 @@
 namespace eval bank {
     variable T      ;# track y (um) by "channel,net"
     variable X      ;# x extent of each track by "channel,net": {xmin xmax}
-    variable pins
+    variable R      ;# every riser drawn: {net x1 y1 x2 y2}, for the clash check
+    variable RAIL   ;# y of the vdda rail's lower edge
 
     # ---- small drawing helpers (um) -----------------------------------------------------------------------
     proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -128,26 +128,13 @@ namespace eval bank {
 
     # ---- a res_high_po resistor from the generator, standing; terminal ends: bottom b, top t ----------------
     # mode "hang": b to its track below, t up to the vdda rail. mode "stand": both to tracks above, the bottom
-    # end through a met1 jog past the guard ring. mode "fold": two standing halves of l/2 joined at the top by
-    # met1, both ends rising from the bottom over the bodies (a low band). Returns the right edge.
+    # end through a met1 jog past the guard ring. Returns the right edge.
     proc res {name dev l x y b t mode} {
         variable RAIL
         set w [expr {$dev eq "res_high_po_0p35" ? 0.35 : 1.41}]
         set cx [expr {$x + 0.565 + $w / 2.0}]
         set yb [expr {$y + 1.65}]
         set gr [expr {$x + 0.565 + $w + 0.65 + 0.085}]   ;# guard ring's outer right edge
-        if {$mode eq "fold"} {
-            set h [expr {$l / 2.0}]
-            set pitch [expr {$gr - $x + 0.6}]
-            foreach k {a b} xk [list $x [expr {$x + $pitch}]] {
-                box [g $xk]um [g $y]um [g $xk]um [g $y]um
-                magic::gencell sky130::sky130_fd_pr__$dev ${name}_$k l $h guard 1
-            }
-            rect metal1 [expr {$x+0.615}] [expr {$y+$h+2.59}] [expr {$x+$pitch+0.515+$w}] [expr {$y+$h+4.695}]
-            v1 $cx $yb; rise {*}$b $cx $yb
-            v1 [expr {$cx+$pitch}] $yb; rise {*}$t [expr {$cx+$pitch}] $yb
-            return [expr {$gr + $pitch}]
-        }
         box [g $x]um [g $y]um [g $x]um [g $y]um
         magic::gencell sky130::sky130_fd_pr__$dev $name l $l guard 1
         set yt [expr {$y + $l + 3.64}]
@@ -187,15 +174,15 @@ namespace eval bank {
         # ---- channels: track centres, 1 um pitch ------------------------------------------------------
         set k 0
         foreach n {vdda vss b0n b0 b1n b1 b2n b2 sv vctrl dv svd svo sv0 sv1 sv2 vtop} {
-            set T(C,$n) [expr {20.5 + $k}]; incr k
+            set T(C,$n) [expr {32.0 + $k}]; incr k
         }
         set k 0
-        foreach n {dv dv0 dv1 dv2 vtop ngp ib d0 d1 d2} { set T(B,$n) [expr {45.0 + $k}]; incr k }
+        foreach n {dv dv0 dv1 dv2 vtop ngp ib d0 d1 d2} { set T(B,$n) [expr {56.5 + $k}]; incr k }
         set k 0
-        foreach n {su2 su1 su0 ska sr vdda ib ngp byp} { set T(A,$n) [expr {64.0 + $k}]; incr k }
-        set RAIL 106.5
-        set yV 38.1 ;# row V cells' origin
-        set yP 55.1 ;# row P cells' origin
+        foreach n {su2 su1 su0 ska sr vdda ib ngp byp} { set T(A,$n) [expr {75.5 + $k}]; incr k }
+        set RAIL 118.0
+        set yV 49.6 ;# row V cells' origin
+        set yP 66.6 ;# row P cells' origin
 
         # ---- row P: current units, symmetric about the ib diode; halves as even as the counts allow -------
         # the ib diode's drain and gate both go to ib; every other unit's gate to ngp (all down into B)
@@ -266,17 +253,16 @@ namespace eval bank {
         tap [expr {$x-1.0-0.265}] [expr {$y0+4.0}]
         rise C vss [expr {$x-1.0-0.265}] [expr {$y0+4.0}]
         set x [expr {$x + 1.0}]
-        # the two long ones (xrv0, xrv2) folded in two halves, so that the band stays as low as xrvd
-        foreach {nm dev l b t mode} {
-            xrvd res_high_po_1p41 11.82 svd vdda stand   xrvo res_high_po_1p41 11.82 svo vdda stand
-            xrv0 res_high_po_0p35 23.16 sv0 vdda fold    xrv1 res_high_po_0p35 11.10 sv1 vdda stand
-            xrv2 res_high_po_1p41 24.85 sv2 vdda fold    xrv  res_high_po_0p35 8.28  vss sv   stand
+        foreach {nm dev l b t} {
+            xrvd res_high_po_1p41 11.82 svd vdda   xrvo res_high_po_1p41 11.82 svo vdda
+            xrv0 res_high_po_0p35 23.16 sv0 vdda   xrv1 res_high_po_0p35 11.10 sv1 vdda
+            xrv2 res_high_po_1p41 24.85 sv2 vdda   xrv  res_high_po_0p35 8.28  vss sv
         } {
-            set x [expr {[res $nm $dev $l $x $y0 [list C $b] [list C $t] $mode] + 1.0}]
+            set x [expr {[res $nm $dev $l $x $y0 [list C $b] [list C $t] stand] + 1.0}]
         }
 
         # ---- band 3: unit source resistors (hanging from the rail), bypass switch, filter ----------------
-        set x 11.5; set y3 73.5
+        set x 11.5; set y3 85.0
         foreach {nm dev l b} {
             xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 22.12 ska
             xru0 res_high_po_0p35 8.03  su0   xru1 res_high_po_1p41 18.23 su1
@@ -286,13 +272,16 @@ namespace eval bank {
         }
         set x [expr {$x + 1.0}]
         set x [expr {[mos xmbyp nfet_01v8_lvt 1 0.15 1 $x $y3 [list A ngp] [list A ib] [list A byp]] + 1.5}]
-        # xrf: 18 segments of 25 um in series (top joints after even segments, bottom joints after odd ones)
+        # xrf: 18 segments of 25 um in series (top joints after even segments, bottom joints after odd ones).
+        # LVS adds the lengths (450 um), but each segment brings its own end resistance (the schematic's fit at
+        # tt: 0.96 kohm a device), so the drawn resistor is about 17 x 0.96 kohm above the schematic's one.
+        set lf 25
         box [g $x]um [g $y3]um [g $x]um [g $y3]um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrf l 25 nx 18 guard 1
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrf l $lf nx 18 guard 1
         for {set i 0} {$i < 17} {incr i} {
             set xa [expr {$x + 0.615 + 0.83 * $i}]
             if {$i % 2 == 0} {
-                rect metal1 $xa [expr {$y3 + 25 + 2.59}] [expr {$xa + 0.83 + 0.25}] [expr {$y3 + 25 + 4.695}]
+                rect metal1 $xa [expr {$y3 + $lf + 2.59}] [expr {$xa + 0.83 + 0.25}] [expr {$y3 + $lf + 4.695}]
             } else {
                 rect metal1 $xa [expr {$y3 + 0.595}] [expr {$xa + 0.83 + 0.25}] [expr {$y3 + 2.7}]
             }
