@@ -1,0 +1,514 @@
+# pll_ring_core: the ring of pll_ring without its band bank (Magic Tcl, from the kit's device generators).
+# Stages, series switches, en devices, the rail MIM, the stopped-state clamp, the en logic, the replica and the
+# three restorers. Ports vdda vss en vtop ck ph1 ph2 (vtop is the rail that the bank feeds).
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
+# (writes build/layout/pll_ring_core.gds). All coordinates are in um, in the cell's own frame.
+#
+# Wiring rules of this file: met1 is the devices' own source/drain strips and gate bars; met2 runs horizontal
+# tracks; met3 runs vertical risers between tracks; met4 reaches the MIMs' top plates. A via stack (via1, via2)
+# drops a riser onto a strip or a pad. Every MOS has the generator's guard ring; rings of abutting devices merge,
+# and a ring is tied to its body net by a local-interconnect bridge from a source strip or by mcons.
+
+namespace eval core {
+    variable pins {}
+
+    # ---- small painting helpers -----------------------------------------------------------------------------
+    proc rect {layer x1 y1 x2 y2} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }
+    # straight wires of width w: horizontal at y from x1 to x2, vertical at x from y1 to y2
+    proc hw {layer y x1 x2 {w 0.34}} {
+        set h [expr {$w / 2.0}]
+        rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+    }
+    proc vw {layer x y1 y2 {w 0.34}} {
+        set h [expr {$w / 2.0}]
+        rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+    }
+    proc sq {layer x y s} {
+        set h [expr {$s / 2.0}]
+        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    # vias centred at (x, y) with their metal landings
+    proc v1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
+    proc v2 {x y} { sq metal2 $x $y 0.38; sq metal3 $x $y 0.34; sq via2 $x $y 0.28 }
+    proc v3 {x y} { sq metal3 $x $y 0.50; sq metal4 $x $y 0.40; sq via3 $x $y 0.32 }
+    proc v12 {x y} { v1 $x $y; v2 $x $y }
+    # li1 to met1 contact (guard-ring ties, resistor heads)
+    proc mc {x y} { sq metal1 $x $y 0.29; sq mcon $x $y 0.17 }
+    # li1 bridge from a source strip to its guard ring (the source is the body net)
+    proc bridge {x1 x2 y} { rect locali [expr {min($x1,$x2)}] [expr {$y - 0.085}] [expr {max($x1,$x2)}] [expr {$y + 0.085}] }
+
+    # ---- device placement -----------------------------------------------------------------------------------
+    # MOS from the generator with its guard ring, lower-left corner of its boundary at (x, y).
+    # The generator's strips sit at x + 0.57 + k * pitch (pitch = l + 0.29; 0.48 for l = 0.15 NFETs of two or
+    # more fingers, whose gate contacts alternate bottom and top), from y + 0.83 (PFET) or y + 0.785 (NFET) up
+    # over w; a finger's gate pad is 0.51 um inside the bottom (and top) edge, midway between its strips.
+    variable geo
+    proc mos {name type w l nf x y} {
+        variable geo
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf m 1 guard 1
+        set p [expr {$l + 0.29}]
+        if {[string match nfet* $type] && $l < 0.2 && $nf > 1} { set p 0.48 }
+        set s0 [expr {[string match pfet* $type] ? 0.83 : 0.785}]
+        set h [expr {$w + 2 * $s0}]
+        set geo($name) [list $x $y $p [expr {$y + $s0}] [expr {$y + $s0 + $w}] $h]
+    }
+    # x of strip k; y range of the strips; gate pad centre of finger k, bottom (b) or top (t)
+    proc sx {name k} { variable geo; lassign $geo($name) x y p; expr {$x + 0.57 + $k * $p} }
+    proc sy0 {name} { variable geo; lindex $geo($name) 3 }
+    proc sy1 {name} { variable geo; lindex $geo($name) 4 }
+    proc gx {name k} { variable geo; lassign $geo($name) x y p; expr {$x + 0.57 + ($k + 0.5) * $p} }
+    proc gy {name side} {
+        variable geo; lassign $geo($name) x y p a b h
+        expr {$side eq "b" ? $y + 0.51 : $y + $h - 0.51}
+    }
+    # tie a PFET's guard ring (top edge) to the vdda rail above the restorers' PFET row
+    proc ring2rail {d} {
+        variable geo; variable YP
+        lassign $geo($d) x y p a b h
+        set xt [expr {$x + 0.3}]
+        mc $xt [expr {$y + $h}]
+        rect metal1 [expr {$xt - 0.145}] [expr {$y + $h}] [expr {$xt + 0.145}] [expr {$YP + 4.66}]
+    }
+    # tie a resistor's guard ring (bottom-left corner) to the vss rail by a met2 drop
+    proc res2vss {x y} {
+        mc [expr {$x + 0.3}] $y; v1 [expr {$x + 0.3}] $y
+        vw metal2 [expr {$x + 0.3}] $y -6.2
+        v1 [expr {$x + 0.3}] -6.2
+    }
+    proc pin {name layer x1 y1 x2 y2} {
+        variable pins
+        dict set pins $name [list $layer $x1 $y1 $x2 $y2]
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+namespace eval core {
+    # ---- the ring: three stage columns, side by side at a pitch of 6.48 um ------------------------------------
+    # Column k, from the bottom: row A the series switch xne_k, row B the pull-down xn_k, a channel holding the
+    # three ring-node tracks, row C the pull-up xp_k with its en device xpe_k beside it. The PFET rows of the
+    # three columns share one n-well (body vtop); devices stand 0.5 um apart (the generator's guard rings may
+    # not overlap), and the rows' rings are joined by li1. Every
+    # column is wired alike; each ring node's met2 track spans all three columns (and runs on to its
+    # restorer), so that x0, x1 and x2 have the same length and load.
+    variable CP 6.48
+    variable yA 0.0
+    variable yB 6.07
+    variable yC 13.6
+    variable ynode {11.8 12.4 13.0}
+    proc ynode {k} { variable ynode; lindex $ynode [expr {($k + 3) % 3}] }
+    variable ytop_vtop 20.2
+    variable ytop_en 20.8
+    variable ytop_vdda 21.4
+    variable ybot_en -1.0
+    variable ybot_vdda -1.6
+
+    proc draw_ring {} {
+        variable CP; variable yA; variable yB; variable yC
+        variable ytop_vtop; variable ytop_en; variable ytop_vdda; variable ybot_en; variable ybot_vdda
+        for {set k 0} {$k < 3} {incr k} {
+            set X [expr {$k * $CP}]
+            set km [expr {($k + 2) % 3}]
+            # row A: en series switch xne_k (lvt, W = 16 as 4 fingers of 4); sources vss, drains s_k
+            set ne xne$k
+            mos $ne nfet_01v8_lvt 4 0.15 4 $X $yA
+            # gate: the bottom pads (fingers 0, 2) and the top pads (1, 3) joined round the right side
+            rect metal1 [expr {[gx $ne 0] - 0.145}] [expr {$yA + 0.395}] [expr {$X + 3.05}] [expr {$yA + 0.625}]
+            rect metal1 [expr {[gx $ne 1] - 0.145}] [expr {$yA + 4.945}] [expr {$X + 3.05}] [expr {$yA + 5.175}]
+            rect metal1 [expr {$X + 2.79}] [expr {$yA + 0.395}] [expr {$X + 3.11}] [expr {$yA + 5.175}]
+            v12 [expr {$X + 2.95}] [expr {$yA + 1.0}]
+            set yg [expr {$k == 0 ? $ybot_en : $ybot_vdda}]
+            vw metal3 [expr {$X + 2.95}] [expr {$yA + 1.0}] $yg
+            v2 [expr {$X + 2.95}] $yg
+            # sources to vss: met2 across strips 0, 2, 4; strip 0 bridged to the ring; ring to the vss rail
+            foreach s {0 2 4} { v1 [sx $ne $s] [expr {$yA + 3.5}] }
+            hw metal2 [expr {$yA + 3.5}] [sx $ne 0] [sx $ne 4]
+            bridge $X [sx $ne 0] [expr {$yA + 2.7}]
+            foreach dx {0.3 1.5 2.7} { mc [expr {$X + $dx}] $yA }
+            # drains s_k, up to row B's sources by a met2 riser beside the column
+            foreach s {1 3} { v1 [sx $ne $s] [expr {$yA + 2.0}] }
+            hw metal2 [expr {$yA + 2.0}] [sx $ne 1] [expr {$X + 3.0}]
+            vw metal2 [expr {$X + 3.0}] [expr {$yA + 2.0}] [expr {$yB + 1.43}]
+
+            # row B: pull-down xn_k (lvt, W = 8 as 2 fingers of 4): sources s_k (strips 0, 2), drain x_k (1)
+            set n xn$k
+            mos $n nfet_01v8_lvt 4 0.15 2 $X $yB
+            foreach s {0 2} { v1 [sx $n $s] [expr {$yB + 1.43}] }
+            hw metal2 [expr {$yB + 1.43}] [sx $n 0] [expr {$X + 3.0}]
+            # gate x_(k-1): bottom pad (finger 0) and top pad (finger 1) joined round the right side
+            rect metal1 [expr {[gx $n 0] - 0.145}] [expr {$yB + 0.395}] [expr {$X + 2.05}] [expr {$yB + 0.625}]
+            rect metal1 [expr {[gx $n 1] - 0.145}] [expr {$yB + 4.945}] [expr {$X + 2.05}] [expr {$yB + 5.175}]
+            rect metal1 [expr {$X + 1.85}] [expr {$yB + 0.395}] [expr {$X + 2.11}] [expr {$yB + 5.175}]
+            v12 [expr {$X + 1.95}] [expr {$yB + 4.98}]
+            # its ring (vss) joined to row A's ring by li1 down the left side
+            rect locali [expr {$X - 0.085}] [expr {$yA + 5.5}] [expr {$X + 0.085}] [expr {$yB + 0.07}]
+            vw metal3 [expr {$X + 1.95}] [expr {$yB + 4.98}] [ynode $km]
+            v2 [expr {$X + 1.95}] [ynode $km]
+            # drain x_k: up to its node track
+            v12 [sx $n 1] [expr {$yB + 4.43}]
+            vw metal3 [sx $n 1] [expr {$yB + 4.43}] [ynode $k]
+            v2 [sx $n 1] [ynode $k]
+
+            # row C: pull-up xp_k (lvt, W = 16 as 4 fingers of 4, L = 0.35): sources vtop, drains x_k
+            set p xp$k
+            mos $p pfet_01v8_lvt 4 0.35 4 $X $yC
+            set pe xpe$k
+            mos $pe pfet_01v8_lvt 0.42 0.35 1 [expr {$X + 4.2}] $yC
+            # gate x_(k-1): the four bottom pads in one met1 bar, down to the node track
+            rect metal1 [expr {[gx $p 0] - 0.155}] [expr {$yC + 0.395}] [expr {[gx $p 3] + 0.155}] [expr {$yC + 0.625}]
+            rect metal1 [expr {[gx $p 0] - 0.155}] [expr {$yC + 5.035}] [expr {[gx $p 3] + 0.155}] [expr {$yC + 5.265}]
+            rect metal1 [expr {[gx $pe 0] - 0.155}] [expr {$yC + 1.455}] [expr {[gx $pe 0] + 0.155}] [expr {$yC + 1.745}]
+            v12 [gx $p 3] [expr {$yC + 0.51}]
+            vw metal3 [gx $p 3] [expr {$yC + 0.51}] [ynode $km]
+            v2 [gx $p 3] [ynode $km]
+            # vtop: sources 0, 2, 4 and xpe's strip 0 on one met2 track, up to the top channel; ring bridged
+            set yv [expr {$yC + 1.04}]
+            foreach s {0 2 4} { v1 [sx $p $s] $yv }
+            v1 [sx $pe 0] $yv
+            hw metal2 $yv [sx $p 0] [sx $pe 0]
+            v2 [sx $p 0] $yv
+            vw metal3 [sx $p 0] $yv $ytop_vtop
+            v2 [sx $p 0] $ytop_vtop
+            bridge $X [sx $p 0] [expr {$yC + 2.9}]
+            # drains x_k: strips 1, 3 and xpe's strip 1, down to the node track
+            set yd [expr {$yC + 3.9}]
+            foreach s {1 3} { v1 [sx $p $s] $yd }
+            v1 [sx $pe 1] $yv
+            vw metal2 [sx $pe 1] $yv $yd
+            hw metal2 $yd [sx $p 1] [sx $pe 1]
+            v2 [expr {$X + 3.5}] $yd
+            vw metal3 [expr {$X + 3.5}] $yd [ynode $k]
+            v2 [expr {$X + 3.5}] [ynode $k]
+            # xpe gate: en for stage 0, vdda (off) for the matching devices of stages 1 and 2
+            v12 [gx $pe 0] [expr {$yC + 0.51}]
+            set yg [expr {$k == 0 ? $ytop_en : $ytop_vdda}]
+            vw metal3 [gx $pe 0] [expr {$yC + 0.51}] $yg
+            v2 [gx $pe 0] $yg
+        }
+        # the three ring-node tracks and the channel tracks, across the three columns
+        set x1 0.3
+        set x2 [expr {3 * $CP - 0.3}]
+        for {set k 0} {$k < 3} {incr k} { hw metal2 [ynode $k] $x1 $x2 }
+        hw metal2 $ytop_vtop $x1 $x2
+        hw metal2 $ytop_en $x1 $x2
+        hw metal2 $ytop_vdda $x1 $x2
+        hw metal2 $ybot_en $x1 $x2
+        hw metal2 $ybot_vdda $x1 $x2
+        # one n-well over the PFET row
+        rect nwell -0.265 [expr {$yC - 0.265}] [expr {2 * $CP + 6.245}] [expr {$yC + 5.925}]
+        # vss rail (met1) along the bottom ring edges
+        rect metal1 -0.5 -0.5 [expr {3 * $CP}] 0.145
+    }
+}
+
+namespace eval core {
+    # ---- restorers: three identical slices side by side, each NFET under its PFET ------------------------------
+    # Sub-columns, left to right: slicer (xs), NAND input o (xc_1), NAND input enr (xc_2), output inverter (xd).
+    # A sub-column's gate is one met1 bar from the NFET's top pad to the PFET's bottom pad; its drains one met2
+    # riser. The channel between the rows holds the met3 tracks o, c and enr (enr runs through all slices).
+    # Sources are bridged to their rings (the body nets); the rings sit on the vss and vdda rails.
+    variable YR -6.0
+    variable YP -0.2
+    proc slice {k XR ckname} {
+        variable YR; variable YP
+        set yo [expr {$YR + 3.5}]
+        set yc [expr {$YR + 4.2}]
+        set ye [expr {$YR + 4.9}]
+        # devices (names as in the schematic)
+        mos xs${k}n nfet_01v8_lvt 0.75 0.15 1 $XR $YR
+        mos xc${k}n1 nfet_01v8 1.5 0.15 1 [expr {$XR + 2.3}] $YR
+        mos xc${k}n2 nfet_01v8 1.5 0.15 1 [expr {$XR + 4.6}] $YR
+        mos xd${k}n nfet_01v8 1 0.15 1 [expr {$XR + 6.9}] $YR
+        mos xs${k}p pfet_01v8_lvt 2 0.35 1 [expr {$XR - 0.1}] $YP
+        mos xc${k}p1 pfet_01v8 3 0.15 1 [expr {$XR + 2.3}] $YP
+        mos xc${k}p2 pfet_01v8 3 0.15 1 [expr {$XR + 4.6}] $YP
+        mos xd${k}p pfet_01v8 2.5 0.15 1 [expr {$XR + 6.9}] $YP
+        # gates: N top pad to P bottom pad; the N bottom pads and P top pads grown to the minimum met1 area
+        foreach {n p dx} [list xs${k}n xs${k}p 0.79 xc${k}n1 xc${k}p1 3.09 xc${k}n2 xc${k}p2 5.39 xd${k}n xd${k}p 7.69] {
+            set x [expr {$XR + $dx}]
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $n t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p b] + 0.115}]
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $n b] - 0.185}] [expr {$x + 0.145}] [expr {[gy $n b] + 0.115}]
+            if {$n ne "xs${k}n"} {
+                rect metal1 [expr {$x - 0.145}] [expr {[gy $p t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p t] + 0.185}]
+            }
+        }
+        # sources to their rings (li1), rings to the rails (mcons); xc_n1's source is cq, its ring only tied
+        foreach d [list xs${k}n xc${k}n2 xd${k}n xs${k}p xc${k}p1 xc${k}p2 xd${k}p] {
+            bridge [expr {[sx $d 0] - 0.57}] [sx $d 0] [expr {[sy0 $d] + 0.25}]
+        }
+        foreach d [list xs${k}n xc${k}n1 xc${k}n2 xd${k}n] { mc [expr {[sx $d 0] - 0.27}] $YR }
+        foreach d [list xc${k}p1 xc${k}p2] { mc [expr {[sx $d 0] - 0.27}] [expr {$YP + 4.66}] }
+        # the shorter PFETs' rings reach up to the vdda rail in met1
+        foreach d [list xs${k}p xd${k}p] { ring2rail $d }
+        # o: slicer drains (one met2 riser), to xc_1's gate through a stub left of its drain riser
+        v1 [sx xs${k}n 1] [expr {$YR + 1.16}]
+        v1 [sx xs${k}p 1] [expr {$YP + 1.2}]
+        vw metal2 [sx xs${k}n 1] [expr {$YR + 1.16}] [expr {$YP + 1.2}]
+        v2 [sx xs${k}n 1] $yo
+        set xg [expr {$XR + 2.55}]
+        hw metal1 $yo $xg [expr {$XR + 3.09}] 0.29
+        v12 $xg $yo
+        hw metal3 $yo [sx xs${k}n 1] $xg
+        # c: xc_1's drains (one riser), xc_p2's drain (a stub), to xd's gate (a stub)
+        v1 [sx xc${k}n1 1] [expr {$YR + 2.0}]
+        v1 [sx xc${k}p1 1] [expr {$YP + 1.2}]
+        vw metal2 [sx xc${k}n1 1] [expr {$YR + 2.0}] [expr {$YP + 1.2}]
+        v2 [sx xc${k}n1 1] $yc
+        v1 [sx xc${k}p2 1] [expr {$YP + 1.2}]
+        vw metal2 [sx xc${k}p2 1] $yc [expr {$YP + 1.2}]
+        v2 [sx xc${k}p2 1] $yc
+        set xg [expr {$XR + 7.15}]
+        hw metal1 $yc $xg [expr {$XR + 7.69}] 0.29
+        v12 $xg $yc
+        hw metal3 $yc [sx xc${k}n1 1] $xg
+        # cq: xc_n1's source to xc_n2's drain, a met2 track across the NFET row
+        v1 [sx xc${k}n1 0] [expr {$YR + 1.2}]
+        v1 [sx xc${k}n2 1] [expr {$YR + 1.2}]
+        hw metal2 [expr {$YR + 1.2}] [sx xc${k}n1 0] [sx xc${k}n2 1]
+        # enr: xc_2's gate through a stub, onto the enr track
+        set xg [expr {$XR + 4.85}]
+        hw metal1 $ye $xg [expr {$XR + 5.39}] 0.29
+        v12 $xg $ye
+        # output: xd's drains, one met2 riser down to the cell's bottom edge (the pin)
+        v1 [sx xd${k}n 1] [expr {$YR + 1.3}]
+        v1 [sx xd${k}p 1] [expr {$YP + 1.2}]
+        vw metal2 [sx xd${k}n 1] [expr {$YR + 1.3}] [expr {$YP + 1.2}]
+        # g: the slicer's gate, from the PFET's top pad, up on met3 (returned for the caller)
+        v12 [expr {$XR + 0.79}] [gy xs${k}p t]
+        return [list [expr {$XR + 0.79}] [gy xs${k}p t] [sx xd${k}n 1]]
+    }
+}
+
+namespace eval core {
+    proc mim {name w x y} {
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    }
+    # res_high_po_0p35 drawn as a serpentine of nx series segments of length l (both heads at the bottom)
+    proc res {name l nx x y} {
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $nx snake 1 guard 1
+    }
+
+    proc draw {} {
+        variable pins; set pins {}
+        variable YR; variable YP
+        draw_ring
+
+        # ---- ring-node taps: each node track ends in a via stack, met4 on to its coupling MIM (xcc_k) ----------
+        # The three MIMs stand in a column beside the ring, each facing its own node track, so that x0, x1, x2
+        # stay short and alike. Top plate: the ring node; bottom plate (met3): the slicer input g_k.
+        set cy {4.8 10.4 16.0}
+        for {set k 0} {$k < 3} {incr k} {
+            set xs [expr {19.5 + 0.8 * $k}]
+            hw metal2 [ynode $k] 19.0 $xs
+            v2 $xs [ynode $k]; v3 $xs [ynode $k]
+            mim xcc$k 4 22.8 [lindex $cy $k]
+        }
+        vw metal4 19.5 11.8 7.8; hw metal4 7.8 19.5 23.8
+        vw metal4 20.3 12.4 11.6; hw metal4 11.6 20.3 23.8
+        vw metal4 21.1 13.0 17.0; hw metal4 17.0 21.1 23.8
+
+        # ---- restorers, their bias resistors (xrb_k, 40 um as 4 x 10 um) and the replica ----------------------
+        set outs {ck ph1 ph2}
+        set xvm {}
+        for {set k 0} {$k < 3} {incr k} {
+            set XR [expr {30.5 + 9.6 * $k}]
+            lassign [slice $k $XR [lindex $outs $k]] xg yg xo
+            # g_k: from the MIM's bottom plate on met3 to the slicer's riser and the resistor's head
+            set ygk [expr {[lindex $cy $k] + ($k == 2 ? 1.0 : 2.2)}]
+            set xr [expr {$XR + 1.5}]
+            res xrb$k 10.94 4 $xr [expr {$ygk - 1.645}]
+            res2vss $xr [expr {$ygk - 1.645}]
+            hw metal3 $ygk 28.5 [expr {$xr + 0.74}]
+            vw metal3 $xg $yg $ygk
+            mc [expr {$xr + 0.74}] $ygk; v12 [expr {$xr + 0.74}] $ygk
+            # the resistor's other head: vm, on met4
+            mc [expr {$xr + 3.23}] $ygk; v12 [expr {$xr + 3.23}] $ygk; v3 [expr {$xr + 3.23}] $ygk
+            lappend xvm [expr {$xr + 3.23}] $ygk
+            # the output pin on the bottom edge
+            vw metal2 $xo [expr {$YR + 1.3}] -6.43
+            pin [lindex $outs $k] metal2 [expr {$xo - 0.5}] -6.6 [expr {$xo + 0.5}] -5.6
+        }
+        # vm: a met4 staircase through the three resistor heads to the replica and its MIM (xcvm)
+        lassign $xvm a0 b0 a1 b1 a2 b2
+        hw metal4 $b0 $a0 $a1; vw metal4 $a1 $b0 $b1
+        hw metal4 $b1 $a1 $a2; vw metal4 $a2 $b1 $b2
+        set XQ 58.9
+        mos xrpn nfet_01v8_lvt 0.75 0.15 1 $XQ $YR
+        mos xrpp pfet_01v8_lvt 2 0.35 1 [expr {$XQ - 0.1}] $YP
+        set xq [expr {$XQ + 0.79}]
+        rect metal1 [expr {$xq - 0.145}] [expr {[gy xrpn t] - 0.115}] [expr {$xq + 0.145}] [expr {[gy xrpp b] + 0.115}]
+        rect metal1 [expr {$xq - 0.145}] [expr {[gy xrpn b] - 0.185}] [expr {$xq + 0.145}] [expr {[gy xrpn b] + 0.115}]
+        rect metal1 [expr {$xq - 0.145}] [expr {[gy xrpp t] - 0.115}] [expr {$xq + 0.145}] [expr {[gy xrpp t] + 0.185}]
+        bridge $XQ [sx xrpn 0] [expr {[sy0 xrpn] + 0.25}]
+        bridge [expr {$XQ - 0.1}] [sx xrpp 0] [expr {[sy0 xrpp] + 0.25}]
+        mc [expr {$XQ + 0.3}] $YR
+        ring2rail xrpp
+        v1 [sx xrpn 1] [expr {$YR + 1.16}]
+        v1 [sx xrpp 1] [expr {$YP + 1.2}]
+        vw metal2 [sx xrpn 1] [expr {$YR + 1.16}] [expr {$YP + 1.2}]
+        v1 $xq [expr {$YR + 3.5}]
+        v2 [sx xrpn 1] [expr {$YR + 4.2}]; v3 [sx xrpn 1] [expr {$YR + 4.2}]
+        vw metal4 [sx xrpn 1] [expr {$YR + 4.2}] $b2
+        hw metal4 $b2 $a2 [sx xrpn 1]
+        mim xcvm 8 62.0 6.0
+        hw metal4 10.0 [sx xrpn 1] 63.0
+        # xcvm's bottom plate to the vss rail
+        vw metal3 71.2 6.2 -6.2 0.5
+        v2 71.2 -6.2; v1 71.2 -6.2
+        # slices' rails: vss along the bottom, vdda over the PFET row, n-well over the PFET row
+        rect nwell 29.6 [expr {$YP - 0.265}] 61.0 [expr {$YP + 4.925}]
+        rect metal1 29.9 [expr {$YP + 4.515}] 73.7 [expr {$YP + 4.805}]
+        rect metal1 73.3 [expr {$YP + 4.515}] 73.7 27.8
+        # enr into the slices: from the NAND (left) on met2 at y = -3.0, up on met3 to the slices' enr track
+        v2 29.5 -3.0
+        vw metal3 29.5 -3.0 [expr {$YR + 4.9}]
+        hw metal3 [expr {$YR + 4.9}] 29.5 [expr {30.5 + 9.6 * 2 + 4.85}]
+
+        # ---- en logic: en inverter (xien), delayed-stop NAND (xh); same scheme as a restorer slice -----------
+        set XL -10.5; set YL $YR; set YLP $YP
+        mos xienn nfet_01v8 0.42 0.15 1 $XL $YL
+        mos xienp pfet_01v8 0.84 0.15 1 $XL $YLP
+        mos xhn1 nfet_01v8 1 0.15 1 [expr {$XL + 2.3}] $YL
+        mos xhp1 pfet_01v8 1 0.15 1 [expr {$XL + 2.3}] $YLP
+        mos xhn2 nfet_01v8 1 0.15 1 [expr {$XL + 4.6}] $YL
+        mos xhp2 pfet_01v8 1 0.15 1 [expr {$XL + 4.6}] $YLP
+        foreach {n p dx} {xienn xienp 0.79 xhn1 xhp1 3.09 xhn2 xhp2 5.39} {
+            set x [expr {$XL + $dx}]
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $n t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p b] + 0.115}]
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $n b] - 0.185}] [expr {$x + 0.145}] [expr {[gy $n b] + 0.115}]
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $p t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p t] + 0.185}]
+        }
+        foreach d {xienn xhn2 xienp xhp1 xhp2} { bridge [expr {[sx $d 0] - 0.57}] [sx $d 0] [expr {[sy0 $d] + 0.25}] }
+        foreach d {xienn xhn1 xhn2} { mc [expr {[sx $d 0] - 0.27}] $YL }
+        foreach d {xhp1 xhp2} { mc [expr {[sx $d 0] - 0.27}] [expr {$YLP + 2.66}] }
+        mc [expr {$XL + 0.3}] [expr {$YLP + 2.5}]
+        rect metal1 [expr {$XL - 0.3}] [expr {$YLP + 2.515}] -1.0 [expr {$YLP + 2.805}]
+        v12 -1.0 [expr {$YLP + 2.66}]
+        rect nwell [expr {$XL - 0.4}] [expr {$YLP - 0.265}] [expr {$XL + 6.5}] [expr {$YLP + 2.925}]
+        # enb: inverter drains, to the NAND's first gate, on to the clamp and the delay resistor (met3, y -2.5)
+        v1 [sx xienn 1] [expr {$YL + 0.995}]
+        v1 [sx xienp 1] [expr {$YLP + 1.2}]
+        vw metal2 [sx xienn 1] [expr {$YL + 0.995}] [expr {$YLP + 1.2}]
+        v2 [sx xienn 1] -2.5
+        hw metal1 -2.5 [expr {$XL + 2.55}] [expr {$XL + 3.09}] 0.29
+        v12 [expr {$XL + 2.55}] -2.5
+        hw metal3 -2.5 -21.45 [expr {$XL + 2.55}]
+        # enr: the NAND's drains, then on met2 (y -3.0) to the restorers
+        v1 [sx xhn1 1] [expr {$YL + 1.6}]
+        v1 [sx xhp1 1] [expr {$YLP + 1.2}]
+        vw metal2 [sx xhn1 1] [expr {$YL + 1.6}] [expr {$YLP + 1.2}]
+        v2 [sx xhn1 1] -1.8
+        v1 [sx xhp2 1] [expr {$YLP + 1.2}]
+        vw metal2 [sx xhp2 1] -1.8 [expr {$YLP + 1.2}]
+        v2 [sx xhp2 1] -1.8
+        hw metal3 -1.8 [sx xhn1 1] [expr {$XL + 6.2}]
+        v2 [expr {$XL + 6.2}] -1.8
+        vw metal2 [expr {$XL + 6.2}] -1.8 -3.0
+        hw metal2 -3.0 [expr {$XL + 6.2}] 29.5
+        # hq: the NAND's series node
+        v1 [sx xhn1 0] [expr {$YL + 0.95}]
+        v1 [sx xhn2 1] [expr {$YL + 0.95}]
+        hw metal2 [expr {$YL + 0.95}] [sx xhn1 0] [sx xhn2 1]
+        # eny: the NAND's second gate, to the delay resistor and its MIM (met3, y -3.2)
+        hw metal1 -3.2 [expr {$XL + 4.85}] [expr {$XL + 5.39}] 0.29
+        v12 [expr {$XL + 4.85}] -3.2
+        hw metal3 -3.2 -27.8 [expr {$XL + 4.85}]
+        # en: the inverter's gate, to the ring's en riser (met3, y -1.1)
+        hw metal1 -1.1 [expr {$XL + 0.25}] [expr {$XL + 0.79}] 0.29
+        v12 [expr {$XL + 0.25}] -1.1
+        hw metal3 -1.1 [expr {$XL + 0.25}] -1.8
+
+        # ---- stopped-state clamp: switch xmcs (W 16 as 4 x 4) and lvt diode xmcd (W 20 as 4 x 5, L 0.5) ------
+        set XM -15.0
+        mos xmcs nfet_01v8 4 0.15 4 $XM $YL
+        rect metal1 [expr {[gx xmcs 0] - 0.145}] [expr {$YL + 0.395}] [expr {$XM + 3.11}] [expr {$YL + 0.625}]
+        rect metal1 [expr {[gx xmcs 1] - 0.145}] [expr {$YL + 4.945}] [expr {$XM + 3.11}] [expr {$YL + 5.175}]
+        rect metal1 [expr {$XM + 2.79}] [expr {$YL + 0.395}] [expr {$XM + 3.11}] [expr {$YL + 5.175}]
+        v12 [expr {$XM + 2.95}] -2.5
+        mc [expr {$XM + 0.3}] $YL; mc [expr {$XM + 1.5}] $YL
+        # drains vtop (met2 at y -4.4, up on met4 to the rail MIM's top plate)
+        foreach s {1 3} { v1 [sx xmcs $s] [expr {$YL + 1.6}] }
+        hw metal2 [expr {$YL + 1.6}] [sx xmcs 1] [sx xmcs 3]
+        v2 [sx xmcs 1] [expr {$YL + 1.6}]; v3 [sx xmcs 1] [expr {$YL + 1.6}]
+        vw metal4 [sx xmcs 1] [expr {$YL + 1.6}] 5.6
+        # sources cl (met2 at y -3.4) to the diode's drains
+        set XD -20.0
+        mos xmcd nfet_01v8_lvt 5 0.5 4 $XD $YL
+        foreach s {0 2 4} { v1 [sx xmcs $s] [expr {$YL + 2.6}] }
+        foreach s {1 3} { v1 [sx xmcd $s] [expr {$YL + 2.6}] }
+        hw metal2 [expr {$YL + 2.6}] [sx xmcd 1] [sx xmcs 4]
+        # diode: the top pads in one bar, down to its drains
+        rect metal1 [expr {[gx xmcd 0] - 0.23}] [expr {$YL + 5.945}] [expr {[gx xmcd 3] + 0.23}] [expr {$YL + 6.175}]
+        v1 [gx xmcd 1] [expr {$YL + 6.06}]
+        vw metal2 [gx xmcd 1] [expr {$YL + 6.06}] [expr {$YL + 2.6}]
+        # diode sources vss
+        foreach s {0 2 4} { v1 [sx xmcd $s] [expr {$YL + 1.6}] }
+        hw metal2 [expr {$YL + 1.6}] [sx xmcd 0] [sx xmcd 4]
+        bridge $XD [sx xmcd 0] [expr {$YL + 3.0}]
+        mc [expr {$XD + 0.3}] $YL; mc [expr {$XD + 2.0}] $YL
+
+        # ---- delayed stop: xhr (58 um as 8 x 7.25 um) from enb to eny, xhc (5 x 5 MIM) from eny to vss -------
+        set XH -28.0
+        res xhr 7.66 8 $XH $YL
+        mc [expr {$XH + 0.3}] $YL
+        mc [expr {$XH + 0.74}] -3.6
+        rect metal1 [expr {$XH + 0.595}] -3.745 [expr {$XH + 0.885}] -3.04
+        v12 [expr {$XH + 0.74}] -3.2
+        mc [expr {$XH + 6.55}] -3.6
+        rect metal1 [expr {$XH + 6.405}] -3.745 [expr {$XH + 6.695}] -2.34
+        v12 [expr {$XH + 6.55}] -2.5
+        mim xhc 5 -35.5 -5.6
+        v3 -27.8 -3.2
+        vw metal4 -27.8 -3.2 0.3; hw metal4 0.3 -27.8 -31.0; vw metal4 -31.0 0.3 -1.0
+        rect metal3 -35.3 -6.4 -34.3 -5.5
+        v2 -34.8 -6.2; v1 -34.8 -6.2
+
+        # ---- rail MIM xcd (16 x 16 um, 0.5 pF) left of the stages: top plate vtop, bottom plate vss ------------
+        mim xcd 16 -22.5 4.5
+        hw metal2 [lindex $::core::ytop_vtop 0] -3.6 0.3
+        v2 -3.6 20.2; v3 -3.6 20.2
+        vw metal4 -3.6 20.2 21.6; hw metal4 21.6 -3.6 -8.0; vw metal4 -8.0 21.6 20.0
+        vw metal4 -4.9 4.7 3.5; hw metal4 3.5 -4.9 -3.3; vw metal4 -3.3 3.5 -6.0
+        v3 -3.3 -6.0; v2 -3.3 -6.0; v1 -3.3 -6.0
+
+        # ---- the ring's en and vdda: met3 risers left of the stages join the top and bottom channels ----------
+        vw metal3 -1.8 -1.1 27.3
+        foreach y {-1.0 20.8} { hw metal2 $y -1.8 0.3; v2 -1.8 $y }
+        vw metal3 -1.0 -1.6 27.4
+        foreach y {-1.6 21.4} { hw metal2 $y -1.0 0.3; v2 -1.0 $y }
+        v12 -1.0 27.4
+        # the ring's vss rail down to the cell's
+        rect metal1 -0.5 -6.6 -0.2 0.145
+
+        # ---- rails and pins ---------------------------------------------------------------------------------------
+        pin vss metal1 -36.0 -6.6 74.0 -5.855
+        pin vdda metal1 -36.0 27.0 74.0 27.8
+        v2 -1.8 27.3
+        pin en metal2 -2.6 26.8 -1.6 27.8
+        vw metal3 9.0 20.2 27.3
+        v2 9.0 20.2; v2 9.0 27.3
+        pin vtop metal2 8.5 26.8 9.5 27.8
+        return $pins
+    }
+}
+
+if {![info exists ::ring_top]} {
+    load pll_ring_core -silent
+    set pins [core::draw]
+    foreach {name spec} $pins {
+        lassign $spec layer x1 y1 x2 y2
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c $layer
+        port make
+    }
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/pll_ring_core.gds
+    puts "pll_ring_core pins: $pins"
+    quit -noprompt
+}
