@@ -97,12 +97,12 @@ namespace eval core {
     variable CP 6.48
     variable yA 0.0
     variable yB 6.07
-    variable yC 13.6
-    variable ynode {11.8 12.4 13.0}
+    variable yC 14.6
+    variable ynode {11.8 12.8 13.8}
     proc ynode {k} { variable ynode; lindex $ynode [expr {($k + 3) % 3}] }
-    variable ytop_vtop 20.2
-    variable ytop_en 20.8
-    variable ytop_vdda 21.4
+    variable ytop_vtop 21.2
+    variable ytop_en 21.8
+    variable ytop_vdda 22.4
     variable ybot_en -1.0
     variable ybot_vdda -1.6
 
@@ -309,8 +309,8 @@ namespace eval core {
             mim xcc$k 4 22.8 [lindex $cy $k]
         }
         vw metal4 19.5 11.8 7.8; hw metal4 7.8 19.5 23.8
-        vw metal4 20.3 12.4 11.6; hw metal4 11.6 20.3 23.8
-        vw metal4 21.1 13.0 17.0; hw metal4 17.0 21.1 23.8
+        hw metal4 12.8 20.3 23.8
+        vw metal4 21.1 13.8 17.0; hw metal4 17.0 21.1 23.8
 
         # ---- restorers, their bias resistors (xrb_k, 40 um as 4 x 10 um) and the replica ----------------------
         set outs {ck ph1 ph2}
@@ -470,17 +470,19 @@ namespace eval core {
 
         # ---- rail MIM xcd (16 x 16 um, 0.5 pF) left of the stages: top plate vtop, bottom plate vss ------------
         mim xcd 16 -22.5 4.5
-        hw metal2 [lindex $::core::ytop_vtop 0] -3.6 0.3
-        v2 -3.6 20.2; v3 -3.6 20.2
-        vw metal4 -3.6 20.2 21.6; hw metal4 21.6 -3.6 -8.0; vw metal4 -8.0 21.6 20.0
+        variable ytop_vtop; variable ytop_en; variable ytop_vdda
+        set yv $ytop_vtop; set yw [expr {$yv + 1.4}]
+        hw metal2 $yv -3.6 0.3
+        v2 -3.6 $yv; v3 -3.6 $yv
+        vw metal4 -3.6 $yv $yw; hw metal4 $yw -3.6 -8.0; vw metal4 -8.0 $yw 20.0
         vw metal4 -4.9 4.7 3.5; hw metal4 3.5 -4.9 -3.3; vw metal4 -3.3 3.5 -6.0
         v3 -3.3 -6.0; v2 -3.3 -6.0; v1 -3.3 -6.0
 
         # ---- the ring's en and vdda: met3 risers left of the stages join the top and bottom channels ----------
         vw metal3 -1.8 -1.1 27.3
-        foreach y {-1.0 20.8} { hw metal2 $y -1.8 0.3; v2 -1.8 $y }
+        foreach y [list -1.0 $ytop_en] { hw metal2 $y -1.8 0.3; v2 -1.8 $y }
         vw metal3 -1.0 -1.6 27.4
-        foreach y {-1.6 21.4} { hw metal2 $y -1.0 0.3; v2 -1.0 $y }
+        foreach y [list -1.6 $ytop_vdda] { hw metal2 $y -1.0 0.3; v2 -1.0 $y }
         v12 -1.0 27.4
         # the ring's vss rail down to the cell's
         rect metal1 -0.5 -6.6 -0.2 0.145
@@ -490,8 +492,8 @@ namespace eval core {
         pin vdda metal1 -36.0 27.0 74.0 27.8
         v2 -1.8 27.3
         pin en metal2 -2.6 26.8 -1.6 27.8
-        vw metal3 9.0 20.2 27.3
-        v2 9.0 20.2; v2 9.0 27.3
+        vw metal3 9.0 $yv 27.3
+        v2 9.0 $yv; v2 9.0 27.3
         pin vtop metal2 8.5 26.8 9.5 27.8
         return $pins
     }
