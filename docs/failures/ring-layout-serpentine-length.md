@@ -7,7 +7,7 @@ than nx x l, by several micrometres, because the bends are not counted at the fu
 pll_ring_core alone, layout, 2026-12-21).
 
 **Cause.** The generator's `l` is the length of one straight segment; the extracted length is what the
-extracted netlist simulates, so a short extraction would also have simulated a resistor about 9 % low.
+extracted netlist simulates, so a short extraction would also have simulated a low resistance.
 
 **Fix.** Each segment is drawn long enough that the extracted total equals the schematic's length:
-4 x 10.94 um for xrb_k and 8 x 7.66 um for xhr; LVS then matches within 0.1 %. The script states why.
+4 x 10.94 um for xrb_k and 8 x 7.66 um for xhr; LVS then matches. The script states why.
