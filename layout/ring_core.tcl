@@ -2,12 +2,15 @@
 # Stages, series switches, en devices, the rail MIM, the stopped-state clamp, the en logic, the replica and the
 # three restorers. Ports vdda vss en vtop ck ph1 ph2 (vtop is the rail that the bank feeds).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
-# (writes build/layout/pll_ring_core.gds). All coordinates are in um, in the cell's own frame.
+# (writes build/layout/pll_ring_core.gds, with its ports labelled). A top script sets ::ring_top, sources this
+# file and calls core::draw, which builds the cell pll_ring_core and returns its pins as a dict
+# {name {layer llx lly urx ury}}, in um in the cell's own frame (vdda, vss: met1 rails along the top and
+# bottom edges; en, vtop on the top edge, ck, ph1, ph2 on the bottom edge: met2, 1 x 1 um).
 #
 # Wiring rules of this file: met1 is the devices' own source/drain strips and gate bars; met2 runs horizontal
 # tracks; met3 runs vertical risers between tracks; met4 reaches the MIMs' top plates. A via stack (via1, via2)
-# drops a riser onto a strip or a pad. Every MOS has the generator's guard ring; rings of abutting devices merge,
-# and a ring is tied to its body net by a local-interconnect bridge from a source strip or by mcons.
+# drops a riser onto a strip or a pad. Every MOS has the generator's guard ring, whole (two generator rings may
+# not overlap); a ring is tied to its body net by a li1 bridge from a source strip, or by mcons onto a rail.
 
 namespace eval core {
     variable pins {}
@@ -90,10 +93,10 @@ namespace eval core {
     # ---- the ring: three stage columns, side by side at a pitch of 6.48 um ------------------------------------
     # Column k, from the bottom: row A the series switch xne_k, row B the pull-down xn_k, a channel holding the
     # three ring-node tracks, row C the pull-up xp_k with its en device xpe_k beside it. The PFET rows of the
-    # three columns share one n-well (body vtop); devices stand 0.5 um apart (the generator's guard rings may
-    # not overlap), and the rows' rings are joined by li1. Every
-    # column is wired alike; each ring node's met2 track spans all three columns (and runs on to its
-    # restorer), so that x0, x1 and x2 have the same length and load.
+    # three columns share one n-well (body vtop); devices stand 0.5 um apart, and the NFET rows' rings are
+    # joined by li1. Every column is wired alike; each ring node's met2 track spans all three columns (and
+    # runs on to its coupling MIM), so that x0, x1 and x2 have the same length and load. The node tracks
+    # stand 1 um apart, not at the minimum pitch, to cut their coupling to each other.
     variable CP 6.48
     variable yA 0.0
     variable yB 6.07
@@ -212,7 +215,7 @@ namespace eval core {
     # Sources are bridged to their rings (the body nets); the rings sit on the vss and vdda rails.
     variable YR -6.0
     variable YP -0.2
-    proc slice {k XR ckname} {
+    proc slice {k XR} {
         variable YR; variable YP
         set yo [expr {$YR + 3.5}]
         set yc [expr {$YR + 4.2}]
@@ -295,6 +298,7 @@ namespace eval core {
 
     proc draw {} {
         variable pins; set pins {}
+        load pll_ring_core -silent
         variable YR; variable YP
         draw_ring
 
@@ -312,12 +316,15 @@ namespace eval core {
         hw metal4 12.8 20.3 23.8
         vw metal4 21.1 13.8 17.0; hw metal4 17.0 21.1 23.8
 
-        # ---- restorers, their bias resistors (xrb_k, 40 um as 4 x 10 um) and the replica ----------------------
+        # ---- restorers, their bias resistors and the replica ------------------------------------------------------
+        # xrb_k: 40 um as 4 segments of 10.94 um (the generator's serpentine extracts shorter than nx x l; this
+        # length extracts as the schematic's 40 um). Each resistor stands over its slice, its head on g_k's
+        # track; g_2's track runs lower on its MIM so that xrb_2 stays under the vdda rail.
         set outs {ck ph1 ph2}
         set xvm {}
         for {set k 0} {$k < 3} {incr k} {
             set XR [expr {30.5 + 9.6 * $k}]
-            lassign [slice $k $XR [lindex $outs $k]] xg yg xo
+            lassign [slice $k $XR] xg yg xo
             # g_k: from the MIM's bottom plate on met3 to the slicer's riser and the resistor's head
             set ygk [expr {[lindex $cy $k] + ($k == 2 ? 1.0 : 2.2)}]
             set xr [expr {$XR + 1.5}]
@@ -337,6 +344,8 @@ namespace eval core {
         lassign $xvm a0 b0 a1 b1 a2 b2
         hw metal4 $b0 $a0 $a1; vw metal4 $a1 $b0 $b1
         hw metal4 $b1 $a1 $a2; vw metal4 $a2 $b1 $b2
+        # replica (vm) at the slices' end, drawn as a slicer with its gate on its drains, in the slicers' rows;
+        # its MIM xcvm beside it, top plate on the vm staircase
         set XQ 58.9
         mos xrpn nfet_01v8_lvt 0.75 0.15 1 $XQ $YR
         mos xrpp pfet_01v8_lvt 2 0.35 1 [expr {$XQ - 0.1}] $YP
@@ -370,6 +379,8 @@ namespace eval core {
         hw metal3 [expr {$YR + 4.9}] 29.5 [expr {30.5 + 9.6 * 2 + 4.85}]
 
         # ---- en logic: en inverter (xien), delayed-stop NAND (xh); same scheme as a restorer slice -----------
+        # Left of the stages, under the rail MIM: en comes from the ring's en riser, enb goes on to the clamp
+        # and the delay RC further left, enr leaves on met2 under the stages to the restorers.
         set XL -10.5; set YL $YR; set YLP $YP
         mos xienn nfet_01v8 0.42 0.15 1 $XL $YL
         mos xienp pfet_01v8 0.84 0.15 1 $XL $YLP
@@ -424,6 +435,7 @@ namespace eval core {
         hw metal3 -1.1 [expr {$XL + 0.25}] -1.8
 
         # ---- stopped-state clamp: switch xmcs (W 16 as 4 x 4) and lvt diode xmcd (W 20 as 4 x 5, L 0.5) ------
+        # Beside the en logic (its gate is enb) and under the rail MIM, whose top plate (vtop) it reaches on met4.
         set XM -15.0
         mos xmcs nfet_01v8 4 0.15 4 $XM $YL
         rect metal1 [expr {[gx xmcs 0] - 0.145}] [expr {$YL + 0.395}] [expr {$XM + 3.11}] [expr {$YL + 0.625}]
@@ -452,7 +464,7 @@ namespace eval core {
         bridge $XD [sx xmcd 0] [expr {$YL + 3.0}]
         mc [expr {$XD + 0.3}] $YL; mc [expr {$XD + 2.0}] $YL
 
-        # ---- delayed stop: xhr (58 um as 8 x 7.25 um) from enb to eny, xhc (5 x 5 MIM) from eny to vss -------
+        # ---- delayed stop: xhr (58 um as 8 x 7.66 um, extracted 58) from enb to eny, xhc (5 x 5 MIM) to vss ----
         set XH -28.0
         res xhr 7.66 8 $XH $YL
         mc [expr {$XH + 0.3}] $YL
@@ -469,6 +481,8 @@ namespace eval core {
         v2 -34.8 -6.2; v1 -34.8 -6.2
 
         # ---- rail MIM xcd (16 x 16 um, 0.5 pF) left of the stages: top plate vtop, bottom plate vss ------------
+        # The top plate is fed from the stages' own vtop track (top channel) on met4; the bottom plate reaches
+        # the vss rail through its met4 strip, down beside the en logic.
         mim xcd 16 -22.5 4.5
         variable ytop_vtop; variable ytop_en; variable ytop_vdda
         set yv $ytop_vtop; set yw [expr {$yv + 1.4}]
@@ -500,7 +514,6 @@ namespace eval core {
 }
 
 if {![info exists ::ring_top]} {
-    load pll_ring_core -silent
     set pins [core::draw]
     foreach {name spec} $pins {
         lassign $spec layer x1 y1 x2 y2
