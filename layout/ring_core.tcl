@@ -68,19 +68,13 @@ namespace eval core {
         variable geo; lassign $geo($name) x y p a b h
         expr {$side eq "b" ? $y + 0.51 : $y + $h - 0.51}
     }
-    # tie a PFET's guard ring (top edge) to the vdda rail above the restorers' PFET row
-    proc ring2rail {d} {
-        variable geo; variable YP
+    # tie a PFET's guard ring (top edge) up to the vdda rail of its row (at y = yr)
+    proc ring2rail {d yr} {
+        variable geo
         lassign $geo($d) x y p a b h
         set xt [expr {$x + 0.3}]
         mc $xt [expr {$y + $h}]
-        rect metal1 [expr {$xt - 0.145}] [expr {$y + $h}] [expr {$xt + 0.145}] [expr {$YP + 4.66}]
-    }
-    # tie a resistor's guard ring (bottom-left corner) to the vss rail by a met2 drop
-    proc res2vss {x y} {
-        mc [expr {$x + 0.3}] $y; v1 [expr {$x + 0.3}] $y
-        vw metal2 [expr {$x + 0.3}] $y -6.2
-        v1 [expr {$x + 0.3}] -6.2
+        rect metal1 [expr {$xt - 0.145}] [expr {$y + $h}] [expr {$xt + 0.145}] $yr
     }
     proc pin {name layer x1 y1 x2 y2} {
         variable pins
@@ -208,15 +202,13 @@ namespace eval core {
 }
 
 namespace eval core {
-    # ---- restorers: three identical slices side by side, each NFET under its PFET ------------------------------
+    # ---- restorers: three identical slices, one a row, each NFET under its PFET -------------------------------
     # Sub-columns, left to right: slicer (xs), NAND input o (xc_1), NAND input enr (xc_2), output inverter (xd).
     # A sub-column's gate is one met1 bar from the NFET's top pad to the PFET's bottom pad; its drains one met2
-    # riser. The channel between the rows holds the met3 tracks o, c and enr (enr runs through all slices).
-    # Sources are bridged to their rings (the body nets); the rings sit on the vss and vdda rails.
-    variable YR -6.0
-    variable YP -0.2
-    proc slice {k XR} {
-        variable YR; variable YP
+    # riser. The channel between the rows holds the met3 tracks o, c and enr. Sources are bridged to their
+    # rings (the body nets); the rings sit on the row's vss rail (y = YR) and vdda rail (y = YR + 10.46).
+    proc slice {k XR YR} {
+        set YP [expr {$YR + 5.8}]
         set yo [expr {$YR + 3.5}]
         set yc [expr {$YR + 4.2}]
         set ye [expr {$YR + 4.9}]
@@ -234,9 +226,7 @@ namespace eval core {
             set x [expr {$XR + $dx}]
             rect metal1 [expr {$x - 0.145}] [expr {[gy $n t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p b] + 0.115}]
             rect metal1 [expr {$x - 0.145}] [expr {[gy $n b] - 0.185}] [expr {$x + 0.145}] [expr {[gy $n b] + 0.115}]
-            if {$n ne "xs${k}n"} {
-                rect metal1 [expr {$x - 0.145}] [expr {[gy $p t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p t] + 0.185}]
-            }
+            rect metal1 [expr {$x - 0.145}] [expr {[gy $p t] - 0.115}] [expr {$x + 0.145}] [expr {[gy $p t] + 0.185}]
         }
         # sources to their rings (li1), rings to the rails (mcons); xc_n1's source is cq, its ring only tied
         foreach d [list xs${k}n xc${k}n2 xd${k}n xs${k}p xc${k}p1 xc${k}p2 xd${k}p] {
@@ -245,7 +235,7 @@ namespace eval core {
         foreach d [list xs${k}n xc${k}n1 xc${k}n2 xd${k}n] { mc [expr {[sx $d 0] - 0.27}] $YR }
         foreach d [list xc${k}p1 xc${k}p2] { mc [expr {[sx $d 0] - 0.27}] [expr {$YP + 4.66}] }
         # the shorter PFETs' rings reach up to the vdda rail in met1
-        foreach d [list xs${k}p xd${k}p] { ring2rail $d }
+        foreach d [list xs${k}p xd${k}p] { ring2rail $d [expr {$YP + 4.66}] }
         # o: slicer drains (one met2 riser), to xc_1's gate through a stub left of its drain riser
         v1 [sx xs${k}n 1] [expr {$YR + 1.16}]
         v1 [sx xs${k}p 1] [expr {$YP + 1.2}]
@@ -275,13 +265,17 @@ namespace eval core {
         set xg [expr {$XR + 4.85}]
         hw metal1 $ye $xg [expr {$XR + 5.39}] 0.29
         v12 $xg $ye
-        # output: xd's drains, one met2 riser down to the cell's bottom edge (the pin)
+        # output: xd's drains, one met2 riser (the caller takes it to the pin)
         v1 [sx xd${k}n 1] [expr {$YR + 1.3}]
         v1 [sx xd${k}p 1] [expr {$YP + 1.2}]
         vw metal2 [sx xd${k}n 1] [expr {$YR + 1.3}] [expr {$YP + 1.2}]
-        # g: the slicer's gate, from the PFET's top pad, up on met3 (returned for the caller)
-        v12 [expr {$XR + 0.79}] [gy xs${k}p t]
-        return [list [expr {$XR + 0.79}] [gy xs${k}p t] [sx xd${k}n 1]]
+        # g: the slicer's gate, from the NFET's bottom pad, onto the row's g track (met3 at YR + 0.47)
+        v12 [expr {$XR + 0.79}] [expr {$YR + 0.47}]
+        # rails of the row, n-well over its PFETs
+        rect metal1 28.7 [expr {$YR - 0.145}] 58.6 [expr {$YR + 0.145}]
+        rect metal1 28.7 [expr {$YP + 4.515}] 58.6 [expr {$YP + 4.805}]
+        rect nwell [expr {$XR - 0.6}] [expr {$YP - 0.265}] [expr {$XR + 8.8}] [expr {$YP + 4.925}]
+        return [sx xd${k}n 1]
     }
 }
 
@@ -299,54 +293,58 @@ namespace eval core {
     proc draw {} {
         variable pins; set pins {}
         load pll_ring_core -silent
-        variable YR; variable YP
+        set xouts {}
         draw_ring
 
-        # ---- ring-node taps: each node track ends in a via stack, met4 on to its coupling MIM (xcc_k) ----------
-        # The three MIMs stand in a column beside the ring, each facing its own node track, so that x0, x1, x2
-        # stay short and alike. Top plate: the ring node; bottom plate (met3): the slicer input g_k.
-        set cy {4.8 10.4 16.0}
+        # ---- restorers: one row each (rows at YR = -6.0, 5.6, 17.2), from left to right the coupling MIM
+        # xcc_k, the slice, the bias resistor xrb_k. Each row is drawn alike, so that g_k (the MIM's bottom
+        # plate, the slicer's gate and the resistor's head on one met3 track) is alike in the three restorers.
+        # The ring-node tracks end in via stacks beside the stages and reach their MIM's top plate on met4.
+        set rows {-6.0 5.6 17.2}
+        set XR 30.5
         for {set k 0} {$k < 3} {incr k} {
+            set YRk [lindex $rows $k]
             set xs [expr {19.5 + 0.8 * $k}]
             hw metal2 [ynode $k] 19.0 $xs
             v2 $xs [ynode $k]; v3 $xs [ynode $k]
-            mim xcc$k 4 22.8 [lindex $cy $k]
+            mim xcc$k 4 22.8 [expr {$YRk - 0.3}]
+            set xo [slice $k $XR $YRk]
+            # xrb_k: 40 um as 6 segments of 7.25 um (the generator's serpentine extracts as nx x (l - 4.16)
+            # + (nx - 1) x 4.29 um, so this is the schematic's 40 um); its heads at the row's bottom, on g's track
+            res xrb$k 7.25 6 40.0 [expr {$YRk - 0.3}]
+            mc 40.0 $YRk
+            set yg [expr {$YRk + 0.47}]
+            hw metal3 $yg 28.5 40.74
+            mc 40.74 $yg; v12 40.74 $yg
+            # the resistor's other head: vm, on a met4 line through the three rows
+            mc 44.89 $yg; v12 44.89 $yg; v3 44.89 $yg
+            # enr: from the met2 riser left of the rows onto the row's enr track
+            v2 28.9 [expr {$YRk + 4.9}]
+            hw metal3 [expr {$YRk + 4.9}] 28.9 [expr {$XR + 4.85}]
+            lappend xouts $xo
         }
-        vw metal4 19.5 11.8 7.8; hw metal4 7.8 19.5 23.8
-        hw metal4 12.8 20.3 23.8
-        vw metal4 21.1 13.8 17.0; hw metal4 17.0 21.1 23.8
+        vw metal4 19.5 [ynode 0] -2.6; hw metal4 -2.6 19.5 23.8
+        vw metal4 20.3 [ynode 1] 7.5; hw metal4 7.5 20.3 23.8
+        vw metal4 21.1 [ynode 2] 19.0; hw metal4 19.0 21.1 23.8
+        vw metal4 44.89 [expr {[lindex $rows 0] + 0.47}] [expr {[lindex $rows 2] + 0.47}]
+        # rails of the rows joined left of the slices (met2): vdda at x 29.5, vss at x 30.1; enr riser at 28.9
+        vw metal2 29.5 4.46 27.66
+        foreach y {4.46 16.06 27.66} { v1 29.5 $y }
+        vw metal2 30.1 -6.0 17.2
+        foreach y {-6.0 5.6 17.2} { v1 30.1 $y }
+        vw metal2 28.9 -3.0 22.1
+        # outputs: ck down to the bottom edge, ph1 out to the right edge, ph2 up to the top edge
+        lassign $xouts xo0 xo1 xo2
+        vw metal2 $xo0 -4.7 -6.43
+        pin ck metal2 [expr {$xo0 - 0.5}] -6.6 [expr {$xo0 + 0.5}] -5.6
+        hw metal2 10.6 $xo1 58.1
+        pin ph1 metal2 57.6 10.1 58.6 11.1
+        vw metal2 $xo2 24.2 28.23
+        pin ph2 metal2 [expr {$xo2 - 0.5}] 27.4 [expr {$xo2 + 0.5}] 28.4
 
-        # ---- restorers, their bias resistors and the replica ------------------------------------------------------
-        # xrb_k: 40 um as 4 segments of 10.94 um (the generator's serpentine extracts shorter than nx x l; this
-        # length extracts as the schematic's 40 um). Each resistor stands over its slice, its head on g_k's
-        # track; g_2's track runs lower on its MIM so that xrb_2 stays under the vdda rail.
-        set outs {ck ph1 ph2}
-        set xvm {}
-        for {set k 0} {$k < 3} {incr k} {
-            set XR [expr {30.5 + 9.6 * $k}]
-            lassign [slice $k $XR] xg yg xo
-            # g_k: from the MIM's bottom plate on met3 to the slicer's riser and the resistor's head
-            set ygk [expr {[lindex $cy $k] + ($k == 2 ? 1.0 : 2.2)}]
-            set xr [expr {$XR + 1.5}]
-            res xrb$k 10.94 4 $xr [expr {$ygk - 1.645}]
-            res2vss $xr [expr {$ygk - 1.645}]
-            hw metal3 $ygk 28.5 [expr {$xr + 0.74}]
-            vw metal3 $xg $yg $ygk
-            mc [expr {$xr + 0.74}] $ygk; v12 [expr {$xr + 0.74}] $ygk
-            # the resistor's other head: vm, on met4
-            mc [expr {$xr + 3.23}] $ygk; v12 [expr {$xr + 3.23}] $ygk; v3 [expr {$xr + 3.23}] $ygk
-            lappend xvm [expr {$xr + 3.23}] $ygk
-            # the output pin on the bottom edge
-            vw metal2 $xo [expr {$YR + 1.3}] -6.43
-            pin [lindex $outs $k] metal2 [expr {$xo - 0.5}] -6.6 [expr {$xo + 0.5}] -5.6
-        }
-        # vm: a met4 staircase through the three resistor heads to the replica and its MIM (xcvm)
-        lassign $xvm a0 b0 a1 b1 a2 b2
-        hw metal4 $b0 $a0 $a1; vw metal4 $a1 $b0 $b1
-        hw metal4 $b1 $a1 $a2; vw metal4 $a2 $b1 $b2
-        # replica (vm) at the slices' end, drawn as a slicer with its gate on its drains, in the slicers' rows;
-        # its MIM xcvm beside it, top plate on the vm staircase
-        set XQ 58.9
+        # replica (vm) right of the first row's resistor, drawn as a slicer with its gate on its drains; its MIM
+        # xcvm above it, the top plate on the vm line
+        set XQ 46.6; set YR -6.0; set YP -0.2
         mos xrpn nfet_01v8_lvt 0.75 0.15 1 $XQ $YR
         mos xrpp pfet_01v8_lvt 2 0.35 1 [expr {$XQ - 0.1}] $YP
         set xq [expr {$XQ + 0.79}]
@@ -356,32 +354,26 @@ namespace eval core {
         bridge $XQ [sx xrpn 0] [expr {[sy0 xrpn] + 0.25}]
         bridge [expr {$XQ - 0.1}] [sx xrpp 0] [expr {[sy0 xrpp] + 0.25}]
         mc [expr {$XQ + 0.3}] $YR
-        ring2rail xrpp
+        ring2rail xrpp [expr {$YP + 4.66}]
+        rect nwell [expr {$XQ - 0.6}] [expr {$YP - 0.265}] [expr {$XQ + 2.0}] [expr {$YP + 4.925}]
         v1 [sx xrpn 1] [expr {$YR + 1.16}]
         v1 [sx xrpp 1] [expr {$YP + 1.2}]
         vw metal2 [sx xrpn 1] [expr {$YR + 1.16}] [expr {$YP + 1.2}]
         v1 $xq [expr {$YR + 3.5}]
         v2 [sx xrpn 1] [expr {$YR + 4.2}]; v3 [sx xrpn 1] [expr {$YR + 4.2}]
-        vw metal4 [sx xrpn 1] [expr {$YR + 4.2}] $b2
-        hw metal4 $b2 $a2 [sx xrpn 1]
-        mim xcvm 8 62.0 6.0
-        hw metal4 10.0 [sx xrpn 1] 63.0
-        # xcvm's bottom plate to the vss rail
-        vw metal3 71.2 6.2 -6.2 0.5
-        v2 71.2 -6.2; v1 71.2 -6.2
-        # slices' rails: vss along the bottom, vdda over the PFET row, n-well over the PFET row
-        rect nwell 29.6 [expr {$YP - 0.265}] 61.0 [expr {$YP + 4.925}]
-        rect metal1 29.9 [expr {$YP + 4.515}] 73.7 [expr {$YP + 4.805}]
-        rect metal1 73.3 [expr {$YP + 4.515}] 73.7 27.8
-        # enr into the slices: from the NAND (left) on met2 at y = -3.0, up on met3 to the slices' enr track
-        v2 29.5 -3.0
-        vw metal3 29.5 -3.0 [expr {$YR + 4.9}]
-        hw metal3 [expr {$YR + 4.9}] 29.5 [expr {30.5 + 9.6 * 2 + 4.85}]
+        hw metal4 [expr {$YR + 4.2}] 44.89 [sx xrpn 1]
+        mim xcvm 8 48.6 6.0
+        hw metal4 10.0 44.89 49.6
+        # xcvm's bottom plate to the second row's vss rail
+        rect metal3 48.8 5.4 49.8 6.2
+        v2 49.3 5.6; v1 49.3 5.6
+        # enr from the NAND (left) on met2 at y = -3.0 to the riser left of the rows
+        hw metal2 -3.0 20.0 28.9
 
         # ---- en logic: en inverter (xien), delayed-stop NAND (xh); same scheme as a restorer slice -----------
         # Left of the stages, under the rail MIM: en comes from the ring's en riser, enb goes on to the clamp
         # and the delay RC further left, enr leaves on met2 under the stages to the restorers.
-        set XL -10.5; set YL $YR; set YLP $YP
+        set XL -10.5; set YL -6.0; set YLP -0.2
         mos xienn nfet_01v8 0.42 0.15 1 $XL $YL
         mos xienp pfet_01v8 0.84 0.15 1 $XL $YLP
         mos xhn1 nfet_01v8 1 0.15 1 [expr {$XL + 2.3}] $YL
@@ -420,7 +412,7 @@ namespace eval core {
         hw metal3 -1.8 [sx xhn1 1] [expr {$XL + 6.2}]
         v2 [expr {$XL + 6.2}] -1.8
         vw metal2 [expr {$XL + 6.2}] -1.8 -3.0
-        hw metal2 -3.0 [expr {$XL + 6.2}] 29.5
+        hw metal2 -3.0 [expr {$XL + 6.2}] 20.0
         # hq: the NAND's series node
         v1 [sx xhn1 0] [expr {$YL + 0.95}]
         v1 [sx xhn2 1] [expr {$YL + 0.95}]
@@ -464,7 +456,7 @@ namespace eval core {
         bridge $XD [sx xmcd 0] [expr {$YL + 3.0}]
         mc [expr {$XD + 0.3}] $YL; mc [expr {$XD + 2.0}] $YL
 
-        # ---- delayed stop: xhr (58 um as 8 x 7.66 um, extracted 58) from enb to eny, xhc (5 x 5 MIM) to vss ----
+        # ---- delayed stop: xhr (58 um as 8 x 7.66 um, by the same rule) from enb to eny, xhc (5 x 5 MIM) to vss ----
         set XH -28.0
         res xhr 7.66 8 $XH $YL
         mc [expr {$XH + 0.3}] $YL
@@ -474,11 +466,11 @@ namespace eval core {
         mc [expr {$XH + 6.55}] -3.6
         rect metal1 [expr {$XH + 6.405}] -3.745 [expr {$XH + 6.695}] -2.34
         v12 [expr {$XH + 6.55}] -2.5
-        mim xhc 5 -35.5 -5.6
+        mim xhc 5 -30.6 3.0
         v3 -27.8 -3.2
-        vw metal4 -27.8 -3.2 0.3; hw metal4 0.3 -27.8 -31.0; vw metal4 -31.0 0.3 -1.0
-        rect metal3 -35.3 -6.4 -34.3 -5.5
-        v2 -34.8 -6.2; v1 -34.8 -6.2
+        vw metal4 -27.8 -3.2 5.0
+        vw metal3 -30.3 3.2 -6.2 0.5
+        v2 -30.3 -6.2; v1 -30.3 -6.2
 
         # ---- rail MIM xcd (16 x 16 um, 0.5 pF) left of the stages: top plate vtop, bottom plate vss ------------
         # The top plate is fed from the stages' own vtop track (top channel) on met4; the bottom plate reaches
@@ -493,22 +485,22 @@ namespace eval core {
         v3 -3.3 -6.0; v2 -3.3 -6.0; v1 -3.3 -6.0
 
         # ---- the ring's en and vdda: met3 risers left of the stages join the top and bottom channels ----------
-        vw metal3 -1.8 -1.1 27.3
+        vw metal3 -1.8 -1.1 27.9
         foreach y [list -1.0 $ytop_en] { hw metal2 $y -1.8 0.3; v2 -1.8 $y }
-        vw metal3 -1.0 -1.6 27.4
+        vw metal3 -1.0 -1.6 28.0
         foreach y [list -1.6 $ytop_vdda] { hw metal2 $y -1.0 0.3; v2 -1.0 $y }
-        v12 -1.0 27.4
+        v12 -1.0 28.0
         # the ring's vss rail down to the cell's
         rect metal1 -0.5 -6.6 -0.2 0.145
 
         # ---- rails and pins ---------------------------------------------------------------------------------------
-        pin vss metal1 -36.0 -6.6 74.0 -5.855
-        pin vdda metal1 -36.0 27.0 74.0 27.8
-        v2 -1.8 27.3
-        pin en metal2 -2.6 26.8 -1.6 27.8
-        vw metal3 9.0 $yv 27.3
-        v2 9.0 $yv; v2 9.0 27.3
-        pin vtop metal2 8.5 26.8 9.5 27.8
+        pin vss metal1 -31.0 -6.6 58.6 -5.855
+        pin vdda metal1 -31.0 27.6 58.6 28.4
+        v2 -1.8 27.9
+        pin en metal2 -2.6 27.4 -1.6 28.4
+        vw metal3 9.0 $yv 27.9
+        v2 9.0 $yv; v2 9.0 27.9
+        pin vtop metal2 8.5 27.4 9.5 28.4
         return $pins
     }
 }
