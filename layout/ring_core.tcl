@@ -5,12 +5,14 @@
 # (writes build/layout/pll_ring_core.gds, with its ports labelled). A top script sets ::ring_top, sources this
 # file and calls core::draw, which builds the cell pll_ring_core and returns its pins as a dict
 # {name {layer llx lly urx ury}}, in um in the cell's own frame (vdda, vss: met1 rails along the top and
-# bottom edges; en, vtop on the top edge, ck, ph1, ph2 on the bottom edge: met2, 1 x 1 um).
+# bottom edges; en, vtop and ph2 on the top edge, ck on the bottom edge, ph1 on the right edge: met2, 1 x 1 um).
+# The cell spans x -31.0 .. 58.6, y -6.6 .. 28.4.
 #
-# Wiring rules of this file: met1 is the devices' own source/drain strips and gate bars; met2 runs horizontal
-# tracks; met3 runs vertical risers between tracks; met4 reaches the MIMs' top plates. A via stack (via1, via2)
-# drops a riser onto a strip or a pad. Every MOS has the generator's guard ring, whole (two generator rings may
-# not overlap); a ring is tied to its body net by a li1 bridge from a source strip, or by mcons onto a rail.
+# Wiring rules of this file: met1 is the devices' own source/drain strips and gate bars. In the stages, met2
+# runs horizontal tracks and met3 vertical risers; in the restorer and logic rows the reverse (a met2 riser
+# joins an NFET's drain to its PFET's, met3 tracks run in the channel between the rows). met4 reaches the
+# MIMs' top plates. Every MOS has the generator's guard ring, whole (two generator rings may not overlap); a
+# ring is tied to its body net by a li1 bridge from a source strip, or by mcons onto a rail.
 
 namespace eval core {
     variable pins {}
