@@ -5,7 +5,7 @@
 # (writes build/layout/pll_ring_core.gds, with its ports labelled). A top script sets ::ring_top, sources this
 # file and calls core::draw, which builds the cell pll_ring_core and returns its pins as a dict
 # {name {layer llx lly urx ury}}, in um in the cell's own frame (vdda, vss: met1 rails along the top and
-# bottom edges; en, vtop and ph2 on the top edge, ck on the bottom edge, ph1 on the right edge: met2, 1 x 1 um).
+# bottom edges; en, vtop and ph2 on the top edge, ck and ph1 on the right edge: met2, 1 x 1 um).
 # The cell spans x -31.0 .. 58.6, y -6.6 .. 28.4.
 #
 # Wiring rules of this file: met1 is the devices' own source/drain strips and gate bars. In the stages, met2
@@ -334,11 +334,13 @@ namespace eval core {
         foreach y {4.46 16.06 27.66} { v1 29.5 $y }
         vw metal2 30.1 -6.0 17.2
         foreach y {-6.0 5.6 17.2} { v1 30.1 $y }
-        vw metal2 28.9 -3.0 22.1
-        # outputs: ck down to the bottom edge, ph1 out to the right edge, ph2 up to the top edge
+        # outputs: ck (on met3 over the replica) and ph1 out to the right edge, ph2 up to the top edge; none
+        # crosses a g track
         lassign $xouts xo0 xo1 xo2
-        vw metal2 $xo0 -4.7 -6.43
-        pin ck metal2 [expr {$xo0 - 0.5}] -6.6 [expr {$xo0 + 0.5}] -5.6
+        v2 $xo0 -0.4
+        hw metal3 -0.4 $xo0 58.1
+        v2 58.1 -0.4
+        pin ck metal2 57.6 -0.9 58.6 0.1
         hw metal2 10.6 $xo1 58.1
         pin ph1 metal2 57.6 10.1 58.6 11.1
         vw metal2 $xo2 24.2 28.23
@@ -369,8 +371,10 @@ namespace eval core {
         # xcvm's bottom plate to the second row's vss rail
         rect metal3 48.8 5.4 49.8 6.2
         v2 49.3 5.6; v1 49.3 5.6
-        # enr from the NAND (left) on met2 at y = -3.0 to the riser left of the rows
-        hw metal2 -3.0 20.0 28.9
+        # enr from the NAND (left) on met2 at y = -3.0, past the first row's MIM (not under it) to the riser
+        vw metal2 20.0 -3.0 -1.3
+        hw metal2 -1.3 20.0 28.9
+        vw metal2 28.9 -1.3 22.1
 
         # ---- en logic: en inverter (xien), delayed-stop NAND (xh); same scheme as a restorer slice -----------
         # Left of the stages, under the rail MIM: en comes from the ring's en riser, enb goes on to the clamp
