@@ -315,6 +315,7 @@ namespace eval core {
             # + (nx - 1) x 4.29 um, so this is the schematic's 40 um); its heads at the row's bottom, on g's track
             res xrb$k 7.25 6 40.0 [expr {$YRk - 0.3}]
             mc 40.0 $YRk
+            # g_k: the MIM's bottom plate, the slicer's gate (its NFET's bottom pad) and the resistor's head
             set yg [expr {$YRk + 0.47}]
             hw metal3 $yg 28.5 40.74
             mc 40.74 $yg; v12 40.74 $yg
@@ -325,6 +326,7 @@ namespace eval core {
             hw metal3 [expr {$YRk + 4.9}] 28.9 [expr {$XR + 4.85}]
             lappend xouts $xo
         }
+        # the node taps: met4 from each node's via stack into its MIM's top plate
         vw metal4 19.5 [ynode 0] -2.6; hw metal4 -2.6 19.5 23.8
         vw metal4 20.3 [ynode 1] 7.5; hw metal4 7.5 20.3 23.8
         vw metal4 21.1 [ynode 2] 19.0; hw metal4 19.0 21.1 23.8
