@@ -53,10 +53,11 @@ load pll_ring -silent
 # the bank at the origin; the core right of it, its top edge (local y 28.4) at y = 59.5
 set BX 0.0;   set BY 0.0
 set CX 286.8; set CY [expr {59.5 - 28.4}]
+# each part's own origin (not its bounding box's corner) at (X, Y): its pins are given in its own coordinates
 box ${BX}um ${BY}um ${BX}um ${BY}um
-getcell pll_ring_bank
+getcell pll_ring_bank child 0 0
 box ${CX}um ${CY}um ${CX}um ${CY}um
-getcell pll_ring_core
+getcell pll_ring_core child 0 0
 foreach {n r} $bankpins { set B($n) [top::at $r $BX $BY] }
 foreach {n r} $corepins { set C($n) [top::at $r $CX $CY] }
 
