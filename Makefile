@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test layout loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
+.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
 
 venv: $(PY)
 $(PY):
@@ -29,6 +29,18 @@ build/layout/pll_ring.gds: layout/ring.tcl layout/ring_bank.tcl layout/ring_core
 	  code=$$?; grep -q '^ring.tcl: wrote ' build/layout/magic.log && test -s $@ || \
 	  { cat build/layout/magic.log; echo "make layout: Magic did not write $@ (exit $$code)"; exit 1; }
 	@grep '^ring.tcl: ' build/layout/magic.log
+
+# the ring's extracted netlist, as the benches simulate it: signoff extracts the layout (Magic, wiring
+# capacitance), and layout/merge_parallel.py writes each group of parallel units as one device with m = N
+extract: build/extracted/pll_ring.merged.spice
+build/extracted/pll_ring.merged.spice: build/layout/pll_ring.gds layout/merge_parallel.py circuits/pll_ring.spice $(PY)
+	@rm -f build/extracted/pll_ring.spice $@
+	signoff extract signoff/ring.toml pll_ring
+	$(PY) layout/merge_parallel.py build/extracted/pll_ring.spice $@
+
+# a picture of the drawn ring for the README (docs/plots/ring_layout.png), from the built GDS
+layout-png: build/layout/pll_ring.gds
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/pll_ring.gds docs/plots/ring_layout.png 1000
 
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where that would pass 30 minutes;

@@ -14,8 +14,9 @@
 *       the ring (band bank, ring, restorers) from R1 to R6; T: mean of the ring's rail vtop over the same time.
 * Each point: en steps high at 0.2 ns (the ring starts from its stopped state), 8 ns of settling are skipped
 * (rail and restorer coupling, tau ~1.6 ns). At vctrl = 0 the step is at most 7 ps (>= 50 steps a cycle up to
-* 2.85 GHz) and the run 26 ns (band 0), 22 ns (bands 1, 2) or 18 ns; at each later vctrl the previous point's
-* frequency, which the curve's rise makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
+* 2.85 GHz) and the run 38 ns (band 0: 7.5 periods at 0.25 GHz after the settling) or 7.5 periods of the previous
+* band's frequency at vctrl = 0; at each later vctrl the previous point's frequency, which the curve's rise
+* makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
 
 .csparam vddc = {vdd}
 vdda vdda 0 {vdd}
@@ -72,12 +73,11 @@ while b < 8
   while j < 9
     let vc = vl[j]
     alter vvc dc = $&vc
-    let tfirst = 18e-9
-    if b < 3
-      let tfirst = 22e-9
-    end
-    if b = 0
-      let tfirst = 26e-9
+    * the band's first run (vctrl = 0) leaves 7.5 periods after the 8 ns settling at the previous band's
+    * frequency at vctrl = 0 (a floor: the band's current is higher), and at 0.25 GHz for band 0
+    let tfirst = 38e-9
+    if b > 0
+      let tfirst = 8e-9 + 7.5/($fb0*1e9)
     end
     if j = 0
       tran 7p $&tfirst 0 7p
@@ -123,6 +123,9 @@ while b < 8
     echo edges band $&b vctrl $&vc rise $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 fall $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 power_mw $&pq vtop_v $&vt
     set fs = "$&fq"
     destroy all
+    if j = 0
+      set fb0 = "$fs"
+    end
     if b = 0
       if j = 0
         let f_bot = $fs

@@ -196,7 +196,8 @@ namespace eval bank {
             mkab 8 ska vtop  mu0b 5 su0 d0   mu1b 9 su1 d1   mu2b 18 su2 d2
         } {
             set gn [expr {$nm eq "mr" ? "ib" : "ngp"}]
-            set x [expr {[mos $nm pfet_01v8 6 2 $nf $x $yP [list A $src] [list B $drn] [list B $gn]] + 0.8}]
+            set W [expr {$nm eq "mr" ? 4.8 : 6}]   ;# the diode's units are 4.8 um: each 6 um unit carries 1.25 x
+            set x [expr {[mos $nm pfet_01v8 $W 2 $nf $x $yP [list A $src] [list B $drn] [list B $gn]] + 0.8}]
         }
         set xP1 [mos mdpb pfet_01v8 6 2 1 $x $yP {A vdda} {A vdda} {A vdda}]
         rect nwell [expr {$xP0-0.265}] [expr {$yP-0.265}] [expr {$xP1+0.265}] [expr {$yP+7.925}]
@@ -256,7 +257,7 @@ namespace eval bank {
         foreach {nm dev l b t} {
             xrvd res_high_po_1p41 11.82 svd vdda   xrvo res_high_po_1p41 11.82 svo vdda
             xrv0 res_high_po_0p35 23.16 sv0 vdda   xrv1 res_high_po_0p35 11.10 sv1 vdda
-            xrv2 res_high_po_1p41 24.85 sv2 vdda   xrv  res_high_po_0p35 8.28  vss sv
+            xrv2 res_high_po_1p41 24.85 sv2 vdda   xrv  res_high_po_0p35 6.43  vss sv
         } {
             set x [expr {[res $nm $dev $l $x $y0 [list C $b] [list C $t] stand] + 1.0}]
         }
@@ -264,9 +265,9 @@ namespace eval bank {
         # ---- band 3: unit source resistors (hanging from the rail), bypass switch, filter ----------------
         set x 11.5; set y3 85.0
         foreach {nm dev l b} {
-            xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 22.12 ska
-            xru0 res_high_po_0p35 8.03  su0   xru1 res_high_po_1p41 18.23 su1
-            xru2 res_high_po_1p41 8.51  su2
+            xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 17.57 ska
+            xru0 res_high_po_0p35 6.27  su0   xru1 res_high_po_1p41 14.43 su1
+            xru2 res_high_po_1p41 6.61  su2
         } {
             set x [expr {[res $nm $dev $l $x $y3 [list A $b] {} hang] + 1.2}]
         }
