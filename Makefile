@@ -35,7 +35,7 @@ build/layout/pll_ring.gds: layout/ring.tcl layout/ring_bank.tcl layout/ring_core
 extract: build/extracted/pll_ring.merged.spice
 build/extracted/pll_ring.merged.spice: build/layout/pll_ring.gds layout/merge_parallel.py circuits/pll_ring.spice $(PY)
 	@rm -f build/extracted/pll_ring.spice $@
-	signoff extract signoff/ring.toml pll_ring
+	signoff extract signoff/ring.toml pll_ring -D merged=
 	$(PY) layout/merge_parallel.py build/extracted/pll_ring.spice $@
 
 # a picture of the drawn ring for the README (docs/plots/ring_layout.png), from the built GDS
