@@ -6,8 +6,10 @@
 # bank::draw, which builds the cell and returns its pins as a dict {name {layer llx lly urx ury}} in um.
 #
 # Floorplan (bottom to top), every wire drawn by hand in straight pieces:
-#   band 0    : the b-inverters, the V-to-I follower xmv and the V-to-I source resistors, terminals up into C
-#   channel C : horizontal met3 tracks, one a net (V-to-I sources, b and not-b, vctrl, vtop, vdda, vss)
+#   band 0    : the b-inverters, the V-to-I follower xmv and the V-to-I source resistors (turned to lie along x,
+#               so that the band is as low as xmv), terminals up into C
+#   channel C : horizontal met3 tracks, one a net (V-to-I sources, b and not-b, vctrl, vtop, vdda, vss), 0.4 um
+#               on a 0.7 um pitch (vdda, vss, vtop 0.6 um)
 #   row V     : the V-to-I lvt PFET units (W=4 L=1), diode (D) and base output (O) interleaved D O D O O D O D
 #               about the row's centre, the band shares split in halves at either end, a dummy unit at each end;
 #               then the steering switches
@@ -28,6 +30,7 @@
 
 namespace eval bank {
     variable T      ;# track y (um) by "channel,net"
+    variable TW     ;# track width (um) by "channel,net"
     variable X      ;# x extent of each track by "channel,net": {xmin xmax}
     variable R      ;# every riser drawn: {net x1 y1 x2 y2}, for the clash check
     variable RAIL   ;# y of the vdda rail's lower edge
@@ -60,13 +63,26 @@ namespace eval bank {
         rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
         v1 $x $y
     }
+    # the tracks of one channel, from y0 up: {net width ...}. Centres leave 0.3 um of met3 between a track (or a
+    # via's 0.4 um pad on it) and the next. Returns the channel's top edge.
+    proc tracks {ch y0 spec} {
+        variable T; variable TW
+        set prev 0
+        foreach {n w} $spec {
+            set h [expr {max($w / 2.0, 0.2)}]
+            set y [expr {$prev == 0 ? $y0 + $h : $y + $prev + 0.3 + $h}]
+            set T($ch,$n) $y; set TW($ch,$n) $w; set prev $h
+        }
+        return [expr {$y + $prev}]
+    }
+
     # a met2 riser from (x, y) to the track of net in channel ch, with its via2; the track's extent grows to x
     proc rise {ch net x y} {
         variable T; variable X
         variable R
         set yt $T($ch,$net)
         rect metal2 [expr {$x-0.13}] [expr {min($y,$yt)}] [expr {$x+0.13}] [expr {max($y,$yt)}]
-        lappend R [list $net [expr {$x-0.13}] [expr {min($y,$yt)}] [expr {$x+0.13}] [expr {max($y,$yt)}]]
+        lappend R [list $net [expr {$x-0.13}] [expr {min($y,$yt)}] [expr {$x+0.13}] [expr {max($y,$yt)}] $yt]
         v2 $x $yt
         if {![info exists X($ch,$net)]} { set X($ch,$net) [list $x $x] }
         lassign $X($ch,$net) a b
@@ -128,7 +144,8 @@ namespace eval bank {
 
     # ---- a res_high_po resistor from the generator, standing; terminal ends: bottom b, top t ----------------
     # mode "hang": b to its track below, t up to the vdda rail. mode "stand": both to tracks above, the bottom
-    # end through a met1 jog past the guard ring. Returns the right edge.
+    # end through a met1 jog past the guard ring. mode "lie": turned to lie along x (a low band), b at the left
+    # end and t at the right end, both rising to tracks above. Returns the right edge.
     proc res {name dev l x y b t mode} {
         variable RAIL
         set w [expr {$dev eq "res_high_po_0p35" ? 0.35 : 1.41}]
@@ -137,6 +154,15 @@ namespace eval bank {
         set gr [expr {$x + 0.565 + $w + 0.65 + 0.085}]   ;# guard ring's outer right edge
         box [g $x]um [g $y]um [g $x]um [g $y]um
         magic::gencell sky130::sky130_fd_pr__$dev $name l $l guard 1
+        if {$mode eq "lie"} {
+            # clockwise keeps the lower left corner: the terminals come out at the generator's places with x, y swapped
+            select cell $name; clockwise 90; select clear
+            set cy [expr {$y + 0.565 + $w / 2.0}]
+            set xl [expr {$x + 1.65}]; set xr [expr {$x + $l + 3.64}]
+            v1 $xl $cy; rise {*}$b $xl $cy
+            v1 $xr $cy; rise {*}$t $xr $cy
+            return [expr {$x + $l + 5.375}]
+        }
         set yt [expr {$y + $l + 3.64}]
         if {$mode eq "hang"} {
             v1 $cx $yb; rise {*}$b $cx $yb
@@ -150,16 +176,21 @@ namespace eval bank {
         return [expr {$xj + 0.13}]
     }
 
-    # a check, not a router: two risers of different nets that come within met2 spacing of each other
+    # a check, not a router: two risers of different nets that come within met2 spacing of each other, or two
+    # of one net whose vias on the same track are too close to stand apart and too far to merge
     proc clashes {} {
         variable R
         set n [llength $R]; set bad {}
         for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $R $i] na ax1 ay1 ax2 ay2
+            lassign [lindex $R $i] na ax1 ay1 ax2 ay2 ayt
             for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-                lassign [lindex $R $j] nb bx1 by1 bx2 by2
+                lassign [lindex $R $j] nb bx1 by1 bx2 by2 byt
                 if {$na ne $nb && $ax1 < $bx2+0.16 && $bx1 < $ax2+0.16 && $ay1 < $by2+0.3 && $by1 < $ay2+0.3} {
                     lappend bad [list $na $nb [g $ax1] [g $ay1] [g $by1]]
+                }
+                set dx [expr {abs($ax1 - $bx1)}]
+                if {$na eq $nb && $ayt == $byt && $dx > 0.001 && $dx < 0.5} {
+                    lappend bad [list $na $nb [g $ax1] [g $ayt] [g $bx1]]
                 }
             }
         }
@@ -167,22 +198,21 @@ namespace eval bank {
     }
 
     proc draw {} {
-        variable T; variable X; variable RAIL; variable R
+        variable T; variable TW; variable X; variable RAIL; variable R
         array unset T; array unset X; set R {}
         load pll_ring_bank -silent
 
-        # ---- channels: track centres, 1 um pitch ------------------------------------------------------
-        set k 0
-        foreach n {vdda vss b0n b0 b1n b1 b2n b2 sv vctrl dv svd svo sv0 sv1 sv2 vtop} {
-            set T(C,$n) [expr {32.0 + $k}]; incr k
-        }
-        set k 0
-        foreach n {dv dv0 dv1 dv2 vtop ngp ib d0 d1 d2} { set T(B,$n) [expr {56.5 + $k}]; incr k }
-        set k 0
-        foreach n {su2 su1 su0 ska sr vdda ib ngp byp} { set T(A,$n) [expr {75.5 + $k}]; incr k }
-        set RAIL 118.0
-        set yV 49.6 ;# row V cells' origin
-        set yP 66.6 ;# row P cells' origin
+        # ---- channels and bands, bottom to top; vdda, vss and vtop carry the band's current: wider tracks ---
+        array unset TW
+        set y0 0.265 ;# band 0 cells' origin
+        set cTop [tracks C 11.0 {vdda 0.6 vss 0.6 b0n 0.4 b0 0.4 b1n 0.4 b1 0.4 b2n 0.4 b2 0.4 sv 0.4 vctrl 0.4
+                                 dv 0.4 svd 0.4 svo 0.4 sv0 0.4 sv1 0.4 sv2 0.4 vtop 0.6}]
+        set yV [expr {$cTop + 0.9}]    ;# row V cells' origin
+        set bTop [tracks B [expr {$yV + 6.5}] {dv 0.4 dv0 0.4 dv1 0.4 dv2 0.4 vtop 0.6 ngp 0.4 ib 0.4 d0 0.4 d1 0.4 d2 0.4}]
+        set yP [expr {$bTop + 0.9}]    ;# row P cells' origin
+        set aTop [tracks A [expr {$yP + 8.5}] {su2 0.4 su1 0.4 su0 0.4 ska 0.4 sr 0.4 vdda 0.6 ib 0.4 ngp 0.4 byp 0.4}]
+        set y3 [expr {$aTop + 1.0}]    ;# band 3 cells' origin
+        set RAIL [expr {$y3 + 33.0}]
 
         # ---- row P: current units, symmetric about the ib diode; halves as even as the counts allow -------
         # the ib diode's drain and gate both go to ib; every other unit's gate to ngp (all down into B)
@@ -234,7 +264,7 @@ namespace eval bank {
         tap $xV0 [expr {$yV+3.0}]; rise C vdda $xV0 [expr {$yV+3.0}]
 
         # ---- band 0: b-inverters, the V-to-I follower, the V-to-I resistors; all up into C ---------------
-        set x 11.0; set y0 0.265
+        set x 11.0
         foreach {nm dev W k} {ib0p pfet_01v8 0.84 0  ib1p pfet_01v8 0.84 1  ib2p pfet_01v8 0.84 2} {
             if {$k == 0} { set xi0 $x }
             set x [expr {[mos x$nm $dev $W 0.15 1 $x $y0 [list C vdda] [list C b${k}n] [list C b$k]] + 1.0}]
@@ -252,17 +282,17 @@ namespace eval bank {
         set x [expr {[mos xmv nfet_01v8_lvt 8 1 1 $x $y0 [list C sv] [list C dv] [list C vctrl]] + 1.0}]
         tap [expr {$x-1.0-0.265}] [expr {$y0+4.0}]
         rise C vss [expr {$x-1.0-0.265}] [expr {$y0+4.0}]
-        set x [expr {$x + 1.0}]
+        set x [expr {$x + 1.6}]
         foreach {nm dev l b t} {
             xrvd res_high_po_1p41 11.82 svd vdda   xrvo res_high_po_1p41 11.82 svo vdda
             xrv0 res_high_po_0p35 23.16 sv0 vdda   xrv1 res_high_po_0p35 11.10 sv1 vdda
             xrv2 res_high_po_1p41 24.85 sv2 vdda   xrv  res_high_po_0p35 8.28  vss sv
         } {
-            set x [expr {[res $nm $dev $l $x $y0 [list C $b] [list C $t] stand] + 1.0}]
+            set x [expr {[res $nm $dev $l $x $y0 [list C $b] [list C $t] lie] + 1.0}]
         }
 
         # ---- band 3: unit source resistors (hanging from the rail), bypass switch, filter ----------------
-        set x 11.5; set y3 85.0
+        set x 11.5
         foreach {nm dev l b} {
             xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 22.12 ska
             xru0 res_high_po_0p35 8.03  su0   xru1 res_high_po_1p41 18.23 su1
@@ -327,13 +357,13 @@ namespace eval bank {
         # ---- pins: met2 squares on the boundary; their tracks run out to them ----------------------------
         set pins [dict create]
         foreach {n c} {vss C vctrl C b0 C b1 C b2 C ib A byp A} {
-            lassign $X($c,$n) a b; set X($c,$n) [list 0.25 $b]
+            lassign $X($c,$n) a b; set X($c,$n) [list 0.2 $b]
             set pin [list metal2 0.0 [expr {$T($c,$n)-0.5}] 1.2 [expr {$T($c,$n)+0.5}]]
             rect {*}$pin
             v2 0.6 $T($c,$n)
             dict set pins $n $pin
         }
-        lassign $X(B,vtop) a b; set X(B,vtop) [list $a [expr {$xE-0.25}]]
+        lassign $X(B,vtop) a b; set X(B,vtop) [list $a [expr {$xE-0.2}]]
         set pin [list metal2 [expr {$xE-1.2}] [expr {$T(B,vtop)-0.5}] $xE [expr {$T(B,vtop)+0.5}]]
         rect {*}$pin
         v2 [expr {$xE-0.6}] $T(B,vtop)
@@ -344,7 +374,8 @@ namespace eval bank {
         # ---- tracks, each as long as its connections -----------------------------------------------------
         foreach key [array names X] {
             lassign $X($key) a b
-            rect metal3 [expr {$a-0.25}] [expr {$T($key)-0.25}] [expr {$b+0.25}] [expr {$T($key)+0.25}]
+            set h [expr {$TW($key) / 2.0}]
+            rect metal3 [expr {$a-0.2}] [expr {$T($key)-$h}] [expr {$b+0.2}] [expr {$T($key)+$h}]
         }
         set bad [clashes]
         if {[llength $bad]} { error "risers of different nets clash: $bad" }
