@@ -14,8 +14,8 @@ ends where the schematic's one device has one: xrv0 is 0.96 kohm (4 %) and xrv2 
 lowers the b0 and b2 shares of the V-to-I gain. LVS compares the summed length, so shortening the segments to
 make up for the ends is refused.
 
-**Fix.** xrv0 and xrv2 are drawn straight, one device each at the schematic's length (the band grew by about
-11 um). The filter resistor xrf (450 um) cannot stand straight; it stays a serpentine of 18 segments of 25 um,
+**Fix.** xrv0 and xrv2 are drawn straight, one device each at the schematic's length; all the V-to-I source
+resistors now lie along x (the generator's cell turned a quarter), which keeps the band as low as the follower. The filter resistor xrf (450 um) cannot stand straight; it stays a serpentine of 18 segments of 25 um,
 whose 17 extra ends put it about 16 kohm (3.6 %) above the schematic's 448.7 kohm: the filter's corner falls
 from about 44 kHz to about 42.5 kHz, further inside its 50 kHz bound. A schematic that states the same 18
 segments would simulate as drawn.

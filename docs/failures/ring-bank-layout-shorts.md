@@ -13,5 +13,5 @@ from the band below), and where the two met2 risers overlapped in height they jo
 
 **Fix.** The bands above and below the rows start a little further right, clear of the dummies' risers. The
 drawing script now records every riser and stops with an error, naming both nets and the place, if two risers
-of different nets come within met2 spacing of each other; so a placement change cannot short two nets
-silently. The next run matched in LVS.
+of different nets come within met2 spacing of each other (or two vias of one net sit too close on one track);
+so a placement change cannot short two nets silently. The next run matched in LVS.
