@@ -6,9 +6,9 @@
 #   pll_ring_bank (layout/ring_bank.tcl): everything that sources the starving current into the rail vtop;
 #   pll_ring_core (layout/ring_core.tcl): the three stages, their switches, the rail MIM, clamp, en logic and
 #                                         restorers.
-# Top floorplan: the bank on the left (251.8 x 120 um), the core to its right with its top edge (vtop, en,
-# ph2 and its vdda rail) facing up at y = 59.5, so that vtop leaves the bank's right edge (y = 60 .. 61) and
-# drops straight onto the core's vtop pin: the rail's wire is about 40 um of met2. The 4 um gap between the
+# Top floorplan: the bank on the left (251.8 x 89.1 um), the core to its right with its top edge (vtop, en,
+# ph2 and its vdda rail) facing up just below the bank's vtop pin, so that vtop leaves the bank's right edge
+# and drops straight onto the core's vtop pin: the rail's wire is about 40 um of met2. The 4 um gap between the
 # parts carries vdda (met1, from the core's top rail up to the bank's met2 rail) and vss (the core's bottom
 # rail, round under the bank on met2 to the bank's vss pin on its left edge). Every port is labelled on a
 # met shape of this cell, laid over the part's own pin.
@@ -48,11 +48,12 @@ namespace eval top {
 
 set bankpins [bank::draw]
 set corepins [core::draw]
+set CY [expr {[lindex [dict get $bankpins vtop] 2] - 0.5 - 28.4}]
 
 load pll_ring -silent
-# the bank at the origin; the core right of it, its top edge (local y 28.4) at y = 59.5
+# the bank at the origin; the core right of it, its top edge (local y 28.4) 0.5 um below the bank's vtop pin
 set BX 0.0;   set BY 0.0
-set CX 286.8; set CY [expr {59.5 - 28.4}]
+set CX 286.8
 # each part's own origin (not its bounding box's corner) at (X, Y): its pins are given in its own coordinates
 box ${BX}um ${BY}um ${BX}um ${BY}um
 getcell pll_ring_bank child 0 0
