@@ -221,13 +221,12 @@ namespace eval bank {
         set xP0 8.0
         set x [expr {[mos mdpa pfet_01v8 6 2 1 $xP0 $yP {A vdda} {A vdda} {A vdda}] + 0.8}]
         foreach {nm nf src drn} {
-            mu2a 18 su2 d2   mu1a 9 su1 d1   mu0a 4 su0 d0   mkaa 7 ska vtop
+            mu2a 22 su2 d2   mu1a 11 su1 d1   mu0a 5 su0 d0   mkaa 9 ska vtop
             mr   3  sr  ib
-            mkab 8 ska vtop  mu0b 5 su0 d0   mu1b 9 su1 d1   mu2b 18 su2 d2
+            mkab 9 ska vtop  mu0b 6 su0 d0   mu1b 11 su1 d1   mu2b 22 su2 d2
         } {
             set gn [expr {$nm eq "mr" ? "ib" : "ngp"}]
-            set W [expr {$nm eq "mr" ? 4.8 : 6}]   ;# the diode's units are 4.8 um: each 6 um unit carries 1.25 x
-            set x [expr {[mos $nm pfet_01v8 $W 2 $nf $x $yP [list A $src] [list B $drn] [list B $gn]] + 0.8}]
+            set x [expr {[mos $nm pfet_01v8 6 2 $nf $x $yP [list A $src] [list B $drn] [list B $gn]] + 0.8}]
         }
         set xP1 [mos mdpb pfet_01v8 6 2 1 $x $yP {A vdda} {A vdda} {A vdda}]
         rect nwell [expr {$xP0-0.265}] [expr {$yP-0.265}] [expr {$xP1+0.265}] [expr {$yP+7.925}]
@@ -295,9 +294,9 @@ namespace eval bank {
         # ---- band 3: unit source resistors (hanging from the rail), bypass switch, filter ----------------
         set x 11.5
         foreach {nm dev l b} {
-            xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 17.57 ska
-            xru0 res_high_po_0p35 6.27  su0   xru1 res_high_po_1p41 14.43 su1
-            xru2 res_high_po_1p41 6.61  su2
+            xrr  res_high_po_0p35 26.02 sr    xrka res_high_po_1p41 18.26 ska
+            xru0 res_high_po_0p35 6.40  su0   xru1 res_high_po_1p41 14.71 su1
+            xru2 res_high_po_1p41 6.75  su2
         } {
             set x [expr {[res $nm $dev $l $x $y3 [list A $b] {} hang] + 1.2}]
         }
