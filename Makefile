@@ -21,7 +21,7 @@ test: $(PY)
 # printed its own last line and the GDS is there.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/pll_ring.gds
-build/layout/pll_ring.gds: layout/ring.tcl layout/ring_bank.tcl layout/ring_core.tcl
+build/layout/pll_ring.gds: layout/ring.tcl
 	@command -v magic >/dev/null || { echo "make layout: magic is not on PATH"; exit 1; }
 	@test -f $(MAGICRC) || { echo "make layout: no $(MAGICRC)"; exit 1; }
 	@mkdir -p build/layout && rm -f $@

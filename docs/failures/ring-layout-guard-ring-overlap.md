@@ -1,6 +1,6 @@
 # ring layout: abutted guard rings were refused
 
-**What failed.** The first draft of the ring core (`layout/ring_core.tcl`) abutted the generator's devices
+**What failed.** The first draft of the ring core (`layout/ring.tcl (the core part)`) abutted the generator's devices
 so that their guard rings overlapped and a row shared one ring: the series switch under its pull-down, the
 pull-up beside its en device, the three stage columns side by side. Magic's full rules refused every such
 seam ("This layer can't abut or partially overlap between subcells": the rings' tap contacts of two
