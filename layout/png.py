@@ -30,9 +30,10 @@ def main(argv):
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     view.max_hier()
+    box = view.cellview(0).cell.dbbox()
+    height = max(100, int(width * box.height() / max(box.width(), 1e-9) * 1.04))
+    view.resize(width, height)
     view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(png, width, height)
     print(f"png.py: wrote {png} ({width} x {height} px)")
     return 0
