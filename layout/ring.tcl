@@ -968,7 +968,7 @@ foreach {n r} $corepins { set C($n) [top::at $r $CX $CY] }
 set gap0 [expr {[lindex $B(vdda) 3] + 0.7}]   ;# left edge of the wiring in the gap (the bank ends at 251.8)
 set gap1 [expr {$CX - 31.0 - 0.7}]            ;# right edge of the gap (the core starts at CX - 31)
 
-# ---- vtop: met2 from the bank's right-edge pin along y = 60 .. 61, then down onto the core's top-edge pin
+# ---- vtop: met2 from the bank's right-edge pin, at its height, then down onto the core's top-edge pin
 lassign $B(vtop) l x1 y1 x2 y2
 lassign $C(vtop) l cx1 cy1 cx2 cy2
 top::rect metal2 $x1 $y1 $cx2 $y2
