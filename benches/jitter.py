@@ -41,6 +41,14 @@ the loop bench fits them, without the ring start-up decks, which the loop gain d
 phase noise S_phi(f) (rad^2/Hz, one-sided; L(f) = S_phi/2) is integrated from 10 kHz to 25 MHz:
 sigma_t = sqrt(int S_phi df) / (2 pi f0).
 
+pll_ring is read by CONNECTIVITY, so that the bench gives the same estimate on the hierarchical schematic
+and on the flat netlist of the extracted layout (one subcircuit, devices renumbered X0 .., an m = N group
+as N devices, wiring capacitors Cw..; signoff's $SIGNOFF_NETLIST once pll_ring has a layout): its devices
+are flattened with their nets (Ring); a ring device has a terminal on a ring node or a drain/source net
+shared with such a device, the rest of pll_ring (the rail's sources, what feeds them, the restorers' later
+stages, the en logic) is the starving side; the probe copy exposes the ring nodes and the rail as ports of
+either form; each noise name is matched to its device by the longest instance path.
+
 Assumptions, beyond those above: the supplies are noiseless; the deck's 100 ohm drivers of the band bits,
 en and byp (the controller's outputs) are left out; all offsets (10 kHz .. 25 MHz) are far below f0, so
 each device's noise at the offset is up-converted by the ISF's dc term (flicker and thermal alike) and its
@@ -428,115 +436,227 @@ def noise_contributions(vectors):
     return f, out
 
 
-def device_instance(dev):
-    """(top instance, instance inside it) of an ngspice device path, e.g. 'm.xr.xp0.msky130_...' ->
-    ('xr', 'xp0'); 'r.xlf.xr2.x0.r...' or 'xlf.xr2...' -> ('xlf', 'xr2'); a top-level device -> (name, '')."""
+# ---------------------------------------------------------------- pll_ring's devices by connectivity
+# The ring is read as a list of kit devices with the nets on their terminals, whether pll_ring is the
+# hierarchical schematic (a bank subcircuit, groups of m units) or the flat netlist of its extracted layout
+# (one subcircuit, devices renumbered X0, X1 ..., a group of m units as m devices, wiring capacitors).
+# Every grouping below is made from those nets, never from an instance's name.
+class Element:
+    """One device of pll_ring, flattened: its instance path below pll_ring ('xp0', 'xbank.xmka', 'x12'),
+    its kind ('mos', 'res', 'cap', 'diode'), its model and its nets in pll_ring's own namespace (an inner
+    net n of a sub-instance xbank is 'xbank_n', as an extraction names it)."""
+
+    __slots__ = ("path", "kind", "model", "nodes")
+
+    def __init__(self, path, kind, model, nodes):
+        self.path, self.kind, self.model, self.nodes = path, kind, model, tuple(nodes)
+
+    @property
+    def terminals(self):
+        """Nets that the device's noise or load reaches directly: d, g, s of a MOS (not its bulk), both
+        ends of a resistor (not its body), a capacitor's or a diode's two ends."""
+        return self.nodes[:3] if self.kind == "mos" else self.nodes[:2]
+
+    @property
+    def channel(self):
+        """Nets that the device carries dc current between: a MOS's drain and source, a resistor's ends."""
+        if self.kind == "mos":
+            return (self.nodes[0], self.nodes[2])
+        if self.kind in ("res", "diode"):
+            return self.nodes[:2]
+        return ()
+
+    def __repr__(self):
+        return f"Element({self.path!r}, {self.kind!r}, {self.model!r}, {self.nodes!r})"
+
+
+KIND_NODES = {"mos": (4,), "res": (2, 3), "cap": (2,), "diode": (2,)}
+
+
+def model_kind(model):
+    """Kind of a kit device from its model name; None for a model that is none of them."""
+    m = model.lower()
+    for key, kind in (("fet", "mos"), ("res", "res"), ("cap", "cap"), ("diode", "diode")):
+        if key in m:
+            return kind
+    return None
+
+
+def element_lines(text):
+    """The element lines of one subcircuit's text (its .subckt and .ends lines excluded): continuation
+    lines joined, comments ('*' lines, '$' tails) dropped, lower case, as lists of words."""
+    joined, cur = [], None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if cur is None:
+                raise JitterError(f"a continuation line with nothing to continue: {raw.strip()!r}")
+            cur += " " + line[1:]
+            continue
+        if cur is not None:
+            joined.append(cur)
+        cur = line
+    if cur is not None:
+        joined.append(cur)
+    out = []
+    for line in joined:
+        words = line.lower().split()
+        if words[0].startswith("."):
+            if words[0] in (".subckt", ".ends"):
+                continue
+            raise JitterError(f"a control line inside a subcircuit: {line.strip()!r}")
+        out.append(words)
+    return out
+
+
+def subckt_ports(text):
+    """The ports of a .subckt block (its header, continuation lines joined), lower case."""
+    lines = text.splitlines()
+    k = 1
+    while k < len(lines) and lines[k].startswith("+"):
+        k += 1
+    words = " ".join([lines[0]] + [ln[1:] for ln in lines[1:k]]).lower().split()
+    if len(words) < 2 or words[0] != ".subckt":
+        raise JitterError("a subcircuit's text does not start with .subckt")
+    return [w for w in words[2:] if "=" not in w]
+
+
+def flatten(subckts, top="pll_ring", prefix="", mapping=None, depth=0):
+    """[Element] of subcircuit `top` (text blocks by name, as pll.subckts gives them), its instances of
+    other subcircuits walked down: each device with its nets in top's namespace. Fails on an unknown
+    element, a wrong node count, an unknown model or subcircuit, and on a subcircuit with no device."""
+    if top not in subckts:
+        raise JitterError(f"no subcircuit {top}")
+    if depth > 4:
+        raise JitterError("subcircuits nested too deep")
+    text = subckts[top]
+    ports = subckt_ports(text)
+    mapping = mapping or {}
+
+    def net(n):
+        if n in mapping:
+            return mapping[n]
+        if n in ("0", "gnd"):
+            return "0"
+        return f"{prefix.replace('.', '_')}{n}"
+
+    out = []
+    for words in element_lines(text):
+        name = words[0]
+        args = [w for w in words[1:] if "=" not in w]
+        kind, model, nodes = None, "", []
+        letter = name[0]
+        if letter == "x":
+            if len(args) < 2:
+                raise JitterError(f"{top}: instance {name} names no nodes or no model")
+            model, nodes = args[-1], args[:-1]
+            if model in subckts:
+                sub_ports = subckt_ports(subckts[model])
+                if len(nodes) != len(sub_ports):
+                    raise JitterError(f"{top}: {name} has {len(nodes)} nodes, {model} {len(sub_ports)} ports")
+                inner = dict(zip(sub_ports, [net(n) for n in nodes]))
+                out += flatten(subckts, model, f"{prefix}{name}.", inner, depth + 1)
+                continue
+            kind = model_kind(model)
+            if kind is None:
+                raise JitterError(f"{top}: {name}'s model {model} is neither a subcircuit here nor a kit device")
+        elif letter in "rcd":
+            kind = {"r": "res", "c": "cap", "d": "diode"}[letter]
+            if len(args) < 3:
+                raise JitterError(f"{top}: element {name} has fewer than two nodes and a value or model")
+            nodes, model = args[:2], args[2]
+        elif letter == "m":
+            if len(args) < 5:
+                raise JitterError(f"{top}: MOS {name} has fewer than four nodes and a model")
+            nodes, model = args[:4], args[4]
+            kind = "mos"
+        else:
+            raise JitterError(f"{top}: element {name} is of a kind that pll_ring may not hold")
+        if len(nodes) not in KIND_NODES[kind]:
+            raise JitterError(f"{top}: {name} ({model}) has {len(nodes)} nodes, a {kind} has {KIND_NODES[kind]}")
+        out.append(Element(prefix + name, kind, model, [net(n) for n in nodes]))
+    if depth == 0:
+        if not any(e.kind == "mos" for e in out):
+            raise JitterError(f"{top} holds no transistor")
+        paths = [e.path for e in out]
+        if len(set(paths)) != len(paths):
+            raise JitterError(f"{top}: an instance name is used twice")
+    return out
+
+
+class Ring:
+    """pll_ring's devices (flatten) and the noise group of each, by connectivity:
+    ring   : a terminal on a ring node (a stage, its en switch, a restorer's coupling), or a channel net
+             (drain, source, resistor end) shared with such a device, other than the rail and the supplies
+             (a stage's series switch);
+    starve : the rest of pll_ring: the devices whose drain or source is on the rail (the starving current's
+             sources, `starvers`), what feeds them (band bank, V-to-I, filters), and the restorers' later
+             stages and the en logic (regroup moves those whose noise reaches a ring node and not the rail
+             to the ring)."""
+
+    def __init__(self, subckts, top="pll_ring", ring_nodes=RING_NODES, rail=RAIL):
+        self.elements = {e.path: e for e in flatten(subckts, top)}
+        self.ring_nodes, self.rail = tuple(ring_nodes), rail
+        nets = {n for e in self.elements.values() for n in e.nodes}
+        missing = [n for n in self.ring_nodes + (rail,) if n not in nets]
+        if missing:
+            raise JitterError(f"{top} has no net {missing}: the bench's RING_NODES / RAIL must name its ring nodes")
+        touching = set(self.ring_nodes)
+        common = {rail, SUPPLY_PORT, "vss", "0"}
+        stage = {p for p, e in self.elements.items() if set(e.terminals) & touching}
+        shared = set()
+        for p in stage:
+            shared |= set(self.elements[p].channel) - common - touching
+        ring = stage | {p for p, e in self.elements.items() if set(e.channel) & shared}
+        self.groups = {p: ("ring" if p in ring else "starve") for p in self.elements}
+
+    def starvers(self):
+        """[(path, model)] of the MOS devices whose drain or source is the rail and that are not ring
+        devices: the starving current's sources, whose drain currents the noise deck prints."""
+        return [(p, e.model) for p, e in self.elements.items()
+                if e.kind == "mos" and self.rail in e.channel and self.groups[p] == "starve"]
+
+    def owner(self, dev):
+        """The Element of pll_ring that an ngspice device path of the decks (instance xr) names, e.g.
+        'm.xr.xbank.xmka.msky130_fd_pr__pfet_01v8' -> xbank.xmka, 'r.xr.x7.x0.r1' -> x7 (the longest
+        path that is one of the ring's devices); fails when none is."""
+        parts = split_device(dev)
+        if parts[0] != "xr" or len(parts) < 2:
+            raise JitterError(f"device {dev} is not inside the ring's instance xr")
+        for k in range(len(parts) - 1, 0, -1):
+            path = ".".join(parts[1:k + 1])
+            if path in self.elements:
+                return self.elements[path]
+        raise JitterError(f"device {dev} is none of pll_ring's devices")
+
+
+def split_device(dev):
+    """An ngspice device path as its instance names: 'm.xr.xp0.msky130_...' -> ['xr', 'xp0', 'msky130_...'];
+    a leading one-letter type ('m.', 'r.', 'c.') dropped; 'rb0' -> ['rb0']."""
     parts = dev.lower().split(".")
     if len(parts) >= 2 and len(parts[0]) == 1 and parts[1].startswith("x"):
         parts = parts[1:]
-    if len(parts) >= 2:
-        return parts[0], parts[1]
-    return parts[0], ""
+    if not all(parts):
+        raise JitterError(f"device path {dev!r} is garbled")
+    return parts
 
 
-def subckt_devices(text):
-    """{instance: [nodes]} of the elements of one subcircuit's text (nodes up to the model name)."""
-    out = {}
-    lines, cur = [], ""
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+"):
-            cur += " " + line[1:]
-            continue
-        if cur:
-            lines.append(cur)
-        cur = line
-    if cur:
-        lines.append(cur)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        name = words[0].lower()
-        nodes = []
-        for w in words[1:]:
-            if "=" in w or w.lower().startswith("sky130_"):
-                break
-            nodes.append(w.lower())
-        out[name] = nodes
-    return out
-
-
-def subckt_models(text):
-    """{instance: model name} of the kit devices of one subcircuit's text."""
-    out = {}
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith(("*", ".", "+")):
-            continue
-        for w in words[1:]:
-            if w.lower().startswith("sky130_"):
-                out[words[0].lower()] = w.lower()
-                break
-    return out
-
-
-def rail_feeders(subckts, top="pll_ring", rail=RAIL):
-    """Kit MOS devices inside `top` (and the subcircuits it instantiates) whose drain or source is the
-    rail and that are not ring-stage devices: the starving current's sources. Returns [(path below the
-    top instance, model)], e.g. ('xmst0', 'sky130_fd_pr__pfet_01v8_lvt') or ('xbank.xmka', ...)."""
-    if top not in subckts:
-        raise JitterError(f"no subcircuit {top}")
-    ring_devs = subckt_devices(subckts[top])
-    out = []
-
-    def walk(name, mapping, prefix, depth):
-        if depth > 4:
-            raise JitterError("subcircuits nested too deep")
-        text = subckts[name]
-        ports = text.splitlines()[0].split()[2:]
-        devices, models = subckt_devices(text), subckt_models(text)
-        for inst, nodes in devices.items():
-            mapped = [mapping.get(n, f"{prefix}{n}") for n in nodes]
-            if inst in models and "fet" in models[inst] and len(mapped) >= 4:
-                if rail in (mapped[0], mapped[2]):
-                    if depth > 0 or classify(f"m.xr.{inst}.m", ring_devs) == "starve":
-                        out.append((prefix + inst, models[inst]))
-            elif inst.startswith("x") and nodes and nodes[-1] in subckts:
-                sub = subckts[nodes[-1]]
-                sub_ports = sub.splitlines()[0].split()[2:]
-                walk(nodes[-1], dict(zip(sub_ports, mapped[:-1])), prefix + inst + ".", depth + 1)
-        return ports
-
-    walk(top, {}, "", 0)
-    return out
-
-
-def classify(dev, ring_devices, ring_nodes=RING_NODES):
+def classify(dev, ring):
     """Noise group of a device of the ring-and-bias decks: 'bench' (a top-level element of the deck: the
-    100 ohm outputs of the controller's levels, not part of the IP), 'bias' (inside pll_bias), 'ring' (a ring
-    stage, its series switch, a restorer: any terminal on a ring node or a source/drain node shared
-    with such a device, other than the rail and the supplies), 'starve' (the rest of pll_ring)."""
-    top, inst = device_instance(dev)
-    if top == "xbias":
+    100 ohm outputs of the controller's levels, not part of the IP), 'bias' (inside pll_bias, instance
+    xbias), or the group that Ring gives its pll_ring device (instance xr): 'ring' or 'starve'."""
+    parts = split_device(dev)
+    if parts[0] == "xbias":
         return "bias"
-    if not inst and not dev.lower().startswith("x"):
+    if len(parts) == 1 and not parts[0].startswith("x"):
         return "bench"
-    if top != "xr":
+    if parts[0] != "xr":
         raise JitterError(f"device {dev} belongs to neither the ring nor its bias")
-    if inst not in ring_devices:
-        raise JitterError(f"device {dev}: instance {inst} is not in pll_ring")
-    touching = {n for n in ring_nodes}
-    stage = {name for name, nodes in ring_devices.items() if set(nodes[:3]) & touching}
-    shared = set()
-    common = {RAIL, SUPPLY_PORT, "vss", "0"}
-    for name in stage:
-        nodes = ring_devices[name]
-        if len(nodes) >= 3:
-            shared |= {nodes[0], nodes[2]} - common - touching
-    ring = stage | {name for name, nodes in ring_devices.items()
-                    if len(nodes) >= 3 and ({nodes[0], nodes[2]} & shared)}
-    return "ring" if inst in ring else "starve"
+    return ring.groups[ring.owner(dev).path]
 
 
 def regroup(group, held):
@@ -547,14 +667,16 @@ def regroup(group, held):
     return group
 
 
-def held_signs(dev, ring_devices, held):
-    """+1 for each held node of a device; for a MOS whose drain and source are both held nodes, the
-    rail end (or the source end) gets -1: its channel noise leaves one and enters the other."""
-    top, inst = device_instance(dev)
+def held_signs(dev, ring, held):
+    """+1 for each held node of a device; for a MOS of pll_ring whose drain and source are both held
+    nodes, the source end (the rail end of a stage's pull-up) gets -1: its channel noise leaves one and
+    enters the other."""
     signs = {m: 1.0 for m in held}
-    nodes = ring_devices.get(inst, []) if top == "xr" else []
-    if len(nodes) >= 4:
-        d, s = nodes[0], nodes[2]
+    if split_device(dev)[0] != "xr":
+        return signs
+    e = ring.owner(dev)
+    if e.kind == "mos":
+        d, s = e.channel
         if d in held and s in held and d != s:
             signs[s] = -1.0
     return signs
@@ -562,35 +684,43 @@ def held_signs(dev, ring_devices, held):
 
 # ============================================================== simulation
 def ring_probe(cells_text, nodes):
-    """pll_ring's subcircuit copied as pll_ring_probe with the given inner nodes added as ports (so that
-    a deck can kick them and hold them); fails when a node is not in the ring."""
+    """pll_ring's subcircuit copied as pll_ring_probe with the given nets of pll_ring's own level added
+    as ports (so that a deck can kick them and hold them); fails when a net is not on an element line of
+    pll_ring itself, or is a port already. Works on the schematic and on a flat extracted netlist."""
     ring = pll.subckts(cells_text).get("pll_ring")
     if ring is None:
         raise BenchError("the cells' netlist has no pll_ring")
-    lines = ring.splitlines()
-    body = "\n".join(lines[1:])
+    try:
+        ports = subckt_ports(ring)
+        own = {w for words in element_lines(ring) for w in words[1:] if "=" not in w}
+    except JitterError as error:
+        raise BenchError(f"pll_ring: {error}") from None
     for node in nodes:
-        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", body, re.I):
+        if node.lower() in ports:
+            raise BenchError(f"pll_ring's net {node} is a port already")
+        if node.lower() not in own:
             raise BenchError(f"pll_ring has no node {node}: the bench's RING_NODES / RAIL must name its ring nodes")
-    head = lines[0].split()
-    if head[0].lower() != ".subckt":
-        raise BenchError("pll_ring's text does not start with .subckt")
+    lines = ring.splitlines()
     k = 1
     while k < len(lines) and lines[k].startswith("+"):
         k += 1
     header = " ".join([lines[0]] + [ln[1:] for ln in lines[1:k]]).split()
     header[1] = "pll_ring_probe"
+    if not lines[-1].lower().startswith(".ends"):
+        raise BenchError("pll_ring's text does not end with .ends")
     out = [" ".join(header + list(nodes))] + lines[k:-1] + [".ends pll_ring_probe"]
     return "\n".join(out) + "\n"
 
 
 def write_cells(workdir):
-    """cells.spice of this bench: every cell, plus pll_ring_probe. Returns its path and the ring's devices."""
+    """cells.spice of this bench: every cell, plus pll_ring_probe. Returns its path and the ring's devices
+    (Ring), read from the same netlist."""
     text = pll.netlist([])
     probe = ring_probe(text, RING_NODES + (RAIL,))
+    ring = Ring(pll.subckts(text))
     path = workdir / "cells.spice"
     path.write_text(text + probe)
-    return path, subckt_devices(pll.subckts(text)["pll_ring"])
+    return path, ring
 
 
 def ring_lines(cells, vdd, band, vctrl, en_step):
@@ -817,7 +947,10 @@ def run():
     # left out, as in the loop bench: loop_gain reads the settled ring only
     params = fit_corner(workdir / "model", log=lambda *a, **k: print(*a, file=sys.stderr), startup=False)
     print(f"model_fit_wall_s = {time.time() - start:.0f}")
-    cells, ring_devs = write_cells(workdir)
+    cells, ring = write_cells(workdir)
+    counts = {g: sum(1 for v in ring.groups.values() if v == g) for g in ("ring", "starve")}
+    print(f"note pll_ring read by connectivity: {len(ring.elements)} devices, {counts['ring']} on the ring, "
+          f"{counts['starve']} starving it or beside it, {len(ring.starvers())} sourcing the rail {RAIL}")
 
     # the band that the controller's search picks at this corner (the model's cold start on the fitted ring),
     # as in the loop bench: the silicon locks there
@@ -858,7 +991,7 @@ def run():
     # ---- 2. device noise at the cycle's bias points
     phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
     points, _ = bias_points_from(waves["ref"], times[0], period, phases, vdd)
-    starvers = rail_feeders(pll.subckts(pll.netlist([])))
+    starvers = ring.starvers()
     if not starvers:
         raise BenchError(f"no device of pll_ring feeds its rail {RAIL}")
     f, ndata, i_starve, caps = noise_runs(workdir / "noise", cells, vdd, band, vctrl, points, starvers)
@@ -878,7 +1011,7 @@ def run():
     per_device = {}
     s_i_starve = np.zeros_like(f)
     for dev, per_node in ndata.items():
-        group = classify(dev, ring_devs)
+        group = classify(dev, ring)
         if group == "bench":
             continue   # the controller's 100 ohm outputs on the band bits, en and byp: not the IP's noise
         nodes_used = {}
@@ -892,7 +1025,7 @@ def run():
         if not nodes_used:
             continue
         group = regroup(group, nodes_used)
-        signs = held_signs(dev, ring_devs, nodes_used)
+        signs = held_signs(dev, ring, nodes_used)
         s_dev = device_phase_psd(f, {m: h_at[m] for m in nodes_used}, {m: v[0] for m, v in nodes_used.items()},
                                  {m: v[1] for m, v in nodes_used.items()}, signs)
         open_ring[group] += s_dev

@@ -257,29 +257,41 @@ x2 x2 x1 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 """
 
 
+def ring_of(text):
+    import pll
+    return jitter.Ring(pll.subckts(text))
+
+
 def test_classify_and_signs():
-    devs = jitter.subckt_devices(RING)
-    assert devs["xp0"] == ["x0", "x2", "vtop", "vtop"]
-    assert jitter.subckt_models(RING)["xmst0"] == "sky130_fd_pr__pfet_01v8_lvt"
+    ring = ring_of(RING)
+    assert ring.elements["xp0"].nodes == ("x0", "x2", "vtop", "vtop")
+    assert ring.elements["xmst0"].model == "sky130_fd_pr__pfet_01v8_lvt" and ring.elements["xrf"].kind == "res"
     name = "m.xr.{}.msky130_fd_pr__pfet_01v8_lvt"
-    assert jitter.classify(name.format("xp0"), devs) == "ring"
-    assert jitter.classify(name.format("xne0"), devs) == "ring"      # series switch below a stage
-    assert jitter.classify(name.format("xra0p"), devs) == "ring"     # restorer input on a ring node
-    assert jitter.classify(name.format("xmst0"), devs) == "starve"
-    assert jitter.classify(name.format("xrb0n"), devs) == "starve"   # restorer's second stage: no held node
-    assert jitter.classify("r.xr.xrf.x0.r1", devs) == "starve"
-    assert jitter.classify("m.xbias.xm1.msky130_fd_pr__nfet_01v8", devs) == "bias"
-    assert jitter.classify("rb0", devs) == "bench"
+    assert jitter.classify(name.format("xp0"), ring) == "ring"
+    assert jitter.classify(name.format("xne0"), ring) == "ring"      # series switch below a stage
+    assert jitter.classify(name.format("xra0p"), ring) == "ring"     # restorer input on a ring node
+    assert jitter.classify(name.format("x1"), ring) == "ring"        # an instance named like a ring node
+    assert jitter.classify(name.format("xmst0"), ring) == "starve"
+    assert jitter.classify(name.format("xrb0n"), ring) == "starve"   # restorer's second stage: no held node
+    assert jitter.classify("r.xr.xrf.x0.r1", ring) == "starve"
+    assert jitter.classify("m.xbias.xm1.msky130_fd_pr__nfet_01v8", ring) == "bias"
+    assert jitter.classify("rb0", ring) == "bench"
     with pytest.raises(jitter.JitterError):
-        jitter.classify("m.xcp.xm1.msky130_fd_pr__nfet_01v8", devs)
+        jitter.classify("m.xcp.xm1.msky130_fd_pr__nfet_01v8", ring)
     with pytest.raises(jitter.JitterError):
-        jitter.classify(name.format("xgone"), devs)
+        jitter.classify(name.format("xgone"), ring)
+    with pytest.raises(jitter.JitterError, match="garbled"):
+        jitter.classify("m.xr..msky130_fd_pr__nfet_01v8", ring)
     assert jitter.regroup("starve", ["x0"]) == "ring"
     assert jitter.regroup("starve", ["vtop"]) == "starve" and jitter.regroup("starve", ["x0", "vtop"]) == "starve"
     assert jitter.regroup("bias", ["x0"]) == "bias"
-    assert jitter.held_signs(name.format("xp0"), devs, ["x0", "vtop"]) == {"x0": 1.0, "vtop": -1.0}
-    assert jitter.held_signs(name.format("xn0"), devs, ["x0"]) == {"x0": 1.0}
-    assert jitter.held_signs(name.format("xmst0"), devs, ["vtop"]) == {"vtop": 1.0}
+    assert jitter.held_signs(name.format("xp0"), ring, ["x0", "vtop"]) == {"x0": 1.0, "vtop": -1.0}
+    # drain and source in the other order: the source end is still the one that gets -1
+    swapped = ring_of(RING.replace("xp0 x0 x2 vtop vtop", "xp0 vtop x2 x0 vtop"))
+    assert jitter.held_signs(name.format("xp0"), swapped, ["x0", "vtop"]) == {"x0": -1.0, "vtop": 1.0}
+    assert jitter.held_signs(name.format("xn0"), ring, ["x0"]) == {"x0": 1.0}
+    assert jitter.held_signs(name.format("xmst0"), ring, ["vtop"]) == {"vtop": 1.0}
+    assert jitter.held_signs("m.xbias.xm1.msky130_fd_pr__nfet_01v8", ring, ["vtop"]) == {"vtop": 1.0}
 
 
 def test_ring_probe_adds_ports_and_refuses_unknown_nodes():
@@ -290,8 +302,14 @@ def test_ring_probe_adds_ports_and_refuses_unknown_nodes():
     assert "xmst0 vtop vbp" in text
     with pytest.raises(jitter.BenchError, match="no node x3"):
         jitter.ring_probe(RING, ("x0", "x3"))
+    with pytest.raises(jitter.BenchError, match="port already"):
+        jitter.ring_probe(RING, ("x0", "vctrl"))
     with pytest.raises(jitter.BenchError, match="no pll_ring"):
         jitter.ring_probe(RING.replace("pll_ring", "pll_other"), ("x0",))
+    # a net that only an instance's NAME spells (X0 of an extraction) is not a node
+    renamed = RING.replace(" x0 ", " n7 ").replace("xp0 ", "x0 ")
+    with pytest.raises(jitter.BenchError, match="no node x0"):
+        jitter.ring_probe(renamed, ("x0",))
 
 
 def test_kick_schedule_steps_each_node_through_the_cycle():
@@ -333,16 +351,21 @@ x2 x2 x1 vtop vtop sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 """
 
 
-def test_rail_feeders_flat_and_nested():
-    import pll
-    flat = jitter.rail_feeders(pll.subckts(RING))
-    assert flat == [("xmst0", "sky130_fd_pr__pfet_01v8_lvt")]          # not the stages' or restorer's PFETs
-    nested = jitter.rail_feeders(pll.subckts(BANK))
-    assert sorted(nested) == [("xbank.xmka", "sky130_fd_pr__pfet_01v8"), ("xbank.xsu0", "sky130_fd_pr__pfet_01v8")]
-    devs = jitter.subckt_devices(pll.subckts(BANK)["pll_ring"])
-    assert jitter.classify("m.xr.xbank.xmka.msky130_fd_pr__pfet_01v8", devs) == "starve"
+def test_starvers_flat_and_nested():
+    assert ring_of(RING).starvers() == [("xmst0", "sky130_fd_pr__pfet_01v8_lvt")]   # not the stages' or restorer's
+    nested = ring_of(BANK)
+    assert sorted(nested.starvers()) == [("xbank.xmka", "sky130_fd_pr__pfet_01v8"),
+                                         ("xbank.xsu0", "sky130_fd_pr__pfet_01v8")]
+    # the bank's inner nets are named as an extraction names them; its port vrail is the ring's vtop
+    assert nested.elements["xbank.xmu0"].nodes == ("xbank_d0", "xbank_ngp", "vdda", "vdda")
+    assert nested.elements["xbank.xmka"].nodes[0] == "vtop"
+    assert jitter.classify("m.xr.xbank.xmka.msky130_fd_pr__pfet_01v8", nested) == "starve"
+    assert jitter.classify("r.xr.xbank.xrk.x0.r1", nested) == "starve"            # longest path that is a device
     with pytest.raises(jitter.JitterError):
-        jitter.rail_feeders(pll.subckts(BANK), top="pll_nothing")
+        jitter.classify("m.xr.xbank.msky130_fd_pr__pfet_01v8", nested)          # the bank itself is no device
+    import pll
+    with pytest.raises(jitter.JitterError):
+        jitter.Ring(pll.subckts(BANK), top="pll_nothing")
 
 
 def test_plot_refuses_a_garbled_line(tmp_path):
