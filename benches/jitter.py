@@ -669,8 +669,9 @@ def regroup(group, held):
 
 def held_signs(dev, ring, held):
     """+1 for each held node of a device; for a MOS of pll_ring whose drain and source are both held
-    nodes, the source end (the rail end of a stage's pull-up) gets -1: its channel noise leaves one and
-    enters the other."""
+    nodes, one end gets -1 (its channel noise leaves one and enters the other): the rail end where one
+    end is the rail (a stage's pull-up), else the source. The rail rule does not depend on the order in
+    which a netlist writes a symmetric device's two ends (an extraction writes them in either order)."""
     signs = {m: 1.0 for m in held}
     if split_device(dev)[0] != "xr":
         return signs
@@ -678,7 +679,7 @@ def held_signs(dev, ring, held):
     if e.kind == "mos":
         d, s = e.channel
         if d in held and s in held and d != s:
-            signs[s] = -1.0
+            signs[ring.rail if ring.rail in (d, s) else s] = -1.0
     return signs
 
 

@@ -286,9 +286,13 @@ def test_classify_and_signs():
     assert jitter.regroup("starve", ["vtop"]) == "starve" and jitter.regroup("starve", ["x0", "vtop"]) == "starve"
     assert jitter.regroup("bias", ["x0"]) == "bias"
     assert jitter.held_signs(name.format("xp0"), ring, ["x0", "vtop"]) == {"x0": 1.0, "vtop": -1.0}
-    # drain and source in the other order: the source end is still the one that gets -1
+    # drain and source written in the other order (as an extraction may): the rail end still gets -1
     swapped = ring_of(RING.replace("xp0 x0 x2 vtop vtop", "xp0 vtop x2 x0 vtop"))
-    assert jitter.held_signs(name.format("xp0"), swapped, ["x0", "vtop"]) == {"x0": -1.0, "vtop": 1.0}
+    assert jitter.held_signs(name.format("xp0"), swapped, ["x0", "vtop"]) == {"x0": 1.0, "vtop": -1.0}
+    # two held ends, neither the rail: the source end gets -1, in both orders
+    assert jitter.held_signs(name.format("xn0"), ring, ["x0", "s0"]) == {"x0": 1.0, "s0": -1.0}
+    flipped = ring_of(RING.replace("xn0 x0 x2 s0 vss", "xn0 s0 x2 x0 vss"))
+    assert jitter.held_signs(name.format("xn0"), flipped, ["x0", "s0"]) == {"x0": -1.0, "s0": 1.0}
     assert jitter.held_signs(name.format("xn0"), ring, ["x0"]) == {"x0": 1.0}
     assert jitter.held_signs(name.format("xmst0"), ring, ["vtop"]) == {"vtop": 1.0}
     assert jitter.held_signs("m.xbias.xm1.msky130_fd_pr__nfet_01v8", ring, ["vtop"]) == {"vtop": 1.0}

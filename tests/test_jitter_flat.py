@@ -51,6 +51,8 @@ def test_flat_form_is_what_an_extraction_gives(forms):
 def test_every_device_has_the_same_group_on_both_forms(forms):
     hier, flat, _, origin = forms
     assert set(p for p, _ in origin.values()) == {p for p, e in hier.elements.items() if hier.elements[p].kind != "cap" or "mim" in hier.elements[p].model}
+    # some pull-ups are written source first (as an extraction may): the signs below must not care
+    assert any(flat.elements[f].nodes[0] == "vtop" for f, (h, _) in origin.items() if h in ("xp0", "xp1", "xp2"))
     groups = Counter()
     for fpath, (hpath, _) in origin.items():
         fe, he = flat.elements[fpath], hier.elements[hpath]

@@ -6,6 +6,8 @@ pll_ring of circuits/pll_ring.spice) as ONE flat subcircuit in the form that Mag
     - a sub-instance's inner net n of instance xbank named xbank_n ('/' of a hierarchical name as '_');
       the top level's own nets keep their names;
     - a group of m = N units as N separate devices (m removed);
+    - with swap=True (default), about half the transistors with drain and source written in the other
+      order, as an extraction writes a symmetric device's ends (all here have ad = as, pd = ps);
     - the schematic's estimated wire loads as Cw capacitors to vss, and with extra=True a few more Cw
       capacitors (to vss and between nets) as the extraction adds them.
 It is independent of benches/jitter.py (its own parser), so the tests compare two readings. Each flat
@@ -89,7 +91,7 @@ def flat_devices(blocks, top):
 MAGIC_ORDER = ("ad", "pd", "as", "ps", "w", "l")
 
 
-def magic_flat(text, top="pll_ring", extra=False, seed=7):
+def magic_flat(text, top="pll_ring", extra=False, swap=True, seed=7):
     """(flat netlist text, {flat instance name (lower case): (origin path, unit)})."""
     blocks = _blocks(text)
     ports = blocks[top][0]
@@ -103,6 +105,8 @@ def magic_flat(text, top="pll_ring", extra=False, seed=7):
             body.append(f"Cw{c} {' '.join(nodes)} {model}")
             c += 1
             continue
+        if swap and "fet" in model and rng.random() < 0.5:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]     # a symmetric device's ends, either order
         order = sorted(params, key=lambda kv: MAGIC_ORDER.index(kv[0]) if kv[0] in MAGIC_ORDER else 99)
         body.append(f"X{k} {' '.join(nodes)} {model} " + " ".join(f"{a}={b}" for a, b in order))
         origin[f"x{k}"] = (path, unit)
