@@ -23,7 +23,7 @@ def noise_name(path, element):
     """The ngspice noise name of a pll_ring device inside the decks' instance xr."""
     if element.kind == "mos":
         return f"m.xr.{path}.m{element.model}"
-    return f"r.xr.{path}.x0.r1"     # a kit resistor: the owner is found below the suffix
+    return f"r.xr.{path}.x0.rbody"  # a kit resistor, as ngspice names its body inside the kit's subcircuit
 
 
 @pytest.fixture(scope="module")
