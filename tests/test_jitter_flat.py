@@ -37,22 +37,25 @@ def test_flat_form_is_what_an_extraction_gives(forms):
     assert "pll_ring_bank" not in text and text.count(".subckt") == 1
     assert all(p.startswith("x") and p[1:].isdigit() for p, e in flat.elements.items() if e.kind != "cap")
     assert any(n == "xbank_ngp" for e in flat.elements.values() for n in e.nodes)
-    # every unit of every m = N group is its own device: 15 keep-alive units, 40 + 40 V-to-I units ...
+    # every unit of every m = N group is its own device: 18 keep-alive units, 40 + 40 V-to-I units ...
     units = Counter(path for path, _ in origin.values())
-    assert units["xbank.xmka"] == 15 and units["xbank.xmvo"] == 40 and units["xbank.xmu2"] == 36
+    assert units["xbank.xmka"] == 18 and units["xbank.xmvo"] == 40 and units["xbank.xmu2"] == 44
     assert units["xp0"] == 1
     mos_h = sum(1 for e in hier.elements.values() if e.kind == "mos")
     mos_f = sum(1 for e in flat.elements.values() if e.kind == "mos")
     assert mos_f == sum(units[p] for p, e in hier.elements.items() if e.kind == "mos") and mos_f >= mos_h + 180
-    # the 13 wire loads of the schematic and the 7 added wiring capacitors (one between two nets) are read
-    assert sum(1 for p in flat.elements if p.startswith("cw")) == 13 + 7
+    # the schematic has no wire loads (the drawn ring's extraction carries them): the 7 added wiring
+    # capacitors (one between two nets) are read
+    assert sum(1 for p in flat.elements if p.startswith("cw")) == 7
 
 
 def test_every_device_has_the_same_group_on_both_forms(forms):
     hier, flat, _, origin = forms
     assert set(p for p, _ in origin.values()) == {p for p, e in hier.elements.items() if hier.elements[p].kind != "cap" or "mim" in hier.elements[p].model}
-    # some pull-ups are written source first (as an extraction may): the signs below must not care
-    assert any(flat.elements[f].nodes[0] == "vtop" for f, (h, _) in origin.items() if h in ("xp0", "xp1", "xp2"))
+    # some devices with an end on the rail are written source first (as an extraction may): the signs below
+    # must not care
+    assert any(flat.elements[f].nodes[0] == "vtop" and hier.elements[h].nodes[0] != "vtop"
+               for f, (h, _) in origin.items() if hier.elements[h].kind == "mos")
     groups = Counter()
     for fpath, (hpath, _) in origin.items():
         fe, he = flat.elements[fpath], hier.elements[hpath]
@@ -81,7 +84,7 @@ def test_starvers_are_the_same_current_on_both_forms(forms):
     assert {p for p, _ in hier.starvers()} == want
     # the flat form: every unit of each (the drain currents then add to the same starving current)
     got = Counter(origin[p][0] for p, _ in flat.starvers())
-    assert set(got) == want and got["xbank.xmka"] == 15 and got["xbank.xmvo"] == 40 and got["xmcs"] == 1
+    assert set(got) == want and got["xbank.xmka"] == 18 and got["xbank.xmvo"] == 40 and got["xmcs"] == 1
     assert dict(flat.starvers()) == {p: flat.elements[p].model for p, _ in flat.starvers()}
 
 
