@@ -70,9 +70,9 @@ swaps: $(PY)
 ring pump pfd div bias gate model jitter logic: $(PY)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the whole sign-off, every bench at every corner (as CI runs it)
-signoff: $(PY)
-	signoff run $(CONFIG)
+# the whole sign-off, every bench at every corner, on both configurations (as CI runs it)
+signoff: $(PY) layout extract
+	signoff run $(CONFIG); a=$$?; signoff run signoff/ring.toml; b=$$?; test $$a -eq 0 -a $$b -eq 0
 
 pending:
 	@cat signoff/pending

@@ -46,92 +46,118 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) or from the sampled model fitted to the
-schematic's block decks, at the five corners of the locked limits (tt; ss at 1.71 V and ff at 1.89 V, each
-at -40 and 125 °C, resistors and capacitors at their matching corner). They come from one whole run of
-`.ci/run` on a fresh clone (the CI pre-run) of this tree at commit e8b81f4, on 2026-12-21: SIGNOFF OPEN,
-every measured row met, the three planted faults caught, 6092 s in all. The commits after it change only
-the docs. "Worst" is the
-corner nearest the limit. Rows not met, or whose bench is not built yet, stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on a fresh clone (the CI pre-run) of commit
+ed16fc5, on 2026-12-21. That run is at the five corners of the locked limits: tt; ss at 1.71 V and ff at
+1.89 V, each at -40 and 125 °C; resistors and capacitors at their matching corner.
+- The ring is the extracted layout, with its parallel units merged (`make extract`). Every other block is its
+  schematic. The model is fitted to those block decks.
+- Its verdict was SIGNOFF FAIL: two rows that the ring's extraction moved out, model_agreement and
+  logic_failures, were not yet in `signoff/pending`. They now are, with their notes, and so is the logic
+  fault that logic_failures's own miss keeps from being caught. The commits after it change only
+  `signoff/pending` and the docs.
 
-| row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
-|---|---|---|---|---|---|---|
-| range_low | ≤ 0.8 GHz | 0.529 GHz | ff_hot | 0.338 … 0.529 | `ring` deck, figures by benches/ring_post.py | schematic |
-| range_high | ≥ 1.2 GHz | 1.421 GHz | ss_hot | 1.421 … 2.323 | `ring` deck | schematic |
-| band_overlap | ≥ 10 % | 36.1 % | ss_hot | 36.1 … 51.9 | `ring` deck | schematic |
-| no_runt | ≥ 40 % | 46.07 % | ss_hot | 46.07 … 48.84 | `gate` command: pll_bias → pll_ring at its 1.2 GHz lock point → pll_gate → pll_buf into 100 fF; enable sweep, ordered shut-down, and the ring stopped under an open gate | schematic |
-| ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL |
-| hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic |
-| cold_start | ≤ 15 µs | 11.30 µs | all | 11.30 at every corner and ratio (5.0 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows) | `model` | model |
-| bandwidth_low | ≥ 1 MHz | 1.450 MHz | ss_hot | 1.450 … 2.018 | `model` | model |
-| bandwidth_high | ≤ 3.5 MHz | 2.466 MHz | ss_cold | 1.757 … 2.466 | `model` | model |
-| phase_margin | ≥ 45° | 49.99° | ss_cold | 49.99 … 54.0 | `model` | model |
-| jitter | ≤ 12 ps | 4.13 ps | ff_hot | 3.41 … 4.13 (tt 3.59, ss_hot 3.96, ss_cold 3.51, ff_cold 3.41) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner | estimate from schematic sensitivities and device noise |
-| lock_typical | ≤ 1 % | 0.142 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | schematic |
-| lock | ≤ 1 % | 0.697 % | ff_hot | 0.109 … 0.697 | `loop` (table below) | schematic |
-| model_agreement | ≤ 20 % | 15.6 % | ss_cold | 10.0 … 15.6 | `loop`: the model's phase_step against the transistor run from the same start | model and schematic |
-| ref_spur | ≤ -35 dBc | -74.9 dBc | ff_cold | -89.8 … -74.9 | `loop`, last 20 reference cycles of the transistor run | schematic |
-| power | ≤ 16 mW | 3.55 mW | tt | (2.98 … 4.44 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | schematic |
-| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic |
-| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.87 GHz at ff_cold) | `div` command (benches/divrange.py): the ring's own ck from band 0 at 0 V to band 7 at vdd, a stand-in with the ring's measured duty and edges above its top | schematic |
-| pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic |
-| logic_failures | 0 cases | 0 | tt | | `logic` | model + RTL |
-| logic_cases | ≥ 8 cases | 32 | tt | | `logic` | model + RTL |
-| reset_unknowns | 0 outputs | 0 | tt | | `logic` (Icarus reset test) | RTL |
-| setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
-| static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | |
-| duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | |
+"Worst" is the corner nearest the limit. The figures of the schematic ring (the first current plan, with
+estimated wire loads) are those of the CI pre-run of e8b81f4, in the last column.
+
+| row (locked limits) | limit | worst figure | corner | all five corners | bench | from | schematic ring (e8b81f4) |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 0.8 GHz | 0.472 GHz | ff_hot | 0.294 … 0.472 | `ring` deck, figures by benches/ring_post.py | extracted ring | 0.529 (ff_hot) |
+| range_high | ≥ 1.2 GHz | 1.395 GHz | ss_hot | 1.395 … 2.049 | `ring` deck | extracted ring | 1.421 (ss_hot) |
+| extracted_range_high (signoff/ring.toml) | ≥ 1.2 GHz | 1.395 GHz | ss_hot | 1.395 … 2.049 | `ring` deck on the drawn ring alone | extracted ring | |
+| band_overlap | ≥ 10 % | 35.4 % | ss_hot | 35.4 … 51.5 | `ring` deck | extracted ring | 36.1 (ss_hot) |
+| no_runt | ≥ 40 % | 44.13 % | ss_hot | 44.13 … 49.24 | `gate` command: pll_bias → pll_ring at its 1.2 GHz lock point → pll_gate → pll_buf into 100 fF; enable sweep, ordered shut-down, and the ring stopped under an open gate | extracted ring, schematic gate | 46.07 (ss_hot) |
+| ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL | 6 |
+| hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic | 0.528 |
+| cold_start | ≤ 15 µs | 11.30 µs | all | 11.30 at every corner and ratio (5.0 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows) | `model` | model | 11.30 |
+| bandwidth_low | ≥ 1 MHz | 1.421 MHz | ff_hot | 1.421 … 2.141 | `model` | model | 1.450 (ss_hot) |
+| bandwidth_high | ≤ 3.5 MHz | 2.830 MHz | ss_cold | 1.675 … 2.830 | `model` | model | 2.466 (ss_cold) |
+| phase_margin | ≥ 45° | 47.31° | ss_cold | 47.31 … 54.48 | `model` | model | 49.99 (ss_cold) |
+| jitter | ≤ 12 ps | 3.63 ps | ff_hot | 2.94 … 3.63 (tt 3.16, ss_hot 3.27, ss_cold 2.94, ff_cold 2.98) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner; pll_ring read by connectivity, so the same bench runs on the schematic or the extracted netlist | estimate from the extracted ring's sensitivities and device noise | 4.13 (ff_hot) |
+| lock_typical | ≤ 1 % | 0.295 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | extracted ring | 0.142 |
+| lock | ≤ 1 % | 0.513 % | ss_cold | 0.059 … 0.513 | `loop` (table below) | extracted ring | 0.697 (ff_hot) |
+| model_agreement | ≤ 20 % | **44.3 % (missed)** | ss_hot | 9.9 … 44.3; missed at ss_hot and ss_cold (39.7 %), in `signoff/pending` | `loop`: the model's phase_step against the transistor run from the same start | model and extracted ring | 15.6 (ss_cold) |
+| ref_spur | ≤ -35 dBc | -58.6 dBc | ss_cold | -87.3 … -58.6 | `loop`, last 20 reference cycles of the transistor run | extracted ring | -74.9 (ff_cold) |
+| power | ≤ 16 mW | 3.83 mW | tt | (3.25 … 4.71 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | extracted ring | 3.55 (tt) |
+| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic | 0 |
+| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.51 GHz at ff_cold) | `div` command (benches/divrange.py): the ring's own ck from band 0 at 0 V to band 7 at vdd, a stand-in with the ring's measured duty and edges above its top | extracted ring, schematic divider | 0 |
+| pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic | 6.04 |
+| logic_failures | 0 cases | **1 (missed)** | tt | band_override_unreachable, in `signoff/pending` | `logic` | model + RTL | 0 |
+| logic_cases | ≥ 8 cases | 32 | tt | | `logic` | model + RTL | 32 |
+| reset_unknowns | 0 outputs | 0 | tt | | `logic` (Icarus reset test) | RTL | 0 |
+| setup_slack, hold_slack, routed_clean | | not built | | | `flow` | | |
+| static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | | |
+| duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | | |
+
+`signoff run signoff/ring.toml`, in the same run, gave SIGNOFF PASS:
+- DRC zero and LVS a match;
+- extraction;
+- extracted_range_high met at the five corners;
+- the layout fault caught.
+
+The section on the drawn ring below has the rest.
 
 Other figures of the same run:
-- Ring: ck's duty at the point nearest 1.2 GHz is 48.6 … 51.0 % (ring deck). At the gate bench's lock point it is 48.6 … 51.1 % on ck and 46.4 … 50.7 % on clk_out. Kvco is 311 … 672 MHz/V over the bands. The lock margin from vlo/vhi is 134 … 331 mV.
+- Ring: ck's duty at the point nearest 1.2 GHz is 48.5 … 50.8 % (ring deck). At the gate bench's lock point
+  it is 47.3 … 50.9 % on ck and 45.1 … 50.5 % on clk_out. Kvco is 289 … 575 MHz/V over the bands. The lock
+  margin from vlo/vhi is 195 … 306 mV. The ring's power is 1.02 … 2.10 mW.
 - Pump: the matched-pulse net charge is 2.4 … 7.4 ps equivalent (target 50). Preset settling is 0.85 … 1.62 µs.
 - Detector: its reset pulse is 163 ps (ff_cold) … 274 ps (ss_hot).
-- Start-up: the ring is within 1 % of its deck 2.00 … 3.35 µs after bias_en in the step case (byp released at 4 µs), and 0.10 … 0.55 µs after ring_en in the ramp case.
-- The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0 at every corner (review R1).
+- Start-up: the ring is within 1 % of its deck 2.20 … 4.00 µs after bias_en in the step case (byp released
+  at 4 µs). In the ramp case it is within 1 % 0.15 … 0.40 µs after ring_en, and 3.75 µs at ss_cold, where the
+  drawn ring's band filter recovers from the start (docs/failures/loop-extracted-ring-drift.md). The BIAS
+  wait of 5 µs still covers the longest.
+- The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0
+  at every corner (review R1).
 
-The whole-loop bench starts as the silicon does after CLOSE: the band that the controller's search picks
-on the model fitted at that corner, vctrl held at vdd/2 by the pump's own preset until CLOSE releases
-preset, hold and pfd_rst together, the reference 2 ns early, and every controller level from a kit buffer
-cell (sky130_fd_sc_hd__buf_2). Its run length comes from the model. Where the whole transistor run would
-pass 30 minutes at 1054.5 s of one thread per simulated µs, it takes the specification's two-run form: a
-settling run from the preset start with a behavioural ring (the band's measured curve), divider, gate and
-buffer, the rest on transistors; then the whole transistor loop alone, started at the band's lock point
-with the reference stepped 2 ns early, which shows the count (24 clk_out edges in every divided period)
-and the first correction's sign, and gives power, spur and the model comparison. Each figure names its run.
+The whole-loop bench starts as the silicon does after CLOSE:
+- the band that the controller's search picks on the model fitted at that corner;
+- vctrl held at vdd/2 by the pump's own preset until CLOSE releases preset, hold and pfd_rst together;
+- the reference 2 ns early;
+- every controller level from a kit buffer cell (sky130_fd_sc_hd__buf_2).
+
+Its run length comes from the model. Where the whole transistor run would pass 30 minutes at 1054.5 s of
+one thread per simulated µs, the bench takes the specification's two-run form:
+- a settling run from the preset start, with a behavioural ring (the band's measured curve), divider, gate
+  and buffer, and the rest on transistors;
+- then the whole transistor loop alone, started at the band's lock point with the reference stepped 2 ns
+  early. It shows the count (24 clk_out edges in every divided period) and the first correction's sign, and
+  gives power, spur and the model comparison.
+
+Each figure names its run.
 
 | corner | band | start (MHz off) | form | residual (run) | step_error vs model | spur | power | first correction | loop bench wall |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | +31.1 | two runs | 0.142 % (settling), 0.053 % (transistors) | 10.5 % | −81.2 dBc | 3.55 mW | +36.6 mV | 2451 s |
-| ss_hot | 6 | −14.1 | two runs | 0.323 % (settling), 0.115 % (transistors) | 14.0 % | −75.6 dBc | 3.17 mW | +49.4 mV | 2503 s |
-| ss_cold | 5 | −18.6 | two runs | 0.549 % (settling), 0.223 % (transistors) | 15.6 % | −89.4 dBc | 2.98 mW | +37.0 mV | 2499 s |
-| ff_hot | 3 | +17.0 | two runs | 0.697 % (settling), 0.024 % (transistors) | 10.0 % | −89.8 dBc | 4.44 mW | +35.0 mV | 1987 s |
-| ff_cold | 2 | −3.6 | whole run, 1.29 µs | 0.109 % (whole) | 12.0 % | −74.9 dBc | 4.07 mW | +61.4 mV (first pulse) | 2298 s |
+| tt | 5 | 29.2 | two runs | 0.295 % (settling), 0.102 % (transistors) | 10.0 % | −82.7 dBc | 3.83 mW | +37.8 mV | 2634 s |
+| ss_hot | 7 | 11.6 | two runs | 0.276 % (settling), 0.024 % (transistors) | 44.3 % (missed) | −75.0 dBc | 3.41 mW | +60.3 mV | 2413 s |
+| ss_cold | 6 | 40.9 | two runs | 0.513 % (settling), 0.337 % (transistors) | 39.7 % (missed) | −58.6 dBc | 3.25 mW | +52.2 mV | 2294 s |
+| ff_hot | 4 | 58.2 | two runs | 0.078 % (settling), 0.008 % (transistors) | 9.9 % | −87.3 dBc | 4.71 mW | +37.2 mV | 2216 s |
+| ff_cold | 3 | 5.2 | whole run, 1.32 µs | 0.059 % (whole) | 14.7 % | −79.6 dBc | 4.39 mW | +61.4 mV (first pulse) | 2276 s |
 
-The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run: it is
-the deterministic ripple's spur only. The settling runs' residual (behavioural ring, from the preset start)
-is the larger at every two-run corner: the run length comes from the model's settling time, and the
-behavioural loop settles more slowly than the model (0.14 … 0.70 % against 1 %). It moves from run to run
-with the band's measured curve (the CI pre-run of b26ea74 read 0.36 … 0.69 %): the behavioural divider's
-edges fall on 50 ps steps (docs/failures/loop-behavioural-divider-quantisation.md).
+The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run. It is
+the deterministic ripple's spur only. The ss_cold spur, −58.6 dBc against −89.4 before, comes from the
+same run as its model_agreement miss, where vctrl was still ramping. At the two ss corners the transistor
+run lags the model by one to two reference cycles. The ring drifts after its start in that run, which
+starts it 30 ns before CLOSE with byp low. Silicon starts its ring in BIAS under byp
+(docs/failures/loop-extracted-ring-drift.md).
 
-CI's time: the pre-run's spec part took 4837 s and its fault part 1217 s, 6092 s in all against CI's
-7200 s. The loop benches are the longest (1987 … 2503 s a corner, the transistor run 1543 … 2125 s of it);
-the model benches took 856 … 1127 s a corner with eight benches sharing the machine. The model fault's five
-model runs, two at a time, set the fault part's length. CI's own run of commit 511816b took 5934 s for its
-spec part and did not end its fault part within the two hours. Since then the ring deck steps by the
-frequency that it measures, the pump's comparators are swept coarse then fine, the ramp start-up deck steps
-up to 2 ns while the ring is stopped, and the loop bench runs its settling and transistor runs side by side
-(docs/failures/ci-run-past-two-hours.md). CI aims at 30 minutes; it does not meet that.
+CI's time: this run's spec part took 4939 s (the e8b81f4 pre-run's, 4837 s). The loop benches are the
+longest, 2216 … 2634 s a corner. Its fault part took 1262 s, and `signoff run signoff/ring.toml`
+about 200 s. The whole run took 6433 s against CI's 7200 s, up from 6092 s: the extracted ring runs
+slower in every deck that holds it. The ring deck's first runs are longer too (docs/failures/ring-extracted-slow.md).
+CI aims at 30 minutes; it does not meet that.
 
 ![lock transient](docs/plots/lock_transient_loop_ff_cold.png)
 
-`docs/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop and
-the fitted model from the same start) and vctrl, loop bench at ff_cold from the preset start, the corner
-whose whole run stays under 30 minutes (drawn by `benches/plots.py lock` from the CI pre-run's loop folder).
-`docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt (`benches/plots.py
-ring`, from the CI pre-run's ring log). `docs/plots/phase_noise_by_source_<corner>.png`: phase noise
-by source at 1.2 GHz, an estimate from simulated sensitivities and device noise (`signoff sim
-signoff/jampll.toml jitter --corner <corner>`, schematic, 2026-12-21). `docs/swaps.md`: the lock re-run as each
+The plots come from the same CI pre-run of ed16fc5, on the extracted ring:
+- `docs/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop
+  and the fitted model from the same start) and vctrl. It is the loop bench at ff_cold from the preset
+  start, the corner whose whole run stays under 30 minutes (`benches/plots.py lock`, from the loop folder).
+- `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt
+  (`benches/plots.py ring`, from the ring log).
+- `docs/plots/phase_noise_by_source_<corner>.png`: phase noise by source at 1.2 GHz, an estimate from
+  simulated sensitivities and device noise (`benches/jitter.py plot`, from the jitter folders).
+
+`docs/swaps.md`: the lock re-run as each
 block was swapped from behavioural to transistors (first loop).
 
 The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchronous reset; read by Icarus
@@ -146,12 +172,65 @@ The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchron
 
 A lock lost to the rail check now sets STATUS's sticky loss of lock too (docs/failures/ctrl-rail-loss-of-lock.md).
 
-Planted faults are `[[fault]]` entries of `signoff/jampll.toml`. Each is a patch in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
-- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is caught by the `model` bench (phase_margin). On the fitted records of the b26ea74 pre-run, R2 halved gives 34 … 44° at the five corners; it was caught again in the e8b81f4 pre-run.
-- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window): 18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner ss_hot` on a patched copy, 2026-12-21, and in the e8b81f4 pre-run.
-- refloss releasing its overrides on the first returning reference toggle. It is caught by the `logic` bench: the four reference-stop cases fail on the b26ea74 pre-run's tt record with the patch applied; it was caught again in the e8b81f4 pre-run.
+Planted faults are `[[fault]]` entries of `signoff/jampll.toml` and `signoff/ring.toml`. Each is a patch
+in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
+- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is
+  caught by the `model` bench (phase_margin), in the CI pre-run of ed16fc5 as in that of e8b81f4.
+- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window), in
+  the CI pre-run of ed16fc5 as before (18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner
+  ss_hot` on a patched copy, 2026-12-21).
+- refloss releasing its overrides on the first returning reference toggle. The `logic` bench caught it in
+  the CI pre-run of e8b81f4 (the four reference-stop cases fail). In that of ed16fc5 it could catch
+  nothing: logic_failures already misses without it (band_override_unreachable). It stands in
+  `signoff/pending` until that case passes again.
+- The layout's fault: the rail wire vtop ends 1 um short of the core (`signoff/ring.toml`, rebuilt by
+  `make layout`). LVS caught it in the CI pre-run of ed16fc5.
 
 The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of 2026-12-20. It left the list for the pump's, because of the fault part's time.
+
+## The drawn ring
+
+`pll_ring` is the one drawn block. `layout/ring.tcl` draws it by hand in Magic from the kit's device
+generators (`make layout`, into `build/layout/pll_ring.gds`), in two parts placed side by side:
+- The band bank (`pll_ring_bank`, 251.8 x 89.1 um). Its PFET units sit in one row symmetric about the ib
+  diode (b2 b1 b0 keep-alive | diode | keep-alive b0 b1 b2, each group halved, a dummy at each end). The
+  V-to-I's lvt units sit in a row of their own, the diode and the base output interleaved. The unit source
+  resistors, the band filter's resistor (a serpentine of 18 segments of 25 um) and its MIM (5 units) lie
+  along the top.
+- The ring core (`pll_ring_core`, 89.6 x 35.0 um). The three stages are side by side at a 6.48 um pitch.
+  Each has its series switch and en device in its column, and each ring node is one met2 track across the
+  three columns, so that the nodes are alike. The three restorers are alike, each facing its coupling MIM.
+  The rail MIM, the clamp and the en logic are on the left. The ring PFETs sit in their own n-well on vtop.
+- Every device has the generator's guard ring. Only vss taps the substrate.
+
+The block is 348.4 x 92.2 um: `pll_ring.area_um2` = 32,122. `signoff/ring.toml` (kind analog, the locked
+ring limits) judges it alone: DRC (the kit's KLayout deck and Magic's full rules), LVS against
+`circuits/pll_ring.spice`, extraction, and extracted_range_high on the ring bench at the five corners.
+The extraction's wiring capacitance is `pll_ring.wiring_fF` = 2,533 fF in all:
+- ring nodes x0, x1, x2: 17.8, 17.4, 16.7 fF;
+- slicer inputs: about 7.2 fF each;
+- vtop: 229 fF;
+- the band filter's gate net: 664 fF, 437 fF of it to vdda.
+
+Magic writes one device for each drawn unit and finger: 362 devices. `make extract` writes the netlist that
+every bench simulates: signoff's extraction, with each set of parallel units merged into one device with
+m = N by `layout/merge_parallel.py` (118 devices, the same wiring capacitors; tested in
+`tests/test_merge_parallel.py`). Unmerged units cost the ring deck 2.7 times its CPU time. `signoff/ring.toml`
+and `signoff/jampll.toml` name that netlist as the cell's `extracted`, which signoff matches against the
+schematic.
+
+Drawn, the ring ran 20 to 23 % slower than its schematic, and missed 1.2 GHz at ss_hot
+(docs/failures/ring-extracted-slow.md). Its starving currents are now about 1.22 times the first plan:
+- 18 keep-alive units and 11, 22, 44 band units of 3.33 uA;
+- the V-to-I's degeneration at 0.8 times.
+
+The layout's planted fault (tests/faults/ring_vtop_wire_short.patch: the rail wire ends 1 um short of the
+core) fails LVS.
+
+![ring layout](docs/plots/ring_layout.png)
+
+`docs/plots/ring_layout.png`: the drawn ring, bank on the left and core on the right (`make layout-png`,
+KLayout, from the built GDS).
 
 ## Tools the project needs
 
@@ -159,7 +238,8 @@ The detector's planted fault (the DN memory's clear taken from its own memory) w
   bench at the five corners of the locked limits and judges each figure. Only a run whose last line is
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending`, which CI prints.
-- ngspice (45) with the SKY130 kit under `$PDK_ROOT`; Icarus Verilog (`iverilog`, for the controller's
+- ngspice (45) with the SKY130 kit under `$PDK_ROOT`; Magic (the ring's layout script, and signoff's DRC,
+  LVS and extraction, with Netgen and KLayout); Icarus Verilog (`iverilog`, for the controller's
   bench; `.ci/run` installs Debian's package where it is missing); Python 3 with numpy, scipy,
   matplotlib, pytest and cocotb (installed into `.venv` by `make venv`).
 
@@ -171,11 +251,14 @@ The detector's planted fault (the DN memory's clear taken from its own memory) w
 `make loop CORNER=ss_hot` runs another corner. Other targets: `make loop-cost` (seconds per simulated µs of
 the whole loop), `make swaps` (the lock re-run as each block is swapped from behavioural to transistors),
 `make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model`, `jitter` (one bench at `CORNER`), `make logic` (the
-controller's bench, at tt), `make signoff` (the whole sign-off, as CI runs it). CI is `.ci/run`.
+controller's bench, at tt), `make layout` and `make extract` (the drawn ring and the netlist that the benches
+simulate; every bench of the ring needs them), `make layout-png`, `make signoff` (the whole sign-off, as CI
+runs it). CI is `.ci/run`.
 
 ## Layout of the tree
 
-`circuits/` blocks and the core; `benches/` ngspice decks, `pll.py` (loop and model benches, cost,
+`circuits/` blocks and the core; `layout/` the ring's layout script (`ring.tcl`), the merge of the
+extracted netlist's parallel units (`merge_parallel.py`) and the layout's PNG writer (`png.py`); `benches/` ngspice decks, `pll.py` (loop and model benches, cost,
 swaps), `gate.py` and `divrange.py` (the gate and divider benches, driven by the ring; their figures in
 `chain_measure.py`), `jitter.py` (the jitter estimate), `ring_post.py` (the ring bench's figures), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
 `pump_post.py` (the detector's and the pump's figures from their decks' data), `ringstart.sp` (the ring's
@@ -183,6 +266,6 @@ start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNG
 `behavioural/blocks.spice` (bench models with the blocks' ports); `rtl/` the controller (`jampll_ctrl`,
 its blocks, and `jampll_pkg.sv`, the constants that the RTL and the model both read); `tb/` its cocotb
 cases around the model; `model/` the sampled model (`loop.py`), its fit from the block decks (`fit.py`),
-its bench (`bench.py`) and the filter's sizing (`filter.py`); `signoff/` configuration, locked limits,
-pending list; `docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code
+its bench (`bench.py`) and the filter's sizing (`filter.py`); `signoff/` configurations (`jampll.toml`, the
+whole loop; `ring.toml`, the drawn ring alone), locked limits, pending list; `docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code
 and the model, with its cases, and the planted faults (`tests/faults/`).
