@@ -224,6 +224,23 @@ Drawn, the ring ran 20 to 23 % slower than its schematic, and missed 1.2 GHz at 
 - 18 keep-alive units and 11, 22, 44 band units of 3.33 uA;
 - the V-to-I's degeneration at 0.8 times.
 
+The schematic against the extracted layout, ring bench, same circuit (the schematic has no wire loads):
+
+| corner | f_low_ghz schematic / extracted | f_high_ghz schematic / extracted | extracted / schematic at f_high | band_overlap % schematic / extracted | ring power mW schematic / extracted |
+|---|---|---|---|---|---|
+| tt | 0.520 / 0.375 | 2.163 / 1.641 | 0.76 | 44.4 / 44.8 | 1.16 / 1.26 |
+| ss_hot | 0.431 / 0.321 | 1.738 / 1.395 | 0.80 | 34.8 / 35.4 | 1.18 / 1.30 |
+| ss_cold | 0.426 / 0.294 | 2.181 / 1.630 | 0.75 | 42.6 / 42.9 | 0.84 / 1.02 |
+| ff_cold | 0.651 / 0.452 | 2.770 / 2.049 | 0.74 | 51.0 / 51.5 | 1.40 / 1.60 |
+| ff_hot | no figure / 0.472 | no figure / 1.793 | | no figure / 43.1 | no figure / 2.10 |
+
+The sources of the two columns:
+- Schematic: `signoff sim signoff/ring.toml ring --corner C --schematic` at commit 9e315b5, 2026-12-21. At
+  ff_hot that run stopped on "timestep too small" at vctrl's source: the bare schematic, with no
+  capacitance of its own on the series switches' nodes, did not converge there. The benches simulate only
+  the extracted netlist.
+- Extracted: the CI pre-run of ed16fc5.
+
 The layout's planted fault (tests/faults/ring_vtop_wire_short.patch: the rail wire ends 1 um short of the
 core) fails LVS.
 
