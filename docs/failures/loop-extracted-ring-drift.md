@@ -32,10 +32,27 @@ CLOSE its filter holds no start kick. In the schematic, with its 10 fF estimate 
 same effect was smaller.
 
 **Attempts**
-1. The loop deck with byp held high through the run, so that the filter's gate follows the diode and
-   holds no kick (`signoff sim signoff/jampll.toml loop --corner ss_cold` on a patched copy, extracted ring,
-   2026-12-21). The result is below, or "not finished" where the run had not ended when this note was
-   written.
+1. The loop deck with byp held high through the whole run, so that the filter's gate follows the diode and
+   holds no kick (`signoff sim signoff/jampll.toml loop --corner ss_cold` on a patched copy of benches/pll.py,
+   extracted ring, 2026-12-21). The bench stopped on its own check: "the first correction has the wrong sign
+   (start 1.950 ns, vctrl moved 80.9 mV over the first 5 cycles)". The phase error grew where it should
+   shrink.
+   - The transistor run's vctrl rose from the deck's lock point, 0.780 V, to 0.987 V by 0.9 µs, and stayed
+     there to the end (0.985 V at 1.5 µs). The byp-low run of the CI pre-run settled near 0.79 V and then
+     ramped.
+   - With byp high the ring needed about 0.2 V more vctrl for 1.2 GHz than the ring deck's curve gives. At
+     549 MHz/V that is some 9 % of frequency.
+   - So the drift is not the only effect at ss_cold. The ring deck reads each point 8 ns after the ring
+     starts, with byp low, and this run says that the ring then runs faster than it does once the band
+     filter's gate has settled. If that holds, the deck's curves at ss_cold read high.
+   - The model bench's start-up deck says otherwise: within 1 % of the deck 4.0 µs after bias_en (byp
+     released at 4 µs). The two have not been reconciled.
 
-Not yet done: a fix in the bench, with the ring started under byp as silicon starts it, and a check that
-the deck stays as long as CI allows. Until then the row stands in signoff/pending.
+Not yet done:
+- A check of the ring deck's points against the settled ring at each corner (a long run with byp high,
+  then released).
+- Then a fix in the bench or the ring (less coupling into the band filter's gate), with the loop deck
+  started as silicon starts it.
+
+Until then the row stands in signoff/pending. The range rows are met on the ring deck as it reads today,
+and what is written here bears on them too.
