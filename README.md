@@ -3,7 +3,8 @@
 jampll is the clock IP for the forwarded clock of a die-to-die link: an integer-N charge-pump PLL on
 SKY130 at 1.8 V that turns a 50 MHz reference into 0.8, 1.0 or 1.2 GHz (N = 16, 20, 24) for the
 transmit clock lane (100 fF). It is delivered as a hard macro: eight analog blocks as hand-written
-ngspice subcircuits on the kit's devices (`circuits/`), a SystemVerilog controller (`rtl/`,
+ngspice subcircuits on the kit's devices (`circuits/`), the ring among them drawn in Magic and simulated
+from its extracted layout (`layout/`), a SystemVerilog controller (`rtl/`,
 `jampll_ctrl`) with its self-checking cocotb bench (`tb/`), and a sampled model fitted at each corner
 (`model/`).
 
@@ -54,7 +55,8 @@ ed16fc5, on 2026-12-21. That run is at the five corners of the locked limits: tt
 - Its verdict was SIGNOFF FAIL: two rows that the ring's extraction moved out, model_agreement and
   logic_failures, were not yet in `signoff/pending`. They now are, with their notes, and so is the logic
   fault that logic_failures's own miss keeps from being caught. The commits after it change only
-  `signoff/pending` and the docs.
+  `signoff/pending`, the docs and plots, and the Makefile's `signoff` target, which CI does not call. No
+  whole CI run was made on them.
 
 "Worst" is the corner nearest the limit. The figures of the schematic ring (the first current plan, with
 estimated wire loads) are those of the CI pre-run of e8b81f4, in the last column.
