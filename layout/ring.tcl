@@ -839,10 +839,10 @@ namespace eval core {
         v12 [expr {$XL + 0.25}] -1.1
         hw metal3 -1.1 [expr {$XL + 0.25}] -1.8
 
-        # ---- stopped-state clamp: switch xmcs (W 16 as 4 x 4) and lvt diode xmcd (W 20 as 4 x 5, L 0.5) ------
+        # ---- stopped-state clamp: lvt switch xmcs (W 16 as 4 x 4) and lvt diode xmcd (W 20 as 4 x 5, L 0.5) ------
         # Beside the en logic (its gate is enb) and under the rail MIM, whose top plate (vtop) it reaches on met4.
         set XM -15.0
-        mos xmcs nfet_01v8 4 0.15 4 $XM $YL
+        mos xmcs nfet_01v8_lvt 4 0.15 4 $XM $YL
         rect metal1 [expr {[gx xmcs 0] - 0.145}] [expr {$YL + 0.395}] [expr {$XM + 3.11}] [expr {$YL + 0.625}]
         rect metal1 [expr {[gx xmcs 1] - 0.145}] [expr {$YL + 4.945}] [expr {$XM + 3.11}] [expr {$YL + 5.175}]
         rect metal1 [expr {$XM + 2.79}] [expr {$YL + 0.395}] [expr {$XM + 3.11}] [expr {$YL + 5.175}]
