@@ -1,4 +1,4 @@
-* A Magic-style flat netlist written here by hand for tests/test_merge_parallel.py: four fingers of one
+* A Magic-style flat netlist typed in for tests/test_merge_parallel.py: four fingers of one
 * PFET group (drain and source swapped on alternate fingers, outer fingers with larger junctions), two
 * units of another group on other nets, two MIM units in parallel, a series pair of resistors and wiring.
 .subckt blk vdda vss a b

@@ -15,7 +15,7 @@ CPU time. That sum was too large in two places.
     benches), the pump deck four times as well.
   - In the pump deck, every DC point costs a dynamic gmin stepping under the kit's compatibility mode
     (ngbehavior=hsa, which signoff sets). That is about 0.35 s a point against about 0.03 s without
-    it, in a 46-point window sweep run both ways by hand; the currents agree to 3e-5. Its 428 DC points
+    it, in a 46-point window sweep, each way run as its own ngspice deck; the currents agree to 3e-5. Its 428 DC points
     took most of its time. More iterations, nodesets on every node, KLU and the gmin options did not
     remove the stepping. A PWL staircase in place of the sweep read 0.03-0.25 % off the DC values and
     was no faster.

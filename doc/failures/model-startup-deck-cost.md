@@ -10,8 +10,8 @@ CI's longest path, and the run was headed past its two hours.
 500 000 steps, and it forced about 40 steps a period on the running ring where the error control
 would take fewer.
 
-**Fix.** The start-up decks' largest step is 100 ps (model/fit.py, START_TMAX). The same decks, run
-by hand from that pre-run's folders with only the step bound changed: the ramp case at tt ran in 486 s
+**Fix.** The start-up decks' largest step is 100 ps (model/fit.py, START_TMAX). The same decks, rerun
+with ngspice in that pre-run's folders with only the step bound changed: the ramp case at tt ran in 486 s
 and settled in 0.30 us (0.25 us at 20 ps), its record ending 0.10 % below the ring deck (+0.02 % at
 20 ps); the step case at ss_hot ran in 241 s (441 s at 20 ps) and settled in 3.35 us (3.30 us), its
 record ending 0.34 % below the ring deck (0.16 % at 20 ps). Both stay far inside the 1 % that the fit
