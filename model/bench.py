@@ -1,9 +1,10 @@
 """The model command bench (benches/pll.py model): fit the sampled model at the signoff run's corner
 from the block decks (model/fit.py), then print, in the rows' units:
 
-  cold_start_us     the longest cold start over N = 16, 20, 24 (BIAS wait, SAR search, PICK and CHECK,
-                    CLOSE, acquisition, two lock windows), with its parts for that ratio and the total
-                    at each ratio
+  cold_start_us     the longest cold start over N = 16, 20, 24, from the CTRL write to the lock pin
+                    (loop.PARTS: the write's synchronisers, BIAS wait, SAR search, PICK and CHECK, CLOSE,
+                    acquisition, the lock windows, lock_req to the pin), with its parts for that ratio
+                    and the total at each ratio
   bw_min_mhz, bw_max_mhz, pm_min_deg
                     unity-gain frequency and phase margin of the sampled open loop at each ratio, at the
                     band that the search picks and at each neighbour whose lock point also lies inside
@@ -112,6 +113,7 @@ def report(params, pkg):
               f" (bias {r['bias_us']:.2f}, search {r['search_us']:.2f}, pick {r['pick_us']:.2f}, acquire "
               f"{r['acquire_us']:.2f}, lock {r['lock_us']:.2f}), searches {r['searches']}; phase error within 1 % of T "
               f"{r.get('phase_settle_us', float('nan')):.2f} us after the divider's restart")
+        print(f"model N = {n}: cold start {loop.breakdown(r)}")
         for b, fc, pm in loop_figures(params, n, r["band"]):
             v, kvco, icp = loop.lock_point(params, n, b)
             print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "
@@ -142,7 +144,7 @@ def report(params, pkg):
     total = float("inf") if w["cal_fail"] else w["total_us"]
     print(f"cold_start_us = {total:.3f}")
     print(f"cold_start_ratio_n = {worst}")
-    for part in ("bias", "search", "pick", "acquire", "lock"):
+    for part in loop.PARTS:
         print(f"cold_start_{part}_us = {w[part + '_us']:.3f}")
     for n in (16, 20, 24):
         print(f"cold_start_n{n}_us = {starts[n]['total_us']:.3f}")

@@ -8,14 +8,16 @@ The analog macro (Plant) advances one reference period T = 20 ns a call:
             detector's measured transfer; when an edge closes a pulse (D back to 0) the measured
             offset of the transfer adds its net on-time, and the reset pulse, in which both are on,
             adds (I_up - I_dn) t_reset.
-  pump      I_up(P, v1), I_dn(P, v1) measured over the window (held beyond it); hold steers all of it
-            away; preset drives v1 towards vdd/2 through its fitted Thevenin resistance.
+  pump      I_up(P, v1), I_dn(P, v1) measured over the window; beyond it the source nearer its rail
+            leaves saturation and its current falls linearly to zero at that rail (a conductance to the
+            rail, so v1 stays within 0 .. vdd); hold steers all of it away; preset drives v1 towards
+            vdd/2 through its fitted Thevenin resistance.
   filter    nodes v1 (C1, pump), v2 (C2 behind R2), v3 (C3 behind R3, the ring's input):
                 C1 v1' = i - (v1 - v2)/R2 - (v1 - v3)/R3 + (vdd/2 - v1)/R_pre [preset]
                 C2 v2' = (v1 - v2)/R2
                 C3 v3' = (v1 - v3)/R3
             advanced by the exact exponential x(t + h) = E(h) x + F(h) u over each piece of the cycle
-            in which the current u is constant (the pulse, the rest of the cycle in 16 pieces).
+            in which the pump's output is constant (the pulse, the rest of the cycle in 16 pieces).
   ring      f = f_band(v3) (the band's measured curve) x (1 + its measured start-up error at this time
             from bias_en); the ring's phase is the integral of f over each piece (trapezoid).
   divider   an edge each N ring cycles from its restart; above its top frequency it miscounts and
@@ -25,6 +27,7 @@ The sampled loop at a lock point (open_loop, loop_gain) is the same equations li
 Icp e_k enters C1 at each reference edge, and e_{k+1} follows by the exact exponential of
 [v1 v2 v3 integral(v3)] over one period.
 """
+import bisect
 import math
 
 import numpy as np
@@ -40,12 +43,13 @@ class ModelError(RuntimeError):
     pass
 
 
-def filter_matrices(params, preset=False):
-    """(A, B) of x' = A x + B u, x = (v1, v2, v3), u the current into v1 (A)."""
+def filter_matrices(params, preset=False, g=0.0):
+    """(A, B) of x' = A x + B u, x = (v1, v2, v3), u the current into v1 (A); g (S) a further
+    conductance from v1 whose source current is part of u (a pump source out of saturation)."""
     g2, g3 = 1 / params.r2, 1 / params.r3
     gp = 1 / params.r_preset if preset else 0.0
     c1, c2, c3 = params.c1, params.c2, params.c3
-    a = np.array([[-(g2 + g3 + gp) / c1, g2 / c1, g3 / c1],
+    a = np.array([[-(g2 + g3 + gp + g) / c1, g2 / c1, g3 / c1],
                   [g2 / c2, -g2 / c2, 0.0],
                   [g3 / c3, 0.0, -g3 / c3]])
     b = np.array([1 / c1, 0.0, 0.0])
@@ -97,7 +101,7 @@ class Plant:
         self.scale = factor * step ** shift
         self.drift = drift_per_cycle
         self.band_step = step
-        self.exp = {preset: Exponential(*filter_matrices(params, preset)) for preset in (False, True)}
+        self.exp = {}
         self.x = np.zeros(3)          # v1, v2, v3
         self.t = 0.0                  # start of the current cycle
         self.t_bias = None            # time at which bias_en rose
@@ -124,11 +128,23 @@ class Plant:
     def counted(self, f):
         return f if f <= self.p.f_div_max_hz else 0.5 * f
 
-    def current(self, ctrl, v1):
+    def source(self, ctrl, v1):
+        """The pump's output as (i0, g), the current into v1 being i0 - g v1: a constant current inside
+        the window, and beyond it, for the source that leaves saturation, a conductance to its rail that
+        carries the window end's current there (Params.icp)."""
         if ctrl["hold"] or not ctrl["bias_en"] or ctrl["pfd_rst"] or self.d == 0:
-            return 0.0
-        up, dn = self.p.icp(UNITS[RATIOS[ctrl["p"]]], v1)
-        return self.p.pfd_gain * (up if self.d > 0 else -dn)
+            return 0.0, 0.0
+        units = UNITS[RATIOS[ctrl["p"]]]
+        low, high = self.p.window()
+        gain = self.p.pfd_gain
+        if self.d > 0:
+            if v1 > high:
+                g = gain * self.p.icp(units, high)[0] / (self.p.vdd - high)
+                return g * self.p.vdd, g
+            return gain * self.p.icp(units, v1)[0], 0.0
+        if v1 < low:
+            return 0.0, gain * self.p.icp(units, low)[1] / low
+        return -gain * self.p.icp(units, v1)[1], 0.0
 
     def impulse(self, ctrl):
         """Charge of a closed pulse pair: the transfer's offset and the reset pulse's mismatch."""
@@ -145,9 +161,13 @@ class Plant:
         if before != 0 and self.d == 0:
             self.impulse(ctrl)
 
-    def advance(self, ctrl, h, u, preset):
-        drive = u + (self.vmid / self.p.r_preset if preset else 0.0)
-        return self.exp[preset].step(self.x, drive, h)
+    def advance(self, ctrl, h, source, preset):
+        i0, g = source
+        key = (preset, g)
+        if key not in self.exp:
+            self.exp[key] = Exponential(*filter_matrices(self.p, preset, g))
+        drive = i0 + (self.vmid / self.p.r_preset if preset else 0.0)
+        return self.exp[key].step(self.x, drive, h)
 
     def cycle(self, ctrl):
         """One reference period. ctrl: bias_en, ring_en, byp, band, p, hold, preset, pfd_rst, div_rstn,
@@ -193,7 +213,7 @@ class Plant:
         f_a = self.ring_f(band, self.x[2], t0) if running else 0.0
         while t < T_REF * (1 - 1e-12):
             h = min(T_REF / PIECES * (math.floor(t / (T_REF / PIECES) + 1e-9) + 1), T_REF) - t
-            u = self.current(ctrl, self.x[0])
+            u = self.source(ctrl, self.x[0])
             x_b = self.advance(ctrl, h, u, preset)
             f_b = self.ring_f(band, x_b[2], t0 + t + h) if running else 0.0
             dphi = 0.5 * (self.counted(f_a) + self.counted(f_b)) * h
@@ -234,7 +254,13 @@ def lock_point(params, n, band):
     if v is None:
         raise ModelError(f"{params.corner}: band {band} does not reach {f / 1e9:.3f} GHz")
     up, dn = params.icp(UNITS[n], v)
-    return v, params.kvco(band, v), 0.5 * (up + dn) * params.pfd_gain
+    kvco, icp = params.kvco(band, v), 0.5 * (up + dn) * params.pfd_gain
+    if not kvco > 0:
+        raise ModelError(f"{params.corner}: Kvco {kvco / 1e6:.1f} MHz/V at the lock point of band {band} "
+                         f"({v:.3f} V): the ring must speed up with vctrl")
+    if not icp > 0:
+        raise ModelError(f"{params.corner}: Icp {icp * 1e6:.2f} uA at the lock point of band {band} ({v:.3f} V)")
+    return v, kvco, icp
 
 
 def loop_gain(params, n, band, f_hz):
@@ -267,6 +293,10 @@ def open_loop(params, n, band):
     lo, hi = f[k[0]], f[k[0] + 1]
     fc = brentq(lambda x: abs(loop_gain(params, n, band, x)[0]) - 1, lo, hi, xtol=1.0)
     pm = 180 + math.degrees(np.angle(loop_gain(params, n, band, fc)[0]))
+    # a margin above 180 deg is a loop gain of the wrong sign (positive feedback), not a good margin
+    if pm > 180:
+        raise ModelError(f"{params.corner}: phase margin {pm:.1f} deg at N = {n}, band {band}: the loop's "
+                         f"gain has the wrong sign")
     return fc, pm
 
 
@@ -306,127 +336,192 @@ def phase_step(params, n, band, vctrl0, err0_s, cycles):
     return np.array(errors[:cycles])
 
 
-def count_window(plant, ctrl, cycles):
-    total = 0
-    last = None
-    for _ in range(cycles):
-        last = plant.cycle(ctrl)
-        total += len(last["div_edges"])
-    return total, last
-
-
 def check_tol(pkg, n):
     """CHECK's tolerance in counts at ratio N, as the controller forms it: CHECK_TOL_COUNTS x 16/N in
     integer arithmetic (CHECK_TOL_COUNTS x 4 // P, P = N/4)."""
     return (pkg["CHECK_TOL_COUNTS"] * 4) // (n // 4)
 
 
+# ---------------------------------------------------------------- the controller's cold start
+# Latencies of the controller's own flops (rtl/), in reference cycles unless named otherwise.
+# CTRL write to BIAS: ref_clk's first sample of the register comes up to a cycle after the write, then
+# the second synchroniser flop and the sequencer's agreement flop; the longest is taken
+ENABLE_CYCLES = 4
+# CLOSE's first step, before the divider is held (jampll_seq: its timer must leave zero first)
+CLOSE_WAIT_CYCLES = 2
+# lockdet's count as the sequencer reads it on a rising edge was taken on ref's falling edge through two
+# flops, so it holds the divider's edges up to 1.5 cycles before
+LOCKDET_LAG_CYCLES = 1.5
+# vlo and vhi reach the sequencer through two flops
+RAIL_SYNC_CYCLES = 2
+# lock_req to the lock pin: two synchroniser flops and the output flop on div's falling edges (jampll_refloss)
+LOCK_OUT_DIV_FALLS = 3
+PARTS = ("enable", "bias", "search", "pick", "close", "acquire", "restart", "lock", "output")
+PART_NAMES = {"enable": "CTRL write to BIAS", "bias": "BIAS", "search": "SEARCH", "pick": "PICK and CHECK",
+              "close": "CLOSE", "acquire": "ACQUIRE before the lock windows", "restart": "STOP and PRESET",
+              "lock": "lock windows", "output": "lock_req to the lock pin"}
+
+
+class Trace:
+    """The plant run cycle by cycle under the controller's levels, with what the controller reads of
+    it: the divider's edges (lockdet) and the window comparators."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.rises = []
+        self.falls = []
+        self.rail = []
+
+    def run(self, ctrl, cycles=1):
+        for _ in range(cycles):
+            t0 = self.plant.t
+            out = self.plant.cycle(ctrl)
+            for edge in out["div_edges"]:
+                self.rises.append(t0 + edge)
+                self.falls.append(t0 + edge + 0.5 * self.plant.n / self.plant.counted(out["f_ring_hz"]))
+            self.rail.append(bool(out["vlo"] or out["vhi"]))
+
+    def count(self):
+        """lockdet's count as the sequencer reads it at the present reference edge."""
+        return bisect.bisect_left(self.rises, self.plant.t - LOCKDET_LAG_CYCLES * T_REF)
+
+    def window(self, ctrl, settle, cycles):
+        """Divider edges counted over `cycles` after `settle` cycles, as the sequencer counts them."""
+        self.run(ctrl, settle)
+        base = self.count()
+        self.run(ctrl, cycles)
+        return self.count() - base
+
+    def rail_now(self):
+        """vlo or vhi as the sequencer reads it at the present edge (the level at the end of the cycle
+        RAIL_SYNC_CYCLES + 1 back)."""
+        k = self.plant.cycles - 1 - RAIL_SYNC_CYCLES
+        return k >= 0 and self.rail[k]
+
+
+def acquire(trace, ctrl, pkg):
+    """ACQUIRE from its first edge: 'locked', 'rail' or 'timeout', and the cycles it took. The window
+    check, the rail count and the time-out share an edge as in jampll_seq: the rail wins over both,
+    and the time-out over a lock in the last window."""
+    width = pkg["LOCK_WINDOW_CYCLES"]
+    base = trace.count()
+    good = rail = 0
+    for cycles in range(1, pkg["ACQUIRE_TIMEOUT_CYCLES"] + 1):
+        trace.run(ctrl)
+        rail_now = trace.rail_now()
+        if rail_now and rail == pkg["RAIL_CYCLES"] - 1:
+            return "rail", cycles
+        rail = min(rail + 1, pkg["RAIL_CYCLES"]) if rail_now else 0
+        if cycles % width == 0:
+            count = trace.count()
+            good = good + 1 if abs(count - base - width) <= pkg["LOCK_TOL_COUNTS"] else 0
+            base = count
+            if good >= pkg["LOCK_WINDOWS"] and cycles < pkg["ACQUIRE_TIMEOUT_CYCLES"]:
+                return "locked", cycles
+    return "timeout", pkg["ACQUIRE_TIMEOUT_CYCLES"]
+
+
 def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_us=60.0):
-    """The controller's cold start (the sequence of the architecture, with the package's constants)
-    on the plant: OFF -> BIAS -> SEARCH -> PICK (with CHECK) -> CLOSE -> ACQUIRE -> LOCKED.
-    Returns total_us and its parts (bias, search, pick, acquire, lock), the band, whether it ended
-    in CAL_FAIL, and the phase error's settling (for information)."""
+    """The controller's cold start on the plant, from the CTRL write that enables it to the lock pin:
+    OFF -> BIAS -> SEARCH -> PICK (with CHECK) -> CLOSE -> ACQUIRE -> LOCKED, with the package's
+    constants and the timing of jampll_seq, jampll_lockdet and jampll_refloss. A failed acquisition
+    goes through STOP and PRESET to a new search. Returns the parts in reference cycles ('cycles',
+    named by PARTS) and in us (part_us), total_us, the band, whether it ended in CAL_FAIL, and the phase
+    error's settling (for information)."""
     p_code = {v: k for k, v in RATIOS.items()}[n]
     plant = Plant(params, n, shift=shift, factor=factor, drift_per_cycle=drift_per_cycle)
-    us = T_REF * 1e6
-    parts = {"bias_us": 0.0, "search_us": 0.0, "pick_us": 0.0, "acquire_us": 0.0, "lock_us": 0.0}
-    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": pkg.get("SAR_FIRST_BAND", 4), "p": p_code, "hold": 1, "preset": 1, "pfd_rst": 1,
-            "div_rstn": 0, "gate_en": 0, "ref_ok": True}
+    trace = Trace(plant)
+    cycles = dict.fromkeys(PARTS, 0)
+    cycles["enable"] = ENABLE_CYCLES
+    first_band = pkg["SAR_FIRST_BAND"]
+
+    # BIAS: pump held and preset, divider held, byp high and then released
+    ctrl = {"bias_en": 1, "ring_en": 1, "byp": 1, "band": first_band, "p": p_code, "hold": 1, "preset": 1,
+            "pfd_rst": 1, "div_rstn": 0, "gate_en": 0, "ref_ok": True}
     for k in range(pkg["BIAS_WAIT_CYCLES"]):
-        ctrl["byp"] = int(k < pkg["BYP_RELEASE_CYCLES"])
-        plant.cycle(ctrl)
-    parts["bias_us"] = pkg["BIAS_WAIT_CYCLES"] * us
-    ctrl["byp"] = 0
-    ctrl["div_rstn"] = 1
-    band = 0
+        trace.run(dict(ctrl, byp=int(k < pkg["BYP_RELEASE_CYCLES"])))
+    cycles["bias"] = pkg["BIAS_WAIT_CYCLES"]
+    ctrl.update(byp=0, div_rstn=1)
     result = {"cal_fail": False, "searches": 0}
-    tries = 0
-    limit = int(max_us / us)
+    limit = int(max_us * 1e-6 / T_REF)
+    band = first_band
     while True:
-        tries += 1
-        result["searches"] = tries
-        # SEARCH: successive approximation over the band bits at vdd/2, higher band if the count is short
+        result["searches"] += 1
+
+        # SEARCH: successive approximation over the band bits at vdd/2, the bit kept if the count is short
         c0 = plant.cycles
         band = 0
         for bit in (2, 1, 0):
             trial = band | (1 << bit)
             ctrl["band"] = trial
-            count_window(plant, ctrl, pkg["SEARCH_SETTLE_CYCLES"])
-            count, _ = count_window(plant, ctrl, pkg["SEARCH_COUNT_CYCLES"])
-            if count < pkg["SEARCH_COUNT_CYCLES"]:
+            if trace.window(ctrl, pkg["SEARCH_SETTLE_CYCLES"], pkg["SEARCH_COUNT_CYCLES"]) < pkg["SEARCH_COUNT_CYCLES"]:
                 band = trial
-        parts["search_us"] += (plant.cycles - c0) * us
-        # PICK: bands c and c+1 over PICK_COUNT_CYCLES each, keep the nearer; CHECK its count
+        cycles["search"] += plant.cycles - c0
+
+        # PICK: bands c and c+1 counted, the nearer kept (c on a tie), then CHECK
         c0 = plant.cycles
         counts = {}
         for b in (band, band + 1):
             if b > 7:
                 continue
             ctrl["band"] = b
-            count_window(plant, ctrl, pkg["SEARCH_SETTLE_CYCLES"])
-            counts[b], _ = count_window(plant, ctrl, pkg["PICK_COUNT_CYCLES"])
+            counts[b] = trace.window(ctrl, pkg["SEARCH_SETTLE_CYCLES"], pkg["PICK_COUNT_CYCLES"])
         target = pkg["PICK_COUNT_CYCLES"]
         band = min(counts, key=lambda b: (abs(counts[b] - target), b))
         ctrl["band"] = band
-        parts["pick_us"] += (plant.cycles - c0) * us
+        cycles["pick"] += plant.cycles - c0
         result["pick_counts"] = counts
         if abs(counts[band] - target) > check_tol(pkg, n):
             result["cal_fail"] = True
             result["fail_reason"] = "check"
             break
-        # CLOSE: release preset; the divider held CLOSE_RESTART_CYCLES and released on a reference edge
-        # together with hold and pfd_rst
-        c0 = plant.cycles
-        for _ in range(pkg.get("CLOSE_RESTART_CYCLES", 1)):
-            plant.cycle(dict(ctrl, preset=0, div_rstn=0))
+
+        # CLOSE: preset released with the pump held, then the divider held, then released on a
+        # reference edge together with hold and pfd_rst
+        trace.run(dict(ctrl, preset=0), CLOSE_WAIT_CYCLES)
+        trace.run(dict(ctrl, preset=0, div_rstn=0), pkg["CLOSE_RESTART_CYCLES"])
+        cycles["close"] += CLOSE_WAIT_CYCLES + pkg["CLOSE_RESTART_CYCLES"]
+
+        # ACQUIRE: LOCK_WINDOWS good windows in a row declare lock
         ctrl.update(preset=0, hold=0, pfd_rst=0, div_rstn=1)
-        # ACQUIRE: windows of LOCK_WINDOW_CYCLES divider edges; LOCK_WINDOWS good ones in a row: LOCKED
-        good = 0
-        rail = 0
-        locked = False
-        acquire_cycles = 0
-        window_start = []
-        while acquire_cycles < pkg["ACQUIRE_TIMEOUT_CYCLES"]:
-            window_start.append(plant.cycles)
-            count = 0
-            for _ in range(pkg["LOCK_WINDOW_CYCLES"]):
-                out = plant.cycle(ctrl)
-                count += len(out["div_edges"])
-                rail = rail + 1 if (out["vlo"] or out["vhi"]) else 0
-                acquire_cycles += 1
-                if rail >= pkg["RAIL_CYCLES"]:
-                    break
-            if rail >= pkg["RAIL_CYCLES"]:
-                break
-            good = good + 1 if abs(count - pkg["LOCK_WINDOW_CYCLES"]) <= pkg["LOCK_TOL_COUNTS"] else 0
-            if good >= pkg["LOCK_WINDOWS"]:
-                locked = True
-                break
-        if locked:
-            first_good = window_start[-pkg["LOCK_WINDOWS"]]
-            parts["acquire_us"] += (first_good - c0) * us
-            parts["lock_us"] += (plant.cycles - first_good) * us
+        outcome, taken = acquire(trace, ctrl, pkg)
+        if outcome == "locked":
+            windows = pkg["LOCK_WINDOWS"] * pkg["LOCK_WINDOW_CYCLES"]
+            cycles["acquire"] += taken - windows
+            cycles["lock"] += windows
+            t_lock_req = plant.t
+            while sum(t > t_lock_req for t in trace.falls) < LOCK_OUT_DIV_FALLS:
+                trace.run(ctrl)
+            t_pin = sorted(t for t in trace.falls if t > t_lock_req)[LOCK_OUT_DIV_FALLS - 1]
+            cycles["output"] = (t_pin - t_lock_req) / T_REF
             break
-        parts["acquire_us"] += (plant.cycles - c0) * us
-        if tries >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
+        cycles["acquire"] += taken
+        if result["searches"] >= pkg["ACQUIRE_TRIES"] or plant.cycles > limit:
             result["cal_fail"] = True
-            result["fail_reason"] = "rail" if rail >= pkg["RAIL_CYCLES"] else "acquire timeout"
+            result["fail_reason"] = outcome
             break
-        # back to SEARCH through STOP and PRESET: hold, preset and pfd_rst, the divider held, for
-        # STOP_WAIT_CYCLES + PRESET_WAIT_CYCLES (counted in the acquisition that failed)
-        ctrl.update(preset=1, hold=1, pfd_rst=1)
-        c0 = plant.cycles
-        for _ in range(pkg.get("STOP_WAIT_CYCLES", 0) + pkg.get("PRESET_WAIT_CYCLES", pkg["BIAS_WAIT_CYCLES"])):
-            plant.cycle(dict(ctrl, div_rstn=0))
-        parts["acquire_us"] += (plant.cycles - c0) * us
-    result.update(parts)
-    result["total_us"] = sum(parts.values())
+
+        # STOP with the loop still closed (the gate never opened, so STOP takes its least wait), then
+        # PRESET: hold, preset and pfd_rst with the divider held, the first SAR band from its third cycle
+        trace.run(ctrl, pkg["STOP_WAIT_CYCLES"])
+        ctrl.update(hold=1, preset=1, pfd_rst=1, div_rstn=0)
+        trace.run(ctrl, 2)
+        trace.run(dict(ctrl, band=first_band), pkg["PRESET_WAIT_CYCLES"] - 2)
+        ctrl.update(band=first_band, div_rstn=1)
+        cycles["restart"] += pkg["STOP_WAIT_CYCLES"] + pkg["PRESET_WAIT_CYCLES"]
+
+    result["cycles"] = cycles
+    for part in PARTS:
+        result[f"{part}_us"] = cycles[part] * T_REF * 1e6
+    result["total_cycles"] = sum(cycles.values())
+    result["total_us"] = result["total_cycles"] * T_REF * 1e6
     result["band"] = band
-    # for information: the first cycle after which |phase error| stays below 1 % of T
+
+    # for information: the phase error's last value, and from the last divider restart the time after
+    # which it stays within 1 % of T
     errors = np.array([plant.div_times[k] - plant.ref_edges[k]
                        for k in range(min(len(plant.ref_edges), len(plant.div_times)))])
     result["final_err_ns"] = float(errors[-1] * 1e9) if errors.size else float("nan")
-    # for information: from the last CLOSE, the time after which the phase error stays within 1 % of T
     if errors.size:
         bad = np.nonzero(np.abs(errors) > 0.01 * T_REF)[0]
         last = plant.ref_edges[bad[-1] + 1] if bad.size and bad[-1] + 1 < len(plant.ref_edges) else None
@@ -434,3 +529,12 @@ def cold_start(params, pkg, n, shift=0.0, factor=1.0, drift_per_cycle=0.0, max_u
         result["phase_settle_us"] = ((last - first) * 1e6 if bad.size and last is not None
                                      else (0.0 if not bad.size else float("nan")))
     return result
+
+
+def breakdown(result):
+    """The cold start's parts in reference cycles, as one line."""
+    def cycles(x):
+        return f"{x:.0f}" if abs(x - round(x)) < 1e-6 else f"{x:.2f}"
+    parts = " + ".join(f"{cycles(result['cycles'][part])} {PART_NAMES[part]}" for part in PARTS
+                       if result["cycles"][part])
+    return f"{cycles(result['total_cycles'])} reference cycles ({result['total_us']:.2f} us) = {parts}"

@@ -72,6 +72,15 @@ class Params:
                 raise ParamsError(f"{self.corner}: ring band {band}: bad curve {v} {f}")
             if np.any(np.asarray(f) <= 0):
                 raise ParamsError(f"{self.corner}: ring band {band}: a frequency <= 0")
+            # a falling curve gives a negative Kvco, and the loop's feedback changes sign
+            falls = np.nonzero(np.diff(f) < 0)[0]
+            if falls.size:
+                k = int(falls[0])
+                raise ParamsError(f"{self.corner}: ring band {band} falls from {f[k] / 1e9:.4f} GHz at {v[k]:.3f} V "
+                                  f"to {f[k + 1] / 1e9:.4f} GHz at {v[k + 1]:.3f} V: Kvco must be positive")
+        grid = np.asarray(self.icp_vctrl_v, float)
+        if grid.size < 2 or np.any(np.diff(grid) <= 0) or not 0 < grid[0] < grid[-1] < self.vdd:
+            raise ParamsError(f"{self.corner}: the pump's window {self.icp_vctrl_v} is not a rising grid inside 0 .. vdd")
         for p in (4, 5, 6):
             for name, table in (("up", self.icp_up_a), ("dn", self.icp_dn_a)):
                 if p not in table or len(table[p]) != len(self.icp_vctrl_v):
@@ -113,11 +122,23 @@ class Params:
             return float(grid[0])
         return float(grid[k - 1] + (f_hz - f[k - 1]) * (grid[k] - grid[k - 1]) / (f[k] - f[k - 1]))
 
+    def window(self):
+        """The pump's compliance window (V): the ends of the grid its currents were measured on."""
+        return self.icp_vctrl_v[0], self.icp_vctrl_v[-1]
+
     def icp(self, p_units, vctrl):
-        """(up, down) pump currents (A) of P units at the pump's node voltage, held outside the window."""
-        v = np.asarray(self.icp_vctrl_v)
-        x = min(max(vctrl, v[0]), v[-1])
-        return float(np.interp(x, v, self.icp_up_a[p_units])), float(np.interp(x, v, self.icp_dn_a[p_units]))
+        """(up, down) pump currents (A) of P units at the pump's node voltage. Beyond the window the
+        source nearer its rail leaves saturation: its current falls linearly to zero at that rail (up
+        at vdd, down at 0 V) while the other keeps its value at the window's end."""
+        low, high = self.window()
+        x = min(max(vctrl, low), high)
+        up = float(np.interp(x, self.icp_vctrl_v, self.icp_up_a[p_units]))
+        dn = float(np.interp(x, self.icp_vctrl_v, self.icp_dn_a[p_units]))
+        if vctrl > high:
+            up *= max(self.vdd - vctrl, 0.0) / (self.vdd - high)
+        if vctrl < low:
+            dn *= max(vctrl, 0.0) / low
+        return up, dn
 
     def startup_rel_at(self, t_from_bias):
         """Relative frequency error of the ring at this time from bias_en (0 after the record ends)."""

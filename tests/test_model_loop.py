@@ -161,13 +161,63 @@ def test_cold_start_parts_and_pick():
         # the pick is the band whose count at vdd/2 is nearest the target
         counts = {b: 64 * mc.F0 * mc.STEP ** b / (n * 50e6) for b in range(8)}
         assert r["band"] == min(counts, key=lambda b: abs(counts[b] - 64))
+        c = r["cycles"]
+        assert c["enable"] == loop.ENABLE_CYCLES
+        assert c["bias"] == PKG["BIAS_WAIT_CYCLES"]
+        assert c["search"] == 3 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["SEARCH_COUNT_CYCLES"])
+        assert c["pick"] == 2 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["PICK_COUNT_CYCLES"])
+        assert c["close"] == loop.CLOSE_WAIT_CYCLES + PKG["CLOSE_RESTART_CYCLES"]
+        assert c["lock"] == PKG["LOCK_WINDOWS"] * PKG["LOCK_WINDOW_CYCLES"]
+        assert c["acquire"] % PKG["LOCK_WINDOW_CYCLES"] == 0 and c["restart"] == 0
+        assert c["output"] == pytest.approx(2.5, abs=0.05)
+        assert r["total_cycles"] == pytest.approx(sum(c.values()))
+        assert r["total_us"] == pytest.approx(sum(r[f"{k}_us"] for k in loop.PARTS))
         assert r["bias_us"] == pytest.approx(PKG["BIAS_WAIT_CYCLES"] * 0.02)
-        assert r["search_us"] == pytest.approx(3 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["SEARCH_COUNT_CYCLES"]) * 0.02)
-        assert r["pick_us"] == pytest.approx(2 * (PKG["SEARCH_SETTLE_CYCLES"] + PKG["PICK_COUNT_CYCLES"]) * 0.02)
-        assert r["lock_us"] == pytest.approx(PKG["LOCK_WINDOWS"] * PKG["LOCK_WINDOW_CYCLES"] * 0.02)
-        assert r["total_us"] == pytest.approx(sum(r[k] for k in ("bias_us", "search_us", "pick_us", "acquire_us",
-                                                                   "lock_us")))
         assert abs(r["final_err_ns"]) < 0.2
+        line = loop.breakdown(r)
+        assert line.startswith(f"{r['total_cycles']:.2f} reference cycles") and "250 BIAS" in line
+
+
+def on_frequency(n, band):
+    """The synthetic ring moved so that the band gives exactly N x 50 MHz at vdd/2."""
+    f0 = n * 50e6 / mc.STEP ** band
+    ring = {b: (v, [f * f0 / mc.F0 for f in f]) for b, (v, f) in ((b, mc.band_curve(b)) for b in range(8))}
+    return mc.params(ring=ring)
+
+
+def test_cold_start_windows_as_the_controller_counts_them():
+    # Band 3 exactly on 1.2 GHz at vdd/2, bands 1.12 apart, edges counted as lockdet gives them to the
+    # sequencer (the count it reads at a rising edge holds the divider's edges up to 1.5 cycles before).
+    #   CTRL write to BIAS  4 (first sample up to a cycle after the write, then two flops)
+    #   BIAS                BIAS_WAIT_CYCLES = 250
+    #   SEARCH              3 x (SEARCH_SETTLE_CYCLES 5 + SEARCH_COUNT_CYCLES 32) = 111: band 4 counts
+    #                       35.8 (bit cleared), band 2 28.6 (kept), band 3 exactly 32 (cleared): band 2
+    #   PICK                2 x (5 + PICK_COUNT_CYCLES 64) = 138: band 2 counts 57, band 3 64: band 3
+    #   CLOSE               2 (the timer leaves zero) + CLOSE_RESTART_CYCLES 2 = 4
+    #   ACQUIRE             the divider restarts on the entry edge E and gives its edges at E+1, E+2, ...
+    #                       window 1 reads from E - 1.5 to E + 30.5: 30 edges, off by 2 > LOCK_TOL_COUNTS 1
+    #                       windows 2 and 3 read 32 each: LOCK_WINDOWS = 2 good in a row at E + 96
+    #   lock pin            lock_req at E + 96, then the third falling div edge: E + 98.5
+    # total 4 + 250 + 111 + 138 + 4 + 32 + 64 + 2.5 = 605.5 cycles, 12.11 us
+    assert (PKG["BIAS_WAIT_CYCLES"], PKG["SEARCH_SETTLE_CYCLES"], PKG["SEARCH_COUNT_CYCLES"], PKG["PICK_COUNT_CYCLES"],
+            PKG["CLOSE_RESTART_CYCLES"], PKG["LOCK_WINDOW_CYCLES"], PKG["LOCK_WINDOWS"], PKG["LOCK_TOL_COUNTS"],
+            PKG["SAR_FIRST_BAND"]) == (250, 5, 32, 64, 2, 32, 2, 1, 4), "the package moved: redo the sums above"
+    r = loop.cold_start(on_frequency(24, 3), PKG, 24)
+    assert not r["cal_fail"] and r["band"] == 3
+    assert r["pick_counts"] == {2: 57, 3: 64}
+    assert {k: v for k, v in r["cycles"].items() if k != "output"} == {
+        "enable": 4, "bias": 250, "search": 111, "pick": 138, "close": 4, "acquire": 32, "restart": 0, "lock": 64}
+    assert r["cycles"]["output"] == pytest.approx(2.5, abs=1e-6)
+    assert r["total_cycles"] == pytest.approx(605.5, abs=1e-6)
+    assert r["total_us"] == pytest.approx(12.11, abs=1e-6)
+    # the lag matters: counted without it, window 1 would read 31 and lock would come a window earlier
+    lagless = loop.LOCKDET_LAG_CYCLES
+    try:
+        loop.LOCKDET_LAG_CYCLES = 0.0
+        r0 = loop.cold_start(on_frequency(24, 3), PKG, 24)
+    finally:
+        loop.LOCKDET_LAG_CYCLES = lagless
+    assert r0["cycles"]["acquire"] == 0
 
 
 def test_cold_start_that_cannot_succeed_fails():
@@ -210,3 +260,92 @@ def test_check_tolerance_scales_with_the_ratio_as_the_controller_forms_it():
     pkg = {"CHECK_TOL_COUNTS": 21}
     assert [loop.check_tol(pkg, n) for n in (16, 20, 24)] == [21, 16, 14]
     assert loop.check_tol({"CHECK_TOL_COUNTS": 12}, 24) == 8
+
+
+# ---- the pump beyond its window
+def test_pump_current_tapers_to_zero_at_the_rails():
+    p = mc.params()
+    low, high = p.window()
+    assert (low, high) == pytest.approx((0.45, 1.35))
+    full = 6 * mc.ICP_UNIT
+    # inside the window, and each source beyond the window end away from its rail: the measured current
+    for v in (0.1, low, 0.9, high):
+        assert p.icp(6, v)[0] == pytest.approx(full)
+    for v in (low, 0.9, high, 1.7):
+        assert p.icp(6, v)[1] == pytest.approx(full)
+    # up falls linearly to zero at vdd, down to zero at 0 V, and neither changes sign beyond the rail
+    assert p.icp(6, (high + 1.8) / 2)[0] == pytest.approx(full / 2)
+    assert p.icp(6, 1.8)[0] == 0.0 and p.icp(6, 2.5)[0] == 0.0
+    assert p.icp(6, low / 4)[1] == pytest.approx(full / 4)
+    assert p.icp(6, 0.0)[1] == 0.0 and p.icp(6, -0.3)[1] == 0.0
+
+
+def test_vctrl_stays_within_the_rails():
+    # a ring far too slow holds UP on, one far too fast holds DN on: vctrl runs to a rail and stops there
+    for factor, rail in ((0.3, 1.8), (3.0, 0.0)):
+        plant = loop.Plant(mc.params(), n=24, factor=factor)
+        plant.t_bias = -1.0
+        plant.set_state(0.9)
+        ctrl = loop.idle(2, 3)
+        v = np.array([plant.cycle(ctrl)["vctrl"] for _ in range(400)])
+        assert np.all(v >= 0.0) and np.all(v <= 1.8)
+        assert abs(v[-1] - rail) < 0.02
+        # the current that is left at the end: under 5 % of the window's
+        up, dn = plant.p.icp(6, v[-1])
+        assert (up if rail else dn) < 0.05 * 6 * mc.ICP_UNIT
+
+
+def test_bad_pump_window_is_refused():
+    with pytest.raises(ParamsError):
+        mc.params(icp_vctrl_v=[0.0] + [0.45 + 0.05 * k for k in range(18)])
+    grid = [0.45 + 0.05 * k for k in range(19)]
+    grid[3] = grid[2]
+    with pytest.raises(ParamsError):
+        mc.params(icp_vctrl_v=grid)
+
+
+# ---- the loop's sign
+def test_falling_curve_is_refused():
+    ring = {b: mc.band_curve(b) for b in range(8)}
+    v, f = ring[6]
+    ring[6] = (v, list(reversed(f)))               # Kvco -400 MHz/V
+    with pytest.raises(ParamsError, match="falls"):
+        mc.params(ring=ring)
+    # one falling step is enough
+    v, f = mc.band_curve(6)
+    f = list(f)
+    f[5] = f[4] - 1e6
+    ring[6] = (v, f)
+    with pytest.raises(ParamsError, match="falls"):
+        mc.params(ring=ring)
+
+
+def test_kvco_not_positive_at_the_lock_point_is_refused():
+    # band 6 flat at 1.2 GHz from 0 V to the window: Kvco 0 where it reaches the target
+    ring = {b: mc.band_curve(b) for b in range(8)}
+    v = ring[6][0]
+    ring[6] = (v, [1.2e9, 1.2e9, 1.2e9, 1.25e9, 1.3e9, 1.35e9, 1.4e9, 1.45e9, 1.5e9])
+    p = mc.params(ring=ring)
+    assert p.vctrl_for(6, 1.2e9) == 0.0 and p.kvco(6, 0.0) == 0.0
+    with pytest.raises(loop.ModelError, match="Kvco"):
+        loop.lock_point(p, 24, 6)
+    with pytest.raises(loop.ModelError, match="Kvco"):
+        loop.open_loop(p, 24, 6)
+
+
+def test_margin_above_180_deg_is_refused(monkeypatch):
+    # the loop gain's sign flipped (a Kvco of -333 MHz/V slipped past the lock point's check): the
+    # crossing keeps its frequency, and its phase reads about 235 deg, which must not pass as a margin
+    p = mc.params()
+    fc, pm = loop.open_loop(p, 24, 3)
+    assert 0 < pm < 90
+    real = loop.lock_point
+
+    def flipped(params, n, band):
+        v, kvco, icp = real(params, n, band)
+        return v, -kvco, icp
+    monkeypatch.setattr(loop, "lock_point", flipped)
+    flipped_pm = 180 + math.degrees(np.angle(loop.loop_gain(p, 24, 3, fc)[0]))
+    assert flipped_pm == pytest.approx(pm + 180, abs=1e-6)
+    with pytest.raises(loop.ModelError, match="wrong sign"):
+        loop.open_loop(p, 24, 3)
