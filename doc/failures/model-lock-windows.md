@@ -46,3 +46,10 @@ one cycle after the controller sets it, so its divider restarts a cycle later th
 follows the silicon. From the CTRL register's update to the lock pin the RTL took 604.55 cycles at
 N = 16, and the model gives 605.5. The logic bench's own figure also counts the APB transfer (three pclk
 edges, 1.95 cycles) and its 20 ns polling of the pin, so it reads 12.139 or 12.159 µs.
+
+On the fitted model at tt (`signoff sim signoff/jampll.toml model --corner tt`, 2026-12-22) the cold
+start is 12.11 µs at N = 16, 20 and 24 (605.5 cycles, the parts of the table, the first window short at
+every ratio). Bandwidth and margin are unchanged, 1.646 to 2.039 MHz and 54.40°. The same record gives
+11.30 µs with the model before this change. The controller's cold starts around that record (the scratch
+case above, Icarus, 2026-12-22) reached LOCKED 599 cycles after BIAS at every ratio, with the same bands,
+and the logic bench's figure read 12.139 µs.

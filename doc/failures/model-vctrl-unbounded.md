@@ -14,3 +14,8 @@ window-end value (`Params.icp`). In the plant that taper is a conductance to the
 same exact exponential as the filter, so vctrl approaches the rail and never crosses it. The tests drive
 the model to both rails with the detector held fully on (ring at 0.3 and 3 times its target). vctrl stays
 within 0 … vdd and ends within 20 mV of the rail, where the current left is under 5 % of the window's.
+
+The case's steps were rerun on the model fitted at tt (`signoff sim signoff/jampll.toml model --corner tt`,
+2026-12-22, its params.json) in a scratch case that records vctrl (Icarus, 2026-12-22). Over the 45 µs
+vctrl stays between 0 and 1.62 V. The case still does not reach CAL_FAIL there, because refloss reads
+the running reference as lost (the controller's part of the same note).
