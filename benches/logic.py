@@ -1,21 +1,8 @@
 #!/usr/bin/env python3
-"""logic bench: the controller (rtl/, jampll_ctrl) in Icarus, closed by cocotb around the sampled
-model of the macro (model.loop.Plant), fitted here at the signoff run's corner (tt: the bench has
-no_corners, and the model's parameters come from the block decks at that corner).
-
-Steps, all in $SIGNOFF_DIR (nothing shared, nothing cached):
-  1. model.fit.fit_corner: the ring, pump, detector, filter (from $SIGNOFF_NETLIST) and ring
-     start-up decks at the corner -> params.json;
-  2. cocotb on Icarus (-g2012): the cases of tb/logic_cases.py -> results.xml, results.jsonl;
-  3. figures: failures (cases failed), cases (cases run), ref_loss_cycles (the worst of the
-     reference-stop cases: divided-clock cycles from the last reference edge to ref_lost),
-     unknown_outputs (output bits X or Z after reset in the reset case).
-A crash, a missing results file or a case without its record fails the bench (exit 1).
-
-    .venv/bin/python benches/logic.py            # inside signoff (signoff sim signoff/jampll.toml logic)
-"""
+"""logic bench: the controller in Icarus, closed by cocotb around the model fitted at the corner"""
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -26,8 +13,8 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from logic_measure import MeasureError, junit_counts  # noqa: E402  (tb/logic_measure.py)
 
-RTL = ["jampll_pkg.sv", "jampll_sync.sv", "jampll_rstsync.sv", "jampll_regs.sv", "jampll_lockdet.sv",
-       "jampll_refloss.sv", "jampll_seq.sv", "jampll_ctrl.sv"]
+RTL = ["jampll_pkg.sv", "jampll_sync.sv", "jampll_rstsync.sv", "jampll_handshake.sv", "jampll_regs.sv",
+       "jampll_lockdet.sv", "jampll_refloss.sv", "jampll_seq.sv", "jampll_ctrl.sv"]
 TOP = "jampll_ctrl"
 CASES_MODULE = __import__("os").environ.get("JAMPLL_CASES", "logic_cases")
 
@@ -99,9 +86,20 @@ def main():
     for r in records:
         extra = ", ".join(f"{k}={v}" for k, v in r.items() if k not in ("case", "ok"))
         print(f"case {r['case']}: {'pass' if r['ok'] else 'FAIL'}{': ' + extra if extra else ''}")
+    for r in records:
+        if "cold_start_rtl_us" in r:
+            print(f"cold start, {r['case']}: RTL {r['cold_start_rtl_us']:.3f} us (bias_en to lock declared), "
+                  f"model {r['cold_start_model_us']:.3f} us, {r['cold_start_diff_cycles']:+.1f} reference cycles")
     print(f"logic: simulation {time.time() - t_sim:.0f} s, whole bench {time.time() - start:.0f} s wall time")
     for name, value in values.items():
         print(f"{name} = {value}")
+
+
+def cpu_seconds():
+    """User and system CPU of this process and its children (ngspice, Icarus)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
@@ -109,4 +107,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, MeasureError) as err:
         print(f"logic bench: {err}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.0f}")

@@ -1,8 +1,4 @@
-// jampll_lockdet: each clock counts its own edges (design review R2). A Gray counter clocked by div
-// counts divider periods; the reference domain reads it on ref's falling edge through two flops, so
-// that in lock, where ref and div rise together, it is sampled half a period away from its change,
-// and at any other time a sample is off by at most one count. The sequencer takes differences of
-// cnt over whole numbers of reference cycles (SAR and PICK counts, lock windows).
+// jampll_lockdet: divider-period counter read in the reference domain
 `timescale 1ns / 1ps
 module jampll_lockdet
   import jampll_pkg::*;
@@ -16,7 +12,7 @@ module jampll_lockdet
   localparam int W = LOCKDET_COUNT_BITS;
 
   logic [W-1:0] bin_q, gray_q;   // div domain: binary count and its Gray code, both flops
-  logic [W-1:0] s1, s2;          // reference domain, ref's falling edge
+  logic [W-1:0] s1, s2;          // reference domain, on ref's falling edge: in lock, half a period from a change
 
   function automatic logic [W-1:0] to_gray(input logic [W-1:0] b);
     return b ^ (b >> 1);
@@ -42,7 +38,7 @@ module jampll_lockdet
     end
   end
 
-  // Gray to binary, in the reference domain (s2 is stable from ref's falling edge to the next one)
+  // Gray to binary (s2 holds from one falling edge of ref to the next)
   function automatic logic [W-1:0] to_bin(input logic [W-1:0] g);
     logic [W-1:0] b;
     b[W-1] = g[W-1];

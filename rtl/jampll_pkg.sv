@@ -1,7 +1,5 @@
-// jampll_pkg: the controller's constants, written once. The RTL (jampll_ctrl) imports this package,
-// and the sampled model (model/) reads the same lines, so that the search and waits it simulates are
-// the controller's own. One constant a line: "localparam int NAME = VALUE;", counts in cycles of the
-// named clock. Where a value comes from a measurement, the comment names the bench that made it.
+// jampll_pkg: controller constants
+// One "localparam int NAME = VALUE;" a line, counts in cycles of the named clock: model/pkg.py reads them.
 `timescale 1ns / 1ps
 package jampll_pkg;
   // ---- reference domain (ref_clk, 50 MHz, 20 ns a cycle)
@@ -30,15 +28,9 @@ package jampll_pkg;
   localparam int SAR_FIRST_BAND       = 4;    // the SAR's first trial band (MSB set), also the band held through BIAS
   localparam int LOCKDET_COUNT_BITS   = 10;   // width of the div-clocked Gray counter (wraps far above 64 ref cycles of the fastest div)
   // ---- divided-clock domain (div)
-  // refloss samples the reference's toggle on div's falling edge through two flops and compares two
-  // samples: the first missing toggle can be counted REFLOSS_SYNC_LAG_DIV div cycles after the last
-  // reference edge.
-  localparam int REFLOSS_HOLD_DIV     = 2;    // div falling edges in a row with no reference toggle before hold, gate and lock are overridden
-  localparam int REFLOSS_FLAG_DIV     = 6;    // ref_lost within this many div cycles of the last reference edge (loop closed)
-  localparam int REFLOSS_SYNC_LAG_DIV = 3;    // div cycles from the last reference edge to the first countable miss
-  localparam int REFLOSS_ARM_CYCLES   = 4;    // ref cycles after a divider restart before refloss is armed (its samples from before the hold are stale)
-  localparam int SHUTDOWN_GATE_DIV    = 4;    // div cycles between gate_en low and hold in shut-down
-  localparam int REFLOSS_COUNT_BITS   = 4;    // refloss's saturating miss counter; with the loop open ref_lost waits for it to saturate (15 misses)
+  localparam int REFLOSS_MISSES        = 8;   // equal half-cycle samples of the reference's Gray count in a row: hold and ref_lost
+  localparam int REFLOSS_LOCKED_MISSES = 4;   // the same for hold while lock is requested (div within 1.5x ref)
+  localparam int SHUTDOWN_GATE_DIV     = 4;   // div cycles between gate_en low and hold in shut-down
   // ---- register block (pclk domain, APB3, 8-bit registers at byte addresses)
   localparam int ADDR_CTRL            = 0;    // CTRL: bit 0 enable, 1 power-down, 2 band override, 3 relock (write 1; reads 0)
   localparam int ADDR_RATIO           = 1;    // RATIO: bits 1:0 p1p0 (00, 01, 10 = N 16, 20, 24; 11 refused with pslverr)

@@ -1,47 +1,30 @@
-// jampll_refloss: the divided-clock domain (div's falling edge). Reference loss is handled here,
-// where a clock still runs when the reference stops (design review R2):
-//   - ref_tgl, a flop that ref toggles, is sampled on div's falling edge through two flops (in lock
-//     ref and div rise together, so it is sampled half a period from its change); a change is a
-//     reference edge seen, and each falling edge of div without one is a miss;
-//   - after REFLOSS_HOLD_DIV misses, while the sequencer has the loop closed (armed), the override
-//     is set: it drives hold and clears gate_en and lock itself, OR-ed with the sequencer's own;
-//   - ref_lost is raised REFLOSS_FLAG_DIV div cycles after the last reference edge while armed (the
-//     synchroniser's lag, REFLOSS_SYNC_LAG_DIV, included), or when the miss count saturates while not
-//     armed (in the search the divider may run over three times faster than ref, and a few misses
-//     in a row are normal there);
-//   - both stay latched (second review, S2) until the reference toggles again AND the sequencer, in
-//     CLOSE, acknowledges with its own gate request already low; the output therefore stays closed
-//     from the loss to the relock.
-// gate_en and lock are flops of this domain: the sequencer's requests, synchronised here, gated by
-// the override. The shut-down count (gate_en low for SHUTDOWN_GATE_DIV div cycles) goes back to the
-// sequencer, which only then holds the pump and stops the ring (R5).
+// jampll_refloss: reference-loss detector, divided-clock domain
 `timescale 1ns / 1ps
 module jampll_refloss
   import jampll_pkg::*;
 (
-  input  logic div,
-  input  logic presetn,
-  input  logic ref_tgl,     // reference domain: toggles on every ref rising edge
-  input  logic armed,       // reference domain: the sequencer has the loop closed (CLOSE, ACQUIRE, LOCKED)
-  input  logic ack,         // reference domain: the sequencer acknowledges a loss (in CLOSE or a held state)
-  input  logic gate_req,    // reference domain: the sequencer asks for the output (LOCKED)
-  input  logic lock_req,    // reference domain: the sequencer declares lock
-  output logic rst_div_n,   // this domain's reset, for the lock detector's counter
-  output logic ovr,         // the latched override: hold
-  output logic ref_lost,    // the latched loss-of-reference flag
-  output logic gate_en,
-  output logic lock,
-  output logic gate_shut    // gate_en has been low for SHUTDOWN_GATE_DIV div cycles
+  input  logic       div,
+  input  logic       presetn,
+  input  logic       div_rstn,   // sequencer: low while the divider is held (div stopped)
+  input  logic [2:0] ref_gray,   // reference domain: Gray count of ref cycles
+  input  logic       ack,        // reference domain: the sequencer acknowledges a loss
+  input  logic       gate_req,   // reference domain
+  input  logic       lock_req,   // reference domain
+  output logic       rst_div_n,  // this domain's reset, for lockdet
+  output logic       ovr,        // latched override: hold on, gate_en and lock off
+  output logic       ref_lost,   // latched flag
+  output logic       gate_en,
+  output logic       lock,
+  output logic       gate_shut   // gate_en low for SHUTDOWN_GATE_DIV div cycles
 );
-  localparam int CW = REFLOSS_COUNT_BITS;
-  localparam logic [CW-1:0] MISS_MAX  = '1;
-  localparam logic [CW-1:0] HOLD_N    = CW'(REFLOSS_HOLD_DIV);
-  localparam logic [CW-1:0] HOLD_M1   = CW'(REFLOSS_HOLD_DIV - 1);
-  localparam logic [CW-1:0] FLAG_M1   = CW'(REFLOSS_FLAG_DIV - REFLOSS_SYNC_LAG_DIV - 1);
+  localparam int RW = $clog2(REFLOSS_MISSES + 2);
+  localparam logic [RW-1:0] RUN_MAX  = RW'(REFLOSS_MISSES + 1);
+  localparam logic [RW-1:0] LOST_N   = RW'(REFLOSS_MISSES);
+  localparam logic [RW-1:0] LOCKED_N = RW'(REFLOSS_LOCKED_MISSES);
   localparam int SW = $clog2(SHUTDOWN_GATE_DIV + 1);
-  localparam logic [SW-1:0] SHUT_N    = SW'(SHUTDOWN_GATE_DIV);
+  localparam logic [SW-1:0] SHUT_N   = SW'(SHUTDOWN_GATE_DIV);
 
-  // reset of this domain: asserted with presetn, released on div's falling edges
+  // domain reset, released on div's falling edges
   logic rs1;
   always_ff @(negedge div or negedge presetn) begin
     if (!presetn) begin
@@ -53,52 +36,85 @@ module jampll_refloss
     end
   end
 
-  logic t1, t2, t3;                     // ref_tgl through two flops, and the previous sample
-  logic a1, a2, k1, k2, g1, g2, l1, l2; // armed, ack, gate_req, lock_req through two flops each
-  logic [CW-1:0] miss;
+  // Gray count sampled on both edges, two flops each. The first flops are the only ones that see
+  // ref_gray change; see doc/flow-constraints.md for the delay they need.
+  logic [2:0] rise_s1, rise_s2, fall_s1, fall_s2, rise_last;
+  always_ff @(posedge div or negedge rst_div_n) begin
+    if (!rst_div_n) {rise_s1, rise_s2} <= '0;
+    else            {rise_s1, rise_s2} <= {ref_gray, rise_s1};
+  end
+
+  // Misses are counted on falling edges, two samples at a time: rise_last, fall_s2, rise_s2 are
+  // three consecutive half-cycle samples. A running reference leaves at most 2 f_div / f_ref equal
+  // samples in a row (7 at 156 MHz, a late capture included), so REFLOSS_MISSES cannot be reached
+  // below 175 MHz.
+  logic [1:0]    fresh;      // falling edges since the divider started; samples are stale before 2
+  logic [RW-1:0] run, run_n;
+  logic          l1, l2;     // lock_req, synchronised
+  logic          same_old, same_new, counting, changed, lost_now, hold_now;
+
+  assign counting = (fresh == 2'd2);
+  assign same_old = (fall_s2 == rise_last);
+  assign same_new = (rise_s2 == fall_s2);
+  assign changed  = counting && !(same_old && same_new);
+
+  always_comb begin
+    if (!counting || !same_new) run_n = '0;
+    else if (!same_old)         run_n = RW'(1);
+    else if (run >= RUN_MAX - 1) run_n = RUN_MAX;
+    else                        run_n = run + RW'(2);
+  end
+
+  // In LOCKED the divider is within a few per cent of ref, so fewer misses suffice for hold
+  assign lost_now = (run_n >= LOST_N);
+  assign hold_now = lost_now || (l2 && (run_n >= LOCKED_N));
+
+  // Cleared while the divider is held: div does not run then, and its first edge comes N ring
+  // cycles after div_rstn rises.
+  always_ff @(negedge div or negedge div_rstn) begin
+    if (!div_rstn) begin
+      fresh <= 2'd0;
+      run   <= '0;
+      l1    <= 1'b0;
+      l2    <= 1'b0;
+    end else begin
+      if (!counting) fresh <= fresh + 2'd1;
+      run <= run_n;
+      l1  <= lock_req;
+      l2  <= l1;
+    end
+  end
+
+  logic k1, k2, g1, g2;
   logic [SW-1:0] shut_cnt;
-  logic seen, hold_miss, flag_miss, ovr_set, back;
-
-  assign seen      = t2 ^ t3;
-  // this falling edge is at least the HOLD-th (FLAG-th) one in a row without a reference toggle
-  assign hold_miss = !seen && (miss >= HOLD_M1);
-  assign flag_miss = !seen && (a2 ? (miss >= FLAG_M1) : (miss == MISS_MAX));
-  assign ovr_set   = a2 && hold_miss;
-  // the reference is back: toggles again, with fewer misses than the hold count since the last one
-  assign back           = seen || (miss < HOLD_N);
-
   always_ff @(negedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
-      {t1, t2, t3} <= 3'b000;
-      {a1, a2, k1, k2, g1, g2, l1, l2} <= 8'h00;
-      miss     <= '0;
+      {fall_s1, fall_s2, rise_last} <= '0;
+      {k1, k2, g1, g2} <= 4'h0;
       ovr      <= 1'b0;
       ref_lost <= 1'b0;
       gate_en  <= 1'b0;
       lock     <= 1'b0;
       shut_cnt <= SHUT_N;
     end else begin
-      t1 <= ref_tgl;  t2 <= t1;  t3 <= t2;
-      a1 <= armed;    a2 <= a1;
-      k1 <= ack;      k2 <= k1;
-      g1 <= gate_req; g2 <= g1;
-      l1 <= lock_req; l2 <= l1;
+      fall_s1   <= ref_gray;
+      fall_s2   <= fall_s1;
+      rise_last <= rise_s2;
+      k1 <= ack;       k2 <= k1;
+      g1 <= gate_req;  g2 <= g1;
 
-      if (seen)                miss <= '0;
-      else if (miss != MISS_MAX) miss <= miss + 1'b1;
+      // latched until the reference runs again and the sequencer acknowledges with its gate request low
+      if (hold_now)                          ovr <= 1'b1;
+      else if (ovr && k2 && !g2 && changed)  ovr <= 1'b0;
 
-      // S2: latched until the reference is back and the sequencer acknowledges with its gate request low
-      if (ovr_set)                         ovr <= 1'b1;
-      else if (ovr && k2 && !g2 && back)   ovr <= 1'b0;
+      if (lost_now)                          ref_lost <= 1'b1;
+      else if (ref_lost && k2 && changed)    ref_lost <= 1'b0;
 
-      if (flag_miss)                       ref_lost <= 1'b1;
-      else if (ref_lost && k2 && back)     ref_lost <= 1'b0;
+      gate_en <= g2 && !ovr && !hold_now;
+      lock    <= l2 && !ovr && !hold_now;
 
-      gate_en <= g2 && !ovr && !ovr_set;
-      lock    <= l2 && !ovr && !ovr_set;
-
-      if (gate_en)              shut_cnt <= '0;
-      else if (shut_cnt != SHUT_N) shut_cnt <= shut_cnt + 1'b1;
+      if (gate_en)                  shut_cnt <= '0;
+      else if (shut_cnt != SHUT_N)  shut_cnt <= shut_cnt + 1'b1;
     end
   end
 

@@ -1,11 +1,9 @@
-// jampll_rstsync: the reset of one clock domain. presetn asserts it at once (asynchronously); it is
-// released two rising edges of clk after presetn rises, so that no flop of the domain leaves reset
-// near its clock edge. While clk does not run, the domain stays in reset.
+// jampll_rstsync: reset synchroniser
 `timescale 1ns / 1ps
 module jampll_rstsync (
   input  logic clk,
   input  logic presetn,
-  output logic rst_n
+  output logic rst_n      // asserted with presetn, released on the second rising edge of clk after it
 );
   logic s1;
   always_ff @(posedge clk or negedge presetn) begin

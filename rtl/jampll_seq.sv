@@ -1,35 +1,17 @@
-// jampll_seq: the start-up and relock sequencer (reference domain, ref_clk's rising edge).
-//   OFF -> BIAS (bias and ring on; hold, preset and pfd_rst asserted, divider held; byp high for
-//   BYP_RELEASE_CYCLES, then released; BIAS_WAIT_CYCLES in all) -> SEARCH (SAR over the band bits at
-//   vmid: a trial band whose count over SEARCH_COUNT_CYCLES is short keeps its bit) -> PICK (bands c
-//   and c+1 counted over PICK_COUNT_CYCLES each, the nearer kept; CHECK: within check_tol (CHECK_TOL_COUNTS x 16/N) of
-//   the target, else CAL_FAIL) -> CLOSE (preset released; the divider held CLOSE_RESTART_CYCLES and
-//   released on a reference edge together with hold and pfd_rst) -> ACQUIRE -> LOCKED (gate and lock).
-//   Loss of lock in LOCKED (a window off by more than LOCK_TOL_COUNTS) closes the gate and returns to
-//   ACQUIRE; ACQUIRE gives up after ACQUIRE_TIMEOUT_CYCLES, and vlo or vhi for RAIL_CYCLES in ACQUIRE
-//   or LOCKED asks for a new search (design review R4): STOP (gate closed) -> PRESET (hold, preset,
-//   divider held and the ratio applied) -> SEARCH; the ACQUIRE_TRIES-th failure ends in CAL_FAIL.
-//   A relock request (CTRL relock, a new ratio, a change of the band override) while running goes the
-//   same way (STOP -> PRESET -> SEARCH, or straight to CLOSE with the override band). The ratio (p) is
-//   only changed while the divider is held. CAL_FAIL keeps the output closed until a register write.
-//   Disable or power-down: STOP (gate_en low, SHUTDOWN_GATE_DIV div cycles counted in the div domain)
-//   -> SHUT (hold, then ring_en low, then bias_en low) -> OFF (design review R5).
-//   Reference loss: the div-domain refloss overrides hold, gate_en and lock and latches them; when
-//   the reference returns the sequencer sees the latch, goes to CLOSE with band and vctrl kept,
-//   acknowledges, and closes the loop again (R2, second review S2).
+// jampll_seq: start-up and relock sequencer (reference domain)
 `timescale 1ns / 1ps
 module jampll_seq
   import jampll_pkg::*;
 (
   input  logic                          clk,        // ref_clk
   input  logic                          rst_n,      // reference-domain reset
-  // configuration from the register block, through two-flop synchronisers
+  // configuration, handed over from pclk: valid with cfg_new
+  input  logic                          cfg_new,
   input  logic                          cfg_run,    // enable and not power-down
   input  logic                          cfg_ovr,
   input  logic [2:0]                    cfg_band,
   input  logic [1:0]                    cfg_ratio,
-  input  logic                          cfg_wr_tgl,
-  input  logic                          cfg_relock_tgl,
+  input  logic                          cfg_relock,
   // from the macro and the other domains, synchronised
   input  logic                          vlo_s,
   input  logic                          vhi_s,
@@ -49,7 +31,6 @@ module jampll_seq
   // to the div domain
   output logic                          gate_req,
   output logic                          lock_req,
-  output logic                          armed,
   output logic                          ack,
   // to the register block
   output logic                          cal_fail,
@@ -77,10 +58,11 @@ module jampll_seq
   localparam logic [2:0] BAND_FIRST = 3'(SAR_FIRST_BAND);
   localparam logic [2:0] BAND_TOP   = 3'b111;
 
-  // configuration bus: run, ovr, band, ratio, wr_tgl, relock_tgl
-  localparam int FW = 9;
-  logic [FW-1:0] cfg_in, cfg_d, cfg_cur, cfg_cur_n;
-  assign cfg_in = {cfg_run, cfg_ovr, cfg_band, cfg_ratio, cfg_wr_tgl, cfg_relock_tgl};
+  // configuration in use: run, ovr, band, ratio
+  localparam int FW = 7;
+  localparam logic [FW-1:0] CFG_INIT = {1'b0, 1'b0, 3'd0, 2'(RATIO_RESET)};
+  logic [FW-1:0] cfg_in, cfg_cur, cfg_cur_n;
+  assign cfg_in = {cfg_run, cfg_ovr, cfg_band, cfg_ratio};
 
   // state
   logic [3:0]    st, st_n;
@@ -95,23 +77,22 @@ module jampll_seq
   logic          stop_off, stop_off_n;
   // registered outputs
   logic bias_en_n, ring_en_n, byp_n, hold_n, preset_n, pfd_rst_n, div_rstn_n;
-  logic gate_n, lock_n, armed_n, cal_fail_n, lol_tgl_n;
+  logic gate_n, lock_n, cal_fail_n, lol_tgl_n;
 
-  // configuration events: the bus is taken only when two samples in a row agree
-  logic cfg_new, run_now, ovr_now, wr_evt, relock_evt;
+  // configuration events: every hand-over is a register write
+  logic run_now, ovr_now, wr_evt, relock_evt;
   logic [2:0] band_now;
   logic [1:0] ratio_now;
-  assign cfg_new   = (cfg_in == cfg_d) && (cfg_d != cfg_cur);
-  assign cfg_cur_n = cfg_new ? cfg_d : cfg_cur;
-  assign run_now   = cfg_cur_n[8];
-  assign ovr_now   = cfg_cur_n[7];
-  assign band_now  = cfg_cur_n[6:4];
-  assign ratio_now = cfg_cur_n[3:2];
-  assign wr_evt    = cfg_new && (cfg_d[1] != cfg_cur[1]);
-  assign relock_evt = cfg_new && ((cfg_d[0] != cfg_cur[0]) ||              // CTRL relock
-                                  (cfg_d[3:2] != cfg_cur[3:2]) ||          // new ratio
-                                  (cfg_d[7] != cfg_cur[7]) ||              // override on or off
-                                  (cfg_d[7] && (cfg_d[6:4] != cfg_cur[6:4])));  // new override band
+  assign cfg_cur_n = cfg_new ? cfg_in : cfg_cur;
+  assign run_now   = cfg_cur_n[6];
+  assign ovr_now   = cfg_cur_n[5];
+  assign band_now  = cfg_cur_n[4:2];
+  assign ratio_now = cfg_cur_n[1:0];
+  assign wr_evt    = cfg_new;
+  assign relock_evt = cfg_new && (cfg_relock ||                               // CTRL relock
+                                  (cfg_in[1:0] != cfg_cur[1:0]) ||          // new ratio
+                                  (cfg_in[5] != cfg_cur[5]) ||              // override on or off
+                                  (cfg_in[5] && (cfg_in[4:2] != cfg_cur[4:2])));  // new override band
 
   // counts over whole reference cycles
   logic [CW-1:0] delta;
@@ -145,7 +126,7 @@ module jampll_seq
     good_n = good;  tries_n = tries;  rail_n = rail;  p_r_n = p_r;  stop_off_n = stop_off;
     bias_en_n = bias_en;  ring_en_n = ring_en;  byp_n = byp;  hold_n = hold;  preset_n = preset;
     pfd_rst_n = pfd_rst;  div_rstn_n = div_rstn;  gate_n = gate_req;  lock_n = lock_req;
-    armed_n = armed;  cal_fail_n = cal_fail;  lol_tgl_n = lol_tgl;
+    cal_fail_n = cal_fail;  lol_tgl_n = lol_tgl;
 
     if (!run_now && (st != S_OFF) && (st != S_SHUT) && !((st == S_STOP) && stop_off)) begin
       // disable or power-down: close the output first
@@ -159,14 +140,18 @@ module jampll_seq
       // the reference came back after a loss that refloss latched: CLOSE with band and vctrl kept
       st_n = S_CLOSE;  step_n = 2'd0;  tmr_n = '0;
       gate_n = 1'b0;  lock_n = 1'b0;  hold_n = 1'b1;  pfd_rst_n = 1'b1;  preset_n = 1'b0;
-      div_rstn_n = 1'b1;  armed_n = 1'b1;
+      div_rstn_n = 1'b1;
+    end else if (lost_s && (((st == S_SEARCH) && (step != 2'd2)) || (st == S_PICK))) begin
+      // a loss during a count: the count spans the stop, so the search starts again
+      st_n = S_PRESET;  tmr_n = '0;
+      hold_n = 1'b1;  preset_n = 1'b1;  pfd_rst_n = 1'b1;  div_rstn_n = 1'b0;
     end else if ((relock_evt || (wr_evt && (st == S_CALFAIL))) &&
                  (st != S_OFF) && (st != S_SHUT) && (st != S_BIAS) && (st != S_STOP)) begin
       tries_n = '0;  cal_fail_n = 1'b0;  gate_n = 1'b0;  lock_n = 1'b0;
       if ((st == S_ACQUIRE) || (st == S_LOCKED) || (st == S_CLOSE)) begin
         st_n = S_STOP;  tmr_n = '0;  stop_off_n = 1'b0;
       end else begin
-        st_n = S_PRESET;  tmr_n = '0;  armed_n = 1'b0;
+        st_n = S_PRESET;  tmr_n = '0;
         hold_n = 1'b1;  preset_n = 1'b1;  pfd_rst_n = 1'b1;  div_rstn_n = 1'b0;
       end
     end else begin
@@ -174,15 +159,18 @@ module jampll_seq
         S_OFF: ;
 
         S_BIAS: begin
-          tmr_n = tmr + 1'b1;
-          if (tmr < TW'(BIAS_WAIT_CYCLES - 2)) p_r_n = ratio_now;   // the divider is held throughout BIAS
+          // the divider is held throughout, so the ratio follows RATIO; BIAS ends only once p has
+          // stood one cycle at the ratio in use
+          tmr_n = (tmr == TW'(BIAS_WAIT_CYCLES - 1)) ? tmr : tmr + 1'b1;
+          p_r_n = ratio_now;
           if (tmr == TW'(BYP_RELEASE_CYCLES - 1)) byp_n = 1'b0;
-          if (tmr == TW'(BIAS_WAIT_CYCLES - 1)) begin
+          if ((tmr == TW'(BIAS_WAIT_CYCLES - 1)) && (p_r == ratio_now)) begin
             byp_n = 1'b0;  tmr_n = '0;  step_n = 2'd0;
             if (ovr_now) begin
               st_n = S_CLOSE;  step_n = 2'd1;  band_r_n = band_now;  preset_n = 1'b0;
             end else begin
-              st_n = S_SEARCH;  sar_bit_n = 2'd2;  band_r_n = BAND_FIRST;  div_rstn_n = 1'b1;
+              st_n = S_SEARCH;  step_n = lost_s ? 2'd2 : 2'd0;  sar_bit_n = 2'd2;  band_r_n = BAND_FIRST;
+              div_rstn_n = 1'b1;
             end
           end
         end
@@ -198,14 +186,19 @@ module jampll_seq
             if (ovr_now) begin
               st_n = S_CLOSE;  step_n = 2'd1;  band_r_n = band_now;  preset_n = 1'b0;
             end else begin
-              st_n = S_SEARCH;  sar_bit_n = 2'd2;  band_r_n = BAND_FIRST;  div_rstn_n = 1'b1;
+              st_n = S_SEARCH;  step_n = lost_s ? 2'd2 : 2'd0;  sar_bit_n = 2'd2;  band_r_n = BAND_FIRST;
+              div_rstn_n = 1'b1;
             end
           end
         end
 
         S_SEARCH: begin
           tmr_n = tmr + 1'b1;
-          if ((step == 2'd0) && (tmr == TW'(SEARCH_SETTLE_CYCLES - 1))) begin
+          if (step == 2'd2) begin
+            // a loss latched before the divider was held: cleared first, with the divider running
+            tmr_n = '0;
+            if (!lost_s && !ack) step_n = 2'd0;
+          end else if ((step == 2'd0) && (tmr == TW'(SEARCH_SETTLE_CYCLES - 1))) begin
             base_n = cnt;  tmr_n = '0;  step_n = 2'd1;
           end else if ((step == 2'd1) && (tmr == TW'(SEARCH_COUNT_CYCLES - 1))) begin
             tmr_n = '0;  step_n = 2'd0;
@@ -264,9 +257,8 @@ module jampll_seq
               step_n = 2'd1;  tmr_n = '0;  div_rstn_n = 1'b0;
             end
           end else begin
-            // divider held: the ratio may change; then one release on this reference edge. refloss is
-            // disarmed until the divider has run REFLOSS_ARM_CYCLES (its samples are stale after a hold)
-            div_rstn_n = 1'b0;  armed_n = 1'b0;
+            // divider held: the ratio may change; then one release on this reference edge
+            div_rstn_n = 1'b0;
             if (tmr == TW'(0)) p_r_n = ratio_now;
             if (tmr == TW'(CLOSE_RESTART_CYCLES - 1)) begin
               st_n = S_ACQUIRE;  tmr_n = '0;  acq_n = '0;  good_n = '0;  rail_n = '0;  base_n = cnt;
@@ -278,7 +270,6 @@ module jampll_seq
         S_ACQUIRE, S_LOCKED: begin
           tmr_n = tmr + 1'b1;
           acq_n = acq + 1'b1;
-          if ((st == S_ACQUIRE) && (acq == TW'(REFLOSS_ARM_CYCLES - 1))) armed_n = 1'b1;
           rail_n = rail_now ? ((rail == RW'(RAIL_CYCLES)) ? rail : rail + 1'b1) : '0;
           if (tmr == TW'(LOCK_WINDOW_CYCLES - 1)) begin
             tmr_n = '0;  base_n = cnt;
@@ -304,7 +295,6 @@ module jampll_seq
             if (st == S_LOCKED) lol_tgl_n = ~lol_tgl;
             if ((st == S_ACQUIRE) && (tries == NW'(ACQUIRE_TRIES - 1))) begin
               st_n = S_CALFAIL;  cal_fail_n = 1'b1;  hold_n = 1'b1;  preset_n = 1'b1;  pfd_rst_n = 1'b1;
-              armed_n = 1'b0;
             end else begin
               st_n = S_STOP;  tmr_n = '0;  stop_off_n = 1'b0;
               tries_n = (st == S_ACQUIRE) ? tries + 1'b1 : '0;
@@ -313,7 +303,6 @@ module jampll_seq
             gate_n = 1'b0;  lock_n = 1'b0;
             if (tries == NW'(ACQUIRE_TRIES - 1)) begin
               st_n = S_CALFAIL;  cal_fail_n = 1'b1;  hold_n = 1'b1;  preset_n = 1'b1;  pfd_rst_n = 1'b1;
-              armed_n = 1'b0;
             end else begin
               st_n = S_STOP;  tmr_n = '0;  stop_off_n = 1'b0;  tries_n = tries + 1'b1;
             end
@@ -321,17 +310,16 @@ module jampll_seq
         end
 
         S_CALFAIL: begin
-          // output closed, pump held at vmid; the divider is held once the gate has been closed a while
+          // output closed, pump held at vmid; the divider is held once the gate has been closed a
+          // while and no loss is latched (refloss clears its latch only while div runs)
           tmr_n = (tmr == TW'(STOP_TIMEOUT_CYCLES)) ? tmr : tmr + 1'b1;
-          if (tmr == TW'(STOP_TIMEOUT_CYCLES - 1)) begin
-            div_rstn_n = 1'b0;  armed_n = 1'b0;
-          end
+          if ((tmr >= TW'(STOP_TIMEOUT_CYCLES - 1)) && !lost_s && !ack) div_rstn_n = 1'b0;
         end
 
         S_STOP: begin
           tmr_n = tmr + 1'b1;
           if ((tmr >= TW'(STOP_WAIT_CYCLES - 1)) && (gate_shut_s || (tmr >= TW'(STOP_TIMEOUT_CYCLES - 1)))) begin
-            tmr_n = '0;  step_n = 2'd0;  hold_n = 1'b1;  armed_n = 1'b0;
+            tmr_n = '0;  step_n = 2'd0;  hold_n = 1'b1;
             if (stop_off) begin
               st_n = S_SHUT;
             end else begin
@@ -359,8 +347,7 @@ module jampll_seq
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cfg_d    <= {1'b0, 1'b0, 3'd0, 2'(RATIO_RESET), 1'b0, 1'b0};
-      cfg_cur  <= {1'b0, 1'b0, 3'd0, 2'(RATIO_RESET), 1'b0, 1'b0};
+      cfg_cur  <= CFG_INIT;
       st       <= S_OFF;
       step     <= 2'd0;
       tmr      <= '0;
@@ -384,12 +371,10 @@ module jampll_seq
       div_rstn <= 1'b0;
       gate_req <= 1'b0;
       lock_req <= 1'b0;
-      armed    <= 1'b0;
       ack      <= 1'b0;
       cal_fail <= 1'b0;
       lol_tgl  <= 1'b0;
     end else begin
-      cfg_d    <= cfg_in;
       cfg_cur  <= cfg_cur_n;
       st       <= st_n;
       step     <= step_n;
@@ -414,7 +399,6 @@ module jampll_seq
       div_rstn <= div_rstn_n;
       gate_req <= gate_n;
       lock_req <= lock_n;
-      armed    <= armed_n;
       // acknowledge a latched loss in any state but those that first go to CLOSE
       ack      <= lost_s && (st_n != S_ACQUIRE) && (st_n != S_LOCKED);
       cal_fail <= cal_fail_n;

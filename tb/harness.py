@@ -1,19 +1,9 @@
-"""cocotb harness of the logic bench: jampll_ctrl (Icarus) closed around the sampled model of the
-analog macro (model.loop.Plant), an APB3 master, and recorders of the controller's outputs.
-
-Timing. Reference edge k is at T_k = T0 + k * 20 ns of simulation time. One nanosecond before it the
-harness reads the controller's outputs (the macro's controls) and advances the plant over the cycle
-[T_k, T_k+1) with them; the plant returns the divider's rising edges in that cycle, which are driven
-onto `div` (each falling edge half a divider period later), shifted by `skew_ps` (design review R2:
-ref and div edges coincident within +-300 ps). The macro therefore sees a control one reference
-cycle after the controller changes it (the controller's outputs are flops of the reference domain,
-or of the divider's, and every sequencer step lasts cycles). vlo and vhi follow the plant's pump node
-each cycle. `ref_on = False` stops the reference (no edges, and the plant's ref_ok is False).
-"""
+"""cocotb harness of the logic bench"""
 import heapq
 import json
 import math
 import os
+import random
 
 import cocotb
 from cocotb.clock import Clock
@@ -24,13 +14,14 @@ from model.loop import Plant
 from model.params import RATIOS, Params
 
 T_REF_PS = 20000
-SAMPLE_BEFORE_PS = 1000
-PCLK_NS = 13              # the bus clock: asynchronous to the reference (76.9 MHz)
+SAMPLE_BEFORE_PS = 1000   # the macro's controls are read this long before each reference edge
+PCLK_NS = 13              # asynchronous to the reference (76.9 MHz)
 RELOCK_LIMIT_PS = 15e6    # each (re)lock within 15 us of model time
 
 OUTPUTS = ("bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "preset", "pfd_rst", "div_rstn",
            "gate_en", "lock", "ref_lost", "prdata", "pready", "pslverr")
 WATCHED = ("lock", "gate_en", "ref_lost", "hold", "ring_en", "bias_en", "div_rstn", "p0", "p1")
+INTERNAL = {"ovr": ("u_refloss", "ovr")}
 
 
 class CaseFailure(AssertionError):
@@ -62,50 +53,90 @@ def now_ps():
     return get_sim_time("ps")
 
 
+def gray_to_bin(g):
+    b = 0
+    while g:
+        b ^= g
+        g >>= 1
+    return b
+
+
 class Harness:
-    def __init__(self, dut, params, shift=0.0, factor=1.0, skew_ps=0.0):
+    """jampll_ctrl closed around the sampled model of the macro.
+
+    Reference edge k is at T_k = T0 + k * 20 ns. One nanosecond before it the controller's outputs are
+    read and the plant advanced over [T_k, T_k+1); the divider edges it returns are driven onto div,
+    shifted by skew_ps, so the macro sees a control one reference cycle after it changes. With
+    div_hz set, div is instead a clock of that frequency with +-jitter_ps on every edge, running while
+    div_rstn is high, and the plant is not run."""
+
+    def __init__(self, dut, params, shift=0.0, factor=1.0, skew_ps=0.0, div_hz=None, jitter_ps=20.0, seed=1):
         self.dut = dut
         self.params = params
         self.plant = Plant(params, n=24, shift=shift, factor=factor)
         self.base_scale = self.plant.scale
         self.skew_ps = skew_ps
+        self.div_hz = div_hz
+        self.jitter_ps = jitter_ps
+        self.rng = random.Random(seed)
+        self.div_next = None      # next rising edge of the synthetic divider (ps)
+        self.late = None          # late-capture rule: gray code -> bool
+        self.late_count = 0
         self.ref_on = True
-        self.k_ref_off = -10**9    # the last cycle without a reference edge
-        self.k_step = -10**9       # the last cycle of a sudden step of the ring's speed
+        self.k_ref_off = -10**9   # the last cycle without a reference edge
+        self.k_step = -10**9      # the last cycle of a sudden step of the ring's speed
         self.k = 0
         self.t_next = None
         self.heap = []
         self.seq = 0
-        self.ref_edges = []       # rising edges of ref_clk (ps)
-        self.div_edges = []       # rising edges of div (ps)
-        self.changes = {name: [] for name in WATCHED}
-        self.cycles = []          # per cycle: (T_k, state, ctrl, plant output)
+        self.ref_edges = []
+        self.div_edges = []
+        self.changes = {name: [] for name in WATCHED + tuple(INTERNAL)}
+        self.cycles = []          # (T_k, state, ctrl, plant output)
         self.hooks = []
+        self.tasks = []
         self.apb_lock = Lock()
         self.running = False
         self.div_level = 0
 
-    # ---------------------------------------------------------------- start and reset
+    def signal(self, name):
+        if name in INTERNAL:
+            handle = self.dut
+            for part in INTERNAL[name]:
+                handle = getattr(handle, part)
+            return handle
+        return getattr(self.dut, name)
+
+    # start and stop
     async def start(self, reset_cycles=5):
         dut = self.dut
         for name, value in (("presetn", 0), ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0),
                             ("pwdata", 0), ("vlo", 0), ("vhi", 0), ("div", 0), ("ref_clk", 0)):
             getattr(dut, name).value = value
-        cocotb.start_soon(Clock(dut.pclk, PCLK_NS, unit="ns").start())
-        for name in WATCHED:
-            cocotb.start_soon(self._watch(name))
+        self.tasks.append(cocotb.start_soon(Clock(dut.pclk, PCLK_NS, unit="ns").start()))
+        for name in self.changes:
+            self.tasks.append(cocotb.start_soon(self._watch(name)))
+        self.tasks.append(cocotb.start_soon(self._late_capture("rise_s1")))
+        self.tasks.append(cocotb.start_soon(self._late_capture("fall_s1")))
         await Timer(1, unit="ns")
         t = now_ps()
         self.t_next = (math.floor(t / T_REF_PS) + 1) * T_REF_PS + T_REF_PS
         self.running = True
-        cocotb.start_soon(self._loop())
+        self.tasks.append(cocotb.start_soon(self._loop()))
         await self.cycles_wait(reset_cycles)
         await RisingEdge(dut.pclk)
         dut.presetn.value = 1
         await self.cycles_wait(3)
 
+    def stop(self):
+        """End this harness's tasks (another may start on the same design)."""
+        self.running = False
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
+
     async def _watch(self, name):
-        sig = getattr(self.dut, name)
+        sig = self.signal(name)
         last = None
         while True:
             value = sig.value
@@ -115,7 +146,32 @@ class Harness:
                 last = v
             await sig.value_change
 
-    # ---------------------------------------------------------------- the reference and divider
+    # late capture of the reference's Gray count
+    async def _late_capture(self, name):
+        """With a rule set (self.late), the first flop that takes a new Gray code for which the rule
+        holds is put back to the sample before it, as a flop that resolved late would be: the change
+        reaches refloss one half-cycle sample later. The sample after a late one is never late."""
+        sig = getattr(self.dut.u_refloss, name)
+        state = self.__dict__.setdefault("_late_state", {"shown": None, "held": None})
+        while True:
+            await sig.value_change
+            value = sig.value
+            if not value.is_resolvable:
+                continue
+            code = int(value)
+            if code == state["shown"]:
+                continue
+            if state["held"] is not None or self.late is None or state["shown"] is None:
+                state["shown"], state["held"] = code, None
+                continue
+            if self.late(code):
+                state["held"] = code
+                sig.value = state["shown"]
+                self.late_count += 1
+            else:
+                state["shown"] = code
+
+    # the reference and the divider
     def _push(self, t, name, value):
         self.seq += 1
         heapq.heappush(self.heap, (t, self.seq, name, value))
@@ -158,6 +214,25 @@ class Harness:
     def state(self):
         return int(self.dut.u_seq.st.value)
 
+    def timer(self):
+        return int(self.dut.u_seq.tmr.value)
+
+    def _synthetic(self, t_k, ctrl):
+        """Edges of the synthetic divider in [T_k, T_k+1)."""
+        if not ctrl["div_rstn"]:
+            self.div_next = None
+            return
+        period = 1e12 / self.div_hz
+        if self.div_next is None:
+            self.div_next = t_k + period          # released on this reference edge
+        while self.div_next < t_k + T_REF_PS:
+            jitter = self.rng.uniform(-self.jitter_ps, self.jitter_ps)
+            self._push(round(self.div_next + jitter), "div", 1)
+            jitter = self.rng.uniform(-self.jitter_ps, self.jitter_ps)
+            self._push(round(self.div_next + period / 2 + jitter), "div", 0)
+            self.div_next += 1e12 / self.div_hz
+            period = 1e12 / self.div_hz
+
     async def _loop(self):
         dut = self.dut
         while self.running:
@@ -166,13 +241,19 @@ class Harness:
             ctrl = self.sample()
             if not ctrl["ref_ok"]:
                 self.k_ref_off = self.k
-            out = self.plant.cycle(ctrl)
+            if self.div_hz is None:
+                out = self.plant.cycle(ctrl)
+            else:
+                out = {"div_edges": [], "vlo": False, "vhi": False, "vctrl": self.params.vdd / 2, "vco": 0.0,
+                       "f_ring_hz": 0.0, "phase_err_s": float("nan")}
             dut.vlo.value = int(out["vlo"])
             dut.vhi.value = int(out["vhi"])
             if ctrl["ref_ok"]:
                 self._push(t_k, "ref", 1)
                 self._push(t_k + T_REF_PS // 2, "ref", 0)
-            if out["div_edges"] and out["f_ring_hz"] > 0:
+            if self.div_hz is not None:
+                self._synthetic(t_k, ctrl)
+            elif out["div_edges"] and out["f_ring_hz"] > 0:
                 half = 0.5 * self.plant.n / out["f_ring_hz"] * 1e12
                 for te in out["div_edges"]:
                     tr = t_k + round(te * 1e12 + self.skew_ps)
@@ -197,15 +278,15 @@ class Harness:
             await Timer(T_REF_PS, unit="ps")
         return now_ps() - t0
 
-    # ---------------------------------------------------------------- ring drift (R4)
+    # ring drift (R4)
     def set_scale(self, rel, step=False):
-        """The ring's curves scaled by (1 + rel) from now on (a drift of the ring's speed); step marks
-        a sudden change (a disturbance that the lock detector needs a window to see)."""
+        """The ring's curves scaled by (1 + rel) from now on; step marks a sudden change (one the lock
+        detector needs a window to see)."""
         self.plant.scale = self.base_scale * (1 + rel)
         if step:
             self.k_step = self.k
 
-    # ---------------------------------------------------------------- APB3 master
+    # APB3 master
     async def apb(self, addr, data=None):
         """One APB3 transfer: a write when data is given, else a read. Returns (prdata, pslverr)."""
         dut = self.dut
@@ -237,15 +318,15 @@ class Harness:
         check(err == 0, f"read of {addr}: pslverr")
         return rdata
 
-    # ---------------------------------------------------------------- helpers for the cases
+    # traces
     def last_change(self, name):
         return self.changes[name][-1] if self.changes[name] else (None, None)
 
     def value(self, name):
-        return int(getattr(self.dut, name).value)
+        return int(self.signal(name).value)
 
     def rises_after(self, name, t0):
-        """Times (ps) after t0 at which the output went from 0 to 1 (its first recorded value is no edge)."""
+        """Times (ps) after t0 at which the signal went from 0 to 1 (its first recorded value is no edge)."""
         ch = self.changes[name]
         return [t for (_, a), (t, b) in zip(ch, ch[1:]) if t > t0 and a == 0 and b == 1]
 

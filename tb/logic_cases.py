@@ -1,15 +1,14 @@
-"""The logic bench's cases: jampll_ctrl in Icarus, closed around the sampled model (tb/harness.py).
-Each case records its figures and its verdict (results.jsonl); any failed check fails the case.
+"""Cases of the logic bench"""
+import math
 
-Every case also runs two checks on every reference cycle: the output is never open (gate_en high)
-while the ring is off its target N x 50 MHz by more than GATE_F_TOL (while the reference runs: in the
-few cycles from a reference loss to refloss's override the ring is pulled before the gate closes), and the controller never sends an
-unknown level or a refused ratio to the macro (the model refuses a ratio change while the divider runs).
-"""
 import cocotb
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
-from harness import RELOCK_LIMIT_PS, Harness, check, load_params, now_ps, record_result
-from logic_measure import high_between, ref_loss_cycles, unknown_bits
+from harness import (OUTPUTS, RELOCK_LIMIT_PS, T_REF_PS, Harness, check, gray_to_bin, load_params, now_ps,
+                     record_result)
+from logic_measure import (cold_start_cycles, high_between, high_throughout, ref_loss_cycles, unknown_outputs,
+                           vctrl_step_mv)
+from model.loop import cold_start as model_cold_start
 from model.params import RATIOS
 from model.pkg import read_pkg
 
@@ -20,11 +19,13 @@ ST = {k[3:]: v for k, v in PKG.items() if k.startswith("ST_")}
 EN, PD, OVR, RELOCK = 1, 2, 4, 8
 N_CODE = {16: 0, 20: 1, 24: 2}
 GATE_F_TOL = 0.02          # the output may be open only within 2 % of N x 50 MHz
+FLAG_LIMIT = 8             # ref_lost within this many div cycles of the last reference edge
+MODEL_TOL_CYCLES = 2       # the RTL's cold start against the model's
 PARAMS = load_params()
 
 
 def vmid_band(n):
-    """The band whose curve reaches N x 50 MHz nearest vdd/2 (for the override case)."""
+    """The band whose curve reaches N x 50 MHz nearest vdd/2."""
     best = None
     for band in range(8):
         v = PARAMS.vctrl_for(band, n * 50e6)
@@ -43,9 +44,8 @@ def unreachable_band(n):
 
 
 def gate_check(h, ctrl, out):
-    # while the reference runs: from a loss until refloss's override acts (REFLOSS_HOLD_DIV misses
-    # and the synchroniser's lag, about 4.5 cycles) the detector pulls the ring with no reference
-    # and outside a lock window after a sudden step of the ring's speed (the lock detector's window)
+    # Not checked from a reference stop until 8 cycles after its return (the detector pulls the ring
+    # until refloss's override), nor within a lock window or two of a sudden step of the ring's speed.
     quiet = h.k - h.k_ref_off > 8 and h.k - h.k_step > PKG["LOCK_WINDOW_CYCLES"] * 2 + 8
     if ctrl["gate_en"] and out["f_ring_hz"] > 0 and quiet:
         err = abs(out["f_ring_hz"] / (RATIOS[ctrl["p"]] * 50e6) - 1)
@@ -55,7 +55,7 @@ def gate_check(h, ctrl, out):
 
 
 def logic_case(fn):
-    """Run one case: a fresh harness, the per-cycle checks, a record of its figures and verdict."""
+    """Run one case and record its figures and verdict."""
     async def wrapper(dut):
         figures = {}
         try:
@@ -83,14 +83,14 @@ def finish(h, figures):
 
 
 async def cold_start(h, n, ctrl=EN, band=None):
-    """Ratio (and band) written, then CTRL: time to lock (ps), checked against 15 us."""
+    """Ratio (and band) written, then CTRL: time (ps) from the CTRL write to the lock pin, within 15 us."""
     await h.write(A_RATIO, N_CODE[n])
     if band is not None:
         await h.write(A_BAND, band)
     t0 = now_ps()
     await h.write(A_CTRL, ctrl)
-    t = await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"lock at N = {n}")
-    return now_ps() - t0 if t is not None else None
+    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"lock at N = {n}")
+    return now_ps() - t0
 
 
 async def check_locked(h, n, settle_cycles=64):
@@ -98,35 +98,77 @@ async def check_locked(h, n, settle_cycles=64):
     check(h.state() == ST["LOCKED"], f"state {h.state()} is not LOCKED")
     check(h.value("lock") == 1 and h.value("gate_en") == 1, "lock or gate_en low in LOCKED")
     check(abs(h.f_error()) < 0.005, f"ring {100 * h.f_error():.3f} % off N = {n} in lock")
-    status = await h.read(A_STATUS)
-    check(status & 1, f"STATUS {status:#x} does not read lock")
+    status = await read_status(h, lambda s: s & 1, "lock")
     check(await h.read(A_STATE) == ST["LOCKED"], "STATE does not read LOCKED")
     return status
+
+
+async def read_status(h, predicate, what, limit_ps=1e6):
+    """STATUS once it satisfies predicate (it follows the sequencer through a hand-over)."""
+    t0 = now_ps()
+    while True:
+        status = await h.read(A_STATUS)
+        if predicate(status):
+            return status
+        check(now_ps() - t0 <= limit_ps, f"STATUS {status:#x} does not read {what}")
+        await h.cycles_wait(1)
+
+
+def seq(h, name):
+    return int(getattr(h.dut.u_seq, name).value)
+
+
+def in_state(h, state, **fields):
+    return h.state() == ST[state] and all(seq(h, k) == v for k, v in fields.items())
+
+
+def quiet_loss(h):
+    return h.value("ref_lost") == 0 and h.value("ovr") == 0
 
 
 # ------------------------------------------------------------------------------------------ reset
 @cocotb.test()
 @logic_case
 async def reset_unknowns(dut, figures):
-    """presetn low with no clock running, then released with ref and pclk running (div stopped):
-    every output bit must be 0 or 1, and the outputs and registers at their reset values."""
-    from cocotb.triggers import Timer
+    """presetn low with no clock, then with ref and pclk running, then released (div stopped): every
+    output is read at every nanosecond without a clock, then at every edge of ref and pclk through reset
+    and the 100 reference cycles after it. No bit may be unknown; the outputs and registers then read
+    their reset values."""
     for name, value in (("presetn", 0), ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0),
                         ("pwdata", 0), ("vlo", 0), ("vhi", 0), ("div", 0), ("ref_clk", 0), ("pclk", 0)):
         getattr(dut, name).value = value
-    await Timer(100, unit="ns")
-    outputs = ("bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "preset", "pfd_rst",
-               "div_rstn", "gate_en", "lock", "ref_lost", "prdata", "pready", "pslverr")
-    in_reset = {name: str(getattr(dut, name).value) for name in outputs}
-    unknown = unknown_bits(in_reset)
+    samples = []
+
+    def read():
+        samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+
+    for _ in range(100):
+        await Timer(1, unit="ns")
+        read()
+    sampling = {"on": True}
+
+    async def sampler():
+        while sampling["on"]:
+            await First(RisingEdge(dut.ref_clk), RisingEdge(dut.pclk))
+            await ReadOnly()
+            read()
+
     h = Harness(dut, PARAMS)
     h.violations = []
+    task = cocotb.start_soon(sampler())
     await h.start()
-    await h.cycles_wait(10)
-    after = {name: str(getattr(dut, name).value) for name in outputs}
-    unknown += unknown_bits(after)
+    await h.cycles_wait(100 - 3)
+    sampling["on"] = False
+    await RisingEdge(dut.ref_clk)
+    task.cancel()
+    ref_samples = len(samples) - 100
+    unknown = unknown_outputs(samples)
     figures["unknown_outputs"] = unknown
-    check(unknown == 0, f"unknown outputs: in reset {in_reset}, after {after}")
+    figures["samples"] = len(samples)
+    check(ref_samples >= 2 * 100, f"only {ref_samples} clocked samples")
+    bad = sorted({n for s in samples for n, v in s.items() if any(c not in "01" for c in v.lower())})
+    check(unknown == 0, f"unknown output bits: {unknown} in {bad}")
+    after = samples[-1]
     expect = {"bias_en": 0, "ring_en": 0, "gate_en": 0, "lock": 0, "ref_lost": 0, "hold": 1, "div_rstn": 0,
               "pready": 1, "pslverr": 0}
     for name, value in expect.items():
@@ -145,7 +187,6 @@ async def _cold(dut, figures, n):
     states = [s for _, s, _, _ in h.cycles]
     for st in ("BIAS", "SEARCH", "PICK", "CLOSE", "ACQUIRE", "LOCKED"):
         check(ST[st] in states, f"cold start never passed {st}")
-    # BIAS: byp high first, then released before the search
     bias = [c for _, s, c, _ in h.cycles if s == ST["BIAS"]]
     check(bias[0]["hold"] and bias[0]["preset"] and bias[0]["pfd_rst"] and not bias[0]["div_rstn"],
           "BIAS without hold, preset, pfd_rst and the divider held")
@@ -153,6 +194,18 @@ async def _cold(dut, figures, n):
     status = await check_locked(h, n)
     figures["band"] = (status >> 4) & 7
     finish(h, figures)
+
+    # the sequencer's cold start (bias_en to lock declared) against the model's
+    cycles = cold_start_cycles(states, ST["BIAS"], ST["LOCKED"])
+    model = model_cold_start(PARAMS, PKG, n)
+    t_ref_us = T_REF_PS / 1e6
+    diff = cycles - model["total_us"] / t_ref_us
+    figures["cold_start_rtl_us"] = round(cycles * t_ref_us, 3)
+    figures["cold_start_model_us"] = round(model["total_us"], 3)
+    figures["cold_start_diff_cycles"] = round(diff, 2)
+    check(not model["cal_fail"], "the model's cold start ends in CAL_FAIL")
+    check(abs(diff) <= MODEL_TOL_CYCLES,
+          f"cold start: RTL {cycles * t_ref_us:.3f} us, model {model['total_us']:.3f} us ({diff:+.1f} reference cycles)")
 
 
 @cocotb.test()
@@ -175,8 +228,8 @@ async def cold_start_n24(dut, figures):
 
 # ------------------------------------------------------------------------------------------ R1: ring shifted
 async def _shift(dut, figures, n, shift):
-    """The ring's curves moved by a quarter and by half a band step either way (with the unshifted cold
-    starts, across one band step, R1): the search still ends in lock."""
+    """The ring's curves moved by a quarter and by half a band step either way: the search still ends
+    in lock."""
     h = await new_harness(dut, figures, shift=shift)
     t = await cold_start(h, n)
     figures["lock_us"] = round(t / 1e6, 2)
@@ -264,9 +317,8 @@ async def _ratio(dut, figures, n0, n1):
     t0 = now_ps()
     await h.write(A_RATIO, N_CODE[n1])
     await h.wait_for(lambda: h.value("lock") == 0, 2e6, "lock low after the ratio write")
-    t = await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"relock at N = {n1}")
+    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"relock at N = {n1}")
     figures["relock_us"] = round((now_ps() - t0) / 1e6, 2)
-    del t
     # the output closed before the divider was held, and p changed only while it was held
     g_fall = h.falls_after("gate_en", t0)
     d_fall = h.falls_after("div_rstn", t0)
@@ -291,22 +343,102 @@ async def ratio_16_to_24(dut, figures):
     await _ratio(dut, figures, 16, 24)
 
 
-# ------------------------------------------------------------------------------------------ R2, S2: reference loss
+@cocotb.test()
+@logic_case
+async def ratio_write_at_bias_end(dut, figures):
+    """RATIO written (N = 24 to 16) so that it reaches the sequencer in each of BIAS's last four cycles
+    and in the first of SEARCH: the search runs at the new ratio, p changes only while the divider is
+    held, and lock comes within 15 us of the write with no acquisition tried twice."""
+    bias_end = PKG["BIAS_WAIT_CYCLES"] - 1
+    targets = [(ST["BIAS"], c) for c in range(bias_end - 3, bias_end + 1)] + [(ST["SEARCH"], 0)]
+    names = {v: k for k, v in ST.items()}
+
+    def position(landing):
+        state, timer = landing
+        return timer if state == ST["BIAS"] else bias_end + 1 + timer
+
+    landed = []
+    worst = 0.0
+    h = None
+    lead = 12                                 # half cycles from the write's start to its arrival
+    for target in targets:
+        goal = position(target)
+        for attempt in range(8):
+            if h is not None:
+                h.stop()
+            h = await new_harness(dut, figures)
+            taken = []
+
+            def watch(hh, ctrl, out):
+                if int(hh.dut.u_seq.cfg_new.value):
+                    taken.append((hh.state(), hh.timer()))
+
+            await h.write(A_RATIO, N_CODE[24])
+            await h.write(A_CTRL, EN)
+            await h.wait_for(lambda: in_state(h, "BIAS", tmr=goal - (lead + 1) // 2), 6e6, "BIAS")
+            if lead % 2:
+                await Timer(T_REF_PS // 2, unit="ps")
+            h.hooks.append(watch)
+            t0 = now_ps()
+            await h.write(A_RATIO, N_CODE[16])
+            await h.wait_for(lambda: taken, 1e6, "the RATIO write at the sequencer")
+            if taken[0] == target:
+                break
+            lead += max(-2, min(2, 2 * (position(taken[0]) - goal))) or 1
+        else:
+            check(False, f"no write landed at {names[target[0]]}:{target[1]} in 8 attempts")
+        landed.append(f"{names[target[0]]}:{target[1]}")
+        await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"lock after a write landing at {landed[-1]}")
+        worst = max(worst, (now_ps() - t0) / 1e6)
+        later = [(s, c) for t, s, c, _ in h.cycles if t > t0]
+        presets = [i for i, (s, _) in enumerate(later) if s == ST["PRESET"]]
+        search = [c for s, c in later[presets[-1] if presets else 0:] if s == ST["SEARCH"]]
+        check(search and all(c["p"] == N_CODE[16] for c in search),
+              f"the search before lock ran at p != 16 (write landed at {landed[-1]})")
+        check(ST["STOP"] not in [s for s, _ in later], f"an acquisition was tried twice (write landed at {landed[-1]})")
+        p_change = [t for name in ("p0", "p1") for t, _ in h.changes[name] if t > t0]
+        for t in p_change:
+            check(not high_between(h.changes["div_rstn"], t - 1, t + 1), "p changed while the divider ran")
+        await check_locked(h, 16, settle_cycles=8)
+        finish(h, figures)
+    figures["landed"] = landed
+    figures["relock_us"] = round(worst, 2)
+
+
+# ------------------------------------------------------------------------------------------ reference loss
 async def stop_reference(h, cycles):
-    """Stop ref for some cycles; returns (last reference edge, ref_loss_cycles, hold delay in div
-    cycles) of this stop."""
+    """Stop ref for some cycles. Returns the last reference edge, ref_loss_cycles, the hold delay in div
+    cycles (0 when hold was already high), the cycle index of the stop and the time hold went high."""
+    check(quiet_loss(h), "a loss was still latched when the reference stopped")
     h.ref_on = False
     t_stop = now_ps()
+    k_stop = h.k
     await h.cycles_wait(cycles)
     t_last = max(t for t in h.ref_edges if t <= t_stop)
     flags = h.rises_after("ref_lost", t_last)
     check(flags, "ref_lost did not rise while the reference was stopped")
     loss = ref_loss_cycles(h.ref_edges, h.div_edges, flags[0])
-    holds = [t for t, v in h.changes["hold"] if v == 1 and t > t_last]
-    check(holds or h.value("hold") == 1, "hold not asserted after the reference stopped")
-    hold_cycles = ref_loss_cycles(h.ref_edges, h.div_edges, holds[0]) if holds else 0
+    check(h.rises_after("ovr", t_last), "refloss's override did not rise")
+    if high_throughout(h.changes["hold"], t_last, t_last + 1):
+        t_hold, hold_cycles = t_last, 0
+    else:
+        rises = h.rises_after("hold", t_last)
+        check(rises, "hold not asserted after the reference stopped")
+        t_hold = rises[0]
+        hold_cycles = ref_loss_cycles(h.ref_edges, h.div_edges, t_hold)
+    check(t_hold <= flags[0], "hold came after the flag")
+    check(high_throughout(h.changes["hold"], t_hold, now_ps()), "hold fell while the reference was stopped")
     check(h.value("gate_en") == 0 and h.value("lock") == 0, "gate_en or lock high with the reference stopped")
-    return t_last, loss, hold_cycles
+    check(loss <= FLAG_LIMIT, f"ref_lost {loss} divided-clock cycles after the last reference edge")
+    return {"t_last": t_last, "loss": loss, "hold_cycles": hold_cycles, "k_stop": k_stop, "t_hold": t_hold}
+
+
+def entered_after(h, state, t0):
+    """The reference edge (ps) after t0 at which the sequencer entered state, or None."""
+    for t, s, _, _ in h.cycles:
+        if t - T_REF_PS > t0 and s == ST[state]:
+            return t - T_REF_PS
+    return None
 
 
 def relock_time(h, t_back):
@@ -322,32 +454,49 @@ def relock_time(h, t_back):
     return None
 
 
+def held_until_close(h, stop, t_back):
+    """The override holds the pump from the loss until the sequencer has entered CLOSE (S2)."""
+    t_close = entered_after(h, "CLOSE", t_back)
+    check(t_close is not None, "the sequencer did not enter CLOSE after the reference returned")
+    check(high_throughout(h.changes["hold"], stop["t_hold"], t_close),
+          "hold fell between the loss and the sequencer's CLOSE")
+    check(not high_between(h.changes["gate_en"], stop["t_hold"], t_close), "gate_en high between the override and CLOSE")
+    return t_close
+
+
+async def resume(h, within_ps, what):
+    h.ref_on = True
+    t_back = now_ps()
+    await h.cycles_wait(1)
+    await h.wait_for(lambda: h.value("ref_lost") == 0, within_ps, what)
+    return t_back
+
+
 async def _ref_stop(dut, figures, skew_ps):
     h = await new_harness(dut, figures, skew_ps=skew_ps)
     await cold_start(h, 24)
     await check_locked(h, 24, settle_cycles=100)
-    t_last, loss, hold_cycles = await stop_reference(h, 60)
-    figures["ref_loss_cycles"] = loss
-    figures["hold_cycles"] = hold_cycles
-    check(loss <= 8, f"ref_lost {loss} divided-clock cycles after the last reference edge")
-    check(hold_cycles <= loss, "hold came after the flag")
-    status = await h.read(A_STATUS)
-    check(status & 2, "STATUS does not read ref_lost")
+    stop = await stop_reference(h, 60)
+    vctrl = [out["vctrl"] for _, _, _, out in h.cycles]
+    figures["ref_loss_cycles"] = stop["loss"]
+    figures["hold_cycles"] = stop["hold_cycles"]
+    figures["vctrl_step_mv"] = round(vctrl_step_mv(vctrl, stop["k_stop"] - 1, len(vctrl) - 1), 1)
+    await read_status(h, lambda s: s & 2, "ref_lost")
     h.ref_on = True
     t_back = now_ps()
     await h.wait_for(lambda: relock_time(h, t_back) is not None, RELOCK_LIMIT_PS,
                      "the sequencer through CLOSE to LOCKED after the reference returned")
     await h.wait_for(lambda: h.value("lock") == 1, 1e6, "the lock pin after LOCKED")
     figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
-    # S2: the output closed from the loss (by the flag at the latest) until the sequencer has been
-    # through CLOSE and ACQUIRE and declares lock again
+    # S2: closed from the loss until the sequencer has been through CLOSE and ACQUIRE and locks again
+    held_until_close(h, stop, t_back)
     t_relock = relock_time(h, t_back)
-    t_closed = h.falls_after("gate_en", t_last)[0]
-    t_flag = h.rises_after("ref_lost", t_last)[0]
+    t_closed = h.falls_after("gate_en", stop["t_last"])[0]
+    t_flag = h.rises_after("ref_lost", stop["t_last"])[0]
     check(t_closed <= t_flag, "gate_en fell after the loss-of-reference flag")
     check(not high_between(h.changes["gate_en"], t_closed, t_relock), "gate_en high between the loss and the relock")
     check(not high_between(h.changes["lock"], t_closed, t_relock), "lock high between the loss and the relock")
-    first_open = h.rises_after("gate_en", t_last)
+    first_open = h.rises_after("gate_en", stop["t_last"])
     check(first_open and first_open[0] >= t_relock, "gate_en did not open after the relock")
     states = [s for t, s, _, _ in h.cycles if t > t_back]
     check(ST["CLOSE"] in states and ST["SEARCH"] not in states, "relock did not go through CLOSE with the codes kept")
@@ -376,28 +525,149 @@ async def ref_stop_skew_p300ps(dut, figures):
 @cocotb.test()
 @logic_case
 async def ref_stop_in_close(dut, figures):
-    """The reference stops, returns, and stops again while the sequencer is in CLOSE (R2)."""
+    """The reference stops, returns, and stops again while CLOSE runs the divider (R2)."""
     h = await new_harness(dut, figures)
     await cold_start(h, 24)
     await check_locked(h, 24)
-    t_first, loss1, _ = await stop_reference(h, 40)
+    first = await stop_reference(h, 40)
     h.ref_on = True
-    await h.wait_for(lambda: h.state() == ST["CLOSE"], 1e6, "CLOSE after the reference returned")
-    _, loss2, _ = await stop_reference(h, 40)
-    figures["ref_loss_cycles"] = max(loss1, loss2)
-    check(max(loss1, loss2) <= 8, f"ref_lost after {loss1}, {loss2} divided-clock cycles")
+    await h.wait_for(lambda: in_state(h, "CLOSE", step=0) and quiet_loss(h), 1e6,
+                     "CLOSE with the divider running and the loss cleared")
+    second = await stop_reference(h, 40)
+    figures["ref_loss_cycles"] = max(first["loss"], second["loss"])
     h.ref_on = True
     t_back = now_ps()
     await h.wait_for(lambda: relock_time(h, t_back) is not None, RELOCK_LIMIT_PS,
                      "the sequencer through CLOSE to LOCKED after the second return")
     await h.wait_for(lambda: h.value("lock") == 1, 1e6, "the lock pin after LOCKED")
     figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
-    t_closed = h.falls_after("gate_en", t_first)[0]
+    t_closed = h.falls_after("gate_en", first["t_last"])[0]
     t_relock = relock_time(h, t_back)
     check(not high_between(h.changes["gate_en"], t_closed, t_relock), "gate_en high between the first loss and the relock")
     check(not high_between(h.changes["lock"], t_closed, t_relock), "lock high between the first loss and the relock")
     await check_locked(h, 24)
     finish(h, figures)
+
+
+@cocotb.test()
+@logic_case
+async def ref_stop_in_acquire(dut, figures):
+    """The reference stops for 1.2 us in each of ACQUIRE's first six cycles, each after a fresh search
+    (the cold start, then relock requests): hold within the flag's time and through the stop, the
+    output closed until the relock, and the codes kept (CLOSE, no new search)."""
+    h = await new_harness(dut, figures)
+    await h.write(A_RATIO, N_CODE[24])
+    await h.write(A_CTRL, EN)
+    losses, holds, relocks, steps = [], [], [], []
+    for cycle in range(6):
+        if cycle:
+            await h.write(A_CTRL, EN | RELOCK)
+        await h.wait_for(lambda: in_state(h, "ACQUIRE", acq=cycle) and quiet_loss(h), 2 * RELOCK_LIMIT_PS,
+                         f"ACQUIRE's cycle {cycle}")
+        stop = await stop_reference(h, 60)
+        vctrl = [out["vctrl"] for _, _, _, out in h.cycles]
+        steps.append(vctrl_step_mv(vctrl, stop["k_stop"] - 1, len(vctrl) - 1))
+        losses.append(stop["loss"])
+        holds.append(stop["hold_cycles"])
+        h.ref_on = True
+        t_back = now_ps()
+        await h.wait_for(lambda: entered_after(h, "CLOSE", t_back) is not None, 1e6, "CLOSE after the return")
+        held_until_close(h, stop, t_back)
+        await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, f"lock after a stop in ACQUIRE's cycle {cycle}")
+        relocks.append((now_ps() - t_back) / 1e6)
+        states = [s for t, s, _, _ in h.cycles if t > stop["t_last"]]
+        check(ST["SEARCH"] not in states and ST["STOP"] not in states,
+              f"a stop in ACQUIRE's cycle {cycle} led to a new search")
+        t_relock = relock_time(h, t_back)
+        check(not high_between(h.changes["gate_en"], stop["t_last"], t_relock), "gate_en high before the relock")
+        await check_locked(h, 24, settle_cycles=8)
+    figures["ref_loss_cycles"] = max(losses)
+    figures["hold_cycles"] = max(holds)
+    figures["vctrl_step_mv"] = round(max(steps), 1)
+    figures["relock_us"] = round(max(relocks), 2)
+    finish(h, figures)
+
+
+# stops in the search: (state, fields, whether the search starts again); the last is in PICK's last
+# count cycle, where the sequencer takes its verdict before it sees the loss (on counts from before it)
+SEARCH_STOPS = (
+    ("SEARCH", {"step": 1, "sar_bit": 1, "tmr": 10}, True),
+    ("SEARCH", {"step": 0, "sar_bit": 2, "tmr": 2}, True),
+    ("SEARCH", {"step": 1, "sar_bit": 0, "tmr": PKG["SEARCH_COUNT_CYCLES"] - 3}, True),
+    ("PICK", {"step": 1, "tmr": 30}, True),
+    ("PICK", {"step": 3, "tmr": PKG["PICK_COUNT_CYCLES"] - 4}, True),
+    ("PICK", {"step": 3, "tmr": PKG["PICK_COUNT_CYCLES"] - 1}, False),
+)
+
+
+@cocotb.test()
+@logic_case
+async def ref_stop_in_search(dut, figures):
+    """Locked at N = 24, then a relock request, and 2 us reference stops at six points of the search:
+    each in SEARCH or PICK starts the search again from PRESET, and the last search picks the band of
+    the first and locks within 15 us of the reference's last return."""
+    h = await new_harness(dut, figures)
+    await cold_start(h, 24)
+    status = await check_locked(h, 24)
+    band = (status >> 4) & 7
+    await h.write(A_CTRL, EN | RELOCK)
+    losses = []
+    t_back = None
+    for state, fields, restarts in SEARCH_STOPS:
+        await h.wait_for(lambda: in_state(h, state, **fields) and quiet_loss(h), 2 * RELOCK_LIMIT_PS,
+                         f"{state} {fields}")
+        stop = await stop_reference(h, 100)
+        losses.append(stop["loss"])
+        h.ref_on = True
+        t_back = now_ps()
+        await h.cycles_wait(8)
+        later = [s for t, s, _, _ in h.cycles if t > t_back]
+        if restarts:
+            check(ST["PRESET"] in later, f"a stop in {state} {fields} did not start the search again")
+        else:
+            check(ST["PRESET"] not in later and ST["CLOSE"] in later, f"a stop in {state} {fields}: verdict not kept")
+    figures["ref_loss_cycles"] = max(losses)
+    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "lock after the last return")
+    figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
+    status = await check_locked(h, 24)
+    figures["band"] = (status >> 4) & 7
+    check((status >> 4) & 7 == band, f"the search ended at band {(status >> 4) & 7}, not {band}")
+    finish(h, figures)
+
+
+@cocotb.test()
+@logic_case
+async def ref_stop_in_stop_and_cal_fail(dut, figures):
+    """Reference stops in STOP (after a relock request) and in CAL_FAIL after three failed acquisitions,
+    before the divider is held: flagged within 8 div cycles; STOP goes on to a new search and lock,
+    CAL_FAIL stays, clears ref_lost once the reference is back, and holds the divider."""
+    h = await new_harness(dut, figures)
+    await cold_start(h, 24)
+    await check_locked(h, 24)
+    await h.write(A_CTRL, EN | RELOCK)
+    await h.wait_for(lambda: in_state(h, "STOP", tmr=1) and quiet_loss(h), 2e6, "STOP")
+    first = await stop_reference(h, 60)
+    h.ref_on = True
+    t_back = now_ps()
+    await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "lock after a stop in STOP")
+    figures["relock_us"] = round((now_ps() - t_back) / 1e6, 2)
+    await check_locked(h, 24)
+    finish(h, figures)
+
+    # an override band that cannot reach 1.2 GHz: three acquisitions, then CAL_FAIL with the divider running
+    await h.write(A_BAND, unreachable_band(24))
+    await h.write(A_CTRL, EN | OVR)
+    await h.wait_for(lambda: in_state(h, "CAL_FAIL", tmr=3) and quiet_loss(h), 3 * RELOCK_LIMIT_PS, "CAL_FAIL")
+    check(h.value("div_rstn") == 1, "the divider already held in CAL_FAIL's third cycle")
+    second = await stop_reference(h, 60)
+    figures["ref_loss_cycles"] = max(first["loss"], second["loss"])
+    h.ref_on = True
+    await h.wait_for(lambda: h.value("ref_lost") == 0 and h.value("div_rstn") == 0, 2e6,
+                     "ref_lost cleared and the divider held in CAL_FAIL")
+    await h.cycles_wait(50)
+    check(h.state() == ST["CAL_FAIL"], "CAL_FAIL left without a register write")
+    status = await read_status(h, lambda s: s & 4, "cal_fail")
+    check(not status & 2, f"STATUS {status:#x} still reads ref_lost")
 
 
 @cocotb.test()
@@ -419,7 +689,7 @@ async def steady_lock_skew_sweep(dut, figures):
     h.hooks.append(sweep)
     await h.cycles_wait(total)
     h.hooks.remove(sweep)
-    for name in ("ref_lost", "lock", "gate_en"):
+    for name in ("ref_lost", "ovr", "lock", "gate_en"):
         moved = [c for c in h.changes[name] if c[0] > t0]
         check(not moved, f"{name} moved during the sweep: {moved[:3]}")
     check(all(s == ST["LOCKED"] for t, s, _, _ in h.cycles if t > t0), "left LOCKED during the sweep")
@@ -427,6 +697,94 @@ async def steady_lock_skew_sweep(dut, figures):
     status = await h.read(A_STATUS)
     check(not status & 8, "STATUS reads a loss of lock")
     finish(h, figures)
+
+
+# ------------------------------------------------------------------------------------------ X12: divider sweep
+# refloss's run of equal samples with a running reference is at most ceil(2 f_div / f_ref) and a
+# late capture, and that bound changes only where 2 f_div / f_ref crosses an integer, every 25 MHz.
+# A failing band would so cover a whole 25 MHz interval or sit at one of its ends: the sweep takes a
+# 5 MHz grid, both sides of each end, band 0's lowest divider (12 MHz) and 2.5 GHz / 16.
+SWEEP_MHZ = sorted(set([10.0 + 5 * i for i in range(31)] + [25 * k + d for k in range(1, 7) for d in (-0.1, 0.1)]
+                       + [12.0, 156.25]))
+
+
+async def _sweep(dut, figures, closed):
+    h = await new_harness(dut, figures, div_hz=SWEEP_MHZ[0] * 1e6, seed=5 if closed else 3)
+    h.late = lambda code: gray_to_bin(code) % 2 == 1
+    longest = {"run": 0, "on": False}
+
+    async def runs():
+        sig = h.dut.u_refloss.run
+        while True:
+            await sig.value_change
+            if longest["on"] and sig.value.is_resolvable:
+                longest["run"] = max(longest["run"], int(sig.value))
+
+    h.tasks.append(cocotb.start_soon(runs()))
+    await h.write(A_RATIO, N_CODE[24])
+    await h.write(A_BAND, 0)
+    await h.write(A_CTRL, EN | OVR if closed else EN)
+    losses = []
+    worst = (0, None)
+    for i, f_mhz in enumerate(SWEEP_MHZ):
+        h.div_hz = f_mhz * 1e6
+        if closed:
+            locks = abs(f_mhz - 50) < 1
+            # past a lock window with the new frequency, at a cycle that moves with the point
+            await h.wait_for(lambda: h.state() in (ST["ACQUIRE"], ST["LOCKED"]) and quiet_loss(h), 20e6,
+                             f"ACQUIRE at {f_mhz} MHz")
+            t_run = now_ps()
+            wait = 100 + (13 * i) % 100
+            await h.wait_for(lambda: (seq(h, "acq") >= wait or h.state() == ST["LOCKED"]), 10e6, "ACQUIRE cycles")
+            if locks:
+                await h.wait_for(lambda: h.state() == ST["LOCKED"], 10e6, f"LOCKED at {f_mhz} MHz")
+                await h.cycles_wait(20 + i % 7)
+        else:
+            await h.wait_for(lambda: in_state(h, "SEARCH", step=0) and quiet_loss(h), 20e6, f"SEARCH at {f_mhz} MHz")
+            t_run = now_ps()
+            await h.wait_for(lambda: in_state(h, "PICK", step=1, tmr=10 + (7 * i) % 50), 10e6, "PICK")
+        longest["on"] = False
+        for name in ("ovr", "ref_lost"):
+            check(not h.rises_after(name, t_run), f"{name} rose with the reference running at {f_mhz} MHz")
+        state = h.state()
+        stop = await stop_reference(h, max(20, math.ceil(12 * 50 / f_mhz)))
+        losses.append(stop["loss"])
+        if stop["loss"] > worst[0]:
+            worst = (stop["loss"], f_mhz)
+        h.ref_on = True
+        t_back = now_ps()
+        await h.wait_for(lambda: entered_after(h, "CLOSE" if closed else "PRESET", t_back) is not None, 1e6,
+                         "CLOSE or PRESET after the return")
+        if closed:
+            held_until_close(h, stop, t_back)
+        check(state != ST["CAL_FAIL"], f"CAL_FAIL at {f_mhz} MHz")
+        await h.wait_for(lambda: quiet_loss(h), 4e6, "the loss cleared")
+        longest["on"] = True
+        dut._log.info(f"{'closed' if closed else 'open'} loop, div at {f_mhz} MHz: flag after {stop['loss']} "
+                      f"div cycles, hold after {stop['hold_cycles']}")
+    figures["points"] = len(SWEEP_MHZ)
+    figures["ref_loss_cycles"] = max(losses)
+    figures["worst_at_mhz"] = worst[1]
+    figures["longest_run"] = longest["run"]
+    figures["late_captures"] = h.late_count
+    check(longest["run"] < PKG["REFLOSS_MISSES"], f"a run of {longest['run']} equal samples with the reference running")
+    finish(h, figures)
+
+
+@cocotb.test()
+@logic_case
+async def refloss_div_sweep_open(dut, figures):
+    """div swept 10 to 160 MHz (+-20 ps on every edge, every other Gray code captured one sample late)
+    while the sequencer searches: no false hold or flag, and a stop in PICK flagged within 8 div cycles."""
+    await _sweep(dut, figures, closed=False)
+
+
+@cocotb.test()
+@logic_case
+async def refloss_div_sweep_closed(dut, figures):
+    """As refloss_div_sweep_open with the loop closed (band override: ACQUIRE, and LOCKED near 50 MHz):
+    the override holds the pump until the sequencer's CLOSE."""
+    await _sweep(dut, figures, closed=True)
 
 
 # ------------------------------------------------------------------------------------------ R1: cannot succeed
@@ -441,9 +799,8 @@ async def cal_fail_slow_ring(dut, figures):
     await h.write(A_CTRL, EN)
     await h.wait_for(lambda: h.state() == ST["CAL_FAIL"], RELOCK_LIMIT_PS, "CAL_FAIL")
     figures["cal_fail_us"] = round((now_ps() - t0) / 1e6, 2)
-    await h.cycles_wait(4)                      # STATUS is synchronised into pclk
-    status = await h.read(A_STATUS)
-    check(status & 4 and not status & 1, f"STATUS {status:#x}: cal_fail not set or lock set")
+    status = await read_status(h, lambda s: s & 4, "cal_fail")
+    check(not status & 1, f"STATUS {status:#x}: lock set")
     check(not h.rises_after("gate_en", 0) and not h.rises_after("lock", 0),
           f"gate_en or lock rose: {h.changes['gate_en'][:4]} {h.changes['lock'][:4]}")
     await h.cycles_wait(100)
@@ -488,8 +845,8 @@ async def band_override_unreachable(dut, figures):
     figures["cal_fail_us"] = round((now_ps() - t0) / 1e6, 2)
     figures["band"] = band
     check(not h.rises_after("gate_en", 0), "gate_en rose")
-    await h.cycles_wait(4)
-    check((await h.read(A_STATUS)) & 4, "STATUS does not read cal_fail")
+    check(not h.rises_after("ref_lost", 0) and not h.rises_after("ovr", 0), "a loss flagged with the reference running")
+    await read_status(h, lambda s: s & 4, "cal_fail")
     finish(h, figures)
 
 
@@ -609,7 +966,6 @@ async def relock_request(dut, figures):
     finish(h, figures)
 
 
-
 @cocotb.test()
 @logic_case
 async def loss_of_lock_sticky(dut, figures):
@@ -624,6 +980,7 @@ async def loss_of_lock_sticky(dut, figures):
     await h.wait_for(lambda: h.value("lock") == 0, 2e6, "loss of lock after the step")
     await h.wait_for(lambda: h.value("lock") == 1, RELOCK_LIMIT_PS, "relock after the step")
     figures["relock_us"] = round((now_ps() - t0) / 1e6, 2)
+    check(not h.rises_after("ovr", t0), "refloss's override rose with the reference running")
     await check_locked(h, 20)
     status = await h.read(A_STATUS)
     check(status & 8, f"STATUS {status:#x} lost the loss of lock")

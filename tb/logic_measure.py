@@ -1,7 +1,6 @@
-"""Figures of the logic bench, computed from the traces that the cocotb cases record (pure functions,
-with known-answer tests in tests/test_logic_measure.py). Times in ps. A missing or garbled input is an
-error, never a zero."""
+"""Figures of the logic bench (times in ps; a missing or garbled input is an error, never a zero)"""
 import bisect
+import math
 import xml.etree.ElementTree as ET
 
 
@@ -62,6 +61,13 @@ def high_between(changes, t_start, t_end, initial=None):
     return value == 1
 
 
+def high_throughout(changes, t_start, t_end, initial=None):
+    """Whether a signal, given by its changes [(t_ps, value 0/1), ...] in time order, is high at every
+    time in [t_start, t_end)."""
+    inverted = None if changes is None else [(t, 1 - v if v in (0, 1) else v) for t, v in changes]
+    return not high_between(inverted, t_start, t_end, None if initial is None else 1 - initial)
+
+
 def unknown_bits(values):
     """Number of bits that are not 0 or 1 (x, z, u, w, -) in {name: binary string} of outputs."""
     if not values:
@@ -72,6 +78,45 @@ def unknown_bits(values):
             raise MeasureError(f"{name}: no value")
         count += sum(1 for ch in text.lower() if ch not in "01")
     return count
+
+
+def unknown_outputs(samples):
+    """Number of distinct output bits that are unknown in at least one of the samples, each sample a
+    {name: binary string} of the outputs (the same names in every sample)."""
+    if not samples:
+        raise MeasureError("no samples")
+    names = set(samples[0])
+    bad = set()
+    for sample in samples:
+        if set(sample) != names:
+            raise MeasureError(f"sample with outputs {sorted(sample)} differs from {sorted(names)}")
+        unknown_bits(sample)
+        for name, text in sample.items():
+            bad.update((name, i) for i, ch in enumerate(reversed(text.lower())) if ch not in "01")
+    return len(bad)
+
+
+def cold_start_cycles(states, bias, locked):
+    """Reference cycles from the first cycle in state bias to the first later one in state locked,
+    from the sequencer's state at each reference cycle."""
+    if not states:
+        raise MeasureError("no states")
+    try:
+        k_bias = states.index(bias)
+        k_locked = states.index(locked, k_bias)
+    except ValueError:
+        raise MeasureError(f"state {bias} then {locked} not found") from None
+    return k_locked - k_bias
+
+
+def vctrl_step_mv(vctrl, k_before, k_after):
+    """|vctrl[k_after] - vctrl[k_before]| in mV (vctrl in V, one value a reference cycle)."""
+    if vctrl is None or not 0 <= k_before < k_after < len(vctrl):
+        raise MeasureError(f"cycles {k_before}, {k_after} outside a trace of {0 if vctrl is None else len(vctrl)}")
+    step = abs(float(vctrl[k_after]) - float(vctrl[k_before]))
+    if math.isnan(step):
+        raise MeasureError("vctrl trace holds nan")
+    return 1e3 * step
 
 
 def junit_counts(path):

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from logic_measure import MeasureError, high_between, junit_counts, ref_loss_cycles, unknown_bits  # noqa: E402
+from logic_measure import (MeasureError, cold_start_cycles, high_between, high_throughout, junit_counts,  # noqa: E402
+                           ref_loss_cycles, unknown_bits, unknown_outputs, vctrl_step_mv)
 
 T = 20000  # ps
 
@@ -91,6 +92,69 @@ def test_high_between_garbled_or_unknown_fails():
         high_between(None, 0, 10)
     with pytest.raises(MeasureError):
         high_between([(0, 0)], 10, 0)
+
+
+def test_high_throughout():
+    changes = [(0, 1), (100, 0), (200, 1)]
+    assert high_throughout(changes, 10, 90) is True
+    assert high_throughout(changes, 10, 150) is False      # low from 100
+    assert high_throughout(changes, 200, 300) is True      # high from the interval's start
+    assert high_throughout(changes, 150, 250) is False     # low at the start
+    assert high_throughout([], 0, 10, initial=1) is True
+    assert high_throughout([], 0, 10, initial=0) is False
+    with pytest.raises(MeasureError):
+        high_throughout([(0, 1), (5, "x")], 0, 10)
+    with pytest.raises(MeasureError):
+        high_throughout(None, 0, 10)
+
+
+def test_unknown_outputs_counts_each_bit_once():
+    clean = {"a": "0", "bus": "0101"}
+    assert unknown_outputs([clean, clean]) == 0
+    # bit 1 of bus unknown twice, a unknown once: two distinct bits
+    samples = [{"a": "0", "bus": "01x1"}, {"a": "z", "bus": "01X1"}, clean]
+    assert unknown_outputs(samples) == 2
+    # another bit of the bus in a later sample counts as a third
+    samples.append({"a": "0", "bus": "x101"})
+    assert unknown_outputs(samples) == 3
+    with pytest.raises(MeasureError):
+        unknown_outputs([])
+    with pytest.raises(MeasureError):
+        unknown_outputs([clean, {"a": "0"}])                # an output missing
+    with pytest.raises(MeasureError):
+        unknown_outputs([{"a": ""}])
+
+
+def test_cold_start_cycles():
+    off, bias, search, locked = 0, 1, 2, 6
+    states = [off] * 5 + [bias] * 250 + [search] * 111 + [locked] * 10
+    assert cold_start_cycles(states, bias, locked) == 361
+    # a LOCKED before the BIAS (an earlier lock) is not taken
+    assert cold_start_cycles([locked, off] + states, bias, locked) == 361
+    with pytest.raises(MeasureError):
+        cold_start_cycles([off, bias, search], bias, locked)
+    with pytest.raises(MeasureError):
+        cold_start_cycles([], bias, locked)
+
+
+def test_vctrl_step_mv():
+    trace = [0.9, 0.9, 0.85, 0.70, 0.69, 0.69]
+    assert vctrl_step_mv(trace, 1, 5) == pytest.approx(210.0)
+    assert vctrl_step_mv([0.7, 0.9], 0, 1) == pytest.approx(200.0)     # a rise reads positive too
+    assert vctrl_step_mv(trace, 0, 2) == pytest.approx(50.0)
+    with pytest.raises(MeasureError):
+        vctrl_step_mv(trace, 3, 3)
+    with pytest.raises(MeasureError):
+        vctrl_step_mv(trace, 1, 6)
+    with pytest.raises(MeasureError):
+        vctrl_step_mv([0.9, float("nan")], 0, 1)
+    with pytest.raises(MeasureError):
+        vctrl_step_mv(None, 0, 1)
+
+
+def test_gray_to_bin():
+    from harness import gray_to_bin
+    assert [gray_to_bin(g) for g in (0, 1, 3, 2, 6, 7, 5, 4)] == list(range(8))
 
 
 def test_unknown_bits():
