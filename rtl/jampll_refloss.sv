@@ -45,8 +45,8 @@ module jampll_refloss
   end
 
   // Misses are counted on falling edges, two samples at a time: rise_last, fall_s2, rise_s2 are
-  // three consecutive half-cycle samples. A running reference leaves at most 2 f_div / f_ref equal
-  // samples in a row (7 at 156 MHz, a late capture included), so REFLOSS_MISSES cannot be reached
+  // three consecutive half-cycle samples. A running reference leaves at most ceil(2 f_div / f_ref)
+  // misses in a row, a late capture included (7 at 156 MHz), so REFLOSS_MISSES cannot be reached
   // below 175 MHz.
   logic [1:0]    fresh;      // falling edges since the divider started; samples are stale before 2
   logic [RW-1:0] run, run_n;

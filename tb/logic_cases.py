@@ -700,10 +700,10 @@ async def steady_lock_skew_sweep(dut, figures):
 
 
 # ------------------------------------------------------------------------------------------ X12: divider sweep
-# refloss's run of equal samples with a running reference is at most ceil(2 f_div / f_ref) and a
-# late capture, and that bound changes only where 2 f_div / f_ref crosses an integer, every 25 MHz.
-# A failing band would so cover a whole 25 MHz interval or sit at one of its ends: the sweep takes a
-# 5 MHz grid, both sides of each end, band 0's lowest divider (12 MHz) and 2.5 GHz / 16.
+# With a running reference refloss counts at most ceil(2 f_div / f_ref) - 1 misses in a row, and one
+# more for a late capture. That bound changes only where 2 f_div / f_ref crosses an integer, every
+# 25 MHz, so a failing band would cover a whole 25 MHz interval or sit at one of its ends: the sweep
+# takes a 5 MHz grid, both sides of each end, band 0's lowest divider (12 MHz) and 2.5 GHz / 16.
 SWEEP_MHZ = sorted(set([10.0 + 5 * i for i in range(31)] + [25 * k + d for k in range(1, 7) for d in (-0.1, 0.1)]
                        + [12.0, 156.25]))
 

@@ -43,8 +43,8 @@ bias_en fall in that order.
 
 refloss counts reference cycles in a 3-bit Gray code and samples that count on both edges of div through
 two flops. A sample equal to the one before is a miss. A running reference leaves at most
-2 f_div / f_ref equal samples in a row, so a run of 8 misses means a lost reference for any divider up to
-175 MHz, above the fastest the ring makes. The flag then comes 6 to 7 div cycles after the last reference
+⌈2 f_div / f_ref⌉ misses in a row, one of them from a late capture, so a run of 8 misses means a lost
+reference for any divider from 3.6 to 175 MHz, which covers every divider the ring makes. The flag then comes 6 to 7 div cycles after the last reference
 edge. While lock is declared the divider runs within a few per cent of the reference, and 4 misses
 suffice for hold, which comes after 4 to 5 div cycles.
 
