@@ -197,15 +197,18 @@ async def _cold(dut, figures, n):
 
     # the sequencer's cold start (bias_en to lock declared) against the model's
     cycles = cold_start_cycles(states, ST["BIAS"], ST["LOCKED"])
+    # compare the same span: the model's parts from BIAS to the lock declaration, without the CTRL
+    # write's way in (enable) and the lock pin's way out (output)
     model = model_cold_start(PARAMS, PKG, n)
     t_ref_us = T_REF_PS / 1e6
-    diff = cycles - model["total_us"] / t_ref_us
+    model_cycles = sum(v for k, v in model["cycles"].items() if k not in ("enable", "output"))
+    diff = cycles - model_cycles
     figures["cold_start_rtl_us"] = round(cycles * t_ref_us, 3)
-    figures["cold_start_model_us"] = round(model["total_us"], 3)
+    figures["cold_start_model_us"] = round(model_cycles * t_ref_us, 3)
     figures["cold_start_diff_cycles"] = round(diff, 2)
     check(not model["cal_fail"], "the model's cold start ends in CAL_FAIL")
     check(abs(diff) <= MODEL_TOL_CYCLES,
-          f"cold start: RTL {cycles * t_ref_us:.3f} us, model {model['total_us']:.3f} us ({diff:+.1f} reference cycles)")
+          f"cold start, BIAS to LOCKED: RTL {cycles} cycles, model {model_cycles:.1f} ({diff:+.1f} reference cycles)")
 
 
 @cocotb.test()
