@@ -1,12 +1,18 @@
-bias bench: pll_bias currents, temperature flatness, start-up from en and from a supply ramp, power
-* Three copies of pll_bias, each output loaded as a consumer loads it: a diode-connected pfet_01v8 from that
-* copy's supply (W = 20 um, L = 2 um on ib_cp, as the pump's ib diode; W = 2 um, L = 1 um on the others),
-* through a 0 V ammeter (positive = current sunk by the block).
-*   xa: supply {vdd}, en high            -> DC currents, power, flatness (op at -40 and 125 C)
+bias bench: pll_bias currents, temperature flatness, output headroom, start-up from en and from a supply ramp, power
+* Four copies of pll_bias, each output loaded as a consumer loads it, through a 0 V ammeter (positive = current
+* sunk by the block): ib_cp by the pump's ib diode (pll_cp xpib), ib_ring by the ring's ib diode path (pll_ring
+* xrr and xmr, the drawn ring's sizes), ib_div and ib_pfd by a pfet_01v8 diode W = 2 um, L = 1 um (the core
+* ties these two to vddd, so the diode is the harder case).
+*   xa: supply {vdd}, en high            -> DC currents, power, flatness (op at -40 and 125 C), triode margins
 *   xb: supply {vdd}, en steps up at 0.2 us (50 ps edge, 100 ohm source)      -> start-up from en
 *   xc: supply ramps 0 -> {vdd} from 0.2 us to 10.2 us, en follows the supply (100 ohm)  -> start-up from ramp
+*   xd: output current noise of ib_cp and ib_div
 * Start-up of xc is measured from the ramp's END (10.2 us); an output already settled then counts as 0.
 * Final values are those at the end of the transient (12.2 us, 12 us after the en step, 2 us after the ramp).
+* Each output device's Vds and Vdsat (copy a, the corner's temperature) go to the log as data lines
+*   triode out NAME vds V vdsat V
+* and benches/bias_post.py (the bench's post) prints margin_NAME_mv = Vds - Vdsat and margin_min_mv. It exits
+* with an error when a margin is negative, so the run fails.
 
 .param tstep_en=0.2u tramp0=0.2u tramp1=10.2u tstop=12.2u
 
@@ -19,7 +25,8 @@ vma_ring aringl aring 0
 vma_div adivl adiv 0
 vma_pfd apfdl apfd 0
 xla1 acpl acpl vda vda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
-xla2 aringl aringl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra2 vda aringr 0 sky130_fd_pr__res_high_po_0p35 l=26.02   $ the ring's xrr
+xla2 aringl aringl aringr vda sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the ring's ib diode xmr
 xla3 adivl adivl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla4 apfdl apfdl vda vda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -33,7 +40,8 @@ vmb_ring bringl bring 0
 vmb_div bdivl bdiv 0
 vmb_pfd bpfdl bpfd 0
 xlb1 bcpl bcpl vdb vdb sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
-xlb2 bringl bringl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb2 vdb bringr 0 sky130_fd_pr__res_high_po_0p35 l=26.02   $ the ring's xrr
+xlb2 bringl bringl bringr vdb sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the ring's ib diode xmr
 xlb3 bdivl bdivl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb4 bpfdl bpfdl vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -46,7 +54,8 @@ vmc_ring cringl cring 0
 vmc_div cdivl cdiv 0
 vmc_pfd cpfdl cpfd 0
 xlc1 ccpl ccpl vdc vdc sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the pump's own ib diode (pll_cp xpib)
-xlc2 cringl cringl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc2 vdc cringr 0 sky130_fd_pr__res_high_po_0p35 l=26.02   $ the ring's xrr
+xlc2 cringl cringl cringr vdc sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the ring's ib diode xmr
 xlc3 cdivl cdivl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc4 cpfdl cpfdl vdc vdc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -58,7 +67,8 @@ xd vdd_d 0 end dcp dring ddiv dpfd pll_bias
 rsn_cp dcp dfix 1k noisy=0
 rsn_div ddiv dfix 1k noisy=0
 vfix dfix 0 0.45
-xld2 dring dring vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2 vdd_d dringr 0 sky130_fd_pr__res_high_po_0p35 l=26.02   $ the ring's xrr
+xld2 dring dring dringr vdd_d sky130_fd_pr__pfet_01v8 w=6 l=2 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the ring's ib diode xmr
 xld4 dpfd dpfd vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trap with a little damping (xmu 0.45): plain trap keeps a slowly decaying error current in the
@@ -85,8 +95,24 @@ echo "power_mw = $&p_mw"
 echo "off_out_na = $&i_off_b"
 echo "off_supply_na = $&i_off_vdd"
 
-* ---- start-up transients (the corner's temperature)
+* ---- triode margins: Vds and Vdsat of each output device, into the log for bias_post.py
+let vds_cp = @m.xa.xocp.msky130_fd_pr__nfet_01v8[vds]
+let vdsat_cp = @m.xa.xocp.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_ring = @m.xa.xorg.msky130_fd_pr__nfet_01v8[vds]
+let vdsat_ring = @m.xa.xorg.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_div = @m.xa.xodv.msky130_fd_pr__nfet_01v8[vds]
+let vdsat_div = @m.xa.xodv.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_pfd = @m.xa.xopf.msky130_fd_pr__nfet_01v8[vds]
+let vdsat_pfd = @m.xa.xopf.msky130_fd_pr__nfet_01v8[vdsat]
+echo "triode out cp vds $&vds_cp vdsat $&vdsat_cp"
+echo "triode out ring vds $&vds_ring vdsat $&vdsat_ring"
+echo "triode out div vds $&vds_div vdsat $&vdsat_div"
+echo "triode out pfd vds $&vds_pfd vdsat $&vdsat_pfd"
+
+* ---- start-up transients (the corner's temperature), on KLU; the sparse solver is back before .noise
+option klu
 tran 1n 12.2u 0 2n
+option sparse
 let fb_cp = i(vmb_cp)[length(time)-1]
 let fb_ring = i(vmb_ring)[length(time)-1]
 let fb_div = i(vmb_div)[length(time)-1]

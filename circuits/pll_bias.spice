@@ -70,11 +70,12 @@ xmp6 pd6 pd6 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 ad=2.32 as=2.32 p
 * ---- flat sum: Icore/3 + (4/3)*Ivgs ~ 10.4 uA into the NMOS diode xmns
 xmp7 ns vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ m = 1 of the core m = 3: Icore/3
 xmp8 ns pd6 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ m = 4 of xmp6 m = 3: (4/3)*Ivgs
-* NMOS mirror unit 16/8 (128 um2): long L and large area for low flicker noise and mirror accuracy; W/L = 2
-* keeps Vds,sat near 0.15 V, since the consumer's pfet_01v8 diode leaves only ~0.25 V at ss, 1.71 V, -40 C
-xmns ns ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ NMOS mirror unit 16/8 (see above), diode for the flat sum ~10.4 uA
-xorg ib_ring ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmns: about 10 uA for the ring
-xdns vss ns vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ gate load only (drain = source = vss, no current): keeps ns loaded as when it also fed the pump, so ib_ring's bandwidth and noise stay as they were
+* The ring's ib diode (a degenerated pfet_01v8 in pll_ring) leaves its pin only 0.12 V above vss at ss,
+* 1.71 V, -40 C, where the 16/8 unit needs 0.14 V and sat in triode. The ring's pair is therefore 64/4: near
+* weak inversion its Vdsat is about 60 mV there (56 mV of margin, bias bench at ss_cold, 2026-12-22). Its
+* 256 um2 leave the start-up time as it was at every corner.
+xmns ns ns vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ ring pair 64/4 (see above), diode for the flat sum ~10.4 uA
+xorg ib_ring ns vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ same 64/4 1:1 with xmns: about 10 uA for the ring
 
 * ---- ib_cp cell: I3 = (Vsg(xm7) - Vgs(xm8)) / R3, about 10 uA at every corner (see the header)
 xm7 vss vss cr cr sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the PFET reference: lvt (its threshold carries the process corner); W/L = 1/2 puts it in strong inversion at 10 uA, so its Vsg sits about 0.6 V above xm8's Vgs; gate and drain at vss, n-well on its own source cr
@@ -91,7 +92,7 @@ xsc2 st2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xk2 st2 cq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ senses the cell (cq 0.65-0.75 V running, only ~0.2 V above threshold at cold): W/L = 10 beats xsu2 (W/L = 1/16) by >100x, so st2 sits near vss and xs2 is off
 xs2 cpr st2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ kicks cpr down while st2 is high; small, so it does not load cpr once st2 is low
 xm14 cs cpr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 1:1 copy of I3 into the output diode
-xmcs cs cs vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ the 16/8 NMOS mirror unit (as xmns), diode for I3
+xmcs cs cs vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ NMOS mirror unit 16/8 (long L and 128 um2 for low flicker noise and matching), diode for I3
 xocp ib_cp cs vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmcs: about 10 uA for the pump
 * clamps while en is low (no DC when on)
 xccp cpr en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size: holds cpr at vdda while off, no DC
@@ -100,7 +101,7 @@ xccs cs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * ---- constant-gm outputs: (4/3)*Icore ~ 10.2 uA into xmnd
 xmp9 nd vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ m = 4 of the core m = 3: (4/3)*Icore
-xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same 16/8 NMOS mirror unit as xmns, diode for (4/3)*Icore
+xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same 16/8 NMOS mirror unit as xmcs, diode for (4/3)*Icore
 xodv ib_div nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmnd: constant-gm 10 uA for the divider
 xopf ib_pfd nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same unit 1:1 with xmnd: constant-gm 10 uA for the PFD
 
