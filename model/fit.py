@@ -51,6 +51,8 @@ RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 u
                          # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
                          # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
                          # against 453 s at ss_hot; docs/failures/ci-run-past-two-hours.md)
+BIAS_MEAN = 20e-9        # pll_bias's current into the ring is timed as its mean over one reference period: the
+                         # ring's edges put a ripple of 3-4 % peak to peak at three times its frequency on it
 
 
 class FitError(RuntimeError):
@@ -298,6 +300,24 @@ def settle_time(t, y, t0, tol):
     return 0.0 if bad.size == 0 else float(t[bad[-1] + 1] - t0)
 
 
+def running_mean(t, y, window):
+    """(times, means): y's mean over the window that ends at each time point, from trapezoids on the
+    record's own points; points less than one window after the record's start are left out."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise FitError("a record for a running mean needs increasing times, one value each")
+    if not window > 0 or t[-1] - t[0] < 2 * window:
+        raise FitError(f"the record is shorter than two windows of {window:g} s")
+    area = np.r_[0.0, np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)]
+    keep = t >= t[0] + window
+    start = t[keep] - window
+    k = np.searchsorted(t, start, side="right") - 1
+    frac = (start - t[k]) / (t[k + 1] - t[k])
+    y_start = y[k] + frac * (y[k + 1] - y[k])
+    area_start = area[k] + (start - t[k]) * (y[k] + y_start) / 2
+    return t[keep], (area[keep] - area_start) / window
+
+
 def fit_filter(f, z11, z21, v_sh, i_sh):
     """C1, C2, R2, C3, R3 of C1 || (R2 + C2) at cp, R3 to vco, C3 at vco, from AC data: z11 = v(cp),
     z21 = v(vco) for 1 A into cp; v_sh = v(cp) and i_sh = current through a short at vco (second
@@ -431,7 +451,7 @@ def ring_startup(workdir, pkg, vdd, f_final, run=True):
         wave = read_raw(workdir / name / "ringstart.raw")
         tail_from = t0 + pkg["BYP_RELEASE_CYCLES"] * T_REF + 0.2e-6
         settle, tc, rel, tau = startup_settling(wave["time"], wave["v(ck)"], vdd / 2, t0, f_final, tail_from)
-        bias = settle_time(wave["time"], wave["i(vmib)"], t0, 0.02)
+        bias = settle_time(*running_mean(wave["time"], wave["i(vmib)"], BIAS_MEAN), t0, 0.02)
         out["ramp" if ramp else "step"] = (settle, tc, rel, bias, tau)
     return out
 

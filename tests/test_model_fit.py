@@ -147,6 +147,50 @@ def test_settle_time_known_answer():
         fit.settle_time(t, np.r_[y[:-1], 20e-6], 0.0, 0.02)
 
 
+def test_running_mean_known_answer():
+    # a constant plus a 2.8 GHz ripple, on an uneven grid: a window of whole ripple periods gives the constant
+    rng = np.random.default_rng(1)
+    t = np.cumsum(rng.uniform(2e-12, 8e-12, 200000))
+    ripple = 0.3e-6 * np.sin(2 * math.pi * 2.8e9 * t)
+    tm, m = fit.running_mean(t, 9e-6 + ripple, 56 / 2.8e9)
+    assert tm[0] >= t[0] + 56 / 2.8e9 and tm[-1] == t[-1]
+    assert np.max(np.abs(m / 9e-6 - 1)) < 1e-4
+    # a ramp's mean over the window lags it by half the window
+    tm, m = fit.running_mean(t, 1e6 * t, 20e-9)
+    assert np.max(np.abs(m - 1e6 * (tm - 10e-9))) < 1e-9
+
+
+def test_bias_settling_through_a_ripple():
+    # an exponential settling (tau 0.2 us) with a 3 % ripple, the record ending on a crest: raw samples
+    # never stay within 2 % of the last one, while the 20 ns mean settles where the exponential's mean
+    # does: tau ln(50 k), k = (tau / w)(exp(w / tau) - 1)
+    tau, w = 0.2e-6, fit.BIAS_MEAN
+    t = np.linspace(0, 5.6e-6 + 0.25 / 2.8e9, 1120001)
+    y = 9e-6 * (1 - np.exp(-t / tau)) * (1 + 0.015 * np.sin(2 * math.pi * 2.8e9 * t))
+    with pytest.raises(FitError):
+        fit.settle_time(t, y, 0.1e-6, 0.02)
+    k = tau / w * (math.exp(w / tau) - 1)
+    got = fit.settle_time(*fit.running_mean(t, y, w), 0.1e-6, 0.02)
+    assert got == pytest.approx(tau * math.log(50 * k) - 0.1e-6, abs=2e-9)
+    # twice the ripple's amplitude changes nothing; a window of a tenth of its period does not average it out
+    y2 = 9e-6 * (1 - np.exp(-t / tau)) * (1 + 0.03 * np.sin(2 * math.pi * 2.8e9 * t))
+    assert fit.settle_time(*fit.running_mean(t, y2, w), 0.1e-6, 0.02) == pytest.approx(got, abs=2e-9)
+    with pytest.raises(FitError):
+        fit.settle_time(*fit.running_mean(t, y2, 0.1 / 2.8e9), 0.1e-6, 0.02)
+
+
+def test_running_mean_refuses_bad_records():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(FitError):
+        fit.running_mean(t, np.ones(1000), 10e-9)          # one value short
+    with pytest.raises(FitError):
+        fit.running_mean(t[::-1], np.ones(1001), 10e-9)    # time runs backwards
+    with pytest.raises(FitError):
+        fit.running_mean(t, np.ones(1001), 0.6e-6)         # shorter than two windows
+    with pytest.raises(FitError):
+        fit.running_mean(t, np.ones(1001), 0.0)
+
+
 def filter_ac_data(c1, c2, r2, c3, r3):
     f = np.logspace(4, 8.5, 46)
     s = 2j * math.pi * f
