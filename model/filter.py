@@ -53,6 +53,11 @@ def bandwidth_and_margin(icp, kvco_hz, n, c1, c2, r2, c3, r3):
     return fc, pm
 
 
+def reference_attenuation_db(t3, f_ref):
+    """Attenuation of the third pole (T3 = R3 C3) at the reference frequency, in dB."""
+    return 10 * math.log10(1 + (2 * math.pi * f_ref * t3) ** 2)
+
+
 # ---------------------------------------------------------------- closed-form sizing and the kit's units
 def carmo(icp, kvco_hz, n, fc, pm_deg, atten_db, f_ref):
     """Third-order passive filter from the closed-form equations (Carmo et al., section IV, equations

@@ -1,5 +1,6 @@
 """Tests of the loop filter's open-loop gain (model/filter.py)."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -74,3 +75,43 @@ def test_size_for_kvco_refuses_nonsense():
         lf.size_for_kvco([])
     with pytest.raises(ValueError):
         lf.size_for_kvco([300e6, -1.0])
+
+
+def test_reference_attenuation_known_answer():
+    # |1 + j w T3|^2 = 10 at T3 = 3 / (2 pi f): exactly 10 dB; no pole, no attenuation
+    assert lf.reference_attenuation_db(3 / (2 * math.pi * 50e6), 50e6) == pytest.approx(10.0, abs=1e-9)
+    assert lf.reference_attenuation_db(0.0, 50e6) == 0.0
+    # twice T3 well above the pole: about 6 dB more
+    a1 = lf.reference_attenuation_db(20e-9, 50e6)
+    a2 = lf.reference_attenuation_db(40e-9, 50e6)
+    assert a2 - a1 == pytest.approx(20 * math.log10(2), abs=0.1)
+    # the closed form's T3 for 10 dB gives 10 dB back
+    v = lf.carmo(240e-6, 300e6, 24, 1.8e6, 55, 10, 50e6)
+    assert lf.reference_attenuation_db(v["r3"] * v["c3"], 50e6) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_units_keep_t3_when_c3_rounds_down():
+    # pll_lf's targets: C3 = 0.598 pF rounds to one 0.4898 pF unit, so R3 rises to 16.4 k x 0.598 / 0.4898
+    targets = {"c1": 5.98e-12, "c2": 87.8e-12, "r2": 3.28e3, "c3": 0.598e-12, "r3": 16.4e3}
+    u = lf.units(targets)
+    assert u["n3"] == 1 and u["c3"] == pytest.approx(0.4898e-12, rel=1e-3)
+    assert u["r3"] == pytest.approx(20.02e3, rel=1e-3)
+    assert u["r3"] * u["c3"] == pytest.approx(16.4e3 * 0.598e-12, rel=1e-9)
+    # the architecture's budget, 10 dB at 50 MHz, holds on C3 alone and with the vco node's 30 fF of wire;
+    # R3 left at 16.4 kohm would give 9.1 dB with the wire
+    assert lf.reference_attenuation_db(u["r3"] * u["c3"], 50e6) == pytest.approx(10.2, abs=0.05)
+    assert lf.reference_attenuation_db(u["r3"] * (u["c3"] + 30e-15), 50e6) >= 10
+    assert lf.reference_attenuation_db(16.4e3 * (u["c3"] + 30e-15), 50e6) == pytest.approx(9.1, abs=0.05)
+
+
+def test_pll_lf_sizes_r3_as_units_do():
+    # the netlist's targets and its R3 formula give the R3 that units() gives
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "pll_lf.spice").read_text()
+    m = re.search(r"^\.param c1_t = (\S+)p c2_t = (\S+)p c3_t = (\S+)p r2_t = (\S+)k r3_t = (\S+)k", text, re.M)
+    assert m, "pll_lf's target line not found"
+    c1, c2, c3, r2, r3 = (float(x) for x in m.groups())
+    assert re.search(r"^\.param r3_u = \{r3_t\*c3_t/\(n_c3\*cu_s\)\}", text, re.M), "pll_lf's R3 formula changed"
+    assert re.search(r"^\.param l_r3 = \{\(r3_u - ", text, re.M), "pll_lf's R3 length does not use r3_u"
+    u = lf.units({"c1": c1 * 1e-12, "c2": c2 * 1e-12, "r2": r2 * 1e3, "c3": c3 * 1e-12, "r3": r3 * 1e3})
+    assert u["r3"] == pytest.approx(r3 * 1e3 * c3 * 1e-12 / (u["n3"] * lf.mim_unit(15.5)), rel=1e-9)
+    assert lf.reference_attenuation_db(u["r3"] * (u["c3"] + 30e-15), 50e6) >= 10
