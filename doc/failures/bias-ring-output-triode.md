@@ -40,3 +40,13 @@ ring's diode. `signoff sim signoff/jampll.toml jitter --corner ss_cold` (extract
 bias-into-ring share of 0.498 ps before and 0.764 ps after, with a total of 2.944 ps before and 3.025 ps
 after. The row is 12 ps. The ring also runs faster at ss_cold now, so that run's lock search picked
 band 6 (before: band 7).
+
+**The model's fit of the bias settling.** The model bench times pll_bias's current into the running ring
+(its ring start-up decks) against the record's last sample. The ring's edges put a ripple at three times
+its frequency (2.8 GHz at ss_cold) on that current. With the widened pair the ripple is 3.6 % peak to
+peak, against 2.6 % before, and the fit stopped at ss_cold because the record was still moving in its last
+tenth. The current's mean had settled. The fit now times the current's mean over 20 ns (model/fit.py,
+tested in tests/test_model_fit.py). At ss_cold it gave bias_settle_step_us = 1.854 and bias_settle_ramp_us
+= 0.016 (`signoff sim signoff/jampll.toml model --corner ss_cold`, 2026-12-22). The same mean on the
+earlier pll_bias's step record settles at 2.46 µs, because its triode output followed the ring's node
+down as the node settled. That record came from the same deck rerun by hand with ngspice.
