@@ -107,7 +107,17 @@ let wm = 300e-12
 let wx = 400e-12
 alter vpredc dc = $&vd
 
-* ---- window: three ratios, up then down, 10 mV steps
+* Run the DC sweeps without the compatibility mode that signoff sets (ngbehavior=hsa). Under hs, ngspice
+* solves every point of a dc sweep as a cold operating point, and the pump's dummy buffer (a unity-gain
+* op-amp) keeps plain Newton from converging from that start, so each point took a dynamic gmin stepping.
+* Without it each point starts from the previous one. The mode is read again whenever a file is sourced,
+* hence the empty source; the kit's models were already read under hsa, and the transients below run
+* under it again.
+set mode_run = $ngbehavior
+unset ngbehavior
+source /dev/null
+
+* ---- window: three ratios, up then down, 20 mV steps
 foreach code 4 5 6
   if $code = 4
     alter vp0 dc = 0
@@ -150,8 +160,7 @@ alter @vdnb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter vp0 dc = 0
 alter vp1 dc = $&vd
 * a 20 mV sweep finds each threshold (no crossing: the meas fails and the deck with it), then a 2 mV sweep
-* over +-20 mV about it is written; every DC point here costs a dynamic gmin stepping under the kit's
-* compatibility mode (about 0.3 s), so the coarse pass saves two thirds of the points
+* over +-20 mV about it is written
 dc vc 0.40 0.60 0.02
 meas dc xlo when v(vlo)=$&vh2 fall=1
 let va = xlo - 0.02
@@ -166,6 +175,8 @@ let va = xhi - 0.02
 let vb = xhi + 0.02
 dc vc $&va $&vb 0.002
 wrdata cmp_hi.dat v(vhi)
+set ngbehavior = $mode_run
+source /dev/null
 
 * ---- power at N = 24, hold low, no pulses, vctrl = vdd/2 (the pump's own supply)
 alter vc dc = $&vh2
