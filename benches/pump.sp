@@ -90,7 +90,7 @@ cvlo2 vlo2 0 5f
 cvhi2 vhi2 0 5f
 .ic v(cp2)=0 v(xlf.nc2)=0 v(vco2)=0
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -253,6 +253,11 @@ foreach code 4 5 6
 end
 
 * ---- preset: DUT 2 from 0 V
+* stop DUT 1's pulses first: their edges every 20 ns would set the time steps of this 3 us run
+alter @vup[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
+alter @vupb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
+alter @vdn[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
+alter @vdnb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter vpredc dc = 0
 tran 10n 3u
 let ipre = vm2#branch
