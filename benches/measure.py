@@ -1,9 +1,10 @@
-"""jampll measurement code: ngspice raw files, edges, phase error, residual and supply power.
+"""jampll measurement code: ngspice raw files, edges, phase error, residual, supply power and CPU time.
 
 Product code with its own tests (tests/test_measure.py). Every function fails loudly, with a
 message that names the file or the signal, when its input is missing or cannot give an answer.
 """
 
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -296,3 +297,13 @@ def spur_dbc(t, v, f_carrier, f_offset, t0, t1):
         raise MeasureError("no carrier in the window")
     side = max(spectrum[k_c + k_o], spectrum[k_c - k_o])
     return 20 * np.log10(max(side, 1e-300) / carrier)
+
+
+def cpu_seconds():
+    """CPU seconds (user + system) of this process and of every child it has waited for, their own
+    waited-for children included: a bench's ngspice runs count once each has ended."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

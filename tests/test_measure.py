@@ -4,6 +4,7 @@ and missing or garbled inputs."""
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -287,3 +288,34 @@ def test_spur_square_wave_clean_and_window_checks():
         measure.spur_dbc(t, square, 1.2e9, 50e6, t0, t1 - 3e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.spur_dbc(t, square, 1.2e9, 50e6, t0, 700e-9)
+
+
+# CPU time of a bench: its own and its waited-for children's
+BURN = """
+import subprocess, sys, time
+def burn(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+if len(sys.argv) > 2:
+    subprocess.run([sys.executable, __file__, sys.argv[2]], check=True)
+burn(float(sys.argv[1]))
+"""
+
+
+def test_cpu_seconds_counts_self():
+    before = measure.cpu_seconds()
+    start = time.process_time()
+    while time.process_time() - start < 0.3:
+        pass
+    assert 0.3 <= measure.cpu_seconds() - before < 0.4
+
+
+def test_cpu_seconds_counts_child_and_grandchild(tmp_path):
+    script = tmp_path / "burn.py"
+    script.write_text(BURN)
+    before = measure.cpu_seconds()
+    subprocess.run([sys.executable, str(script), "0.4", "0.8"], check=True)
+    spent = measure.cpu_seconds() - before
+    # 0.4 s in the child, 0.8 s in the grandchild that it waits for, and two interpreter start-ups
+    assert 1.2 <= spent < 1.6
