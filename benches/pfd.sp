@@ -56,7 +56,7 @@ cupb upb 0 15f
 cdn  dn  0 15f
 cdnb dnb 0 15f
 
-.options method=trap trtol=1
+.options method=trap trtol=1 klu
 
 .control
 set num_threads=1
