@@ -54,7 +54,7 @@ cw_gck gck 0 3f $ estimated wire load as in jampll_core
 xbuf vddd 0 gck clk_out pll_buf
 cload clk_out 0 100f $ the 100 fF clock lane
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -15,11 +15,16 @@ lowest frequency (band 0, control at 0 V) to 1.15 times its highest (band 7, con
 
 Prints count_errors (the row), f_max_ghz (the highest tested frequency with every point at and below it
 counting right), f_bot_ghz and f_top_ghz (measured on ck in this bench, with its real loads),
-f_tested_top_ghz (highest ck frequency tested), bench_wall_s; and each point's ck frequency, duty and
-edges, so that the stand-in's can be read beside the ring's.
+f_tested_top_ghz (highest ck frequency tested), byp_release_step_mv (the band filter gate's distance
+from its operating point when byp is released at 8 ns, the largest of the ring's runs), bench_wall_s,
+cpu_s (this script and its ngspice runs); and each point's ck frequency, duty and edges, so that the
+stand-in's can be read beside the ring's.
+Every run of the ring starts it as the controller does: byp high while ring_en rises, released after
+the start's step has settled and before the first read.
 A failed simulation, a missing waveform, or a top point short of 1.15 x f_top ends the run with exit 1.
 """
 
+import functools
 import sys
 import time
 from pathlib import Path
@@ -37,6 +42,8 @@ NEED = 2                                          # whole divider periods checke
 EDGE = 60e-12
 T_ON = 0.5e-9
 T_BYP = 8e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
+T_SETTLE_BYP = 1e-9   # the band filter gate is read this long after byp starts to fall
+RELEASE_STEPS = []    # of every run of the ring: the band filter gate at byp's release less its operating point
 TOP_SHARE = 1.15
 
 
@@ -70,6 +77,12 @@ def plan(f_ghz):
     return ring_ev, rst_ev, p0_ev, p1_ev, segs, t
 
 
+@functools.lru_cache(maxsize=None)
+def gate_vector():
+    """The ring's band filter gate (its node behind byp's switch) as this deck names it."""
+    return f"v(xring.{chain.band_gate_net(Path(env('SIGNOFF_NETLIST')).read_text())})"
+
+
 def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=False):
     """One chain run at a point: ck from the ring at (band, vcp), or, with stand_in = (duty %, rise ps,
     fall ps) (20-80 %), from the stand-in source at f_ghz. probe=True runs 30 ns with the divider held,
@@ -80,7 +93,8 @@ def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=Fals
     if probe:
         rst_ev, p0_ev, p1_ev, segs, tstop = [], [], [], [], T_PROBE
     if stand_in is None:
-        driver = ["xring vdda 0 ring_en vco b0 b1 b2 ib_ring ck ph1 ph2 byp pll_ring"]
+        driver = ["xring vdda 0 ring_en vco b0 b1 b2 ib_ring ck ph1 ph2 byp pll_ring",
+                  f".save {gate_vector()} v(ib_ring)"]
         what = f"band {band}, pump node at {vcp:.5f} V"
     else:
         duty, rise_ps, fall_ps = stand_in
@@ -107,9 +121,13 @@ def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=Fals
     (d / "stim.spice").write_text("\n".join(lines) + "\n")
     chain.ngspice(chain.deck(f"div bench, {name}", chain.ROOT / "benches/div.sp"), "div", d)
     wave = measure.read_raw(d / "div.raw")
-    for key in ("time", "v(ck)", "v(div)", "v(div_rstn)"):
+    for key in ("time", "v(ck)", "v(div)", "v(div_rstn)") + (() if stand_in else (gate_vector(),)):
         if key not in wave:
             raise BenchError(f"{name}: {key} is missing from {d / 'div.raw'}")
+    if stand_in is None:
+        step = measure.step_from_start(wave["time"], wave[gate_vector()], T_BYP + T_SETTLE_BYP)
+        RELEASE_STEPS.append(step)
+        print(f"{name}: the band filter gate is {step * 1e3:+.2f} mV from its start when byp is released")
     return wave, segs
 
 
@@ -164,7 +182,9 @@ def main():
     print(f"f_tested_top_ghz = {f_tested_top:.4f}")
     print(f"count_errors = {errors_total}")
     print(f"f_max_ghz = {cm.f_max(results):.4f}")
+    print(f"byp_release_step_mv = {max(RELEASE_STEPS, key=abs) * 1e3:.3f}")
     print(f"bench_wall_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {measure.cpu_seconds():.0f}")
     return 0
 
 

@@ -30,11 +30,16 @@ itself at the ring's 1.2 GHz lock point at the corner, into the 100 fF lane.
     every run also holds case (d): the synchroniser and latch started enabled with ck stopped and rstn
     low; output pulses before gate_en first rises are counted as start-up pulses.
 
+Every run starts the ring as the controller does: byp high while ring_en rises, released at 12 ns,
+after the start's step has settled and before the first read. byp_release_step_mv is the band filter
+gate's distance from its operating point at the release, the largest of the runs.
+
 Prints min_pulse_pct (the row), startup_pulses, failures, and duty_pct, ck_duty_pct, rise_ps,
-fall_ps, f_ck_ghz, band, vctrl_v, bench_wall_s. Every failed simulation, unparsed waveform or
-uncovered phase ends the run with exit 1.
+fall_ps, f_ck_ghz, band, vctrl_v, byp_release_step_mv, bench_wall_s, cpu_s (this script and its
+ngspice runs). Every failed simulation, unparsed waveform or uncovered phase ends the run with exit 1.
 """
 
+import functools
 import sys
 import time
 
@@ -50,6 +55,8 @@ from chain import BenchError, env  # noqa: E402
 F_GHZ = 1.2
 T_ON = 0.5e-9          # ring_en (and the gate's rstn) rise here: case (d) before it
 T_BYP = 12e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
+T_SETTLE_BYP = 1e-9    # the band filter gate is read this long after byp starts to fall
+RELEASE_STEPS = []     # of every run: the band filter gate at byp's release less its operating point
 T_SWEEP = 20e-9        # ck's period and duty are read from here on (the ring has settled its swing)
 T_TRIM = 60e-9         # a trim run's length; the sweep starts after its last falling edge of ck
 T_PROBE = 40e-9        # a band-search run's length
@@ -77,8 +84,15 @@ def pwl(name, node, events, vdd, start=0):
     return f"{name} {node} 0 pwl({body})"
 
 
+@functools.lru_cache(maxsize=None)
+def gate_vector():
+    """The ring's band filter gate (its node behind byp's switch) as this deck names it."""
+    return f"v(xring.{chain.band_gate_net(Path(env('SIGNOFF_NETLIST')).read_text())})"
+
+
 def stim(path, band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev=None):
     lines = [f"* written by benches/gate.py for one run: band {band}, pump node at {vcp:.5f} V",
+             f".save {gate_vector()} v(ib_ring)",
              *chain.band_params(band, vdd),
              f".param vcp={vcp:.6f}",
              f".csparam tstop={tstop:.6e}",
@@ -97,9 +111,12 @@ def run(workdir, name, band, vcp, vdd, tstop, ring_ev, gate_ev, grst_ev=None):
     stim(d / "stim.spice", band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev)
     chain.ngspice(chain.deck(f"gate bench, {name} run", chain.ROOT / "benches/gate.sp"), "gate", d)
     wave = measure.read_raw(d / "gate.raw")
-    for key in ("time", "v(ck)", "v(clk_out)", "v(gate_en)", "v(ring_en)", "v(grstn)", "i(vddd)"):
+    for key in ("time", "v(ck)", "v(clk_out)", "v(gate_en)", "v(ring_en)", "v(grstn)", "i(vddd)", gate_vector()):
         if key not in wave:
             raise BenchError(f"{name}: {key} is missing from {d / 'gate.raw'}")
+    step = measure.step_from_start(wave["time"], wave[gate_vector()], T_BYP + T_SETTLE_BYP)
+    RELEASE_STEPS.append(step)
+    print(f"{name}: the band filter gate is {step * 1e3:+.2f} mV from its start when byp is released")
     return wave
 
 
@@ -338,7 +355,10 @@ def main():
     print(f"min_pulse_pct = {min(p_sweep, p_stop):.2f}")
     print(f"startup_pulses = {startup}")
     print(f"failures = {failures}")
+    worst = max(RELEASE_STEPS, key=abs)
+    print(f"byp_release_step_mv = {worst * 1e3:.3f}")
     print(f"bench_wall_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {measure.cpu_seconds():.0f}")
     return 0
 
 

@@ -55,7 +55,7 @@ cload clk_out 0 100f $ the 100 fF clock lane
 
 .ic v(xgate.m1)=0 v(xgate.s1)={vdd} v(xgate.m2)=0 v(xgate.s2)={vdd} v(xgate.l)=0
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
