@@ -299,6 +299,19 @@ def spur_dbc(t, v, f_carrier, f_offset, t0, t1):
     return 20 * np.log10(max(side, 1e-300) / carrier)
 
 
+def step_from_start(t, v, t_at):
+    """v at t_at less v at the run's first point, linear between samples: how far a node has moved
+    from its operating point by t_at (e.g. the ring's band filter gate when byp is released)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("step_from_start needs a time vector and a value vector of equal length (>= 2)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise MeasureError("step_from_start: a value is not a finite number, or the time is out of order")
+    if not t[0] < t_at <= t[-1]:
+        raise MeasureError(f"step_from_start: {t_at:.4e} s lies outside the run {t[0]:.4e} .. {t[-1]:.4e} s")
+    return float(np.interp(t_at, t, v) - v[0])
+
+
 def cpu_seconds():
     """CPU seconds (user + system) of this process and of every child it has waited for, their own
     waited-for children included: a bench's ngspice runs count once each has ended."""

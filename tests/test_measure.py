@@ -319,3 +319,27 @@ def test_cpu_seconds_counts_child_and_grandchild(tmp_path):
     spent = measure.cpu_seconds() - before
     # 0.4 s in the child, 0.8 s in the grandchild that it waits for, and two interpreter start-ups
     assert 1.2 <= spent < 1.6
+
+
+def test_step_from_start_known_ramp_both_signs():
+    t = np.linspace(0, 20e-9, 2001)
+    up = 0.9 + 1e-3 * t / 10e-9            # 1 mV each 10 ns
+    assert measure.step_from_start(t, up, 12e-9) == pytest.approx(1.2e-3, abs=1e-9)
+    assert measure.step_from_start(t, 1.8 - up, 12e-9) == pytest.approx(-1.2e-3, abs=1e-9)
+    # between samples: linear
+    assert measure.step_from_start(t[::400], up[::400], 3e-9) == pytest.approx(0.3e-3, abs=1e-9)
+
+
+def test_step_from_start_refuses_bad_input():
+    t = np.linspace(0, 20e-9, 201)
+    v = 0.9 + 0 * t
+    with pytest.raises(measure.MeasureError):
+        measure.step_from_start(t, v, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_from_start(t, v, 0.0)
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_from_start(t, bad, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_from_start(t, v[:-1], 10e-9)
