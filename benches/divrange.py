@@ -19,8 +19,9 @@ f_tested_top_ghz (highest ck frequency tested), byp_release_step_mv (the band fi
 from its operating point when byp is released at 8 ns, the largest of the ring's runs), bench_wall_s,
 cpu_s (this script and its ngspice runs); and each point's ck frequency, duty and edges, so that the
 stand-in's can be read beside the ring's.
-Every run of the ring starts it as the controller does: byp high while ring_en rises, released after
-the start's step has settled and before the first read.
+Every run of the ring starts it as the controller does: byp high while ring_en rises, released once
+the ring's start has settled (about 4 ns) and before the first read. The kick that the start leaves on
+the band filter gate decays under byp with about 0.5 us, far beyond a run, hence the printed step.
 A failed simulation, a missing waveform, or a top point short of 1.15 x f_top ends the run with exit 1.
 """
 

@@ -31,8 +31,10 @@ itself at the ring's 1.2 GHz lock point at the corner, into the 100 fF lane.
     low; output pulses before gate_en first rises are counted as start-up pulses.
 
 Every run starts the ring as the controller does: byp high while ring_en rises, released at 12 ns,
-after the start's step has settled and before the first read. byp_release_step_mv is the band filter
-gate's distance from its operating point at the release, the largest of the runs.
+once the ring's start has settled (about 4 ns) and before the first read. The kick that the start
+leaves on the band filter gate decays under byp with about 0.5 us, far beyond a run, so part of it is
+still there at the release: byp_release_step_mv is the gate's distance from its operating point 1 ns
+after the release, the largest of the runs. The stop run's restarts keep byp low.
 
 Prints min_pulse_pct (the row), startup_pulses, failures, and duty_pct, ck_duty_pct, rise_ps,
 fall_ps, f_ck_ghz, band, vctrl_v, byp_release_step_mv, bench_wall_s, cpu_s (this script and its
