@@ -24,10 +24,13 @@
 * 1.45 .. 2.46 MHz and at least 50.0 deg there (model bench at the five corners, schematic, 2026-12-21:
 * figures formed from those runs' records, the ring start-up's ramp case left out; the CI run's figures
 * are in the README), inside the bandwidth and margin rows, so the filter was not re-sized.
-* With R3 at 20.0 kohm (below) the model bench gave 1.82 .. 2.38 MHz and 48.7 deg at ss_cold, and
-* 1.61 .. 1.67 MHz and 52.8 deg at ff_hot (extracted ring, 2026-12-22). On those fitted models R3 costs
-* 1.4 .. 1.8 deg (ss_cold) and 0.9 deg (ff_hot) against 16.4 kohm.
-.param c1_t = 5.98p c2_t = 87.8p c3_t = 0.598p r2_t = 3.28k r3_t = 16.4k
+* R3 is sized with the ring's own lag counted: the ring's frequency follows vctrl through the pole of
+* its V-to-I mirror (8.7 .. 11.8 ns at the ss corners' lock points, loop bench's settled-curve run,
+* extracted ring, 2026-12-22), which attenuates the reference ripple as R3 C3 does and costs phase at the
+* loop's bandwidth as R3 C3 does. T3 = R3 C3 is therefore sized so that it and a ring lag of 5 ns, below
+* every measured one, give 10 dB at 50 MHz together (model/filter.py, t3_with_ring_lag). At 20.0 kohm
+* (R3 C3 alone for 10 dB) the loop bench's model, ring lag included, gave 44.4 deg at ss_cold.
+.param c1_t = 5.98p c2_t = 87.8p c3_t = 0.598p r2_t = 3.28k r3_t = 7.31k
 
 * MIM units: small unit 15.5 x 15.5 um = 0.4898 pF (C1, C3); large unit 30 x 30 um = 1.8181 pF (C2)
 .param cu_s = {2.0e-15*(15.5+0.15)*(15.5+0.15)}
@@ -37,10 +40,11 @@
 .param n_c3 = {max(1, floor(c3_t/cu_s + 0.5))}   $ 0.598 pF / 0.4898 pF -> 1 unit = 0.4898 pF (C3 <= C1/10 kept)
 * res_high_po lengths: R2 on the 1.41 um width (weff 1.409, head 221 ohm), R3 on 0.69 um (weff 0.689, head 409 ohm)
 .param l_r2 = {(r2_t - 345.83/(1.409+0.1558))*1.409/325 - 0.247}   $ 3.28 kohm -> 13.0 um, one device
-* C3 rounds down to one unit, so R3 is raised by c3_t over that unit to keep the target's T3 = 9.81 ns
-* (10.2 dB at 50 MHz on C3, 10.7 dB with the vco node's 30 fF of wire), as model/filter.py's units() sizes it
-.param r3_u = {r3_t*c3_t/(n_c3*cu_s)}   $ 16.4 kohm x 0.598 pF / 0.4898 pF -> 20.0 kohm
-.param l_r3 = {(r3_u - 345.83/(0.689+0.1558))*0.689/325 - 0.247}   $ 20.0 kohm -> 41.3 um, one device
+* C3 rounds down to one unit, so R3 is raised by c3_t over that unit to keep the target's T3 = 4.37 ns
+* (with a 5 ns ring lag, 10.0 dB at 50 MHz on C3, 10.3 dB with the vco node's 30 fF of wire), as
+* model/filter.py's units() sizes it
+.param r3_u = {r3_t*c3_t/(n_c3*cu_s)}   $ 7.31 kohm x 0.598 pF / 0.4898 pF -> 8.92 kohm
+.param l_r3 = {(r3_u - 345.83/(0.689+0.1558))*0.689/325 - 0.247}   $ 8.92 kohm -> 17.8 um, one device
 
 xc1 cp  vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m={n_c1}       $ C1: n_c1 units in parallel
 xr2 cp  nc2 vss sky130_fd_pr__res_high_po_1p41 l={l_r2}             $ R2: wide body for matching and low 1/f

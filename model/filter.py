@@ -53,9 +53,25 @@ def bandwidth_and_margin(icp, kvco_hz, n, c1, c2, r2, c3, r3):
     return fc, pm
 
 
-def reference_attenuation_db(t3, f_ref):
-    """Attenuation of the third pole (T3 = R3 C3) at the reference frequency, in dB."""
-    return 10 * math.log10(1 + (2 * math.pi * f_ref * t3) ** 2)
+# the ring's frequency lags vctrl through its V-to-I mirror's pole: 8.7 .. 11.8 ns at the ss corners'
+# lock points (loop bench's settled-curve run, extracted ring, 2026-12-22); the sizing counts 5 ns, below
+# every measured lag, toward the reference attenuation
+RING_LAG_S = 5e-9
+
+
+def reference_attenuation_db(t3, f_ref, ring_lag=0.0):
+    """Attenuation at the reference frequency, in dB, of the third pole (T3 = R3 C3) and, where given,
+    of the ring's own first-order lag behind vctrl."""
+    w = 2 * math.pi * f_ref
+    return 10 * math.log10((1 + (w * t3) ** 2) * (1 + (w * ring_lag) ** 2))
+
+
+def t3_with_ring_lag(atten_db, f_ref, ring_lag=RING_LAG_S):
+    """T3 = R3 C3 that gives atten_db at f_ref together with the ring's lag (zero where the lag alone
+    gives it)."""
+    w = 2 * math.pi * f_ref
+    rest = 10 ** (atten_db / 10) / (1 + (w * ring_lag) ** 2)
+    return math.sqrt(rest - 1) / w if rest > 1 else 0.0
 
 
 # ---------------------------------------------------------------- closed-form sizing and the kit's units

@@ -91,17 +91,29 @@ def test_reference_attenuation_known_answer():
 
 
 def test_units_keep_t3_when_c3_rounds_down():
-    # pll_lf's targets: C3 = 0.598 pF rounds to one 0.4898 pF unit, so R3 rises to 16.4 k x 0.598 / 0.4898
+    # C3 = 0.598 pF rounds to one 0.4898 pF unit, so R3 rises to 16.4 k x 0.598 / 0.4898
     targets = {"c1": 5.98e-12, "c2": 87.8e-12, "r2": 3.28e3, "c3": 0.598e-12, "r3": 16.4e3}
     u = lf.units(targets)
     assert u["n3"] == 1 and u["c3"] == pytest.approx(0.4898e-12, rel=1e-3)
     assert u["r3"] == pytest.approx(20.02e3, rel=1e-3)
     assert u["r3"] * u["c3"] == pytest.approx(16.4e3 * 0.598e-12, rel=1e-9)
-    # the architecture's budget, 10 dB at 50 MHz, holds on C3 alone and with the vco node's 30 fF of wire;
-    # R3 left at 16.4 kohm would give 9.1 dB with the wire
+    # R3 C3 alone: 10.2 dB at 50 MHz; R3 left at 16.4 kohm would give 9.1 dB with the wire
     assert lf.reference_attenuation_db(u["r3"] * u["c3"], 50e6) == pytest.approx(10.2, abs=0.05)
-    assert lf.reference_attenuation_db(u["r3"] * (u["c3"] + 30e-15), 50e6) >= 10
     assert lf.reference_attenuation_db(16.4e3 * (u["c3"] + 30e-15), 50e6) == pytest.approx(9.1, abs=0.05)
+
+
+def test_ring_lag_known_answers():
+    # a lag with w tau = 3 alone gives 10 dB, so T3 is zero; two equal poles of w T = 1 give 6.02 dB
+    w = 2 * math.pi * 50e6
+    assert lf.t3_with_ring_lag(10, 50e6, 3 / w) == 0.0
+    assert lf.reference_attenuation_db(1 / w, 50e6, 1 / w) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    # T3 and the lag together give the asked attenuation back, in either role
+    for lag in (2e-9, 5e-9, 8e-9):
+        t3 = lf.t3_with_ring_lag(10, 50e6, lag)
+        assert lf.reference_attenuation_db(t3, 50e6, lag) == pytest.approx(10.0, abs=1e-9)
+        assert lf.reference_attenuation_db(lag, 50e6, t3) == pytest.approx(10.0, abs=1e-9)
+    # a longer lag leaves a shorter T3
+    assert lf.t3_with_ring_lag(10, 50e6, 6e-9) < lf.t3_with_ring_lag(10, 50e6, 4e-9)
 
 
 def test_pll_lf_sizes_r3_as_units_do():
@@ -114,4 +126,6 @@ def test_pll_lf_sizes_r3_as_units_do():
     assert re.search(r"^\.param l_r3 = \{\(r3_u - ", text, re.M), "pll_lf's R3 length does not use r3_u"
     u = lf.units({"c1": c1 * 1e-12, "c2": c2 * 1e-12, "r2": r2 * 1e3, "c3": c3 * 1e-12, "r3": r3 * 1e3})
     assert u["r3"] == pytest.approx(r3 * 1e3 * c3 * 1e-12 / (u["n3"] * lf.mim_unit(15.5)), rel=1e-9)
-    assert lf.reference_attenuation_db(u["r3"] * (u["c3"] + 30e-15), 50e6) >= 10
+    # its T3 is the one that gives 10 dB at 50 MHz with the ring's design lag, within the 3-digit target
+    assert u["r3"] * u["c3"] == pytest.approx(lf.t3_with_ring_lag(10, 50e6), rel=2e-3)
+    assert lf.reference_attenuation_db(u["r3"] * (u["c3"] + 30e-15), 50e6, lf.RING_LAG_S) >= 10
