@@ -52,13 +52,13 @@ loop: $(PY)
 	-signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-$(CORNER).log
 	@grep -q 'residual_pct=' build/loop-$(CORNER).log || { echo "make loop: no residual_pct was printed"; exit 1; }
 
-# seconds per simulated microsecond of the whole transistor loop (0.2 us at the corner, preset start)
+# CPU seconds of one ngspice thread per simulated microsecond of the whole transistor loop (preset start)
 # (signoff sim exits non-zero here because the loop's rows get no figure from this mode: the target
 # passes when the cost line is printed, and fails when it is not)
 loop-cost: $(PY)
 	@mkdir -p build
 	-JAMPLL_MODE=cost JAMPLL_COST_US=0.2 signoff sim $(CONFIG) loop --corner $(CORNER) > build/loop-cost.log 2>&1
-	@grep -o 'cost_run_us=[0-9.]*, sec_per_us=[0-9.]*' build/loop-cost.log || { cat build/loop-cost.log; exit 1; }
+	@grep -o 'cpu_sec_per_us=[0-9.]*' build/loop-cost.log || { cat build/loop-cost.log; exit 1; }
 
 # the lock re-run after each block is swapped from behavioural to transistors, one at a time
 swaps: $(PY)

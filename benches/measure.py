@@ -233,6 +233,21 @@ def mean_power(t, supplies, t0, t1):
     return total
 
 
+def drift_per_us(t, v, t0, t1, period):
+    """Slope of v over [t0, t1] in V per us, from its mean over the window's first and last period (whole
+    periods, so that a ripple at that period does not enter)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or not t0 < t0 + period < t1 - period < t1 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"drift window {t0:.3e} .. {t1:.3e} s does not hold two periods inside the run "
+                           f"{t[0]:.3e} .. {t[-1]:.3e} s")
+
+    def mean(a, b):
+        grid = np.linspace(a, b, 2001)
+        return np.trapezoid(np.interp(grid, t, v), grid) / (b - a)
+
+    return (mean(t1 - period, t1) - mean(t0, t0 + period)) / (t1 - t0 - period) * 1e-6
+
+
 def parse_curve(text, tag="curve"):
     """Data lines 'curve band B vctrl V f_ghz F' of a bench log, as a list of (band, vctrl, f_ghz)."""
     points = []

@@ -6,15 +6,16 @@
                     silicon's start after CLOSE: that band, vctrl under the pump's own preset until CLOSE,
                     the reference 2 ns early; behavioural ring (the band's measured curve), divider, gate
                     and buffer, the rest on transistors, the controller's levels through kit buffer cells.
-                    Where the whole transistor loop would take no more than 30 minutes for that run's
-                    length (SEC_PER_US, make loop-cost), it runs as one whole run from the same start;
+                    Where the whole transistor loop would take no more than 30 minutes of one thread's
+                    CPU for that run's length (CPU_SEC_PER_US, make loop-cost), it runs as one whole run
+                    from the same start;
                     else the specification's two-run form: the transistor loop alone, started in lock
                     (the band's lock point) with the reference stepped 2 ns early, which shows the right
                     count (N clk_out edges in every divided period) and a correction of the right sign,
                     and gives power_mw and spur_dbc (last 20 cycles) and, against the sampled model's
                     phase_step from the same start, step_error_pct. Every figure names its run.
-    pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us:
-                    sec_per_us.
+    pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us
+                    after its first compared edge: cpu_sec_per_us, ngspice's own CPU over every simulated us.
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
     pll.py model    the sampled model fitted at the corner (model/bench.py): cold_start_us, bw_min_mhz,
                     bw_max_mhz, pm_min_deg, cal_fail_count.
@@ -27,8 +28,10 @@ Every simulation that fails, and every figure that cannot be formed, ends the ru
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,8 +47,13 @@ T_REF = 1 / F_REF
 N_RATIO = 24
 LEAD_NS = 2.0          # the reference comes this much early at the first compared edge
 WINDOW = (0.45, None)  # control window: 0.45 V .. vdd - 0.45 V
-T_RING_ON = 1e-9       # ring_en rises here
-T_DIV_RELEASE = 12e-9  # div_rstn rises here (the ring has settled its swing by then)
+T_RING_ON = 1e-9       # ring_en rises here, byp high since t = 0
+# byp falls here. The ring's start kicks the band units' filtered gate by about 1 mV, which byp's short
+# through the ib diode clears with about 0.33 us; by 0.5 us some 0.2 mV is left (probe of pll_ring alone
+# at ss_cold, extracted, 2026-12-22), 0.04 % of the ring's frequency. The loop deck prints what is left.
+T_BYP_RELEASE = 0.5e-6
+GATE_STEP_MAX_MV = 0.5 # a larger step left at byp's release fails the run: the start would not be settled
+T_DIV_RELEASE = T_BYP_RELEASE + 11e-9  # div_rstn rises here
 LAST = 20              # cycles in the residual
 # settled: every later window of LAST cycles has a peak-to-peak phase error within this share of the
 # start, half the lock rows' 1 %, since the transistor loop's slow tail (the filter's R2-C2 doublet and
@@ -53,12 +61,11 @@ LAST = 20              # cycles in the residual
 # first preset-start run, `signoff sim signoff/jampll.toml loop --corner tt`, schematic, 2026-12-20, run
 # for 1.25 x its 1 % settling time, read 0.70 %)
 SETTLE_SHARE = 0.005
-T_SETTLE_MAX = 4e-6    # the settling run's length after the first compared edge where the model is not there
-# seconds of one ngspice thread per simulated us of the whole transistor loop at tt, with eight runs
-# sharing the machine's eight cores as in CI (make loop-cost, schematic, 2026-12-20: 1054.5 s/us then;
-# the same target from the preset start gave 547.6 s/us with about four runs sharing it). The whole run
-# is chosen where its length times this stays within 30 minutes.
-SEC_PER_US = 1054.5
+# CPU seconds of one ngspice thread per simulated us of the whole transistor loop (make loop-cost: the
+# child's own user and system time, which does not grow when other runs share the cores). The whole run
+# is chosen where its decks' length times this stays within WHOLE_RUN_MAX_S.
+CPU_SEC_PER_US = 200.0
+WHOLE_RUN_MAX_S = 1800
 BLOCKS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_ring", "pll_div", "pll_gate", "pll_buf"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -74,19 +81,50 @@ def env(name):
     return value
 
 
+# CPU seconds (user + system) of each finished ngspice run, by its log's path
+CPU_S = {}
+
+
+def run_child(args, cwd, out, seconds):
+    """Run a child process to its end; returns (exit code, its own CPU seconds, user + system, from
+    wait4), or None for the code when it ran past `seconds` and was killed."""
+    proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        proc.kill()
+
+    timer = threading.Timer(seconds, kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return (None if expired.is_set() else proc.returncode), usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for (user + system)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def ngspice(deck, name, workdir, minutes=40):
-    """Run one ngspice deck in batch mode in workdir; returns its log. A failed run raises."""
+    """Run one ngspice deck in batch mode in workdir; returns its log, and keeps its CPU in CPU_S. A
+    failed run raises."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        try:
-            code = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+        code, cpu = run_child(["ngspice", "-b", path.name], workdir, out, minutes * 60)
+    if code is None:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+    CPU_S[str(log)] = cpu
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|fatal|aborted|singular matrix|timestep too small", line, re.I)
@@ -141,27 +179,6 @@ def netlist(behavioural):
     return "\n".join(globals_ + [params] + kept + swapped) + "\n"
 
 
-def deck_body(path):
-    """A bench deck without its title line and without includes of cells (signoff gives those)."""
-    lines = Path(path).read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
-
-
-def ring_log(workdir):
-    """Run the ring bench at the corner and return its log."""
-    deck = "\n".join([f"* ring bench for the loop at {env('SIGNOFF_CORNER')}",
-                      f".include {env('SIGNOFF_HEADER')}", f".include {workdir / 'cells.spice'}",
-                      deck_body(ROOT / "benches/ring.sp")])
-    (workdir / "cells.spice").parent.mkdir(parents=True, exist_ok=True)
-    (workdir / "cells.spice").write_text(netlist([]))
-    return ngspice(deck, "ring", workdir, minutes=20)
-
-
-def ring_curve(workdir):
-    """The ring bench's curve points at the corner."""
-    return measure.parse_curve(ring_log(workdir))
-
-
 def figure(log, name):
     """The number that a bench log prints as 'name = number'."""
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
@@ -201,6 +218,20 @@ def kit_cells(names, have=""):
     return "\n".join(kit[name] for name in names if name not in defined) + "\n"
 
 
+def gate_node(cells_file):
+    """The ring's band-filter gate under xcore.xring: xbank.ngp in the schematic (pll_ring_bank is a
+    subcircuit there), xbank_ngp in the extracted netlist (one flat subcircuit)."""
+    blocks = subckts(Path(cells_file).read_text())
+    ring = blocks.get("pll_ring", "")
+    if re.search(r"(?<![\w.])xbank_ngp(?![\w.])", ring, re.I):
+        return "xbank_ngp"
+    if re.search(r"^xbank\s.*\bpll_ring_bank\b", ring, re.I | re.M) and re.search(r"\bngp\b", blocks.get("pll_ring_bank", "")):
+        return "xbank.ngp"
+    if "pll_ring" not in blocks:
+        raise BenchError("the cells' netlist has no pll_ring")
+    return None
+
+
 # the controller's outputs, each driven through a kit buffer cell's output resistance
 LEVELS = ["bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "preset", "pfd_rst", "div_rstn", "gate_en"]
 LEVEL_CELL = "sky130_fd_sc_hd__buf_2"
@@ -212,7 +243,8 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
     input a source sets. The controller's CLOSE is modelled: hold, pfd_rst and (with preset) the pump's
     preset are high until 3 ns before the first compared reference edge, then released together.
     vctrl_ic is the filter's starting voltage (.ic); with preset the pump's own preset drives it from
-    there until CLOSE."""
+    there until CLOSE. The ring starts as the controller starts it: byp high from t = 0, ring_en at
+    T_RING_ON, byp falling at T_BYP_RELEASE, before the divider's release."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = [(band >> i) & 1 for i in range(3)]
     t_close = t_ref1 - 3e-9 if t_ref1 else 1.0
@@ -221,10 +253,13 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
     def released(t):  # high, falling at t
         return f"pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 100e-12:.6e} 0)"
 
+    gate = gate_node(cells_file)
+    probes = f" v(xcore.xring.{gate}) v(xcore.ib_ring)" if gate else ""
+
     def rising(t):
         return f"pwl(0 0 {t:.3e} 0 {t + 100e-12:.3e} {{vdd}})"
 
-    source = {"bias_en": "{vdd}", "ring_en": rising(T_RING_ON), "byp": "0",
+    source = {"bias_en": "{vdd}", "ring_en": rising(T_RING_ON), "byp": released(T_BYP_RELEASE),
               **{f"b{i}": f"{vdd * bit}" for i, bit in enumerate(bits)},
               "p0": "0", "p1": "{vdd}", "hold": released(t_close), "pfd_rst": released(t_close),
               "preset": released(t_close) if preset else "0", "div_rstn": rising(T_DIV_RELEASE), "gate_en": "{vdd}"}
@@ -252,9 +287,9 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
         lines.append(f"xl_{name} {name}_in 0 0 vctl vctl {name} {LEVEL_CELL}")
     lines += [
         f".ic v(xcore.vctrl)={vctrl_ic:.5f} v(xcore.vco)={vctrl_ic:.5f} v(xcore.xlf.{c2})={vctrl_ic:.5f}",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
-        "save all" if save_all else "save v(ref_clk) v(div) v(xcore.vctrl) v(clk_out) i(vdda) i(vddd)",
+        "save all" if save_all else "save v(ref_clk) v(div) v(xcore.vctrl) v(clk_out) i(vdda) i(vddd)" + probes,
         f"tran 1p {t_stop:.6e} 0 {t_max:.4e}",
         f"write {raw}",
         ".endc",
@@ -279,28 +314,48 @@ def t_max_for(behavioural):
     return 50e-12 if fast <= set(behavioural) else 1 / (50 * F_TARGET_GHZ * 1e9)
 
 
+def pre_run_length():
+    """The pre-run's length: two and a half divider periods after the divider's release."""
+    return T_DIV_RELEASE + 2.6 * N_RATIO / (F_TARGET_GHZ * 1e9)
+
+
+def gate_step(wave, gate):
+    """The band-filter gate's step left at byp's release (V): v(gate) just before the release less its
+    value at t = 0, the operating point with the ring stopped, which the settled running ring shares (the
+    gate follows the ib diode, whose current pll_bias sets)."""
+    key = f"v(xcore.xring.{gate})"
+    if key not in wave:
+        raise BenchError(f"the pre-run saved no {key}")
+    t = wave["time"]
+    if t[-1] < T_BYP_RELEASE:
+        raise BenchError("the pre-run ends before byp's release")
+    return float(np.interp(T_BYP_RELEASE, t, wave[key]) - wave[key][0])
+
+
 def first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd):
     """Open-loop pre-run (hold and pfd_rst high, and the preset where the run has it) up to two divider
     periods after the release: the time of the second divider edge after the release, the first that
-    follows a full count of N, and vctrl there."""
-    t_stop = T_DIV_RELEASE + 2.6 * N_RATIO / (F_TARGET_GHZ * 1e9)
-    ngspice(loop_deck(cells_file, band, vctrl_ic, None, t_stop, t_max, "pre.raw", preset), "pre", workdir)
+    follows a full count of N, vctrl there, and the gate's step at byp's release (None for a
+    behavioural ring)."""
+    ngspice(loop_deck(cells_file, band, vctrl_ic, None, pre_run_length(), t_max, "pre.raw", preset), "pre", workdir)
     wave = measure.read_raw(workdir / "pre.raw")
     edges = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
     edges = edges[edges > T_DIV_RELEASE]
     if edges.size < 2:
         raise BenchError(f"the divider gave {edges.size} rising edges after its release in the pre-run, not 2")
-    return float(edges[1]), float(np.interp(edges[1], wave["time"], wave["v(xcore.vctrl)"]))
+    gate = gate_node(cells_file)
+    step = gate_step(wave, gate) if gate else None
+    return float(edges[1]), float(np.interp(edges[1], wave["time"], wave["v(xcore.vctrl)"])), step
 
 
 class Run:
     """One closed-loop run and what it measured."""
 
     def __init__(self, name, behavioural, band, vctrl_ic, preset, t_ref1, t_stop, wave, times, errors, wall,
-                 vctrl_close):
+                 vctrl_close, cpu=0.0, gate_step=None):
         self.name, self.behavioural, self.band, self.vctrl_ic, self.preset = name, behavioural, band, vctrl_ic, preset
         self.t_ref1, self.t_stop, self.wave, self.times, self.errors = t_ref1, t_stop, wave, times, errors
-        self.wall, self.vctrl_close = wall, vctrl_close
+        self.wall, self.vctrl_close, self.cpu, self.gate_step = wall, vctrl_close, cpu, gate_step
 
     def save(self, folder):
         with open(folder / "phase_error.txt", "w") as out:
@@ -318,18 +373,26 @@ def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, v
     edge after the divider's release."""
     cells_file = write_cells(workdir, behavioural)
     t_max = t_max_for(behavioural)
-    t_div2, vctrl_close = first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd)
+    t_div2, vctrl_close, step = first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd)
+    if "pll_ring" not in behavioural:
+        if step is None:
+            raise BenchError("the transistor ring has no band-filter gate (xbank.ngp or xbank_ngp) to probe")
+        if abs(step) * 1e3 > GATE_STEP_MAX_MV:
+            raise BenchError(f"run {name}: the band-filter gate is {step * 1e3:+.3f} mV from its settled value at "
+                             f"byp's release (limit {GATE_STEP_MAX_MV} mV): the ring's start has not decayed")
     t_ref1 = t_div2 - LEAD_NS * 1e-9
     t_stop = t_ref1 + t_stop_after
     start = time.time()
     ngspice(loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, f"{name}.raw", preset), name, workdir,
             minutes=minutes)
     wall = time.time() - start
+    cpu = CPU_S[str(workdir / f"{name}.log")] + CPU_S[str(workdir / "pre.log")]
     wave = measure.read_raw(workdir / f"{name}.raw")
     ref = measure.rising_edges(wave["time"], wave["v(ref_clk)"], vdd / 2)
     div = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
     times, errors = measure.phase_errors(ref, div[div > t_ref1 - T_REF / 2], T_REF, wave["time"][-1])
-    run = Run(name, behavioural, band, vctrl_ic, preset, t_ref1, t_stop, wave, times, errors, wall, vctrl_close)
+    run = Run(name, behavioural, band, vctrl_ic, preset, t_ref1, t_stop, wave, times, errors, wall, vctrl_close,
+              cpu, step)
     run.save(workdir)
     return run
 
@@ -344,29 +407,17 @@ def lock_point(points, band, vdd):
     return vctrl, slope
 
 
-def choose(workdir, vdd, model_band=None, ring_text=None):
-    """The ring deck at the corner, the controller's search on its curve at the preset level vdd/2 (the
-    search's counts and windows from the controller's package), the lock point in the band found.
-    Where the model's cold start (the same search on the plant fitted at this corner) gives a band,
-    that band is the start's, and the search here is its cross-check. ring_text: the log of this
-    bench's own ring deck where it has already run it (the model's fit, in this same run folder), so
-    that the deck does not run twice."""
-    points = measure.parse_curve(ring_text) if ring_text is not None else ring_curve(workdir / "ring")
-    pkg = read_pkg()
-    v_mid = vdd / 2
-    band, picks = measure.search_band(points, N_RATIO, F_REF, v_mid, pkg["SEARCH_COUNT_CYCLES"],
-                                      pkg["PICK_COUNT_CYCLES"])
-    if model_band is not None and model_band != band:
-        print(f"note: the search on the ring deck's curve picks band {band}, the model's cold start band "
-              f"{model_band}; the start takes the model's")
-        band = model_band
+def choose(parts, curve, vdd):
+    """The start: the band that the controller's search picks at the preset level vdd/2 (parts, from
+    model.fit.loop_parts, which holds its counts) and the lock point on that band's curve [(vctrl,
+    f_hz)], which the behavioural ring follows as well."""
+    band = parts["band"]
+    points = [(band, v, f / 1e9) for v, f in sorted(curve)]
     vctrl, slope = lock_point(points, band, vdd)
-    curve = sorted((v, f) for b, v, f in points if b == band)
-    f_mid = float(np.interp(v_mid, [v for v, _ in curve], [f for _, f in curve]))
-    BEH_CURVE[:] = curve
-    print(f"ring: the search picks band {band} (counts over {pkg['PICK_COUNT_CYCLES']} cycles: {picks}); "
-          f"{f_mid:.4f} GHz at the preset level {v_mid:.3f} V; {F_TARGET_GHZ} GHz at vctrl {vctrl:.4f} V, "
-          f"slope {slope * 1e3:.1f} MHz/V")
+    f_mid = parts["f_mid_hz"][band] / 1e9
+    BEH_CURVE[:] = [(v, f) for _, v, f in points]
+    print(f"ring: the search picks band {band} (pick counts {parts['picks']}); {f_mid:.4f} GHz at the preset "
+          f"level {vdd / 2:.3f} V; {F_TARGET_GHZ} GHz at vctrl {vctrl:.4f} V, slope {slope * 1e3:.1f} MHz/V")
     print(f"band = {band}")
     print(f"start_freq_error_mhz = {(f_mid - F_TARGET_GHZ) * 1e3:.2f}")
     return band, vctrl, slope, f_mid
@@ -386,19 +437,6 @@ def read_pkg():
         if name not in pkg:
             raise BenchError(f"rtl/jampll_pkg.sv has no 'localparam int {name} = N;'")
     return pkg
-
-
-def load_model():
-    """(model.fit, model.loop), or None where the model is not in the tree yet."""
-    try:
-        sys.path.insert(0, str(ROOT))
-        import model.fit as fit  # noqa: PLC0415
-        import model.loop as loop  # noqa: PLC0415
-    except ImportError as error:
-        print(f"pll.py: the sampled model is not in the tree ({error}): no step_error_pct, and run lengths "
-              "come from the behavioural settling run", file=sys.stderr)
-        return None
-    return fit, loop
 
 
 def settle_run(workdir, band, start, preset, vdd, t_run, timed=True):
@@ -463,36 +501,46 @@ def main(argv):
     if mode == "model":
         sys.path.insert(0, str(ROOT))
         import model.bench
-        return model.bench.main(workdir)
-    model, params, model_band = (load_model() if mode == "loop" else None), None, None
-    if model:
-        fit, loop = model
-        t0 = time.time()
-        pkg = read_pkg()
-        # the loop starts after CLOSE, on a settled ring: its fit leaves out the start-up decks, which the
-        # model bench runs for the cold start
-        params = fit.fit_corner(workdir / "fit", pkg, log=lambda *a, **k: print(*a, file=sys.stderr),
-                                startup=False)
-        print(f"model_fit_wall_s = {time.time() - t0:.0f}")
-        cold = loop.cold_start(params, pkg, N_RATIO)
-        if cold["cal_fail"]:
-            raise BenchError(f"the model's cold start ends in CAL_FAIL at N = {N_RATIO} (pick counts {cold.get('pick_counts')})")
-        model_band = cold["band"]
-        print(f"model: the cold start's search picks band {model_band} (pick counts {cold.get('pick_counts')})")
-    # the fit has run the ring deck in this bench's own folder: its curve serves the start as well
-    fit_ring = workdir / "fit" / "ring" / "ring.log"
-    band, v_lock, slope, f_mid = choose(workdir, vdd, model_band,
-                                        fit_ring.read_text() if model and fit_ring.exists() else None)
+        code = model.bench.main(workdir)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return code
+    sys.path.insert(0, str(ROOT))
+    import model.fit as fit
+    import model.loop as loop
+
+    # fit what this run uses, in its own folder: the eight bands at vdd/2 and the controller's search on
+    # them, and (loop) the pump at P = 6, the detector's transfer and the filter; then the band's curve
+    t0 = time.time()
+    cpu0 = cpu_seconds()
+    parts = fit.loop_parts(workdir / "fit", N_RATIO, read_pkg(), log=lambda *a, **k: print(*a, file=sys.stderr),
+                           search_only=mode != "loop")
+    band = parts["band"]
+    params, v_lock = None, None
+    if mode != "cost":
+        curve = fit.band_curve(workdir / "fit", band, vdd)
+        if mode == "loop":
+            params = fit.part_params(parts, curve, "the ring deck's vctrl points, read in this run's fit")
+            curve = list(zip(*params.ring[band]))
+        band, v_lock, slope, f_mid = choose(parts, curve, vdd)
+    print(f"model_fit_wall_s = {time.time() - t0:.0f}")
+    print(f"model_fit_cpu_s = {cpu_seconds() - cpu0:.0f}")
     v_preset = vdd / 2
     if mode == "cost":
+        # the whole transistor deck from the preset start, its reference where the loop run puts it, for
+        # JAMPLL_COST_US after the first compared edge; the CPU counts every simulated us from t = 0
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))
         cells_file = write_cells(workdir / "cost", [])
+        t_ref1 = T_DIV_RELEASE + 2 * N_RATIO / (F_TARGET_GHZ * 1e9) - LEAD_NS * 1e-9
+        t_stop = t_ref1 + us * 1e-6
         t0 = time.time()
-        ngspice(loop_deck(cells_file, band, v_preset, 20e-9, us * 1e-6, t_max_for([]), "cost.raw", True),
+        ngspice(loop_deck(cells_file, band, v_preset, t_ref1, t_stop, t_max_for([]), "cost.raw", True),
                 "cost", workdir / "cost")
-        seconds = time.time() - t0
-        print(f"cost_run_us = {us}")
-        print(f"sec_per_us = {seconds / us:.1f}")
+        cpu = CPU_S[str(workdir / "cost" / "cost.log")]
+        print(f"cost_run_us = {t_stop * 1e6:.4f}")
+        print(f"cost_cpu_s = {cpu:.1f}")
+        print(f"cost_wall_s = {time.time() - t0:.1f}")
+        print(f"cpu_sec_per_us = {cpu / (t_stop * 1e6):.1f}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
         return 0
     if mode == "swaps":
         _, settle = settle_run(workdir / "settle_step", band, v_lock, False, vdd, 2.5e-6)
@@ -508,25 +556,22 @@ def main(argv):
                   f"start {run.errors[0] * 1e9:.3f} ns wall {run.wall:.0f} s")
         return 0
     # ---- the preset start: the searched band, vctrl under the pump's preset, the reference 2 ns early.
-    # Its run length: the settling time from that start (the model's, else the behavioural settling
-    # run's), a quarter again, and the 20 cycles read (and 2 of edge margin).
+    # Its run length: the model's settling time from that start, a quarter again, and the 20 cycles read
+    # (and 2 of edge margin).
     settle = None
-    if model:
-        pre = np.asarray(loop.phase_step(params, N_RATIO, band, v_preset, LEAD_NS * 1e-9, 1000), float)
-        t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=SETTLE_SHARE)
-        if t_settle is None:
-            raise BenchError("the model does not settle within 1000 cycles from the preset start")
-        print(f"settle_us = {t_settle * 1e6:.3f}  (model, preset start)")
-    else:
-        t0 = time.time()
-        settle, t_settle = settle_run(workdir / "settle", band, v_preset, True, vdd, T_SETTLE_MAX)
-        print(f"settle_us = {t_settle * 1e6:.3f}  (run settle: behavioural ring and divider, preset start)")
-        print(f"settle_wall_s = {time.time() - t0:.0f}")
+    pre = np.asarray(loop.phase_step(params, N_RATIO, band, v_preset, LEAD_NS * 1e-9, 1000), float)
+    t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=SETTLE_SHARE)
+    if t_settle is None:
+        raise BenchError("the model does not settle within 1000 cycles from the preset start")
+    print(f"settle_us = {t_settle * 1e6:.3f}  (model, preset start)")
     t_run = 1.25 * t_settle + (LAST + 2) * T_REF
-    whole_s = t_run * 1e6 * SEC_PER_US
-    print(f"whole_run_us = {t_run * 1e6:.3f}  (the preset start's run length)")
-    print(f"whole_run_estimate_s = {whole_s:.0f}  ({SEC_PER_US} s/us, make loop-cost)")
-    if whole_s <= 1800:
+    # both decks of the whole form: the pre-run, and the run itself up to its first compared edge and on
+    simulated = pre_run_length() + pre_run_length() + t_run
+    whole_s = simulated * 1e6 * CPU_SEC_PER_US
+    print(f"whole_run_us = {t_run * 1e6:.3f}  (the preset start's run length after the first compared edge)")
+    print(f"whole_run_estimate_cpu_s = {whole_s:.0f}  ({simulated * 1e6:.3f} us of transistor decks at "
+          f"{CPU_SEC_PER_US} CPU-s/us, make loop-cost)")
+    if whole_s <= WHOLE_RUN_MAX_S:
         # ---- one run: the whole transistor loop from the preset start
         run = run_loop(workdir / "loop", [], band, v_preset, True, t_run, "loop", vdd)
         form = "whole"
@@ -534,31 +579,25 @@ def main(argv):
     else:
         # ---- two runs: the settling run from the preset start (behavioural ring and divider), and the
         # transistor loop alone, started in lock (band and vctrl of the lock point), the reference
-        # stepped 2 ns early, for its settling time (the model's, else a behavioural run's) a quarter
-        # again and the 20 cycles read. Neither run reads the other: where the model sets the loop
-        # run's length, the two run side by side, each single-threaded ngspice in its own folder.
-        if model:
-            step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
-            step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=SETTLE_SHARE)
-            if step_settle is None:
-                raise BenchError("the model does not settle within 1000 cycles from the phase step")
-            print(f"step_settle_us = {step_settle * 1e6:.3f}  (model, phase step in lock)")
-        else:
-            _, step_settle = settle_run(workdir / "settle_step", band, v_lock, False, vdd, 2.5e-6)
-            print(f"step_settle_us = {step_settle * 1e6:.3f}  (run settle_step: behavioural ring and divider, in lock)")
+        # stepped 2 ns early, for the model's settling time a quarter again and the 20 cycles read.
+        # Neither run reads the other: the two run side by side, each single-threaded ngspice in its own
+        # folder.
+        step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
+        step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=SETTLE_SHARE)
+        if step_settle is None:
+            raise BenchError("the model does not settle within 1000 cycles from the phase step")
+        print(f"step_settle_us = {step_settle * 1e6:.3f}  (model, phase step in lock)")
         t_loop = 1.25 * step_settle + (LAST + 2) * T_REF
         t0 = time.time()
         with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = (pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
-                        if settle is None else None)
+            settling = pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
             looping = pool.submit(run_loop, workdir / "loop", [], band, v_lock, False, t_loop, "loop", vdd)
         # a run that failed raises here, once both have ended
         run = looping.result()
-        if settling is not None:
-            settle, t_beh = settling.result()
-            print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
-                                      if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
-            print(f"settle_wall_s = {settle.wall:.0f}  (side by side with run loop)")
+        settle, t_beh = settling.result()
+        print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
+                                  if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
+        print(f"settle_wall_s = {settle.wall:.0f}  (side by side with run loop)")
         print(f"two_run_wall_s = {time.time() - t0:.0f}")
         form = "two-run"
         residual_runs = [settle, run]
@@ -573,8 +612,12 @@ def main(argv):
     wave = run.wave
     power = measure.mean_power(wave["time"], [(vdd, wave["i(vdda)"]), (vdd, wave["i(vddd)"])], t0, t1)
     spur = measure.spur_dbc(wave["time"], wave["v(clk_out)"], F_TARGET_GHZ * 1e9, F_REF, t0, t1)
+    drift = measure.drift_per_us(wave["time"], wave["v(xcore.vctrl)"], t0, t1, T_REF)
     res_loop = measure.residual_pct(run.errors, LAST)
     print(f"note: the {form} form")
+    if run.gate_step is not None:
+        print(f"gate_step_at_release_mv = {run.gate_step * 1e3:.4f}  (run {run.name}'s pre-run, band-filter gate at "
+              f"byp's release against the stopped ring's operating point)")
     print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
     print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop)")
     print(f"loop_count = {N_RATIO} in each of {cycles} divided periods  (run loop)")
@@ -584,21 +627,24 @@ def main(argv):
     print(f"residual_pct = {residual:.4f}  (the larger of runs {' and '.join(r.name for r in residual_runs)})")
     print(f"power_mw = {power * 1e3:.3f}  (run loop, last 20 cycles)")
     print(f"spur_dbc = {spur:.2f}  (run loop, last 20 cycles)")
+    print(f"spur_vctrl_drift_mv_per_us = {drift * 1e3:.3f}  (run loop, vctrl's slope over the spur's 20 cycles)")
     print(f"run_us = {(run.t_stop - run.t_ref1) * 1e6:.3f}  (run loop, after the first compared edge)")
     print(f"loop_wall_s = {run.wall:.0f}")
-    if model:
-        ref = np.asarray(loop.phase_step(params, N_RATIO, band, run.vctrl_close, float(run.errors[0]),
-                                         run.errors.size), float)
-        np.savetxt(workdir / "loop" / "model_step.txt", np.c_[run.times, ref[: run.times.size]],
-                   header="t_ref_s phase_error_s of the model from the loop run's start, generated by benches/pll.py")
-        print(f"step_error_pct = {measure.step_error_pct(ref, run.errors):.3f}  (model against run loop)")
+    print(f"loop_cpu_s = {run.cpu:.0f}  (run loop and its pre-run, ngspice's own user and system time)")
+    print(f"loop_cpu_sec_per_us = {run.cpu / ((run.t_stop + pre_run_length()) * 1e6):.1f}  (both decks' simulated time)")
+    ref = np.asarray(loop.phase_step(params, N_RATIO, band, run.vctrl_close, float(run.errors[0]),
+                                     run.errors.size), float)
+    np.savetxt(workdir / "loop" / "model_step.txt", np.c_[run.times, ref[: run.times.size]],
+               header="t_ref_s phase_error_s of the model from the loop run's start, generated by benches/pll.py")
+    print(f"step_error_pct = {measure.step_error_pct(ref, run.errors):.3f}  (model against run loop)")
     print(f"bench_wall_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (BenchError, measure.MeasureError) as error:
-        print(f"pll.py: {error}", file=sys.stderr)
+    except (BenchError, measure.MeasureError, RuntimeError) as error:
+        print(f"pll.py: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,7 +35,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
-from .params import T_REF, Params
+from .params import RATIOS, T_REF, UNITS, Params, ParamsError
 from .pkg import read_pkg
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -444,6 +444,290 @@ def run_decks(workdir, jobs):
         futures = {name: pool.submit(run_bench, name, body, workdir, minutes)
                    for name, (body, minutes) in jobs.items()}
     return {name: future.result() for name, future in futures.items()}
+
+
+# ------------------------------------------------------------------ the loop's own parts
+GATE_STEP_MAX = 3e-3      # the band-filter gate may sit this far from its stopped value while a point is read
+
+
+def ring_grid(vdd):
+    """The ring deck's vctrl points (benches/ring.sp's 'let vl[k] = ...' lines) at this supply."""
+    text = (ROOT / "benches/ring.sp").read_text()
+    found = re.findall(r"^let vl\[(\d+)\]\s*=\s*(.+)$", text, re.M)
+    if not found:
+        raise FitError("benches/ring.sp has no 'let vl[k] = ...' lines")
+    grid = {}
+    for k, expr in found:
+        expr = expr.strip()
+        if not re.fullmatch(r"[0-9.\s+-]*(vdd)?[0-9.\s+-]*", expr):
+            raise FitError(f"benches/ring.sp: unread vctrl point 'let vl[{k}] = {expr}'")
+        grid[int(k)] = float(eval(expr.replace("vdd", repr(vdd)), {"__builtins__": {}}))  # digits, vdd, + and - only
+    if sorted(grid) != list(range(len(grid))):
+        raise FitError("benches/ring.sp's vctrl points are not numbered 0 .. n-1")
+    return [grid[k] for k in range(len(grid))]
+
+
+def gate_node(netlist):
+    """pll_ring's band-filter gate in the cells' netlist: xbank.ngp in the schematic, whose bank is a
+    subcircuit, or xbank_ngp in the extracted netlist, which is flat."""
+    ring = re.search(r"^\.subckt\s+pll_ring\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not ring:
+        raise FitError("the cells' netlist has no pll_ring")
+    if re.search(r"(?<![\w.])xbank_ngp(?![\w.])", ring.group(0), re.I):
+        return "xbank_ngp"
+    if re.search(r"^xbank\s.*\bpll_ring_bank\s*$", ring.group(0), re.I | re.M):
+        return "xbank.ngp"
+    raise FitError("pll_ring has neither a bank subcircuit xbank nor a net xbank_ngp")
+
+
+RING_POINTS_HEAD = """* pll_ring fed by pll_bias as in the ring deck: band bits, en and byp through 100 ohm
+vdda vdda 0 {vdd}
+vb0 b0s 0 0
+vb1 b1s 0 0
+vb2 b2s 0 0
+vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)
+ven ens 0 pulse(0 {vdd} 0.2n 60p 60p 1 2)
+rb0 b0s b0 100
+rb1 b1s b1 100
+rb2 b2s b2 100
+rbyp byps byp 100
+ren ens en 100
+vddb vddb 0 {vdd}
+xbias vddb 0 vddb vddb ib vddb vddb pll_bias
+vvc vctrl 0 0.9
+xr vdda 0 en vctrl b0 b1 b2 ib ck ph1 ph2 byp pll_ring
+cck ck 0 15f
+cph1 ph1 0 5f
+cph2 ph2 0 5f
+.options method=trap klu
+"""
+
+
+def ring_points_deck(points, vdd, gate):
+    """A deck that reads the ring at the given (band, vctrl) points as the ring deck reads each of its own:
+    en and byp rise at 0.2 ns, byp falls at 6 ns, 8 ns are skipped, then f = 5 / (6th - 1st rising ck
+    edge). The points run in the order given, each at least as fast as the one before (a higher band,
+    or a higher vctrl in one band): the previous frequency sets a point's step and length as in the ring
+    deck, and the first point runs 38 ns at 7 ps (0.25 GHz and up). Data lines, as the ring deck's:
+    'curve band B vctrl V f_ghz F' and 'gate band B vctrl V before_v G0 release_v G1 read_v G2'."""
+    lines = [RING_POINTS_HEAD, ".control", f"let vh = {vdd / 2!r}"]
+    for k, (band, vctrl) in enumerate(points):
+        bits = [((band >> i) & 1) * vdd for i in range(3)]
+        lines += [f"* point {k}: band {band}, vctrl {vctrl:.6f} V"]
+        lines += [f"alter vb{i} dc = {bit!r}" for i, bit in enumerate(bits)]
+        lines += [f"alter vvc dc = {vctrl!r}"]
+        if k == 0:
+            lines += ["tran 7p 38n 0 7p"]
+        else:
+            kf = 2 if points[k - 1][0] == band and points[k - 1][1] < 0.3 <= vctrl else 1.5
+            lines += [f"let tmx = 1/(50*{kf}*$fs*1e9)", "if tmx < 7e-12", "  let tmx = 7e-12", "end",
+                      "if tmx > 20e-12", "  let tmx = 20e-12", "end",
+                      "let tst = 8e-9 + 7.5/($fs*1e9)", "if tst > 38e-9", "  let tst = 38e-9", "end",
+                      "tran 7p $&tst 0 $&tmx"]
+        lines += [f"meas tran r{j} when v(ck)=$&vh rise={j} td=8n" for j in range(1, 7)]
+        lines += [f"meas tran g0 find v(xr.{gate}) at=0.1n", f"meas tran g1 find v(xr.{gate}) at=6n",
+                  f"meas tran g2 avg v(xr.{gate}) from=r1 to=r6",
+                  "let fq = 5/(r6 - r1)/1e9",
+                  f"echo curve band {band} vctrl {vctrl!r} f_ghz $&fq",
+                  f"echo gate band {band} vctrl {vctrl!r} before_v $&g0 release_v $&g1 read_v $&g2",
+                  'set fs = "$&fq"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def parse_points(log, points):
+    """{(band, vctrl): f_hz} of a points deck's log, which must hold exactly the given points; every
+    point's band-filter gate must be within GATE_STEP_MAX of its stopped value while it is read."""
+    rows = data_lines(log, "curve", {"band": int, "vctrl": float, "f_ghz": float})
+    gates = data_lines(log, "gate", {"band": int, "vctrl": float, "before_v": float, "release_v": float,
+                                     "read_v": float})
+    got = [(r["band"], r["vctrl"]) for r in rows]
+    if len(got) != len(points) or any(b != pb or abs(v - pv) > 1e-9 for (b, v), (pb, pv) in zip(got, points)):
+        raise FitError(f"the points deck read {got}, not {list(points)}")
+    for g in gates:
+        step = g["read_v"] - g["before_v"]
+        if abs(step) > GATE_STEP_MAX:
+            raise FitError(f"band {g['band']} at {g['vctrl']:.3f} V: the band-filter gate is {step * 1e3:+.2f} mV "
+                           f"from its stopped value while the point is read (limit {GATE_STEP_MAX * 1e3:g} mV)")
+    if len(gates) != len(rows):
+        raise FitError(f"{len(gates)} gate lines for {len(rows)} points")
+    for r in rows:
+        if not r["f_ghz"] > 0:
+            raise FitError(f"band {r['band']} at {r['vctrl']:.3f} V: f = {r['f_ghz']} GHz")
+    return {(pb, pv): r["f_ghz"] * 1e9 for (pb, pv), r in zip(points, rows)}
+
+
+def pump_parts_deck(p_units):
+    """The pump deck with the window of one ratio, its comparators and its preset: the other ratios, the
+    idle power, tristate and matched-pulse runs are left out."""
+    body = deck_body(ROOT / "benches/pump.sp")
+    body, n = re.subn(r"^foreach code 4 5 6$", f"foreach code {p_units}", body, count=1, flags=re.M)
+    start = body.find("* ---- power at N = 24")
+    end = body.find("* ---- preset: DUT 2 from 0 V")
+    if n != 1 or start < 0 or end < start:
+        raise FitError("benches/pump.sp lacks its window loop 'foreach code 4 5 6' or its power and preset blocks")
+    return body[:start] + body[end:]
+
+
+def pump_parts(folder, p_units, vdd):
+    """(vctrl grid, up A, dn A, vlo threshold V, vhi threshold V, preset settling s, C2's settling s) of
+    a run of pump_parts_deck, from its wrdata files (read and timed by benches/pump_post.py's own
+    functions)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pump_post
+    try:
+        up = pump_post.load_columns(Path(folder) / f"win_p{p_units}_up.dat", 3)
+        dn = pump_post.load_columns(Path(folder) / f"win_p{p_units}_dn.dat", 3)
+        if up.shape != dn.shape or np.max(np.abs(up[:, 0] - dn[:, 0])) > 1e-9:
+            raise FitError(f"the pump's up and down sweeps at P = {p_units} lie on different points")
+        lo = pump_post.load_columns(Path(folder) / "cmp_lo.dat", 2)
+        hi = pump_post.load_columns(Path(folder) / "cmp_hi.dat", 2)
+        vlo = pump_post.comparator_threshold(lo[:, 0], lo[:, 1], vdd, falling=True)
+        vhi = pump_post.comparator_threshold(hi[:, 0], hi[:, 1], vdd, falling=False)
+        pre = pump_post.load_columns(Path(folder) / "preset.dat", 5)
+        t, drive = pre[:, 0], pre[:, 1]
+        t_on = pump_post.crossing(t, drive, vdd / 2, rising=True)
+        settle = pump_post.settle_time(t, pre[:, 2], vdd / 2, pump_post.PRESET_TOL_V, t_on)
+        settle_c2 = pump_post.settle_time(t, pre[:, 3], vdd / 2, pump_post.PRESET_TOL_V, t_on)
+    except pump_post.DataError as error:
+        raise FitError(f"the pump's parts in {folder}: {error}") from None
+    up_a, dn_a = up[:, 1], -dn[:, 1]
+    if min(up_a.min(), dn_a.min()) <= 0:
+        raise FitError(f"the pump's current at P = {p_units} is not positive over its sweep")
+    return list(map(float, up[:, 0])), list(map(float, up_a)), list(map(float, dn_a)), vlo, vhi, settle, settle_c2
+
+
+class PartParams(Params):
+    """The model's parameters for one loop start at one ratio, measured for it alone: one band's curve, the
+    other bands at vdd/2 only (what the controller's search reads), and the pump at the ratio's P only.
+    Reading any other part raises, so that a consumer cannot use a curve that was not measured."""
+
+    def check(self):
+        points = [b for b, (v, _) in self.ring.items() if len(v) == 1]
+        curves = [b for b, (v, _) in self.ring.items() if len(v) > 1]
+        if sorted(self.ring) != list(range(8)) or not curves:
+            raise ParamsError(f"{self.corner}: part parameters need the eight bands and a curve among them")
+        for band in points:
+            if abs(self.ring[band][0][0] - self.vdd / 2) > 1e-9:
+                raise ParamsError(f"{self.corner}: band {band} is read at {self.ring[band][0][0]} V, not vdd/2")
+        full = dict(self.ring)
+        up, dn = dict(self.icp_up_a), dict(self.icp_dn_a)
+        try:
+            # Params' own checks, run on a view in which the measured curve and ratio stand for the rest
+            self.ring = {b: self.ring[curves[0]] if b in points else c for b, c in full.items()}
+            p_units = sorted(up)
+            self.icp_up_a = {p: up.get(p, up[p_units[0]]) for p in (4, 5, 6)}
+            self.icp_dn_a = {p: dn.get(p, dn[p_units[0]]) for p in (4, 5, 6)}
+            super().check()
+        finally:
+            self.ring, self.icp_up_a, self.icp_dn_a = full, up, dn
+
+    def measured(self, band):
+        if len(self.ring[band][0]) == 1:
+            raise ParamsError(f"{self.corner}: band {band} was read at vdd/2 only (the search)")
+
+    def f_ring(self, band, vctrl):
+        v, f = self.ring[band]
+        if len(v) == 1:
+            if abs(vctrl - v[0]) > 1e-9:
+                raise ParamsError(f"{self.corner}: band {band} was read at {v[0]:.4f} V only, not {vctrl:.4f} V")
+            return float(f[0])
+        return super().f_ring(band, vctrl)
+
+    def kvco(self, band, vctrl):
+        self.measured(band)
+        return super().kvco(band, vctrl)
+
+    def vctrl_for(self, band, f_hz):
+        self.measured(band)
+        return super().vctrl_for(band, f_hz)
+
+    def icp(self, p_units, vctrl):
+        if p_units not in self.icp_up_a:
+            raise ParamsError(f"{self.corner}: the pump was measured at P = {sorted(self.icp_up_a)} only, not {p_units}")
+        return super().icp(p_units, vctrl)
+
+
+def loop_parts(workdir, n, pkg=None, log=print, search_only=False):
+    """What a loop bench at ratio n needs besides its band's curve, measured in folders under workdir: the
+    eight bands at vdd/2 and the controller's search on them, the pump at P = n/4 with its comparators
+    and preset, the detector's transfer and the filter (the search alone where search_only is set). A
+    band that the search picks and CHECK rejects fails, as the controller would."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure
+    from .loop import check_tol
+    workdir = Path(workdir)
+    vdd = float(env("SIGNOFF_VDD"))
+    pkg = pkg or read_pkg()
+    p_units = UNITS[n]
+    vmid = vdd / 2
+    points = [(band, vmid) for band in range(8)]
+    gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
+    jobs = {"search": (ring_points_deck(points, vdd, gate), 20)}
+    if not search_only:
+        jobs.update({"pump": (pump_parts_deck(p_units), 30), "pfd": (pfd_transfer_deck(), 40),
+                     "filter": (FILTER_DECK, 10)})
+    logs = run_decks(workdir, jobs)
+    f_mid = parse_points(logs["search"], points)
+    band, picks = measure.search_band([(b, v, f / 1e9) for (b, v), f in f_mid.items()], n, 1 / T_REF, vmid,
+                                      pkg["SEARCH_COUNT_CYCLES"], pkg["PICK_COUNT_CYCLES"])
+    if abs(picks[band] - pkg["PICK_COUNT_CYCLES"]) > check_tol(pkg, n):
+        raise FitError(f"the search picks band {band} (pick counts {picks}), which CHECK rejects: CAL_FAIL")
+    log(f"fit: the search at vdd/2 picks band {band} (pick counts {picks})")
+    record = {"corner": env("SIGNOFF_CORNER"), "vdd": vdd, "n": n, "band": band, "picks": picks,
+              "f_mid_hz": {b: f for (b, _), f in f_mid.items()}}
+    if search_only:
+        return record
+    grid, up, dn, vlo, vhi, t_preset, t_preset_c2 = pump_parts(workdir / "pump", p_units, vdd)
+    pfd_log = pfd_transfer_lines(workdir / "pfd")
+    err, net = parse_pfd(pfd_log)
+    reset = figure(pfd_log, "reset_ps") * 1e-12
+    lf = filter_ac(workdir, run=False)
+    record.update({"pump": (p_units, grid, up, dn), "vlo": vlo, "vhi": vhi, "t_preset": t_preset,
+                   "t_preset_c2": t_preset_c2, "pfd": (err, net, reset), "filter": lf})
+    return record
+
+
+def band_curve(workdir, band, vdd):
+    """The band's curve [(vctrl, f_hz)] on the ring deck's vctrl points, read as the ring deck reads them."""
+    points = [(band, v) for v in ring_grid(vdd)]
+    gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
+    log_text = run_bench("curve", ring_points_deck(points, vdd, gate), Path(workdir), minutes=20)
+    f = parse_points(log_text, points)
+    return [(v, f[(band, v)]) for _, v in points]
+
+
+def part_params(parts, curve, source):
+    """PartParams of loop_parts' record with the band's curve [(vctrl, f_hz)] (source: where the curve
+    comes from, for the notes). The search's vdd/2 point joins the curve where it has no point there."""
+    band, vdd = parts["band"], parts["vdd"]
+    points = sorted(curve)
+    if all(abs(v - vdd / 2) > 1e-6 for v, _ in points):
+        points = sorted(points + [(vdd / 2, parts["f_mid_hz"][band])])
+    ring = {b: ([vdd / 2], [parts["f_mid_hz"][b]]) for b in range(8)}
+    ring[band] = ([v for v, _ in points], [f for _, f in points])
+    p_units, grid, up, dn = parts["pump"]
+    err, net, reset = parts["pfd"]
+    gain, offset = fit_transfer(err, net)
+    lf = parts["filter"]
+    notes = {"parts": f"one loop start at N = {parts['n']}: band {band}'s curve ({source}), the bands at vdd/2, "
+                      f"the pump at P = {p_units}", "preset_c2_settle_s": parts["t_preset_c2"],
+             "startup": "not measured in this fit: the ring is taken as settled",
+             "f_div_max_source": "1.15 x the band's own top: the model's ring never passes its curve's end"}
+    return PartParams(
+        corner=parts["corner"], vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a={p_units: up},
+        icp_dn_a={p_units: dn}, pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
+        pfd_reset_s=reset,
+        c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"], r3=lf["r3"], f_div_max_hz=1.15 * max(ring[band][1]),
+        t_bias_s=0.0, t_ring_settle_s=0.0, t_preset_s=parts["t_preset"],
+        r_preset=fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, parts["t_preset"]),
+        vlo_v=parts["vlo"], vhi_v=parts["vhi"], notes=notes)
+
+
+def fit_loop(workdir, n, pkg=None, log=print):
+    """(PartParams, loop_parts' record) for a loop start at ratio n: loop_parts, then the band's curve."""
+    parts = loop_parts(workdir, n, pkg, log)
+    curve = band_curve(workdir, parts["band"], parts["vdd"])
+    return part_params(parts, curve, "the ring deck's points, read by this fit"), parts
 
 
 def fit_corner(workdir, pkg=None, log=print, startup=True):

@@ -287,3 +287,17 @@ def test_spur_square_wave_clean_and_window_checks():
         measure.spur_dbc(t, square, 1.2e9, 50e6, t0, t1 - 3e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.spur_dbc(t, square, 1.2e9, 50e6, t0, 700e-9)
+
+
+def test_drift_per_us_reads_the_slope_through_a_ripple():
+    t = np.linspace(0, 1e-6, 200001)
+    period = 20e-9
+    v = 0.8 + 25e-3 * t / 1e-6 + 5e-3 * np.sin(2 * np.pi * t / period)
+    assert measure.drift_per_us(t, v, 0.4e-6, 0.8e-6, period) == pytest.approx(25e-3, rel=1e-3)
+    assert measure.drift_per_us(t, 1.6 - v, 0.4e-6, 0.8e-6, period) == pytest.approx(-25e-3, rel=1e-3)
+    flat = 0.8 + 5e-3 * np.sin(2 * np.pi * t / period)
+    assert abs(measure.drift_per_us(t, flat, 0.4e-6, 0.8e-6, period)) < 1e-6
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        measure.drift_per_us(t, v, 0.9e-6, 1.1e-6, period)
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        measure.drift_per_us(t, v, 0.4e-6, 0.43e-6, period)

@@ -193,3 +193,148 @@ def test_startup_settling_refuses_a_tail_to_an_offset():
     t = np.sort(np.r_[edges - 1e-12, edges + 1e-12, (edges[:-1] + edges[1:]) / 2])
     with pytest.raises(FitError):
         fit.startup_settling(t, square(edges, t), 0.5, t0, f0, t0 + 1e-6)
+
+
+# ---- the loop's own parts (fit_loop and its pieces)
+from model import loop as model_loop  # noqa: E402
+from model.params import ParamsError  # noqa: E402
+
+
+def test_ring_grid_is_the_ring_decks_points():
+    assert fit.ring_grid(1.8) == pytest.approx([0, 0.45, 0.55, 0.675, 0.9, 1.125, 1.25, 1.35, 1.8])
+    assert fit.ring_grid(1.71)[-3:] == pytest.approx([1.16, 1.26, 1.71])
+
+
+def test_gate_node_of_either_ring_form():
+    flat = ".subckt pll_ring vdda vss en\nX1 vtop xbank_ngp s vdda pfet\n.ends pll_ring\n"
+    nested = ".subckt pll_ring vdda vss en\nxbank vdda vss vctrl b0 b1 b2 ib byp vtop pll_ring_bank\n.ends pll_ring\n"
+    assert fit.gate_node(flat) == "xbank_ngp"
+    assert fit.gate_node(nested) == "xbank.ngp"
+    with pytest.raises(FitError, match="neither"):
+        fit.gate_node(".subckt pll_ring a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(FitError, match="no pll_ring"):
+        fit.gate_node("* empty\n")
+
+
+def test_points_deck_reads_each_point_as_the_ring_deck_does():
+    points = [(3, 0.0), (3, 0.45), (3, 0.9), (4, 0.9)]
+    deck = fit.ring_points_deck(points, 1.8, "xbank_ngp")
+    assert deck.count("\ntran ") == 4 and "tran 7p 38n 0 7p" in deck
+    # the jump from 0 V to the window allows twice the frequency, later points 1.5 x
+    assert deck.count("let tmx = 1/(50*2*$fs*1e9)") == 1 and deck.count("let tmx = 1/(50*1.5*$fs*1e9)") == 2
+    assert "vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)" in deck
+    assert "meas tran g2 avg v(xr.xbank_ngp) from=r1 to=r6" in deck
+    assert "alter vb0 dc = 1.8\nalter vb1 dc = 1.8\nalter vb2 dc = 0.0" in deck  # band 3
+    assert ".options method=trap klu" in deck
+
+
+def points_log(points, f_ghz, read_step=1e-3, drop_gate=False):
+    lines = []
+    for (b, v), f in zip(points, f_ghz):
+        lines.append(f"curve band {b} vctrl {v!r} f_ghz {f}")
+        if not drop_gate:
+            lines.append(f"gate band {b} vctrl {v!r} before_v 0.13 release_v 0.1315 read_v {0.13 + read_step}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_points_known_answer_and_refusals():
+    points = [(b, 0.855) for b in range(8)]
+    f = [0.4 + 0.12 * b for b in range(8)]
+    got = fit.parse_points(points_log(points, f), points)
+    assert got[(5, 0.855)] == pytest.approx(1.0e9)
+    with pytest.raises(FitError, match="-3.50 mV"):
+        fit.parse_points(points_log(points, f, read_step=-3.5e-3), points)
+    with pytest.raises(FitError, match="not"):
+        fit.parse_points(points_log(points[:7], f[:7]), points)
+    with pytest.raises(FitError, match="no 'gate' line"):
+        fit.parse_points(points_log(points, f, drop_gate=True), points)
+    with pytest.raises(FitError, match="f = "):
+        fit.parse_points(points_log(points, [0.0] + f[1:]), points)
+    with pytest.raises(FitError, match="unparsed"):
+        fit.parse_points(points_log(points, f).replace("f_ghz 0.4", "f_ghz nan-ish"), points)
+
+
+def test_pump_parts_deck_keeps_one_ratio_the_comparators_and_the_preset():
+    deck = fit.pump_parts_deck(6)
+    assert "foreach code 6\n" in deck and "foreach code 4 5 6" not in deck
+    assert "wrdata cmp_lo.dat" in deck and "wrdata cmp_hi.dat" in deck and "wrdata preset.dat" in deck
+    assert "wrdata idle.dat" not in deck and "wrdata tri_" not in deck and "wrdata mp_p" not in deck
+
+
+def write_pump_case(folder, vdd=1.8, p=6):
+    v = np.linspace(0.45, vdd - 0.45, 46)
+    up = p * 40e-6 * (1 + 0.02 * (v - 0.9))
+    dn = p * 40e-6 * (1 - 0.03 * (v - 0.9))
+    for name, i in (("up", up), ("dn", -dn)):
+        rows = "\n".join(f"{a:.6e} {b:.6e} {a:.6e}" for a, b in zip(v, i))
+        (folder / f"win_p{p}_{name}.dat").write_text(f"v-sweep iin vdm\n{rows}\n")
+    vc = np.linspace(0.50, 0.58, 41)
+    (folder / "cmp_lo.dat").write_text("v-sweep v(vlo)\n" + "\n".join(
+        f"{a:.6e} {vdd if a < 0.55 else 0.0:.6e}" for a in vc) + "\n")
+    vc = np.linspace(1.26, 1.34, 41)
+    (folder / "cmp_hi.dat").write_text("v-sweep v(vhi)\n" + "\n".join(
+        f"{a:.6e} {0.0 if a < 1.30 else vdd:.6e}" for a in vc) + "\n")
+    t = np.linspace(0, 3e-6, 3001)
+    pre = np.where(t >= 10e-9, vdd, 0.0)
+    vcp = np.where(t >= 10e-9, vdd / 2 * (1 - np.exp(-(t - 10e-9) / 0.2e-6)), 0.0)
+    vc2 = np.where(t >= 10e-9, vdd / 2 * (1 - np.exp(-(t - 10e-9) / 0.3e-6)), 0.0)
+    (folder / "preset.dat").write_text("time v(pre2) v(cp2) v(xlf.nc2) ipre\n" + "\n".join(
+        f"{a:.6e} {b:.6e} {c:.6e} {d:.6e} 1e-4" for a, b, c, d in zip(t, pre, vcp, vc2)) + "\n")
+    return v, up, dn
+
+
+def test_pump_parts_known_answer_and_a_missing_file(tmp_path):
+    v, up, dn = write_pump_case(tmp_path)
+    grid, got_up, got_dn, vlo, vhi, settle, settle_c2 = fit.pump_parts(tmp_path, 6, 1.8)
+    assert grid == pytest.approx(list(v)) and got_up == pytest.approx(list(up)) and got_dn == pytest.approx(list(dn))
+    assert got_up[-1] > got_up[0] and got_dn[-1] < got_dn[0]        # up and down not swapped
+    assert 0.545 < vlo < 0.552 and 1.298 < vhi < 1.302
+    assert settle == pytest.approx(0.2e-6 * math.log(90), rel=0.01)  # within 10 mV of 0.9 V
+    assert settle_c2 == pytest.approx(0.3e-6 * math.log(90), rel=0.01)
+    (tmp_path / "cmp_hi.dat").unlink()
+    with pytest.raises(FitError, match="missing"):
+        fit.pump_parts(tmp_path, 6, 1.8)
+
+
+def parts_record(vdd=1.8):
+    grid = [0.45 + 0.05 * k for k in range(19)]
+    return {"corner": "case", "vdd": vdd, "n": 24, "band": 5, "picks": {5: 64, 6: 70},
+            "f_mid_hz": {b: 0.62e9 * 1.12 ** b for b in range(8)}, "pump": (6, grid, [240e-6] * 19, [240e-6] * 19),
+            "vlo": 0.55, "vhi": 1.30, "t_preset": 1.2e-6, "t_preset_c2": 1.5e-6,
+            "pfd": ([-10e-9, 0.0, 10e-9], [-10e-9, 0.0, 10e-9], 200e-12),
+            "filter": {"c1": 6e-12, "c2": 88e-12, "c3": 0.5e-12, "r2": 3.3e3, "r3": 16e3}}
+
+
+def test_part_params_read_only_what_was_measured():
+    parts = parts_record()
+    curve = [(v, 0.62e9 * 1.12 ** 5 + 400e6 * (v - 0.9)) for v in fit.ring_grid(1.8)]
+    params = fit.part_params(parts, curve, "case")
+    assert params.f_ring(5, 1.0) == pytest.approx(0.62e9 * 1.12 ** 5 + 40e6, rel=1e-6)
+    assert params.kvco(5, 1.0) == pytest.approx(400e6, rel=1e-3)
+    assert params.f_ring(2, 0.9) == pytest.approx(0.62e9 * 1.12 ** 2)
+    with pytest.raises(ParamsError, match="0.9000 V only"):
+        params.f_ring(2, 1.0)
+    with pytest.raises(ParamsError, match="vdd/2 only"):
+        params.kvco(6, 0.9)
+    with pytest.raises(ParamsError, match="vdd/2 only"):
+        params.vctrl_for(6, 1.2e9)
+    assert params.icp(6, 0.9) == (240e-6, 240e-6)
+    with pytest.raises(ParamsError, match="not 4"):
+        params.icp(4, 0.9)
+    assert params.f_div_max_hz == pytest.approx(1.15 * curve[-1][1])
+    # the model runs on them: a phase step from lock settles towards zero
+    v_lock = params.vctrl_for(5, 1.2e9)
+    steps = model_loop.phase_step(params, 24, 5, v_lock, 2e-9, 200)
+    assert steps[0] == pytest.approx(2e-9, rel=0.01) and abs(steps[-1]) < 0.02e-9
+
+
+def test_part_params_add_the_search_point_and_refuse_bad_parts():
+    parts = parts_record(vdd=1.71)
+    curve = [(v, 0.62e9 * 1.12 ** 5 + 400e6 * (v - 0.855)) for v in fit.ring_grid(1.71)]
+    params = fit.part_params(parts, curve, "case")
+    assert 0.855 in params.ring[5][0] and len(params.ring[5][0]) == len(curve) + 1
+    with pytest.raises(ParamsError):
+        fit.part_params(parts, [(v, -1.0) for v, _ in curve], "case")
+    parts["f_mid_hz"] = {b: f for b, f in parts["f_mid_hz"].items() if b != 3}
+    with pytest.raises(KeyError):
+        fit.part_params(parts, curve, "case")

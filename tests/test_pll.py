@@ -153,3 +153,64 @@ def test_count_and_sign_known_answers():
         pll.check_count_and_sign(_run(24, -1e4, shrinking, preset=True), 1.8)
     with pytest.raises(pll.BenchError, match="counted 23"):
         pll.check_count_and_sign(_run(23, 1e4, shrinking), 1.8)
+
+
+def test_loop_deck_starts_the_ring_under_byp_and_releases_it_first(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST.replace("m1 ck en vss vss nfet", "m1 ck xbank_ngp vss vss nfet"))
+    for name, value in (("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", "h.spice")):
+        monkeypatch.setenv(name, value)
+    deck = pll.loop_deck(cells, 5, 0.9, 600e-9, 1e-6, 1e-11, "x.raw", preset=True)
+    release = f"pwl(0 {{vdd}} {pll.T_BYP_RELEASE:.6e} {{vdd}} {pll.T_BYP_RELEASE + 100e-12:.6e} 0)"
+    assert f"vbyp byp_in 0 {release}" in deck
+    assert pll.T_RING_ON < pll.T_BYP_RELEASE < pll.T_DIV_RELEASE
+    assert "v(xcore.xring.xbank_ngp) v(xcore.ib_ring)" in deck
+    assert ".options method=trap klu" in deck
+
+
+def test_gate_node_of_either_form(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(NETLIST.replace("m1 ck en vss vss nfet", "X1 vtop xbank_ngp s vdda pfet"))
+    assert pll.gate_node(flat) == "xbank_ngp"
+    nested = tmp_path / "nested.spice"
+    nested.write_text(NETLIST.replace("m1 ck en vss vss nfet", "xbank vdda vss vctrl b0 b1 b2 ib byp vtop pll_ring_bank")
+                      + ".subckt pll_ring_bank vdda vss vctrl b0 b1 b2 ib byp vtop\nr1 ib ngp 1k\n.ends\n")
+    assert pll.gate_node(nested) == "xbank.ngp"
+    behavioural = tmp_path / "beh.spice"
+    behavioural.write_text(NETLIST)
+    assert pll.gate_node(behavioural) is None
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(pll.BenchError, match="no pll_ring"):
+        pll.gate_node(empty)
+
+
+def test_gate_step_against_the_operating_point():
+    t = np.linspace(0, 1e-6, 1001)
+    gate = 0.13 + 1e-3 * np.exp(-t / 0.33e-6) * (t > 1e-9)
+    wave = {"time": t, "v(xcore.xring.xbank_ngp)": gate}
+    step = pll.gate_step(wave, "xbank_ngp")
+    assert step == pytest.approx(1e-3 * np.exp(-pll.T_BYP_RELEASE / 0.33e-6), rel=1e-3)
+    falling = {"time": t, "v(xcore.xring.xbank_ngp)": 0.13 - (gate - 0.13)}
+    assert pll.gate_step(falling, "xbank_ngp") == pytest.approx(-step, rel=1e-6)
+    with pytest.raises(pll.BenchError, match="saved no"):
+        pll.gate_step(wave, "xbank.ngp")
+    with pytest.raises(pll.BenchError, match="before byp"):
+        pll.gate_step({"time": t[:100], "v(xcore.xring.xbank_ngp)": gate[:100]}, "xbank_ngp")
+
+
+def test_run_child_reads_the_childs_own_cpu(tmp_path):
+    burn = "import time\nwhile time.process_time() < 0.4: pass\n"
+    with open(tmp_path / "out.log", "w") as out:
+        code, cpu = pll.run_child([sys.executable, "-c", burn], tmp_path, out, 60)
+    assert code == 0 and 0.4 <= cpu < 1.5
+    with open(tmp_path / "out.log", "w") as out:
+        code, _ = pll.run_child([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path, out, 60)
+    assert code == 3
+    with open(tmp_path / "out.log", "w") as out:
+        code, _ = pll.run_child([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, out, 0.5)
+    assert code is None
+    before = pll.cpu_seconds()
+    with open(tmp_path / "out.log", "w") as out:
+        pll.run_child([sys.executable, "-c", burn], tmp_path, out, 60)
+    assert pll.cpu_seconds() - before >= 0.4
