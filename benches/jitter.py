@@ -6,9 +6,9 @@ noise analysis and its devices are silent in transient, so no transient here car
 no jitter of a noiseless run is given as random jitter. The estimate is built from four kinds of run:
 
 1. Sensitivity (impulse sensitivity function, ISF). The ring (pll_ring fed by pll_bias, in the band
-   that the controller's search picks at this corner (the model's cold start on the fitted ring, as in the
-   loop bench), at the vctrl of its 1.2 GHz point, found from the model's fitted curve and then by a short
-   transient search) runs one transient with KICKS_PER_NODE small charge kicks on each ring node and on
+   that the controller's search picks at this corner from the eight bands at vdd/2, as in the loop
+   bench, at the vctrl of its 1.2 GHz point, found by a short secant search of transients from vdd/2;
+   each transient starts the ring under byp, as the controller does) runs one transient with KICKS_PER_NODE small charge kicks on each ring node and on
    the ring's supply rail (trapezoid current pulses: KICK_RISE_S up, KICK_FLAT_S flat, KICK_RISE_S down, far shorter than a
    stage delay),
    each at another phase of the cycle, several cycles apart. The shift of ck's rising edges after
@@ -36,8 +36,8 @@ output path are a stated estimate (kT/C edge noise of EDGE_GATES gate transition
 the reference's own phase noise (a crystal outside this IP) is EXCLUDED.
 The loop's gain G(f) is the sampled model's (model.loop.loop_gain, with its unity-gain frequency and
 phase margin from model.loop.open_loop) at the 1.2 GHz lock point, fitted by this bench in its own folder
-at this corner by model.fit.fit_corner(workdir, startup=False): the ring, pump, detector and filter, as
-the loop bench fits them, without the ring start-up decks, which the loop gain does not use. The output
+at this corner to what the loop gain reads (model.fit.loop_parts: the search at vdd/2, the pump at
+P = 6, the detector and the filter; the band's curve from this bench's own lock search). The output
 phase noise S_phi(f) (rad^2/Hz, one-sided; L(f) = S_phi/2) is integrated from 10 kHz to 25 MHz:
 sigma_t = sqrt(int S_phi df) / (2 pi f0).
 
@@ -80,7 +80,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import pll  # noqa: E402  (netlist and env helpers of the loop bench)
-from model.fit import FitError, fit_corner, ngspice  # noqa: E402  (the model's fit and its ngspice runner)
+from model.fit import GATE_STEP_MAX, FitError, gate_node, loop_parts, ngspice, part_params  # noqa: E402
 from model.pkg import read_pkg  # noqa: E402
 
 BenchError = pll.BenchError
@@ -724,11 +724,18 @@ def write_cells(workdir):
     return path, ring
 
 
+BYP_RELEASE_S = 6e-9          # byp falls here in a transient, before the first read, as in the ring deck
+
+
 def ring_lines(cells, vdd, band, vctrl, en_step):
-    """pll_ring (probe copy) fed by pll_bias as in the ring deck: band bits and en through 100 ohm,
-    vctrl from a source (the filter's R3/C3 is a low impedance here), ck, ph1, ph2 loaded."""
+    """pll_ring (probe copy) fed by pll_bias as in the ring deck: band bits, en and byp through 100 ohm,
+    vctrl from a source (the filter's R3/C3 is a low impedance here), ck, ph1, ph2 loaded. A transient
+    (en_step) starts the ring as the controller does: en and byp rise at 0.2 ns, byp falls at
+    BYP_RELEASE_S; the .noise decks hold the running ring's operating point, byp low."""
     bits = [(band >> i) & 1 for i in range(3)]
     en = f"pulse(0 {vdd} 0.2n 60p 60p 1 2)" if en_step else f"{vdd}"
+    byp = (f"pwl(0 0 0.2n 0 0.26n {vdd} {BYP_RELEASE_S:.4e} {vdd} {BYP_RELEASE_S + 60e-12:.4e} 0)"
+           if en_step else "0")
     return [
         f".include {pll.env('SIGNOFF_HEADER')}",
         f".include {cells}",
@@ -737,53 +744,90 @@ def ring_lines(cells, vdd, band, vctrl, en_step):
         f"vddb vddb 0 {vdd}",
         "xbias vddb 0 vddb vddb ib vddb vddb pll_bias",
         *[f"vb{i} b{i}s 0 {vdd * bit}\nrb{i} b{i}s b{i} 100" for i, bit in enumerate(bits)],
-        "vbyp byps 0 0\nrbyp byps byp 100",
+        f"vbyp byps 0 {byp}\nrbyp byps byp 100",
         f"ven ens 0 {en}\nren ens en 100",
         f"vvc vctrl 0 dc {vctrl:.6f} ac 1",
         "xr vdda 0 en vctrl b0 b1 b2 ib ck ph1 ph2 byp " + " ".join(RING_NODES + (RAIL,)) + " pll_ring_probe",
         "cck ck 0 15f\ncph1 ph1 0 5f\ncph2 ph2 0 5f",
-        ".options method=trap",
+        # the sparse solver KLU in transients; .noise runs without it, which it breaks
+        ".options method=trap klu" if en_step else ".options method=trap",
     ]
 
 
-def ring_frequency(workdir, cells, vdd, band, vctrl, tag):
-    """ck's frequency (Hz) at this band and vctrl: a 40 ns transient, mean period over 12 .. 40 ns."""
+def gate_step(wave, gate):
+    """The band-filter gate's step at byp's release (V) in a transient of ring_lines: its value at
+    BYP_RELEASE_S less its value before en rises. Beyond GATE_STEP_MAX the ring's start has not decayed
+    and the run fails."""
+    key = f"v(xr.{gate})"
+    if key not in wave:
+        raise BenchError(f"the transient saved no {key}")
+    t = wave["time"]
+    if t[-1] < BYP_RELEASE_S:
+        raise BenchError("the transient ends before byp's release")
+    step = float(np.interp(BYP_RELEASE_S, t, wave[key]) - np.interp(0.1e-9, t, wave[key]))
+    if abs(step) > GATE_STEP_MAX:
+        raise BenchError(f"the band-filter gate is {step * 1e3:+.2f} mV from its stopped value at byp's release "
+                         f"(limit {GATE_STEP_MAX * 1e3:g} mV)")
+    return step
+
+
+def ring_frequency(workdir, cells, vdd, band, vctrl, tag, gate):
+    """ck's frequency (Hz) at this band and vctrl: a 40 ns transient, mean period over 12 .. 40 ns; and
+    the band-filter gate's step at byp's release."""
     period = 1 / F0
     tmax = period / 50
     lines = [f"* ring frequency at band {band}, vctrl {vctrl:.5f} V"] + ring_lines(cells, vdd, band, vctrl, True) + [
-        ".control", "save v(ck)", f"tran {tmax:.4e} 40n 0 {tmax:.4e}", f"write f_{tag}.raw", ".endc", ".end"]
+        ".control", f"save v(ck) v(xr.{gate})", f"tran {tmax:.4e} 40n 0 {tmax:.4e}", f"write f_{tag}.raw", ".endc",
+        ".end"]
     ngspice("\n".join(lines) + "\n", f"f_{tag}", workdir, minutes=10)
     wave = measure.read_raw(workdir / f"f_{tag}.raw")
     edges = measure.rising_edges(wave["time"], wave["v(ck)"], vdd / 2)
     edges = edges[edges > 12e-9]
     if edges.size < 10:
         raise BenchError(f"the ring gave {edges.size} ck edges after 12 ns at band {band}, vctrl {vctrl:.4f} V")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), gate_step(wave, gate)
 
 
-def lock_point(workdir, cells, vdd, params, band):
-    """vctrl at which the ring gives F0 in the given band (the one the controller's search picks), from the
-    model's fitted curve and then by secant steps on short transients; and Kvco there (Hz/V) from +-20 mV."""
-    v = params.vctrl_for(band, F0)
-    if v is None:
-        raise BenchError(f"band {band}'s fitted curve does not reach {F0 / 1e9} GHz")
-    kv = params.kvco(band, v)
-    if not kv > 0:
-        raise BenchError(f"band {band}'s fitted curve has no rising slope at {v:.3f} V")
-    f = None
-    for k in range(4):
-        f = ring_frequency(workdir, cells, vdd, band, v, f"s{k}")
-        print(f"lock search: band {band} vctrl {v:.5f} V -> {f / 1e9:.5f} GHz")
-        if abs(f / F0 - 1) < 5e-4:
+def secant_step(v0, f0, v1, f1, target, v_max_step=0.2):
+    """The next vctrl of a secant search for target from two points; a step beyond v_max_step or a curve
+    that does not rise is an error."""
+    if not f1 != f0 or (f1 - f0) / (v1 - v0) <= 0:
+        raise BenchError(f"the ring's frequency does not rise from {v0:.4f} V to {v1:.4f} V")
+    step = (target - f1) * (v1 - v0) / (f1 - f0)
+    if abs(step) > v_max_step:
+        raise BenchError(f"the lock search would step {step:+.3f} V from {v1:.4f} V")
+    return v1 + step
+
+
+def lock_point(workdir, cells, vdd, band, f_mid, gate):
+    """vctrl at which the ring gives F0 in the given band (the one the controller's search picks): secant
+    steps on short transients from vdd/2 (where the search read f_mid) and 50 mV towards F0; Kvco there
+    (Hz/V) from +-20 mV. Returns the band, vctrl, f, Kvco and every point read [(vctrl, f)]."""
+    points = []
+
+    def read(v, tag):
+        f, step = ring_frequency(workdir, cells, vdd, band, v, tag, gate)
+        print(f"lock search: band {band} vctrl {v:.5f} V -> {f / 1e9:.5f} GHz (gate step at byp's release "
+              f"{step * 1e3:+.3f} mV)")
+        points.append((v, f))
+        return f
+
+    v0 = vdd / 2
+    f0 = read(v0, "s0")
+    v1 = v0 + (0.05 if f_mid < F0 else -0.05)
+    f1 = read(v1, "s1")
+    for k in range(2, 6):
+        v0, f0, v1 = v1, f1, secant_step(v0, f0, v1, f1, F0)
+        if not 0.3 < v1 < vdd - 0.3:
+            raise BenchError(f"the lock search left the control window (vctrl {v1:.3f} V)")
+        f1 = read(v1, f"s{k}")
+        if abs(f1 / F0 - 1) < 5e-4:
             break
-        v += (F0 - f) / kv
-        if not 0.3 < v < vdd - 0.3:
-            raise BenchError(f"the lock search left the control window (vctrl {v:.3f} V)")
     else:
-        raise BenchError(f"the lock search did not reach {F0 / 1e9} GHz within 0.05 % (last {f / 1e9:.5f} GHz)")
-    f_lo = ring_frequency(workdir, cells, vdd, band, v - 0.02, "klo")
-    f_hi = ring_frequency(workdir, cells, vdd, band, v + 0.02, "khi")
-    return band, v, f, (f_hi - f_lo) / 0.04
+        raise BenchError(f"the lock search did not reach {F0 / 1e9} GHz within 0.05 % (last {f1 / 1e9:.5f} GHz)")
+    f_lo = read(v1 - 0.02, "klo")
+    f_hi = read(v1 + 0.02, "khi")
+    return band, v1, f1, (f_hi - f_lo) / 0.04, points
 
 
 def kick_schedule(period, t_first):
@@ -808,7 +852,7 @@ def kick_pwl(times, signs):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def isf_runs(workdir, cells, vdd, band, vctrl, period):
+def isf_runs(workdir, cells, vdd, band, vctrl, period, gate):
     """The kick transients: reference (kick gain 0), +q, -q, +2q, in one ngspice run."""
     t_first = 15e-9
     times, nodes, signs = kick_schedule(period, t_first)
@@ -820,7 +864,7 @@ def isf_runs(workdir, cells, vdd, band, vctrl, period):
         sel = [k for k, n in enumerate(nodes) if n == node]
         lines.append(f"vkw_{node} kw_{node} 0 {kick_pwl(times[sel], signs[sel])}")
         lines.append(f"gk_{node} 0 {node} kw_{node} 0 0")
-    lines += [".control", "save v(ck) " + " ".join(f"v({n})" for n in RING_NODES + (RAIL,))]
+    lines += [".control", "save v(ck) " + " ".join(f"v({n})" for n in RING_NODES + (RAIL,)) + f" v(xr.{gate})"]
     for tag, scale in (("ref", 0.0), ("p", 1.0), ("m", -1.0), ("p2", 2.0)):
         for node in RING_NODES + (RAIL,):
             lines.append(f"alter @gk_{node}[gain] = {scale * gain:.6e}")
@@ -944,21 +988,23 @@ def run():
 
     print("note: jitter is an ESTIMATE from simulated sensitivities (ISF from charge kicks) and device noise "
           "(.noise at the cycle's bias points), shaped by the fitted model's loop gain; no transient carries noise")
-    # the loop's parts through the model's own fit (ring, pump, detector, filter); the start-up decks are
-    # left out, as in the loop bench: loop_gain reads the settled ring only
-    params = fit_corner(workdir / "model", log=lambda *a, **k: print(*a, file=sys.stderr), startup=False)
+    # fit what the loop gain uses, in this bench's own folder: the eight bands at vdd/2 and the controller's
+    # search on them, the pump at P = 6, the detector's transfer and the filter
+    cpu0 = pll.cpu_seconds()
+    parts = loop_parts(workdir / "model", N_RATIO, read_pkg(), log=lambda *a, **k: print(*a, file=sys.stderr))
     print(f"model_fit_wall_s = {time.time() - start:.0f}")
+    print(f"model_fit_cpu_s = {pll.cpu_seconds() - cpu0:.0f}")
     cells, ring = write_cells(workdir)
+    gate = gate_node(Path(cells).read_text())
     counts = {g: sum(1 for v in ring.groups.values() if v == g) for g in ("ring", "starve")}
     print(f"note pll_ring read by connectivity: {len(ring.elements)} devices, {counts['ring']} on the ring, "
           f"{counts['starve']} starving it or beside it, {len(ring.starvers())} sourcing the rail {RAIL}")
 
-    # the band that the controller's search picks at this corner (the model's cold start on the fitted ring),
-    # as in the loop bench: the silicon locks there
-    cold = model.loop.cold_start(params, read_pkg(), N_RATIO)
-    if cold["cal_fail"]:
-        raise BenchError(f"the model's cold start ends in CAL_FAIL at N = {N_RATIO}")
-    band, vctrl, f_lock, kvco = lock_point(workdir / "lock", cells, vdd, params, cold["band"])
+    # the band that the controller's search picks at this corner, as in the loop bench: the silicon locks
+    # there; the band's curve near its lock point is what this bench's own lock search reads
+    band, vctrl, f_lock, kvco, read = lock_point(workdir / "lock", cells, vdd, parts["band"],
+                                                 parts["f_mid_hz"][parts["band"]], gate)
+    params = part_params(parts, read, "the jitter bench's lock search")
     period = 1 / f_lock
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.5f}")
@@ -966,7 +1012,8 @@ def run():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
     # ---- 1. the ISF
-    times, knodes, signs, waves = isf_runs(workdir / "isf", cells, vdd, band, vctrl, period)
+    times, knodes, signs, waves = isf_runs(workdir / "isf", cells, vdd, band, vctrl, period, gate)
+    print(f"isf_gate_step_at_release_mv = {gate_step(waves['ref'], gate) * 1e3:.4f}  (reference run)")
     edges = {tag: measure.rising_edges(w["time"], w["v(ck)"], vdd / 2) for tag, w in waves.items()}
     ref = edges["ref"]
     period = float(np.mean(np.diff(ref[ref > 10e-9])))
@@ -1086,6 +1133,7 @@ def run():
             fh.write(f"{f[k]:.6e} " + " ".join(f"{out[g][k]:.6e}" for g in GROUPS)
                      + f" {total_psd[k]:.6e} {open_total[k]:.6e}\n")
     print(f"bench_wall_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {pll.cpu_seconds():.0f}")
     return 0
 
 

@@ -458,3 +458,35 @@ def test_totals_known_answer_and_refusals():
     bad = dict(out, edges=np.full(F.size, np.nan))
     with pytest.raises(jitter.JitterError):
         jitter.totals(F, bad)
+
+
+def test_secant_step_known_answer_and_refusals():
+    # f = 1.0 GHz + 0.5 GHz/V x (v - 0.9): 1.2 GHz at 1.3 V
+    f = lambda v: 1.0e9 + 0.5e9 * (v - 0.9)  # noqa: E731
+    assert jitter.secant_step(0.9, f(0.9), 0.95, f(0.95), 1.2e9, v_max_step=0.5) == pytest.approx(1.3)
+    assert jitter.secant_step(0.95, f(0.95), 0.9, f(0.9), 0.98e9) == pytest.approx(0.86)
+    with pytest.raises(jitter.BenchError, match="does not rise"):
+        jitter.secant_step(0.9, f(0.95), 0.95, f(0.9), 1.2e9)
+    with pytest.raises(jitter.BenchError, match="would step"):
+        jitter.secant_step(0.9, f(0.9), 0.95, f(0.95), 1.2e9)
+
+
+def test_gate_step_at_release_and_its_limit():
+    t = np.linspace(0, 40e-9, 4001)
+    gate = 0.13 + 1.2e-3 * (t > 0.3e-9)
+    step = jitter.gate_step({"time": t, "v(xr.xbank_ngp)": gate}, "xbank_ngp")
+    assert step == pytest.approx(1.2e-3, rel=1e-6)
+    assert jitter.gate_step({"time": t, "v(xr.xbank_ngp)": 0.26 - gate}, "xbank_ngp") == pytest.approx(-1.2e-3)
+    with pytest.raises(jitter.BenchError, match="limit"):
+        jitter.gate_step({"time": t, "v(xr.xbank_ngp)": 0.13 + 4e-3 * (t > 0.3e-9)}, "xbank_ngp")
+    with pytest.raises(jitter.BenchError, match="saved no"):
+        jitter.gate_step({"time": t, "v(xr.xbank_ngp)": gate}, "xbank.ngp")
+
+
+def test_ring_lines_start_under_byp_and_klu_only_in_transients(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    tran = "\n".join(jitter.ring_lines("cells.spice", 1.8, 6, 0.9, True))
+    noise = "\n".join(jitter.ring_lines("cells.spice", 1.8, 6, 0.9, False))
+    assert "vbyp byps 0 pwl(0 0 0.2n 0 0.26n 1.8 6.0000e-09 1.8 6.0600e-09 0)" in tran
+    assert ".options method=trap klu" in tran
+    assert "vbyp byps 0 0" in noise and "klu" not in noise
