@@ -9,9 +9,15 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 * node held by a source: the preset's own settling is timed by the pump bench).
 *
 * Case (set by the model bench through .param ramp, with the tran line's stop time): ramp = 0, the
-* supply present, bias_en and ring_en step at ten; ramp = 1, the supply ramps from 0 to vdd over 10 us,
-* bias_en and byp follow it (through 100 ohm), ring_en steps at the ramp's end, byp falls tbyp after
-* it. Times are counted from t0: ten (step) or the ramp's end (ramp).
+* supply present, bias_en steps at ten; ramp = 1, the supply ramps from 0 to vdd over 10 us, bias_en and
+* byp follow it (through 100 ohm). byp falls tbyp after t0. Times are counted from t0: ten (step) or the
+* ramp's end (ramp).
+*
+* The ring runs only for trun before byp's release and the read after it: ring_en rises at
+* t0 + tbyp - trun. Until then the ring is stopped under its clamp, which holds the rail at its running
+* level, so the bias and the band filter's gate settle as they would with the ring running, and the deck
+* takes long steps. trun leaves the ring's start kick on the gate time to decay through byp (about
+* 0.33 us) before the release. trun = tbyp starts the ring at t0, as the controller does.
 *
 * Output: the raw file ringstart.raw with v(ck), v(vdda) and the ring's bias current i(vmib); the model bench's Python
 * (model/fit.py, startup_settling) reads the ring's frequency cycle by cycle from ck's rising edges
@@ -22,6 +28,8 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 .param ten = 0.1u
 .param trise = 10u
 .param tafter = 4u
+.param trun = 1u
+.param tring = {t0 + tbyp - trun}
 .param t0 = {ramp > 0.5 ? trise : ten}
 .param vdrop = {ramp > 0.5 ? 0 : vdd}
 
@@ -29,12 +37,12 @@ ringstart bench: the ring's frequency settling from bias_en, with byp released d
 vdda vdda 0 pwl(0 {vdrop} {ramp > 0.5 ? trise : 1n} {vdd})
 * controller levels, each through 100 ohm (a flop's output resistance) with 50 ps edges (step) or
 * following the supply (ramp): bias_en, byp (high with it, low tbyp after t0) and b2 (band 4, the
-* SAR's first trial); ring_en steps at t0 in both cases (in a ramp the ring starts when the supply is up)
+* SAR's first trial); ring_en steps at tring
 .param ta = {ramp > 0.5 ? 0 : ten}
 .param tb = {ramp > 0.5 ? trise : ten + 50p}
 ven ens 0 pwl(0 0 {ta} 0 {tb} {vdd})
 ren ens enr 100
-vrg rgs 0 pwl(0 0 {t0} 0 {t0 + 50p} {vdd})
+vrg rgs 0 pwl(0 0 {tring} 0 {tring + 50p} {vdd})
 rrg rgs rgr 100
 vbyp byps 0 pwl(0 0 {ta} 0 {tb} {vdd} {t0 + tbyp} {vdd} {t0 + tbyp + 50p} 0)
 rbyp byps bypr 100
@@ -57,7 +65,7 @@ cph2 ph2 0 5f
 cw_ibrg ibring 0 10f
 cw_vco vco 0 10f
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -11,11 +11,16 @@ $SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached
                                   figures by the bench's own post script, benches/pfd_post.py
   filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
   ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
-                                  BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp
-and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks (the loop bench's
-fit, which starts the loop after CLOSE and needs only the settled ring): the Params then carry no
-start-up record and zero start-up times, which only cold_start reads. The parsers and the figures below are pure functions with known-answer tests
-(tests/test_model_fit.py); a missing or unparsed line is an error.
+                                  BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp; the
+                                  ring runs from RING_RUN before the release
+and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks: the Params then
+carry no start-up record and zero start-up times, which only cold_start reads.
+
+A bench that closes the loop at one ratio fits only what it reads (fit_loop, or loop_parts and
+part_params): the eight bands at vdd/2 and the controller's search on them, the band's curve, the pump
+at that ratio with its comparators and preset, the detector's transfer and the filter. Its PartParams
+refuse a read of anything else. The parsers and the figures below are pure functions with known-answer
+tests (tests/test_model_fit.py); a missing or unparsed line is an error.
 
 Data lines read (no '=' in them):
   ring : curve band B vctrl V f_ghz F                 (and 'f_top_ghz = X')
@@ -47,6 +52,9 @@ TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settl
 START_TMAX = "100p"      # the step start-up deck's largest time step: the ring's edges still get the error
                          # control's own short steps; against 20 ps the ring's frequency reads 0.1-0.2 %
                          # lower and the deck runs in half the time (docs/failures/model-startup-deck-cost.md)
+RING_RUN = 1e-6          # the start-up decks run the ring this long before byp's release: its start kick on
+                         # the band filter's gate decays through byp with about 0.33 us, and a stopped ring
+                         # under the clamp leaves the bias and the gate where a running one would
 RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 us ramp, and once it runs the
                          # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
                          # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
@@ -405,6 +413,7 @@ def startup_deck(pkg, ramp):
     stop = t0 + tbyp + 1.5e-6
     for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
                           (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
+                          (r"^\.param trun = .*$", f".param trun = {min(RING_RUN, tbyp):.6e}"),
                           (r"^tran .*$", f"tran 20p {stop:.6e} 0 {RAMP_TMAX if ramp else START_TMAX}")):
         body, n = re.subn(pattern, line, body, flags=re.M)
         if n != 1:

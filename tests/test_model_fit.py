@@ -338,3 +338,16 @@ def test_part_params_add_the_search_point_and_refuse_bad_parts():
     parts["f_mid_hz"] = {b: f for b, f in parts["f_mid_hz"].items() if b != 3}
     with pytest.raises(KeyError):
         fit.part_params(parts, curve, "case")
+
+
+def test_startup_deck_runs_the_ring_only_before_and_after_the_release():
+    pkg = {"BYP_RELEASE_CYCLES": 200}
+    for ramp in (False, True):
+        body, t0 = fit.startup_deck(pkg, ramp)
+        assert f".param trun = {fit.RING_RUN:.6e}" in body and ".param tbyp = 4.000000e-06" in body
+        assert "vrg rgs 0 pwl(0 0 {tring} 0 {tring + 50p} {vdd})" in body
+        assert ".param tring = {t0 + tbyp - trun}" in body
+        assert f"tran 20p {t0 + 4e-6 + 1.5e-6:.6e} 0 " in body
+    # a release sooner than RING_RUN runs the ring from t0, as the controller does
+    body, _ = fit.startup_deck({"BYP_RELEASE_CYCLES": 20}, False)
+    assert ".param trun = 4.000000e-07" in body
