@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 """jampll loop bench: the whole loop in ngspice at one corner.
 
-    pll.py loop     ring deck at the corner -> the controller's band search on its curve at the preset
-                    level vdd/2 (counts and windows from rtl/jampll_pkg.sv) -> the settling run from the
-                    silicon's start after CLOSE: that band, vctrl under the pump's own preset until CLOSE,
-                    the reference 2 ns early; behavioural ring (the band's measured curve), divider, gate
-                    and buffer, the rest on transistors, the controller's levels through kit buffer cells.
-                    Where the whole transistor loop would take no more than 30 minutes of one thread's
-                    CPU for that run's length (CPU_SEC_PER_US, make loop-cost), it runs as one whole run
-                    from the same start;
-                    else the specification's two-run form: the transistor loop alone, started in lock
-                    (the band's lock point) with the reference stepped 2 ns early, which shows the right
-                    count (N clk_out edges in every divided period) and a correction of the right sign,
-                    and gives power_mw and spur_dbc (last 20 cycles) and, against the sampled model's
-                    phase_step from the same start, step_error_pct. Every figure names its run.
+    pll.py loop     the model fitted to what this run reads (model.fit.loop_parts): the eight bands at the
+                    preset level vdd/2 and the controller's band search on them (counts and windows from
+                    rtl/jampll_pkg.sv), the band's curve, the pump at P = 6 with its comparators and
+                    preset, the detector's transfer and the filter -> the run from the silicon's start
+                    after CLOSE: the ring started under byp and released, that band, vctrl under the
+                    pump's own preset until CLOSE, the reference 2 ns early, every block on transistors,
+                    the controller's levels through kit buffer cells, for the model's settling time a
+                    quarter again. Where the whole transistor loop would take more than 30 minutes of one
+                    thread's CPU (CPU_SEC_PER_US, make loop-cost), the specification's two-run form: a
+                    settling run with a behavioural ring (the band's measured curve), divider, gate and
+                    buffer, and the transistor loop alone, started in lock (the band's lock point) with
+                    the reference stepped 2 ns early. The transistor run shows the right count (N clk_out
+                    edges in every divided period) and a correction of the right sign, and gives power_mw
+                    and spur_dbc (last 20 cycles) and, against the sampled model's phase_step from the same
+                    start, step_error_pct. Every figure names its run; cpu_s is the bench's own CPU with
+                    its ngspice runs.
     pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us
                     after its first compared edge: cpu_sec_per_us, ngspice's own CPU over every simulated us.
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
