@@ -755,16 +755,16 @@ def ring_lines(cells, vdd, band, vctrl, en_step):
 
 
 def gate_step(wave, gate):
-    """The band-filter gate's step at byp's release (V) in a transient of ring_lines: its value at
-    BYP_RELEASE_S less its value before en rises. Beyond GATE_STEP_MAX the ring's start has not decayed
+    """The band-filter gate's step at byp's release (V) in a transient of ring_lines: its value 2 ns after
+    BYP_RELEASE_S, once byp's switch has let go, less its value before en rises. Beyond GATE_STEP_MAX the ring's start has not decayed
     and the run fails."""
     key = f"v(xr.{gate})"
     if key not in wave:
         raise BenchError(f"the transient saved no {key}")
     t = wave["time"]
-    if t[-1] < BYP_RELEASE_S:
+    if t[-1] < BYP_RELEASE_S + 2e-9:
         raise BenchError("the transient ends before byp's release")
-    step = float(np.interp(BYP_RELEASE_S, t, wave[key]) - np.interp(0.1e-9, t, wave[key]))
+    step = float(np.interp(BYP_RELEASE_S + 2e-9, t, wave[key]) - np.interp(0.1e-9, t, wave[key]))
     if abs(step) > GATE_STEP_MAX:
         raise BenchError(f"the band-filter gate is {step * 1e3:+.2f} mV from its stopped value at byp's release "
                          f"(limit {GATE_STEP_MAX * 1e3:g} mV)")

@@ -56,6 +56,7 @@ T_RING_ON = 1e-9       # ring_en rises here, byp high since t = 0
 # at ss_cold, extracted, 2026-12-22), 0.04 % of the ring's frequency. The loop deck prints what is left.
 T_BYP_RELEASE = 0.5e-6
 GATE_STEP_MAX_MV = 0.5 # a larger step left at byp's release fails the run: the start would not be settled
+GATE_READ_AFTER = 10e-9  # the step is read this long after byp falls, once its switch has let go
 T_DIV_RELEASE = T_BYP_RELEASE + 11e-9  # div_rstn rises here
 LAST = 20              # cycles in the residual
 # settled: every later window of LAST cycles has a peak-to-peak phase error within this share of the
@@ -250,11 +251,11 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
     T_RING_ON, byp falling at T_BYP_RELEASE, before the divider's release."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = [(band >> i) & 1 for i in range(3)]
-    t_close = t_ref1 - 3e-9 if t_ref1 else 1.0
+    t_close = t_ref1 - 3e-9 if t_ref1 else None
     c2 = filter_nodes(cells_file)
 
-    def released(t):  # high, falling at t
-        return f"pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 100e-12:.6e} 0)"
+    def released(t):  # high, falling at t (never where t is None)
+        return "{vdd}" if t is None else f"pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 100e-12:.6e} 0)"
 
     gate = gate_node(cells_file)
     probes = f" v(xcore.xring.{gate}) v(xcore.ib_ring)" if gate else ""
@@ -323,16 +324,19 @@ def pre_run_length():
 
 
 def gate_step(wave, gate):
-    """The band-filter gate's step left at byp's release (V): v(gate) just before the release less its
-    value at t = 0, the operating point with the ring stopped, which the settled running ring shares (the
-    gate follows the ib diode, whose current pll_bias sets)."""
+    """The band-filter gate's offsets from its value at t = 0, the operating point with the ring stopped,
+    which the settled running ring shares (the gate follows the ib diode, whose current pll_bias sets):
+    (what is left of the ring's start kick as byp falls, the step that the run carries once byp's
+    switch has let go, GATE_READ_AFTER later), in V."""
     key = f"v(xcore.xring.{gate})"
     if key not in wave:
         raise BenchError(f"the pre-run saved no {key}")
     t = wave["time"]
-    if t[-1] < T_BYP_RELEASE:
+    if t[-1] < T_BYP_RELEASE + GATE_READ_AFTER:
         raise BenchError("the pre-run ends before byp's release")
-    return float(np.interp(T_BYP_RELEASE, t, wave[key]) - wave[key][0])
+    before = float(np.interp(T_BYP_RELEASE, t, wave[key]) - wave[key][0])
+    after = float(np.interp(T_BYP_RELEASE + GATE_READ_AFTER, t, wave[key]) - wave[key][0])
+    return before, after
 
 
 def first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd):
@@ -380,9 +384,10 @@ def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, v
     if "pll_ring" not in behavioural:
         if step is None:
             raise BenchError("the transistor ring has no band-filter gate (xbank.ngp or xbank_ngp) to probe")
-        if abs(step) * 1e3 > GATE_STEP_MAX_MV:
-            raise BenchError(f"run {name}: the band-filter gate is {step * 1e3:+.3f} mV from its settled value at "
-                             f"byp's release (limit {GATE_STEP_MAX_MV} mV): the ring's start has not decayed")
+        if max(abs(step[0]), abs(step[1])) * 1e3 > GATE_STEP_MAX_MV:
+            raise BenchError(f"run {name}: the band-filter gate is {step[0] * 1e3:+.3f} mV from its settled value "
+                             f"as byp falls and {step[1] * 1e3:+.3f} mV after (limit {GATE_STEP_MAX_MV} mV): the "
+                             "ring's start has not decayed")
     t_ref1 = t_div2 - LEAD_NS * 1e-9
     t_stop = t_ref1 + t_stop_after
     start = time.time()
@@ -619,8 +624,10 @@ def main(argv):
     res_loop = measure.residual_pct(run.errors, LAST)
     print(f"note: the {form} form")
     if run.gate_step is not None:
-        print(f"gate_step_at_release_mv = {run.gate_step * 1e3:.4f}  (run {run.name}'s pre-run, band-filter gate at "
-              f"byp's release against the stopped ring's operating point)")
+        print(f"gate_kick_left_mv = {run.gate_step[0] * 1e3:.4f}  (run {run.name}'s pre-run: the band-filter gate as "
+              "byp falls, against the stopped ring's operating point)")
+        print(f"gate_step_at_release_mv = {run.gate_step[1] * 1e3:.4f}  (the same {GATE_READ_AFTER * 1e9:g} ns "
+              "after, byp's switch let go: what the run carries)")
     print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
     print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop)")
     print(f"loop_count = {N_RATIO} in each of {cycles} divided periods  (run loop)")

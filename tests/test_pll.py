@@ -186,17 +186,21 @@ def test_gate_node_of_either_form(tmp_path):
 
 
 def test_gate_step_against_the_operating_point():
-    t = np.linspace(0, 1e-6, 1001)
-    gate = 0.13 + 1e-3 * np.exp(-t / 0.33e-6) * (t > 1e-9)
+    t = np.linspace(0, 1e-6, 100001)
+    release = pll.T_BYP_RELEASE + 50e-12
+    kick = 1e-3 * np.exp(-t / 0.33e-6) * (t > 1e-9)
+    gate = 0.13 + np.where(t < release, kick, -0.5e-3)
     wave = {"time": t, "v(xcore.xring.xbank_ngp)": gate}
-    step = pll.gate_step(wave, "xbank_ngp")
-    assert step == pytest.approx(1e-3 * np.exp(-pll.T_BYP_RELEASE / 0.33e-6), rel=1e-3)
-    falling = {"time": t, "v(xcore.xring.xbank_ngp)": 0.13 - (gate - 0.13)}
-    assert pll.gate_step(falling, "xbank_ngp") == pytest.approx(-step, rel=1e-6)
+    before, after = pll.gate_step(wave, "xbank_ngp")
+    assert before == pytest.approx(1e-3 * np.exp(-pll.T_BYP_RELEASE / 0.33e-6), rel=1e-3)
+    assert after == pytest.approx(-0.5e-3, rel=1e-6)
+    flipped = {"time": t, "v(xcore.xring.xbank_ngp)": 0.26 - gate}
+    assert pll.gate_step(flipped, "xbank_ngp") == pytest.approx((-before, -after), rel=1e-6)
     with pytest.raises(pll.BenchError, match="saved no"):
         pll.gate_step(wave, "xbank.ngp")
+    short = t < pll.T_BYP_RELEASE + 5e-9
     with pytest.raises(pll.BenchError, match="before byp"):
-        pll.gate_step({"time": t[:100], "v(xcore.xring.xbank_ngp)": gate[:100]}, "xbank_ngp")
+        pll.gate_step({"time": t[short], "v(xcore.xring.xbank_ngp)": gate[short]}, "xbank_ngp")
 
 
 def test_run_child_reads_the_childs_own_cpu(tmp_path):
