@@ -417,12 +417,12 @@ def lock_point(points, band, vdd):
 
 def choose(parts, curve, vdd):
     """The start: the band that the controller's search picks at the preset level vdd/2 (parts, from
-    model.fit.loop_parts, which holds its counts) and the lock point on that band's curve [(vctrl,
-    f_hz)], which the behavioural ring follows as well."""
+    model.fit.loop_parts, which holds its counts), and the lock point and the frequency at vdd/2 on that
+    band's curve [(vctrl, f_hz)], which the behavioural ring follows as well."""
     band = parts["band"]
     points = [(band, v, f / 1e9) for v, f in sorted(curve)]
     vctrl, slope = lock_point(points, band, vdd)
-    f_mid = parts["f_mid_hz"][band] / 1e9
+    f_mid = float(np.interp(vdd / 2, [v for _, v, _ in points], [f for _, _, f in points]))
     BEH_CURVE[:] = [(v, f) for _, v, f in points]
     print(f"ring: the search picks band {band} (pick counts {parts['picks']}); {f_mid:.4f} GHz at the preset "
           f"level {vdd / 2:.3f} V; {F_TARGET_GHZ} GHz at vctrl {vctrl:.4f} V, slope {slope * 1e3:.1f} MHz/V")
@@ -525,11 +525,20 @@ def main(argv):
     band = parts["band"]
     params, v_lock = None, None
     if mode != "cost":
-        curve = fit.band_curve(workdir / "fit", band, vdd)
+        # the band's curve on the settled ring, which the loop runs on: read in one run after a start under
+        # byp, each vctrl level held until the ring has settled, with the ring's lag behind each step
+        curve, lags = fit.band_curve(workdir / "fit", band, vdd, parts["f_mid_hz"][band])
+        bare = fit.part_params(parts, curve, "settled")
+        band, v_lock, slope, f_mid = choose(parts, list(zip(*bare.ring[band])), vdd)
+        lag = fit.lag_at(lags, v_lock)
+        print("ring: lag behind vctrl " + ", ".join(f"{tau * 1e9:.1f} ns at {v:.3f} V" for v, tau in lags))
+        print(f"ring_lag_ns = {lag * 1e9:.2f}  (band {band}'s settled curve run, at the lock point {v_lock:.4f} V)")
         if mode == "loop":
-            params = fit.part_params(parts, curve, "the ring deck's vctrl points, read in this run's fit")
-            curve = list(zip(*params.ring[band]))
-        band, v_lock, slope, f_mid = choose(parts, curve, vdd)
+            params = fit.part_params(parts, curve, "the band's settled curve, read in this run's fit", lag)
+            for name, model_params in (("", params), ("_without_lag", bare)):
+                fc, pm = loop.open_loop(model_params, N_RATIO, band)
+                print(f"model_fc{name}_mhz = {fc / 1e6:.3f}")
+                print(f"model_pm{name}_deg = {pm:.2f}  (the loop bench's model at N = {N_RATIO}, band {band})")
     print(f"model_fit_wall_s = {time.time() - t0:.0f}")
     print(f"model_fit_cpu_s = {cpu_seconds() - cpu0:.0f}")
     v_preset = vdd / 2

@@ -696,18 +696,120 @@ def loop_parts(workdir, n, pkg=None, log=print, search_only=False):
     return record
 
 
-def band_curve(workdir, band, vdd):
-    """The band's curve [(vctrl, f_hz)] on the ring deck's vctrl points, read as the ring deck reads them."""
-    points = [(band, v) for v in ring_grid(vdd)]
+# the band's settled curve: one run, the ring started once under byp and then held at each vctrl level
+RING_BYP_HOLD = 0.5e-6    # byp falls here, as in the loop deck, once the ring's start kick has decayed
+CURVE_FIRST_S = 0.6e-6    # the first level lasts to here, 0.1 us past byp's release
+CURVE_LEVEL_S = 150e-9    # each later level is held this long
+CURVE_READ_S = 20e-9      # and read over its last 20 ns
+CURVE_SETTLED = 1e-3      # a level whose last 20 ns differ from the 20 ns before by more than this fails
+CURVE_RAMP_S = 1e-9       # vctrl moves between levels in this time
+CURVE_TAIL_S = 2e-9       # the run goes on this long after the last level, so that ck's edges cover it
+
+
+def curve_levels(vdd):
+    """vctrl levels of the settled curve: the ring deck's points from the control window's foot (0.45 V) up,
+    and vdd/2 (the preset start); below 0.45 V the V-to-I is off and settles too slowly to read."""
+    return sorted({round(v, 9) for v in ring_grid(vdd) if v >= 0.45 - 1e-9} | {round(vdd / 2, 9)})
+
+
+def curve_times(levels):
+    """(start, end) of each level: the first from t = 0, then CURVE_LEVEL_S each after a ramp of
+    CURVE_RAMP_S; a level's step time is the middle of the ramp before it."""
+    out, t = [], 0.0
+    for k in range(len(levels)):
+        end = CURVE_FIRST_S if k == 0 else t + CURVE_RAMP_S + CURVE_LEVEL_S
+        out.append((t, end))
+        t = end
+    return out
+
+
+def settled_curve_deck(band, levels, vdd, gate, f_mid):
+    """The ring fed by pll_bias as in the ring deck, started once as the controller starts it (en and byp
+    rise at 0.2 ns, byp falls at RING_BYP_HOLD) at the first level, then vctrl stepped up through the
+    levels. Writes curve.raw (ck, the band-filter gate, vctrl). Its step gives 50 a cycle up to twice the
+    band's frequency at vdd/2 (f_mid), within 7 .. 20 ps as in the ring deck."""
+    times = curve_times(levels)
+    t_max = min(max(1 / (100 * f_mid), 7e-12), 20e-12)
+    pwl = [f"0 {levels[0]!r}"]
+    for k in range(1, len(levels)):
+        t = times[k][0]
+        pwl += [f"{t:.6e} {levels[k - 1]!r}", f"{t + CURVE_RAMP_S:.6e} {levels[k]!r}"]
+    bits = [((band >> i) & 1) * vdd for i in range(3)]
+    head = RING_POINTS_HEAD
+    head = head.replace("vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)",
+                        f"vbyp byps 0 pwl(0 0 0.2n 0 0.26n {{vdd}} {RING_BYP_HOLD:.6e} {{vdd}} "
+                        f"{RING_BYP_HOLD + 60e-12:.6e} 0)")
+    head = head.replace("vvc vctrl 0 0.9", "vvc vctrl 0 pwl(" + " ".join(pwl) + ")")
+    for i, bit in enumerate(bits):
+        head = head.replace(f"vb{i} b{i}s 0 0", f"vb{i} b{i}s 0 {bit!r}")
+    if "vvc vctrl 0 pwl(" not in head or f"{RING_BYP_HOLD:.6e}" not in head:
+        raise FitError("the ring deck's head has changed: the settled curve's sources were not set")
+    return "\n".join([head, ".control", f"save v(ck) v(xr.{gate}) v(vctrl)",
+                      f"tran 7p {times[-1][1] + CURVE_TAIL_S:.6e} 0 {t_max:.4e}", "write curve.raw", ".endc",
+                      ".end"]) + "\n"
+
+
+def cycles_between(edges, t0, t1):
+    """Ring cycles between t0 and t1 from its rising edges, the phase taken as linear inside a period."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2 or not edges[0] <= t0 < t1 <= edges[-1]:
+        raise FitError(f"the ring's edges do not cover {t0 * 1e9:.1f} .. {t1 * 1e9:.1f} ns")
+    phase = np.interp([t0, t1], edges, np.arange(edges.size, dtype=float))
+    return float(phase[1] - phase[0])
+
+
+def settled_curve(t, ck, levels, vdd):
+    """[(vctrl, f_hz)] of the levels, each read over its last CURVE_READ_S, and the lag (s) of the ring's
+    frequency behind each step into a later level: the area between the level's final frequency and the
+    ring's, over the step, from the step's middle to the level's end (a first-order lag of tau gives
+    tau, a delay gives the delay). A level not settled to CURVE_SETTLED fails."""
+    edges = rising_edges(t, ck, vdd / 2)
+    times = curve_times(levels)
+    if t[-1] < times[-1][1] + CURVE_TAIL_S - 1e-12:
+        raise FitError(f"the settled curve's record ends at {t[-1] * 1e9:.1f} ns, before its last level")
+    curve, lags = [], []
+    for k, (v, (start, end)) in enumerate(zip(levels, times)):
+        f = cycles_between(edges, end - CURVE_READ_S, end) / CURVE_READ_S
+        before = cycles_between(edges, end - 2 * CURVE_READ_S, end - CURVE_READ_S) / CURVE_READ_S
+        if abs(f / before - 1) > CURVE_SETTLED:
+            raise FitError(f"vctrl {v:.3f} V: the ring is still moving at the level's end ({before / 1e9:.5f} then "
+                           f"{f / 1e9:.5f} GHz)")
+        if k > 0:
+            step = start + CURVE_RAMP_S / 2
+            change = f - curve[-1][1]
+            if abs(change) < 1e-4 * f:
+                raise FitError(f"vctrl {curve[-1][0]:.3f} -> {v:.3f} V moves the ring by {change / 1e6:.3f} MHz only")
+            lags.append(((curve[-1][0] + v) / 2, (f * (end - step) - cycles_between(edges, step, end)) / change))
+        curve.append((v, f))
+    return curve, lags
+
+
+def lag_at(lags, vctrl):
+    """The ring's lag (s) at vctrl, from the steps' lags placed at their middles (held beyond the ends)."""
+    if not lags:
+        raise FitError("no step lag to read")
+    v, tau = zip(*sorted(lags))
+    return float(np.interp(vctrl, v, tau))
+
+
+def band_curve(workdir, band, vdd, f_mid):
+    """The band's settled curve [(vctrl, f_hz)] on curve_levels and the lags of its steps [(vctrl, s)]:
+    one run of settled_curve_deck (f_mid: the band's frequency at vdd/2 from the search), read by
+    settled_curve."""
+    levels = curve_levels(vdd)
     gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
-    log_text = run_bench("curve", ring_points_deck(points, vdd, gate), Path(workdir), minutes=20)
-    f = parse_points(log_text, points)
-    return [(v, f[(band, v)]) for _, v in points]
+    run_bench("curve", settled_curve_deck(band, levels, vdd, gate, f_mid), Path(workdir), minutes=40)
+    wave = read_raw(Path(workdir) / "curve" / "curve.raw")
+    return settled_curve(wave["time"], wave["v(ck)"], levels, vdd)
 
 
-def part_params(parts, curve, source):
+def part_params(parts, curve, source, lag=0.0):
     """PartParams of loop_parts' record with the band's curve [(vctrl, f_hz)] (source: where the curve
-    comes from, for the notes). The search's vdd/2 point joins the curve where it has no point there."""
+    comes from, for the notes). The search's vdd/2 point joins the curve where it has no point there.
+    lag: the ring's frequency lag behind vctrl (s), which the model's plant has no place for; it is
+    added to R3 C3's time constant (R3 + lag / C3), the pole in front of the ring, as a first-order lag
+    in series with it is at the loop's frequencies, where both are far shorter than a cycle of the
+    loop's bandwidth."""
     band, vdd = parts["band"], parts["vdd"]
     points = sorted(curve)
     if all(abs(v - vdd / 2) > 1e-6 for v, _ in points):
@@ -721,22 +823,31 @@ def part_params(parts, curve, source):
     notes = {"parts": f"one loop start at N = {parts['n']}: band {band}'s curve ({source}), the bands at vdd/2, "
                       f"the pump at P = {p_units}", "preset_c2_settle_s": parts["t_preset_c2"],
              "startup": "not measured in this fit: the ring is taken as settled",
-             "f_div_max_source": "1.15 x the band's own top: the model's ring never passes its curve's end"}
+             "f_div_max_source": "1.15 x the band's own top: the model's ring never passes its curve's end",
+             "ring_lag_s": lag, "r3_filter_ohm": lf["r3"],
+             "r3": "R3 + ring_lag_s / C3: the ring's own lag behind vctrl in the pole in front of it"}
     return PartParams(
         corner=parts["corner"], vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a={p_units: up},
         icp_dn_a={p_units: dn}, pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
         pfd_reset_s=reset,
-        c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"], r3=lf["r3"], f_div_max_hz=1.15 * max(ring[band][1]),
+        c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"], r3=lf["r3"] + lag / lf["c3"],
+        f_div_max_hz=1.15 * max(ring[band][1]),
         t_bias_s=0.0, t_ring_settle_s=0.0, t_preset_s=parts["t_preset"],
         r_preset=fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, parts["t_preset"]),
         vlo_v=parts["vlo"], vhi_v=parts["vhi"], notes=notes)
 
 
 def fit_loop(workdir, n, pkg=None, log=print):
-    """(PartParams, loop_parts' record) for a loop start at ratio n: loop_parts, then the band's curve."""
+    """(PartParams, loop_parts' record) for a loop start at ratio n: loop_parts, then the band's settled
+    curve and the ring's lag at the lock point."""
     parts = loop_parts(workdir, n, pkg, log)
-    curve = band_curve(workdir, parts["band"], parts["vdd"])
-    return part_params(parts, curve, "the ring deck's points, read by this fit"), parts
+    curve, lags = band_curve(workdir, parts["band"], parts["vdd"], parts["f_mid_hz"][parts["band"]])
+    bare = part_params(parts, curve, "settled")
+    v_lock = bare.vctrl_for(parts["band"], n / T_REF)
+    if v_lock is None:
+        raise FitError(f"band {parts['band']}'s settled curve does not reach {n / T_REF / 1e9:.2f} GHz")
+    lag = lag_at(lags, v_lock)
+    return part_params(parts, curve, "the band's settled curve, read by this fit", lag), parts
 
 
 def fit_corner(workdir, pkg=None, log=print, startup=True):

@@ -351,3 +351,75 @@ def test_startup_deck_runs_the_ring_only_before_and_after_the_release():
     # a release sooner than RING_RUN runs the ring from t0, as the controller does
     body, _ = fit.startup_deck({"BYP_RELEASE_CYCLES": 20}, False)
     assert ".param trun = 4.000000e-07" in body
+
+
+# ---- the band's settled curve and the ring's lag
+def staircase(levels, freqs, tau, delay=0.0, vdd=1.8, step=2e-11):
+    """ck of a ring whose frequency follows each vctrl level with a first-order lag tau after a delay."""
+    times = fit.curve_times(levels)
+    t = np.arange(0.0, times[-1][1] + fit.CURVE_TAIL_S + 1e-12, step)
+    f = np.full(t.size, freqs[0])
+    for k in range(1, len(levels)):
+        ts = times[k][0] + fit.CURVE_RAMP_S / 2 + delay
+        inside = t >= ts
+        f[inside] = freqs[k] - (freqs[k] - freqs[k - 1]) * np.exp(-(t[inside] - ts) / tau) if tau > 0 else freqs[k]
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    return t, vdd / 2 * (1 - np.cos(2 * np.pi * phase))
+
+
+def test_settled_curve_reads_each_level_and_the_lag():
+    levels = fit.curve_levels(1.8)
+    assert levels[0] == pytest.approx(0.45) and 0.9 in levels and levels[-1] == pytest.approx(1.8)
+    freqs = [1.0e9 + 0.4e9 * (v - 0.45) for v in levels]
+    t, ck = staircase(levels, freqs, 8e-9)
+    curve, lags = fit.settled_curve(t, ck, levels, 1.8)
+    assert [v for v, _ in curve] == levels
+    assert [f for _, f in curve] == pytest.approx(freqs, rel=2e-5)
+    assert [x for _, x in lags] == pytest.approx([8e-9] * (len(levels) - 1), rel=0.03)
+    assert lags[0][0] == pytest.approx((levels[0] + levels[1]) / 2)
+    # a pure delay reads as the delay; the lag at a vctrl between two steps is interpolated
+    t, ck = staircase(levels, freqs, 0.0, delay=5e-9)
+    _, lags = fit.settled_curve(t, ck, levels, 1.8)
+    assert [x for _, x in lags] == pytest.approx([5e-9] * (len(levels) - 1), rel=0.03)
+    assert fit.lag_at([(0.5, 10e-9), (0.7, 6e-9)], 0.6) == pytest.approx(8e-9)
+    assert fit.lag_at([(0.5, 10e-9), (0.7, 6e-9)], 0.2) == pytest.approx(10e-9)
+
+
+def test_settled_curve_refuses_a_level_still_moving_and_a_short_record():
+    levels = fit.curve_levels(1.8)
+    freqs = [1.0e9 + 0.4e9 * (v - 0.45) for v in levels]
+    t, ck = staircase(levels, freqs, 40e-9)
+    with pytest.raises(FitError, match="still moving"):
+        fit.settled_curve(t, ck, levels, 1.8)
+    t, ck = staircase(levels, freqs, 8e-9)
+    with pytest.raises(FitError, match="ends at"):
+        fit.settled_curve(t[: t.size // 2], ck[: t.size // 2], levels, 1.8)
+    flat = [freqs[0]] * len(levels)
+    t, ck = staircase(levels, flat, 8e-9)
+    with pytest.raises(FitError, match="only"):
+        fit.settled_curve(t, ck, levels, 1.8)
+    with pytest.raises(FitError, match="no step lag"):
+        fit.lag_at([], 0.9)
+
+
+def test_settled_curve_deck_starts_under_byp_and_steps_vctrl_up():
+    levels = fit.curve_levels(1.71)
+    deck = fit.settled_curve_deck(6, levels, 1.71, "xbank_ngp", 1.2e9)
+    assert "vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 5.000000e-07 {vdd} 5.000600e-07 0)" in deck
+    assert "vb0 b0s 0 0.0\nvb1 b1s 0 1.71\nvb2 b2s 0 1.71" in deck       # band 6
+    vvc = [line for line in deck.splitlines() if line.startswith("vvc ")][0]
+    values = [float(x) for x in vvc[vvc.index("(") + 1:-1].split()[1::2]]
+    assert values == sorted(values) and values[0] == 0.45 and values[-1] == 1.71 and 0.855 in values
+    assert "tran 7p 1.810000e-06 0 8.3333e-12" in deck and "save v(ck) v(xr.xbank_ngp) v(vctrl)" in deck
+
+
+def test_part_params_fold_the_lag_into_the_pole_before_the_ring():
+    parts = parts_record()
+    curve = [(v, 0.62e9 * 1.12 ** 5 + 400e6 * (v - 0.9)) for v in fit.ring_grid(1.8)]
+    bare = fit.part_params(parts, curve, "case")
+    lagged = fit.part_params(parts, curve, "case", lag=8e-9)
+    assert lagged.r3 * lagged.c3 == pytest.approx(bare.r3 * bare.c3 + 8e-9)
+    assert lagged.notes["r3_filter_ohm"] == pytest.approx(16e3) and lagged.notes["ring_lag_s"] == 8e-9
+    _, pm_bare = model_loop.open_loop(bare, 24, 5)
+    _, pm_lag = model_loop.open_loop(lagged, 24, 5)
+    assert pm_lag < pm_bare - 1
