@@ -168,7 +168,7 @@ def search_band(points, n, f_ref, v_mid, count_cycles, pick_cycles, bands=8):
     """
     def f_at(band):
         curve = sorted((v, f) for b, v, f in points if b == band)
-        if len(curve) < 2 or not curve[0][0] <= v_mid <= curve[-1][0]:
+        if not curve or not curve[0][0] - 1e-9 <= v_mid <= curve[-1][0] + 1e-9:
             raise MeasureError(f"the ring curve of band {band} does not span {v_mid} V")
         return np.interp(v_mid, [v for v, _ in curve], [f for _, f in curve]) * 1e9
 

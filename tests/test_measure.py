@@ -301,3 +301,11 @@ def test_drift_per_us_reads_the_slope_through_a_ripple():
         measure.drift_per_us(t, v, 0.9e-6, 1.1e-6, period)
     with pytest.raises(measure.MeasureError, match="does not hold"):
         measure.drift_per_us(t, v, 0.4e-6, 0.43e-6, period)
+
+
+def test_search_band_on_one_point_a_band_at_the_preset_level():
+    fs = [0.80, 0.90, 1.00, 1.10, 1.17, 1.26, 1.36, 1.46]
+    points = [(b, 0.855, f) for b, f in enumerate(fs)]
+    assert measure.search_band(points, 24, 50e6, 0.855, 32, 64) == (4, {4: 62, 5: 67})
+    with pytest.raises(measure.MeasureError, match="band 4"):
+        measure.search_band([(b, 0.9 if b == 4 else 0.855, f) for b, f in enumerate(fs)], 24, 50e6, 0.855, 32, 64)
