@@ -19,7 +19,11 @@ carry no start-up record and zero start-up times, which only cold_start reads.
 A bench that closes the loop at one ratio fits only what it reads (fit_loop, or loop_parts and
 part_params): the eight bands at vdd/2 and the controller's search on them, the band's curve, the pump
 at that ratio with its comparators and preset, the detector's transfer and the filter. Its PartParams
-refuse a read of anything else. The parsers and the figures below are pure functions with known-answer
+refuse a read of anything else. The loop bench reads the band's curve on the settled ring (band_curve:
+one run, the ring started under byp, then held at each vctrl level until it has settled), because the
+ring deck's reading, 8 ns after each start, lies about 0.4 % below the settled ring in the control
+window; the same run gives the ring's lag behind a vctrl step, which part_params puts in the pole in
+front of the ring. The parsers and the figures below are pure functions with known-answer
 tests (tests/test_model_fit.py); a missing or unparsed line is an error.
 
 Data lines read (no '=' in them):
