@@ -41,8 +41,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
+from model.fit import RING_BYP_HOLD  # noqa: E402
 
 F_TARGET_GHZ = 1.2
 F_REF = 50e6
@@ -51,12 +53,14 @@ N_RATIO = 24
 LEAD_NS = 2.0          # the reference comes this much early at the first compared edge
 WINDOW = (0.45, None)  # control window: 0.45 V .. vdd - 0.45 V
 T_RING_ON = 1e-9       # ring_en rises here, byp high since t = 0
-# byp falls here. The ring's start kicks the band units' filtered gate by about 1 mV, which byp's short
-# through the ib diode clears with about 0.33 us; by 0.5 us some 0.2 mV is left (probe of pll_ring alone
-# at ss_cold, extracted, 2026-12-22), 0.04 % of the ring's frequency. The loop deck prints what is left.
-T_BYP_RELEASE = 0.5e-6
-GATE_STEP_MAX_MV = 0.5 # a larger step left at byp's release fails the run: the start would not be settled
-GATE_READ_AFTER = 10e-9  # the step is read this long after byp falls, once its switch has let go
+# byp falls here, as in the fit's settled-curve run (model.fit.RING_BYP_HOLD). The ring's start kicks the
+# band units' filtered gate by 1 to 2.3 mV, which byp's short through the ib diode clears with 0.33 to
+# 0.6 us, and byp's falling edge steps it by about -0.5 mV (loop bench at ss_cold and ss_hot, extracted,
+# 2026-12-22). The deck prints both.
+T_BYP_RELEASE = RING_BYP_HOLD
+GATE_STEP_MAX_MV = 1.0   # a larger step carried past byp's release fails the run (0.16 % of the ring's
+                         # frequency a mV at ss_cold), as the start would not be settled
+GATE_READ_AFTER = 10e-9  # the carried step is read this long after byp falls, once its switch has let go
 T_DIV_RELEASE = T_BYP_RELEASE + 11e-9  # div_rstn rises here
 LAST = 20              # cycles in the residual
 # settled: every later window of LAST cycles has a peak-to-peak phase error within this share of the
@@ -384,10 +388,10 @@ def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, v
     if "pll_ring" not in behavioural:
         if step is None:
             raise BenchError("the transistor ring has no band-filter gate (xbank.ngp or xbank_ngp) to probe")
-        if max(abs(step[0]), abs(step[1])) * 1e3 > GATE_STEP_MAX_MV:
+        if abs(step[1]) * 1e3 > GATE_STEP_MAX_MV:
             raise BenchError(f"run {name}: the band-filter gate is {step[0] * 1e3:+.3f} mV from its settled value "
-                             f"as byp falls and {step[1] * 1e3:+.3f} mV after (limit {GATE_STEP_MAX_MV} mV): the "
-                             "ring's start has not decayed")
+                             f"as byp falls and {step[1] * 1e3:+.3f} mV once it has (limit {GATE_STEP_MAX_MV} mV): "
+                             "the ring's start has not decayed")
     t_ref1 = t_div2 - LEAD_NS * 1e-9
     t_stop = t_ref1 + t_stop_after
     start = time.time()

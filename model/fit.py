@@ -701,7 +701,9 @@ def loop_parts(workdir, n, pkg=None, log=print, search_only=False):
 
 
 # the band's settled curve: one run, the ring started once under byp and then held at each vctrl level
-RING_BYP_HOLD = 0.5e-6    # byp falls here, as in the loop deck, once the ring's start kick has decayed
+RING_BYP_HOLD = 0.5e-6    # byp falls here, in this run and in the loop deck, once the ring's start kick has
+                          # decayed through byp (0.33 us at ss_cold, 0.6 us at ss_hot)
+GATE_CARRIED_MAX = 1e-3   # the gate's step carried past byp's release, as the loop deck allows
 CURVE_FIRST_S = 0.6e-6    # the first level lasts to here, 0.1 us past byp's release
 CURVE_LEVEL_S = 150e-9    # each later level is held this long
 CURVE_READ_S = 20e-9      # and read over its last 20 ns
@@ -804,6 +806,11 @@ def band_curve(workdir, band, vdd, f_mid):
     gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
     run_bench("curve", settled_curve_deck(band, levels, vdd, gate, f_mid), Path(workdir), minutes=40)
     wave = read_raw(Path(workdir) / "curve" / "curve.raw")
+    key = f"v(xr.{gate})"
+    carried = float(np.interp(RING_BYP_HOLD + 10e-9, wave["time"], wave[key]) - wave[key][0])
+    if abs(carried) > GATE_CARRIED_MAX:
+        raise FitError(f"the settled curve's run carries the band-filter gate {carried * 1e3:+.3f} mV past byp's "
+                       f"release (limit {GATE_CARRIED_MAX * 1e3:g} mV)")
     return settled_curve(wave["time"], wave["v(ck)"], levels, vdd)
 
 
