@@ -169,7 +169,7 @@ def search_band(points, n, f_ref, v_mid, count_cycles, pick_cycles, bands=8):
     """
     def f_at(band):
         curve = sorted((v, f) for b, v, f in points if b == band)
-        if len(curve) < 2 or not curve[0][0] <= v_mid <= curve[-1][0]:
+        if not curve or not curve[0][0] - 1e-9 <= v_mid <= curve[-1][0] + 1e-9:
             raise MeasureError(f"the ring curve of band {band} does not span {v_mid} V")
         return np.interp(v_mid, [v for v, _ in curve], [f for _, f in curve]) * 1e9
 
@@ -232,6 +232,21 @@ def mean_power(t, supplies, t0, t1):
             raise MeasureError("a supply current has another length than the time vector")
         total += -volts * np.trapezoid(np.interp(grid, t, current), grid) / (t1 - t0)
     return total
+
+
+def drift_per_us(t, v, t0, t1, period):
+    """Slope of v over [t0, t1] in V per us, from its mean over the window's first and last period (whole
+    periods, so that a ripple at that period does not enter)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or not t0 < t0 + period < t1 - period < t1 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"drift window {t0:.3e} .. {t1:.3e} s does not hold two periods inside the run "
+                           f"{t[0]:.3e} .. {t[-1]:.3e} s")
+
+    def mean(a, b):
+        grid = np.linspace(a, b, 2001)
+        return np.trapezoid(np.interp(grid, t, v), grid) / (b - a)
+
+    return (mean(t1 - period, t1) - mean(t0, t0 + period)) / (t1 - t0 - period) * 1e-6
 
 
 def parse_curve(text, tag="curve"):

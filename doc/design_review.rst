@@ -218,3 +218,149 @@ on the extracted ring, 2026-12-21.
      - Severity
      - Fix
      - Test or run
+   * - X1
+     - The loop bench chose its form from 1054.5 s a simulated µs, a wall time taken with eight runs
+       sharing the cores. One thread's CPU is 245 s/µs, so the whole run (1.3 to 2.4 µs) fits
+       30 minutes at every corner, yet the two-run form was taken at four.
+     - medium
+     - The form is chosen from one thread's measured CPU (the ngspice children's rusage).
+       ``make loop-cost`` prints CPU seconds a µs.
+     - Loop bench, five corners (its form and ``cpu_s`` at each).
+   * - X2
+     - Every transient deck used the sparse solver. With KLU the loop deck took the same points, with
+       the same edges, in 18 % less CPU.
+     - low
+     - ``.options klu`` in each transient deck, the sparse solver wherever ``.noise`` runs.
+     - Each deck's figures before and after at tt (within 0.5 %); CPU in the README's CI section.
+   * - X3
+     - Every DC point of the pump deck cost a gmin stepping, about 80 of its 95 CPU-s, and the deck
+       runs 26 times a CI.
+     - low
+     - The cause is the kit's compatibility mode (``ngbehavior=hsa``), under which every point of a DC
+       sweep starts from scratch, and the dummy buffer keeps Newton from converging from there. The
+       deck runs its DC sweeps without that mode, the points unchanged.
+     - ``pump`` bench at tt and ss_cold: data within 2e-5 of each column's largest value, gmin
+       steppings 341 → 40, CPU 227 → 59 s (``doc/failures/pump-dc-cold-start.md``).
+   * - X4
+     - The loop, jitter and logic benches each refitted the whole model, so the ring deck (72 runs),
+       the pump deck and the detector's transfer ran four times a corner.
+     - low
+     - Each bench fits what it uses: the loop bench the search at vdd/2, its own band's settled curve,
+       the pump at P = 6 and the detector; the jitter bench its band, the pump and the detector.
+     - Loop and jitter benches (``model_fit_cpu_s``); ``tests/test_model_fit.py``.
+   * - X5
+     - The R2 fault reran the model bench at five corners, about 2,200 CPU-s.
+     - low
+     - The start-up decks hold the ring stopped under its clamp until 1 µs before byp's release, so the
+       bias and the band filter settle in long steps.
+     - ``model`` bench, five corners (start-up figures and CPU).
+   * - X6
+     - Nothing reported CPU, and a CI machine may have two cores.
+     - medium
+     - ``.ci/run`` prints each step's and the whole run's CPU and wall time. Each command bench prints
+       its ``cpu_s``.
+     - The CI run (README, CI section); ``tests/test_measure.py`` (a child's CPU counted).
+   * - X7
+     - The stopped-state clamp's switch could not pull vtop to its running level (1.431 V stopped
+       against 1.049 V running at ss_cold), so the band units sat in triode and each start kicked
+       their filtered gate by −44 mV (ss_cold) and −49 mV (ss_hot). The ring deck read the ring 6 to
+       7 % fast.
+     - high
+     - The clamp switch ``xmcs`` is an lvt NFET (redrawn, DRC 0, LVS match). The ring deck starts every
+       point under byp, measures the gate's step over the start, and fails above 3 mV. ``make
+       ring-settled`` reads three points as the controller starts them.
+     - ``ring`` bench, five corners (``start_step_max_mv``); ``signoff run signoff/ring.toml``;
+       ``make ring-settled`` (``doc/ring-settled.md``).
+   * - X8
+     - The loop deck started the ring with byp low 30 ns before CLOSE, so the transistor run rode the
+       gate's recovery: model_agreement 39.7 % (ss_cold) and 44.3 % (ss_hot), the spur read while
+       vctrl ramped.
+     - high
+     - Every bench starts the ring under byp and releases it before its first read, and prints the
+       gate's step at the release. The loop bench reads its band's curve on the settled ring, with the
+       ring's lag behind vctrl (``doc/failures/loop-start-under-byp.md``).
+     - Loop bench, five corners (model_agreement, the spur on a settled window).
+   * - X9
+     - ``pll_bias``'s ring output sat in triode at ss_cold (0.130 V, 8.46 µA against 9.26 µA at
+       0.6 V).
+     - medium
+     - The ring's output pair widened to W/L 64/4. The bias bench loads ib_ring with the ring's own
+       diode path and prints each output's margin from triode; the project's row ``bias_headroom``
+       holds it at 0 mV or more.
+     - ``bias`` bench, five corners (ring margin 55.9 mV at ss_cold); ``tests/test_bias_post.py``;
+       ``jitter`` at ss_cold (bias into the ring 0.50 → 0.76 ps, total 3.03 ps).
+   * - X10
+     - The pump's bias cancels the resistor's corner only where P and N move together. The
+       specification's crossing runs were not made.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at the crossings (``crossings/``).
+     - ``doc/crossings.md``.
+   * - X11
+     - R3 rounded to 16.4 kΩ left 9.1 dB at 50 MHz against the sizing's 10 dB.
+     - low
+     - R3 is sized for 10 dB at 50 MHz with the ring's own lag behind vctrl (found under X8) counted,
+       at a 5 ns lag below every measured one: 8.92 kΩ. R3 alone for 10 dB (20.0 kΩ) cost the loop
+       bench's model, lag included, down to 44.4° at ss_cold.
+     - ``tests/test_filter.py``; ``model`` and loop benches, five corners.
+   * - X12
+     - ``refloss`` sampled ref's toggle on div's falling edge, so it aliased with div below 2/3 or above
+       2 times ref (false hold and ref_lost over 11 to 160 MHz); with a slow ring ACQUIRE never counted
+       a try and CAL_FAIL never came.
+     - high
+     - A 3-bit Gray count of reference cycles read through two flops on both edges of div, a miss being
+       a sample equal to the one before.
+     - Logic bench: divider sweeps 10 to 160 MHz, loop open and closed, with jitter and a late capture;
+       band_override_unreachable.
+   * - X13
+     - Unarmed, the flag came 9 to 19 div cycles after the last reference edge, and the bench read
+       ref_loss_cycles only from LOCKED and CLOSE.
+     - high
+     - The detector flags after eight misses in every state. ref_loss_cycles is the worst over stops in
+       every state in which div runs.
+     - Logic bench (ref_loss_flag).
+   * - X14
+     - A stop in ACQUIRE's first four cycles left hold low.
+     - high
+     - hold whenever the reference is lost while the divider runs.
+     - Logic bench: a stop at each of ACQUIRE's first six cycles.
+   * - X15
+     - A RATIO write in BIAS's last two cycles was not applied to the search.
+     - medium
+     - BIAS copies RATIO every cycle and ends only once it has stood one cycle.
+     - Logic bench ``ratio_write_at_bias_end``.
+   * - X16
+     - A loss during SEARCH or PICK corrupted the count (band 1 instead of 3, passed by CHECK).
+     - high
+     - A loss during SEARCH or PICK restarts from PRESET.
+     - Logic bench stops in SEARCH and PICK.
+   * - X17
+     - The model's cold start was 11.30 µs, the controller's 12.14 µs on the same parameters.
+     - medium
+     - The model runs lockdet's lag, CLOSE's four cycles and the windows as the RTL does.
+     - Logic bench: each cold start compared over BIAS to LOCKED, failing beyond two reference cycles;
+       ``tests/test_model_loop.py``.
+   * - X18
+     - The model's vctrl was unbounded (16 V).
+     - medium
+     - The pump current tapers to zero beyond its window, at the rails.
+     - ``tests/test_model_loop.py``.
+   * - X19
+     - A falling band curve gave a negative Kvco and a 235° margin that passed.
+     - medium
+     - A falling curve, Kvco ≤ 0 and a margin above 180° are refused.
+     - ``tests/test_model_loop.py``.
+   * - X20
+     - (a) Two met rows and the logic fault went to pending with one or no recorded attempt. (b) The
+       reset test read the outputs twice. (c) The configuration and status buses crossed by "two
+       samples agree", which holds for no pclk. (d) "By hand" stood for runs of a command. (e) The
+       review table called built parts unbuilt. (f) Source files opened with summaries.
+     - low
+     - (a) The rows are met again and left pending. (b) Every output at every edge of reset and the
+       100 cycles after. (c) A request and acknowledge handshake, for any pclk. (d) to (f) Rewritten.
+     - The CI run; logic bench ``reset_unknowns``; this table.
+   * - X21
+     - On a fresh clone ``make loop`` stopped at once: no target that simulates the ring built its
+       extraction.
+     - medium
+     - Every target that simulates the ring depends on ``extract``.
+     - ``tests/test_makefile.py`` (``make -n`` on a tree without ``build/``).

@@ -11,11 +11,20 @@ $SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached
                                   figures by the bench's own post script, benches/pfd_post.py
   filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
   ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
-                                  BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp
-and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks (the loop bench's
-fit, which starts the loop after CLOSE and needs only the settled ring): the Params then carry no
-start-up record and zero start-up times, which only cold_start reads. The parsers and the figures below are pure functions with known-answer tests
-(tests/test_model_fit.py); a missing or unparsed line is an error.
+                                  BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp; the
+                                  ring runs from RING_RUN before the release
+and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks: the Params then
+carry no start-up record and zero start-up times, which only cold_start reads.
+
+A bench that closes the loop at one ratio fits only what it reads (fit_loop, or loop_parts and
+part_params): the eight bands at vdd/2 and the controller's search on them, the band's curve, the pump
+at that ratio with its comparators and preset, the detector's transfer and the filter. Its PartParams
+refuse a read of anything else. The loop bench reads the band's curve on the settled ring (band_curve:
+one run, the ring started under byp, then held at each vctrl level until it has settled), because the
+ring deck's reading, 8 ns after each start, lies about 0.4 % below the settled ring in the control
+window; the same run gives the ring's lag behind a vctrl step, which part_params puts in the pole in
+front of the ring. The parsers and the figures below are pure functions with known-answer
+tests (tests/test_model_fit.py); a missing or unparsed line is an error.
 
 Data lines read (no '=' in them):
   ring : curve band B vctrl V f_ghz F                 (and 'f_top_ghz = X')
@@ -35,7 +44,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
-from .params import T_REF, Params
+from .params import RATIOS, T_REF, UNITS, Params, ParamsError
 from .pkg import read_pkg
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,6 +56,9 @@ TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settl
 START_TMAX = "100p"      # the step start-up deck's largest time step: the ring's edges still get the error
                          # control's own short steps; against 20 ps the ring's frequency reads 0.1-0.2 %
                          # lower and the deck runs in half the time (docs/failures/model-startup-deck-cost.md)
+RING_RUN = 1e-6          # the start-up decks run the ring this long before byp's release: its start kick on
+                         # the band filter's gate decays through byp with about 0.33 us, and a stopped ring
+                         # under the clamp leaves the bias and the gate where a running one would
 RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 us ramp, and once it runs the
                          # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
                          # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
@@ -425,6 +437,7 @@ def startup_deck(pkg, ramp):
     stop = t0 + tbyp + 1.5e-6
     for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
                           (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
+                          (r"^\.param trun = .*$", f".param trun = {min(RING_RUN, tbyp):.6e}"),
                           (r"^tran .*$", f"tran 20p {stop:.6e} 0 {RAMP_TMAX if ramp else START_TMAX}")):
         body, n = re.subn(pattern, line, body, flags=re.M)
         if n != 1:
@@ -464,6 +477,408 @@ def run_decks(workdir, jobs):
         futures = {name: pool.submit(run_bench, name, body, workdir, minutes)
                    for name, (body, minutes) in jobs.items()}
     return {name: future.result() for name, future in futures.items()}
+
+
+# ------------------------------------------------------------------ the loop's own parts
+GATE_STEP_MAX = 3e-3      # the band-filter gate may sit this far from its stopped value while a point is read
+
+
+def ring_grid(vdd):
+    """The ring deck's vctrl points (benches/ring.sp's 'let vl[k] = ...' lines) at this supply."""
+    text = (ROOT / "benches/ring.sp").read_text()
+    found = re.findall(r"^let vl\[(\d+)\]\s*=\s*(.+)$", text, re.M)
+    if not found:
+        raise FitError("benches/ring.sp has no 'let vl[k] = ...' lines")
+    grid = {}
+    for k, expr in found:
+        expr = expr.strip()
+        if not re.fullmatch(r"[0-9.\s+-]*(vdd)?[0-9.\s+-]*", expr):
+            raise FitError(f"benches/ring.sp: unread vctrl point 'let vl[{k}] = {expr}'")
+        grid[int(k)] = float(eval(expr.replace("vdd", repr(vdd)), {"__builtins__": {}}))  # digits, vdd, + and - only
+    if sorted(grid) != list(range(len(grid))):
+        raise FitError("benches/ring.sp's vctrl points are not numbered 0 .. n-1")
+    return [grid[k] for k in range(len(grid))]
+
+
+def gate_node(netlist):
+    """pll_ring's band-filter gate in the cells' netlist: xbank.ngp in the schematic, whose bank is a
+    subcircuit, or xbank_ngp in the extracted netlist, which is flat."""
+    ring = re.search(r"^\.subckt\s+pll_ring\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not ring:
+        raise FitError("the cells' netlist has no pll_ring")
+    if re.search(r"(?<![\w.])xbank_ngp(?![\w.])", ring.group(0), re.I):
+        return "xbank_ngp"
+    if re.search(r"^xbank\s.*\bpll_ring_bank\s*$", ring.group(0), re.I | re.M):
+        return "xbank.ngp"
+    raise FitError("pll_ring has neither a bank subcircuit xbank nor a net xbank_ngp")
+
+
+RING_POINTS_HEAD = """* pll_ring fed by pll_bias as in the ring deck: band bits, en and byp through 100 ohm
+vdda vdda 0 {vdd}
+vb0 b0s 0 0
+vb1 b1s 0 0
+vb2 b2s 0 0
+vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)
+ven ens 0 pulse(0 {vdd} 0.2n 60p 60p 1 2)
+rb0 b0s b0 100
+rb1 b1s b1 100
+rb2 b2s b2 100
+rbyp byps byp 100
+ren ens en 100
+vddb vddb 0 {vdd}
+xbias vddb 0 vddb vddb ib vddb vddb pll_bias
+vvc vctrl 0 0.9
+xr vdda 0 en vctrl b0 b1 b2 ib ck ph1 ph2 byp pll_ring
+cck ck 0 15f
+cph1 ph1 0 5f
+cph2 ph2 0 5f
+.options method=trap klu
+"""
+
+
+def ring_points_deck(points, vdd, gate):
+    """A deck that reads the ring at the given (band, vctrl) points as the ring deck reads each of its own:
+    en and byp rise at 0.2 ns, byp falls at 6 ns, 8 ns are skipped, then f = 5 / (6th - 1st rising ck
+    edge). The points run in the order given, each at least as fast as the one before (a higher band,
+    or a higher vctrl in one band): the previous frequency sets a point's step and length as in the ring
+    deck, and the first point runs 38 ns at 7 ps (0.25 GHz and up). Data lines, as the ring deck's:
+    'curve band B vctrl V f_ghz F' and 'gate band B vctrl V before_v G0 release_v G1 read_v G2'."""
+    lines = [RING_POINTS_HEAD, ".control", f"let vh = {vdd / 2!r}"]
+    for k, (band, vctrl) in enumerate(points):
+        bits = [((band >> i) & 1) * vdd for i in range(3)]
+        lines += [f"* point {k}: band {band}, vctrl {vctrl:.6f} V"]
+        lines += [f"alter vb{i} dc = {bit!r}" for i, bit in enumerate(bits)]
+        lines += [f"alter vvc dc = {vctrl!r}"]
+        if k == 0:
+            lines += ["tran 7p 38n 0 7p"]
+        else:
+            kf = 2 if points[k - 1][0] == band and points[k - 1][1] < 0.3 <= vctrl else 1.5
+            lines += [f"let tmx = 1/(50*{kf}*$fs*1e9)", "if tmx < 7e-12", "  let tmx = 7e-12", "end",
+                      "if tmx > 20e-12", "  let tmx = 20e-12", "end",
+                      "let tst = 8e-9 + 7.5/($fs*1e9)", "if tst > 38e-9", "  let tst = 38e-9", "end",
+                      "tran 7p $&tst 0 $&tmx"]
+        lines += [f"meas tran r{j} when v(ck)=$&vh rise={j} td=8n" for j in range(1, 7)]
+        lines += [f"meas tran g0 find v(xr.{gate}) at=0.1n", f"meas tran g1 find v(xr.{gate}) at=6n",
+                  f"meas tran g2 avg v(xr.{gate}) from=r1 to=r6",
+                  "let fq = 5/(r6 - r1)/1e9",
+                  f"echo curve band {band} vctrl {vctrl!r} f_ghz $&fq",
+                  f"echo gate band {band} vctrl {vctrl!r} before_v $&g0 release_v $&g1 read_v $&g2",
+                  'set fs = "$&fq"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def parse_points(log, points):
+    """{(band, vctrl): f_hz} of a points deck's log, which must hold exactly the given points; every
+    point's band-filter gate must be within GATE_STEP_MAX of its stopped value while it is read."""
+    rows = data_lines(log, "curve", {"band": int, "vctrl": float, "f_ghz": float})
+    gates = data_lines(log, "gate", {"band": int, "vctrl": float, "before_v": float, "release_v": float,
+                                     "read_v": float})
+    got = [(r["band"], r["vctrl"]) for r in rows]
+    if len(got) != len(points) or any(b != pb or abs(v - pv) > 1e-9 for (b, v), (pb, pv) in zip(got, points)):
+        raise FitError(f"the points deck read {got}, not {list(points)}")
+    for g in gates:
+        step = g["read_v"] - g["before_v"]
+        if abs(step) > GATE_STEP_MAX:
+            raise FitError(f"band {g['band']} at {g['vctrl']:.3f} V: the band-filter gate is {step * 1e3:+.2f} mV "
+                           f"from its stopped value while the point is read (limit {GATE_STEP_MAX * 1e3:g} mV)")
+    if len(gates) != len(rows):
+        raise FitError(f"{len(gates)} gate lines for {len(rows)} points")
+    for r in rows:
+        if not r["f_ghz"] > 0:
+            raise FitError(f"band {r['band']} at {r['vctrl']:.3f} V: f = {r['f_ghz']} GHz")
+    return {(pb, pv): r["f_ghz"] * 1e9 for (pb, pv), r in zip(points, rows)}
+
+
+def pump_parts_deck(p_units):
+    """The pump deck with the window of one ratio, its comparators and its preset: the other ratios, the
+    idle power, tristate and matched-pulse runs are left out."""
+    body = deck_body(ROOT / "benches/pump.sp")
+    body, n = re.subn(r"^foreach code 4 5 6$", f"foreach code {p_units}", body, count=1, flags=re.M)
+    start = body.find("* ---- power at N = 24")
+    end = body.find("* ---- preset: DUT 2 from 0 V")
+    if n != 1 or start < 0 or end < start:
+        raise FitError("benches/pump.sp lacks its window loop 'foreach code 4 5 6' or its power and preset blocks")
+    return body[:start] + body[end:]
+
+
+def pump_parts(folder, p_units, vdd):
+    """(vctrl grid, up A, dn A, vlo threshold V, vhi threshold V, preset settling s, C2's settling s) of
+    a run of pump_parts_deck, from its wrdata files (read and timed by benches/pump_post.py's own
+    functions)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pump_post
+    try:
+        up = pump_post.load_columns(Path(folder) / f"win_p{p_units}_up.dat", 3)
+        dn = pump_post.load_columns(Path(folder) / f"win_p{p_units}_dn.dat", 3)
+        if up.shape != dn.shape or np.max(np.abs(up[:, 0] - dn[:, 0])) > 1e-9:
+            raise FitError(f"the pump's up and down sweeps at P = {p_units} lie on different points")
+        lo = pump_post.load_columns(Path(folder) / "cmp_lo.dat", 2)
+        hi = pump_post.load_columns(Path(folder) / "cmp_hi.dat", 2)
+        vlo = pump_post.comparator_threshold(lo[:, 0], lo[:, 1], vdd, falling=True)
+        vhi = pump_post.comparator_threshold(hi[:, 0], hi[:, 1], vdd, falling=False)
+        pre = pump_post.load_columns(Path(folder) / "preset.dat", 5)
+        t, drive = pre[:, 0], pre[:, 1]
+        t_on = pump_post.crossing(t, drive, vdd / 2, rising=True)
+        settle = pump_post.settle_time(t, pre[:, 2], vdd / 2, pump_post.PRESET_TOL_V, t_on)
+        settle_c2 = pump_post.settle_time(t, pre[:, 3], vdd / 2, pump_post.PRESET_TOL_V, t_on)
+    except pump_post.DataError as error:
+        raise FitError(f"the pump's parts in {folder}: {error}") from None
+    up_a, dn_a = up[:, 1], -dn[:, 1]
+    if min(up_a.min(), dn_a.min()) <= 0:
+        raise FitError(f"the pump's current at P = {p_units} is not positive over its sweep")
+    return list(map(float, up[:, 0])), list(map(float, up_a)), list(map(float, dn_a)), vlo, vhi, settle, settle_c2
+
+
+class PartParams(Params):
+    """The model's parameters for one loop start at one ratio, measured for it alone: one band's curve, the
+    other bands at vdd/2 only (what the controller's search reads), and the pump at the ratio's P only.
+    Reading any other part raises, so that a consumer cannot use a curve that was not measured."""
+
+    def check(self):
+        points = [b for b, (v, _) in self.ring.items() if len(v) == 1]
+        curves = [b for b, (v, _) in self.ring.items() if len(v) > 1]
+        if sorted(self.ring) != list(range(8)) or not curves:
+            raise ParamsError(f"{self.corner}: part parameters need the eight bands and a curve among them")
+        for band in points:
+            if abs(self.ring[band][0][0] - self.vdd / 2) > 1e-9:
+                raise ParamsError(f"{self.corner}: band {band} is read at {self.ring[band][0][0]} V, not vdd/2")
+        full = dict(self.ring)
+        up, dn = dict(self.icp_up_a), dict(self.icp_dn_a)
+        try:
+            # Params' own checks, run on a view in which the measured curve and ratio stand for the rest
+            self.ring = {b: self.ring[curves[0]] if b in points else c for b, c in full.items()}
+            p_units = sorted(up)
+            self.icp_up_a = {p: up.get(p, up[p_units[0]]) for p in (4, 5, 6)}
+            self.icp_dn_a = {p: dn.get(p, dn[p_units[0]]) for p in (4, 5, 6)}
+            super().check()
+        finally:
+            self.ring, self.icp_up_a, self.icp_dn_a = full, up, dn
+
+    def measured(self, band):
+        if len(self.ring[band][0]) == 1:
+            raise ParamsError(f"{self.corner}: band {band} was read at vdd/2 only (the search)")
+
+    def f_ring(self, band, vctrl):
+        v, f = self.ring[band]
+        if len(v) == 1:
+            if abs(vctrl - v[0]) > 1e-9:
+                raise ParamsError(f"{self.corner}: band {band} was read at {v[0]:.4f} V only, not {vctrl:.4f} V")
+            return float(f[0])
+        return super().f_ring(band, vctrl)
+
+    def kvco(self, band, vctrl):
+        self.measured(band)
+        return super().kvco(band, vctrl)
+
+    def vctrl_for(self, band, f_hz):
+        self.measured(band)
+        return super().vctrl_for(band, f_hz)
+
+    def icp(self, p_units, vctrl):
+        if p_units not in self.icp_up_a:
+            raise ParamsError(f"{self.corner}: the pump was measured at P = {sorted(self.icp_up_a)} only, not {p_units}")
+        return super().icp(p_units, vctrl)
+
+
+def loop_parts(workdir, n, pkg=None, log=print, search_only=False):
+    """What a loop bench at ratio n needs besides its band's curve, measured in folders under workdir: the
+    eight bands at vdd/2 and the controller's search on them, the pump at P = n/4 with its comparators
+    and preset, the detector's transfer and the filter (the search alone where search_only is set). A
+    band that the search picks and CHECK rejects fails, as the controller would."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure
+    from .loop import check_tol
+    workdir = Path(workdir)
+    vdd = float(env("SIGNOFF_VDD"))
+    pkg = pkg or read_pkg()
+    p_units = UNITS[n]
+    vmid = vdd / 2
+    points = [(band, vmid) for band in range(8)]
+    gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
+    jobs = {"search": (ring_points_deck(points, vdd, gate), 20)}
+    if not search_only:
+        jobs.update({"pump": (pump_parts_deck(p_units), 30), "pfd": (pfd_transfer_deck(), 40),
+                     "filter": (FILTER_DECK, 10)})
+    logs = run_decks(workdir, jobs)
+    f_mid = parse_points(logs["search"], points)
+    band, picks = measure.search_band([(b, v, f / 1e9) for (b, v), f in f_mid.items()], n, 1 / T_REF, vmid,
+                                      pkg["SEARCH_COUNT_CYCLES"], pkg["PICK_COUNT_CYCLES"])
+    if abs(picks[band] - pkg["PICK_COUNT_CYCLES"]) > check_tol(pkg, n):
+        raise FitError(f"the search picks band {band} (pick counts {picks}), which CHECK rejects: CAL_FAIL")
+    log(f"fit: the search at vdd/2 picks band {band} (pick counts {picks})")
+    record = {"corner": env("SIGNOFF_CORNER"), "vdd": vdd, "n": n, "band": band, "picks": picks,
+              "f_mid_hz": {b: f for (b, _), f in f_mid.items()}}
+    if search_only:
+        return record
+    grid, up, dn, vlo, vhi, t_preset, t_preset_c2 = pump_parts(workdir / "pump", p_units, vdd)
+    pfd_log = pfd_transfer_lines(workdir / "pfd")
+    err, net = parse_pfd(pfd_log)
+    reset = figure(pfd_log, "reset_ps") * 1e-12
+    lf = filter_ac(workdir, run=False)
+    record.update({"pump": (p_units, grid, up, dn), "vlo": vlo, "vhi": vhi, "t_preset": t_preset,
+                   "t_preset_c2": t_preset_c2, "pfd": (err, net, reset), "filter": lf})
+    return record
+
+
+# the band's settled curve: one run, the ring started once under byp and then held at each vctrl level
+RING_BYP_HOLD = 0.5e-6    # byp falls here, in this run and in the loop deck, once the ring's start kick has
+                          # decayed through byp (0.33 us at ss_cold, 0.6 us at ss_hot)
+GATE_CARRIED_MAX = 1e-3   # the gate's step carried past byp's release, as the loop deck allows
+CURVE_FIRST_S = 0.6e-6    # the first level lasts to here, 0.1 us past byp's release
+CURVE_LEVEL_S = 150e-9    # each later level is held this long
+CURVE_READ_S = 20e-9      # and read over its last 20 ns
+CURVE_SETTLED = 1e-3      # a level whose last 20 ns differ from the 20 ns before by more than this fails
+CURVE_RAMP_S = 1e-9       # vctrl moves between levels in this time
+CURVE_TAIL_S = 2e-9       # the run goes on this long after the last level, so that ck's edges cover it
+
+
+def curve_levels(vdd):
+    """vctrl levels of the settled curve: the ring deck's points from the control window's foot (0.45 V) up,
+    and vdd/2 (the preset start); below 0.45 V the V-to-I is off and settles too slowly to read."""
+    return sorted({round(v, 9) for v in ring_grid(vdd) if v >= 0.45 - 1e-9} | {round(vdd / 2, 9)})
+
+
+def curve_times(levels):
+    """(start, end) of each level: the first from t = 0, then CURVE_LEVEL_S each after a ramp of
+    CURVE_RAMP_S; a level's step time is the middle of the ramp before it."""
+    out, t = [], 0.0
+    for k in range(len(levels)):
+        end = CURVE_FIRST_S if k == 0 else t + CURVE_RAMP_S + CURVE_LEVEL_S
+        out.append((t, end))
+        t = end
+    return out
+
+
+def settled_curve_deck(band, levels, vdd, gate, f_mid):
+    """The ring fed by pll_bias as in the ring deck, started once as the controller starts it (en and byp
+    rise at 0.2 ns, byp falls at RING_BYP_HOLD) at the first level, then vctrl stepped up through the
+    levels. Writes curve.raw (ck, the band-filter gate, vctrl). Its step gives 50 a cycle up to twice the
+    band's frequency at vdd/2 (f_mid), within 7 .. 20 ps as in the ring deck."""
+    times = curve_times(levels)
+    t_max = min(max(1 / (100 * f_mid), 7e-12), 20e-12)
+    pwl = [f"0 {levels[0]!r}"]
+    for k in range(1, len(levels)):
+        t = times[k][0]
+        pwl += [f"{t:.6e} {levels[k - 1]!r}", f"{t + CURVE_RAMP_S:.6e} {levels[k]!r}"]
+    bits = [((band >> i) & 1) * vdd for i in range(3)]
+    head = RING_POINTS_HEAD
+    head = head.replace("vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)",
+                        f"vbyp byps 0 pwl(0 0 0.2n 0 0.26n {{vdd}} {RING_BYP_HOLD:.6e} {{vdd}} "
+                        f"{RING_BYP_HOLD + 60e-12:.6e} 0)")
+    head = head.replace("vvc vctrl 0 0.9", "vvc vctrl 0 pwl(" + " ".join(pwl) + ")")
+    for i, bit in enumerate(bits):
+        head = head.replace(f"vb{i} b{i}s 0 0", f"vb{i} b{i}s 0 {bit!r}")
+    if "vvc vctrl 0 pwl(" not in head or f"{RING_BYP_HOLD:.6e}" not in head:
+        raise FitError("the ring deck's head has changed: the settled curve's sources were not set")
+    return "\n".join([head, ".control", f"save v(ck) v(xr.{gate}) v(vctrl)",
+                      f"tran 7p {times[-1][1] + CURVE_TAIL_S:.6e} 0 {t_max:.4e}", "write curve.raw", ".endc",
+                      ".end"]) + "\n"
+
+
+def cycles_between(edges, t0, t1):
+    """Ring cycles between t0 and t1 from its rising edges, the phase taken as linear inside a period."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2 or not edges[0] <= t0 < t1 <= edges[-1]:
+        raise FitError(f"the ring's edges do not cover {t0 * 1e9:.1f} .. {t1 * 1e9:.1f} ns")
+    phase = np.interp([t0, t1], edges, np.arange(edges.size, dtype=float))
+    return float(phase[1] - phase[0])
+
+
+def settled_curve(t, ck, levels, vdd):
+    """[(vctrl, f_hz)] of the levels, each read over its last CURVE_READ_S, and the lag (s) of the ring's
+    frequency behind each step into a later level: the area between the level's final frequency and the
+    ring's, over the step, from the step's middle to the level's end (a first-order lag of tau gives
+    tau, a delay gives the delay). A level not settled to CURVE_SETTLED fails."""
+    edges = rising_edges(t, ck, vdd / 2)
+    times = curve_times(levels)
+    if t[-1] < times[-1][1] + CURVE_TAIL_S - 1e-12:
+        raise FitError(f"the settled curve's record ends at {t[-1] * 1e9:.1f} ns, before its last level")
+    curve, lags = [], []
+    for k, (v, (start, end)) in enumerate(zip(levels, times)):
+        f = cycles_between(edges, end - CURVE_READ_S, end) / CURVE_READ_S
+        before = cycles_between(edges, end - 2 * CURVE_READ_S, end - CURVE_READ_S) / CURVE_READ_S
+        if abs(f / before - 1) > CURVE_SETTLED:
+            raise FitError(f"vctrl {v:.3f} V: the ring is still moving at the level's end ({before / 1e9:.5f} then "
+                           f"{f / 1e9:.5f} GHz)")
+        if k > 0:
+            step = start + CURVE_RAMP_S / 2
+            change = f - curve[-1][1]
+            if abs(change) < 1e-4 * f:
+                raise FitError(f"vctrl {curve[-1][0]:.3f} -> {v:.3f} V moves the ring by {change / 1e6:.3f} MHz only")
+            lags.append(((curve[-1][0] + v) / 2, (f * (end - step) - cycles_between(edges, step, end)) / change))
+        curve.append((v, f))
+    return curve, lags
+
+
+def lag_at(lags, vctrl):
+    """The ring's lag (s) at vctrl, from the steps' lags placed at their middles (held beyond the ends)."""
+    if not lags:
+        raise FitError("no step lag to read")
+    v, tau = zip(*sorted(lags))
+    return float(np.interp(vctrl, v, tau))
+
+
+def band_curve(workdir, band, vdd, f_mid):
+    """The band's settled curve [(vctrl, f_hz)] on curve_levels and the lags of its steps [(vctrl, s)]:
+    one run of settled_curve_deck (f_mid: the band's frequency at vdd/2 from the search), read by
+    settled_curve."""
+    levels = curve_levels(vdd)
+    gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
+    run_bench("curve", settled_curve_deck(band, levels, vdd, gate, f_mid), Path(workdir), minutes=40)
+    wave = read_raw(Path(workdir) / "curve" / "curve.raw")
+    key = f"v(xr.{gate})"
+    carried = float(np.interp(RING_BYP_HOLD + 10e-9, wave["time"], wave[key]) - wave[key][0])
+    if abs(carried) > GATE_CARRIED_MAX:
+        raise FitError(f"the settled curve's run carries the band-filter gate {carried * 1e3:+.3f} mV past byp's "
+                       f"release (limit {GATE_CARRIED_MAX * 1e3:g} mV)")
+    return settled_curve(wave["time"], wave["v(ck)"], levels, vdd)
+
+
+def part_params(parts, curve, source, lag=0.0):
+    """PartParams of loop_parts' record with the band's curve [(vctrl, f_hz)] (source: where the curve
+    comes from, for the notes). The search's vdd/2 point joins the curve where it has no point there.
+    lag: the ring's frequency lag behind vctrl (s), which the model's plant has no place for; it is
+    added to R3 C3's time constant (R3 + lag / C3), the pole in front of the ring, as a first-order lag
+    in series with it is at the loop's frequencies, where both are far shorter than a cycle of the
+    loop's bandwidth."""
+    band, vdd = parts["band"], parts["vdd"]
+    points = sorted(curve)
+    if all(abs(v - vdd / 2) > 1e-6 for v, _ in points):
+        points = sorted(points + [(vdd / 2, parts["f_mid_hz"][band])])
+    ring = {b: ([vdd / 2], [parts["f_mid_hz"][b]]) for b in range(8)}
+    ring[band] = ([v for v, _ in points], [f for _, f in points])
+    p_units, grid, up, dn = parts["pump"]
+    err, net, reset = parts["pfd"]
+    gain, offset = fit_transfer(err, net)
+    lf = parts["filter"]
+    notes = {"parts": f"one loop start at N = {parts['n']}: band {band}'s curve ({source}), the bands at vdd/2, "
+                      f"the pump at P = {p_units}", "preset_c2_settle_s": parts["t_preset_c2"],
+             "startup": "not measured in this fit: the ring is taken as settled",
+             "f_div_max_source": "1.15 x the band's own top: the model's ring never passes its curve's end",
+             "ring_lag_s": lag, "r3_filter_ohm": lf["r3"],
+             "r3": "R3 + ring_lag_s / C3: the ring's own lag behind vctrl in the pole in front of it"}
+    return PartParams(
+        corner=parts["corner"], vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a={p_units: up},
+        icp_dn_a={p_units: dn}, pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
+        pfd_reset_s=reset,
+        c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"], r3=lf["r3"] + lag / lf["c3"],
+        f_div_max_hz=1.15 * max(ring[band][1]),
+        t_bias_s=0.0, t_ring_settle_s=0.0, t_preset_s=parts["t_preset"],
+        r_preset=fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, parts["t_preset"]),
+        vlo_v=parts["vlo"], vhi_v=parts["vhi"], notes=notes)
+
+
+def fit_loop(workdir, n, pkg=None, log=print):
+    """(PartParams, loop_parts' record) for a loop start at ratio n: loop_parts, then the band's settled
+    curve and the ring's lag at the lock point."""
+    parts = loop_parts(workdir, n, pkg, log)
+    curve, lags = band_curve(workdir, parts["band"], parts["vdd"], parts["f_mid_hz"][parts["band"]])
+    bare = part_params(parts, curve, "settled")
+    v_lock = bare.vctrl_for(parts["band"], n / T_REF)
+    if v_lock is None:
+        raise FitError(f"band {parts['band']}'s settled curve does not reach {n / T_REF / 1e9:.2f} GHz")
+    lag = lag_at(lags, v_lock)
+    return part_params(parts, curve, "the band's settled curve, read by this fit", lag), parts
 
 
 def fit_corner(workdir, pkg=None, log=print, startup=True):
