@@ -214,7 +214,7 @@ def test_run_child_reads_the_childs_own_cpu(tmp_path):
     with open(tmp_path / "out.log", "w") as out:
         code, _ = pll.run_child([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, out, 0.5)
     assert code is None
-    before = pll.cpu_seconds()
+    before = pll.measure.cpu_seconds()
     with open(tmp_path / "out.log", "w") as out:
         pll.run_child([sys.executable, "-c", burn], tmp_path, out, 60)
-    assert pll.cpu_seconds() - before >= 0.4
+    assert pll.measure.cpu_seconds() - before >= 0.4
