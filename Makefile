@@ -38,9 +38,9 @@ build/extracted/pll_ring.merged.spice: build/layout/pll_ring.gds layout/merge_pa
 	signoff extract signoff/ring.toml pll_ring -D merged=
 	$(PY) layout/merge_parallel.py build/extracted/pll_ring.spice $@
 
-# a picture of the drawn ring for the README (docs/plots/ring_layout.png), from the built GDS
+# a picture of the drawn ring for the README (doc/plots/ring_layout.png), from the built GDS
 layout-png: build/layout/pll_ring.gds
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/pll_ring.gds docs/plots/ring_layout.png 1000
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/pll_ring.gds doc/plots/ring_layout.png 1000
 
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where that would pass 30 minutes;

@@ -14,7 +14,7 @@ div: the divider counted from the ring itself: pll_bias -> pll_ring -> pll_div, 
 *
 * Above the ring's own top (band 7 at vctrl = vdd) no setting of the ring reaches 1.15 x f_top: with
 * its pump node raised beyond vdd the ring saturates within about 1 % of f_top
-* (docs/failures/div-ring-top.md).
+* (doc/failures/div-ring-top.md).
 * There, and only there, ck comes from a stand-in: a pulse source through 100 ohm whose duty and 20-80 %
 * rise and fall times are the ring's own, measured on ck in this bench's run at band 7, vctrl = vdd
 * (the ring's top), with the same loads on ck. It is a bench stimulus, outside the IP; benches/divrange.py

@@ -5,7 +5,7 @@ lowest frequency (band 0, control at 0 V) to 1.15 times its highest (band 7, con
     1. the tested points, on the ring itself with its real loads: its bottom (band 0 at vctrl = 0: f_bot),
        bands 2, 4 and 6 at vdd/2, its top (band 7 at vdd: f_top); then two above the ring's top, 1.075
        and 1.15 x f_top, where no setting of the ring reaches (its pump node raised past vdd saturates
-       it within about 1 % of f_top: docs/failures/div-ring-top.md): there ck comes from a stand-in with
+       it within about 1 % of f_top: doc/failures/div-ring-top.md): there ck comes from a stand-in with
        the ring's own duty and 20-80 % edges, measured on ck at band 7, vdd in this bench's run (see
        benches/div.sp);
     2. the chain deck (benches/div.sp) at each point, 50 steps a ck cycle: N = 16, 20, 24 in turn, each

@@ -58,7 +58,7 @@ noise between the reset pulses (both switches steered away) counts for the rest 
 
 Prints rms_ps (the row's figure), each source's own ps and share_<source>_pct of the variance, the ISF
 figures, the starving current's S_I/I^2 and the run's wall time; writes spectra.txt (input of
-`jitter.py plot`, which draws docs/plots/phase_noise_by_source_<corner>.png).
+`jitter.py plot`, which draws doc/plots/phase_noise_by_source_<corner>.png).
 
     jitter.py run                          under signoff (command bench `jitter`)
     jitter.py plot RUN_DIR OUT.png "caption"

@@ -23,7 +23,7 @@
 *   falls as R3 falls; over temperature xm7's threshold and mobility terms, xm8's threshold and R3's own
 *   coefficient nearly cancel.  The cell is self-biased (xm7's current is a PMOS copy of 2 x I3 less the I3
 *   that R3 takes), has a start-up of its own like the core's, and shares only the supply and en with the rest.
-*   (docs/failures/bias-cp-resistor-corner.md; the bias and pump benches print the result at every corner.)
+*   (doc/failures/bias-cp-resistor-corner.md; the bias and pump benches print the result at every corner.)
 * Start-up: while the core carries no current vn is low, xsk is off, the weak xsup pulls st high and xss pulls
 *   vp down, which turns the PMOS mirror on.  Once vn rises, xsk pulls st low and xss is off.
 * PMOS mirrors are pfet_01v8_lvt: the plain pfet_01v8 needs 1.2-1.4 V of Vsg at these currents, which leaves no

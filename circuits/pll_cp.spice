@@ -19,7 +19,7 @@
 *
 * Sizes: the mirror finger is the unit of current: PFET W=20 L=2 and NFET W=5 L=2 each carry 10 uA;
 * the PFET finger is wide (20 um) to lower V_SG, so that the ib pin stays about 0.4 V above vss at ss_cold
-* for pll_bias's sink (docs/failures/pump-ib-headroom.md);
+* for pll_bias's sink (doc/failures/pump-ib-headroom.md);
 * L = 2 um keeps the output current flat over the 0.9 V control window (channel-length modulation),
 * and the long fingers keep mirror flicker noise low. Junction areas: W x 0.29 um diffusion.
 
@@ -57,7 +57,7 @@ xndc  ngc p1b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29
 * with two NMOS in series, NOR2 Wp = 5 Wn with two PMOS in series), so both sides see the same stage-1
 * timing, and the output-gate drivers of stage 2 are trimmed as said below. (The first cut had one stage, NAND2 for the UP output and NOR2 for the
 * DN output, with unequal rise and fall: UP made before it broke and DN broke before it made, and matched
-* pulses gave net UP charge; docs/failures/pump-switch-drive-skew.md.)
+* pulses gave net UP charge; doc/failures/pump-switch-drive-skew.md.)
 *   gua  = NAND(up, holdb)   low while UP is active  -> su_d = INV(gua): UP dummy PFETs off while UP is active
 *   gub  = NOR(upb, hold)    high while UP is active -> su_o = INV(gub): UP output PFETs on (low)
 *   gda  = NAND(dn, holdb)   low while DN is active  -> sd_o = INV(gda): DN output NFETs on (high)
@@ -143,7 +143,7 @@ xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                     
 * while preset is low, so the switch next to the resistor sees ~0 V and leaks nothing into vctrl;
 * the outer switch's leakage flows into dmy, which the buffer absorbs. (A transmission gate at vctrl,
 * the first cut, sat near mid-rail with V_GS ~ V_T at ss_cold and stretched the settling; see
-* docs/failures/pump-preset-tgate.md.)
+* doc/failures/pump-preset-tgate.md.)
 xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ drives ~0.3 pF of switch gates
 xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ preset inverter NFET, half the PFET W
 xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
@@ -161,7 +161,7 @@ xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0
 * ---------------- window comparators, thresholds from a ladder 100k : 150k : 110k (5 uA)
 * vlo sits above the ring's V-to-I knee: at ss_cold its lvt follower turns on near 0.55 V, and band 3 locked
 * 0.8 GHz at 0.49 V with Kvco 128 MHz/V (bw 0.79 MHz) under the former 0.278 vdd threshold (model bench at
-* ss_cold, schematic, 2026-12-21; docs/failures/cp-vlo-above-ring-knee.md); vhi stays at 0.722 vdd.
+* ss_cold, schematic, 2026-12-21; doc/failures/cp-vlo-above-ring-knee.md); vhi stays at 0.722 vdd.
 xrl1 vdda vrh vss sky130_fd_pr__res_high_po_0p35 l=100   $ ~100 kohm
 xrl2 vrh  vrl vss sky130_fd_pr__res_high_po_0p35 l=150   $ ~150 kohm
 xrl3 vrl  vss vss sky130_fd_pr__res_high_po_0p35 l=110   $ ~110 kohm: vrl = 110/360 vdd

@@ -12,7 +12,7 @@
 * Every TSPC flip-flop is 'o+ = x', with x a static complex gate during clock low.
 * Hold rule: an output that falls right after an edge (one stage) must not reach, through an
 * inverter, the pull-down of a flip-flop on the same clock, or it cuts that flip-flop's stage-2
-* evaluation short (seen at ss_hot, docs/failures/div-hold-race.md). So b is stored inverted,
+* evaluation short (seen at ss_hot, doc/failures/div-hold-race.md). So b is stored inverted,
 * bb+ = NAND(m, p), and every same-clock input enters as a rising or non-inverted signal.
 *
 * rstn low: the ck gate holds the divide-by-2 clock low and every cell clock falls low, so each

@@ -16,7 +16,7 @@
 * Clear: L1 clears through a NOR in its output (wins over any level on en); L2..L5 clear by one device
 * that forces the storage node, which never fights because each latch's input is itself cleared; L5's
 * device is in series with one on ckd, so the gate latch clears only while ck is low (the ring's stop ends
-* ck's last pulse whole, and this keeps the clear from cutting it: docs/failures/gate-ring-stop-runt.md).
+* ck's last pulse whole, and this keeps the clear from cutting it: doc/failures/gate-ring-stop-runt.md).
 * Storage nodes (for a bench .ic or probe): m1 s1 m2 s2 l ; latch outputs q1a q1 q2a q2 le.
 * Enabled state: m1=0 s1=1 m2=0 s2=1 l=0 (le=1). Cleared state: m1=1 s1=0 m2=1 s2=0 l=1 (le=0).
 * Critical path (low phase): ckb rise / ckd fall -> L4 -> L5 -> le, must settle before ckd rises.

@@ -15,7 +15,7 @@
 *   four.
 * Why the memory also takes the edge that lands in the reset: a ref edge that arrives while the reset
 * from the previous div edge still clears qu would otherwise be lost, and the next div edge would fire DN
-* alone: wrong-sign charge just below +2 pi (the first cut's failure, docs/failures/pfd-blind-reset-
+* alone: wrong-sign charge just below +2 pi (the first cut's failure, doc/failures/pfd-blind-reset-
 * wrong-sign.md). Here mu takes that edge, so UP stays on and the count stays right.
 *
 * Near +-2 pi (bench pfd, static sweep in 20 ps steps, five corners, schematic, 2026-12-20): within about
@@ -50,7 +50,7 @@
 * c's pull-up pFET (W = 0.84 um: slower when cold at ss and 1.71 V); together they keep the hot/cold swing
 * small, and the rest of the spread is process and supply (ss at 1.71 V against ff at 1.89 V, about 1.7x
 * for any chain of gates), centred on the 150-300 ps window. Figures per corner: bench pfd, reset_ps
-* (docs/failures/pfd-reset-margin.md).
+* (doc/failures/pfd-reset-margin.md).
 *
 * Dynamic nodes: x and y of each flop, and the free flags fd, fu, are held by charge for at most one clock
 * phase, then driven again. cb floats high for as long as only one main flop is set (for the whole of a

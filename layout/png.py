@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw a layout to a small PNG (KLayout's LayoutView, the kit's layer colours): docs/plots/ring_layout.png
+"""Draw a layout to a small PNG (KLayout's LayoutView, the kit's layer colours): doc/plots/ring_layout.png
 is written by `make layout-png` from build/layout/pll_ring.gds, the GDS that layout/ring.tcl writes.
 
     $PYTHON_EXE layout/png.py IN.gds OUT.png [WIDTH_PX]

@@ -55,14 +55,14 @@ BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
 TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settling: refused
 START_TMAX = "100p"      # the step start-up deck's largest time step: the ring's edges still get the error
                          # control's own short steps; against 20 ps the ring's frequency reads 0.1-0.2 %
-                         # lower and the deck runs in half the time (docs/failures/model-startup-deck-cost.md)
+                         # lower and the deck runs in half the time (doc/failures/model-startup-deck-cost.md)
 RING_RUN = 1e-6          # the start-up decks run the ring this long before byp's release: its start kick on
                          # the band filter's gate decays through byp with about 0.33 us, and a stopped ring
                          # under the clamp leaves the bias and the gate where a running one would
 RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 us ramp, and once it runs the
                          # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
                          # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
-                         # against 453 s at ss_hot; docs/failures/ci-run-past-two-hours.md)
+                         # against 453 s at ss_hot; doc/failures/ci-run-past-two-hours.md)
 BIAS_MEAN = 20e-9        # pll_bias's current into the ring is timed as its mean over one reference period: the
                          # ring's edges put a ripple of 3-4 % peak to peak at three times its frequency on it
 

@@ -42,7 +42,7 @@ Blocks (one a file in `circuits/`, wired by `circuits/jampll_core.spice`):
 | `pll_gate` | vddd vss ck en gck rstn | two-flop synchroniser on ck's falling edge, then a latch clock gate; `rstn` (the ring's enable) clears the flops at once and the gate latch in ck's low phase, so a stop never cuts a pulse |
 | `pll_buf` | vddd vss in out | tapered inverter chain into the 100 fF lane |
 
-Two ports go beyond the plan's table, both from the second review of the plan (`docs/review.md`, S1 and
+Two ports go beyond the plan's table, both from the second review of the plan (`doc/design_review.rst`, S1 and
 S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's port order is kept.
 
 ## Results
@@ -106,7 +106,7 @@ Other figures of the same run:
 - Detector: its reset pulse is 163 ps (ff_cold) … 274 ps (ss_hot).
 - Start-up: the ring is within 1 % of its deck 2.20 … 4.00 µs after bias_en in the step case (byp released
   at 4 µs). In the ramp case it is within 1 % 0.15 … 0.40 µs after ring_en, and 3.75 µs at ss_cold, where the
-  drawn ring's band filter recovers from the start (docs/failures/loop-extracted-ring-drift.md). The BIAS
+  drawn ring's band filter recovers from the start (doc/failures/loop-extracted-ring-drift.md). The BIAS
   wait of 5 µs still covers the longest.
 - The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0
   at every corner (review R1).
@@ -140,26 +140,26 @@ the deterministic ripple's spur only. The ss_cold spur, −58.6 dBc against −8
 same run as its model_agreement miss, where vctrl was still ramping. At the two ss corners the transistor
 run lags the model by one to two reference cycles. The ring drifts after its start in that run, which
 starts it 30 ns before CLOSE with byp low. Silicon starts its ring in BIAS under byp
-(docs/failures/loop-extracted-ring-drift.md).
+(doc/failures/loop-extracted-ring-drift.md).
 
 CI's time: this run's spec part took 4939 s (the e8b81f4 pre-run's, 4837 s). The loop benches are the
 longest, 2216 … 2634 s a corner. Its fault part took 1262 s, and `signoff run signoff/ring.toml`
 about 200 s. The whole run took 6433 s against CI's 7200 s, up from 6092 s: the extracted ring runs
-slower in every deck that holds it. The ring deck's first runs are longer too (docs/failures/ring-extracted-slow.md).
+slower in every deck that holds it. The ring deck's first runs are longer too (doc/failures/ring-extracted-slow.md).
 CI aims at 30 minutes; it does not meet that.
 
-![lock transient](docs/plots/lock_transient_loop_ff_cold.png)
+![lock transient](doc/plots/lock_transient_loop_ff_cold.png)
 
 The plots come from the same CI pre-run of ed16fc5, on the extracted ring:
-- `docs/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop
+- `doc/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop
   and the fitted model from the same start) and vctrl. It is the loop bench at ff_cold from the preset
   start, the corner whose whole run stays under 30 minutes (`benches/plots.py lock`, from the loop folder).
-- `docs/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt
+- `doc/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt
   (`benches/plots.py ring`, from the ring log).
-- `docs/plots/phase_noise_by_source_<corner>.png`: phase noise by source at 1.2 GHz, an estimate from
+- `doc/plots/phase_noise_by_source_<corner>.png`: phase noise by source at 1.2 GHz, an estimate from
   simulated sensitivities and device noise (`benches/jitter.py plot`, from the jitter folders).
 
-`docs/swaps.md`: the lock re-run as each
+`doc/swaps.md`: the lock re-run as each
 block was swapped from behavioural to transistors (first loop).
 
 The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchronous reset; read by Icarus
@@ -172,7 +172,7 @@ The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchron
 - a search that cannot succeed (a ring at half speed), and an override band that cannot reach the target;
 - band override, power-down, refused register writes, drift to either rail, relock request, and loss of lock.
 
-A lock lost to the rail check now sets STATUS's sticky loss of lock too (docs/failures/ctrl-rail-loss-of-lock.md).
+A lock lost to the rail check now sets STATUS's sticky loss of lock too (doc/failures/ctrl-rail-loss-of-lock.md).
 
 Planted faults are `[[fault]]` entries of `signoff/jampll.toml` and `signoff/ring.toml`. Each is a patch
 in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
@@ -222,7 +222,7 @@ and `signoff/jampll.toml` name that netlist as the cell's `extracted`, which sig
 schematic.
 
 Drawn, the ring ran 20 to 23 % slower than its schematic, and missed 1.2 GHz at ss_hot
-(docs/failures/ring-extracted-slow.md). Its starving currents are now about 1.22 times the first plan:
+(doc/failures/ring-extracted-slow.md). Its starving currents are now about 1.22 times the first plan:
 - 18 keep-alive units and 11, 22, 44 band units of 3.33 uA;
 - the V-to-I's degeneration at 0.8 times.
 
@@ -246,9 +246,9 @@ The sources of the two columns:
 The layout's planted fault (tests/faults/ring_vtop_wire_short.patch: the rail wire ends 1 um short of the
 core) fails LVS.
 
-![ring layout](docs/plots/ring_layout.png)
+![ring layout](doc/plots/ring_layout.png)
 
-`docs/plots/ring_layout.png`: the drawn ring, bank on the left and core on the right (`make layout-png`,
+`doc/plots/ring_layout.png`: the drawn ring, bank on the left and core on the right (`make layout-png`,
 KLayout, from the built GDS).
 
 ## Tools the project needs
@@ -281,7 +281,7 @@ extracted netlist's parallel units (`merge_parallel.py`) and the layout's PNG wr
 swaps), `gate.py` and `divrange.py` (the gate and divider benches, driven by the ring; their figures in
 `chain_measure.py`), `jitter.py` (the jitter estimate), `ring_post.py` (the ring bench's figures), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
 `pump_post.py` (the detector's and the pump's figures from their decks' data), `ringstart.sp` (the ring's
-start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNGs of `docs/plots`),
+start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNGs of `doc/plots`),
 `behavioural/blocks.spice` (bench models with the blocks' ports); `rtl/` the controller (`jampll_ctrl`,
 its blocks, and `jampll_pkg.sv`, the constants that the RTL and the model both read); `tb/` its cocotb
 cases around the model; `model/` the sampled model (`loop.py`), its fit from the block decks (`fit.py`),

@@ -19,7 +19,7 @@ as planned in the architecture). The jitter budget line for bias noise should be
 measured 1.7e-13 /Hz.
 
 **Later: ib_cp from its own cell.** Since ib_cp comes from the corner-compensating cell
-(docs/failures/bias-cp-resistor-corner.md), its S_I/I^2 at 1 MHz is 10^-11.82 = 1.5e-12 /Hz at tt and
+(doc/failures/bias-cp-resistor-corner.md), its S_I/I^2 at 1 MHz is 10^-11.82 = 1.5e-12 /Hz at tt and
 10^-11.66 to 10^-11.99 over the five corners (`signoff sim signoff/jampll.toml bias`, each corner,
 schematic, 2026-12-20), about eight times the old output's. The cell's NFET diode and its copy dominate
 (thermal and flicker), raised by the cell's positive current feedback (loop gain about 0.6). ib_ring is

@@ -2,7 +2,7 @@
 
 **What failed.** In the logic bench's case band_override_unreachable, the model fitted at tt gave a vctrl
 that climbed from 0.9 V to 16 V (CI pre-run of ed16fc5, 2026-12-21, state trace in a scratch copy of the
-bench; docs/failures/logic-override-unreachable-extracted.md).
+bench; doc/failures/logic-override-unreachable-extracted.md).
 
 **Cause.** The pump's currents are measured over its window, 0.45 V to vdd − 0.45 V (pump deck), and the
 model held them at the window's end beyond it. A current source that keeps its current at any voltage
