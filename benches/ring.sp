@@ -12,19 +12,25 @@
 *   edges band B vctrl V rise R1 .. R6 fall F1 .. F6 power_mw P vtop_v T
 *       R, F: ck's rising and falling crossings of vdd/2 (s) after the settling time; P: mean vdda power of
 *       the ring (band bank, ring, restorers) from R1 to R6; T: mean of the ring's rail vtop over the same time.
-* Each point: en steps high at 0.2 ns (the ring starts from its stopped state), 8 ns of settling are skipped
-* (rail and restorer coupling, tau ~1.6 ns). At vctrl = 0 the step is at most 7 ps (>= 50 steps a cycle up to
-* 2.85 GHz) and the run 38 ns (band 0: 7.5 periods at 0.25 GHz after the settling) or 7.5 periods of the previous
-* band's frequency at vctrl = 0; at each later vctrl the previous point's frequency, which the curve's rise
-* makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
+*   gate band B vctrl V before_v G0 release_v G1 read_v G2
+*       the band units' filtered gate (xr.xbank.ngp): G0 just before en rises, G1 as byp falls, G2 its mean
+*       from R1 to R6. ring_post.py fails the bench when G2 - G0 exceeds 3 mV at any point, because the
+*       curve is then not the settled ring's.
+* Each point starts the ring from its stopped state as the controller does: en and byp rise together at
+* 0.2 ns, byp falls at 6 ns once the rail has settled (tau ~1.6 ns), and 8 ns of settling are skipped. The
+* start's kick on the gate decays with about 0.5 us even while byp shorts the filter, far longer than a point
+* runs, so its residue is measured at every point instead. At vctrl = 0 the step is at most 7 ps (>= 50 steps
+* a cycle up to 2.85 GHz) and the run 38 ns (band 0: 7.5 periods at 0.25 GHz after the settling) or 7.5
+* periods of the previous band's frequency at vctrl = 0; at each later vctrl the previous point's frequency,
+* which the curve's rise makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
 
 .csparam vddc = {vdd}
 vdda vdda 0 {vdd}
-* band bits and byp from the controller (about 100 ohm of flop output, 60 ps edges); en steps at 0.2 ns
+* band bits, en and byp from the controller (about 100 ohm of flop output, 60 ps edges)
 vb0 b0s 0 0
 vb1 b1s 0 0
 vb2 b2s 0 0
-vbyp byps 0 0
+vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)
 ven ens 0 pulse(0 {vdd} 0.2n 60p 60p 1 2)
 rb0 b0s b0 100
 rb1 b1s b1 100
@@ -44,7 +50,7 @@ cph1 ph1 0 5f
 * ph1 load estimate
 cph2 ph2 0 5f
 * ph2 load estimate
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -117,10 +123,14 @@ while b < 8
     meas tran f6 when v(ck)=$&vh fall=6 td=8n
     meas tran ia avg i(vdda) from=r1 to=r6
     meas tran vt avg v(xr.vtop) from=r1 to=r6
+    meas tran g0 find v(xr.xbank.ngp) at=0.1n
+    meas tran g1 find v(xr.xbank.ngp) at=6n
+    meas tran g2 avg v(xr.xbank.ngp) from=r1 to=r6
     let fq = 5/(r6 - r1)/1e9
     let pq = -ia*vdd*1e3
     echo curve band $&b vctrl $&vc f_ghz $&fq
     echo edges band $&b vctrl $&vc rise $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 fall $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 power_mw $&pq vtop_v $&vt
+    echo gate band $&b vctrl $&vc before_v $&g0 release_v $&g1 read_v $&g2
     set fs = "$&fq"
     destroy all
     if j = 0

@@ -17,8 +17,12 @@ Figures (the ring bench's rows read the first three):
                         vlo = 0.306 vdd, vhi = 0.722 vdd; 0.55 and 1.30 V at 1.8 V), in the band that the search picks (the band whose
                         frequency at vdd/2 is nearest the target); negative where that band does not reach the
                         target inside the pump's window 0.45 .. vdd - 0.45 V
+    start_step_max_mv   largest |G2 - G0| over every point: the band units' filtered gate at the read against
+                        its value before en rose (the deck's 'gate' lines). Above START_STEP_LIMIT_MV the
+                        curve is not the settled ring's, so the bench fails and prints no figure.
 Every input that is missing, garbled or incomplete raises RingDataError (exit 1): no figure is guessed.
 """
+import math
 import os
 import sys
 from pathlib import Path
@@ -30,6 +34,7 @@ KVCO_POINTS = (0.675, 1.125)
 TARGETS_GHZ = (0.8, 1.0, 1.2)
 BANDS = range(8)
 TOL_V = 1e-6
+START_STEP_LIMIT_MV = 3.0
 
 
 class RingDataError(RuntimeError):
@@ -38,15 +43,19 @@ class RingDataError(RuntimeError):
 
 def _floats(words, what, line):
     try:
-        return [float(w) for w in words]
+        values = [float(w) for w in words]
     except ValueError:
         raise RingDataError(f"unparsed {what} in line: {line.strip()!r}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise RingDataError(f"non-finite {what} in line: {line.strip()!r}")
+    return values
 
 
 def parse(text):
     """(vdd, points) from a ring bench log. points: {(band, vctrl): dict(rise=[..], fall=[..], power_mw, vtop_v,
-    f_curve)}. Each 'edges' line needs its 'curve' line with the same band and vctrl."""
-    vdd, points, curves = None, {}, {}
+    f_curve, gate_v=(before, release, read))}. Each 'edges' line needs its 'curve' and 'gate' lines with the same
+    band and vctrl."""
+    vdd, points, curves, gates = None, {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -60,6 +69,14 @@ def parse(text):
                 raise RingDataError(f"unparsed curve line: {line.strip()!r}")
             band, vctrl, f = _floats(words[2::2], "curve", line)
             curves[(int(band), round(vctrl, 6))] = f
+        elif words[0] == "gate":
+            if len(words) != 11 or words[1::2] != ["band", "vctrl", "before_v", "release_v", "read_v"]:
+                raise RingDataError(f"unparsed gate line: {line.strip()!r}")
+            band, vctrl, before, release, read = _floats(words[2::2], "gate", line)
+            key = (int(band), round(vctrl, 6))
+            if key in gates:
+                raise RingDataError(f"two gate lines for band {key[0]} vctrl {key[1]}")
+            gates[key] = (before, release, read)
         elif words[0] == "edges":
             try:
                 i_rise, i_fall = words.index("rise"), words.index("fall")
@@ -85,6 +102,9 @@ def parse(text):
         if key not in curves:
             raise RingDataError(f"edges line for band {key[0]} vctrl {key[1]} has no curve line")
         point["f_curve"] = curves[key]
+        if key not in gates:
+            raise RingDataError(f"edges line for band {key[0]} vctrl {key[1]} has no gate line")
+        point["gate_v"] = gates[key]
     return vdd, points
 
 
@@ -110,6 +130,20 @@ def duty_pct(rise, fall):
         highs.append(inside[0] - r0)
     period = (rise[-1] - rise[0]) / (len(rise) - 1)
     return 100.0 * sum(highs) / len(highs) / period
+
+
+def start_steps_mv(points):
+    """{(band, vctrl): (release step, read step)} in mV: the filtered gate as byp falls and over the read, each
+    against its value before en rose."""
+    return {key: (1e3 * (p["gate_v"][1] - p["gate_v"][0]), 1e3 * (p["gate_v"][2] - p["gate_v"][0]))
+            for key, p in points.items()}
+
+
+def worst_start_step(points):
+    """(point, release step, read step) of the point whose read step is largest in size (mV)."""
+    steps = start_steps_mv(points)
+    key = max(steps, key=lambda k: (abs(steps[k][1]), k))
+    return key, steps[key][0], steps[key][1]
 
 
 def curves(points):
@@ -149,7 +183,12 @@ def crossing(curve, f_target, v_low, v_high):
 
 
 def figures(vdd, points):
-    """The ring bench's figures (a dict) from parse()'s output."""
+    """The ring bench's figures (a dict) from parse()'s output. A start step over START_STEP_LIMIT_MV raises."""
+    step_point, step_release, step_read = worst_start_step(points)
+    if abs(step_read) > START_STEP_LIMIT_MV:
+        raise RingDataError(f"the filtered gate moved {step_read:+.3f} mV over the start at band {step_point[0]} "
+                            f"vctrl {step_point[1]:g} ({step_release:+.3f} mV as byp fell), over the "
+                            f"{START_STEP_LIMIT_MV:g} mV limit: the curve is not the settled ring's")
     c = curves(points)
     missing = [b for b in BANDS if b not in c]
     if missing:
@@ -194,6 +233,8 @@ def figures(vdd, points):
     duties = [duty_pct(p["rise"], p["fall"]) for key, p in points.items() if v_lo - TOL_V <= key[1] <= v_hi + TOL_V]
     out["duty_range"] = (min(duties), max(duties))
     out["kvco_by_band"] = kv
+    out["start_step_max_mv"] = abs(step_read)
+    out["start_step"] = (step_point, step_release, step_read)
     out["overlap_by_band"] = overlaps
     return out
 
@@ -204,13 +245,16 @@ def report(text):
     fig = figures(vdd, points)
     lines = []
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_min_mhz_per_v", "kvco_max_mhz_per_v",
-                 "power_mw", "duty_pct", "lock_margin_mv"):
+                 "power_mw", "duty_pct", "lock_margin_mv", "start_step_max_mv"):
         lines.append(f"{name} = {fig[name]:.6g}")
     band, vctrl = fig["duty_point"]
     lines.append(f"note power and duty point band {band} vctrl {vctrl:g}")
     for target, (band, v, margin) in fig["locks"].items():
         where = f"vctrl {v:.4f} V" if v is not None else "not reached inside the window"
         lines.append(f"note lock {target:g} GHz band {band} {where} margin {margin:.1f} mV")
+    (band, vctrl), release, read = fig["start_step"]
+    lines.append(f"note start step worst at band {band} vctrl {vctrl:g}: gate {read:+.3f} mV at the read, "
+                 f"{release:+.3f} mV as byp fell")
     lines.append("note duty over every window point {:.2f} .. {:.2f} %".format(*fig["duty_range"]))
     lines.append("note kvco by band " + " ".join(f"{k:.1f}" for k in fig["kvco_by_band"]) + " MHz/V")
     lines.append("note overlap by band " + " ".join(f"{o:.1f}" for o in fig["overlap_by_band"]) + " %")

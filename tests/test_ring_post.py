@@ -27,7 +27,16 @@ def linear(f0=0.5, step=0.2, kv=0.4):
     return lambda b, v: f0 + step * b + kv * (v - 0.45)
 
 
-def log(model, duty=0.5, power=lambda b, v: 1.0 + 0.1 * b, vdd=VDD, grid=GRID, bands=range(8), extra=""):
+GATE_V = 0.263
+
+
+def quiet(b, v):
+    """Gate steps (release, read) in mV: small and alike at every point."""
+    return (0.5, 0.25)
+
+
+def log(model, duty=0.5, power=lambda b, v: 1.0 + 0.1 * b, vdd=VDD, grid=GRID, bands=range(8), extra="",
+        gate=quiet):
     lines = [f"ringbench vdd {vdd}"]
     for b in bands:
         for v in grid:
@@ -38,6 +47,9 @@ def log(model, duty=0.5, power=lambda b, v: 1.0 + 0.1 * b, vdd=VDD, grid=GRID, b
             lines.append(f"curve band {b} vctrl {v:g} f_ghz {f_curve:.6f}")
             lines.append(f"edges band {b} vctrl {v:g} rise " + " ".join(f"{t:.6e}" for t in rise) + " fall "
                          + " ".join(f"{t:.6e}" for t in fall) + f" power_mw {power(b, v):g} vtop_v 0.9")
+            release, read = gate(b, v)
+            lines.append(f"gate band {b} vctrl {v:g} before_v {GATE_V} release_v {GATE_V + release * 1e-3:.7f} "
+                         f"read_v {GATE_V + read * 1e-3:.7f}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -177,4 +189,59 @@ def test_report_lines_and_main(tmp_path):
     assert rp.main(["ring_post.py", str(path)]) == 1
     names = [line.split(" = ")[0] for line in rp.report(log(linear())) if " = " in line]
     assert names == ["f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_min_mhz_per_v", "kvco_max_mhz_per_v",
-                     "power_mw", "duty_pct", "lock_margin_mv"]
+                     "power_mw", "duty_pct", "lock_margin_mv", "start_step_max_mv"]
+
+
+def one_step(band, vctrl, release, read):
+    """Gate steps: (release, read) mV at one point, quiet elsewhere."""
+    return lambda b, v: (release, read) if (b, v) == (band, vctrl) else quiet(b, v)
+
+
+def test_start_step_known():
+    # 2.0 mV at the read (2.6 mV as byp fell) at band 7, vctrl 1.8; 0.25 mV elsewhere
+    f = figs(log(linear(), gate=one_step(7, VDD, 2.6, 2.0)))
+    assert f["start_step_max_mv"] == pytest.approx(2.0, abs=1e-3)
+    point, release, read = f["start_step"]
+    assert point == (7, VDD) and release == pytest.approx(2.6, abs=1e-3) and read == pytest.approx(2.0, abs=1e-3)
+    # a negative step counts by its size, and the release step is not the read step
+    g = figs(log(linear(), gate=one_step(2, 0.9, -0.4, -1.5)))
+    assert g["start_step_max_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert g["start_step"][0] == (2, 0.9) and g["start_step"][2] == pytest.approx(-1.5, abs=1e-3)
+
+
+def test_start_step_worst_in_either_order():
+    def two(first, second):
+        return lambda b, v: (0, first) if (b, v) == (1, 0.45) else (0, second) if (b, v) == (6, 1.25) else quiet(b, v)
+    f = figs(log(linear(), gate=two(1.2, -2.2)))
+    g = figs(log(linear(), gate=two(-2.2, 1.2)))
+    assert f["start_step_max_mv"] == pytest.approx(2.2, abs=1e-3) and f["start_step"][0] == (6, 1.25)
+    assert g["start_step_max_mv"] == pytest.approx(2.2, abs=1e-3) and g["start_step"][0] == (1, 0.45)
+
+
+def test_start_step_over_limit_fails(tmp_path, capsys):
+    for read in (3.2, -3.2):
+        with pytest.raises(rp.RingDataError, match="settled"):
+            figs(log(linear(), gate=one_step(4, 1.125, 0.0, read)))
+    # 2.9 mV at the read passes even with 6 mV as byp fell: the read is what counts
+    assert figs(log(linear(), gate=one_step(4, 1.125, 6.0, 2.9)))["start_step_max_mv"] == pytest.approx(2.9, abs=1e-3)
+    path = tmp_path / "run.log"
+    path.write_text(log(linear(), gate=one_step(0, 0.0, 3.5, 3.1)))
+    capsys.readouterr()
+    assert rp.main(["ring_post.py", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_start_step_missing_or_garbled_gate_line_fails():
+    good = log(linear())
+    no_gate = "\n".join(line for line in good.splitlines() if not line.startswith("gate band 3 vctrl 0.9 "))
+    with pytest.raises(rp.RingDataError, match="gate"):
+        rp.parse(no_gate)
+    with pytest.raises(rp.RingDataError):
+        rp.parse(good.replace("read_v", "reed_v", 1))
+    with pytest.raises(rp.RingDataError):
+        rp.parse(good.replace(f"before_v {GATE_V}", "before_v nan-ish", 1))
+    with pytest.raises(rp.RingDataError, match="non-finite"):
+        rp.parse(good.replace(f"before_v {GATE_V}", "before_v nan", 1))
+    twice = good + [line for line in good.splitlines() if line.startswith("gate ")][0] + "\n"
+    with pytest.raises(rp.RingDataError, match="two gate"):
+        rp.parse(twice)
