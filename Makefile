@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
+.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic ring-settled signoff pending clean
 
 venv: $(PY)
 $(PY):
@@ -42,6 +42,9 @@ build/extracted/pll_ring.merged.spice: build/layout/pll_ring.gds layout/merge_pa
 layout-png: build/layout/pll_ring.gds
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pll_ring.gds docs/plots/ring_layout.png 1000
 
+# every bench whose cells hold pll_ring simulates its extracted netlist, so it needs the layout and extraction
+loop loop-cost swaps ring div gate model jitter logic ring-settled: extract
+
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where that would pass 30 minutes;
 # residual_pct, step_error_pct (against the sampled model), power_mw, spur_dbc, band, start, run lengths,
@@ -73,6 +76,19 @@ ring pump pfd div bias gate model jitter logic: $(PY)
 # the whole sign-off, every bench at every corner, on both configurations (as CI runs it)
 signoff: $(PY) layout extract
 	signoff run $(CONFIG); a=$$?; signoff run signoff/ring.toml; b=$$?; test $$a -eq 0 -a $$b -eq 0
+
+# the ring deck against the settled ring (settled/ring_settled.toml, outside CI): at each corner the 1.2 GHz
+# lock point, range_high's point and the largest start step's point, each started as the controller does and
+# read 12 us later. Two corners at a time; logs and the table in build/ring-settled/. It fails when a corner
+# gives no figure or a point differs from the ring deck by over 0.5 %.
+SETTLED_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+ring-settled: $(PY)
+	@mkdir -p build/ring-settled
+	@for c in $(SETTLED_CORNERS); do echo $$c; done | xargs -P 2 -I CORNER sh -c \
+	  'echo "ring-settled: CORNER started"; signoff sim settled/ring_settled.toml settled --corner CORNER \
+	   -D corner=CORNER > build/ring-settled/CORNER.log 2>&1; echo "ring-settled: CORNER ended, exit $$?"'
+	$(PY) benches/ring_settled.py summary build/ring-settled $(SETTLED_CORNERS) > build/ring-settled/summary.md; \
+	  code=$$?; cat build/ring-settled/summary.md; exit $$code
 
 pending:
 	@cat signoff/pending
