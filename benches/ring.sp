@@ -10,19 +10,22 @@
 *   ringbench vdd V
 *   curve band B vctrl V f_ghz F                      (F = 5 / (6th - 1st rising ck crossing), GHz)
 *   edges band B vctrl V rise R1 .. R6 fall F1 .. F6 power_mw P vtop_v T
-*       R, F: ck's rising and falling crossings of vdd/2 (s) after the settling time; P: mean vdda power of
+*       R, F: ck's rising and falling crossings of vdd/2 after the settling time, in s from byp's fall (so that
+*       six digits resolve them after a long hold); P: mean vdda power of
 *       the ring (band bank, ring, restorers) from R1 to R6; T: mean of the ring's rail vtop over the same time.
-*   gate band B vctrl V before_v G0 release_v G1 read_v G2
-*       the band units' filtered gate (xr.xbank.ngp): G0 just before en rises, G1 as byp falls, G2 its mean
-*       from R1 to R6. ring_post.py fails the bench when G2 - G0 exceeds 3 mV at any point, because the
-*       curve is then not the settled ring's.
+*   gate band B vctrl V hold_ns H before_v G0 release_v G1 read_v G2
+*       the band units' filtered gate (xr.xbank.ngp): G0 just before en rises, G1 as byp falls H ns after it,
+*       G2 its mean from R1 to R6. ring_post.py fails the bench when G2 - G0 exceeds 3 mV at any point,
+*       because the curve is then not the settled ring's.
 * Each point starts the ring from its stopped state as the controller does: en and byp rise together at
-* 0.2 ns, byp falls at 6 ns once the rail has settled (tau ~1.6 ns), and 8 ns of settling are skipped. The
-* start's kick on the gate decays with about 0.5 us even while byp shorts the filter, far longer than a point
-* runs, so its residue is measured at every point instead. At vctrl = 0 the step is at most 7 ps (>= 50 steps
-* a cycle up to 2.85 GHz) and the run 38 ns (band 0: 7.5 periods at 0.25 GHz after the settling) or 7.5
-* periods of the previous band's frequency at vctrl = 0; at each later vctrl the previous point's frequency,
-* which the curve's rise makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
+* 0.2 ns and byp falls at 6 ns, once the rail has settled (tau ~1.6 ns); the reads begin 2 ns later. The
+* start kicks the gate through the band units' drains by up to ~3 mV where the stopped rail sits below its
+* running level, and by ~13 mV at ss_cold in band 7 at vctrl = vdd, where it sits above it. Under byp that
+* decays with 0.3 to 0.5 us, far longer than a point runs, so a point whose gate is still over 3 mV off at
+* the read runs again with byp held 1 us. At vctrl = 0 the step is at most 7 ps (>= 50 steps a cycle up to
+* 2.85 GHz) and the run 38 ns (band 0: 7.5 periods at 0.25 GHz after the settling) or 7.5 periods of the
+* previous band's frequency at vctrl = 0; at each later vctrl the previous point's frequency, which the
+* curve's rise makes a floor, sets a step of 7 to 20 ps and a shorter run (see below).
 
 .csparam vddc = {vdd}
 vdda vdda 0 {vdd}
@@ -30,7 +33,7 @@ vdda vdda 0 {vdd}
 vb0 b0s 0 0
 vb1 b1s 0 0
 vb2 b2s 0 0
-vbyp byps 0 pwl(0 0 0.2n 0 0.26n {vdd} 6n {vdd} 6.06n 0)
+vbyp byps 0 pulse(0 {vdd} 0.2n 60p 60p 5.74n 1)
 ven ens 0 pulse(0 {vdd} 0.2n 60p 60p 1 2)
 rb0 b0s b0 100
 rb1 b1s b1 100
@@ -85,9 +88,9 @@ while b < 8
     if b > 0
       let tfirst = 8e-9 + 7.5/($fb0*1e9)
     end
-    if j = 0
-      tran 7p $&tfirst 0 7p
-    else
+    let tmx = 7e-12
+    let tst = tfirst
+    if j > 0
       * after vctrl = 0 the previous point's frequency fs sets the run (the curve rises with vctrl): the
       * step gives >= 50 steps a cycle up to kf x fs (2 after vctrl = 0, else 1.5), within 7 .. 20 ps, and
       * the stop leaves 7.5 periods of fs after the 8 ns settling (6 rising edges need at most 6 periods
@@ -107,30 +110,67 @@ while b < 8
       if tst > tfirst
         let tst = tfirst
       end
-      tran 7p $&tst 0 $&tmx
     end
-    meas tran r1 when v(ck)=$&vh rise=1 td=8n
-    meas tran r2 when v(ck)=$&vh rise=2 td=8n
-    meas tran r3 when v(ck)=$&vh rise=3 td=8n
-    meas tran r4 when v(ck)=$&vh rise=4 td=8n
-    meas tran r5 when v(ck)=$&vh rise=5 td=8n
-    meas tran r6 when v(ck)=$&vh rise=6 td=8n
-    meas tran f1 when v(ck)=$&vh fall=1 td=8n
-    meas tran f2 when v(ck)=$&vh fall=2 td=8n
-    meas tran f3 when v(ck)=$&vh fall=3 td=8n
-    meas tran f4 when v(ck)=$&vh fall=4 td=8n
-    meas tran f5 when v(ck)=$&vh fall=5 td=8n
-    meas tran f6 when v(ck)=$&vh fall=6 td=8n
-    meas tran ia avg i(vdda) from=r1 to=r6
-    meas tran vt avg v(xr.vtop) from=r1 to=r6
-    meas tran g0 find v(xr.xbank.ngp) at=0.1n
-    meas tran g1 find v(xr.xbank.ngp) at=6n
-    meas tran g2 avg v(xr.xbank.ngp) from=r1 to=r6
+
+    * start as the controller does: byp high from en's rise, released at 6 ns. A point whose band gate is
+    * still over 3 mV from its stopped level at the read runs again with byp held 1 us, which the gate's
+    * decay under byp (0.3 to 0.5 us) needs.
+    set hold = 6e-9
+    set tries = 0
+    while $tries < 1
+      let hd = $hold
+      let pw = hd - 0.26e-9
+      alter @vbyp[pulse] = [ 0 $&vdd 0.2e-9 60e-12 60e-12 $&pw 1 ]
+      let tread = hd + 2e-9
+      let tend = tst + hd - 6e-9
+      tran 7p $&tend 0 $&tmx
+      meas tran r1 when v(ck)=$&vh rise=1 td=$&tread
+      meas tran r2 when v(ck)=$&vh rise=2 td=$&tread
+      meas tran r3 when v(ck)=$&vh rise=3 td=$&tread
+      meas tran r4 when v(ck)=$&vh rise=4 td=$&tread
+      meas tran r5 when v(ck)=$&vh rise=5 td=$&tread
+      meas tran r6 when v(ck)=$&vh rise=6 td=$&tread
+      meas tran f1 when v(ck)=$&vh fall=1 td=$&tread
+      meas tran f2 when v(ck)=$&vh fall=2 td=$&tread
+      meas tran f3 when v(ck)=$&vh fall=3 td=$&tread
+      meas tran f4 when v(ck)=$&vh fall=4 td=$&tread
+      meas tran f5 when v(ck)=$&vh fall=5 td=$&tread
+      meas tran f6 when v(ck)=$&vh fall=6 td=$&tread
+      meas tran ia avg i(vdda) from=r1 to=r6
+      meas tran vt avg v(xr.vtop) from=r1 to=r6
+      meas tran g0 find v(xr.xbank.ngp) at=0.1n
+      meas tran g1 find v(xr.xbank.ngp) at=$&hd
+      meas tran g2 avg v(xr.xbank.ngp) from=r1 to=r6
+      let gstep = abs(g2 - g0)*1e3
+      set tries = 1
+      if gstep > 3
+        if hd < 1e-7
+          set hold = 1e-6
+          set tries = 0
+          destroy all
+        end
+      end
+    end
     let fq = 5/(r6 - r1)/1e9
     let pq = -ia*vdd*1e3
+
+    * edges from byp's fall
+    let r1 = r1 - hd
+    let r2 = r2 - hd
+    let r3 = r3 - hd
+    let r4 = r4 - hd
+    let r5 = r5 - hd
+    let r6 = r6 - hd
+    let f1 = f1 - hd
+    let f2 = f2 - hd
+    let f3 = f3 - hd
+    let f4 = f4 - hd
+    let f5 = f5 - hd
+    let f6 = f6 - hd
     echo curve band $&b vctrl $&vc f_ghz $&fq
     echo edges band $&b vctrl $&vc rise $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 fall $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 power_mw $&pq vtop_v $&vt
-    echo gate band $&b vctrl $&vc before_v $&g0 release_v $&g1 read_v $&g2
+    let hold_ns = hd*1e9
+    echo gate band $&b vctrl $&vc hold_ns $&hold_ns before_v $&g0 release_v $&g1 read_v $&g2
     set fs = "$&fq"
     destroy all
     if j = 0

@@ -35,6 +35,7 @@ TARGETS_GHZ = (0.8, 1.0, 1.2)
 BANDS = range(8)
 TOL_V = 1e-6
 START_STEP_LIMIT_MV = 3.0
+SHORT_HOLD_NS = 6.0     # byp's usual hold in the deck; a point held longer is noted
 
 
 class RingDataError(RuntimeError):
@@ -53,7 +54,7 @@ def _floats(words, what, line):
 
 def parse(text):
     """(vdd, points) from a ring bench log. points: {(band, vctrl): dict(rise=[..], fall=[..], power_mw, vtop_v,
-    f_curve, gate_v=(before, release, read))}. Each 'edges' line needs its 'curve' and 'gate' lines with the same
+    f_curve, gate_v=(before, release, read, byp's hold in ns))}. Each 'edges' line needs its 'curve' and 'gate' lines with the same
     band and vctrl."""
     vdd, points, curves, gates = None, {}, {}, {}
     for line in text.splitlines():
@@ -70,13 +71,13 @@ def parse(text):
             band, vctrl, f = _floats(words[2::2], "curve", line)
             curves[(int(band), round(vctrl, 6))] = f
         elif words[0] == "gate":
-            if len(words) != 11 or words[1::2] != ["band", "vctrl", "before_v", "release_v", "read_v"]:
+            if len(words) != 13 or words[1::2] != ["band", "vctrl", "hold_ns", "before_v", "release_v", "read_v"]:
                 raise RingDataError(f"unparsed gate line: {line.strip()!r}")
-            band, vctrl, before, release, read = _floats(words[2::2], "gate", line)
+            band, vctrl, hold, before, release, read = _floats(words[2::2], "gate", line)
             key = (int(band), round(vctrl, 6))
             if key in gates:
                 raise RingDataError(f"two gate lines for band {key[0]} vctrl {key[1]}")
-            gates[key] = (before, release, read)
+            gates[key] = (before, release, read, hold)
         elif words[0] == "edges":
             try:
                 i_rise, i_fall = words.index("rise"), words.index("fall")
@@ -235,6 +236,7 @@ def figures(vdd, points):
     out["kvco_by_band"] = kv
     out["start_step_max_mv"] = abs(step_read)
     out["start_step"] = (step_point, step_release, step_read)
+    out["long_holds"] = sorted((key, p["gate_v"][3]) for key, p in points.items() if p["gate_v"][3] > SHORT_HOLD_NS)
     out["overlap_by_band"] = overlaps
     return out
 
@@ -255,6 +257,8 @@ def report(text):
     (band, vctrl), release, read = fig["start_step"]
     lines.append(f"note start step worst at band {band} vctrl {vctrl:g}: gate {read:+.3f} mV at the read, "
                  f"{release:+.3f} mV as byp fell")
+    for (band, vctrl), hold in fig["long_holds"]:
+        lines.append(f"note start at band {band} vctrl {vctrl:g} held byp {hold:g} ns")
     lines.append("note duty over every window point {:.2f} .. {:.2f} %".format(*fig["duty_range"]))
     lines.append("note kvco by band " + " ".join(f"{k:.1f}" for k in fig["kvco_by_band"]) + " MHz/V")
     lines.append("note overlap by band " + " ".join(f"{o:.1f}" for o in fig["overlap_by_band"]) + " %")

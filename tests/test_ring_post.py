@@ -47,9 +47,9 @@ def log(model, duty=0.5, power=lambda b, v: 1.0 + 0.1 * b, vdd=VDD, grid=GRID, b
             lines.append(f"curve band {b} vctrl {v:g} f_ghz {f_curve:.6f}")
             lines.append(f"edges band {b} vctrl {v:g} rise " + " ".join(f"{t:.6e}" for t in rise) + " fall "
                          + " ".join(f"{t:.6e}" for t in fall) + f" power_mw {power(b, v):g} vtop_v 0.9")
-            release, read = gate(b, v)
-            lines.append(f"gate band {b} vctrl {v:g} before_v {GATE_V} release_v {GATE_V + release * 1e-3:.7f} "
-                         f"read_v {GATE_V + read * 1e-3:.7f}")
+            release, read, *hold = gate(b, v)
+            lines.append(f"gate band {b} vctrl {v:g} hold_ns {hold[0] if hold else 6} before_v {GATE_V} "
+                         f"release_v {GATE_V + release * 1e-3:.7f} read_v {GATE_V + read * 1e-3:.7f}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -231,6 +231,16 @@ def test_start_step_over_limit_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+def test_long_hold_is_noted_and_its_read_counts():
+    # band 7 at vdd held byp 1000 ns: its read step (-1.2 mV) is what counts, not the long release
+    f = figs(log(linear(), gate=lambda b, v: (-0.7, -1.2, 1000) if (b, v) == (7, VDD) else quiet(b, v)))
+    assert f["long_holds"] == [((7, VDD), 1000.0)]
+    assert f["start_step_max_mv"] == pytest.approx(1.2, abs=1e-3) and f["start_step"][0] == (7, VDD)
+    lines = rp.report(log(linear(), gate=lambda b, v: (-0.7, -1.2, 1000) if (b, v) == (7, VDD) else quiet(b, v)))
+    assert "note start at band 7 vctrl 1.8 held byp 1000 ns" in lines
+    assert not figs(log(linear()))["long_holds"]
+
+
 def test_start_step_missing_or_garbled_gate_line_fails():
     good = log(linear())
     no_gate = "\n".join(line for line in good.splitlines() if not line.startswith("gate band 3 vctrl 0.9 "))
@@ -238,6 +248,8 @@ def test_start_step_missing_or_garbled_gate_line_fails():
         rp.parse(no_gate)
     with pytest.raises(rp.RingDataError):
         rp.parse(good.replace("read_v", "reed_v", 1))
+    with pytest.raises(rp.RingDataError):
+        rp.parse(good.replace("hold_ns 6 ", "", 1))
     with pytest.raises(rp.RingDataError):
         rp.parse(good.replace(f"before_v {GATE_V}", "before_v nan-ish", 1))
     with pytest.raises(rp.RingDataError, match="non-finite"):

@@ -24,7 +24,7 @@ def ring_log(gate=lambda b, v: 0.25, f0=0.5, step=0.2, kv=0.4):
             lines.append(f"curve band {b} vctrl {v:g} f_ghz {5 / (rise[-1] - rise[0]) / 1e9:.6f}")
             lines.append(f"edges band {b} vctrl {v:g} rise " + " ".join(f"{t:.6e}" for t in rise) + " fall "
                          + " ".join(f"{t:.6e}" for t in fall) + " power_mw 1 vtop_v 0.9")
-            lines.append(f"gate band {b} vctrl {v:g} before_v 0.263 release_v 0.2635 "
+            lines.append(f"gate band {b} vctrl {v:g} hold_ns 6 before_v 0.263 release_v 0.2635 "
                          f"read_v {0.263 + gate(b, v) * 1e-3:.7f}")
     return "\n".join(lines) + "\n"
 
