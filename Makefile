@@ -79,14 +79,15 @@ signoff: $(PY) layout extract
 
 # the ring deck against the settled ring (settled/ring_settled.toml, outside CI): at each corner the 1.2 GHz
 # lock point, range_high's point and the largest start step's point, each started as the controller does and
-# read 12 us later. Two corners at a time; logs and the table in build/ring-settled/. It fails when a corner
-# gives no figure or a point differs from the ring deck by over 0.5 %.
+# read 12 us later. Two corners at a time; each corner's bench log and the table in build/ring-settled/.
+# It fails when a corner gives no figure or a point differs from the ring deck by over 0.5 %.
 SETTLED_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 ring-settled: $(PY)
-	@mkdir -p build/ring-settled
+	@mkdir -p build/ring-settled && rm -f build/ring-settled/*.log
 	@for c in $(SETTLED_CORNERS); do echo $$c; done | xargs -P 2 -I CORNER sh -c \
 	  'echo "ring-settled: CORNER started"; signoff sim settled/ring_settled.toml settled --corner CORNER \
-	   -D corner=CORNER > build/ring-settled/CORNER.log 2>&1; echo "ring-settled: CORNER ended, exit $$?"'
+	   -D corner=CORNER > build/ring-settled/CORNER.signoff.log 2>&1; echo "ring-settled: CORNER ended, exit $$?"; \
+	   cp build/signoff/ring-settled-CORNER.sim.settled/spec/settled/CORNER/command.log build/ring-settled/CORNER.log'
 	$(PY) benches/ring_settled.py summary build/ring-settled $(SETTLED_CORNERS) > build/ring-settled/summary.md; \
 	  code=$$?; cat build/ring-settled/summary.md; exit $$code
 
