@@ -19,7 +19,8 @@ Figures (the ring bench's rows read the first three):
                         target inside the pump's window 0.45 .. vdd - 0.45 V
     start_step_max_mv   largest |G2 - G0| over every point: the band units' filtered gate at the read against
                         its value before en rose (the deck's 'gate' lines). Above START_STEP_LIMIT_MV the
-                        curve is not the settled ring's, so the bench fails and prints no figure.
+                        curve is not the settled ring's, so the bench fails and prints no figure. A point
+                        that the deck ran again with byp held longer is listed in a note.
 Every input that is missing, garbled or incomplete raises RingDataError (exit 1): no figure is guessed.
 """
 import math
