@@ -27,7 +27,6 @@ LIMIT_PCT = 0.5
 LOCK_GHZ = 1.2
 LABELS = ("lock", "high", "step")
 STEP_MIN_S, STEP_MAX_S = 7e-12, 20e-12
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 GATE_PROBE = "xr.xbank.ngp"
 
 
@@ -61,9 +60,10 @@ def deck_body(path):
 
 
 def ngspice(deck, name, folder, minutes):
-    """Run one deck in batch mode in folder; its log. A failed run raises."""
+    """Run one deck in batch mode in folder; its log. A failed run raises. ngspice's start-up file is
+    signoff's (SPICE_USERINIT_DIR), so that the ring deck runs here exactly as in the ring bench."""
+    env("SPICE_USERINIT_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
