@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff pending clean
+.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic signoff crossings pending clean
 
 venv: $(PY)
 $(PY):
@@ -73,6 +73,17 @@ ring pump pfd div bias gate model jitter logic: $(PY)
 # the whole sign-off, every bench at every corner, on both configurations (as CI runs it)
 signoff: $(PY) layout extract
 	signoff run $(CONFIG); a=$$?; signoff run signoff/ring.toml; b=$$?; test $$a -eq 0 -a $$b -eq 0
+
+# each block's shortest bench at the crossings between the locked corners (crossings/crossings.toml,
+# outside CI), two runs at a time; logs and signoff's tables in build/crossings/. It fails when a
+# run gives no figure or a row misses. The results are in doc/crossings.md.
+CROSSING_CORNERS := ff_hot_low_vdd_rc_high ss_cold_rc_low ff_hot_low_vdd sf_hot_low_vdd fs_hot_low_vdd sf_cold_high_vdd fs_cold_high_vdd
+CROSSING_BENCHES := bias pump ring pfd model div gate
+crossings: $(PY) extract
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do echo $$b:$$c; done; done | \
+	  xargs -P 2 -n 1 sh crossings/run_one.sh
+	$(PY) crossings/summary.py build/crossings $(CROSSING_BENCHES) -- $(CROSSING_CORNERS)
 
 pending:
 	@cat signoff/pending
