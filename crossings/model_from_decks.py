@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Model bench on a finished run whose pump is too weak for its tristate case
+"""Model bench from the decks of a finished model run
 
-    model_low_pump.py FOLDER CORNER VDD
+    model_from_decks.py FOLDER CORNER VDD [--loop-only]
 
 FOLDER is a model bench's run folder (build/signoff/crossings-C.sim.model/spec/model/C) in which every
-deck ran and only the pump's post stopped, because the pump carried less than half its setting before
-hold, so that the tristate case tests nothing. The fit and the report run as in the model bench, on the
-decks' own logs and data (nothing is simulated again), with the tristate figures left out.
+deck ran but the bench stopped after them. The fit and the report run as in the model bench, on the
+decks' own logs and data (nothing is simulated again), with two cases left out:
+  - the pump's tristate case, where the pump carried less than half its setting before hold (a case
+    that then tests nothing);
+  - with --loop-only, the start-up decks: only the loop figures are printed (bandwidth and phase margin
+    at each ratio's band and its neighbours, as the bench prints them), and no cold start.
 """
 
 import contextlib
@@ -54,7 +57,7 @@ def post_without_tristate(script, folder, vdd):
     text = io.StringIO()
     with contextlib.redirect_stdout(text):
         pump_post.main(str(folder), vdd)
-    (Path(folder) / "post_low_pump.log").write_text(text.getvalue())
+    (Path(folder) / "post_from_decks.log").write_text(text.getvalue())
     return text.getvalue()
 
 
@@ -62,6 +65,8 @@ fit_post = model.fit.run_post
 
 
 def main(argv):
+    loop_only = "--loop-only" in argv
+    argv = [word for word in argv if word != "--loop-only"]
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
@@ -72,8 +77,31 @@ def main(argv):
     pump_post.tristate_time = tristate_or_nan
     model.fit.run_decks = logs_of_finished_decks
     model.fit.run_post = post_without_tristate
-    print(f"model_low_pump: {corner}, from {folder}", flush=True)
-    return model.bench.main(folder)
+    print(f"model_from_decks: {corner}, from {folder}{', loop only' if loop_only else ''}", flush=True)
+    if not loop_only:
+        return model.bench.main(folder)
+    return loop_report(model.fit.fit_corner(folder, model.bench.read_pkg(), startup=False))
+
+
+def loop_report(params):
+    """The model bench's loop lines and its bandwidth and phase-margin figures, without the cold start."""
+    pkg = model.bench.read_pkg()
+    bws, pms = [], []
+    for n in (16, 20, 24):
+        start = model.bench.loop.cold_start(params, pkg, n)
+        if start["cal_fail"]:
+            print(f"note N = {n}: the search ends in CAL_FAIL ({start.get('fail_reason')})")
+            return 1
+        for band, fc, pm in model.bench.loop_figures(params, n, start["band"]):
+            v, kvco, icp = model.bench.loop.lock_point(params, n, band)
+            print(f"loop N = {n} band {band}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "
+                  f"fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg")
+            bws.append(fc)
+            pms.append(pm)
+    print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
+    print(f"pm_min_deg = {min(pms):.3f}")
+    return 0
 
 
 if __name__ == "__main__":
