@@ -1,0 +1,135 @@
+# Crossing runs
+
+The locked limits judge jampll at five corners where the NFETs, the PFETs and the passives all move
+the same way: tt, ss at 1.71 V with resistors and capacitors high, and ff at 1.89 V with them low, each
+of ss and ff at -40 and 125 °C. The specification's ranges allow more than that (supply 1.71 to 1.89 V,
+-40 to 125 °C, and any process and passive corner of the PDK). The crossing runs take each block's
+shortest bench once to seven corners between the locked ones:
+
+| corner | process section | supply | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_rc_low | ss | 1.71 V | -40 °C | low |
+| ff_hot_low_vdd | ff | 1.71 V | 125 °C | low |
+| ff_hot_low_vdd_rc_high | ff | 1.71 V | 125 °C | high |
+| sf_hot_low_vdd | sf | 1.71 V | 125 °C | typical |
+| sf_cold_high_vdd | sf | 1.89 V | -40 °C | typical |
+| fs_hot_low_vdd | fs | 1.71 V | 125 °C | typical |
+| fs_cold_high_vdd | fs | 1.89 V | -40 °C | typical |
+
+The sf and fs sections are the PDK's own, with the typical passives that the PDK pairs with them. Note
+that by their parameters (`continuous/parameters_fet_sf.spice`) the sf section lowers the NFETs'
+threshold and raises the PFETs' (lvt PFET by 149 mV), so in this PDK sf has the faster NFET and the
+slower PFET, and fs the reverse.
+
+## Running them
+
+    make crossings
+
+runs every bench at every crossing, two runs at a time, and then prints signoff's verdict on each row
+(`crossings/summary.py`). It fails when a row misses, when a row gets no figure, or when a run is
+missing. It needs the extracted ring (`make extract`, a prerequisite). One bench at one crossing:
+
+    crossings/run_one.sh pump:ss_cold_rc_low
+
+which runs `signoff sim crossings/crossings.toml pump --corner ss_cold_rc_low -D corner=ss_cold_rc_low`
+and keeps its log and signoff's table in `build/crossings/`. The `-D corner` gives each corner an output
+folder of its own (`build/signoff/crossings-CORNER.sim.BENCH/`), so two corners of one bench can run at
+once.
+
+`crossings/crossings.toml` lies outside `signoff/`, so CI never runs it. It includes the locked limits
+whole, so every row has exactly its locked bound. Its seven corners add to the locked five, so never
+give it to `signoff run`, which would run all twelve. The cells and benches are those of
+`signoff/jampll.toml`, with one difference: the model bench runs through `crossings/model_one_core.py`,
+which runs the fit's six decks one after another instead of side by side, so that a run holds one
+core. The decks and figures are the same.
+
+signoff can express every crossing. A corner's `process` takes sf and fs, and signoff writes the chosen
+passive corner into any process section of the PDK's library: the header of a run at ss_cold_rc_low
+reads "run at ss, 1.71 V, -40 C, res low, cap low" and includes `parameters_fet_ss.spice`,
+`parameters_res_low.spice` and `rescap/res_low__cap_low.spice`. No stand-in deck was needed.
+
+The ring is the extracted netlist in every run (`build/extracted/pll_ring.merged.spice`, the same file as
+the run's `netlists/pll_ring.spice`). signoff's verdict lines say "on the schematic" because every other
+cell is a schematic.
+
+## Results
+
+Every figure below comes from the tree at commit 9fdad5e (circuits and benches as at 5484fa3),
+2026-12-22, through `crossings/run_one.sh BENCH:CORNER`, with the extracted ring and every other block
+as its schematic. "Met" and "missed" are signoff's verdicts against the locked rows.
+
+RESULTS-TABLES
+
+## Causes
+
+### The pump's current (pll_bias, ib_cp)
+
+ib_cp is I3 = (Vsg of an lvt PFET − Vgs of an NFET)/R3, about 0.6 V across R3. At the locked corners the
+PFET's threshold, the NFET's and R3 move together, and the bias bench gave 9.91 to 10.55 µA
+(`signoff sim signoff/jampll.toml bias`, five corners, schematic, 2026-12-20). The crossings pull them
+apart:
+
+| corner | what moves | i_cp_ua | pump gain (gain_up_ratio_p4, or model Icp / setting at N = 16) |
+|---|---|---|---|
+| ss_cold_rc_low | slow PFET threshold up, R3 low | 15.12 | 1.56 |
+| sf_hot_low_vdd | lvt PFET threshold up, NFET down, R3 typical | 12.87 | 1.35 |
+| sf_cold_high_vdd | the same at -40 °C | 15.44 | SF_COLD_GAIN |
+| ff_hot_low_vdd | P, N and R3 together (low supply only) | 9.98 | 1.01 |
+| ff_hot_low_vdd_rc_high | fast PFET threshold down, R3 high | 3.23 | 0.32 |
+| fs_hot_low_vdd | lvt PFET threshold down, NFET up, R3 typical | 1.95 | 0.19 |
+| fs_cold_high_vdd | the same at -40 °C | 3.89 | FS_COLD_GAIN |
+
+A shift of 90 to 150 mV in the lvt PFET's threshold is 15 to 25 % of the 0.6 V across R3, and any NFET
+shift the other way adds to it, so the cell multiplies a P-to-N skew or a resistor corner against the
+devices instead of cancelling it. The pump mirrors ib_cp, so pump_window misses by the same share
+wherever the current is high. Where the pump carries less than half its setting before hold, the pump
+bench's tristate case tests nothing, so its post stops ("the pump was not on before hold") and neither
+pump row gets a figure. The window error of those runs, read by hand with the bench's own
+`window_error` (benches/pump_post.py) from the same run's data: 68.7 % (ff_hot_low_vdd_rc_high), 81.2 %
+(fs_hot_low_vdd) and 62.2 % (fs_cold_high_vdd).
+
+### The loop's bandwidth (model bench)
+
+The unity-gain frequency follows the pump's current. Where the pump is weak it falls below 1 MHz, and at
+fs_hot_low_vdd it comes down to the filter's zero, so the phase margin falls too. Where the pump is
+strong, the bandwidth stays under 3.5 MHz with 7 to 10 % to spare, because R2 and the ring's Kvco move
+the other way at those corners.
+
+The model bench, like its fit, reads the pump through the pump bench's post, so it stops with it where
+the pump is under half its setting. For those corners `crossings/model_from_decks.py` runs the model
+bench's own fit and report on the decks that the stopped run had finished, with the tristate case left
+out (tested in `tests/test_crossings_model_from_decks.py`). These figures are marked "from the decks" in
+the tables.
+
+At ss_cold_rc_low the model bench stopped in its start-up fit with "the record is still moving in its
+last tenth". In the ramp start-up deck the ring's bias current, i(vmib), ripples about ±2.3 % around
+11.0 µA at the end of the record. model/fit.py's settle_time takes the last sample as the final value
+with a 2 % band, so the ripple reads as movement. The loop figures of that run come from
+`crossings/model_from_decks.py ... --loop-only`, which fits without the start-up decks and gives no cold
+start.
+
+### The bias start-up
+
+The bias bench's start-up from en (startup_en_us, the last output to settle within 2 %) is 5.21 µs at
+ff_hot_low_vdd_rc_high and 11.97 µs at fs_hot_low_vdd, and ib_cp is the slow output. The controller waits
+5.0 µs in BIAS (BIAS_WAIT_CYCLES = 250). The model's cold start takes the bias as settled at the end of
+that wait (its start-up decks watch the ring's bias current only), so its cold_start_us does not show
+this. At ff_hot_low_vdd_rc_high the supply-ramp copy of the bias bench also ended at 1.53 µA on ib_cp,
+against 3.23 µA from the operating point and from the en step: the cell there either has a second,
+lower state or had not settled 2 µs after the ramp.
+
+### The detector at sf_hot_low_vdd (pll_pfd)
+
+no_gain_inversion misses with 42 wrong-sign cycles (40 in the offset runs, 2 in the static runs at
+-19.42 and -19.44 ns), and gain_err_pct is 128 %. In the offset run at -0.5 % (pfd_run_18), UP is held
+fully on for 15 cycles as the phase error grows from 18 to 19.6 ns. Then, as the two edges pass each
+other (within about 0.4 ns of 2π), the pending edge is lost: the detector reads the small lead of the
+other sign and DN's pulses are wider for the next five cycles. The static runs that miss sit at the same
+point. The memory's take and consume paths are races of precharged nodes against evaluating NFETs. The
+PDK's sf section at 125 °C and 1.71 V slows the PFETs and speeds the NFETs, and this is where the race
+tips. The inner nodes were not probed (the deck records UP and DN only), so this cause is not confirmed.
+The same bench at sf_cold_high_vdd, at fs_hot_low_vdd and at fs_cold_high_vdd has no wrong cycle.
+
+## Crossings that miss
+
+KEEP
