@@ -69,15 +69,19 @@ PFET's threshold, the NFET's and R3 move together, and the bias bench gave 9.91 
 (`signoff sim signoff/jampll.toml bias`, five corners, schematic, 2026-12-20). The crossings pull them
 apart:
 
-| corner | what moves | i_cp_ua | pump gain (gain_up_ratio_p4, or model Icp / setting at N = 16) |
+| corner | what moves | i_cp_ua | pump current against its setting |
 |---|---|---|---|
-| ss_cold_rc_low | slow PFET threshold up, R3 low | 15.12 | 1.56 |
-| sf_hot_low_vdd | lvt PFET threshold up, NFET down, R3 typical | 12.87 | 1.35 |
-| sf_cold_high_vdd | the same at -40 °C | 15.44 | SF_COLD_GAIN |
-| ff_hot_low_vdd | P, N and R3 together (low supply only) | 9.98 | 1.01 |
-| ff_hot_low_vdd_rc_high | fast PFET threshold down, R3 high | 3.23 | 0.32 |
-| fs_hot_low_vdd | lvt PFET threshold down, NFET up, R3 typical | 1.95 | 0.19 |
-| fs_cold_high_vdd | the same at -40 °C | 3.89 | FS_COLD_GAIN |
+| ss_cold_rc_low | lvt PFET threshold up, R3 low | 15.12 | gain_up_ratio_p4 1.56 |
+| sf_hot_low_vdd | lvt PFET threshold up, NFET down, R3 typical | 12.87 | gain_up_ratio_p4 1.35 |
+| sf_cold_high_vdd | the same at -40 °C | 15.44 | gain_up_ratio_p4 1.58 |
+| ff_hot_low_vdd | P, N and R3 together (low supply only) | 9.98 | gain_up_ratio_p4 1.01 |
+| ff_hot_low_vdd_rc_high | lvt PFET threshold down, R3 high | 3.23 | 51.1 µA of 160 µA at P = 4 (model) |
+| fs_hot_low_vdd | lvt PFET threshold down, NFET up, R3 typical | 1.95 | 30.7 µA of 160 µA (model) |
+| fs_cold_high_vdd | the same at -40 °C | 3.89 | 62.5 µA of 160 µA (model) |
+
+i_cp_ua is the bias bench's figure, gain_up_ratio_p4 the pump bench's (the charge of an UP pulse 100 ps
+wider, as a share of the setting's), and the model's Icp is its fitted pump current at N = 16 from the
+model run's own pump deck.
 
 A shift of 90 to 150 mV in the lvt PFET's threshold is 15 to 25 % of the 0.6 V across R3, and any NFET
 shift the other way adds to it, so the cell multiplies a P-to-N skew or a resistor corner against the
