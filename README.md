@@ -33,11 +33,11 @@ Blocks (one a file in `circuits/`, wired by `circuits/jampll_core.spice`):
 
 | block | ports | what it is |
 |---|---|---|
-| `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_ring adds a V_GS/R branch for a current flat in temperature; ib_cp comes from a cell of its own, (Vsg of an lvt PFET − Vgs of an NFET)/R, whose voltage follows the process corner as the resistor does, so that the pump's current holds over the paired resistor corners |
+| `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_ring adds a V_GS/R branch for a current flat in temperature, and its output pair (W/L 64/4) stays saturated on the ring's own diode at ss_cold; ib_cp comes from a cell of its own, (Vsg of an lvt PFET − Vgs of an NFET)/R, whose voltage follows the process corner as the resistor does, so that the pump's current holds over the paired corners (not at the crossings: see below) |
 | `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with pending-edge memories (UP = qu or mu, DN = qd or md), each edge taken once, and a C-element reset through a transistor delay: no gain inversion |
 | `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, two-stage matched switch drive, unity-gain dummy buffer sinking 320 µA, hold (tristate), preset (vdd/2), window comparators (vlo 0.306 vdd, vhi 0.722 vdd) |
 | `pll_lf` | cp vco vss | C1 ∥ (R2 + C2), R3–C3; cap_mim_m3_1 and res_high_po |
-| `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-fed lvt stages on one rail; a band bank of degenerated PFET units (filtered mirror gate, bypassed by `byp`) and a keep-alive source the rail directly, with a band-scaled V-to-I of vctrl; AC-coupled slicer restorers for a duty near 50 %; a stopped-state clamp on the rail; en stops the stage at once, so ck's last pulse ends whole, and the restorers hold ck low about 2 ns later |
+| `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-fed lvt stages on one rail; a band bank of degenerated PFET units (filtered mirror gate, bypassed by `byp`) and a keep-alive source the rail directly, with a band-scaled V-to-I of vctrl; AC-coupled slicer restorers for a duty near 50 %; a stopped-state clamp (an lvt switch and diode) that holds the rail at its running level, so that a start does not kick the band filter's gate; en stops the stage at once, so ck's last pulse ends whole, and the restorers hold ck low about 2 ns later |
 | `pll_div` | vddd vss ck p0 p1 rstn div | TSPC ÷2 → two 2/3 cells (Vaucher) → toggle flip-flop ÷2 |
 | `pll_gate` | vddd vss ck en gck rstn | two-flop synchroniser on ck's falling edge, then a latch clock gate; `rstn` (the ring's enable) clears the flops at once and the gate latch in ck's low phase, so a stop never cuts a pulse |
 | `pll_buf` | vddd vss in out | tapered inverter chain into the 100 fF lane |
