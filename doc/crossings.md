@@ -136,4 +136,34 @@ The same bench at sf_cold_high_vdd, at fs_hot_low_vdd and at fs_cold_high_vdd ha
 
 ## Crossings that miss
 
-KEEP
+Every miss and every row left without a figure, with the block that holds the cause:
+
+| crossing | row | figure | block |
+|---|---|---|---|
+| ss_cold_rc_low | pump_window | 49.16 % | pll_bias (ib_cp) |
+| sf_hot_low_vdd | pump_window | 29.26 % | pll_bias (ib_cp) |
+| sf_cold_high_vdd | pump_window | 55.45 % | pll_bias (ib_cp) |
+| ff_hot_low_vdd_rc_high | pump_window, hold_tristate | no figure (pump 51.1 µA of 160 µA; window error 68.7 % by hand) | pll_bias (ib_cp) |
+| fs_hot_low_vdd | pump_window, hold_tristate | no figure (pump 30.7 µA of 160 µA; window error 81.2 % by hand) | pll_bias (ib_cp) |
+| fs_cold_high_vdd | pump_window, hold_tristate | no figure (pump 62.5 µA of 160 µA; window error 62.2 % by hand) | pll_bias (ib_cp) |
+| ff_hot_low_vdd_rc_high | bandwidth_low | 0.659 MHz (from the decks) | pll_bias (ib_cp) |
+| fs_hot_low_vdd | bandwidth_low | 0.385 MHz (from the decks) | pll_bias (ib_cp) |
+| fs_hot_low_vdd | phase_margin | 32.05° (from the decks) | pll_bias (ib_cp) |
+| fs_cold_high_vdd | bandwidth_low | 0.748 MHz (from the decks) | pll_bias (ib_cp) |
+| sf_hot_low_vdd | no_gain_inversion | 42 cycles | pll_pfd |
+| sf_hot_low_vdd | cold_start, bandwidth_low, bandwidth_high, phase_margin | no figure (the fit refuses the detector's transfer) | pll_pfd |
+| ss_cold_rc_low | cold_start | no figure (the start-up fit's settling check) | model/fit.py |
+
+The model's bandwidth rows also have no figure from the bench itself at ff_hot_low_vdd_rc_high,
+fs_hot_low_vdd, fs_cold_high_vdd and ss_cold_rc_low. Their figures above come from the same runs' decks.
+
+Two figures meet with little to spare: no_runt at fs_hot_low_vdd (40.56 %, against 44.13 % at the
+worst locked corner) and phase_margin at fs_cold_high_vdd (45.24°, from the decks).
+
+When you mend a block, rerun its bench at these crossings with `crossings/run_one.sh`. The corners stay
+in `crossings/crossings.toml`, so `make crossings` keeps every case. The crossings that show a miss
+above are the ones worth adding to the corners that CI judges: ss_cold_rc_low and
+ff_hot_low_vdd_rc_high (the passives against the devices), fs_hot_low_vdd (the weakest pump, the lowest
+bandwidth and phase margin, and the slowest bias start-up), sf_cold_high_vdd (the strongest pump) and
+sf_hot_low_vdd (the detector). ff_hot_low_vdd met every row, as did fs_cold_high_vdd apart from the pump
+and the bandwidth, which fs_hot_low_vdd bounds.
