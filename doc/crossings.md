@@ -88,9 +88,10 @@ shift the other way adds to it, so the cell multiplies a P-to-N skew or a resist
 devices instead of cancelling it. The pump mirrors ib_cp, so pump_window misses by the same share
 wherever the current is high. Where the pump carries less than half its setting before hold, the pump
 bench's tristate case tests nothing, so its post stops ("the pump was not on before hold") and neither
-pump row gets a figure. The window error of those runs, read by hand with the bench's own
-`window_error` (benches/pump_post.py) from the same run's data: 68.7 % (ff_hot_low_vdd_rc_high), 81.2 %
-(fs_hot_low_vdd) and 62.2 % (fs_cold_high_vdd).
+pump row gets a figure. `crossings/model_from_decks.py` (below) runs the same post with the tristate
+case left out on the model run's own pump deck, which is the pump bench's deck at the same corner. Its
+window_error_pct is 68.68 % at ff_hot_low_vdd_rc_high, 81.21 % at fs_hot_low_vdd and 62.22 % at
+fs_cold_high_vdd (in `pump/post_from_decks.log` of each model run).
 
 ### The loop's bandwidth (model bench)
 
@@ -143,9 +144,9 @@ Every miss and every row left without a figure, with the block that holds the ca
 | ss_cold_rc_low | pump_window | 49.16 % | pll_bias (ib_cp) |
 | sf_hot_low_vdd | pump_window | 29.26 % | pll_bias (ib_cp) |
 | sf_cold_high_vdd | pump_window | 55.45 % | pll_bias (ib_cp) |
-| ff_hot_low_vdd_rc_high | pump_window, hold_tristate | no figure (pump 51.1 µA of 160 µA; window error 68.7 % by hand) | pll_bias (ib_cp) |
-| fs_hot_low_vdd | pump_window, hold_tristate | no figure (pump 30.7 µA of 160 µA; window error 81.2 % by hand) | pll_bias (ib_cp) |
-| fs_cold_high_vdd | pump_window, hold_tristate | no figure (pump 62.5 µA of 160 µA; window error 62.2 % by hand) | pll_bias (ib_cp) |
+| ff_hot_low_vdd_rc_high | pump_window, hold_tristate | no figure (pump 51.1 µA of 160 µA; window_error_pct 68.68 % from the decks) | pll_bias (ib_cp) |
+| fs_hot_low_vdd | pump_window, hold_tristate | no figure (pump 30.7 µA of 160 µA; window_error_pct 81.21 % from the decks) | pll_bias (ib_cp) |
+| fs_cold_high_vdd | pump_window, hold_tristate | no figure (pump 62.5 µA of 160 µA; window_error_pct 62.22 % from the decks) | pll_bias (ib_cp) |
 | ff_hot_low_vdd_rc_high | bandwidth_low | 0.659 MHz (from the decks) | pll_bias (ib_cp) |
 | fs_hot_low_vdd | bandwidth_low | 0.385 MHz (from the decks) | pll_bias (ib_cp) |
 | fs_hot_low_vdd | phase_margin | 32.05° (from the decks) | pll_bias (ib_cp) |
