@@ -103,8 +103,11 @@ the other way at those corners.
 The model bench, like its fit, reads the pump through the pump bench's post, so it stops with it where
 the pump is under half its setting. For those corners `crossings/model_from_decks.py` runs the model
 bench's own fit and report on the decks that the stopped run had finished, with the tristate case left
-out (tested in `tests/test_crossings_model_from_decks.py`). These figures are marked "from the decks" in
-the tables.
+out (tested in `tests/test_crossings_model_from_decks.py`). It simulates nothing, and takes about 30 s:
+
+    .venv/bin/python crossings/model_from_decks.py build/signoff/crossings-fs_hot_low_vdd.sim.model/spec/model/fs_hot_low_vdd fs_hot_low_vdd 1.71
+
+These figures are marked "from the decks" in the tables.
 
 At ss_cold_rc_low the model bench stopped in its start-up fit with "the record is still moving in its
 last tenth". In the ramp start-up deck the ring's bias current, i(vmib), ripples about ±2.3 % around
@@ -135,6 +138,15 @@ PDK's sf section at 125 °C and 1.71 V slows the PFETs and speeds the NFETs, and
 tips. The inner nodes were not probed (the deck records UP and DN only), so this cause is not confirmed.
 The same bench at sf_cold_high_vdd, at fs_hot_low_vdd and at fs_cold_high_vdd has no wrong cycle.
 
+### The stopped ring under an open gate at fs_cold_high_vdd (pll_ring, pll_gate)
+
+no_runt misses with 28.77 % in the gate bench's case (c), where ring_en drops at ten phases with gate_en
+held high. Of 48 ck pulses, one was cut short by the ring's stop, and it reached the lane
+(`stop:` line of the bench's log). The ring's en is meant to end ck's last pulse whole, and the gate's
+clear to act in ck's low phase, so a stop in any order never cuts a lane pulse. At fs (slower NFETs,
+faster PFETs), -40 °C and 1.89 V one stop phase cuts a pulse all the same. The other six crossings cut
+none. The cause was not traced further.
+
 ## Crossings that miss
 
 Every miss and every row left without a figure, with the block that holds the cause:
@@ -154,17 +166,17 @@ Every miss and every row left without a figure, with the block that holds the ca
 | sf_hot_low_vdd | no_gain_inversion | 42 cycles | pll_pfd |
 | sf_hot_low_vdd | cold_start, bandwidth_low, bandwidth_high, phase_margin | no figure (the fit refuses the detector's transfer) | pll_pfd |
 | ss_cold_rc_low | cold_start | no figure (the start-up fit's settling check) | model/fit.py |
+| fs_cold_high_vdd | no_runt | 28.77 % | pll_ring (stop), pll_gate |
 
 The model's bandwidth rows also have no figure from the bench itself at ff_hot_low_vdd_rc_high,
 fs_hot_low_vdd, fs_cold_high_vdd and ss_cold_rc_low. Their figures above come from the same runs' decks.
 
-Two figures meet with little to spare: no_runt at fs_hot_low_vdd (40.56 %, against 44.13 % at the
-worst locked corner) and phase_margin at fs_cold_high_vdd (45.24°, from the decks).
+Two figures meet with little to spare: no_runt at fs_hot_low_vdd (40.56 %, against 44.13 % at ss_hot,
+the worst locked corner, in the CI pre-run of ed16fc5) and phase_margin at fs_cold_high_vdd (45.24°, from the decks).
 
 When you mend a block, rerun its bench at these crossings with `crossings/run_one.sh`. The corners stay
 in `crossings/crossings.toml`, so `make crossings` keeps every case. The crossings that show a miss
 above are the ones worth adding to the corners that CI judges: ss_cold_rc_low and
 ff_hot_low_vdd_rc_high (the passives against the devices), fs_hot_low_vdd (the weakest pump, the lowest
-bandwidth and phase margin, and the slowest bias start-up), sf_cold_high_vdd (the strongest pump) and
-sf_hot_low_vdd (the detector). ff_hot_low_vdd met every row, as did fs_cold_high_vdd apart from the pump
-and the bandwidth, which fs_hot_low_vdd bounds.
+bandwidth and phase margin, and the slowest bias start-up), sf_cold_high_vdd (the strongest pump),
+sf_hot_low_vdd (the detector), and fs_cold_high_vdd (the cut pulse). ff_hot_low_vdd met every row.
