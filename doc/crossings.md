@@ -49,16 +49,145 @@ reads "run at ss, 1.71 V, -40 C, res low, cap low" and includes `parameters_fet_
 `parameters_res_low.spice` and `rescap/res_low__cap_low.spice`. No stand-in deck was needed.
 
 The ring is the extracted netlist in every run (`build/extracted/pll_ring.merged.spice`, the same file as
-the run's `netlists/pll_ring.spice`). signoff's verdict lines say "on the schematic" because every other
-cell is a schematic.
+the run's `netlists/pll_ring.spice`). signoff's verdict lines say "on the schematic" all the same.
 
 ## Results
 
-Every figure below comes from the tree at commit 9fdad5e (circuits and benches as at 5484fa3),
+Every figure below comes from the tree at commit 2cac342 (blocks and benches as at 5484fa3),
 2026-12-22, through `crossings/run_one.sh BENCH:CORNER`, with the extracted ring and every other block
 as its schematic. "Met" and "missed" are signoff's verdicts against the locked rows.
 
-RESULTS-TABLES
+The bias bench has no row. Its line gives the pump's reference (i_cp_ua) and the start-up from en
+(startup_en_us). "No figure" is signoff's "not measured": the bench stopped before it printed the row's
+figure, and the cause says why. A figure marked "from the decks" comes from
+`crossings/model_from_decks.py` (as at commit a7e8288) on the same model run's finished decks, and its verdict is read against
+the locked bound. The wall times are those of a machine shared with other work, two runs at a time.
+
+### ss_cold_rc_low
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 15.12, startup_en_us 0.18 | | 14 s |
+| pump | hold_tristate | ≤ 20 ns | 0.5715 ns | met | 239 s |
+| pump | pump_window | ≤ 10 % | 49.16 % | **missed** | 239 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 521 s |
+| ring | range_low | ≤ 0.8 GHz | 0.3683 GHz | met | 219 s |
+| ring | range_high | ≥ 1.2 GHz | 1.807 GHz | met | 219 s |
+| ring | band_overlap | ≥ 10 % | 41.38 % | met | 219 s |
+| div | divider_count | 0 cycles | 0 | met | 525 s |
+| gate | no_runt | ≥ 40 % | 45.19 % | met | 825 s |
+| model | cold_start | ≤ 15 µs | no figure | **no figure** | 804 s |
+| model | bandwidth_low | ≥ 1 MHz | 2.608 MHz (from the decks) | met | 804 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 3.145 MHz (from the decks) | met | 804 s |
+| model | phase_margin | ≥ 45° | 53.43° (from the decks) | met | 804 s |
+
+### ff_hot_low_vdd
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 9.98, startup_en_us 0.42 | | 21 s |
+| pump | hold_tristate | ≤ 20 ns | 0.4033 ns | met | 127 s |
+| pump | pump_window | ≤ 10 % | 2.84 % | met | 127 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 479 s |
+| ring | range_low | ≤ 0.8 GHz | 0.4541 GHz | met | 218 s |
+| ring | range_high | ≥ 1.2 GHz | 1.679 GHz | met | 218 s |
+| ring | band_overlap | ≥ 10 % | 32.66 % | met | 218 s |
+| div | divider_count | 0 cycles | 0 | met | 511 s |
+| gate | no_runt | ≥ 40 % | 42.9 % | met | 608 s |
+| model | cold_start | ≤ 15 µs | 11.3 µs | met | 941 s |
+| model | bandwidth_low | ≥ 1 MHz | 1.507 MHz | met | 941 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 1.623 MHz | met | 941 s |
+| model | phase_margin | ≥ 45° | 53.05° | met | 941 s |
+
+### ff_hot_low_vdd_rc_high
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 3.23, startup_en_us 5.21 | | 22 s |
+| pump | hold_tristate | ≤ 20 ns | no figure | **no figure** | 178 s |
+| pump | pump_window | ≤ 10 % | no figure | **no figure** | 178 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 538 s |
+| ring | range_low | ≤ 0.8 GHz | 0.3498 GHz | met | 240 s |
+| ring | range_high | ≥ 1.2 GHz | 1.342 GHz | met | 240 s |
+| ring | band_overlap | ≥ 10 % | 41.98 % | met | 240 s |
+| div | divider_count | 0 cycles | 0 | met | 661 s |
+| gate | no_runt | ≥ 40 % | 45.07 % | met | 776 s |
+| model | cold_start | ≤ 15 µs | 11.3 µs (from the decks) | met | 675 s |
+| model | bandwidth_low | ≥ 1 MHz | 0.6589 MHz (from the decks) | **missed** | 675 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 0.713 MHz (from the decks) | met | 675 s |
+| model | phase_margin | ≥ 45° | 49.08° (from the decks) | met | 675 s |
+
+### sf_hot_low_vdd
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 12.87, startup_en_us 0.23 | | 21 s |
+| pump | hold_tristate | ≤ 20 ns | 0.441 ns | met | 189 s |
+| pump | pump_window | ≤ 10 % | 29.26 % | **missed** | 189 s |
+| pfd | no_gain_inversion | 0 cycles | 42 | **missed** | 462 s |
+| ring | range_low | ≤ 0.8 GHz | 0.4006 GHz | met | 170 s |
+| ring | range_high | ≥ 1.2 GHz | 1.521 GHz | met | 170 s |
+| ring | band_overlap | ≥ 10 % | 38.59 % | met | 170 s |
+| div | divider_count | 0 cycles | 0 | met | 485 s |
+| gate | no_runt | ≥ 40 % | 48 % | met | 681 s |
+| model | cold_start | ≤ 15 µs | no figure | **no figure** | 709 s |
+| model | bandwidth_low | ≥ 1 MHz | no figure | **no figure** | 709 s |
+| model | bandwidth_high | ≤ 3.5 MHz | no figure | **no figure** | 709 s |
+| model | phase_margin | ≥ 45° | no figure | **no figure** | 709 s |
+
+### sf_cold_high_vdd
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 15.44, startup_en_us 0.19 | | 15 s |
+| pump | hold_tristate | ≤ 20 ns | 0.3921 ns | met | 314 s |
+| pump | pump_window | ≤ 10 % | 55.45 % | **missed** | 314 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 588 s |
+| ring | range_low | ≤ 0.8 GHz | 0.3704 GHz | met | 181 s |
+| ring | range_high | ≥ 1.2 GHz | 1.799 GHz | met | 181 s |
+| ring | band_overlap | ≥ 10 % | 53.74 % | met | 181 s |
+| div | divider_count | 0 cycles | 0 | met | 547 s |
+| gate | no_runt | ≥ 40 % | 47.82 % | met | 729 s |
+| model | cold_start | ≤ 15 µs | 11.3 µs | met | 1050 s |
+| model | bandwidth_low | ≥ 1 MHz | 2.9 MHz | met | 1050 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 3.259 MHz | met | 1050 s |
+| model | phase_margin | ≥ 45° | 49.14° | met | 1050 s |
+
+### fs_hot_low_vdd
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 1.95, startup_en_us 11.97 | | 25 s |
+| pump | hold_tristate | ≤ 20 ns | no figure | **no figure** | 689 s |
+| pump | pump_window | ≤ 10 % | no figure | **no figure** | 689 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 467 s |
+| ring | range_low | ≤ 0.8 GHz | 0.3671 GHz | met | 174 s |
+| ring | range_high | ≥ 1.2 GHz | 1.402 GHz | met | 174 s |
+| ring | band_overlap | ≥ 10 % | 29.61 % | met | 174 s |
+| div | divider_count | 0 cycles | 0 | met | 462 s |
+| gate | no_runt | ≥ 40 % | 40.56 % | met | 596 s |
+| model | cold_start | ≤ 15 µs | 11.3 µs (from the decks) | met | 989 s |
+| model | bandwidth_low | ≥ 1 MHz | 0.3847 MHz (from the decks) | **missed** | 989 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 0.4605 MHz (from the decks) | met | 989 s |
+| model | phase_margin | ≥ 45° | 32.05° (from the decks) | **missed** | 989 s |
+
+### fs_cold_high_vdd
+
+| bench | row | limit | figure | verdict | wall time |
+|---|---|---|---|---|---|
+| bias | no row | | i_cp_ua 3.89, startup_en_us 1.77 | | 17 s |
+| pump | hold_tristate | ≤ 20 ns | no figure | **no figure** | 372 s |
+| pump | pump_window | ≤ 10 % | no figure | **no figure** | 372 s |
+| pfd | no_gain_inversion | 0 cycles | 0 | met | 578 s |
+| ring | range_low | ≤ 0.8 GHz | 0.3491 GHz | met | 152 s |
+| ring | range_high | ≥ 1.2 GHz | 1.699 GHz | met | 152 s |
+| ring | band_overlap | ≥ 10 % | 48.54 % | met | 152 s |
+| div | divider_count | 0 cycles | 0 | met | 638 s |
+| gate | no_runt | ≥ 40 % | 28.77 % | **missed** | 836 s |
+| model | cold_start | ≤ 15 µs | 11.3 µs (from the decks) | met | 995 s |
+| model | bandwidth_low | ≥ 1 MHz | 0.7477 MHz (from the decks) | **missed** | 995 s |
+| model | bandwidth_high | ≤ 3.5 MHz | 0.9318 MHz (from the decks) | met | 995 s |
+| model | phase_margin | ≥ 45° | 45.24° (from the decks) | met | 995 s |
 
 ## Causes
 
@@ -69,19 +198,19 @@ PFET's threshold, the NFET's and R3 move together, and the bias bench gave 9.91 
 (`signoff sim signoff/jampll.toml bias`, five corners, schematic, 2026-12-20). The crossings pull them
 apart:
 
-| corner | what moves | i_cp_ua | pump current against its setting |
+| corner | what moves (thresholds as magnitudes) | i_cp_ua | pump current against its setting |
 |---|---|---|---|
 | ss_cold_rc_low | lvt PFET threshold up, R3 low | 15.12 | gain_up_ratio_p4 1.56 |
 | sf_hot_low_vdd | lvt PFET threshold up, NFET down, R3 typical | 12.87 | gain_up_ratio_p4 1.35 |
 | sf_cold_high_vdd | the same at -40 °C | 15.44 | gain_up_ratio_p4 1.58 |
 | ff_hot_low_vdd | P, N and R3 together (low supply only) | 9.98 | gain_up_ratio_p4 1.01 |
-| ff_hot_low_vdd_rc_high | lvt PFET threshold down, R3 high | 3.23 | 51.1 µA of 160 µA at P = 4 (model) |
-| fs_hot_low_vdd | lvt PFET threshold down, NFET up, R3 typical | 1.95 | 30.7 µA of 160 µA (model) |
-| fs_cold_high_vdd | the same at -40 °C | 3.89 | 62.5 µA of 160 µA (model) |
+| ff_hot_low_vdd_rc_high | lvt PFET threshold down, R3 high | 3.23 | 51.1 µA of 160 µA at P = 4 (model, from the decks) |
+| fs_hot_low_vdd | lvt PFET threshold down, NFET up, R3 typical | 1.95 | 30.7 µA of 160 µA (model, from the decks) |
+| fs_cold_high_vdd | the same at -40 °C | 3.89 | 62.5 µA of 160 µA (model, from the decks) |
 
 i_cp_ua is the bias bench's figure, gain_up_ratio_p4 the pump bench's (the charge of an UP pulse 100 ps
 wider, as a share of the setting's), and the model's Icp is its fitted pump current at N = 16 from the
-model run's own pump deck.
+model run's own pump deck (`crossings/model_from_decks.py`).
 
 A shift of 90 to 150 mV in the lvt PFET's threshold is 15 to 25 % of the 0.6 V across R3, and any NFET
 shift the other way adds to it, so the cell multiplies a P-to-N skew or a resistor corner against the
@@ -96,12 +225,12 @@ fs_cold_high_vdd (in `pump/post_from_decks.log` of each model run).
 ### The loop's bandwidth (model bench)
 
 The unity-gain frequency follows the pump's current. Where the pump is weak it falls below 1 MHz, and at
-fs_hot_low_vdd it comes down to the filter's zero, so the phase margin falls too. Where the pump is
-strong, the bandwidth stays under 3.5 MHz with 7 to 10 % to spare, because R2 and the ring's Kvco move
-the other way at those corners.
+fs_hot_low_vdd it comes down near the filter's zero, so the phase margin falls too. Where the pump is
+strong, the bandwidth still stays under 3.5 MHz, with 7 to 10 % to spare: 3.145 MHz at ss_cold_rc_low,
+where R2 is low as well, and 3.259 MHz at sf_cold_high_vdd.
 
-The model bench, like its fit, reads the pump through the pump bench's post, so it stops with it where
-the pump is under half its setting. For those corners `crossings/model_from_decks.py` runs the model
+The model bench's fit reads the pump's currents through the pump bench's post script, so it stops with
+it where the pump is under half its setting. For those corners `crossings/model_from_decks.py` runs the model
 bench's own fit and report on the decks that the stopped run had finished, with the tristate case left
 out (tested in `tests/test_crossings_model_from_decks.py`). It simulates nothing, and takes about 30 s:
 
@@ -110,8 +239,8 @@ out (tested in `tests/test_crossings_model_from_decks.py`). It simulates nothing
 These figures are marked "from the decks" in the tables.
 
 At ss_cold_rc_low the model bench stopped in its start-up fit with "the record is still moving in its
-last tenth". In the ramp start-up deck the ring's bias current, i(vmib), ripples about ±2.3 % around
-11.0 µA at the end of the record. model/fit.py's settle_time takes the last sample as the final value
+last tenth". In the ramp start-up deck the ring's bias current, i(vmib), swings by up to 2.5 % about
+11.0 µA in the record's last tenth, without drifting. model/fit.py's settle_time takes the last sample as the final value
 with a 2 % band, so the ripple reads as movement. The loop figures of that run come from
 `crossings/model_from_decks.py ... --loop-only`, which fits without the start-up decks and gives no cold
 start.
