@@ -108,5 +108,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
     except (model.fit.FitError, pump_post.DataError) as error:
-        print(f"model_low_pump.py: {error}", file=sys.stderr)
+        print(f"model_from_decks.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -232,7 +232,9 @@ where R2 is low as well, and 3.259 MHz at sf_cold_high_vdd.
 The model bench's fit reads the pump's currents through the pump bench's post script, so it stops with
 it where the pump is under half its setting. For those corners `crossings/model_from_decks.py` runs the model
 bench's own fit and report on the decks that the stopped run had finished, with the tristate case left
-out (tested in `tests/test_crossings_model_from_decks.py`). It simulates nothing, and takes about 30 s:
+out (tested in `tests/test_crossings_model_from_decks.py`). `crossings/run_one.sh` runs it after a model
+run that stopped once its decks had run, into `build/crossings/model_from_decks.CORNER.log`. It
+simulates nothing, and takes about 30 s by hand:
 
     .venv/bin/python crossings/model_from_decks.py build/signoff/crossings-fs_hot_low_vdd.sim.model/spec/model/fs_hot_low_vdd fs_hot_low_vdd 1.71
 
