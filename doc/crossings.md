@@ -46,7 +46,9 @@ core. The decks and figures are the same.
 signoff can express every crossing. A corner's `process` takes sf and fs, and signoff writes the chosen
 passive corner into any process section of the PDK's library: the header of a run at ss_cold_rc_low
 reads "run at ss, 1.71 V, -40 C, res low, cap low" and includes `parameters_fet_ss.spice`,
-`parameters_res_low.spice` and `rescap/res_low__cap_low.spice`. No stand-in deck was needed.
+`parameters_res_low.spice` and `rescap/res_low__cap_low.spice`. On this PDK signoff takes res and cap
+either both typical or both set (low or high), so a corner with typical resistors and corner capacitors
+cannot be written. No crossing here needs one, and no stand-in deck was needed.
 
 The ring is the extracted netlist in every run (`build/extracted/pll_ring.merged.spice`, the same file as
 the run's `netlists/pll_ring.spice`). signoff's verdict lines say "on the schematic" all the same.
