@@ -236,7 +236,7 @@ it where the pump is under half its setting. For those corners `crossings/model_
 bench's own fit and report on the decks that the stopped run had finished, with the tristate case left
 out (tested in `tests/test_crossings_model_from_decks.py`). `crossings/run_one.sh` runs it after a model
 run that stopped once its decks had run, into `build/crossings/model_from_decks.CORNER.log`. It
-simulates nothing, and takes about 30 s by hand:
+simulates nothing, and takes about 30 s when you run it yourself:
 
     .venv/bin/python crossings/model_from_decks.py build/signoff/crossings-fs_hot_low_vdd.sim.model/spec/model/fs_hot_low_vdd fs_hot_low_vdd 1.71
 
