@@ -163,32 +163,39 @@ The plots come from the same CI pre-run of ed16fc5, on the extracted ring:
 block was swapped from behavioural to transistors (first loop).
 
 The controller (`rtl/jampll_ctrl.sv` and its blocks, each flop with an asynchronous reset; read by Icarus
--g2012 and by Yosys's read_slang) has 32 cocotb cases in `tb/logic_cases.py`:
-- cold start at each ratio;
+-g2012 and by Yosys's read_slang) has 38 cocotb cases in `tb/logic_cases.py`:
+- cold start at each ratio, each compared with the model's over BIAS to the lock declaration (it fails
+  beyond two reference cycles);
 - rings shifted by ±¼ and ±½ band step at each ratio;
-- ratio changes both ways while locked;
-- reference stop at −300, 0 and +300 ps of div skew, and inside CLOSE;
+- ratio changes both ways while locked, and a RATIO write in each of BIAS's last four cycles;
+- reference stops at −300, 0 and +300 ps of div skew, inside CLOSE, in SEARCH and PICK, at each of
+  ACQUIRE's first six cycles, in STOP and in CAL_FAIL;
+- two divider sweeps from 10 to 160 MHz, loop open and closed, with ±20 ps of jitter and every other Gray
+  code captured one sample late: no false hold or ref_lost, and the flag within 8 div cycles;
 - 10,000 cycles of steady lock with the skew swept ±300 ps;
 - a search that cannot succeed (a ring at half speed), and an override band that cannot reach the target;
-- band override, power-down, refused register writes, drift to either rail, relock request, and loss of lock.
+- band override, power-down, refused register writes, drift to either rail, relock request, and loss of lock;
+- a reset test that reads every output at every edge of reset and of the 100 reference cycles after it.
 
-A lock lost to the rail check now sets STATUS's sticky loss of lock too (doc/failures/ctrl-rail-loss-of-lock.md).
+The reference-loss detector reads a 3-bit Gray count of reference cycles through two flops on both edges
+of div. Eight equal samples in a row flag ref_lost and hold the pump in every state in which the divider
+runs, so no divided clock that the ring can make (about 12 to 156 MHz) aliases into a false flag. A loss
+during SEARCH or PICK restarts from PRESET. The configuration and status buses cross between pclk and ref
+by a request and acknowledge handshake, so any pclk frequency serves (`doc/controller.md`). The flow's
+constraints that the Gray count needs are in `doc/flow-constraints.md`.
 
 Planted faults are `[[fault]]` entries of `signoff/jampll.toml` and `signoff/ring.toml`. Each is a patch
 in `tests/faults/` that signoff applies to a copy, and its first lines say that it is a deliberate test bug.
-- R2 on the wide res_high_po body with the length computed for the narrow one, so half its value. It is
-  caught by the `model` bench (phase_margin), in the CI pre-run of ed16fc5 as in that of e8b81f4.
-- Group C's UP mirror of the pump with half its fingers. It is caught by the `pump` bench (pump_window), in
-  the CI pre-run of ed16fc5 as before (18.6 % at ss_hot, `signoff sim signoff/jampll.toml pump --corner
-  ss_hot` on a patched copy, 2026-12-21).
-- refloss releasing its overrides on the first returning reference toggle. The `logic` bench caught it in
-  the CI pre-run of e8b81f4 (the four reference-stop cases fail). In that of ed16fc5 it could catch
-  nothing: logic_failures already misses without it (band_override_unreachable). It stands in
-  `signoff/pending` until that case passes again.
-- The layout's fault: the rail wire vtop ends 1 um short of the core (`signoff/ring.toml`, rebuilt by
-  `make layout`). LVS caught it in the CI pre-run of ed16fc5.
 
-The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of 2026-12-20. It left the list for the pump's, because of the fault part's time.
+| fault | where | caught by |
+|---|---|---|
+| R2 on the wide res_high_po body with the length computed for the narrow one, so half its value | `pll_lf` | `model` bench, phase_margin |
+| Group C's UP mirror of the pump with half its fingers | `pll_cp` | `pump` bench, pump_window |
+| refloss releasing its overrides on the first reference edge seen, without the sequencer's acknowledge | `rtl/jampll_refloss.sv` | `logic` bench, logic_failures (six stop cases) |
+| the rail wire vtop ends 1 um short of the core | `layout/ring.tcl` | LVS of `signoff/ring.toml` |
+
+The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of
+2026-12-20. It left the list for the pump's, because of the fault part's time.
 
 ## The drawn ring
 
@@ -264,27 +271,36 @@ KLayout, from the built GDS).
 
 ## Two commands on a fresh machine
 
-    make loop     # sets up .venv, then the whole transistor loop at typical: residual_pct, power_mw, run length, wall time
+    make loop     # sets up .venv, draws and extracts the ring, then the whole transistor loop at typical
     make test     # sets up .venv, then the tests of the measurement code
 
-`make loop CORNER=ss_hot` runs another corner. Other targets: `make loop-cost` (seconds per simulated µs of
-the whole loop), `make swaps` (the lock re-run as each block is swapped from behavioural to transistors),
-`make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model`, `jitter` (one bench at `CORNER`), `make logic` (the
-controller's bench, at tt), `make layout` and `make extract` (the drawn ring and the netlist that the benches
-simulate; every bench of the ring needs them), `make layout-png`, `make signoff` (the whole sign-off, as CI
-runs it). CI is `.ci/run`.
+`make loop CORNER=ss_hot` runs another corner. Every target that simulates the ring builds its layout
+and extraction first. Other targets:
+- `make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model`, `jitter`: one bench at `CORNER`;
+- `make logic`: the controller's bench, at tt;
+- `make loop-cost`: one thread's CPU seconds per simulated µs of the whole loop;
+- `make swaps`: the lock re-run as each block is swapped from behavioural to transistors;
+- `make layout`, `make extract`, `make layout-png`: the drawn ring, the netlist that the benches simulate,
+  and its picture;
+- `make ring-settled`: the ring deck's readings against the ring started as the controller starts it and
+  read 12 µs later, at the five corners (`settled/ring_settled.toml`, about three hours on two cores);
+- `make crossings`: each block's shortest bench at seven corners between the locked ones
+  (`crossings/crossings.toml`, `doc/crossings.md`);
+- `make signoff`: the whole sign-off, as CI runs it.
+
+CI is `.ci/run`. Neither `make ring-settled` nor `make crossings` is part of it.
 
 ## Layout of the tree
 
-`circuits/` blocks and the core; `layout/` the ring's layout script (`ring.tcl`), the merge of the
-extracted netlist's parallel units (`merge_parallel.py`) and the layout's PNG writer (`png.py`); `benches/` ngspice decks, `pll.py` (loop and model benches, cost,
-swaps), `gate.py` and `divrange.py` (the gate and divider benches, driven by the ring; their figures in
-`chain_measure.py`), `jitter.py` (the jitter estimate), `ring_post.py` (the ring bench's figures), `measure.py` (edges, phase error, residual, power, spur, step error), `pfd_post.py` and
-`pump_post.py` (the detector's and the pump's figures from their decks' data), `ringstart.sp` (the ring's
-start-up from bias_en), `logic.py` (the controller's bench), `plots.py` (the PNGs of `doc/plots`),
-`behavioural/blocks.spice` (bench models with the blocks' ports); `rtl/` the controller (`jampll_ctrl`,
-its blocks, and `jampll_pkg.sv`, the constants that the RTL and the model both read); `tb/` its cocotb
-cases around the model; `model/` the sampled model (`loop.py`), its fit from the block decks (`fit.py`),
-its bench (`bench.py`) and the filter's sizing (`filter.py`); `signoff/` configurations (`jampll.toml`, the
-whole loop; `ring.toml`, the drawn ring alone), locked limits, pending list; `docs/` review table, design-failure notes, plots; `tests/` pytest of the measurement code
-and the model, with its cases, and the planted faults (`tests/faults/`).
+| folder | what it holds |
+|---|---|
+| `circuits/` | the blocks, one a file, and the core that wires them |
+| `layout/` | the ring's layout script (`ring.tcl`), the merge of the extracted netlist's parallel units (`merge_parallel.py`), the layout's PNG writer |
+| `benches/` | ngspice decks, `pll.py` (loop and model benches), `gate.py` and `divrange.py` (driven by the ring, figures in `chain_measure.py`), `jitter.py`, the post scripts of the ring, pump, detector and bias decks, `ring_settled.py`, `measure.py`, `logic.py`, `plots.py`, behavioural models |
+| `rtl/` | the controller (`jampll_ctrl`), its blocks, and `jampll_pkg.sv`, the constants that the RTL and the model both read |
+| `tb/` | the controller's cocotb cases around the model |
+| `model/` | the sampled model (`loop.py`), its fit from the block decks (`fit.py`), its bench (`bench.py`), the filter's sizing (`filter.py`) |
+| `signoff/` | the configurations (`jampll.toml`, the whole loop; `ring.toml`, the drawn ring alone), the locked limits, the pending list |
+| `settled/`, `crossings/` | the two configurations that run outside CI |
+| `doc/` | the review table (`design_review.rst`), the crossing runs, the controller's notes, the design-failure notes, the plots |
+| `tests/` | pytest of the measurement code and the model, with its cases, and the planted faults (`tests/faults/`) |
