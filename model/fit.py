@@ -890,7 +890,13 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
     pkg = pkg or read_pkg()
     notes = {}
     # the time-outs allow for the decks sharing the cores with each other
-    jobs = {"ring": (deck_body(ROOT / "benches/ring.sp"), 40), "pump": (deck_body(ROOT / "benches/pump.sp"), 45),
+    # the ring deck probes the band gate by its schematic name; Magic's flat extraction names it xbank_ngp
+    ring_body = deck_body(ROOT / "benches/ring.sp")
+    gate = gate_node(Path(env("SIGNOFF_NETLIST")).read_text())
+    if "xr.xbank.ngp" not in ring_body:
+        raise FitError("benches/ring.sp no longer probes the band gate as xr.xbank.ngp")
+    ring_body = ring_body.replace("xr.xbank.ngp", f"xr.{gate}")
+    jobs = {"ring": (ring_body, 40), "pump": (deck_body(ROOT / "benches/pump.sp"), 45),
             "pfd": (pfd_transfer_deck(), 40), "filter": (FILTER_DECK, 10)}
     if startup:
         for ramp in (False, True):
