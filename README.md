@@ -47,110 +47,58 @@ S3): the ring's `byp` and the gate's `rstn`, each added last so that the plan's 
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a fresh clone (the CI pre-run) of commit
-ed16fc5, on 2026-12-21. That run is at the five corners of the locked limits: tt; ss at 1.71 V and ff at
-1.89 V, each at -40 and 125 °C; resistors and capacitors at their matching corner.
-- The ring is the extracted layout, with its parallel units merged (`make extract`). Every other block is its
-  schematic. The model is fitted to those block decks.
-- Its verdict was SIGNOFF FAIL: two rows that the ring's extraction moved out, model_agreement and
-  logic_failures, were not yet in `signoff/pending`. They now are, with their notes, and so is the logic
-  fault that logic_failures's own miss keeps from being caught. The commits after it change only
-  `signoff/pending`, the docs and plots, and the Makefile's `signoff` target, which CI does not call. No
-  whole CI run was made on them.
+The figures below come from the last whole run of `.ci/run` on a fresh clone with an empty HOME (the CI
+pre-run) of commit e1d7869, started on 2026-12-22 at 03:14, unless a row names another run. That run is at
+the five corners of the locked limits: tt; ss at 1.71 V and ff at 1.89 V, each at −40 and 125 °C;
+resistors and capacitors at their matching corner. The ring is the extracted layout, with its parallel
+units merged (`make extract`). Every other block is its schematic.
 
-"Worst" is the corner nearest the limit. The figures of the schematic ring (the first current plan, with
-estimated wire loads) are those of the CI pre-run of e8b81f4, in the last column.
+That pre-run is not a clean run of the final tree. Its model and logic benches failed at every corner:
+the model's fit ran the ring deck, whose band-gate probe is named as in the schematic (`xr.xbank.ngp`),
+on the flat extracted ring, where the net is `xbank_ngp`. The fit now renames the probe as the ring bench's
+own run does (commit after e1d7869). The model and logic figures below therefore come from single-bench
+runs of the final tree, and the pre-run's loop benches were still running when this was written. No whole
+CI run was made on the final tree.
 
-| row (locked limits) | limit | worst figure | corner | all five corners | bench | from | schematic ring (e8b81f4) |
-|---|---|---|---|---|---|---|---|
-| range_low | ≤ 0.8 GHz | 0.472 GHz | ff_hot | 0.294 … 0.472 | `ring` deck, figures by benches/ring_post.py | extracted ring | 0.529 (ff_hot) |
-| range_high | ≥ 1.2 GHz | 1.395 GHz | ss_hot | 1.395 … 2.049 | `ring` deck | extracted ring | 1.421 (ss_hot) |
-| extracted_range_high (signoff/ring.toml) | ≥ 1.2 GHz | 1.395 GHz | ss_hot | 1.395 … 2.049 | `ring` deck on the drawn ring alone | extracted ring | |
-| band_overlap | ≥ 10 % | 35.4 % | ss_hot | 35.4 … 51.5 | `ring` deck | extracted ring | 36.1 (ss_hot) |
-| no_runt | ≥ 40 % | 44.13 % | ss_hot | 44.13 … 49.24 | `gate` command: pll_bias → pll_ring at its 1.2 GHz lock point → pll_gate → pll_buf into 100 fF; enable sweep, ordered shut-down, and the ring stopped under an open gate | extracted ring, schematic gate | 46.07 (ss_hot) |
-| ref_loss_flag | ≤ 8 cycles | 6 | tt | | `logic` (cocotb on Icarus around the model fitted at tt) | model + RTL | 6 |
-| hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 (UP and DN, both window ends) | `pump` deck, fed by pll_bias | schematic | 0.528 |
-| cold_start | ≤ 15 µs | 11.30 µs | all | 11.30 at every corner and ratio (5.0 BIAS wait + 2.22 search + 2.76 pick and CHECK + 0.04 acquire + 1.28 two lock windows) | `model` | model | 11.30 |
-| bandwidth_low | ≥ 1 MHz | 1.421 MHz | ff_hot | 1.421 … 2.141 | `model` | model | 1.450 (ss_hot) |
-| bandwidth_high | ≤ 3.5 MHz | 2.830 MHz | ss_cold | 1.675 … 2.830 | `model` | model | 2.466 (ss_cold) |
-| phase_margin | ≥ 45° | 47.31° | ss_cold | 47.31 … 54.48 | `model` | model | 49.99 (ss_cold) |
-| jitter | ≤ 12 ps | 3.63 ps | ff_hot | 2.94 … 3.63 (tt 3.16, ss_hot 3.27, ss_cold 2.94, ff_cold 2.98) | `jitter` command: the ring's ISF from 48 charge kicks, .noise at 24 bias points of the cycle for each source, each shaped by the loop of the model that the bench fits at its corner; pll_ring read by connectivity, so the same bench runs on the schematic or the extracted netlist | estimate from the extracted ring's sensitivities and device noise | 4.13 (ff_hot) |
-| lock_typical | ≤ 1 % | 0.295 % | tt | | `loop` (two-run form at tt: the larger of the settling run and the transistor loop) | extracted ring | 0.142 |
-| lock | ≤ 1 % | 0.513 % | ss_cold | 0.059 … 0.513 | `loop` (table below) | extracted ring | 0.697 (ff_hot) |
-| model_agreement | ≤ 20 % | **44.3 % (missed)** | ss_hot | 9.9 … 44.3; missed at ss_hot and ss_cold (39.7 %), in `signoff/pending` | `loop`: the model's phase_step against the transistor run from the same start | model and extracted ring | 15.6 (ss_cold) |
-| ref_spur | ≤ -35 dBc | -58.6 dBc | ss_cold | -87.3 … -58.6 | `loop`, last 20 reference cycles of the transistor run | extracted ring | -74.9 (ff_cold) |
-| power | ≤ 16 mW | 3.83 mW | tt | (3.25 … 4.71 at the others) | `loop`, last 20 reference cycles, vdda + vddd, 100 fF lane | extracted ring | 3.55 (tt) |
-| no_gain_inversion | 0 cycles | 0 | all | 0 | `pfd` deck: offsets ±0.5 … ±40 %, static sweep ±(2π − 1 ns … 2π + 1 ns) in 20 ps steps, figures by benches/pfd_post.py | schematic | 0 |
-| divider_count | 0 cycles | 0 | all | 0, up to 1.15 × f_top (2.51 GHz at ff_cold) | `div` command (benches/divrange.py): the ring's own ck from band 0 at 0 V to band 7 at vdd, a stand-in with the ring's measured duty and edges above its top | extracted ring, schematic divider | 0 |
-| pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck, fed by pll_bias, from P × 40 µA | schematic | 6.04 |
-| logic_failures | 0 cases | **1 (missed)** | tt | band_override_unreachable, in `signoff/pending` | `logic` | model + RTL | 0 |
-| logic_cases | ≥ 8 cases | 32 | tt | | `logic` | model + RTL | 32 |
-| reset_unknowns | 0 outputs | 0 | tt | | `logic` (Icarus reset test) | RTL | 0 |
-| setup_slack, hold_slack, routed_clean | | not built | | | `flow` | | |
-| static_phase_error (stretch) | ≤ 150 ps | not built under mismatch | | | `offset` | | |
-| duty_cycle (stretch) | 48 … 52 % | not built under mismatch | | | `duty` | | |
+"Worst" is the corner nearest the limit.
 
-`signoff run signoff/ring.toml`, in the same run, gave SIGNOFF PASS:
-- DRC zero and LVS a match;
-- extraction;
-- extracted_range_high met at the five corners;
-- the layout fault caught.
+| row (locked limits) | limit | worst figure | corner | all five corners | bench | from |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 0.8 GHz | 0.475 GHz | ff_hot | 0.303 … 0.475 | `ring` deck | extracted ring |
+| range_high | ≥ 1.2 GHz | 1.319 GHz | ss_hot | 1.319 … 2.045 | `ring` deck | extracted ring |
+| band_overlap | ≥ 10 % | 34.7 % | ss_hot | 34.7 … 51.6 | `ring` deck | extracted ring |
+| no_runt | ≥ 40 % | 44.24 % | ss_hot | 44.24 … 49.25 | `gate` command | extracted ring, schematic gate |
+| hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 | `pump` deck, fed by pll_bias | schematic |
+| pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck | schematic |
+| jitter | ≤ 12 ps | 3.59 ps | ff_hot | 2.86 … 3.59 | `jitter` command | estimate from the extracted ring's sensitivities and device noise |
+| cold_start | ≤ 15 µs | 12.11 µs | tt | | `model`, `signoff sim signoff/jampll.toml model --corner tt`, final tree | model |
+| bandwidth_low, bandwidth_high | 1 … 3.5 MHz | 1.613 … 2.047 MHz | tt | | same run | model |
+| phase_margin | ≥ 45° | 56.88° | tt | | same run | model |
+| ref_loss_flag, logic_failures, logic_cases, reset_unknowns | ≤ 8, 0, ≥ 8, 0 | see the controller's section | tt | | `logic` | model + RTL |
+| lock_typical, lock, model_agreement, ref_spur, power | | not finished in the pre-run | | | `loop` | extracted ring |
+| setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
+| static_phase_error, duty_cycle (stretch) | | not built under mismatch | | | `offset`, `duty` | |
 
-The section on the drawn ring below has the rest.
+Other figures of the pre-run:
+- Ring: start_step_max_mv 2.00 … 2.89 (the bench fails above 3 mV), Kvco 288 … 509 MHz/V over the
+  bands, ck's duty 47.4 … 50.8 %, the lock margin from vlo/vhi 172 … 304 mV, the ring's power 1.00 …
+  2.11 mW. The ff_hot figures were formed by the bench's own post script from that run's deck data,
+  because signoff had not yet run it there when this was written.
+- Pump: the matched-pulse net charge is 2.4 … 7.4 ps equivalent, and preset settling is 0.85 … 1.62 µs.
+- Gate: the band gate's step at byp's release is 0.16 … 1.90 mV.
 
-Other figures of the same run:
-- Ring: ck's duty at the point nearest 1.2 GHz is 48.5 … 50.8 % (ring deck). At the gate bench's lock point
-  it is 47.3 … 50.9 % on ck and 45.1 … 50.5 % on clk_out. Kvco is 289 … 575 MHz/V over the bands. The lock
-  margin from vlo/vhi is 195 … 306 mV. The ring's power is 1.02 … 2.10 mW.
-- Pump: the matched-pulse net charge is 2.4 … 7.4 ps equivalent (target 50). Preset settling is 0.85 … 1.62 µs.
-- Detector: its reset pulse is 163 ps (ff_cold) … 274 ps (ss_hot).
-- Start-up: the ring is within 1 % of its deck 2.20 … 4.00 µs after bias_en in the step case (byp released
-  at 4 µs). In the ramp case it is within 1 % 0.15 … 0.40 µs after ring_en, and 3.75 µs at ss_cold, where the
-  drawn ring's band filter recovers from the start (doc/failures/loop-extracted-ring-drift.md). The BIAS
-  wait of 5 µs still covers the longest.
-- The model's search over 63 shifted rings a corner: cal_fail_count 0 and check_rejects_reachable_count 0
-  at every corner (review R1).
-
-The whole-loop bench starts as the silicon does after CLOSE:
-- the band that the controller's search picks on the model fitted at that corner;
-- vctrl held at vdd/2 by the pump's own preset until CLOSE releases preset, hold and pfd_rst together;
-- the reference 2 ns early;
-- every controller level from a kit buffer cell (sky130_fd_sc_hd__buf_2).
-
-Its run length comes from the model. Where the whole transistor run would pass 30 minutes at 1054.5 s of
-one thread per simulated µs, the bench takes the specification's two-run form:
-- a settling run from the preset start, with a behavioural ring (the band's measured curve), divider, gate
-  and buffer, and the rest on transistors;
-- then the whole transistor loop alone, started at the band's lock point with the reference stepped 2 ns
-  early. It shows the count (24 clk_out edges in every divided period) and the first correction's sign, and
-  gives power, spur and the model comparison.
-
-Each figure names its run.
-
-| corner | band | start (MHz off) | form | residual (run) | step_error vs model | spur | power | first correction | loop bench wall |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 29.2 | two runs | 0.295 % (settling), 0.102 % (transistors) | 10.0 % | −82.7 dBc | 3.83 mW | +37.8 mV | 2634 s |
-| ss_hot | 7 | 11.6 | two runs | 0.276 % (settling), 0.024 % (transistors) | 44.3 % (missed) | −75.0 dBc | 3.41 mW | +60.3 mV | 2413 s |
-| ss_cold | 6 | 40.9 | two runs | 0.513 % (settling), 0.337 % (transistors) | 39.7 % (missed) | −58.6 dBc | 3.25 mW | +52.2 mV | 2294 s |
-| ff_hot | 4 | 58.2 | two runs | 0.078 % (settling), 0.008 % (transistors) | 9.9 % | −87.3 dBc | 4.71 mW | +37.2 mV | 2216 s |
-| ff_cold | 3 | 5.2 | whole run, 1.32 µs | 0.059 % (whole) | 14.7 % | −79.6 dBc | 4.39 mW | +61.4 mV (first pulse) | 2276 s |
-
-The spur is read from the spectrum of clk_out over the last 20 reference cycles of a noiseless run. It is
-the deterministic ripple's spur only. The ss_cold spur, −58.6 dBc against −89.4 before, comes from the
-same run as its model_agreement miss, where vctrl was still ramping. At the two ss corners the transistor
-run lags the model by one to two reference cycles. The ring drifts after its start in that run, which
-starts it 30 ns before CLOSE with byp low. Silicon starts its ring in BIAS under byp
-(doc/failures/loop-extracted-ring-drift.md).
-
-CI's time: this run's spec part took 4939 s (the e8b81f4 pre-run's, 4837 s). The loop benches are the
-longest, 2216 … 2634 s a corner. Its fault part took 1262 s, and `signoff run signoff/ring.toml`
-about 200 s. The whole run took 6433 s against CI's 7200 s, up from 6092 s: the extracted ring runs
-slower in every deck that holds it. The ring deck's first runs are longer too (doc/failures/ring-extracted-slow.md).
-CI aims at 30 minutes; it does not meet that.
+Runs of the final tree's changed parts, one bench at one corner, 2026-12-22:
+- `loop` at ss_cold on the loop bench's own line of work (R3 at 16.4 kΩ, before the bias repair):
+  model_agreement 11.7 % (39.7 % in the last landing's pre-run), residual 0.070 %, spur −93.3 dBc.
+- `model` at ss_cold before the R3 change (20.0 kΩ): bandwidth 1.84 … 2.42 MHz, phase margin 54.2°,
+  cold start 12.11 µs.
+- `bias` at the five corners: the ring output's margin from triode 55.9 mV (ss_cold) … 305.7 mV.
+- `make ring-settled` at tt and ss_hot: the ring deck within 0.39 % and 0.42 % of the ring read 12 µs
+  after a controller start (`doc/ring-settled.md`).
 
 ![lock transient](doc/plots/lock_transient_loop_ff_cold.png)
 
-The plots come from the same CI pre-run of ed16fc5, on the extracted ring:
+The plots come from the CI pre-run of ed16fc5, on the extracted ring as it was before the clamp repair:
 - `doc/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop
   and the fitted model from the same start) and vctrl. It is the loop bench at ff_cold from the preset
   start, the corner whose whole run stays under 30 minutes (`benches/plots.py lock`, from the loop folder).
@@ -227,6 +175,13 @@ m = N by `layout/merge_parallel.py` (118 devices, the same wiring capacitors; te
 `tests/test_merge_parallel.py`). Unmerged units cost the ring deck 2.7 times its CPU time. `signoff/ring.toml`
 and `signoff/jampll.toml` name that netlist as the cell's `extracted`, which signoff matches against the
 schematic.
+
+While the ring is stopped, its clamp (an lvt switch, xmcs, and an lvt diode) holds the rail at its
+running level. The first drawn clamp had a regular NFET switch, which left the rail about 0.4 V high at
+ss_cold and the band units in triode, so each start kicked their filtered gate by 44 to 49 mV and the
+ring deck, which reads a few nanoseconds after a start, read the ring 6 to 7 % fast
+(`doc/failures/ring-clamp-triode.md`). The ring bench now starts each point under byp, prints the gate's
+step over the start, and fails above 3 mV. The table below predates that repair.
 
 Drawn, the ring ran 20 to 23 % slower than its schematic, and missed 1.2 GHz at ss_hot
 (doc/failures/ring-extracted-slow.md). Its starving currents are now about 1.22 times the first plan:
