@@ -145,6 +145,41 @@ in `tests/faults/` that signoff applies to a copy, and its first lines say that 
 The detector's planted fault (the DN memory's clear taken from its own memory) was caught in the CI run of
 2026-12-20. It left the list for the pump's, because of the fault part's time.
 
+## CI's cost
+
+A CI machine may have two cores, and CI's limit is 7,200 s, so the whole run must stay within 8,000
+CPU-s. `.ci/run` prints each step's CPU seconds (user and system of every process it waited for) and wall
+time, and the whole run's at its end. Each command bench prints its own `cpu_s`. The last landing's
+fresh-clone run used 13,833 CPU-s.
+
+Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jampll.toml BENCH --corner tt`
+(2026-12-22, with the machine shared by other runs, so about ±10 %):
+
+| lever | deck | CPU-s a run, before → after | runs a CI | saved a CI |
+|---|---|---|---|---|
+| DC sweeps outside the kit's compatibility mode (no gmin stepping at every point) | pump | 227 → 82 | 26 | about 3,770 |
+| KLU | pump | 82 → 62 | 26 | about 520 |
+| KLU | pfd | 570 → 485 | 5 | about 425 |
+| KLU | gate | 683 → 478 | 5 | about 1,025 |
+| KLU | div | 414 → 351 | 5 | about 315 |
+| each bench fits only what it uses | loop, jitter | the ring deck's 72 runs and the pump deck no longer run in the loop and jitter benches | 10 | not measured alone |
+
+If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
+copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
+
+The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
+figures read high):
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| gate | 691 | 705 | 670 | 697 | 872 |
+| jitter | 482 | 474 | 485 | 500 | 509 |
+
+The loop bench's whole run took 1,240 CPU-s at ss_cold (`signoff sim signoff/jampll.toml loop --corner
+ss_cold`, final tree but for the fit's probe fix, 2026-12-22, stopped before its figures), about twice the
+200 CPU-s a simulated µs that its form choice assumes. The whole CI total of the final tree was not
+measured. It is not known to meet 8,000 CPU-s.
+
 ## The drawn ring
 
 `pll_ring` is the one drawn block. `layout/ring.tcl` draws it by hand in Magic from the kit's device
