@@ -74,7 +74,7 @@ CI run was made on the final tree.
 | cold_start | ≤ 15 µs | 12.11 µs | tt | | `model`, `signoff sim signoff/jampll.toml model --corner tt`, final tree | model |
 | bandwidth_low, bandwidth_high | 1 … 3.5 MHz | 1.613 … 2.047 MHz | tt | | same run | model |
 | phase_margin | ≥ 45° | 56.88° | tt | | same run | model |
-| ref_loss_flag, logic_failures, logic_cases, reset_unknowns | ≤ 8, 0, ≥ 8, 0 | see the controller's section | tt | | `logic` | model + RTL |
+| ref_loss_flag, logic_failures, logic_cases, reset_unknowns | ≤ 8, 0, ≥ 8, 0 | 7 cycles, 0 of 38 cases failed, 38 cases, 0 outputs | tt | | `logic`, `signoff sim signoff/jampll.toml logic --corner tt`, final tree (692 CPU-s) | model + RTL |
 | lock_typical, lock, model_agreement, ref_spur, power | | not finished in the pre-run | | | `loop` | extracted ring |
 | setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
 | static_phase_error, duty_cycle (stretch) | | not built under mismatch | | | `offset`, `duty` | |
