@@ -363,4 +363,4 @@ on the extracted ring, 2026-12-21.
        extraction.
      - medium
      - Every target that simulates the ring depends on ``extract``.
-     - ``tests/test_makefile.py`` (``make -n`` on a tree without ``build/``).
+     - ``tests/test_make_extract.py`` (``make -n`` on a tree without ``build/``).
