@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bias_post as bp  # noqa: E402
 
-CASE = Path(__file__).resolve().parent / "cases" / "bias_margins.log"
+CASE = Path(__file__).resolve().parent / "cases" / "bias_margins.txt"
 
 
 def data(cp=(0.4, 0.15), ring=(0.2, 0.1), div=(0.3, 0.12), pfd=(0.3, 0.12)):
