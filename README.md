@@ -70,6 +70,7 @@ CI run was made on the final tree.
 | no_runt | ≥ 40 % | 44.24 % | ss_hot | 44.24 … 49.25 | `gate` command | extracted ring, schematic gate |
 | hold_tristate | ≤ 20 ns | 0.528 ns | ss_hot | 0.301 … 0.528 | `pump` deck, fed by pll_bias | schematic |
 | pump_window | ≤ 10 % | 6.04 % | tt | 1.79 … 6.04 | `pump` deck | schematic |
+| no_gain_inversion | 0 cycles | 0 | | 0 at tt, ss_hot and ss_cold (ff corners not finished) | `pfd` deck | schematic |
 | jitter | ≤ 12 ps | 3.59 ps | ff_hot | 2.86 … 3.59 | `jitter` command | estimate from the extracted ring's sensitivities and device noise |
 | cold_start | ≤ 15 µs | 12.11 µs | tt | | `model`, `signoff sim signoff/jampll.toml model --corner tt`, final tree | model |
 | bandwidth_low, bandwidth_high | 1 … 3.5 MHz | 1.613 … 2.047 MHz | tt | | same run | model |
