@@ -94,7 +94,7 @@ Runs of the final tree's changed parts, one bench at one corner, 2026-12-22:
 - `model` at ss_cold before the R3 change (20.0 kΩ): bandwidth 1.84 … 2.42 MHz, phase margin 54.2°,
   cold start 12.11 µs.
 - `bias` at the five corners: the ring output's margin from triode 55.9 mV (ss_cold) … 305.7 mV.
-- `make ring-settled` at tt, ss_hot, ss_cold and ff_hot: the ring deck within 0.45 % of the ring read 12 µs
+- `make ring-settled` at the five corners: the ring deck within 0.45 % of the ring read 12 µs
   after a controller start (`doc/ring-settled.md`).
 
 ![lock transient](doc/plots/lock_transient_loop_ff_cold.png)

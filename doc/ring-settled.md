@@ -27,7 +27,7 @@ Its configuration is `settled/ring_settled.toml`, which includes the locked corn
 
 Runs: `make ring-settled` (the corners run as `signoff sim settled/ring_settled.toml settled --corner C -D
 corner=C`), 2026-12-22, extracted ring, pll_bias as its schematic before its ring output was widened
-(commit 5484fa3 with the ring deck of this change). ff_cold had not finished when this was written. The
+(commit 5484fa3 with the ring deck of this change). The
 table is formed from the runs' logs (`benches/ring_settled.py summary`).
 
 | corner | point | band | vctrl (V) | ring deck (GHz) | settled (GHz) | difference (%) | gate (mV) |
@@ -42,8 +42,11 @@ table is formed from the runs' logs (`benches/ring_settled.py summary`).
 | ss_cold | largest step | 7 | 0.6750 | 1.166796 | 1.172074 | −0.450 | −0.108 |
 | ff_hot | 1.2 GHz lock | 4 | 0.7730 | 1.200000 | 1.202092 | −0.174 | −0.080 |
 | ff_hot | range_high and largest step | 7 | 1.4400 | 1.791113 | 1.798127 | −0.390 | −0.079 |
+| ff_cold | 1.2 GHz lock | 3 | 0.9348 | 1.200000 | 1.202371 | −0.197 | −0.105 |
+| ff_cold | range_high | 7 | 1.4400 | 2.047829 | 2.053943 | −0.298 | −0.108 |
+| ff_cold | largest step | 7 | 1.8900 | 2.176639 | 2.182244 | −0.257 | −0.107 |
 
-Every point of the four corners lies within 0.5 % of the ring deck, the worst being 0.450 % (ss_cold).
+Every point of the five corners lies within 0.5 % of the ring deck, the worst being 0.450 % (ss_cold).
 
 The gate column is the band gate's mean over the settled run's last 50 ns, against its level in the ring
 deck before the ring starts. Note that it is a rectified offset of the running ring at the hot corner, not a
