@@ -123,6 +123,9 @@ while b < 8
       alter @vbyp[pulse] = [ 0 $&vdd 0.2e-9 60e-12 60e-12 $&pw 1 ]
       let tread = hd + 2e-9
       let tend = tst + hd - 6e-9
+      * the stop rounded up to 0.1 ns: at ff_hot (band 0, vctrl 0.55 V, stop 23.79 ns) ngspice's last
+      * step fell below its minimum there and the run aborted (timestep too small)
+      let tend = ceil(tend/1e-10)*1e-10
       tran 7p $&tend 0 $&tmx
       meas tran r1 when v(ck)=$&vh rise=1 td=$&tread
       meas tran r2 when v(ck)=$&vh rise=2 td=$&tread
