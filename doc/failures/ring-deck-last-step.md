@@ -9,7 +9,7 @@ because phase_margin failed without it.
 
 **Cause.** The failing time is the run's stop, 23.79 ns (the 8 ns settling plus 7.5 periods of the
 previous point's 0.475 GHz). ngspice cut its last step below its minimum there. The point itself ran
-normally up to that instant, and the same deck with the stop at 23.80 ns failed the same way, so the
+normally up to that instant, and the same deck with the stop rounded up to 10 ps (still 23.79 ns) failed the same way, so the
 cause lies in ngspice's handling of the final step and not in the circuit.
 
 **Fix.** Each run's stop is rounded up to the next 0.1 ns. The point then ran to 23.8 ns and read
