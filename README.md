@@ -176,6 +176,12 @@ figures read high):
 | gate | 691 | 705 | 670 | 697 | 872 |
 | jitter | 482 | 474 | 485 | 500 | 509 |
 
+The fresh-clone `.ci/run` of 208ae54 (2026-12-22, empty HOME) used 33,241 CPU-s and 5,155 s of wall time, four
+times the 8,000 CPU-s that the whole run may use; `signoff/pending` lists it as `ci-cpu`. That run failed
+because the ring deck's run of band 0 at 0.55 V aborted at ff_hot on ngspice's last step, which also
+left the model bench without a figure there (`doc/failures/ring-deck-last-step.md`, mended since: the
+ring and model benches at ff_hot then met every row, `signoff sim`, 2026-12-22, phase margin 55.3°).
+
 The loop bench's whole run took 1,240 CPU-s at ss_cold (`signoff sim signoff/jampll.toml loop --corner
 ss_cold`, final tree but for the fit's probe fix, 2026-12-22, stopped before its figures), about twice the
 200 CPU-s a simulated µs that its form choice assumes. The whole CI total of the final tree was not
