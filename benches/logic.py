@@ -24,8 +24,16 @@ class BenchError(RuntimeError):
 
 
 def fit(workdir):
-    from model.fit import fit_corner
-    params = fit_corner(workdir / "fit")
+    from model.fit import RING_TAIL, fit_corner
+    from model.params import T_REF
+    from model.pkg import read_pkg
+
+    # Leave out the start-up decks when their record ends before BIAS does. The plant reads the record
+    # only while the divider counts, so no case would read a settled one; the model bench checks at
+    # every corner that the ring has settled by the record's end.
+    pkg = read_pkg()
+    record_end = pkg["BYP_RELEASE_CYCLES"] * T_REF + RING_TAIL
+    params = fit_corner(workdir / "fit", pkg, startup=record_end > pkg["BIAS_WAIT_CYCLES"] * T_REF)
     path = workdir / "params.json"
     path.write_text(params.to_json())
     return path

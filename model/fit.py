@@ -4,17 +4,23 @@ fit_corner(workdir) runs, inside a signoff run ($SIGNOFF_HEADER, $SIGNOFF_NETLIS
 $SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached:
   ring      benches/ring.sp       the eight tuning curves, pll_ring fed by pll_bias
   pump      benches/pump.sp       up and down currents over the window at P = 4, 5, 6; comparator
-                                  thresholds; preset settling into pll_lf (figures by the bench's own
-                                  post script, benches/pump_post.py, run on the deck's folder)
+                                  thresholds; preset settling into pll_lf: the deck without its power,
+                                  tristate and matched-pulse runs, read by benches/pump_post.py's own
+                                  functions (pump_window)
   pfd       benches/pfd.sp        the detector's static transfer and reset pulse: the deck's transfer
-                                  runs only (its sign sweeps are the pfd bench's, not the model's),
-                                  figures by the bench's own post script, benches/pfd_post.py
+                                  runs within +-0.9 periods only (its sign sweeps and the transfer
+                                  beyond are the pfd bench's, not the model's), figures by the bench's
+                                  own post script, benches/pfd_post.py
   filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
   ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
                                   BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp; the
-                                  ring runs from RING_RUN before the release
-and returns Params. fit_corner(workdir, startup=False) leaves out the two start-up decks: the Params then
-carry no start-up record and zero start-up times, which only cold_start reads.
+                                  ring is stopped under its clamp until RING_RUN before the release
+                                  and runs RING_TAIL after it
+and returns Params. Each deck prints its own CPU time. fit_corner(workdir, startup=False) leaves out the
+two start-up decks: the Params then carry no start-up record and zero start-up times. The plant reads
+the record only once the divider counts, after BIAS. With the package's constants a record ends RING_TAIL
+after byp's release, 0.3 us before BIAS does, so a cold start reads it only where an unsettled tail has
+been extended along its exponential.
 
 A bench that closes the loop at one ratio fits only what it reads (fit_loop, or loop_parts and
 part_params): the eight bands at vdd/2 and the controller's search on them, the band's curve, the pump
@@ -37,6 +43,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,16 +60,17 @@ SETTLE_TOL = 0.01        # the ring has settled when its frequency stays within 
 FINAL_SPAN = 0.5e-6      # the start-up record's last 0.5 us must lie within SETTLE_TOL
 BIN = 50e-9              # the start-up record's frequency is read in 50 ns bins
 TAU_MAX = 10e-6          # a start-up tail slower than this is no filter's settling: refused
-START_TMAX = "100p"      # the step start-up deck's largest time step: the ring's edges still get the error
-                         # control's own short steps; against 20 ps the ring's frequency reads 0.1-0.2 %
-                         # lower and the deck runs in half the time (doc/failures/model-startup-deck-cost.md)
-RING_RUN = 1e-6          # the start-up decks run the ring this long before byp's release: its start kick on
+START_TMAX = "2n"        # both start-up decks' largest time step: the ring is stopped under its clamp until
+                         # RING_RUN before byp's release, and once it runs the error control sets its step
+                         # (against 100 ps at tt, the step case's record within 0.015 % and the deck 54 CPU-s
+                         # against 71; doc/failures/model-fit-cost.md)
+RING_RUN = 0.5e-6        # the start-up decks run the ring this long before byp's release: its start kick on
                          # the band filter's gate decays through byp with about 0.33 us, and a stopped ring
                          # under the clamp leaves the bias and the gate where a running one would
-RAMP_TMAX = "2n"         # the ramp deck's: the ring is stopped through the 10 us ramp, and once it runs the
-                         # error control sets its step (against 100 ps, model bench at ss_hot and ss_cold:
-                         # every figure the same but bias_settle_ramp_us 4.000 -> 4.001, the deck 370 s
-                         # against 453 s at ss_hot; doc/failures/ci-run-past-two-hours.md)
+RING_TAIL = 0.7e-6       # and this long after it: FINAL_SPAN and a tail of 10 bins from 0.2 us after the
+                         # release, which startup_settling needs to time a ring that has not yet settled
+PFD_TENTHS = 9            # the detector's transfer at -0.9 .. +0.9 periods: fit_transfer reads the line within
+                         # +-0.8 periods and checks it within +-1 period
 BIAS_MEAN = 20e-9        # pll_bias's current into the ring is timed as its mean over one reference period: the
                          # ring's edges put a ripple of 3-4 % peak to peak at three times its frequency on it
 
@@ -87,11 +95,22 @@ def ngspice(deck, name, workdir, minutes=30):
     err = workdir / f"{name}.err"
     # stdout and stderr apart: ngspice's notes on stderr would otherwise split the data lines
     with open(log, "w") as out, open(err, "w") as out_err:
-        try:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=out_err,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
-        except subprocess.TimeoutExpired:
-            raise FitError(f"{name}: ngspice ran past {minutes} minutes") from None
+        start = time.time()
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=out_err,
+                                stdin=subprocess.DEVNULL)
+        # reap it with wait4, which gives this child's own CPU time
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - start > minutes * 60:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise FitError(f"{name}: ngspice ran past {minutes} minutes")
+            time.sleep(0.2)
+        code = proc.returncode = os.waitstatus_to_exitcode(status)
+    print(f"fit: {name} deck {usage.ru_utime + usage.ru_stime:.0f} CPU-s, {time.time() - start:.0f} s", flush=True)
     text = log.read_text(errors="replace")
     bad = [line for line in (text + "\n" + err.read_text(errors="replace")).splitlines()
            if re.search(r"\berror\b|fatal|aborted|singular matrix|timestep too small", line, re.I)
@@ -162,28 +181,6 @@ def parse_ring(log):
     return out
 
 
-def parse_pump(log):
-    """(vctrl grid, {P: up A}, {P: down A}) of the pump bench's 'cur' lines (its post script's output)."""
-    rows = data_lines(log, "cur", {"p": int, "vctrl": float, "up_ua": float, "dn_ua": float})
-    table = {}
-    for r in rows:
-        table.setdefault(r["p"], []).append((r["vctrl"], r["up_ua"] * 1e-6, r["dn_ua"] * 1e-6))
-    if sorted(table) != [4, 5, 6]:
-        raise FitError(f"pump curves for P = {sorted(table)}, not 4, 5, 6")
-    grids = set()
-    for key in table:
-        table[key].sort()
-        grids.add(tuple(round(v, 6) for v, _, _ in table[key]))
-    if len(grids) != 1:
-        raise FitError("the pump's curves are on different vctrl grids")
-    grid = list(grids.pop())
-    if len(set(grid)) != len(grid):
-        raise FitError("the pump's curve repeats a vctrl point")
-    up = {p: [u for _, u, _ in table[p]] for p in (4, 5, 6)}
-    dn = {p: [d for _, _, d in table[p]] for p in (4, 5, 6)}
-    return grid, up, dn
-
-
 def run_post(script, folder, vdd):
     """Run a bench's post script (benches/SCRIPT) on a finished deck's folder; its printed lines."""
     env_ = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{vdd}")
@@ -209,15 +206,33 @@ def pfd_transfer_lines(folder):
     return text
 
 
-def pfd_transfer_deck():
+def pfd_transfer_deck(tenths=None):
     """The detector deck with its transfer runs only: the blocks from '* ---------- frequency offsets'
-    up to '* ---------- transfer' (the sign sweeps) are left out."""
+    up to '* ---------- transfer' (the sign sweeps) are left out. With tenths set, the transfer's phases
+    of whole tenths of a period run from -tenths to +tenths only (the +-10 and +-20 ps runs stay)."""
     body = deck_body(ROOT / "benches/pfd.sp")
     start = body.find("* ---------- frequency offsets")
     end = body.find("* ---------- transfer")
     if start < 0 or end < 0 or end < start:
         raise FitError("benches/pfd.sp lacks its '* ---------- frequency offsets' or '* ---------- transfer' block")
-    return body[:start] + body[end:]
+    body = body[:start] + body[end:]
+    if tenths is None:
+        return body
+    # the transfer's phase vector: 31 tenths from -15, then the four ps points, in one loop of 35 runs
+    count = 2 * tenths + 1
+    edits = [(r"^let ph = vector\(35\)$", f"let ph = vector({count + 4})"),
+             (r"^while ii < 31$", f"while ii < {count}"),
+             (r"^  let ph\[ii\] = \(ii - 15\) \* 0\.1$", f"  let ph[ii] = (ii - {tenths}) * 0.1"),
+             (r"^let ph\[31\] = 10e-12 / 20e-9$", f"let ph[{count}] = 10e-12 / 20e-9"),
+             (r"^let ph\[32\] = -10e-12 / 20e-9$", f"let ph[{count + 1}] = -10e-12 / 20e-9"),
+             (r"^let ph\[33\] = 20e-12 / 20e-9$", f"let ph[{count + 2}] = 20e-12 / 20e-9"),
+             (r"^let ph\[34\] = -20e-12 / 20e-9$", f"let ph[{count + 3}] = -20e-12 / 20e-9"),
+             (r"^while ii < 35$", f"while ii < {count + 4}")]
+    for pattern, line in edits:
+        body, n = re.subn(pattern, line, body, flags=re.M)
+        if n != 1:
+            raise FitError(f"benches/pfd.sp's transfer block has {n} lines matching {pattern!r}, not 1")
+    return body
 
 
 def parse_pfd(log):
@@ -434,11 +449,11 @@ def startup_deck(pkg, ramp):
     body = deck_body(ROOT / "benches/ringstart.sp")
     tbyp = pkg["BYP_RELEASE_CYCLES"] * T_REF
     t0 = 10e-6 if ramp else 0.1e-6
-    stop = t0 + tbyp + 1.5e-6
+    stop = t0 + tbyp + RING_TAIL
     for pattern, line in ((r"^\.param ramp = .*$", f".param ramp = {int(ramp)}"),
                           (r"^\.param tbyp = .*$", f".param tbyp = {tbyp:.6e}"),
                           (r"^\.param trun = .*$", f".param trun = {min(RING_RUN, tbyp):.6e}"),
-                          (r"^tran .*$", f"tran 20p {stop:.6e} 0 {RAMP_TMAX if ramp else START_TMAX}")):
+                          (r"^tran .*$", f"tran 20p {stop:.6e} 0 {START_TMAX}")):
         body, n = re.subn(pattern, line, body, flags=re.M)
         if n != 1:
             raise FitError(f"benches/ringstart.sp has {n} lines matching {pattern!r}, not 1")
@@ -589,11 +604,12 @@ def parse_points(log, points):
     return {(pb, pv): r["f_ghz"] * 1e9 for (pb, pv), r in zip(points, rows)}
 
 
-def pump_parts_deck(p_units):
-    """The pump deck with the window of one ratio, its comparators and its preset: the other ratios, the
-    idle power, tristate and matched-pulse runs are left out."""
+def pump_parts_deck(p_units=None):
+    """The pump deck with the window of one ratio (every ratio when p_units is None), its comparators and
+    its preset: the other ratios, the idle power, tristate and matched-pulse runs are left out."""
     body = deck_body(ROOT / "benches/pump.sp")
-    body, n = re.subn(r"^foreach code 4 5 6$", f"foreach code {p_units}", body, count=1, flags=re.M)
+    codes = "4 5 6" if p_units is None else f"{p_units}"
+    body, n = re.subn(r"^foreach code 4 5 6$", f"foreach code {codes}", body, count=1, flags=re.M)
     start = body.find("* ---- power at N = 24")
     end = body.find("* ---- preset: DUT 2 from 0 V")
     if n != 1 or start < 0 or end < start:
@@ -627,6 +643,19 @@ def pump_parts(folder, p_units, vdd):
     if min(up_a.min(), dn_a.min()) <= 0:
         raise FitError(f"the pump's current at P = {p_units} is not positive over its sweep")
     return list(map(float, up[:, 0])), list(map(float, up_a)), list(map(float, dn_a)), vlo, vhi, settle, settle_c2
+
+
+def pump_window(folder, vdd):
+    """(vctrl grid, {P: up A}, {P: dn A}, vlo V, vhi V, preset settling s, C2's settling s) of a run of
+    pump_parts_deck() at every ratio, read by pump_parts at each P."""
+    up, dn, rest = {}, {}, set()
+    for p_units in (4, 5, 6):
+        grid, up[p_units], dn[p_units], *others = pump_parts(folder, p_units, vdd)
+        rest.add((tuple(grid), *others))
+    if len(rest) != 1:
+        raise FitError("the pump's ratios were read on different grids")
+    grid, *others = rest.pop()
+    return (list(grid), up, dn, *others)
 
 
 class PartParams(Params):
@@ -896,8 +925,8 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
     if "xr.xbank.ngp" not in ring_body:
         raise FitError("benches/ring.sp no longer probes the band gate as xr.xbank.ngp")
     ring_body = ring_body.replace("xr.xbank.ngp", f"xr.{gate}")
-    jobs = {"ring": (ring_body, 40), "pump": (deck_body(ROOT / "benches/pump.sp"), 45),
-            "pfd": (pfd_transfer_deck(), 40), "filter": (FILTER_DECK, 10)}
+    jobs = {"ring": (ring_body, 40), "pump": (pump_parts_deck(), 45),
+            "pfd": (pfd_transfer_deck(PFD_TENTHS), 40), "filter": (FILTER_DECK, 10)}
     if startup:
         for ramp in (False, True):
             jobs["ringstart_ramp" if ramp else "ringstart_step"] = (startup_deck(pkg, ramp)[0], 60)
@@ -905,14 +934,11 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
     ring_log = logs["ring"]
     ring = parse_ring(ring_log)
     f_top = figure(ring_log, "f_top_ghz") * 1e9
-    pump_log = run_post("pump_post.py", workdir / "pump", vdd)
-    grid, up, dn = parse_pump(pump_log)
+    grid, up, dn, vlo, vhi, t_preset, notes["preset_c2_settle_s"] = pump_window(workdir / "pump", vdd)
     pfd_log = pfd_transfer_lines(workdir / "pfd")
     err, net = parse_pfd(pfd_log)
     gain, offset = fit_transfer(err, net)
     lf = filter_ac(workdir, run=False)
-    t_preset = figure(pump_log, "preset_settle_ns") * 1e-9
-    notes["preset_c2_settle_s"] = figure(pump_log, "preset_c2_settle_ns") * 1e-9
     r_pre = fit_preset(lf["c1"], lf["c2"], lf["c3"], lf["r2"], lf["r3"], vdd, t_preset)
     if startup:
         starts = ring_startup(workdir, pkg, vdd, float(PchipInterpolator(*ring[4])(vdd / 2)), run=False)
@@ -931,6 +957,6 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
         pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
         pfd_reset_s=figure(pfd_log, "reset_ps") * 1e-12, c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"],
         r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=t_bias, t_ring_settle_s=settle, t_preset_s=t_preset,
-        r_preset=r_pre, vlo_v=figure(pump_log, "vlo_threshold_v"), vhi_v=figure(pump_log, "vhi_threshold_v"),
+        r_preset=r_pre, vlo_v=vlo, vhi_v=vhi,
         startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
     return params

@@ -210,3 +210,29 @@ def test_bench_figures(tmp_path):
     res.write_text(json.dumps(rows[1]))
     with pytest.raises(logic.BenchError):
         logic.figures(xml, res)
+
+
+def test_bench_fits_the_start_up_decks_only_when_their_record_reaches_the_search(tmp_path, monkeypatch):
+    import logic
+    import model.fit
+    import model.pkg
+    from model.params import Params
+    sys.path.insert(0, str(ROOT / "tests"))
+    import model_cases
+
+    calls = []
+
+    def fake_fit(workdir, pkg=None, log=print, startup=True):
+        calls.append(startup)
+        return model_cases.params()
+
+    monkeypatch.setattr(model.fit, "fit_corner", fake_fit)
+    pkg = model.pkg.read_pkg()
+    monkeypatch.setattr(model.pkg, "read_pkg", lambda: dict(pkg))
+    path = logic.fit(tmp_path)
+    assert calls == [False] and Params.from_json(path.read_text()).corner == model_cases.params().corner
+    # byp released 0.1 us before BIAS ends: the record reaches into the search, so it is fitted
+    late = dict(pkg, BYP_RELEASE_CYCLES=pkg["BIAS_WAIT_CYCLES"] - 5)
+    monkeypatch.setattr(model.pkg, "read_pkg", lambda: dict(late))
+    logic.fit(tmp_path)
+    assert calls == [False, True]

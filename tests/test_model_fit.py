@@ -37,33 +37,6 @@ def test_parse_ring():
         fit.parse_ring("nothing here")
 
 
-def pump_log(drop=None):
-    """The pump bench's post-script lines: 'cur p P vctrl V up_ua U dn_ua D' (both magnitudes)."""
-    lines = []
-    for p in (4, 5, 6):
-        if p == drop:
-            continue
-        for k in range(3):
-            v = 0.45 + 0.45 * k
-            lines.append(f"cur p {p} vctrl {v:.3f} up_ua {p * 40 + k:.3f} dn_ua {p * 40 - k:.3f}")
-    lines.append("window_error_pct = 1.2")
-    return "\n".join(lines)
-
-
-def test_parse_pump():
-    grid, up, dn = fit.parse_pump(pump_log())
-    assert grid == [0.45, 0.9, 1.35]
-    assert up[6] == pytest.approx([240e-6, 241e-6, 242e-6]) and dn[4] == pytest.approx([160e-6, 159e-6, 158e-6])
-    # up and down are not swapped: at P = 5 up rises and down falls along the window
-    assert up[5][2] > up[5][0] and dn[5][2] < dn[5][0]
-    with pytest.raises(FitError):
-        fit.parse_pump(pump_log(drop=5))
-    with pytest.raises(FitError):
-        fit.parse_pump(pump_log().replace("up_ua 240.000", "up_ua many", 1))
-    with pytest.raises(FitError):
-        fit.parse_pump("window_error_pct = 1.2\n")
-
-
 def test_pfd_transfer_deck_keeps_only_the_transfer_runs():
     deck = fit.pfd_transfer_deck()
     assert "* ---------- transfer" in deck
@@ -298,6 +271,22 @@ def test_parse_points_known_answer_and_refusals():
         fit.parse_points(points_log(points, f).replace("f_ghz 0.4", "f_ghz nan-ish"), points)
 
 
+def test_pfd_transfer_deck_in_tenths_keeps_the_fit_range_and_the_ps_points():
+    deck = fit.pfd_transfer_deck(9)
+    assert "let ph = vector(23)\nlet ii = 0\nwhile ii < 19\n  let ph[ii] = (ii - 9) * 0.1\n" in deck
+    assert "let ph[19] = 10e-12 / 20e-9\nlet ph[20] = -10e-12 / 20e-9\n" in deck
+    assert "let ph[21] = 20e-12 / 20e-9\nlet ph[22] = -20e-12 / 20e-9\n" in deck
+    assert "while ii < 23\n" in deck and "while ii < 35" not in deck and "frequency offsets" not in deck
+    assert fit.pfd_transfer_deck() == fit.pfd_transfer_deck(None)
+
+
+def test_pfd_transfer_deck_in_tenths_refuses_a_changed_block(monkeypatch):
+    body = fit.deck_body(fit.ROOT / "benches/pfd.sp").replace("while ii < 31", "while ii < 41")
+    monkeypatch.setattr(fit, "deck_body", lambda path: body)
+    with pytest.raises(FitError, match="transfer block"):
+        fit.pfd_transfer_deck(9)
+
+
 def test_pump_parts_deck_keeps_one_ratio_the_comparators_and_the_preset():
     deck = fit.pump_parts_deck(6)
     assert "foreach code 6\n" in deck and "foreach code 4 5 6" not in deck
@@ -338,6 +327,24 @@ def test_pump_parts_known_answer_and_a_missing_file(tmp_path):
     (tmp_path / "cmp_hi.dat").unlink()
     with pytest.raises(FitError, match="missing"):
         fit.pump_parts(tmp_path, 6, 1.8)
+
+
+def test_pump_parts_deck_of_every_ratio():
+    deck = fit.pump_parts_deck()
+    assert "foreach code 4 5 6\n" in deck and "wrdata preset.dat" in deck and "wrdata mp_p" not in deck
+
+
+def test_pump_window_reads_every_ratio(tmp_path):
+    cases = {p: write_pump_case(tmp_path, p=p) for p in (4, 5, 6)}
+    grid, up, dn, vlo, vhi, settle, settle_c2 = fit.pump_window(tmp_path, 1.8)
+    assert grid == pytest.approx(list(cases[4][0]))
+    for p, (_, i_up, i_dn) in cases.items():
+        assert up[p] == pytest.approx(list(i_up)) and dn[p] == pytest.approx(list(i_dn))
+    assert 0.545 < vlo < 0.552 and 1.298 < vhi < 1.302
+    assert settle == pytest.approx(0.2e-6 * math.log(90), rel=0.01)
+    (tmp_path / "win_p5_dn.dat").unlink()
+    with pytest.raises(FitError):
+        fit.pump_window(tmp_path, 1.8)
 
 
 def parts_record(vdd=1.8):
@@ -391,7 +398,7 @@ def test_startup_deck_runs_the_ring_only_before_and_after_the_release():
         assert f".param trun = {fit.RING_RUN:.6e}" in body and ".param tbyp = 4.000000e-06" in body
         assert "vrg rgs 0 pwl(0 0 {tring} 0 {tring + 50p} {vdd})" in body
         assert ".param tring = {t0 + tbyp - trun}" in body
-        assert f"tran 20p {t0 + 4e-6 + 1.5e-6:.6e} 0 " in body
+        assert f"tran 20p {t0 + 4e-6 + fit.RING_TAIL:.6e} 0 {fit.START_TMAX}\n" in body
     # a release sooner than RING_RUN runs the ring from t0, as the controller does
     body, _ = fit.startup_deck({"BYP_RELEASE_CYCLES": 20}, False)
     assert ".param trun = 4.000000e-07" in body
