@@ -75,7 +75,7 @@ CI run was made on the final tree.
 | cold_start | ≤ 15 µs | 12.11 µs | tt | | `model`, `signoff sim signoff/jampll.toml model --corner tt`, final tree | model |
 | bandwidth_low, bandwidth_high | 1 … 3.5 MHz | 1.613 … 2.047 MHz | tt | | same run | model |
 | phase_margin | ≥ 45° | 56.88° | tt | | same run | model |
-| ref_loss_flag, logic_failures, logic_cases, reset_unknowns | ≤ 8, 0, ≥ 8, 0 | 7 cycles, 0 of 38 cases failed, 38 cases, 0 outputs | tt | | `logic`, `signoff sim signoff/jampll.toml logic --corner tt`, final tree (692 CPU-s) | model + RTL |
+| ref_loss_flag, logic_failures, logic_cases, reset_unknowns | ≤ 8, 0, ≥ 8, 0 | 7 cycles, 0 of 38 cases failed, 38 cases, 0 outputs | tt | | `logic`, `signoff sim signoff/jampll.toml logic --corner tt`, final tree (241 CPU-s, with the fit's reduced decks) | model + RTL |
 | lock_typical, lock, model_agreement, ref_spur, power | | not finished in the pre-run | | | `loop` | extracted ring |
 | setup_slack, hold_slack, routed_clean | | not built | | | `flow` | |
 | static_phase_error, duty_cycle (stretch) | | not built under mismatch | | | `offset`, `duty` | |
@@ -164,6 +164,13 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 | KLU | gate | 683 → 478 | 5 | about 1,025 |
 | KLU | div | 414 → 351 | 5 | about 315 |
 | each bench fits only what it uses | loop, jitter | the ring deck's 72 runs and the pump deck no longer run in the loop and jitter benches | 10 | not measured alone |
+| the fit's own pump and detector decks, the start-up decks' ring stopped until 0.5 µs before byp's release and run 0.7 µs after it | model | 407 → 280 | 10 | about 1,270 |
+| the same decks, and no start-up decks, whose record no logic case reads | logic | 692 → 241 | 2 | about 900 |
+
+The model's fit prints each deck's CPU seconds in the bench's log. The model bench took 326 CPU-s at
+ff_cold, 395 at ff_hot and 470 at ss_cold, of which the ring deck took 109, 224 and 313 (`signoff sim`,
+2026-12-22). At ff_hot and ss_cold the ring deck runs one or two of its points again with byp held 1 µs,
+and each such run costs about 100 CPU-s (`doc/failures/model-fit-cost.md`).
 
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
