@@ -69,7 +69,7 @@ RING_RUN = 0.5e-6        # the start-up decks run the ring this long before byp'
                          # under the clamp leaves the bias and the gate where a running one would
 RING_TAIL = 0.7e-6       # and this long after it: FINAL_SPAN and a tail of 10 bins from 0.2 us after the
                          # release, which startup_settling needs to time a ring that has not yet settled
-PFD_TENTHS = 9            # the detector's transfer at -0.9 .. +0.9 periods: fit_transfer reads the line within
+PFD_TENTHS = 9           # the detector's transfer at -0.9 .. +0.9 periods: fit_transfer reads the line within
                          # +-0.8 periods and checks it within +-1 period
 BIAS_MEAN = 20e-9        # pll_bias's current into the ring is timed as its mean over one reference period: the
                          # ring's edges put a ripple of 3-4 % peak to peak at three times its frequency on it
