@@ -12,13 +12,15 @@ no jitter of a noiseless run is given as random jitter. The estimate is built fr
    the ring's supply rail (trapezoid current pulses: KICK_RISE_S up, KICK_FLAT_S flat, KICK_RISE_S down, far shorter than a
    stage delay),
    each at another phase of the cycle, several cycles apart. The shift of ck's rising edges after
-   each kick, against an unkicked reference run with the same breakpoints, gives the phase shift per
-   charge h(theta) = dphi/dq (rad/C); Gamma(theta) = q_max h(theta). Kicks of +q and -q give h
-   (their odd part), and a run at +2q checks that the kicks stay linear.
-2. Device noise (.noise at the cycle's bias points). At NOISE_PHASES phases of the reference run's
-   cycle the ring nodes and the rail are held by voltage sources at their values; .noise gives each
-   device's current noise into each held node (a CCVS reads the source's current), device by device,
-   flicker and thermal apart. Each device's noise is weighted by the ISF of the node(s) it drives:
+   each kick, against the unkicked ring's edges, gives the phase shift per charge h(theta) = dphi/dq
+   (rad/C); Gamma(theta) = q_max h(theta). Three transients with the same breakpoints kick with +q,
+   -q and +2q: +q and -q give h (their odd part), and +2q checks that the kicks stay linear. The
+   unkicked edges are read from the three at zero charge (each edge quadratic in the charge), so no
+   fourth, unkicked transient is run.
+2. Device noise (.noise at the cycle's bias points). At NOISE_PHASES phases of the unkicked ring's
+   cycle (the +q run before its first kick) the ring nodes and the rail are held by voltage sources at
+   their values; .noise gives each device's current noise into each held node (a CCVS reads the
+   source's current), device by device, flicker and thermal apart. Each device's noise is weighted by the ISF of the node(s) it drives:
        baseband (flicker and thermal near dc):  <sum_m s_m h_m(theta) sqrt(S_dm(f, theta))>^2
        thermal folded from the harmonics:       <(sum_m s_m h_m sqrt(S_dm,white))^2>
    S_phi,open(f) = (both) / (2 pi f)^2, where s_m = -1 for the rail end of a device whose drain and
@@ -36,8 +38,9 @@ output path are a stated estimate (kT/C edge noise of EDGE_GATES gate transition
 the reference's own phase noise (a crystal outside this IP) is EXCLUDED.
 The loop's gain G(f) is the sampled model's (model.loop.loop_gain, with its unity-gain frequency and
 phase margin from model.loop.open_loop) at the 1.2 GHz lock point, fitted by this bench in its own folder
-at this corner to what the loop gain reads (model.fit.loop_parts: the search at vdd/2, the pump at
-P = 6, the detector and the filter; the band's curve from this bench's own lock search). The output
+at this corner to what the loop gain reads (fit_parts: model.fit.loop_parts' search at vdd/2, then the
+fit's own decks for the pump at P = 6, the detector, its transfer cut to +-0.9 periods, and the filter;
+the band's curve from this bench's own lock search). The output
 phase noise S_phi(f) (rad^2/Hz, one-sided; L(f) = S_phi/2) is integrated from 10 kHz to 25 MHz:
 sigma_t = sqrt(int S_phi df) / (2 pi f0).
 
@@ -80,7 +83,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import pll  # noqa: E402  (netlist and env helpers of the loop bench)
-from model.fit import GATE_STEP_MAX, FitError, gate_node, loop_parts, ngspice, part_params  # noqa: E402
+from model.fit import (GATE_STEP_MAX, FitError, figure, filter_ac, gate_node, loop_parts, ngspice,  # noqa: E402
+                       parse_pfd, part_params, pfd_transfer_deck, pfd_transfer_lines, pump_parts,
+                       pump_parts_deck, run_decks)
+from model.params import T_REF, UNITS  # noqa: E402
 from model.pkg import read_pkg  # noqa: E402
 
 BenchError = pll.BenchError
@@ -104,6 +110,7 @@ KICK_RISE_S = 2e-12           # trapezoid: 2 ps rise, 3 ps flat, 2 ps fall (area
 KICK_FLAT_S = 3e-12
 STEPS_PER_CYCLE = 200         # trap, 200 steps a cycle for jitter
 LINEARITY_MAX_PCT = 20.0      # +2q against +q: largest departure of h as a share of max |h|
+KICK_RUNS = (("p", 1.0), ("m", -1.0), ("p2", 2.0))   # each kick transient and its charge in units of KICK_Q_C
 
 NOISE_PHASES = 24             # bias points over the cycle for .noise
 NOISE_DEC = 10                # .noise points a decade, 10 kHz .. 100 MHz
@@ -175,7 +182,7 @@ def loglog_interp(x, xp, fp):
 
 def kick_phase_shifts(ref_edges, run_edges, kick_times, period, settle_cycles=SETTLE_CYCLES):
     """Phase shift (rad) that each kick leaves on ck, from the rising edges of a kicked run against the
-    unkicked reference run (same edges, paired in order). An edge that comes earlier is a phase advance
+    unkicked ring's (same edges, paired in order). An edge that comes earlier is a phase advance
     (positive). Each kick's shift is the mean edge displacement over the window from settle_cycles after
     it to just before the next kick, less that of the window before it. Returns (shifts, largest
     spread of the displacement inside a window, in rad: a settling check)."""
@@ -245,6 +252,19 @@ def node_isf(theta_ref, plus, minus, double):
     if not peak > 0:
         raise JitterError("the kicks moved no edge")
     return h, 100 * float(np.max(np.abs(h2 - hp))) / peak
+
+
+def unkicked_edges(plus, minus, double):
+    """ck's rising edges of the ring without kicks, from the runs at +q, -q and +2q (edges paired in
+    order): each edge's time is taken as quadratic in the kicks' charge, and read at zero charge,
+    e(+q) + (e(-q) - e(+2q)) / 3. The odd part e(+q) - e(-q) is the runs' own, so h does not depend on
+    the quadratic; the +2q run's departure from it is what node_isf checks."""
+    plus, minus, double = (np.asarray(e, float) for e in (plus, minus, double))
+    if plus.ndim != 1 or plus.size < 4:
+        raise JitterError("fewer than four ck edges in a kick run")
+    if minus.shape != plus.shape or double.shape != plus.shape:
+        raise JitterError(f"the kick runs have {plus.size}, {minus.size} and {double.size} ck edges")
+    return plus + (minus - double) / 3
 
 
 def periodic_interp(theta, theta_p, values):
@@ -724,6 +744,60 @@ def write_cells(workdir):
     return path, ring
 
 
+# The detector's transfer runs of the model fit, cut to -0.9 .. +0.9 periods and the four small
+# phases: the fit reads no point at or beyond a whole period (slope inside +-0.8, no fall inside +-1).
+PFD_SPAN_EDITS = (
+    ("(31 points, -1.5 ... 1.5)", "(19 points, -0.9 ... 0.9)"),
+    ("let ph = vector(35)", "let ph = vector(23)"),
+    ("while ii < 31\n  let ph[ii] = (ii - 15) * 0.1", "while ii < 19\n  let ph[ii] = (ii - 9) * 0.1"),
+    ("let ph[31] = ", "let ph[19] = "),
+    ("let ph[32] = ", "let ph[20] = "),
+    ("let ph[33] = ", "let ph[21] = "),
+    ("let ph[34] = ", "let ph[22] = "),
+    ("while ii < 35", "while ii < 23"),
+)
+PFD_SPAN = 0.9                # periods
+
+
+def pfd_span_deck():
+    """The model fit's detector deck (its transfer runs only) with the phases cut to +-PFD_SPAN periods;
+    fails when the deck's transfer block has changed."""
+    body = pfd_transfer_deck()
+    for old, new in PFD_SPAN_EDITS:
+        if body.count(old) != 1:
+            raise BenchError(f"benches/pfd.sp's transfer block no longer holds {old.splitlines()[0]!r} once")
+        body = body.replace(old, new)
+    return body
+
+
+def pfd_span_points(err, period=T_REF):
+    """Refuses a transfer that does not reach +-PFD_SPAN periods or that passes a whole period."""
+    err = np.asarray(err, float)
+    if err.size < 3 or err.min() > -PFD_SPAN * period * (1 - 1e-6) or err.max() < PFD_SPAN * period * (1 - 1e-6):
+        raise BenchError(f"the detector's transfer reaches {err.min() / period:+.3f} .. {err.max() / period:+.3f} "
+                         f"periods, not +-{PFD_SPAN}")
+    if np.any(np.abs(err) >= period):
+        raise BenchError("the detector's cut transfer holds a point at or beyond a whole period")
+
+
+def fit_parts(workdir, log):
+    """loop_parts' record, measured in folders under workdir: the controller's search on the eight
+    bands at vdd/2 (loop_parts itself), then the pump at P = N/4 with its comparators and preset and the
+    detector's transfer over +-PFD_SPAN periods, two decks side by side, and the filter."""
+    parts = loop_parts(workdir, N_RATIO, read_pkg(), log=log, search_only=True)
+    vdd, p_units = parts["vdd"], UNITS[N_RATIO]
+    run_decks(workdir, {"pump": (pump_parts_deck(p_units), 30), "pfd": (pfd_span_deck(), 40)})
+    grid, up, dn, vlo, vhi, t_preset, t_preset_c2 = pump_parts(workdir / "pump", p_units, vdd)
+    pfd_log = pfd_transfer_lines(workdir / "pfd")
+    err, net = parse_pfd(pfd_log)
+    pfd_span_points(err)
+    reset = figure(pfd_log, "reset_ps") * 1e-12
+    lf = filter_ac(workdir)
+    parts.update({"pump": (p_units, grid, up, dn), "vlo": vlo, "vhi": vhi, "t_preset": t_preset,
+                  "t_preset_c2": t_preset_c2, "pfd": (err, net, reset), "filter": lf})
+    return parts
+
+
 BYP_RELEASE_S = 6e-9          # byp falls here in a transient, before the first read, as in the ring deck
 
 
@@ -853,7 +927,8 @@ def kick_pwl(times, signs):
 
 
 def isf_runs(workdir, cells, vdd, band, vctrl, period, gate):
-    """The kick transients: reference (kick gain 0), +q, -q, +2q, in one ngspice run."""
+    """The kick transients of KICK_RUNS (+q, -q, +2q) in one ngspice run. No unkicked run is made:
+    unkicked_edges reads it from these three."""
     t_first = 15e-9
     times, nodes, signs = kick_schedule(period, t_first)
     t_stop = times[-1] + (KICK_SPACING_CYCLES + 1) * period
@@ -865,13 +940,13 @@ def isf_runs(workdir, cells, vdd, band, vctrl, period, gate):
         lines.append(f"vkw_{node} kw_{node} 0 {kick_pwl(times[sel], signs[sel])}")
         lines.append(f"gk_{node} 0 {node} kw_{node} 0 0")
     lines += [".control", "save v(ck) " + " ".join(f"v({n})" for n in RING_NODES + (RAIL,)) + f" v(xr.{gate})"]
-    for tag, scale in (("ref", 0.0), ("p", 1.0), ("m", -1.0), ("p2", 2.0)):
+    for tag, scale in KICK_RUNS:
         for node in RING_NODES + (RAIL,):
             lines.append(f"alter @gk_{node}[gain] = {scale * gain:.6e}")
         lines += [f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}", f"write isf_{tag}.raw", "destroy all"]
     lines += [".endc", ".end"]
     ngspice("\n".join(lines) + "\n", "isf", workdir, minutes=30)
-    waves = {tag: measure.read_raw(workdir / f"isf_{tag}.raw") for tag in ("ref", "p", "m", "p2")}
+    waves = {tag: measure.read_raw(workdir / f"isf_{tag}.raw") for tag, _ in KICK_RUNS}
     return times, nodes, signs, waves
 
 
@@ -962,13 +1037,13 @@ def filter_noise(workdir, cells, vctrl):
 
 
 def bias_points_from(wave, t_before, period, phases, vdd):
-    """Node values of the reference run at the given phases of the cycle that starts at the last ck
+    """Node values of an unkicked run at the given phases of the cycle that starts at the last ck
     rising edge before t_before; and that edge."""
     t = wave["time"]
     edges = measure.rising_edges(t, wave["v(ck)"], vdd / 2)
     edges = edges[edges < t_before - period]
     if edges.size < 2:
-        raise BenchError("no whole cycle in the reference run before the first kick")
+        raise BenchError("no whole cycle in the run before the first kick")
     t0 = edges[-1]
     points = []
     for th in phases:
@@ -991,7 +1066,7 @@ def run():
     # fit what the loop gain uses, in this bench's own folder: the eight bands at vdd/2 and the controller's
     # search on them, the pump at P = 6, the detector's transfer and the filter
     cpu0 = measure.cpu_seconds()
-    parts = loop_parts(workdir / "model", N_RATIO, read_pkg(), log=lambda *a, **k: print(*a, file=sys.stderr))
+    parts = fit_parts(workdir / "model", log=lambda *a, **k: print(*a, file=sys.stderr))
     print(f"model_fit_wall_s = {time.time() - start:.0f}")
     print(f"model_fit_cpu_s = {measure.cpu_seconds() - cpu0:.0f}")
     cells, ring = write_cells(workdir)
@@ -1013,12 +1088,14 @@ def run():
 
     # ---- 1. the ISF
     times, knodes, signs, waves = isf_runs(workdir / "isf", cells, vdd, band, vctrl, period, gate)
-    print(f"isf_gate_step_at_release_mv = {gate_step(waves['ref'], gate) * 1e3:.4f}  (reference run)")
+    # before its first kick the +q run is the unkicked ring
+    quiet = waves["p"]
+    print(f"isf_gate_step_at_release_mv = {gate_step(quiet, gate) * 1e3:.4f}  (+q run, before its first kick)")
     edges = {tag: measure.rising_edges(w["time"], w["v(ck)"], vdd / 2) for tag, w in waves.items()}
-    ref = edges["ref"]
+    ref = unkicked_edges(edges["p"], edges["m"], edges["p2"])
     period = float(np.mean(np.diff(ref[ref > 10e-9])))
     per_run, spreads = {}, {}
-    for tag, scale in (("p", 1.0), ("m", -1.0), ("p2", 2.0)):
+    for tag, scale in KICK_RUNS:
         theta_r, h_r, spreads[tag] = run_sensitivity(ref, edges[tag], times, signs, scale * KICK_Q_C, period)
         per_run[tag] = (theta_r, h_r)
     theta_k = kick_phases(ref, times)
@@ -1038,13 +1115,13 @@ def run():
 
     # ---- 2. device noise at the cycle's bias points
     phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
-    points, _ = bias_points_from(waves["ref"], times[0], period, phases, vdd)
+    points, _ = bias_points_from(quiet, times[0], period, phases, vdd)
     starvers = ring.starvers()
     if not starvers:
         raise BenchError(f"no device of pll_ring feeds its rail {RAIL}")
     f, ndata, i_starve, caps = noise_runs(workdir / "noise", cells, vdd, band, vctrl, points, starvers)
-    swing = {m: float(np.ptp(waves["ref"][f"v({m})"][waves["ref"]["time"] > times[0] - 4 * period]))
-             for m in RING_NODES}
+    before = (quiet["time"] > times[0] - 4 * period) & (quiet["time"] < times[0] - KICK_FLAT_S - KICK_RISE_S)
+    swing = {m: float(np.ptp(quiet[f"v({m})"][before])) for m in RING_NODES}
     for m in RING_NODES:
         qmax = caps[m] * swing[m]
         g_rms, g_dc = gamma_stats(theta_of[m], h[m] * qmax)

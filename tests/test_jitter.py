@@ -130,6 +130,58 @@ def test_node_isf_odd_part_and_linearity():
         jitter.node_isf(th, (th, 0 * th), (th, 0 * th), (th, 0 * th))
 
 
+def test_unkicked_edges_at_zero_charge():
+    ref = np.arange(0, 40) * T
+    odd, even = 3e-13 * np.sin(np.arange(40)), 4e-15 * np.cos(np.arange(40))   # per unit of charge q, q^2
+    run = {s: ref + s * odd + s * s * even for s in (1.0, -1.0, 2.0)}
+    got = jitter.unkicked_edges(run[1.0], run[-1.0], run[2.0])
+    assert np.allclose(got, ref, rtol=0, atol=1e-21)
+    # the runs' odd part against these edges is the runs' own
+    assert np.allclose((run[1.0] - got) - (run[-1.0] - got), 2 * odd, rtol=0, atol=1e-21)
+    with pytest.raises(jitter.JitterError, match="edges"):
+        jitter.unkicked_edges(run[1.0], run[-1.0][:-1], run[2.0])
+    with pytest.raises(jitter.JitterError, match="four"):
+        jitter.unkicked_edges(ref[:3], ref[:3], ref[:3])
+
+
+def test_node_isf_on_unkicked_edges_reads_the_quadratic():
+    steps = np.full(4, -1e-13)                           # edge step of each kick at +q (one h at every phase)
+    quad = np.full(4, 3e-15)                             # its quadratic part: later at every sign
+    runs = {}
+    for s in (1.0, -1.0, 2.0):
+        ref, runs[s], kicks = synthetic_kicks(s * steps + s * s * quad)
+    ref_read = jitter.unkicked_edges(runs[1.0], runs[-1.0], runs[2.0])
+    signs = np.ones(4)
+    per_run = [jitter.run_sensitivity(ref_read, runs[s], kicks, signs, s * 1e-16, T)[:2] for s in (1.0, -1.0, 2.0)]
+    theta = jitter.kick_phases(ref_read, kicks)
+    h, nl = jitter.node_isf(theta, *per_run)
+    want = -2 * math.pi * steps / T / 1e-16
+    assert np.allclose(h, want, rtol=1e-6)
+    assert nl == pytest.approx(100 * np.max(2 * math.pi * quad / T / 1e-16) / np.max(np.abs(want)), rel=1e-6)
+
+
+def test_pfd_span_deck_cuts_the_transfer_and_refuses_a_changed_deck(monkeypatch):
+    body = jitter.pfd_span_deck()
+    assert "let ph = vector(23)" in body and "while ii < 19" in body and "while ii < 23" in body
+    assert "let ph[ii] = (ii - 9) * 0.1" in body and "let ph[22] = -20e-12 / 20e-9" in body
+    assert "let ph[31]" not in body and "while ii < 35" not in body
+    assert "* ---------- frequency offsets" not in body          # the fit's deck: transfer runs only
+    changed = jitter.pfd_transfer_deck().replace("while ii < 31", "while ii < 33")
+    monkeypatch.setattr(jitter, "pfd_transfer_deck", lambda: changed)
+    with pytest.raises(jitter.BenchError, match="no longer holds"):
+        jitter.pfd_span_deck()
+
+
+def test_pfd_span_points():
+    tref = 20e-9
+    err = [p * tref for p in np.r_[np.arange(-9, 10) * 0.1, [5e-4, -5e-4]]]
+    jitter.pfd_span_points(err, tref)
+    with pytest.raises(jitter.BenchError, match="not"):
+        jitter.pfd_span_points(err[1:], tref)
+    with pytest.raises(jitter.BenchError, match="whole period"):
+        jitter.pfd_span_points(err + [tref], tref)
+
+
 def test_gamma_stats_of_a_known_isf():
     theta = np.linspace(0, 2 * math.pi, 48, endpoint=False)
     g = 0.1 + 0.8 * np.cos(theta)
