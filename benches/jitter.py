@@ -1120,6 +1120,7 @@ def run():
     if not starvers:
         raise BenchError(f"no device of pll_ring feeds its rail {RAIL}")
     f, ndata, i_starve, caps = noise_runs(workdir / "noise", cells, vdd, band, vctrl, points, starvers)
+    # swing over the four cycles before the first kick
     before = (quiet["time"] > times[0] - 4 * period) & (quiet["time"] < times[0] - KICK_FLAT_S - KICK_RISE_S)
     swing = {m: float(np.ptp(quiet[f"v({m})"][before])) for m in RING_NODES}
     for m in RING_NODES:

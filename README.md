@@ -164,6 +164,7 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 | KLU | gate | 683 → 478 | 5 | about 1,025 |
 | KLU | div | 414 → 351 | 5 | about 315 |
 | each bench fits only what it uses | loop, jitter | the ring deck's 72 runs and the pump deck no longer run in the loop and jitter benches | 10 | not measured alone |
+| three kick transients in place of four, and the detector's transfer over ±0.9 periods in the fit | jitter | 313 → 252 | 5 | about 300 |
 
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
@@ -175,6 +176,28 @@ figures read high):
 |---|---|---|---|---|---|
 | gate | 691 | 705 | 670 | 697 | 872 |
 | jitter | 482 | 474 | 485 | 500 | 509 |
+
+The jitter bench reads the ring's ISF from three kick transients (+q, −q and +2q). The unkicked ring's
+edges are read from them at zero charge, so no fourth, unkicked transient is run and h is exactly the
+odd part of the ±q runs as before. The fit's detector runs stop at ±0.9 periods, because the fit reads
+no point at or beyond a whole period. The bench before and after these two changes, one corner at a time
+(user and system CPU from `/usr/bin/time` around `signoff sim signoff/jampll.toml jitter --corner
+CORNER`, 2026-12-22, the machine shared with other runs):
+
+| corner | CPU-s, before → after | rms_ps, before → after |
+|---|---|---|
+| tt | 313 → 252 | 3.1218 → 3.1218 |
+| ss_hot | 380 → 276 | 3.3323 → 3.3323 |
+| ss_cold | 340 → 262 | 2.8599 → 2.8600 |
+| ff_hot | 342 → 290 | 3.5899 → 3.5899 |
+| ff_cold | 381 → 273 | 2.8728 → 2.8729 |
+
+Every other figure of the bench stays within 0.1 %, except the ISF's two checks and rail_h_ripple_pct
+at ff_cold (0.88 → 0.89, its last printed digit). isf_nonlinearity_pct
+reads 5 to 17 % lower (2.74 → 2.61 at tt, limit 20 %), because the +2q run's departure is now read
+against the extrapolated edges, in which a cubic term of the kicks counts two thirds as much. For the
+same reason isf_settle_spread_mrad moves by −2.4 to +9.0 %. The three transients take about two thirds
+of what remains, and their kicks cannot come closer (`doc/failures/jitter-kick-spacing.md`).
 
 The fresh-clone `.ci/run` of 208ae54 (2026-12-22, empty HOME) used 33,241 CPU-s and 5,155 s of wall time, four
 times the 8,000 CPU-s that the whole run may use; `signoff/pending` lists it as `ci-cpu`. That run failed
