@@ -8,7 +8,7 @@ no jitter of a noiseless run is given as random jitter. The estimate is built fr
 1. Sensitivity (impulse sensitivity function, ISF). The ring (pll_ring fed by pll_bias, in the band
    that the controller's search picks at this corner from the eight bands at vdd/2, as in the loop
    bench, at the vctrl of its 1.2 GHz point, found by a short secant search of transients from vdd/2;
-   each transient starts the ring under byp, as the controller does) runs one transient with KICKS_PER_NODE small charge kicks on each ring node and on
+   each transient starts the ring under byp, as the controller does) runs a transient with KICKS_PER_NODE small charge kicks on each ring node and on
    the ring's supply rail (trapezoid current pulses: KICK_RISE_S up, KICK_FLAT_S flat, KICK_RISE_S down, far shorter than a
    stage delay),
    each at another phase of the cycle, several cycles apart. The shift of ck's rising edges after
@@ -20,7 +20,8 @@ no jitter of a noiseless run is given as random jitter. The estimate is built fr
 2. Device noise (.noise at the cycle's bias points). At NOISE_PHASES phases of the unkicked ring's
    cycle (the +q run before its first kick) the ring nodes and the rail are held by voltage sources at
    their values; .noise gives each device's current noise into each held node (a CCVS reads the
-   source's current), device by device, flicker and thermal apart. Each device's noise is weighted by the ISF of the node(s) it drives:
+   source's current), device by device, flicker and thermal apart. Each device's noise is weighted by
+   the ISF of the node(s) it drives:
        baseband (flicker and thermal near dc):  <sum_m s_m h_m(theta) sqrt(S_dm(f, theta))>^2
        thermal folded from the harmonics:       <(sum_m s_m h_m sqrt(S_dm,white))^2>
    S_phi,open(f) = (both) / (2 pi f)^2, where s_m = -1 for the rail end of a device whose drain and
