@@ -178,8 +178,8 @@ figures read high):
 | jitter | 482 | 474 | 485 | 500 | 509 |
 
 The jitter bench reads the ring's ISF from three kick transients (+q, −q and +2q). The unkicked ring's
-edges are read from them at zero charge, so no fourth, unkicked transient is run and h is exactly the
-odd part of the ±q runs as before. The fit's detector runs stop at ±0.9 periods, because the fit reads
+edges are read from them at zero charge, so no fourth, unkicked transient is run, and h is still the odd
+part of the ±q runs. The fit's detector runs stop at ±0.9 periods, because the fit reads
 no point at or beyond a whole period. The bench before and after these two changes, one corner at a time
 (user and system CPU from `/usr/bin/time` around `signoff sim signoff/jampll.toml jitter --corner
 CORNER`, 2026-12-22, the machine shared with other runs):

@@ -12,5 +12,6 @@ window ended 4, 5, 6 and 7 cycles after its kick (every other setting unchanged)
 2.7930, 2.8233, 2.8424 and 2.8539, and gamma_dc_x0 0.676, 0.711, 0.733 and 0.748. Each cycle adds about
 0.6 times what the cycle before added, so the 7-cycle reading may itself lie about 0.6 % low on the rail.
 
-Fix: the spacing stays at 7 cycles. The CPU was cut instead by dropping the unkicked transient: its edges
-are read from the +q, -q and +2q runs at zero charge, which leaves h exactly as before.
+Fix: the spacing stays at 7 cycles. The CPU was cut instead by dropping the unkicked transient, whose edges
+are now read from the +q, -q and +2q runs at zero charge, which leaves every gamma figure within 0.07 % at the
+five corners.
