@@ -3,6 +3,9 @@
 
     ring_post.py [LOG]    reads LOG (default: $SIGNOFF_DIR/run.log, the deck's log under signoff's `post`)
                           and prints the ring bench's figures as 'name = number'.
+    ring_post.py --high [LOG]
+                          the same for the log of benches/ring_high.sp, which runs band 7 at vdd - 0.45 V
+                          alone: f_high_ghz and start_step_max_mv, with the same checks.
 
 Figures (the ring bench's rows read the first three):
     f_low_ghz           band 0 at the low end of the control window (0.45 V)
@@ -242,6 +245,34 @@ def figures(vdd, points):
     return out
 
 
+def high_figures(vdd, points):
+    """f_high_ghz and start_step_max_mv (a dict) of a log that holds band 7 at the window's high end alone."""
+    key = (BANDS[-1], round(vdd - WINDOW_EDGE, 6))
+    if list(points) != [key]:
+        raise RingDataError(f"expected the one point band {key[0]} vctrl {key[1]:g}, read {sorted(points)}")
+    step_point, step_release, step_read = worst_start_step(points)
+    if abs(step_read) > START_STEP_LIMIT_MV:
+        raise RingDataError(f"the filtered gate moved {step_read:+.3f} mV over the start at band {step_point[0]} "
+                            f"vctrl {step_point[1]:g} ({step_release:+.3f} mV as byp fell), over the "
+                            f"{START_STEP_LIMIT_MV:g} mV limit: the point is not the settled ring's")
+    point = points[key]
+    f_edges = frequency_ghz(point["rise"])
+    if abs(f_edges - point["f_curve"]) > 1e-4 * f_edges:
+        raise RingDataError(f"curve line {point['f_curve']} GHz disagrees with its edges ({f_edges:.6f} GHz)")
+    return {"f_high_ghz": f_edges, "start_step_max_mv": abs(step_read), "start_step": (step_point, step_release,
+            step_read), "hold_ns": point["gate_v"][3]}
+
+
+def report_high(text):
+    """Lines to print for a log of benches/ring_high.sp."""
+    vdd, points = parse(text)
+    fig = high_figures(vdd, points)
+    (band, vctrl), release, read = fig["start_step"]
+    return [f"f_high_ghz = {fig['f_high_ghz']:.6g}", f"start_step_max_mv = {fig['start_step_max_mv']:.6g}",
+            f"note start step at band {band} vctrl {vctrl:g}: gate {read:+.3f} mV at the read, {release:+.3f} mV "
+            f"as byp fell, byp held {fig['hold_ns']:g} ns"]
+
+
 def report(text):
     """Lines to print for a log's text."""
     vdd, points = parse(text)
@@ -267,6 +298,10 @@ def report(text):
 
 
 def main(argv):
+    argv = list(argv)
+    high = "--high" in argv[1:]
+    if high:
+        argv.remove("--high")
     if len(argv) > 2:
         sys.exit(__doc__)
     if len(argv) == 2:
@@ -281,7 +316,8 @@ def main(argv):
         print(f"ring_post.py: {path} is missing", file=sys.stderr)
         return 1
     try:
-        lines = report(path.read_text(errors="replace"))
+        text = path.read_text(errors="replace")
+        lines = report_high(text) if high else report(text)
     except RingDataError as err:
         print(f"ring_post.py: {err}", file=sys.stderr)
         return 1

@@ -257,3 +257,54 @@ def test_start_step_missing_or_garbled_gate_line_fails():
     twice = good + [line for line in good.splitlines() if line.startswith("gate ")][0] + "\n"
     with pytest.raises(rp.RingDataError, match="two gate"):
         rp.parse(twice)
+
+
+# the high-end deck (benches/ring_high.sp): band 7 at vdd - 0.45 V alone
+def high_log(f_ghz=1.64, vdd=VDD, gate=lambda b, v: (0.5, 0.25), vctrl=None):
+    v = vdd - 0.45 if vctrl is None else vctrl
+    return log(lambda b, vc: f_ghz, vdd=vdd, grid=[v], bands=[7], gate=gate)
+
+
+def test_high_known_answer():
+    fig = rp.high_figures(*rp.parse(high_log(1.64)))
+    assert fig["f_high_ghz"] == pytest.approx(1.64, rel=1e-6)
+    assert fig["start_step_max_mv"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_high_equals_full_deck_point():
+    full = figs(log(linear()))
+    high = rp.high_figures(*rp.parse(high_log(linear()(7, VDD - 0.45))))
+    assert high["f_high_ghz"] == pytest.approx(full["f_high_ghz"], rel=1e-9)
+
+
+def test_high_at_low_supply():
+    fig = rp.high_figures(*rp.parse(high_log(1.32, vdd=1.71)))
+    assert fig["f_high_ghz"] == pytest.approx(1.32, rel=1e-6)
+
+
+def test_high_gate_step_fails():
+    with pytest.raises(rp.RingDataError):
+        rp.high_figures(*rp.parse(high_log(gate=lambda b, v: (4.0, 3.2))))
+
+
+def test_high_long_hold_passes_and_is_noted():
+    lines = rp.report_high(high_log(gate=lambda b, v: (0.4, -2.7, 1000)))
+    assert lines[0].startswith("f_high_ghz = ")
+    assert "byp held 1000 ns" in lines[-1]
+
+
+def test_high_wrong_or_extra_point_fails():
+    with pytest.raises(rp.RingDataError):
+        rp.high_figures(*rp.parse(high_log(vctrl=VDD)))
+    with pytest.raises(rp.RingDataError):
+        rp.high_figures(*rp.parse(log(linear())))
+
+
+def test_high_main_reads_flag(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(high_log(1.5))
+    assert rp.main(["ring_post.py", "--high", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "f_high_ghz = 1.5" in out and "overlap_min_pct" not in out
+    path.write_text(high_log(1.5, gate=lambda b, v: (4.0, 3.5)))
+    assert rp.main(["ring_post.py", "--high", str(path)]) == 1
