@@ -23,10 +23,16 @@
 *                           widths, u = UP 100 ps wider, d = DN 100 ps wider: time, current into vctrl
 *   preset.dat              preset into the real pll_lf from 0 V (DUT 2): time, preset input, vctrl, C2 node,
 *                           preset drive current
+*
+* DUT 2 is the same pump and pll_bias as DUT 1, moved from the source onto the filter: one copy is in the
+* circuit, so the idle set-up is not solved at every point and time step of the other's runs (a second copy
+* with the filter cost more than half of every DC sweep and short transient). rsrc and rfilt are the two
+* connections, 1 mohm closed and 1e15 ohm open; the preset run sets them with alterparam and reset.
 
 .param vmid = {vdd/2}
 .param tw = 300p          $ matched pulse width: the detector's reset pulse, 150-300 ps (pll_pfd)
 .param tper = 20n         $ 50 MHz reference period
+.param rsrc = 1m rfilt = 1e15 tpre = 1
 .csparam vddc = {vdd}
 
 * ---------------- DUT 1: window, comparators, power, tristate, matched pulses (vctrl held by a source)
@@ -44,7 +50,7 @@ vdn  dn_s  0 pulse(0 0 2n 50p 50p {tw} {tper})
 vdnb dnb_s 0 pulse({vdd} {vdd} 2n 50p 50p {tw} {tper})
 vp0  p0_s  0 0
 vp1  p1_s  0 {vdd}
-vpr  pr_s  0 0
+vpr  pr_s  0 pwl(0 0 {tpre} 0 {tpre+50p} {vdd})
 vhold hold_s 0 pulse(0 {vdd} 1n 50p 50p 1u 2u)
 rup  up_s  up  100
 rupb upb_s upb 100
@@ -58,36 +64,17 @@ cw_up1 up 0 8f    $ the core's estimated wire loads from the detector
 cw_upb1 upb 0 8f
 cw_dn1 dn 0 8f
 cw_dnb1 dnb 0 8f
-vc  vctrl 0 {vdd/2}
+vc  vcs 0 {vdd/2}
+rvc vcs vctrl {rsrc}
 x1 vdda1 0 up upb dn dnb hold pr p0 p1 ib1 vctrl vlo vhi pll_cp
 cvlo vlo 0 5f
 cvhi vhi 0 5f
 
 * ---------------- DUT 2: preset into the real filter, all its capacitors from 0 V, hold high
-vdd2 vdda2 0 {vdd}
-vddb2 vddb2 0 {vdd}
-rbe2 vddb2 ben2 100
-xb2 vddb2 0 ben2 ib2 ibr2 vddb2 vddb2 pll_bias
-xlr2 ibr2 ibr2 vddb2 vddb2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stands for the ring's input diode
-cw_ib2 ib2 0 10f
-vz   z2 0 0
-vo2  o2 0 {vdd}
-rz1 z2 up2  100
-rz2 o2 upb2 100
-rz3 z2 dn2  100
-rz4 o2 dnb2 100
-rz5 z2 p02  100
-rz6 o2 p12  100
-rz7 o2 hold2 100
-vpre pre_s pre_t pwl(0 0 10n 0 10.05n {vdd})
-vpredc pre_t 0 0   $ set to vdd during the DC analyses and the short transients, so that the filter sits driven there
-rpre pre_s pre2 100
-x2 vdda2 0 up2 upb2 dn2 dnb2 hold2 pre2 p02 p12 ib2 vc2 vlo2 vhi2 pll_cp
-vm2 vc2 cp2 0   $ measures the preset drive
+vm2 vctrl cpm 0   $ measures the preset drive
+rlf cpm cp2 {rfilt}
 xlf cp2 vco2 0 pll_lf
 cring vco2 0 20f   $ the ring's control-input gate load (estimate)
-cvlo2 vlo2 0 5f
-cvhi2 vhi2 0 5f
 .ic v(cp2)=0 v(xlf.nc2)=0 v(vco2)=0
 
 .options method=trap klu
@@ -105,7 +92,6 @@ let wstep = (vhi_w - vlo_w)/45
 * pulse widths (vectors made here, before any analysis, stay visible from every later plot)
 let wm = 300e-12
 let wx = 400e-12
-alter vpredc dc = $&vd
 
 * Run the DC sweeps without the compatibility mode that signoff sets (ngbehavior=hsa). Under hs, ngspice
 * solves every point of a dc sweep as a cold operating point, and the pump's dummy buffer (a unity-gain
@@ -253,14 +239,20 @@ foreach code 4 5 6
 end
 
 * ---- preset: DUT 2 from 0 V
-* stop DUT 1's pulses first: their edges every 20 ns would set the time steps of this 3 us run
+* move the pump onto the filter, preset rising at 10 ns; hold high, UP and DN off, N = 24
+alterparam rsrc = 1e15
+alterparam rfilt = 1m
+alterparam tpre = 10n
+reset
+alter @vhold[pulse] = [ $&vd $&vd 1n 50p 50p 1u 2u ]
 alter @vup[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
 alter @vupb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter @vdn[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
 alter @vdnb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
-alter vpredc dc = 0
+alter vp0 dc = 0
+alter vp1 dc = $&vd
 tran 10n 3u
 let ipre = vm2#branch
-wrdata preset.dat v(pre2) v(cp2) v(xlf.nc2) ipre
+wrdata preset.dat v(pr) v(cp2) v(xlf.nc2) ipre
 .endc
 .end
