@@ -164,6 +164,8 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 | KLU | gate | 683 → 478 | 5 | about 1,025 |
 | KLU | div | 414 → 351 | 5 | about 315 |
 | each bench fits only what it uses | loop, jitter | the ring deck's 72 runs and the pump deck no longer run in the loop and jitter benches | 10 | not measured alone |
+| one copy of the pump, moved onto the filter for the preset run (`doc/failures/pump-idle-preset-copy.md`) | pump | 54 → 22 | 10 (the bench and its fault), and each fit's pump deck | about 320 in the bench and its fault |
+| `signoff/ring.toml`'s ring bench runs the one point that its row reads (`benches/ring_high.sp`) | ring, in `signoff/ring.toml` | 97 → 6 | 5 | about 720 (957 → 234 over the five corners, see "The drawn ring") |
 
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
@@ -205,6 +207,19 @@ generators (`make layout`, into `build/layout/pll_ring.gds`), in two parts place
 The block is 348.4 x 92.2 um: `pll_ring.area_um2` = 32,122. `signoff/ring.toml` (kind analog, the locked
 ring limits) judges it alone: DRC (the kit's KLayout deck and Magic's full rules), LVS against
 `circuits/pll_ring.spice`, extraction, and extracted_range_high on the ring bench at the five corners.
+That row reads band 7 at vdd − 0.45 V alone, so its bench runs that point alone (`benches/ring_high.sp`,
+figures by `benches/ring_post.py --high`): the ring deck's circuit, start under byp and gate check, with a
+step no longer than the ring deck's. Where the start's gate step needs byp held 1 µs (ss_cold and ss_hot),
+that one run costs about 100 CPU-s; elsewhere the bench costs about 6. The two decks, each by `signoff
+sim` at one corner (2026-12-22, machine shared, CPU-s by `/usr/bin/time`):
+
+| corner | f_high_ghz, ring deck / high-end deck | CPU-s, ring deck / high-end deck |
+|---|---|---|
+| tt | 1.64034 / 1.64048 | 97 / 6 |
+| ss_hot | 1.31891 / 1.31926 | 213 / 99 |
+| ss_cold | 1.45476 / 1.45476 | 308 / 116 |
+| ff_cold | 2.04517 / 2.04517 | 122 / 7 |
+| ff_hot | 1.79964 / 1.79976 | 217 / 6 |
 The extraction's wiring capacitance is `pll_ring.wiring_fF` = 2,533 fF in all:
 - ring nodes x0, x1, x2: 17.8, 17.4, 16.7 fF;
 - slicer inputs: about 7.2 fF each;
