@@ -1,9 +1,9 @@
 * pump bench: pll_cp fed by pll_bias; window currents, matched-pulse charge, tristate, dummy buffer, preset into pll_lf
 *
-* Each copy of the pump takes its 10 uA reference from its own pll_bias (en high through 100 ohm), as in
-* jampll_core, with the core's estimated wire load on ib_cp; ib_ring feeds a pfet_01v8 diode that stands
-* for the ring's input, ib_div and ib_pfd go to the supply as in the core. Each pll_bias has a supply of its
-* own, so that the pump's power is the pump's alone (its 10 uA reference included).
+* The pump takes its 10 uA reference from its own pll_bias (en high through 100 ohm), as in jampll_core,
+* with the core's estimated wire load on ib_cp; ib_ring feeds a pfet_01v8 diode that stands for the ring's
+* input, ib_div and ib_pfd go to the supply as in the core. pll_bias has a supply of its own, so that the
+* pump's power is the pump's alone (its 10 uA reference included).
 * Logic inputs (up/upb/dn/dnb, hold, preset, p0/p1) come through 100 ohm (the driving gate's output
 * resistance, roughly) with the core's 8 fF wire load on up/upb/dn/dnb and 50 ps edges; the comparator
 * outputs carry 5 fF each (the controller's input flop).
@@ -24,10 +24,10 @@
 *   preset.dat              preset into the real pll_lf from 0 V (DUT 2): time, preset input, vctrl, C2 node,
 *                           preset drive current
 *
-* DUT 2 is the same pump and pll_bias as DUT 1, moved from the source onto the filter: one copy is in the
-* circuit, so the idle set-up is not solved at every point and time step of the other's runs (a second copy
-* with the filter cost more than half of every DC sweep and short transient). rsrc and rfilt are the two
-* connections, 1 mohm closed and 1e15 ohm open; the preset run sets them with alterparam and reset.
+* DUT 2 is DUT 1's pump and pll_bias moved from vctrl's source onto the filter. A second copy would be
+* solved at every point and time step of the other runs, where it cost more than half of the DC sweeps and
+* short transients. rsrc and rfilt are the two connections, 1 mohm closed and 1e15 ohm open, and the preset
+* run swaps them with alterparam and reset.
 
 .param vmid = {vdd/2}
 .param tw = 300p          $ matched pulse width: the detector's reset pulse, 150-300 ps (pll_pfd)
@@ -71,6 +71,7 @@ cvlo vlo 0 5f
 cvhi vhi 0 5f
 
 * ---------------- DUT 2: preset into the real filter, all its capacitors from 0 V, hold high
+* the filter hangs on DUT 1's vctrl, open until the preset run
 vm2 vctrl cpm 0   $ measures the preset drive
 rlf cpm cp2 {rfilt}
 xlf cp2 vco2 0 pll_lf
