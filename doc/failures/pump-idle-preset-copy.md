@@ -16,9 +16,17 @@ the preset's rise to 10 ns (`alterparam`, then `reset`, which reads the netlist 
 logic inputs as DUT 2 had them. ngspice's `.if` would have been the plainer switch, but any `.if` in a
 deck that includes the kit's models stops the netlist with "Undefined parameter [rrdl]".
 
-**Measured.** tt, `signoff sim signoff/jampll.toml pump --corner tt`: 22 CPU-s against 54. Every figure
-is the same to 0.01 % but idle_vctrl_current_na (3.4e-5 against 1.1e-4 nA, both below 1 fA, the solver's
-residual). The planted fault (group C's UP mirror halved) still fails pump_window at tt (13.35 %).
+**Measured.** `signoff sim signoff/jampll.toml pump --corner C`, old deck and new, 2026-12-22, CPU-s by
+`/usr/bin/time` on a shared machine:
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| old deck | 54 | 55 | 58 | 50 | 51 |
+| one copy | 22 | 22 | 22 | 22 | 25 |
+
+Every figure is the same to 0.1 % at all five corners but idle_vctrl_current_na, the solver's residual
+(below 1 fA in both decks). The planted fault (group C's UP mirror halved) still fails pump_window at tt
+(13.35 %).
 
 **Still open.** The deck still logs 33 gmin steppings at tt. Each DC sweep needs one at each of its first
 three points, and each operating point needs one. Plain Newton from the cold start fails only when pll_bias
