@@ -170,6 +170,22 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
 
+Where the other decks spend their time (tt, 2026-12-22, `signoff sim` and the decks by hand with ngspice's
+`rusage`), so that you need not look again:
+- Ring deck (97 CPU-s at tt, 213 to 308 where a start needs byp held 1 µs). A point runs at its maximum
+  step of 50 a cycle from start to stop, so its cost is its length, and each 1 µs rerun costs about
+  100 CPU-s. The operating point takes 0.02 s of a point's 2 s.
+- Detector deck (434 CPU-s at tt, 265 transients). A 100 ns static run takes 1.07 s: 919 time points and
+  194 rejected, 3.8 Newton iterations each, three quarters of it in the devices. A third of the points sit
+  at the 300 ps maximum step and two thirds within a nanosecond of the 20 edges of ref and div, about 30
+  an edge at trtol = 1. The operating point takes 0.012 s. One run in place of many would simulate the
+  same edges. Setting the edges by `alter` in place of `alterparam` and `reset` gave 417 CPU-s against
+  434, inside the machine's spread, and its other step sequence moved gain_err_pct from 0.432 to 0.423,
+  so it was not kept.
+- Device bypass (`.options bypass=1`) is not used: the detector deck took 384 CPU-s with gain_err_pct at
+  0.455, and the ring deck took 158 CPU-s in place of 97 with power_mw 20 % high.
+- Bias deck: 11 CPU-s.
+
 The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
 figures read high):
 
