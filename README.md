@@ -167,6 +167,8 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 | the fit's own pump and detector decks, the start-up decks' ring stopped until 0.5 µs before byp's release and run 0.7 µs after it | model | 407 → 280 | 10 | about 1,270 |
 | the same decks, and no start-up decks, whose record no logic case reads | logic | 692 → 241 | 2 | about 900 |
 | three kick transients in place of four, and the detector's transfer over ±0.9 periods in the fit | jitter | 313 → 252 | 5 | about 300 |
+| one copy of the pump, moved onto the filter for the preset run (`doc/failures/pump-idle-preset-copy.md`) | pump | 54 → 22 | 10 (the bench and its fault), and each fit's pump deck | about 320 in the bench and its fault |
+| `signoff/ring.toml`'s ring bench runs the one point that its row reads (`benches/ring_high.sp`) | ring, in `signoff/ring.toml` | 97 → 6 | 5 | about 720 (957 → 234 over the five corners, see "The drawn ring") |
 
 The model's fit prints each deck's CPU seconds in the bench's log. The model bench took 326 CPU-s at
 ff_cold, 395 at ff_hot and 470 at ss_cold, of which the ring deck took 109, 224 and 313 (`signoff sim`,
@@ -175,6 +177,22 @@ and each such run costs about 100 CPU-s (`doc/failures/model-fit-cost.md`).
 
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
+
+Where the other decks spend their time (tt, 2026-12-22, `signoff sim` and the decks by hand with ngspice's
+`rusage`), so that you need not look again:
+- Ring deck (97 CPU-s at tt, 213 to 308 where a start needs byp held 1 µs). A point runs at its maximum
+  step of 50 a cycle from start to stop, so its cost is its length, and each 1 µs rerun costs about
+  100 CPU-s. The operating point takes 0.02 s of a point's 2 s.
+- Detector deck (434 CPU-s at tt, 265 transients). A 100 ns static run takes 1.07 s: 919 time points and
+  194 rejected, 3.8 Newton iterations each, three quarters of it in the devices. A third of the points sit
+  at the 300 ps maximum step and two thirds within a nanosecond of the 20 edges of ref and div, about 30
+  an edge at trtol = 1. The operating point takes 0.012 s. One run in place of many would simulate the
+  same edges. Setting the edges by `alter` in place of `alterparam` and `reset` gave 417 CPU-s against
+  434, inside the machine's spread, and its other step sequence moved gain_err_pct from 0.432 to 0.423,
+  so it was not kept.
+- Device bypass (`.options bypass=1`) is not used: the detector deck took 384 CPU-s with gain_err_pct at
+  0.455, and the ring deck took 158 CPU-s in place of 97 with power_mw 20 % high.
+- Bias deck: 11 CPU-s.
 
 The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
 figures read high):
@@ -235,6 +253,19 @@ generators (`make layout`, into `build/layout/pll_ring.gds`), in two parts place
 The block is 348.4 x 92.2 um: `pll_ring.area_um2` = 32,122. `signoff/ring.toml` (kind analog, the locked
 ring limits) judges it alone: DRC (the kit's KLayout deck and Magic's full rules), LVS against
 `circuits/pll_ring.spice`, extraction, and extracted_range_high on the ring bench at the five corners.
+That row reads band 7 at vdd − 0.45 V alone, so its bench runs that point alone (`benches/ring_high.sp`,
+figures by `benches/ring_post.py --high`): the ring deck's circuit, start under byp and gate check, with a
+step no longer than the ring deck's. Where the start's gate step needs byp held 1 µs (ss_cold and ss_hot),
+that one run costs about 100 CPU-s; elsewhere the bench costs about 6. The two decks, each by `signoff
+sim` at one corner (2026-12-22, machine shared, CPU-s by `/usr/bin/time`):
+
+| corner | f_high_ghz, ring deck / high-end deck | CPU-s, ring deck / high-end deck |
+|---|---|---|
+| tt | 1.64034 / 1.64048 | 97 / 6 |
+| ss_hot | 1.31891 / 1.31926 | 213 / 99 |
+| ss_cold | 1.45476 / 1.45476 | 308 / 116 |
+| ff_cold | 2.04517 / 2.04517 | 122 / 7 |
+| ff_hot | 1.79964 / 1.79976 | 217 / 6 |
 The extraction's wiring capacitance is `pll_ring.wiring_fF` = 2,533 fF in all:
 - ring nodes x0, x1, x2: 17.8, 17.4, 16.7 fF;
 - slicer inputs: about 7.2 fF each;
