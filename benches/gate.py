@@ -5,28 +5,27 @@ itself at the ring's 1.2 GHz lock point at the corner, into the 100 fF lane.
     1. the ring's lock point, on the chain deck itself (benches/gate.sp, the gate closed, the divider and
        the gate loading ck as in the core): the band found as the controller's search finds it (by
        halves at vctrl = vdd/2, a higher band while ck is slow, then the nearer of that band and the
-       next), then vctrl trimmed until ck runs within 0.2 % of 1.2 GHz; a pre-run with the gate closed
-       for the sweep's whole length gives ck's edges (the ring's frequency still drifts slowly after its
-       start, so they are read, not extrapolated);
-    2. sweep (cases a, b): gate_en high for 3 ck periods and low for 3, 117 bursts, each burst's two
-       edges at one phase against the pre-run's ck: every 1.2 ps from -26 ps to +60 ps about the falling
-       edge (the synchroniser's sampling edge), every 3.5 ps within +-28 ps of the rising edge, every
-       3.6 ps from +64 to +100 ps after the falling edge (the flop closes one to two inverter delays after
+       next), then vctrl trimmed until ck runs within 0.2 % of 1.2 GHz;
+    2. sweep (cases a, b): gate_en high for 3 ck periods and low for 3, one burst after another, each
+       burst's two edges at one phase against the run's own ck, placed live by the deck (it stops ahead
+       of each burst and reads ck's last edges): every 1.5 ps from -26 ps to +60 ps about the falling
+       edge (the synchroniser's sampling edge), every 4 ps within +-28 ps of the rising edge, every
+       4 ps from +64 to +100 ps after the falling edge (the flop closes one to two inverter delays after
        it), and 16 phases across the whole period. The phases reached are measured afterwards against
-       the sweep's own ck: a gap over 2 ps within -20 .. +50 ps of the falling edge, over 5 ps on to
-       +90 ps, over 5.5 ps within +-15 ps of the rising edge, or over a sixteenth of a period anywhere
-       fails the bench;
-    3. stop run: steady enabled output (duty, edges); case (c) a stopped input: the ring's en dropped at
-       10 phases with the gate's rstn and gate_en held high, so that ck stops under an open gate, then
-       the restart in the core's order (the gate cleared by its rstn, which is ring_en there, and gate_en
-       low, raised 4 periods after the restart); every ck pulse up to the stop must reach the output
-       once, except a pulse that the stop itself cut short (the ring's en forces ck low through a NAND),
-       which may reach it or not (chain_measure.stopped_input_failures; where it does, the shortest-pulse
-       figure judges its width); then R5's shut-down: gate_en low, then ring_en (the
-       gate's rstn, as in the core) low, each at 20 phases (each restart sets the ring's phase anew, so
-       the phases reached are read afterwards and must spread over the period with no gap over a third
-       of it; gate_en's disable at every phase is the sweep's), a restart 3 periods later and gate_en
-       high again 4 periods after it;
+       ck: a gap over 2 ps within -20 .. +50 ps of the falling edge, over 5 ps on to +90 ps, over
+       5.5 ps within +-15 ps of the rising edge, or over a sixteenth of a period anywhere is filled by a
+       second run, and a gap still open fails the bench;
+    3. in the same run after the sweep: steady enabled output (duty, edges); case (c) a stopped input:
+       the ring's en dropped at 10 phases with the gate's rstn and gate_en held high, so that ck stops
+       under an open gate, then the restart in the core's order (the gate cleared by its rstn, which is
+       ring_en there, and gate_en low, raised 4 periods after the restart); every ck pulse up to the
+       stop must reach the output once, except a pulse that the stop itself cut short (the ring's en
+       forces ck low through a NAND), which may reach it or not (chain_measure.stopped_input_failures;
+       where it does, the shortest-pulse figure judges its width); then R5's shut-down: gate_en low,
+       then ring_en (the gate's rstn, as in the core) low, each at 20 phases (each restart sets the
+       ring's phase anew, so the phases reached are read afterwards and must spread over the period
+       with no gap over a third of it; gate_en's disable at every phase is the sweep's), a restart 3
+       periods later and gate_en high again 4 periods after it;
     every run also holds case (d): the synchroniser and latch started enabled with ck stopped and rstn
     low; output pulses before gate_en first rises are counted as start-up pulses.
 
@@ -34,7 +33,7 @@ Every run starts the ring as the controller does: byp high while ring_en rises, 
 once the ring's start has settled (about 4 ns) and before the first read. The kick that the start
 leaves on the band filter gate decays under byp with about 0.5 us, far beyond a run, so part of it is
 still there at the release: byp_release_step_mv is the gate's distance from its operating point 1 ns
-after the release, the largest of the runs. The stop run's restarts keep byp low.
+after the release, the largest of the runs. The restarts of case (c) and R5 keep byp low.
 
 Prints min_pulse_pct (the row), startup_pulses, failures, and duty_pct, ck_duty_pct, rise_ps,
 fall_ps, f_ck_ghz, band, vctrl_v, byp_release_step_mv, bench_wall_s, cpu_s (this script and its
@@ -59,22 +58,21 @@ T_ON = 0.5e-9          # ring_en (and the gate's rstn) rise here: case (d) befor
 T_BYP = 12e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
 T_SETTLE_BYP = 1e-9    # the band filter gate is read this long after byp starts to fall
 RELEASE_STEPS = []     # of every run: the band filter gate at byp's release less its operating point
-T_SWEEP = 20e-9        # ck's period and duty are read from here on (the ring has settled its swing)
-T_TRIM = 60e-9         # a trim run's length; the sweep starts after its last falling edge of ck
+T_SWEEP = 20e-9        # ck's period and duty are read from here on (the ring has settled its swing);
+                       # the sweep's first burst is placed from here
+T_TRIM = 60e-9         # a trim run's length
 T_PROBE = 40e-9        # a band-search run's length
 KV_GUESS = 0.3         # GHz/V, the plan's gain, for the first trim step only
 BURST, BURST_ON = 6, 3  # a sweep burst: gate_en high for 3 ck periods, low for 3
 EDGE = 60e-12          # controller edges (0-100 %)
-FINE = (-26e-12, 60e-12, 1.2e-12)  # phases about ck's falling edge, fine steps (planned 1.2 ps, so that
-                                   # the reached phases, which drift by up to 10 ps over the run with the
-                                   # time steps, leave no gap over 2 ps within -20 .. +50 ps: planned
-                                   # 1.6 ps left 2.05 ps at ss_cold)
-MID = (64e-12, 100e-12, 3.6e-12)   # later: the flop closes one to two inverter delays after the edge
-RISE_FINE = (-28e-12, 28e-12, 3.5e-12)  # phases about ck's rising edge (planned 3.5 ps: none over 5.5 ps
-                                        # within +-15 ps; planned 4 ps left 5.45 ps at ss_cold)
+FINE = (-26e-12, 60e-12, 1.5e-12)  # phases about ck's falling edge, fine steps (the edges reached lie up
+                                   # to 0.8 ps from the planned ones, since an edge of gate_en near ck's
+                                   # edge moves it: planned 1.6 ps left 1.86 ps at tt)
+MID = (64e-12, 100e-12, 4.0e-12)   # later: the flop closes one to two inverter delays after the edge
+RISE_FINE = (-28e-12, 28e-12, 4.0e-12)  # phases about ck's rising edge (planned 4.67 ps left 5.01 ps at tt)
 
 
-def pwl(name, node, events, vdd, start=0):
+def pwl(name, node, events, vdd, start=0, minus="0"):
     """A PWL source from (time, level) steps with EDGE-long ramps; levels 0/1."""
     pts = [(0.0, start)]
     for t, level in sorted(events):
@@ -83,7 +81,7 @@ def pwl(name, node, events, vdd, start=0):
         pts.append((t, pts[-1][1]))
         pts.append((t + EDGE, level))
     body = " ".join(f"{t:.6e} {vdd * lv:.4f}" for t, lv in pts)
-    return f"{name} {node} 0 pwl({body})"
+    return f"{name} {node} {minus} pwl({body})"
 
 
 @functools.lru_cache(maxsize=None)
@@ -92,7 +90,22 @@ def gate_vector():
     return f"v(xring.{chain.band_gate_net(Path(env('SIGNOFF_NETLIST')).read_text())})"
 
 
-def stim(path, band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev=None):
+def burst_vectors(bursts, period, vdd):
+    """The control section's vectors for the live sweep: each burst's phase (s) and whether it is
+    placed against ck's rising edge (1) or its falling edge (0)."""
+    lines = [".control", f"let nburst = {len(bursts)}", f"let tfirst = {T_SWEEP:.6e}",
+             f"let period = {period:.6e}", f"let level = {vdd:.4f}", f"let vmid = {vdd / 2:.4f}",
+             f"let edge = {EDGE:.4e}", f"let phase = vector({max(len(bursts), 1)})",
+             f"let onrise = vector({max(len(bursts), 1)})"]
+    for k, (ref, ph) in enumerate(bursts):
+        if ref not in ("fall", "rise"):
+            raise BenchError(f"burst {k}: edge {ref!r} is neither 'fall' nor 'rise'")
+        lines += [f"let phase[{k}] = {ph:.6e}", f"let onrise[{k}] = {int(ref == 'rise')}"]
+    lines.append(".endc")
+    return lines
+
+
+def stim(path, band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev=None, bursts=(), period=1 / 1.2e9):
     lines = [f"* written by benches/gate.py for one run: band {band}, pump node at {vcp:.5f} V",
              f".save {gate_vector()} v(ib_ring)",
              *chain.band_params(band, vdd),
@@ -100,17 +113,18 @@ def stim(path, band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev=None):
              f".csparam tstop={tstop:.6e}",
              f".csparam tmax={tmax:.6e}",
              pwl("vre", "rens", ring_ev, vdd),
-             pwl("vge", "gens", gate_ev, vdd),
+             pwl("vge", "gens", gate_ev, vdd, minus="gsw"),
              pwl("vbyp", "byps", [(T_BYP, 0)], vdd, start=1),
-             pwl("vgr", "grsts", ring_ev if grst_ev is None else grst_ev, vdd)]
+             pwl("vgr", "grsts", ring_ev if grst_ev is None else grst_ev, vdd),
+             *burst_vectors(list(bursts), period, vdd)]
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(workdir, name, band, vcp, vdd, tstop, ring_ev, gate_ev, grst_ev=None):
+def run(workdir, name, band, vcp, vdd, tstop, ring_ev, gate_ev, grst_ev=None, bursts=(), period=1 / 1.2e9):
     d = workdir / name
     d.mkdir(parents=True, exist_ok=True)
     tmax = 1 / (50 * F_GHZ * 1e9)
-    stim(d / "stim.spice", band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev)
+    stim(d / "stim.spice", band, vcp, vdd, tstop, tmax, ring_ev, gate_ev, grst_ev, bursts, period)
     chain.ngspice(chain.deck(f"gate bench, {name} run", chain.ROOT / "benches/gate.sp"), "gate", d)
     wave = measure.read_raw(d / "gate.raw")
     for key in ("time", "v(ck)", "v(clk_out)", "v(gate_en)", "v(ring_en)", "v(grstn)", "i(vddd)", gate_vector()):
@@ -171,54 +185,51 @@ def main():
     ck_duty = cm.duty_pct(t, ck, vdd / 2, T_SWEEP, T_TRIM)
     startup = int(cm.crossings(t, trim["v(clk_out)"], vdd / 2)[0].size)  # the gate never opens here
 
-    # ---- the sweep's phases, each against ck's falling or rising edge (in this order: the finest steps
-    # first, where the sweep's own ck has drifted least from the pre-run's; a few ps by the sweep's end)
+    # ---- the sweep's phases, each against ck's falling or rising edge
     phases = [("fall", p) for p in np_range(*FINE)]
     phases += [("rise", p) for p in np_range(*RISE_FINE)]
     phases += [("fall", p) for p in np_range(*MID)]
     phases += [("fall", (-0.5 + k / 16) * per) for k in range(16)]
-    t_end = T_TRIM + (len(phases) * BURST + 6) * per * 1.05   # 5 % for the ring's drift
 
-    # ---- pre-run: the gate closed over the sweep's length, for ck's own edges (the ring's frequency
-    # still drifts slowly after its start, so its edges are read, not extrapolated)
-    pre = run(workdir, "pre", band, vcp, vdd, t_end, [(T_ON, 1)], [])
-    p_r, p_f = cm.crossings(pre["time"], pre["v(ck)"], vdd / 2)
-    startup += int(cm.crossings(pre["time"], pre["v(clk_out)"], vdd / 2)[0].size)
-    f_lo = 1e-9 / cm.mean_period(pre["time"], pre["v(ck)"], vdd / 2, t_end - 40e-9, t_end)
-    print(f"pre-run: ck {1e-9 / per:.4f} GHz at the start of the sweep, {f_lo:.4f} GHz at its end")
-
-    # ---- sweep run: bursts, each at one phase against an edge of the pre-run's ck
-    def sweep_run(name, phases):
-        """One run of bursts at the given phases; returns the phases reached (against the run's own
-        falling and rising edges of ck), its failed bursts, start-up pulses and shortest pulse."""
-        events, windows = [], []
-        i = int(np.searchsorted(p_f, T_TRIM)) + 1
-        for ref, ph in phases:
-            edge = p_f[i] if ref == "fall" else p_r[p_r < p_f[i]][-1]
-            t_on = edge + ph
-            t_off = t_on + BURST_ON * per
-            events += [(t_on - EDGE / 2, 1), (t_off - EDGE / 2, 0)]
-            windows.append((t_on, t_on + BURST * per))
-            i += BURST
-            if i + 4 >= p_f.size:
-                raise BenchError("the pre-run holds fewer falling edges of ck than the sweep needs")
-        t_stop = T_TRIM + (len(phases) * BURST + 6) * per * 1.05
-        wave = run(workdir, name, band, vcp, vdd, t_stop, [(T_ON, 1)], events)
+    # ---- sweep run: the bursts, then the stop part in the same run
+    def sweep_run(name, phases, with_stop):
+        """One run of bursts at the given phases, and the stop part after them if with_stop; returns
+        the phases reached (against the run's own falling and rising edges of ck), the failed bursts,
+        start-up pulses, the sweep's shortest pulse, the waveform and the stop part's plan."""
+        t_base = T_SWEEP + (len(phases) * BURST + 8) * per * 1.01
+        plan = stop_plan(t_base, per) if with_stop else None
+        ring_ev, gate_ev, grst_ev, t_stop = ([(T_ON, 1)], [], None, t_base) if plan is None else \
+            (plan["ring"], plan["gate"], plan["grst"], plan["end"])
+        wave = run(workdir, name, band, vcp, vdd, t_stop, ring_ev, gate_ev, grst_ev, phases, per)
         t, out = wave["time"], wave["v(clk_out)"]
         s_ck_r, s_ck_f = cm.crossings(t, wave["v(ck)"], vdd / 2)
         en_r, en_f = cm.crossings(t, wave["v(gate_en)"], vdd / 2)
+        en_r, en_f = en_r[en_r < t_base], en_f[en_f < t_base]
+        if en_r.size != len(phases) or en_f.size != len(phases):
+            raise BenchError(f"{name}: {en_r.size} rising and {en_f.size} falling edges of gate_en in the "
+                             f"sweep, not {len(phases)}")
+        if en_f[-1] > t_base - 3 * per:
+            raise BenchError(f"{name}: the sweep's last burst ends {(t_base - en_f[-1]) / per:.1f} periods "
+                             "before the stop part, under 3")
         got = cm.phase_to_edges(list(en_r) + list(en_f), s_ck_f, per)
         rise_ph = cm.phase_to_edges(list(en_r) + list(en_f), s_ck_r, per)
+        placed = [(cm.phase_to_edges([x], s_ck_r if ref == "rise" else s_ck_f, per)[0] - ph + per / 2) % per - per / 2
+                  for x, (ref, ph) in zip(en_r, phases)]
+        print(f"{name}: {len(phases)} bursts placed on the run's own ck, each within "
+              f"{max(abs(x) for x in placed) * 1e12:.2f} ps of its phase")
         out_r, _ = cm.crossings(t, out, vdd / 2)
+        windows = [(x, x + BURST * per) for x in en_r]
         fails = cm.burst_failures(out_r, windows, per, lo=2, hi=4)
         n_start = int(out_r[out_r < en_r[0]].size)
-        return got, rise_ph, fails, n_start, cm.min_pulse_pct(t, out, vdd / 2, per)
+        shortest = cm.min_pulse_pct(t, out, vdd / 2, per, t_to=t_base)
+        return got, rise_ph, fails, n_start, shortest, wave, plan
 
     # coverage: (span, largest gap allowed, phases against the falling (True) or the rising edge)
     spans = [((-20e-12, 50e-12), 2.0e-12, True), ((50e-12, 90e-12), 5e-12, True),
              ((RISE_FINE[0] + 5e-12, RISE_FINE[1] - 5e-12), 5.5e-12, False),
              ((-per / 2, per / 2 - 1e-15), per / 16 + 2e-12, True)]
-    got, rise_ph, failures, n_start, (p_sweep, t_sweep_min, kind_sweep) = sweep_run("sweep", phases)
+    got, rise_ph, failures, n_start, (p_sweep, t_sweep_min, kind_sweep), stop, plan = \
+        sweep_run("sweep", phases, True)
     startup += n_start
     n_bursts = len(phases)
     for attempt in ("first", "filled"):
@@ -230,15 +241,14 @@ def main():
             break
         if attempt == "filled":
             raise BenchError("the sweep's phases, measured on the runs' own ck, leave a gap wider than planned")
-        # a second run fills each gap wider than allowed with bursts a third of the allowed gap apart
-        # (the ring's phase against the pre-run's drifts with the time steps of each run)
+        # fill each gap wider than allowed with bursts a third of the allowed gap apart, in a run of its own
         fill = []
         for ((lo, hi), lim, on_fall), g in zip(spans, gaps):
             if g > lim:
                 fill += [("fall" if on_fall else "rise", x)
                          for x in fill_phases(got if on_fall else rise_ph, lo, hi, lim / 3)]
         print(f"sweep: {len(fill)} bursts more, in the gaps")
-        got2, rise2, fails2, n_start2, (p2, t2, kind2) = sweep_run("fill", fill)
+        got2, rise2, fails2, n_start2, (p2, t2, kind2), _, _ = sweep_run("fill", fill, False)
         got, rise_ph = np.concatenate([got, got2]), np.concatenate([rise_ph, rise2])
         failures += fails2
         startup += n_start2
@@ -248,59 +258,14 @@ def main():
     print(f"sweep: shortest pulse {p_sweep:.2f} % ({kind_sweep}, at {t_sweep_min * 1e9:.3f} ns), "
           f"{n_bursts} bursts, failures {failures}")
 
-    # ---- stop run: steady output, case (c) and R5's shut-down
-    ring_ev, gate_ev, grst_ev = [(T_ON, 1)], [], [(T_ON, 1)]
-    t0 = 10e-9
-    gate_ev.append((t0, 1))
-    steady = (t0 + 6 * per, t0 + 16 * per)
-    # (c): the ring's en dropped at 10 phases with the gate's rstn and gate_en held high, so that ck
-    # stops under an open gate; then, as in the core, the gate's rstn (ring_en there) falls too, gate_en
-    # falls, the ring restarts 4 periods after the drop with the gate cleared, and gate_en rises 4 periods
-    # after the restart, as in R5 below (the controller raises it only after lock, microseconds later).
-    # Each restart sets the ring's phase anew, so each drop is placed 12 periods plus k/10 of a period
-    # after the previous restart (the first after the ring's start), and the phases reached are read
-    # afterwards: they must spread over the period with no gap over a third of it, as in R5 (the
-    # restart's latency moves them: a quarter was missed by 25.0 % at ss_hot).
-    t_prev = t0 + 8 * per
-    c_windows = []
-    t_open = t0 + 4 * per              # the gate is open from here (en through the synchroniser)
-    for k in range(10):
-        t_drop = t_prev + 12 * per + k * per / 10
-        t_up = t_drop + 4 * per
-        ring_ev += [(t_drop, 0), (t_up, 1)]
-        grst_ev += [(t_drop + 2 * per, 0), (t_up, 1)]
-        gate_ev += [(t_drop + 2 * per, 0), (t_up + 4 * per, 1)]
-        c_windows.append((t_open, t_drop + 2 * per))  # gate open .. ck stopped
-        t_open = t_up + 9 * per        # open again: gate_en 4 periods after the restart, two falling
-        t_prev = t_up                  # edges of ck and the latch
-    c_end = t_up + 9 * per
-    t_restart = t_up
-    # R5: gate_en low at 20 phases (10 periods after the last restart, plus k/20 of a period), then
-    # ring_en and rstn low at 20 phases in another order (16 periods after it, plus (7k mod 20)/20),
-    # stopped for 3 periods, restart, gate_en high 4 periods after the restart
-    r5_windows = []
-    for k in range(20):
-        t_dis = t_restart + 10 * per + k * per / 20
-        t_stop = t_restart + 16 * per + ((7 * k) % 20) * per / 20
-        t_en_prev = t_restart + 4 * per
-        if k:
-            r5_windows.append((t_en_prev, t_stop))
-        t_start = t_stop + 3 * per
-        gate_ev += [(t_dis, 0), (t_start + 4 * per, 1)]
-        ring_ev += [(t_stop, 0), (t_start, 1)]
-        grst_ev += [(t_stop, 0), (t_start, 1)]
-        t_restart = t_start
-    tr = t_restart + 10 * per
-    t_stop_run = tr + 2 * per
-    stop = run(workdir, "stop", band, vcp, vdd, t_stop_run, ring_ev, gate_ev, grst_ev)
+    # ---- the stop part: steady output, case (c) and R5's shut-down
+    steady, c_windows, c_end, r5_windows = plan["steady"], plan["c_windows"], plan["c_end"], plan["r5_windows"]
     t, out, ck = stop["time"], stop["v(clk_out)"], stop["v(ck)"]
     out_r, _ = cm.crossings(t, out, vdd / 2)
     ck_r2, _ = cm.crossings(t, ck, vdd / 2)
-    en_r2, _ = cm.crossings(t, stop["v(gate_en)"], vdd / 2)
-    startup += int(out_r[out_r < en_r2[0]].size)
     duty = cm.duty_pct(t, out, vdd / 2, *steady)
     rise_ps, fall_ps = cm.edge_rate_ps(t, out, vdd, *steady)
-    p_stop, t_stop_min, kind_stop = cm.min_pulse_pct(t, out, vdd / 2, per)
+    p_stop, t_stop_min, kind_stop = cm.min_pulse_pct(t, out, vdd / 2, per, t_from=plan["start"])
     p_r5, _, _ = cm.min_pulse_pct(t, out, vdd / 2, per, t_from=c_end)
     # (c): while the gate is open, every ck pulse up to the stop reaches the output, each after the
     # chain's delay (read in the steady part), and none after ck stops; a ck pulse that the ring's own
@@ -362,6 +327,55 @@ def main():
     print(f"bench_wall_s = {time.time() - start:.0f}")
     print(f"cpu_s = {measure.cpu_seconds():.0f}")
     return 0
+
+
+def stop_plan(t0, per):
+    """The stop part's controller edges, from t0 on, with the ring already running and the gate closed:
+    gate_en raised at t0 for the steady output; case (c): the ring's en dropped at 10 phases with the
+    gate's rstn and gate_en held high, so that ck stops under an open gate; then, as in the core, the
+    gate's rstn (ring_en there) falls too, gate_en falls, the ring restarts 4 periods after the drop
+    with the gate cleared, and gate_en rises 4 periods after the restart, as in R5 below (the controller
+    raises it only after lock, microseconds later). Each restart sets the ring's phase anew, so each
+    drop is placed 12 periods plus k/10 of a period after the previous restart, and the phases reached
+    are read afterwards: they must spread over the period with no gap over a third of it, as in R5 (the
+    restart's latency moves them: a quarter was missed by 25.0 % at ss_hot).
+    R5: gate_en low at 20 phases (10 periods after the last restart, plus k/20 of a period), then
+    ring_en and rstn low at 20 phases in another order (16 periods after it, plus (7k mod 20)/20),
+    stopped for 3 periods, restart, gate_en high 4 periods after the restart."""
+    ring_ev, gate_ev, grst_ev = [(T_ON, 1)], [(t0, 1)], [(T_ON, 1)]
+    steady = (t0 + 6 * per, t0 + 16 * per)
+
+    # case (c)
+    t_prev = t0 + 8 * per
+    c_windows = []
+    t_open = t0 + 4 * per              # the gate is open from here (en through the synchroniser)
+    for k in range(10):
+        t_drop = t_prev + 12 * per + k * per / 10
+        t_up = t_drop + 4 * per
+        ring_ev += [(t_drop, 0), (t_up, 1)]
+        grst_ev += [(t_drop + 2 * per, 0), (t_up, 1)]
+        gate_ev += [(t_drop + 2 * per, 0), (t_up + 4 * per, 1)]
+        c_windows.append((t_open, t_drop + 2 * per))  # gate open .. ck stopped
+        t_open = t_up + 9 * per        # open again: gate_en 4 periods after the restart, two falling
+        t_prev = t_up                  # edges of ck and the latch
+    c_end = t_up + 9 * per
+    t_restart = t_up
+
+    # R5's shut-down
+    r5_windows = []
+    for k in range(20):
+        t_dis = t_restart + 10 * per + k * per / 20
+        t_stop = t_restart + 16 * per + ((7 * k) % 20) * per / 20
+        t_en_prev = t_restart + 4 * per
+        if k:
+            r5_windows.append((t_en_prev, t_stop))
+        t_start = t_stop + 3 * per
+        gate_ev += [(t_dis, 0), (t_start + 4 * per, 1)]
+        ring_ev += [(t_stop, 0), (t_start, 1)]
+        grst_ev += [(t_stop, 0), (t_start, 1)]
+        t_restart = t_start
+    return {"start": t0, "ring": ring_ev, "gate": gate_ev, "grst": grst_ev, "steady": steady,
+            "c_windows": c_windows, "c_end": c_end, "r5_windows": r5_windows, "end": t_restart + 12 * per}
 
 
 def fill_phases(got, lo, hi, step):

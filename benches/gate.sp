@@ -2,8 +2,9 @@ gate: the clock chain from the ring itself: pll_bias -> pll_ring -> pll_gate -> 
 * Run by benches/gate.py (command bench `gate`), which includes the corner's models and the cells
 * above this body and writes stim.spice beside it: the band bits and control voltage that give the
 * ring's 1.2 GHz lock point at this corner, the controller's edges for this run (ring_en, the gate's
-* rstn, gate_en), the stop time and the largest step (50 a cycle of the ring). The deck only writes
-* its waveforms (gate.raw); benches/gate.py and benches/chain_measure.py form every figure.
+* rstn, gate_en), the stop time and the largest step (50 a cycle of the ring), and the sweep's bursts.
+* The deck only writes its waveforms (gate.raw); benches/gate.py and benches/chain_measure.py form
+* every figure.
 *
 * Wiring as in jampll_core: pll_bias feeds the ring's ib; the ring's ck drives the gate and the
 * divider (its real load, running at N = 24); the gate drives the buffer; the buffer drives the 100 fF
@@ -12,6 +13,13 @@ gate: the clock chain from the ring itself: pll_bias -> pll_ring -> pll_gate -> 
 * come through 100 ohm (a flop's output) with 60 ps edges. The gate's rstn has its own source so that
 * the stopped-input case can keep it high while the ring's en stops ck; elsewhere it follows ring_en,
 * as in the core.
+*
+* gate_en is two sources in series: a fixed PWL (vge, from stim.spice) and one pulse (vgs) that the
+* control section below moves to each burst of the enable sweep in turn. The run stops shortly before
+* each burst, reads ck's last edges and its period over the last six, and places the burst's two
+* edges (3 periods apart) at the burst's phase against a falling or rising edge of ck 6 periods after
+* the previous burst's, so the phases are set on the run's own ck. A burst whose edge would fall
+* before the stop ends the run with an error.
 *
 * Start-up case (d) in every run: the two synchroniser flops and the gate latch start ENABLED by .ic
 * (m1 s1 m2 s2 l below), with the ring stopped (ck low) and rstn low; only the clear may stop pulses
@@ -32,6 +40,7 @@ rbyp byps byp 100
 rre rens ring_en 100
 rgr grsts grstn 100
 rge gens gate_en 100
+vgs gsw 0 pulse(0 {vdd} 1 60p 60p 1n 2)
 vp0 p0 0 0
 vp1 p1 0 {vdd}
 vdr divrs 0 {vdd}
@@ -60,7 +69,48 @@ cload clk_out 0 100f $ the 100 fF clock lane
 .control
 set num_threads=1
 save v(ck) v(gck) v(clk_out) v(gate_en) v(ring_en) v(grstn) v(div) i(vdda) i(vddd)
+let k = 0
+let tref = 0
+if nburst > 0
+  stop when time > $&tfirst
+end
 tran 1p $&tstop 0 $&tmax
+
+* place each burst live
+while k < nburst
+  meas tran tlastfall when v(ck)=$&vmid fall=last
+  meas tran tlastrise when v(ck)=$&vmid rise=last
+  let tback = tlastfall - 6.5 * period
+  meas tran tsixfall when v(ck)=$&vmid fall=1 td=$&tback
+  let plocal = (tlastfall - tsixfall) / floor((tlastfall - tsixfall) / period + 0.5)
+  if tref = 0
+    let tnominal = tlastfall + 2 * plocal
+  else
+    let tnominal = tref + 6 * plocal
+  end
+  let tref = tlastfall + floor((tnominal - tlastfall) / plocal + 0.5) * plocal
+  let tedge = tref
+  if onrise[k] = 1
+    let tedge = tlastrise + floor((tref - tlastrise) / plocal) * plocal
+  end
+  let ton = tedge + phase[k]
+  let tdelay = ton - edge / 2
+  let width = 3 * plocal - edge
+  let tnow = time[length(time) - 1]
+  if tdelay < tnow + 2 * tmax
+    echo error: burst $&k of the sweep would start at $&tdelay s, before the stop at $&tnow s
+    quit 1
+  end
+  alter @vgs[pulse] = [ 0 $&level $&tdelay $&edge $&edge $&width 1 ]
+  let tnext = ton + 3.5 * plocal
+  let k = k + 1
+  delete all
+  if k < nburst
+    stop when time > $&tnext
+  end
+  resume
+end
+
 write gate.raw
 .endc
 .end
