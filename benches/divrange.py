@@ -8,10 +8,12 @@ lowest frequency (band 0, control at 0 V) to 1.15 times its highest (band 7, con
        it within about 1 % of f_top: doc/failures/div-ring-top.md): there ck comes from a stand-in with
        the ring's own duty and 20-80 % edges, measured on ck at band 7, vdd in this bench's run (see
        benches/div.sp);
-    2. the chain deck (benches/div.sp) at each point, 50 steps a ck cycle: N = 16, 20, 24 in turn, each
-       released from rstn, then at least 3 whole divider periods, each of which must hold exactly N
-       rising edges of the ring's own ck (benches/chain_measure.py count_errors). The frequency tested
-       is the one measured on ck in that run.
+    2. at each setting of the ring, a probe run reads ck's frequency over its first four periods from
+       10 ns on (the deck stops it there) to size the counting run;
+    3. the chain deck (benches/div.sp) at each point, 50 steps a ck cycle: N = 16, 20, 24 in turn, each
+       released from rstn, then 3 whole divider periods, each of which must hold exactly N rising edges
+       of the ring's own ck (benches/chain_measure.py count_errors). The frequency tested is the one
+       measured on ck in that run; a run whose ck ran faster than its steps were sized for fails.
 
 Prints count_errors (the row), f_max_ghz (the highest tested frequency with every point at and below it
 counting right), f_bot_ghz and f_top_ghz (measured on ck in this bench, with its real loads),
@@ -37,9 +39,14 @@ import measure  # noqa: E402
 from chain import BenchError, env  # noqa: E402
 
 ABOVE = (1.075, 1.15)  # the stand-in's points, as shares of the ring's top measured in this run
-T_PROBE = 30e-9       # a probe run's length (its last 20 ns give the ring's frequency)
+T_READ = 10e-9        # a probe reads ck's first four periods from here
+T_PROBE = 40e-9       # a probe run's longest length (five rising edges of ck at 0.3 GHz take 17 ns)
+PROBE_EDGES = 5       # rising edges of ck that end a probe run
+STEP_MARGIN = 1.005   # steps sized for ck 0.5 % faster than the probe read (it reads within 0.07 %)
 RATIOS = [(16, 0, 0), (20, 1, 0), (24, 0, 1)]   # N, p0, p1
-NEED = 2                                          # whole divider periods checked at each N
+NEED = 3                                          # whole divider periods checked at each N
+LATENCY = 10          # ck periods from rstn's release allowed for the divider's first edge and the
+                      # end of the last period (the first edge comes 4 to 6 periods after the release)
 EDGE = 60e-12
 T_ON = 0.5e-9
 T_BYP = 8e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
@@ -58,11 +65,12 @@ def pwl(name, node, events, vdd, start=0.0):
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {vdd * lv:.4f}" for t, lv in pts) + ")"
 
 
-def plan(f_ghz):
+def plan(f_ghz, t_first=10e-9):
     """The controller's edges for one point: (ring events, rstn events, p0 events, p1 events, segments,
-    stop time); segments are (N, release time, hold time)."""
+    stop time); segments are (N, release time, hold time). The first release comes at t_first, or 10 ck
+    periods if later."""
     per = 1e-9 / f_ghz
-    t = max(10e-9, 10 * per)
+    t = max(t_first, 10 * per)
     ring_ev, rst_ev, p0_ev, p1_ev, segs = [(T_ON, 1)], [], [], [], []
     p0, p1 = 0, 0
     for n, q0, q1 in RATIOS:
@@ -71,7 +79,7 @@ def plan(f_ghz):
         if q1 != p1:
             p1_ev.append((t - 2 * per, q1))
         p0, p1 = q0, q1
-        hold = t + (8 + (NEED + 1.3) * n) * per
+        hold = t + (LATENCY + NEED * n) * per
         rst_ev += [(t, 1), (hold, 0)]
         segs.append((n, t, hold))
         t = hold + 5 * per
@@ -86,15 +94,20 @@ def gate_vector():
 
 def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=False):
     """One chain run at a point: ck from the ring at (band, vcp), or, with stand_in = (duty %, rise ps,
-    fall ps) (20-80 %), from the stand-in source at f_ghz. probe=True runs 30 ns with the divider held,
-    at steps for 3 GHz, to read the ring's frequency before the counting run is sized."""
+    fall ps) (20-80 %), from the stand-in source at f_ghz. probe=True holds the divider, takes steps for
+    3 GHz and ends after PROBE_EDGES rising edges of ck from T_READ on, to read the ring's frequency
+    before the counting run is sized. A counting run takes steps for STEP_MARGIN x f_ghz."""
     d = workdir / name
     d.mkdir(parents=True, exist_ok=True)
-    ring_ev, rst_ev, p0_ev, p1_ev, segs, tstop = plan(f_ghz)
-    if probe:
-        rst_ev, p0_ev, p1_ev, segs, tstop = [], [], [], [], T_PROBE
+    f_steps = f_ghz if probe else STEP_MARGIN * f_ghz
     if stand_in is None:
-        driver = ["xring vdda 0 ring_en vco b0 b1 b2 ib_ring ck ph1 ph2 byp pll_ring",
+        ring_ev, rst_ev, p0_ev, p1_ev, segs, tstop = plan(f_ghz)
+        driver = ["xbias vdda 0 bias_en ib_cp ib_ring vddd vddd pll_bias",
+                  "cw_ibrg ib_ring 0 10f $ estimated wire load as in jampll_core",
+                  "vcp cp 0 {vcp}",
+                  "xlf cp vco 0 pll_lf",
+                  "cw_vco vco 0 10f $ estimated wire load as in jampll_core",
+                  "xring vdda 0 ring_en vco b0 b1 b2 ib_ring ck ph1 ph2 byp pll_ring",
                   f".save {gate_vector()} v(ib_ring)"]
         what = f"band {band}, pump node at {vcp:.5f} V"
     else:
@@ -104,21 +117,30 @@ def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=Fals
         pw = duty / 100 * per - tr / 2 - tf / 2
         if pw <= 0 or pw + tr + tf >= per:
             raise BenchError(f"{name}: the ring's duty and edges do not fit a period at {f_ghz:.4f} GHz")
+        t_ck = T_ON + 2e-9
+        ring_ev, rst_ev, p0_ev, p1_ev, segs, tstop = plan(f_ghz, t_ck + 10 * per)
         driver = ["* stand-in above the ring's top (see the deck's header): the ring's duty and edges",
-                  f"vcks cks 0 pulse(0 {{vdd}} {T_ON + 2e-9:.4e} {tr:.4e} {tf:.4e} {pw:.6e} {per:.6e})",
+                  f"vcks cks 0 pulse(0 {{vdd}} {t_ck:.4e} {tr:.4e} {tf:.4e} {pw:.6e} {per:.6e})",
                   "rcks cks ck 100"]
         what = f"stand-in at {f_ghz:.4f} GHz, duty {duty:.2f} %, edges {rise_ps:.1f} / {fall_ps:.1f} ps"
+    if probe:
+        rst_ev, p0_ev, p1_ev, segs, tstop = [], [], [], [], T_PROBE
     lines = [f"* written by benches/divrange.py: {what}",
              *chain.band_params(band or 0, vdd),
              f".param vcp={vcp:.6f}",
              f".csparam tstop={tstop:.6e}",
-             f".csparam tmax={1e-9 / (50 * f_ghz):.6e}",
+             f".csparam tmax={1e-9 / (50 * f_steps):.6e}",
              *driver,
              pwl("vre", "rens", ring_ev, vdd),
              pwl("vbyp", "byps", [(T_BYP, 0)], vdd, start=1),
              pwl("vdr", "divrs", rst_ev, vdd),
              pwl("vp0", "p0s", p0_ev, vdd),
-             pwl("vp1", "p1s", p1_ev, vdd)]
+             pwl("vp1", "p1s", p1_ev, vdd),
+             ".control",
+             f"let probe = {PROBE_EDGES if probe else 0}",
+             f"let tread = {T_READ:.4e}",
+             f"let vmid = {vdd / 2:.4f}",
+             ".endc"]
     (d / "stim.spice").write_text("\n".join(lines) + "\n")
     chain.ngspice(chain.deck(f"div bench, {name}", chain.ROOT / "benches/div.sp"), "div", d)
     wave = measure.read_raw(d / "div.raw")
@@ -130,6 +152,16 @@ def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=Fals
         RELEASE_STEPS.append(step)
         print(f"{name}: the band filter gate is {step * 1e3:+.2f} mV from its start when byp is released")
     return wave, segs
+
+
+def probe_ghz(wave, vdd):
+    """ck's frequency (GHz) over the probe's first PROBE_EDGES rising edges from T_READ on."""
+    rises, _ = cm.crossings(wave["time"], wave["v(ck)"], vdd / 2)
+    rises = rises[rises >= T_READ]
+    if rises.size < PROBE_EDGES:
+        raise BenchError(f"the probe holds {rises.size} rising edges of ck after {T_READ * 1e9:.0f} ns, "
+                         f"not {PROBE_EDGES}")
+    return 1e-9 * (PROBE_EDGES - 1) / (rises[PROBE_EDGES - 1] - rises[0])
 
 
 def main():
@@ -145,7 +177,7 @@ def main():
         if k < len(settings):
             band, vcp = settings[k]
             wave, _ = run(workdir, f"probe{k}", vdd, 3.0, band, vcp, probe=True)
-            f = 1e-9 / cm.mean_period(wave["time"], wave["v(ck)"], vdd / 2, T_PROBE - 20e-9, T_PROBE)
+            f = probe_ghz(wave, vdd)
         else:
             stand_in = ring_ck
             f = f_top * ABOVE[k - len(settings)]
@@ -155,6 +187,9 @@ def main():
         div_r, _ = cm.crossings(t, dv, vdd / 2)
         t0, t1 = segs[0][1], segs[-1][2]
         f_meas = 1e-9 / cm.mean_period(t, ck, vdd / 2, t0, t1)
+        if f_meas > STEP_MARGIN * f:
+            raise BenchError(f"point {k}: ck ran at {f_meas:.4f} GHz, over the {STEP_MARGIN * f:.4f} GHz "
+                             "that its steps were sized for")
         duty = cm.duty_pct(t, ck, vdd / 2, t0, t1)
         rise_ps, fall_ps = cm.edge_rate_ps(t, ck, vdd, t0, t1)
         if k == 0:

@@ -60,8 +60,8 @@ T_SETTLE_BYP = 1e-9    # the band filter gate is read this long after byp starts
 RELEASE_STEPS = []     # of every run: the band filter gate at byp's release less its operating point
 T_SWEEP = 20e-9        # ck's period and duty are read from here on (the ring has settled its swing);
                        # the sweep's first burst is placed from here
-T_TRIM = 60e-9         # a trim run's length
-T_PROBE = 40e-9        # a band-search run's length
+T_TRIM = 40e-9         # a trim run's length
+T_PROBE = 30e-9        # a band-search run's length
 KV_GUESS = 0.3         # GHz/V, the plan's gain, for the first trim step only
 BURST, BURST_ON = 6, 3  # a sweep burst: gate_en high for 3 ck periods, low for 3
 EDGE = 60e-12          # controller edges (0-100 %)

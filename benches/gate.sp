@@ -16,10 +16,11 @@ gate: the clock chain from the ring itself: pll_bias -> pll_ring -> pll_gate -> 
 *
 * gate_en is two sources in series: a fixed PWL (vge, from stim.spice) and one pulse (vgs) that the
 * control section below moves to each burst of the enable sweep in turn. The run stops shortly before
-* each burst, reads ck's last edges and its period over the last six, and places the burst's two
-* edges (3 periods apart) at the burst's phase against a falling or rising edge of ck 6 periods after
-* the previous burst's, so the phases are set on the run's own ck. A burst whose edge would fall
-* before the stop ends the run with an error.
+* each burst and places the burst's two edges (3 periods apart) at the burst's phase against a falling
+* or rising edge of ck 6 periods after the previous burst's, so the phases are set on the run's own ck.
+* ck's last edges are read as the mean of its last six falling (and rising) edges, and its period
+* between one stop's and the next, since a single crossing read between two time steps is off by up
+* to half a picosecond. A burst whose edge would fall before the stop ends the run with an error.
 *
 * Start-up case (d) in every run: the two synchroniser flops and the gate latch start ENABLED by .ic
 * (m1 s1 m2 s2 l below), with the ring stopped (ck low) and rstn low; only the clear may stop pulses
@@ -80,9 +81,31 @@ tran 1p $&tstop 0 $&tmax
 while k < nburst
   meas tran tlastfall when v(ck)=$&vmid fall=last
   meas tran tlastrise when v(ck)=$&vmid rise=last
-  let tback = tlastfall - 6.5 * period
-  meas tran tsixfall when v(ck)=$&vmid fall=1 td=$&tback
-  let plocal = (tlastfall - tsixfall) / floor((tlastfall - tsixfall) / period + 0.5)
+  let tback = tlastfall - 5.5 * period
+  meas tran tfall1 when v(ck)=$&vmid fall=1 td=$&tback
+  meas tran tfall2 when v(ck)=$&vmid fall=2 td=$&tback
+  meas tran tfall3 when v(ck)=$&vmid fall=3 td=$&tback
+  meas tran tfall4 when v(ck)=$&vmid fall=4 td=$&tback
+  meas tran tfall5 when v(ck)=$&vmid fall=5 td=$&tback
+  meas tran tfall6 when v(ck)=$&vmid fall=6 td=$&tback
+  let tback = tlastrise - 5.5 * period
+  meas tran trise1 when v(ck)=$&vmid rise=1 td=$&tback
+  meas tran trise2 when v(ck)=$&vmid rise=2 td=$&tback
+  meas tran trise3 when v(ck)=$&vmid rise=3 td=$&tback
+  meas tran trise4 when v(ck)=$&vmid rise=4 td=$&tback
+  meas tran trise5 when v(ck)=$&vmid rise=5 td=$&tback
+  meas tran trise6 when v(ck)=$&vmid rise=6 td=$&tback
+  let fallmean = (tfall1 + tfall2 + tfall3 + tfall4 + tfall5 + tfall6) / 6
+  let risemean = (trise1 + trise2 + trise3 + trise4 + trise5 + trise6) / 6
+  if tref = 0
+    let plocal = (tfall6 - tfall1) / 5
+  else
+    let lastfall = fallmean + 2.5 * plocal
+    let plocal = (lastfall - lastprev) / floor((lastfall - lastprev) / plocal + 0.5)
+  end
+  let tlastfall = fallmean + 2.5 * plocal
+  let tlastrise = risemean + 2.5 * plocal
+  let lastprev = tlastfall
   if tref = 0
     let tnominal = tlastfall + 2 * plocal
   else
