@@ -22,3 +22,15 @@ With that, ss_cold's first run left 8.59 ps about the rise, the second run added
 two together left 3.59 ps (`signoff sim signoff/jampll.toml gate --corner ss_cold`, schematic,
 2026-12-21); at ff_cold 7 bursts more brought 6.90 ps after the fall to 3.79 ps and 7.20 ps about the
 rise to 4.16 ps (`... gate --corner ff_cold`, the same day); tt, ss_hot and ff_hot needed no second run.
+
+**Later: the pre-run left out.** The pre-run ran the chain with the gate closed for the sweep's whole
+length only to give ck's edges, and cost about a third of the bench. The deck now places each burst
+itself: it stops ahead of the burst, reads ck's last six falling and rising edges, and moves gate_en's
+pulse to the burst's phase against an edge a few periods on (benches/gate.sp). The phases are then set on
+the run's own ck, so the drift between two runs is gone. The reached phases still scatter by up to about
+1 ps around the planned ones: a crossing read between two time steps of 16.7 ps is off by a fraction of a
+picosecond, and at ff_cold gate_en's rising edge reads about 3 ps early against its falling edge. The
+fine steps are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. With those steps
+and ck's edges each read from one crossing, ff_cold's first run left 2.64 ps within -20 .. +50 ps, and
+18 bursts more brought it to 1.91 ps (`signoff sim signoff/jampll.toml gate --corner ff_cold`, extracted
+ring, 2026-12-22); tt and ss_cold needed no second run.
