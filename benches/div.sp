@@ -23,8 +23,8 @@ div: the divider counted from the ring itself: pll_bias -> pll_ring -> pll_div, 
 * prints the duty and edges that each such run reached beside the ring's. Those runs leave out the
 * ring's bias and filter, which feed nothing else.
 *
-* A probe run (probe = 5 in stim.spice) reads the ring's frequency before the counting run is sized:
-* it stops after the fifth rising edge of ck from tread on. A resume after the run's end would start
+* A probe run (probe > 0 in stim.spice) reads the ring's frequency before the counting run is sized:
+* it stops after that many rising edges of ck from tread on. A resume after the run's end would start
 * it again, so the loop stops at the end.
 
 .include stim.spice

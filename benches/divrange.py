@@ -8,8 +8,9 @@ lowest frequency (band 0, control at 0 V) to 1.15 times its highest (band 7, con
        it within about 1 % of f_top: doc/failures/div-ring-top.md): there ck comes from a stand-in with
        the ring's own duty and 20-80 % edges, measured on ck at band 7, vdd in this bench's run (see
        benches/div.sp);
-    2. at each setting of the ring, a probe run reads ck's frequency over its first four periods from
-       10 ns on (the deck stops it there) to size the counting run;
+    2. at each setting of the ring, a probe run reads ck's frequency over its first three periods from
+       10 ns on (the deck stops it there) to size the counting run: the top first, with steps for
+       3 GHz, then the others with steps for the top, since they run slower;
     3. the chain deck (benches/div.sp) at each point, 50 steps a ck cycle: N = 16, 20, 24 in turn, each
        released from rstn, then 3 whole divider periods, each of which must hold exactly N rising edges
        of the ring's own ck (benches/chain_measure.py count_errors). The frequency tested is the one
@@ -39,14 +40,16 @@ import measure  # noqa: E402
 from chain import BenchError, env  # noqa: E402
 
 ABOVE = (1.075, 1.15)  # the stand-in's points, as shares of the ring's top measured in this run
-T_READ = 10e-9        # a probe reads ck's first four periods from here
-T_PROBE = 40e-9       # a probe run's longest length (five rising edges of ck at 0.3 GHz take 17 ns)
-PROBE_EDGES = 5       # rising edges of ck that end a probe run
-STEP_MARGIN = 1.005   # steps sized for ck 0.5 % faster than the probe read (it reads within 0.07 %)
+T_READ = 10e-9        # a probe reads ck's first three periods from here
+T_PROBE = 40e-9       # a probe run's longest length (four rising edges of ck at 0.3 GHz take 13 ns)
+PROBE_EDGES = 4       # rising edges of ck that end a probe run
+STEP_MARGIN = 1.005   # steps sized for ck 0.5 % faster than the probe read (three periods read within 0.08 %)
 RATIOS = [(16, 0, 0), (20, 1, 0), (24, 0, 1)]   # N, p0, p1
 NEED = 3                                          # whole divider periods checked at each N
-LATENCY = 10          # ck periods from rstn's release allowed for the divider's first edge and the
-                      # end of the last period (the first edge comes 4 to 6 periods after the release)
+LATENCY = 8           # ck periods from rstn's release allowed for the divider's first edge and the
+                      # end of the last period (the first edge came 4.1 to 5.5 periods after the
+                      # release at tt and ss_hot)
+HELD = 3              # ck periods for which rstn holds the divider between ratios (p changes after 1)
 EDGE = 60e-12
 T_ON = 0.5e-9
 T_BYP = 8e-9          # byp (the band filter's start-up bypass) falls here, as the controller releases it
@@ -82,7 +85,7 @@ def plan(f_ghz, t_first=10e-9):
         hold = t + (LATENCY + NEED * n) * per
         rst_ev += [(t, 1), (hold, 0)]
         segs.append((n, t, hold))
-        t = hold + 5 * per
+        t = hold + HELD * per
     return ring_ev, rst_ev, p0_ev, p1_ev, segs, t
 
 
@@ -95,8 +98,9 @@ def gate_vector():
 def run(workdir, name, vdd, f_ghz, band=None, vcp=0.0, stand_in=None, probe=False):
     """One chain run at a point: ck from the ring at (band, vcp), or, with stand_in = (duty %, rise ps,
     fall ps) (20-80 %), from the stand-in source at f_ghz. probe=True holds the divider, takes steps for
-    3 GHz and ends after PROBE_EDGES rising edges of ck from T_READ on, to read the ring's frequency
-    before the counting run is sized. A counting run takes steps for STEP_MARGIN x f_ghz."""
+    f_ghz (an upper bound of ck's frequency) and ends after PROBE_EDGES rising edges of ck from T_READ
+    on, to read the ring's frequency before the counting run is sized. A counting run takes steps for
+    STEP_MARGIN x f_ghz."""
     d = workdir / name
     d.mkdir(parents=True, exist_ok=True)
     f_steps = f_ghz if probe else STEP_MARGIN * f_ghz
@@ -172,12 +176,19 @@ def main():
     # its top (band 7 at vdd); then the stand-in above the top, at shares of the top measured here
     settings = [(0, 0.0), (2, vdd / 2), (4, vdd / 2), (6, vdd / 2), (7, vdd)]
     results, errors_total, f_tested_top, ring_ck, f_bot, f_top = [], 0, 0.0, None, None, None
+
+    # probe the top first: every other setting runs slower, so its probe takes steps for the top
+    top = len(settings) - 1
+    wave, _ = run(workdir, f"probe{top}", vdd, 3.0, *settings[top], probe=True)
+    f_probe = {top: probe_ghz(wave, vdd)}
     for k in range(len(settings) + len(ABOVE)):
         stand_in, band, vcp = None, 0, 0.0
         if k < len(settings):
             band, vcp = settings[k]
-            wave, _ = run(workdir, f"probe{k}", vdd, 3.0, band, vcp, probe=True)
-            f = probe_ghz(wave, vdd)
+            if k not in f_probe:
+                wave, _ = run(workdir, f"probe{k}", vdd, min(3.0, STEP_MARGIN * f_probe[top]), band, vcp, probe=True)
+                f_probe[k] = probe_ghz(wave, vdd)
+            f = f_probe[k]
         else:
             stand_in = ring_ck
             f = f_top * ABOVE[k - len(settings)]

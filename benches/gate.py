@@ -196,7 +196,7 @@ def main():
         """One run of bursts at the given phases, and the stop part after them if with_stop; returns
         the phases reached (against the run's own falling and rising edges of ck), the failed bursts,
         start-up pulses, the sweep's shortest pulse, the waveform and the stop part's plan."""
-        t_base = T_SWEEP + (len(phases) * BURST + 8) * per * 1.01
+        t_base = T_SWEEP + (len(phases) * BURST + 8) * per * 1.003
         plan = stop_plan(t_base, per) if with_stop else None
         ring_ev, gate_ev, grst_ev, t_stop = ([(T_ON, 1)], [], None, t_base) if plan is None else \
             (plan["ring"], plan["gate"], plan["grst"], plan["end"])
