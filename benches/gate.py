@@ -65,9 +65,10 @@ T_PROBE = 30e-9        # a band-search run's length
 KV_GUESS = 0.3         # GHz/V, the plan's gain, for the first trim step only
 BURST, BURST_ON = 6, 3  # a sweep burst: gate_en high for 3 ck periods, low for 3
 EDGE = 60e-12          # controller edges (0-100 %)
-FINE = (-26e-12, 60e-12, 1.5e-12)  # phases about ck's falling edge, fine steps (the edges reached lie up
-                                   # to 0.8 ps from the planned ones, since an edge of gate_en near ck's
-                                   # edge moves it: planned 1.6 ps left 1.86 ps at tt)
+FINE = (-26e-12, 60e-12, 1.5e-12)  # phases about ck's falling edge, fine steps (the phases reached, read
+                                   # between time steps, scatter by up to about 0.8 ps from burst to
+                                   # burst: planned 1.6 ps left 1.86 ps at tt, and 1.5 ps left up to
+                                   # 2.42 ps at ss_hot, which the second run fills)
 MID = (64e-12, 100e-12, 4.0e-12)   # later: the flop closes one to two inverter delays after the edge
 RISE_FINE = (-28e-12, 28e-12, 4.0e-12)  # phases about ck's rising edge (planned 4.67 ps left 5.01 ps at tt)
 

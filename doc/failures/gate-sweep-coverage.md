@@ -27,10 +27,10 @@ rise to 4.16 ps (`... gate --corner ff_cold`, the same day); tt, ss_hot and ff_h
 length only to give ck's edges, and cost about a third of the bench. The deck now places each burst
 itself: it stops ahead of the burst, reads ck's last six falling and rising edges, and moves gate_en's
 pulse to the burst's phase against an edge a few periods on (benches/gate.sp). The phases are then set on
-the run's own ck, so the drift between two runs is gone. The reached phases still scatter by up to about
-1 ps around the planned ones: a crossing read between two time steps of 16.7 ps is off by a fraction of a
-picosecond, and at ff_cold gate_en's rising edge reads about 3 ps early against its falling edge. The
-fine steps are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. With those steps
-and ck's edges each read from one crossing, ff_cold's first run left 2.64 ps within -20 .. +50 ps, and
-18 bursts more brought it to 1.91 ps (`signoff sim signoff/jampll.toml gate --corner ff_cold`, extracted
-ring, 2026-12-22); tt and ss_cold needed no second run.
+the run's own ck, so the drift between two runs is gone. The reached phases still scatter from burst to
+burst by up to about 0.8 ps about the planned ones, in a sawtooth that follows the time steps (each
+crossing is read between two steps of 16.7 ps, and both edges of a burst move together). The fine steps
+are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. With those steps, ff_cold's
+first run left 2.28 ps within -20 .. +50 ps and 21 bursts more brought it to 1.74 ps, and ss_hot's left
+2.42 ps and 6 bursts more brought it to 1.89 ps (`signoff sim signoff/jampll.toml gate --corner C`,
+extracted ring, 2026-12-22); tt and ss_cold needed no second run.
