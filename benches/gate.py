@@ -242,12 +242,13 @@ def main():
             break
         if attempt == "filled":
             raise BenchError("the sweep's phases, measured on the runs' own ck, leave a gap wider than planned")
-        # fill each gap wider than allowed with bursts a third of the allowed gap apart, in a run of its own
+        # fill each gap wider than allowed, in a run of its own, with bursts at most 0.6 of the allowed
+        # gap apart: the new phases scatter by under half a picosecond about their plan
         fill = []
         for ((lo, hi), lim, on_fall), g in zip(spans, gaps):
             if g > lim:
                 fill += [("fall" if on_fall else "rise", x)
-                         for x in fill_phases(got if on_fall else rise_ph, lo, hi, lim / 3)]
+                         for x in fill_phases(got if on_fall else rise_ph, lo, hi, lim, 0.6 * lim)]
         print(f"sweep: {len(fill)} bursts more, in the gaps")
         got2, rise2, fails2, n_start2, (p2, t2, kind2), _, _ = sweep_run("fill", fill, False)
         got, rise_ph = np.concatenate([got, got2]), np.concatenate([rise_ph, rise2])
@@ -379,14 +380,14 @@ def stop_plan(t0, per):
             "c_windows": c_windows, "c_end": c_end, "r5_windows": r5_windows, "end": t_restart + 12 * per}
 
 
-def fill_phases(got, lo, hi, step):
-    """Phases that fill each gap of the reached phases within [lo, hi] (ends counted) wider than 3 x
-    step, spaced no wider than step."""
+def fill_phases(got, lo, hi, limit, step):
+    """Phases that fill each gap of the reached phases within [lo, hi] (ends counted) wider than limit,
+    spaced no wider than step."""
     p = np.sort(np.asarray(got, float))
     pts = np.concatenate([[lo], p[(p >= lo) & (p <= hi)], [hi]])
     out = []
     for a, b in zip(pts, pts[1:]):
-        if b - a > 3 * step:
+        if b - a > limit:
             n = int(np.ceil((b - a) / step))
             out += [a + (b - a) * j / n for j in range(1, n)]
     return out

@@ -19,7 +19,7 @@ gate: the clock chain from the ring itself: pll_bias -> pll_ring -> pll_gate -> 
 * each burst and places the burst's two edges (3 periods apart) at the burst's phase against a falling
 * or rising edge of ck 6 periods after the previous burst's, so the phases are set on the run's own ck.
 * ck's last edges are read as the mean of its last six falling (and rising) edges, and its period
-* between one stop's and the next, since a single crossing read between two time steps is off by up
+* from one stop's mean to the next, since a single crossing read between two time steps is off by up
 * to half a picosecond. A burst whose edge would fall before the stop ends the run with an error.
 *
 * Start-up case (d) in every run: the two synchroniser flops and the gate latch start ENABLED by .ic
@@ -100,12 +100,11 @@ while k < nburst
   if tref = 0
     let plocal = (tfall6 - tfall1) / 5
   else
-    let lastfall = fallmean + 2.5 * plocal
-    let plocal = (lastfall - lastprev) / floor((lastfall - lastprev) / plocal + 0.5)
+    let plocal = (fallmean - fallprev) / floor((fallmean - fallprev) / plocal + 0.5)
   end
+  let fallprev = fallmean
   let tlastfall = fallmean + 2.5 * plocal
   let tlastrise = risemean + 2.5 * plocal
-  let lastprev = tlastfall
   if tref = 0
     let tnominal = tlastfall + 2 * plocal
   else

@@ -65,6 +65,19 @@ def test_planned_phases_keep_their_spans():
     assert rise[0] == pytest.approx(-28e-12) and rise[-1] == pytest.approx(28e-12)
 
 
+def test_fill_phases_fill_only_wide_gaps():
+    got = np.array([0.0, 1.0, 3.1, 4.0, 6.5, 7.0]) * 1e-12
+    fill = gate.fill_phases(got, 0.0, 7.0e-12, 2.0e-12, 1.2e-12)
+    assert np.allclose(np.array(fill) * 1e12, [2.05, 4.0 + 2.5 / 3, 4.0 + 5.0 / 3])
+    merged = np.sort(np.concatenate([got, fill]))
+    assert max(np.diff(merged)) <= 1.2e-12 + 1e-18
+
+
+def test_fill_phases_count_the_span_ends():
+    fill = gate.fill_phases([3.0e-12], 0.0, 4.0e-12, 2.0e-12, 1.2e-12)
+    assert np.allclose(np.array(fill) * 1e12, [1.0, 2.0])
+
+
 def clock(f_ghz, t_end, t0=0.2e-9, dt=2e-12, ramp=30e-12):
     t = np.arange(0, t_end, dt)
     per = 1e-9 / f_ghz
