@@ -168,6 +168,28 @@ Levers, each measured at tt with `/usr/bin/time` around `signoff sim signoff/jam
 If the pump deck's DC sweeps ever need the compatibility mode again, the fallback is one DC sweep a
 copy of the pump, each point started from the previous one, which gave 40 gmin steppings in place of 341.
 
+The gate and div benches were cut next. In the gate bench the deck places each burst of the enable
+sweep itself, on the run's own ck (it stops ahead of the burst, reads ck's last edges and moves
+gate_en's pulse there), so the pre-run that gave ck's edges for the sweep's whole length is gone, and
+the stop part (case (c) and R5's shut-down) runs after the sweep in the same run. The phases reached
+still scatter by up to about 0.8 ps, so at some corners a second run fills the gaps over the limit
+(`doc/failures/gate-sweep-coverage.md`). In the div bench each probe ends after three periods of ck
+(the top's first, and the others with steps for the top), the counting runs check three whole periods
+a ratio with 8 periods allowed for the divider's latency, the closed gate's buffer and lane are left
+out, and the stand-in runs leave out the ring's bias and filter. Every case, phase limit, point and
+ratio is as before.
+
+CPU-s of `signoff sim signoff/jampll.toml BENCH --corner C` under `/usr/bin/time` (user and system),
+2026-12-22, the machine shared with other runs (about ±15 %):
+
+| bench | before, tt | before, ss_cold | after: tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+GATE_ROW
+DIV_ROW
+
+The simulated time points of every run together, which the machine's load does not move, went from
+128,000 to TP_GATE for the gate bench at tt and from 118,500 to TP_DIV for the div bench.
+
 The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
 figures read high):
 

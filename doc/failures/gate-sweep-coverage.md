@@ -28,9 +28,11 @@ length only to give ck's edges, and cost about a third of the bench. The deck no
 itself: it stops ahead of the burst, reads ck's last six falling and rising edges, and moves gate_en's
 pulse to the burst's phase against an edge a few periods on (benches/gate.sp). The phases are then set on
 the run's own ck, so the drift between two runs is gone. The reached phases still scatter from burst to
-burst by up to about 0.8 ps about the planned ones, in a sawtooth that follows the time steps (each
-crossing is read between two steps of 16.7 ps, and both edges of a burst move together). The fine steps
-are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. With those steps, ff_cold's
-first run left 2.28 ps within -20 .. +50 ps and 21 bursts more brought it to 1.74 ps, and ss_hot's left
-2.42 ps and 6 bursts more brought it to 1.89 ps (`signoff sim signoff/jampll.toml gate --corner C`,
-extracted ring, 2026-12-22); tt and ss_cold needed no second run.
+burst by up to about 0.8 ps about the planned ones, in a sawtooth in which both edges of a burst move
+together. That points to ck's edges, each read between two time steps of 16.7 ps, rather than to ck. The fine steps
+are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. It now puts one or two bursts
+in each gap over the limit (0.6 of the limit apart at most), where a third of the limit had put three in
+each. The first runs left 2.12 ps within -20 .. +50 ps at tt, 2.10 ps at ss_cold, 2.42 ps at ss_hot and
+2.28 ps at ff_cold, and 1.68 ps at ff_hot. The fill runs (11, 2, 6 and 7 bursts) brought them to 1.97,
+1.96, 1.89 and 1.74 ps (`signoff sim signoff/jampll.toml gate --corner C`, extracted ring, 2026-12-22;
+the ss_hot run still spaced its fill a third of the limit apart).
