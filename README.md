@@ -180,15 +180,18 @@ out, and the stand-in runs leave out the ring's bias and filter. Every case, pha
 ratio is as before.
 
 CPU-s of `signoff sim signoff/jampll.toml BENCH --corner C` under `/usr/bin/time` (user and system),
-2026-12-22, the machine shared with other runs (about ±15 %):
+2026-12-22, the machine shared with other runs (about ±15 %). "Before" is the tree of commit 38e3af3.
+The gate bench's runs at tt, ss_cold, ss_hot and ff_cold include a fill run (11, 2, 6 and 7 bursts).
 
-| bench | before, tt | before, ss_cold | after: tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-GATE_ROW
-DIV_ROW
+| bench | tree | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| gate | before | 428 | 471 | not run | not run | 536 |
+| gate | after | 271 | 269 | 233 | 260 | 314 |
+| div | before | 328 | not run | 340 | not run | 394 |
+| div | after | 253 | 240 | 269 | 245 | 283 |
 
-The simulated time points of every run together, which the machine's load does not move, went from
-128,000 to TP_GATE for the gate bench at tt and from 118,500 to TP_DIV for the div bench.
+The time points of every run together, which the machine's load does not move, went from 127,963 to
+76,680 for the gate bench at tt and from 118,471 to 93,093 for the div bench.
 
 The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
 figures read high):
