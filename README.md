@@ -194,6 +194,31 @@ Where the other decks spend their time (tt, 2026-12-22, `signoff sim` and the de
   0.455, and the ring deck took 158 CPU-s in place of 97 with power_mw 20 % high.
 - Bias deck: 11 CPU-s.
 
+The gate and div benches were cut next. In the gate bench the deck places each burst of the enable
+sweep itself, on the run's own ck (it stops ahead of the burst, reads ck's last edges and moves
+gate_en's pulse there), so the pre-run that gave ck's edges for the sweep's whole length is gone, and
+the stop part (case (c) and R5's shut-down) runs after the sweep in the same run. The phases reached
+still scatter by up to about 0.8 ps, so at some corners a second run fills the gaps over the limit
+(`doc/failures/gate-sweep-coverage.md`). In the div bench each probe ends after three periods of ck
+(the top's first, and the others with steps for the top), the counting runs check three whole periods
+a ratio with 8 periods allowed for the divider's latency, the closed gate's buffer and lane are left
+out, and the stand-in runs leave out the ring's bias and filter. Every case, phase limit, point and
+ratio is as before.
+
+CPU-s of `signoff sim signoff/jampll.toml BENCH --corner C` under `/usr/bin/time` (user and system),
+2026-12-22, the machine shared with other runs (about ±15 %). "Before" is the tree of commit 38e3af3.
+The gate bench's runs at tt, ss_cold, ss_hot and ff_cold include a fill run (11, 2, 6 and 7 bursts).
+
+| bench | tree | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| gate | before | 428 | 471 | not run | not run | 536 |
+| gate | after | 271 | 269 | 233 | 260 | 314 |
+| div | before | 328 | not run | 340 | not run | 394 |
+| div | after | 253 | 240 | 269 | 245 | 283 |
+
+The time points of every run together, which the machine's load does not move, went from 127,963 to
+76,680 for the gate bench at tt and from 118,471 to 93,093 for the div bench.
+
 The command benches' `cpu_s` in the CI pre-run of e1d7869 (its machine shared with other runs, so the
 figures read high):
 

@@ -22,3 +22,17 @@ With that, ss_cold's first run left 8.59 ps about the rise, the second run added
 two together left 3.59 ps (`signoff sim signoff/jampll.toml gate --corner ss_cold`, schematic,
 2026-12-21); at ff_cold 7 bursts more brought 6.90 ps after the fall to 3.79 ps and 7.20 ps about the
 rise to 4.16 ps (`... gate --corner ff_cold`, the same day); tt, ss_hot and ff_hot needed no second run.
+
+**Later: the pre-run left out.** The pre-run ran the chain with the gate closed for the sweep's whole
+length only to give ck's edges, and cost about a third of the bench. The deck now places each burst
+itself: it stops ahead of the burst, reads ck's last six falling and rising edges, and moves gate_en's
+pulse to the burst's phase against an edge a few periods on (benches/gate.sp). The phases are then set on
+the run's own ck, so the drift between two runs is gone. The reached phases still scatter from burst to
+burst by up to about 0.8 ps about the planned ones, in a sawtooth in which both edges of a burst move
+together. That points to ck's edges, each read between two time steps of 16.7 ps, rather than to ck. The fine steps
+are 1.5 ps about ck's fall and 4 ps about its rise, and the fill run stays. It now puts one or two bursts
+in each gap over the limit (0.6 of the limit apart at most), where a third of the limit had put three in
+each. The first runs left 2.12 ps within -20 .. +50 ps at tt, 2.10 ps at ss_cold, 2.42 ps at ss_hot and
+2.28 ps at ff_cold, and 1.68 ps at ff_hot. The fill runs (11, 2, 6 and 7 bursts) brought them to 1.97,
+1.96, 1.89 and 1.74 ps (`signoff sim signoff/jampll.toml gate --corner C`, extracted ring, 2026-12-22;
+the ss_hot run still spaced its fill a third of the limit apart).
