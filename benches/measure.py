@@ -284,6 +284,29 @@ def pick_band(points, f_target, v_low, v_high):
     return best
 
 
+def lock_vctrl(curve, f_target, v_low, v_high):
+    """Control voltage and slope (f's unit per V) at which one band's curve [(vctrl, f)] gives f_target
+    inside [v_low, v_high], on a monotone cubic (PCHIP) through the points: between the ring deck's
+    points, which lie up to 0.2 V apart, a straight line misses a curved band's crossing by a few mV."""
+    from scipy.interpolate import PchipInterpolator
+    from scipy.optimize import brentq
+
+    points = sorted(curve)
+    v = np.array([p[0] for p in points], float)
+    f = np.array([p[1] for p in points], float)
+    if v.size < 2 or np.any(np.diff(v) <= 0):
+        raise MeasureError("a curve needs two or more points at distinct control voltages")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("the curve's frequency does not rise with its control voltage")
+    shape = PchipInterpolator(v, f)
+    for v0, v1 in zip(v, v[1:]):
+        lo, hi = max(v0, v_low), min(v1, v_high)
+        if lo < hi and (shape(lo) - f_target) * (shape(hi) - f_target) <= 0:
+            vctrl = brentq(lambda x: float(shape(x)) - f_target, lo, hi, xtol=1e-9)
+            return float(vctrl), float(shape.derivative()(vctrl))
+    raise MeasureError(f"the curve does not reach {f_target} inside {v_low} .. {v_high} V")
+
+
 def spur_dbc(t, v, f_carrier, f_offset, t0, t1):
     """Largest sideband at f_carrier +- f_offset relative to the carrier (dBc), from the spectrum of v
     over [t0, t1].

@@ -8,14 +8,17 @@
                     after CLOSE: the ring started under byp and released, that band, vctrl under the
                     pump's own preset until CLOSE, the reference 2 ns early, every block on transistors,
                     the controller's levels through kit buffer cells, for the model's settling time a
-                    quarter again. Where the whole transistor loop would take more than 30 minutes of one
-                    thread's CPU (CPU_SEC_PER_US, make loop-cost), the specification's two-run form: a
-                    settling run with a behavioural ring (the band's measured curve), divider, gate and
-                    buffer, and the transistor loop alone, started in lock (the band's lock point) with
-                    the reference stepped 2 ns early. The transistor run shows the right count (N clk_out
-                    edges in every divided period) and a correction of the right sign, and gives power_mw
-                    and spur_dbc (last 20 cycles) and, against the sampled model's phase_step from the same
-                    start, step_error_pct. Every figure names its run; cpu_s is the bench's own CPU with
+                    quarter again. Each run times its reference itself (timing_lines). Where the fit and
+                    the whole transistor loop would take more than LOOP_CPU_MAX_S of one thread's CPU
+                    (CPU_SEC_PER_US, make loop-cost), the specification's two-run form: a settling run
+                    with a behavioural ring (the band's measured curve), divider, gate and buffer from
+                    the preset start, whose residual the lock rows take, and the transistor loop alone,
+                    started in lock (the band's lock point, the reference on the divider's edge) for
+                    LOCK_CYCLES, then with the reference stepped 2 ns early for STEP_CYCLES. The
+                    transistor run shows the right count (N clk_out edges in every divided period) and a
+                    correction of the right sign after the step, gives power_mw and spur_dbc over its 20
+                    cycles in lock before the step and, against the sampled model's phase_step from the
+                    step, step_error_pct. Every figure names its run; cpu_s is the bench's own CPU with
                     its ngspice runs.
     pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us
                     after its first compared edge: cpu_sec_per_us, ngspice's own CPU over every simulated us.
@@ -51,6 +54,8 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_RATIO = 24
 LEAD_NS = 2.0          # the reference comes this much early at the first compared edge
+LEAD_TOL = 0.1e-9      # the run's own timing must put it within this of the lead it was given
+IDLE_UNTIL = 1.0       # the reference and CLOSE wait past any run's end until the run's timing sets them
 WINDOW = (0.45, None)  # control window: 0.45 V .. vdd - 0.45 V
 T_RING_ON = 1e-9       # ring_en rises here, byp high since t = 0
 # byp falls here, as in the fit's settled-curve run (model.fit.RING_BYP_HOLD). The ring's start kicks the
@@ -69,11 +74,18 @@ LAST = 20              # cycles in the residual
 # first preset-start run, `signoff sim signoff/jampll.toml loop --corner tt`, schematic, 2026-12-20, run
 # for 1.25 x its 1 % settling time, read 0.70 %)
 SETTLE_SHARE = 0.005
-# CPU seconds of one ngspice thread per simulated us of the whole transistor loop (make loop-cost: the
-# child's own user and system time, which does not grow when other runs share the cores). The whole run
-# is chosen where its decks' length times this stays within WHOLE_RUN_MAX_S.
-CPU_SEC_PER_US = 200.0
-WHOLE_RUN_MAX_S = 1800
+# CPU seconds of one ngspice thread per simulated us of the whole transistor loop (make loop-cost at tt:
+# the child's own user and system time, which does not grow when other runs share the cores; 0.599 us in
+# 224 CPU-s, 2026-12-22)
+CPU_SEC_PER_US = 374.0
+# CI's whole run must stay within 8,000 CPU-s, of which the loop bench at its five corners may take 3,000,
+# so a corner may take 600 with its fit: the whole run is chosen where the fit and the whole deck's
+# length at CPU_SEC_PER_US stay within this, the two-run form elsewhere
+LOOP_CPU_MAX_S = 600
+# the two-run form's transistor loop: compared edges in lock (LAST of them read by power_mw and spur_dbc),
+# then the reference stepped LEAD_NS early for STEP_CYCLES, over which the model is compared
+LOCK_CYCLES = LAST + 1
+STEP_CYCLES = 15
 BLOCKS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_ring", "pll_div", "pll_gate", "pll_buf"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -238,32 +250,94 @@ LEVELS = ["bias_en", "ring_en", "byp", "b0", "b1", "b2", "p0", "p1", "hold", "pr
 LEVEL_CELL = "sky130_fd_sc_hd__buf_2"
 
 
-def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, save_all=False):
+def timing_lines(lead, t_stop, t_max, released, step_at=None, free_div=None):
+    """The deck's .control lines that time the reference from the run itself: the run stops at the
+    divider's first rising edge after its release (div1) and puts the reference's first edge where the
+    second will fall (the first after a full count), lead (s) before it, and CLOSE 3 ns before that, then
+    resumes. The divider's period is N periods of ck read on clk_out over the 12 ns before div1, or, for
+    the behavioural divider, which runs from t = 0 (free_div: its period estimated, s), the time from its
+    edge before div1, since its 50 ps steps place single ck edges less well. With step_at, the
+    reference's edges from that compared edge on come LEAD_NS earlier: a phase step. released: the level
+    sources (v<name>, pwl) that CLOSE releases."""
+    vdd = float(env("SIGNOFF_VDD"))
+    vh = f"{vdd / 2:.6g}"
+    pulse = f"100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e}"
+    lines = [
+        f"stop when time > {T_DIV_RELEASE:.6e}",
+        f"tran 1p {t_stop:.6e} 0 {t_max:.4e}",
+        "delete all",
+        f"stop when v(div) < {vh}",
+        "resume",
+        "delete all",
+        f"stop when v(div) > {vh}",
+        "resume",
+        "delete all",
+        f"meas tran div1 when v(div)={vh} rise=1 td={T_DIV_RELEASE:.6e}",
+    ]
+    if free_div is None:
+        lines += [
+            "let tfrom = div1 - 12e-9",
+            f"meas tran cka when v(clk_out)={vh} rise=1 td=$&tfrom",
+            f"meas tran ckb when v(clk_out)={vh} rise=9 td=$&tfrom",
+            f"let tdiv = {N_RATIO}*(ckb - cka)/8",
+        ]
+    else:
+        lines += [f"meas tran div0 when v(div)={vh} rise=1 td={T_DIV_RELEASE - 1.05 * free_div:.6e}",
+                  "let tdiv = div1 - div0"]
+    # start the reference's 100 ps rise half of it early, so that its crossing of vdd/2 leads by lead
+    lines += [
+        f"let tref = div1 + tdiv - {lead + 50e-12:.6e}",
+        "let tclose = tref - 3e-9",
+        "let tclose2 = tclose + 100e-12",
+        "echo timing div1 $&div1 div_period $&tdiv ref1 $&tref",
+    ]
+    if step_at is None:
+        lines.append(f"alter @vref[pulse] = [ 0 {vdd!r} $&tref {pulse} ]")
+    else:
+        lines += [f"let tstep = tref + {step_at * T_REF:.6e} - {LEAD_NS * 1e-9:.6e}",
+                  f"alter @vref[pulse] = [ 0 {vdd!r} $&tref {pulse} {step_at} ]",
+                  f"alter @vrefstep[pulse] = [ 0 {vdd!r} $&tstep {pulse} ]"]
+    lines += [f"alter @v{name}[pwl] = [ 0 {vdd!r} $&tclose {vdd!r} $&tclose2 0 ]" for name in released]
+    return lines + ["resume"]
+
+
+def reference_lines(step_at=None):
+    """The reference's sources (refsrc, before its 100 ohm), idle until timing_lines sets them: with
+    step_at, vref gives that many edges and vrefstep, in series, the stepped ones."""
+    pulse = f"pulse(0 {{vdd}} {IDLE_UNTIL:.1f} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e}"
+    if step_at is None:
+        return [f"vref refsrc refstep {pulse})", "vrefstep refstep 0 0"]
+    return [f"vref refsrc refstep {pulse} {step_at})", f"vrefstep refstep 0 {pulse})"]
+
+
+def loop_deck(cells_file, band, vctrl_ic, lead, t_stop, t_max, raw, preset, step_at=None, free_div=None,
+              save_all=False):
     """The whole loop deck: core, lane load, reference through 100 ohm, and the controller's levels,
     each from a kit buffer cell (sky130_fd_sc_hd__buf_2, on the controller's own supply vctl) whose
     input a source sets. The controller's CLOSE is modelled: hold, pfd_rst and (with preset) the pump's
-    preset are high until 3 ns before the first compared reference edge, then released together.
-    vctrl_ic is the filter's starting voltage (.ic); with preset the pump's own preset drives it from
-    there until CLOSE. The ring starts as the controller starts it: byp high from t = 0, ring_en at
-    T_RING_ON, byp falling at T_BYP_RELEASE, before the divider's release."""
+    preset are high until 3 ns before the first compared reference edge, then released together; the
+    run times that edge itself, lead (s) before the divider's second edge after its release
+    (timing_lines). vctrl_ic is the filter's starting voltage (.ic); with preset the pump's own preset
+    drives it from there until CLOSE. The ring starts as the controller starts it: byp high from t = 0,
+    ring_en at T_RING_ON, byp falling at T_BYP_RELEASE, before the divider's release."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = [(band >> i) & 1 for i in range(3)]
-    t_close = t_ref1 - 3e-9 if t_ref1 else None
     c2 = filter_nodes(cells_file)
-
-    def released(t):  # high, falling at t (never where t is None)
-        return "{vdd}" if t is None else f"pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 100e-12:.6e} 0)"
+    close = f"pwl(0 {{vdd}} {IDLE_UNTIL:.1f} {{vdd}} {IDLE_UNTIL + 1e-9:.9f} 0)"
 
     gate = gate_node(cells_file)
     probes = f" v(xcore.xring.{gate}) v(xcore.ib_ring)" if gate else ""
+
+    def released(t):
+        return f"pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 100e-12:.6e} 0)"
 
     def rising(t):
         return f"pwl(0 0 {t:.3e} 0 {t + 100e-12:.3e} {{vdd}})"
 
     source = {"bias_en": "{vdd}", "ring_en": rising(T_RING_ON), "byp": released(T_BYP_RELEASE),
               **{f"b{i}": f"{vdd * bit}" for i, bit in enumerate(bits)},
-              "p0": "0", "p1": "{vdd}", "hold": released(t_close), "pfd_rst": released(t_close),
-              "preset": released(t_close) if preset else "0", "div_rstn": rising(T_DIV_RELEASE), "gate_en": "{vdd}"}
+              "p0": "0", "p1": "{vdd}", "hold": close, "pfd_rst": close,
+              "preset": close if preset else "0", "div_rstn": rising(T_DIV_RELEASE), "gate_en": "{vdd}"}
     lines = [
         f"* jampll whole loop at {env('SIGNOFF_CORNER')}: band {band}, vctrl from {vctrl_ic:.4f} V"
         f"{' under the pump preset' if preset else ''}, N = {N_RATIO}",
@@ -273,9 +347,8 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "vctl vctl 0 {vdd}",
-        "* reference: real edges through a 100 ohm source impedance; its first rising edge at t_ref1",
-        f"vref refsrc 0 pulse(0 {{vdd}} {t_ref1:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})" if t_ref1
-        else "vref refsrc 0 0",
+        "* reference: real edges through a 100 ohm source impedance, timed by the run (timing_lines)",
+        *reference_lines(step_at),
         "rref refsrc ref_clk 100",
         "xcore vdda vddd 0 ref_clk clk_out div bias_en ring_en byp b0 b1 b2 p0 p1 hold preset pfd_rst div_rstn"
         " gate_en vlo vhi jampll_core",
@@ -286,12 +359,13 @@ def loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, raw, preset, sa
     for name in LEVELS:
         lines.append(f"v{name} {name}_in 0 {source[name]}")
         lines.append(f"xl_{name} {name}_in 0 0 vctl vctl {name} {LEVEL_CELL}")
+    at_close = ("hold", "pfd_rst") + (("preset",) if preset else ())
     lines += [
         f".ic v(xcore.vctrl)={vctrl_ic:.5f} v(xcore.vco)={vctrl_ic:.5f} v(xcore.xlf.{c2})={vctrl_ic:.5f}",
         ".options method=trap klu",
         ".control",
         "save all" if save_all else "save v(ref_clk) v(div) v(xcore.vctrl) v(clk_out) i(vdda) i(vddd)" + probes,
-        f"tran 1p {t_stop:.6e} 0 {t_max:.4e}",
+        *timing_lines(lead, t_stop, t_max, at_close, step_at, free_div),
         f"write {raw}",
         ".endc",
         ".end",
@@ -315,9 +389,10 @@ def t_max_for(behavioural):
     return 50e-12 if fast <= set(behavioural) else 1 / (50 * F_TARGET_GHZ * 1e9)
 
 
-def pre_run_length():
-    """The pre-run's length: two and a half divider periods after the divider's release."""
-    return T_DIV_RELEASE + 2.6 * N_RATIO / (F_TARGET_GHZ * 1e9)
+def start_length(f_ring_hz):
+    """The run's time up to its first compared edge for a ring at f_ring_hz: the divider's release, its
+    first edge 5 ring cycles later, and N cycles to the second."""
+    return T_DIV_RELEASE + (N_RATIO + 5) / f_ring_hz
 
 
 def gate_step(wave, gate):
@@ -336,30 +411,27 @@ def gate_step(wave, gate):
     return before, after
 
 
-def first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd):
-    """Open-loop pre-run (hold and pfd_rst high, and the preset where the run has it) up to two divider
-    periods after the release: the time of the second divider edge after the release, the first that
-    follows a full count of N, vctrl there, and the gate's step at byp's release (None for a
-    behavioural ring)."""
-    ngspice(loop_deck(cells_file, band, vctrl_ic, None, pre_run_length(), t_max, "pre.raw", preset), "pre", workdir)
-    wave = measure.read_raw(workdir / "pre.raw")
-    edges = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
-    edges = edges[edges > T_DIV_RELEASE]
-    if edges.size < 2:
-        raise BenchError(f"the divider gave {edges.size} rising edges after its release in the pre-run, not 2")
-    gate = gate_node(cells_file)
-    step = gate_step(wave, gate) if gate else None
-    return float(edges[1]), float(np.interp(edges[1], wave["time"], wave["v(xcore.vctrl)"])), step
+def read_timing(log):
+    """The timing line that the run's own .control prints (timing_lines): {div1, div_period, ref1} in s."""
+    match = re.search(r"^timing div1 (\S+) div_period (\S+) ref1 (\S+)\s*$", log, re.M)
+    if not match:
+        raise BenchError("the run printed no timing line (the divider's first edge was not read)")
+    try:
+        return dict(zip(("div1", "div_period", "ref1"), map(float, match.groups())))
+    except ValueError:
+        raise BenchError(f"unread timing line '{match.group(0)}'") from None
 
 
 class Run:
-    """One closed-loop run and what it measured."""
+    """One closed-loop run and what it measured. step_at: the compared edge at which the reference steps
+    LEAD_NS early (0: the run's first compared edge)."""
 
     def __init__(self, name, behavioural, band, vctrl_ic, preset, t_ref1, t_stop, wave, times, errors, wall,
-                 vctrl_close, cpu=0.0, gate_step=None):
+                 vctrl_close, cpu=0.0, gate_step=None, step_at=0):
         self.name, self.behavioural, self.band, self.vctrl_ic, self.preset = name, behavioural, band, vctrl_ic, preset
         self.t_ref1, self.t_stop, self.wave, self.times, self.errors = t_ref1, t_stop, wave, times, errors
         self.wall, self.vctrl_close, self.cpu, self.gate_step = wall, vctrl_close, cpu, gate_step
+        self.step_at = step_at
 
     def save(self, folder):
         with open(folder / "phase_error.txt", "w") as out:
@@ -372,32 +444,57 @@ class Run:
                    header="t_s vctrl_v (the pump's output node), generated by benches/pll.py", fmt="%.6e")
 
 
-def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, vdd, minutes=90):
-    """One closed-loop run from the given start, the reference LEAD_NS early at the second divider
-    edge after the divider's release."""
+def ring_freq(vctrl):
+    """The ring's frequency (Hz) at vctrl on the band's measured curve (BEH_CURVE), else the target."""
+    if not BEH_CURVE:
+        return F_TARGET_GHZ * 1e9
+    v, f = zip(*BEH_CURVE)
+    return float(np.interp(vctrl, v, f)) * 1e9
+
+
+def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, vdd, lead=LEAD_NS * 1e-9,
+             step_at=None, minutes=90):
+    """One closed-loop run from the given start, the reference lead (s) early at the second divider edge
+    after the divider's release, timed by the run itself; with step_at, the reference steps LEAD_NS
+    early at that compared edge. The run lasts about t_stop_after past its first compared edge (its
+    length is set from the ring's curve before the run reads the edge)."""
     cells_file = write_cells(workdir, behavioural)
     t_max = t_max_for(behavioural)
-    t_div2, vctrl_close, step = first_div_edge(workdir, cells_file, band, vctrl_ic, preset, t_max, vdd)
+    f_ring = ring_freq(vctrl_ic)
+    t_stop = start_length(f_ring) - lead + t_stop_after
+    free_div = N_RATIO / f_ring if "pll_div" in behavioural else None
+    start = time.time()
+    log = ngspice(loop_deck(cells_file, band, vctrl_ic, lead, t_stop, t_max, f"{name}.raw", preset, step_at,
+                            free_div), name, workdir, minutes=minutes)
+    wall = time.time() - start
+    cpu = CPU_S[str(workdir / f"{name}.log")]
+    timing = read_timing(log)
+    wave = measure.read_raw(workdir / f"{name}.raw")
+    step = None
     if "pll_ring" not in behavioural:
-        if step is None:
+        gate = gate_node(cells_file)
+        if gate is None:
             raise BenchError("the transistor ring has no band-filter gate (xbank.ngp or xbank_ngp) to probe")
+        step = gate_step(wave, gate)
         if abs(step[1]) * 1e3 > GATE_STEP_MAX_MV:
             raise BenchError(f"run {name}: the band-filter gate is {step[0] * 1e3:+.3f} mV from its settled value "
                              f"as byp falls and {step[1] * 1e3:+.3f} mV once it has (limit {GATE_STEP_MAX_MV} mV): "
                              "the ring's start has not decayed")
-    t_ref1 = t_div2 - LEAD_NS * 1e-9
-    t_stop = t_ref1 + t_stop_after
-    start = time.time()
-    ngspice(loop_deck(cells_file, band, vctrl_ic, t_ref1, t_stop, t_max, f"{name}.raw", preset), name, workdir,
-            minutes=minutes)
-    wall = time.time() - start
-    cpu = CPU_S[str(workdir / f"{name}.log")] + CPU_S[str(workdir / "pre.log")]
-    wave = measure.read_raw(workdir / f"{name}.raw")
+    t_ref1 = timing["ref1"]
+    if t_ref1 - 3e-9 <= timing["div1"]:
+        raise BenchError(f"run {name}: CLOSE would fall at {(t_ref1 - 3e-9) * 1e9:.3f} ns, before the divider's first "
+                         f"edge at {timing['div1'] * 1e9:.3f} ns, where the run set it")
     ref = measure.rising_edges(wave["time"], wave["v(ref_clk)"], vdd / 2)
     div = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
+    if ref.size == 0 or abs(ref[0] - t_ref1 - 50e-12) > 0.2e-9:
+        raise BenchError(f"run {name}: the reference's first edge is not where the run set it ({t_ref1 * 1e9:.3f} ns)")
     times, errors = measure.phase_errors(ref, div[div > t_ref1 - T_REF / 2], T_REF, wave["time"][-1])
-    run = Run(name, behavioural, band, vctrl_ic, preset, t_ref1, t_stop, wave, times, errors, wall, vctrl_close,
-              cpu, step)
+    if abs(errors[0] - lead) > LEAD_TOL:
+        raise BenchError(f"run {name}: the reference leads by {errors[0] * 1e9:.3f} ns at its first compared edge, "
+                         f"not {lead * 1e9:.3f} ns")
+    vctrl_close = float(np.interp(times[0], wave["time"], wave["v(xcore.vctrl)"]))
+    run = Run(name, behavioural, band, vctrl_ic, preset, times[0], wave["time"][-1], wave, times, errors, wall,
+              vctrl_close, cpu, step, step_at or 0)
     run.save(workdir)
     return run
 
@@ -464,12 +561,15 @@ def settle_run(workdir, band, start, preset, vdd, t_run, timed=True):
 
 def correction_span(run):
     """What check_count_and_sign reads the first correction over, in words."""
-    return "the first compared cycle's pulse" if run.preset else "the first 5 cycles"
+    if run.preset:
+        return "the first compared cycle's pulse"
+    return "the first 5 cycles" + (f" after the step at compared edge {run.step_at}" if run.step_at else "")
 
 
 def check_count_and_sign(run, vdd):
     """The divider's count (clk_out edges in each divided period after the first compared edge) and
-    the sign of the first correction: vctrl must move the way that shrinks the starting error."""
+    the sign of the first correction after the run's phase step (its first compared edge, or step_at):
+    vctrl must move the way that shrinks the step's error."""
     wave = run.wave
     div = measure.rising_edges(wave["time"], wave["v(div)"], vdd / 2)
     fast = measure.rising_edges(wave["time"], wave["v(clk_out)"], vdd / 2)
@@ -479,18 +579,22 @@ def check_count_and_sign(run, vdd):
     counts = measure.counts_per_period(div, fast)
     if counts.min() != N_RATIO or counts.max() != N_RATIO:
         raise BenchError(f"run {run.name}: the divider counted {counts.min()} .. {counts.max()}, not {N_RATIO}")
+    k = run.step_at
+    if run.times.size < k + 6:
+        raise BenchError(f"run {run.name}: {run.times.size} compared edges, too few to read the correction after "
+                         f"edge {k}")
     if run.preset:
         # a start with a frequency error as well: within a few cycles the frequency error may take over
         # and turn the phase error through zero (a fast ring with the reference early), which is right;
         # so the sign is that of the first compared cycle's own correction: vctrl from 1 ns before its
         # reference edge to 1 ns after the later of its two edges, which brackets that cycle's pump pulse
-        t0, t1 = run.times[0] - 1e-9, run.times[0] + abs(run.errors[0]) + 1e-9
+        t0, t1 = run.times[k] - 1e-9, run.times[k] + abs(run.errors[k]) + 1e-9
     else:
-        t0, t1 = run.times[0], run.times[min(5, run.times.size - 1)]
+        t0, t1 = run.times[k], run.times[k + 5]
     dv = np.interp(t1, wave["time"], wave["v(xcore.vctrl)"]) - np.interp(t0, wave["time"], wave["v(xcore.vctrl)"])
-    shrinks = run.preset or abs(run.errors[5]) < abs(run.errors[0])  # a frequency step may first grow
-    if np.sign(dv) != np.sign(run.errors[0]) or not shrinks:
-        raise BenchError(f"run {run.name}: the first correction has the wrong sign (start {run.errors[0] * 1e9:.3f} ns, "
+    shrinks = run.preset or abs(run.errors[k + 5]) < abs(run.errors[k])  # a frequency step may first grow
+    if np.sign(dv) != np.sign(run.errors[k]) or not shrinks:
+        raise BenchError(f"run {run.name}: the first correction has the wrong sign (step {run.errors[k] * 1e9:.3f} ns, "
                          f"vctrl moved {dv * 1e3:.1f} mV over {correction_span(run)})")
     return counts.size, dv
 
@@ -528,6 +632,9 @@ def main(argv):
         bare = fit.part_params(parts, curve, "settled")
         band, v_lock, slope, f_mid = choose(parts, list(zip(*bare.ring[band])), vdd)
         lag = fit.lag_at(lags, v_lock)
+        v_start, _ = measure.lock_vctrl(BEH_CURVE, F_TARGET_GHZ, WINDOW[0], vdd - 0.45)
+        print(f"lock_vctrl_v = {v_start:.4f}  (band {band}'s settled curve on a monotone cubic, where the transistor "
+              f"loop starts in lock; the behavioural ring's straight segments cross at {v_lock:.4f} V)")
         print("ring: lag behind vctrl " + ", ".join(f"{tau * 1e9:.1f} ns at {v:.3f} V" for v, tau in lags))
         print(f"ring_lag_ns = {lag * 1e9:.2f}  (band {band}'s settled curve run, at the lock point {v_lock:.4f} V)")
         if mode == "loop":
@@ -540,14 +647,13 @@ def main(argv):
     print(f"model_fit_cpu_s = {measure.cpu_seconds() - cpu0:.0f}")
     v_preset = vdd / 2
     if mode == "cost":
-        # the whole transistor deck from the preset start, its reference where the loop run puts it, for
-        # JAMPLL_COST_US after the first compared edge; the CPU counts every simulated us from t = 0
+        # the whole transistor deck from the preset start, its reference timed as the loop run times it,
+        # for JAMPLL_COST_US after the first compared edge; the CPU counts every simulated us from t = 0
         us = float(os.environ.get("JAMPLL_COST_US", "0.2"))
         cells_file = write_cells(workdir / "cost", [])
-        t_ref1 = T_DIV_RELEASE + 2 * N_RATIO / (F_TARGET_GHZ * 1e9) - LEAD_NS * 1e-9
-        t_stop = t_ref1 + us * 1e-6
+        t_stop = start_length(F_TARGET_GHZ * 1e9) - LEAD_NS * 1e-9 + us * 1e-6
         t0 = time.time()
-        ngspice(loop_deck(cells_file, band, v_preset, t_ref1, t_stop, t_max_for([]), "cost.raw", True),
+        ngspice(loop_deck(cells_file, band, v_preset, LEAD_NS * 1e-9, t_stop, t_max_for([]), "cost.raw", True),
                 "cost", workdir / "cost")
         cpu = CPU_S[str(workdir / "cost" / "cost.log")]
         print(f"cost_run_us = {t_stop * 1e6:.4f}")
@@ -572,6 +678,7 @@ def main(argv):
     # ---- the preset start: the searched band, vctrl under the pump's preset, the reference 2 ns early.
     # Its run length: the model's settling time from that start, a quarter again, and the 20 cycles read
     # (and 2 of edge margin).
+    fit_cpu = measure.cpu_seconds() - cpu0
     settle = None
     pre = np.asarray(loop.phase_step(params, N_RATIO, band, v_preset, LEAD_NS * 1e-9, 1000), float)
     t_settle = measure.settle_time(np.arange(pre.size) * T_REF, pre, share=SETTLE_SHARE)
@@ -579,80 +686,96 @@ def main(argv):
         raise BenchError("the model does not settle within 1000 cycles from the preset start")
     print(f"settle_us = {t_settle * 1e6:.3f}  (model, preset start)")
     t_run = 1.25 * t_settle + (LAST + 2) * T_REF
-    # both decks of the whole form: the pre-run, and the run itself up to its first compared edge and on
-    simulated = pre_run_length() + pre_run_length() + t_run
-    whole_s = simulated * 1e6 * CPU_SEC_PER_US
+    simulated = start_length(f_mid * 1e9) + t_run
+    whole_s = fit_cpu + simulated * 1e6 * CPU_SEC_PER_US
     print(f"whole_run_us = {t_run * 1e6:.3f}  (the preset start's run length after the first compared edge)")
-    print(f"whole_run_estimate_cpu_s = {whole_s:.0f}  ({simulated * 1e6:.3f} us of transistor decks at "
-          f"{CPU_SEC_PER_US} CPU-s/us, make loop-cost)")
-    if whole_s <= WHOLE_RUN_MAX_S:
+    print(f"whole_run_estimate_cpu_s = {whole_s:.0f}  (this fit's {fit_cpu:.0f} and {simulated * 1e6:.3f} us of the "
+          f"transistor deck at {CPU_SEC_PER_US:g} CPU-s/us, make loop-cost; the bound is {LOOP_CPU_MAX_S} CPU-s)")
+    if whole_s <= LOOP_CPU_MAX_S:
         # ---- one run: the whole transistor loop from the preset start
         run = run_loop(workdir / "loop", [], band, v_preset, True, t_run, "loop", vdd)
         form = "whole"
         residual_runs = [run]
+        t1 = run.times[-1]
     else:
         # ---- two runs: the settling run from the preset start (behavioural ring and divider), and the
-        # transistor loop alone, started in lock (band and vctrl of the lock point), the reference
-        # stepped 2 ns early, for the model's settling time a quarter again and the 20 cycles read.
+        # transistor loop alone, started in lock (band and vctrl of the lock point on a monotone cubic through
+        # the curve, the reference on the divider's edge): LOCK_CYCLES in lock, then the reference stepped LEAD_NS early for STEP_CYCLES.
         # Neither run reads the other: the two run side by side, each single-threaded ngspice in its own
         # folder.
-        step_model = np.asarray(loop.phase_step(params, N_RATIO, band, v_lock, LEAD_NS * 1e-9, 1000), float)
-        step_settle = measure.settle_time(np.arange(step_model.size) * T_REF, step_model, share=SETTLE_SHARE)
-        if step_settle is None:
-            raise BenchError("the model does not settle within 1000 cycles from the phase step")
-        print(f"step_settle_us = {step_settle * 1e6:.3f}  (model, phase step in lock)")
-        t_loop = 1.25 * step_settle + (LAST + 2) * T_REF
+        t_loop = (LOCK_CYCLES + STEP_CYCLES) * T_REF
         t0 = time.time()
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
-            looping = pool.submit(run_loop, workdir / "loop", [], band, v_lock, False, t_loop, "loop", vdd)
+            looping = pool.submit(run_loop, workdir / "loop", [], band, v_start, False, t_loop, "loop", vdd,
+                                  lead=0.0, step_at=LOCK_CYCLES)
         # a run that failed raises here, once both have ended
         run = looping.result()
         settle, t_beh = settling.result()
         print("note: run settle " + (f"settles to {SETTLE_SHARE * 100:g} % of its start in {t_beh * 1e6:.3f} us"
                                   if t_beh is not None else f"has 20-cycle windows above {SETTLE_SHARE * 100:g} % of its start to its end"))
         print(f"settle_wall_s = {settle.wall:.0f}  (side by side with run loop)")
+        print(f"settle_cpu_s = {settle.cpu:.0f}  (run settle, ngspice's own user and system time)")
         print(f"two_run_wall_s = {time.time() - t0:.0f}")
         form = "two-run"
-        residual_runs = [settle, run]
+        residual_runs = [settle]
+        if run.times.size != LOCK_CYCLES + STEP_CYCLES:
+            raise BenchError(f"run loop compared {run.times.size} edges, not {LOCK_CYCLES + STEP_CYCLES}")
+        # the last LAST cycles before the step, which ends 1 ns before the stepped edge's pulse
+        t1 = run.times[LOCK_CYCLES] - 1e-9
+        lock = run.errors[LOCK_CYCLES - LAST:LOCK_CYCLES]
+        print(f"loop_lock_pp_ps = {(lock.max() - lock.min()) * 1e12:.2f}  (run loop, peak-to-peak phase error of "
+              f"compared edges {LOCK_CYCLES - LAST} .. {LOCK_CYCLES - 1}, in lock before the step)")
+        print(f"loop_lock_mean_ps = {lock.mean() * 1e12:.2f}  (run loop, the same edges: the static phase error)")
     if settle is not None:
         print(f"settle_run_us = {(settle.t_stop - settle.t_ref1) * 1e6:.3f}  (run settle)")
-        print(f"settle_vctrl_start_v = {settle.vctrl_close:.4f}  (run settle, at its pre-run's first compared edge)")
+        print(f"settle_vctrl_start_v = {settle.vctrl_close:.4f}  (run settle, at its first compared edge)")
         print(f"settle_start_error_ns = {settle.errors[0] * 1e9:.4f}  (run settle)")
         print(f"residual_settle_pct = {measure.residual_pct(settle.errors, LAST):.4f}  (run settle)")
     cycles, dv = check_count_and_sign(run, vdd)
-    t1 = run.times[-1]
     t0 = t1 - LAST * T_REF
     wave = run.wave
     power = measure.mean_power(wave["time"], [(vdd, wave["i(vdda)"]), (vdd, wave["i(vddd)"])], t0, t1)
     spur = measure.spur_dbc(wave["time"], wave["v(clk_out)"], F_TARGET_GHZ * 1e9, F_REF, t0, t1)
     drift = measure.drift_per_us(wave["time"], wave["v(xcore.vctrl)"], t0, t1, T_REF)
-    res_loop = measure.residual_pct(run.errors, LAST)
+    k = run.step_at
     print(f"note: the {form} form")
     if run.gate_step is not None:
-        print(f"gate_kick_left_mv = {run.gate_step[0] * 1e3:.4f}  (run {run.name}'s pre-run: the band-filter gate as "
-              "byp falls, against the stopped ring's operating point)")
+        print(f"gate_kick_left_mv = {run.gate_step[0] * 1e3:.4f}  (run {run.name}: the band-filter gate as byp falls, "
+              "against the stopped ring's operating point)")
         print(f"gate_step_at_release_mv = {run.gate_step[1] * 1e3:.4f}  (the same {GATE_READ_AFTER * 1e9:g} ns "
               "after, byp's switch let go: what the run carries)")
     print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
-    print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop)")
+    print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop, its own timing: the reference's lead at the "
+          "first compared edge)")
+    if k:
+        print(f"loop_step_error_ns = {run.errors[k] * 1e9:.4f}  (run loop, at compared edge {k}, the reference "
+              f"stepped {LEAD_NS:g} ns early)")
     print(f"loop_count = {N_RATIO} in each of {cycles} divided periods  (run loop)")
     print(f"loop_first_correction_mv = {dv * 1e3:.2f}  (run loop, vctrl over {correction_span(run)})")
-    print(f"residual_loop_pct = {res_loop:.4f}  (run loop)")
+    if form == "whole":
+        print(f"residual_loop_pct = {measure.residual_pct(run.errors, LAST):.4f}  (run loop)")
     residual = max(measure.residual_pct(r.errors, LAST) for r in residual_runs)
-    print(f"residual_pct = {residual:.4f}  (the larger of runs {' and '.join(r.name for r in residual_runs)})")
-    print(f"power_mw = {power * 1e3:.3f}  (run loop, last 20 cycles)")
-    print(f"spur_dbc = {spur:.2f}  (run loop, last 20 cycles)")
+    if form == "whole":
+        print(f"residual_pct = {residual:.4f}  (run loop, from the preset start)")
+    else:
+        print(f"residual_pct = {residual:.4f}  (run settle, from the preset start: in the two-run form the lock rows "
+              "take the settling run's residual, since run loop starts in lock)")
+    window = "the last 20 cycles" if form == "whole" else "the 20 cycles in lock before the step"
+    print(f"power_mw = {power * 1e3:.3f}  (run loop, {window})")
+    print(f"spur_dbc = {spur:.2f}  (run loop, {window})")
     print(f"spur_vctrl_drift_mv_per_us = {drift * 1e3:.3f}  (run loop, vctrl's slope over the spur's 20 cycles)")
     print(f"run_us = {(run.t_stop - run.t_ref1) * 1e6:.3f}  (run loop, after the first compared edge)")
     print(f"loop_wall_s = {run.wall:.0f}")
-    print(f"loop_cpu_s = {run.cpu:.0f}  (run loop and its pre-run, ngspice's own user and system time)")
-    print(f"loop_cpu_sec_per_us = {run.cpu / ((run.t_stop + pre_run_length()) * 1e6):.1f}  (both decks' simulated time)")
-    ref = np.asarray(loop.phase_step(params, N_RATIO, band, run.vctrl_close, float(run.errors[0]),
-                                     run.errors.size), float)
-    np.savetxt(workdir / "loop" / "model_step.txt", np.c_[run.times, ref[: run.times.size]],
-               header="t_ref_s phase_error_s of the model from the loop run's start, generated by benches/pll.py")
-    print(f"step_error_pct = {measure.step_error_pct(ref, run.errors):.3f}  (model against run loop)")
+    print(f"loop_cpu_s = {run.cpu:.0f}  (run loop, ngspice's own user and system time)")
+    print(f"loop_cpu_sec_per_us = {run.cpu / (run.t_stop * 1e6):.1f}  (run loop's simulated time from t = 0)")
+    vctrl_step = float(np.interp(run.times[k], wave["time"], wave["v(xcore.vctrl)"]))
+    ref = np.asarray(loop.phase_step(params, N_RATIO, band, vctrl_step, float(run.errors[k]),
+                                     run.errors.size - k), float)
+    np.savetxt(workdir / "loop" / "model_step.txt", np.c_[run.times[k:], ref[: run.times.size - k]],
+               header="t_ref_s phase_error_s of the model from the loop run's step, generated by benches/pll.py")
+    print(f"step_error_pct = {measure.step_error_pct(ref, run.errors[k:]):.3f}  (model against run loop, "
+          f"{run.errors.size - k} cycles from {'its start' if not k else f'the step at compared edge {k}'})")
     print(f"bench_wall_s = {time.time() - start:.0f}")
     print(f"cpu_s = {measure.cpu_seconds():.0f}")
     return 0

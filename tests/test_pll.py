@@ -1,4 +1,6 @@
 """Tests of the loop bench's own reading and netlist code (benches/pll.py)."""
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -95,18 +97,66 @@ def test_loop_deck_levels_through_kit_cells(tmp_path, monkeypatch):
     cells.write_text(NETLIST)
     for name, value in (("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", "h.spice")):
         monkeypatch.setenv(name, value)
-    deck = pll.loop_deck(cells, 5, 0.9, 50e-9, 1e-6, 1e-11, "x.raw", preset=True)
+    deck = pll.loop_deck(cells, 5, 0.9, 2e-9, 1e-6, 1e-11, "x.raw", preset=True)
     for name in pll.LEVELS:
         assert f"xl_{name} {name}_in 0 0 vctl vctl {name} sky130_fd_sc_hd__buf_2" in deck
     # band 5 = 101: b0 and b2 high, b1 low
     assert "vb0 b0_in 0 1.8" in deck and "vb1 b1_in 0 0" in deck and "vb2 b2_in 0 1.8" in deck
-    # preset, hold and pfd_rst are released together at CLOSE, 3 ns before the first reference edge
-    close = "pwl(0 {vdd} 4.700000e-08 {vdd} 4.710000e-08 0)"
+    # preset, hold and pfd_rst wait until the run's timing releases them together at CLOSE
     for name in ("preset", "hold", "pfd_rst"):
-        assert f"v{name} {name}_in 0 {close}" in deck
+        assert f"v{name} {name}_in 0 pwl(0 {{vdd}} 1.0 {{vdd}} 1.000000001 0)" in deck
+        assert f"alter @v{name}[pwl] = [ 0 1.8 $&tclose 1.8 $&tclose2 0 ]" in deck
     assert "v(xcore.xlf.nq)=0.90000" in deck
-    no_preset = pll.loop_deck(cells, 5, 0.9, 50e-9, 1e-6, 1e-11, "x.raw", preset=False)
-    assert "vpreset preset_in 0 0" in no_preset
+    assert deck.index("tran 1p 1.000000e-06 0 1.0000e-11") < deck.index("alter @vref[pulse]") < deck.index("write x.raw")
+    no_preset = pll.loop_deck(cells, 5, 0.9, 2e-9, 1e-6, 1e-11, "x.raw", preset=False)
+    assert "vpreset preset_in 0 0" in no_preset and "alter @vpreset" not in no_preset
+
+
+def _timing_deck(tmp_path, lead, step_at, div_source, free_div=None, t_stop=0.7e-6):
+    """A deck of timing_lines alone: clk_out at 1.2 GHz, div from div_source, hold released at CLOSE."""
+    lines = ["* timing", ".param vdd=1.8", *pll.reference_lines(step_at), "rref refsrc ref_clk 100",
+             "cref ref_clk 0 1f", f"vck clk_out 0 pulse(0 1.8 0.1n 20p 20p {1 / 2.4e9 - 20e-12:.6e} {1 / 1.2e9:.6e})",
+             div_source, "rdiv div 0 1k", f"vhold hold 0 pwl(0 1.8 {pll.IDLE_UNTIL} 1.8 {pll.IDLE_UNTIL + 1e-9} 0)",
+             "rhold hold 0 1k", ".control", "save all",
+             *pll.timing_lines(lead, t_stop, 10e-12, ["hold"], step_at, free_div), "write t.raw", ".endc", ".end"]
+    (tmp_path / "t.sp").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    wave = pll.measure.read_raw(tmp_path / "t.raw")
+    ref = pll.measure.rising_edges(wave["time"], wave["v(ref_clk)"], 0.9)
+    hold = pll.measure.rising_edges(wave["time"], 1.8 - wave["v(hold)"], 0.9)
+    return pll.read_timing(out.stdout), ref, hold
+
+
+def test_timing_lines_place_the_reference_from_the_run(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    period = 24 / 1.2e9
+    # the divider held low to its release, then rising 4.3 ns after it and every 24 ck periods
+    div1 = pll.T_DIV_RELEASE + 4.3e-9
+    div = f"vdiv div 0 pulse(0 1.8 {div1 - 10e-12:.6e} 20p 20p {period / 2:.6e} {period:.6e})"
+    timing, ref, hold = _timing_deck(tmp_path, 2e-9, 3, div)
+    assert timing["div1"] == pytest.approx(div1, abs=2e-12)
+    assert timing["div_period"] == pytest.approx(period, abs=5e-12)
+    # the first edge 2 ns before the second divider edge, three edges, then the reference 2 ns earlier
+    expected = div1 + period - 2e-9 + pll.T_REF * np.arange(6) - 2e-9 * (np.arange(6) >= 3)
+    assert ref[:6] == pytest.approx(expected, abs=5e-12)
+    assert hold[0] == pytest.approx(expected[0] - 3e-9, abs=60e-12)
+    # a behavioural divider runs from t = 0: its period is read from its own edge before div1
+    div = f"vdiv div 0 pulse(0 1.8 {div1 - 10e-12 - 26 * period:.6e} 20p 20p {period / 2:.6e} {period:.6e})"
+    timing, ref, _ = _timing_deck(tmp_path, 0.0, None, div, free_div=period * 1.01)
+    assert timing["div1"] == pytest.approx(div1, abs=2e-12)
+    assert ref[:4] == pytest.approx(div1 + period + pll.T_REF * np.arange(4), abs=5e-12)
+
+
+def test_read_timing_and_start_length():
+    got = pll.read_timing("x\ntiming div1 5.15E-07 div_period 2E-08 ref1 5.33E-07\ny\n")
+    assert got == {"div1": 5.15e-7, "div_period": 2e-8, "ref1": 5.33e-7}
+    with pytest.raises(pll.BenchError, match="no timing line"):
+        pll.read_timing("timing div1 5.15E-07\n")
+    with pytest.raises(pll.BenchError, match="unread"):
+        pll.read_timing("timing div1 5.15E-07 div_period nan-ish ref1 5.33E-07\n")
+    assert pll.start_length(1.2e9) == pytest.approx(pll.T_DIV_RELEASE + 29 / 1.2e9)
 
 
 def test_read_pkg_reads_the_controller_constants():
@@ -116,14 +166,15 @@ def test_read_pkg_reads_the_controller_constants():
         assert f"localparam int {name}" in text and f"= {pkg[name]};" in text
 
 
-def _run(n_fast, vctrl_slope, errors, preset=False):
+def _run(n_fast, vctrl_slope, errors, preset=False, step_at=0):
     """A synthetic run: clk_out at n_fast edges a divided period of 20 ns, vctrl a ramp."""
     t = np.linspace(0, 1.2e-6, 1_200_001)
     div = 0.9 * (1 + np.sin(2 * np.pi * t / 20e-9 - np.pi / 2 + 1e-3))
     fast = 0.9 * (1 + np.sin(2 * np.pi * n_fast * t / 20e-9 - np.pi / 2 + 1e-3))
     wave = {"time": t, "v(div)": div, "v(clk_out)": fast, "v(xcore.vctrl)": 0.9 + vctrl_slope * t}
     times = 20e-9 * np.arange(1, len(errors) + 1)
-    return pll.Run("case", [], 2, 0.9, preset, 19e-9, t[-1], wave, times, np.asarray(errors), 0.0, 0.9)
+    return pll.Run("case", [], 2, 0.9, preset, 19e-9, t[-1], wave, times, np.asarray(errors), 0.0, 0.9,
+                   step_at=step_at)
 
 
 def test_count_and_sign_known_answers():
@@ -153,6 +204,20 @@ def test_count_and_sign_known_answers():
         pll.check_count_and_sign(_run(24, -1e4, shrinking, preset=True), 1.8)
     with pytest.raises(pll.BenchError, match="counted 23"):
         pll.check_count_and_sign(_run(23, 1e4, shrinking), 1.8)
+
+
+def test_count_and_sign_after_a_step_in_lock():
+    # 21 edges in lock, then the reference 2 ns early: vctrl rises from the step on
+    errors = np.r_[np.full(21, 20e-12), 2e-9 * np.exp(-np.arange(15) / 4.0)]
+    run = _run(24, 0.0, errors, step_at=21)
+    t = run.wave["time"]
+    run.wave["v(xcore.vctrl)"] = 0.9 - 2e3 * np.clip(t - 10e-9, 0, 5e-9) + 1e4 * np.clip(t - run.times[21], 0, None)
+    cycles, dv = pll.check_count_and_sign(run, 1.8)
+    assert dv == pytest.approx(1e4 * 5 * 20e-9, rel=1e-6)      # the fall in lock before the step is not read
+    with pytest.raises(pll.BenchError, match="after the step at compared edge 21"):
+        pll.check_count_and_sign(_run(24, 0.0, -errors, step_at=21), 1.8)
+    with pytest.raises(pll.BenchError, match="too few"):
+        pll.check_count_and_sign(_run(24, 1e4, errors[:24], step_at=21), 1.8)
 
 
 def test_loop_deck_starts_the_ring_under_byp_and_releases_it_first(tmp_path, monkeypatch):
