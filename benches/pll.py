@@ -82,10 +82,12 @@ CPU_SEC_PER_US = 374.0
 # so a corner may take 600 with its fit: the whole run is chosen where the fit and the whole deck's
 # length at CPU_SEC_PER_US stay within this, the two-run form elsewhere
 LOOP_CPU_MAX_S = 600
-# the two-run form's transistor loop: compared edges in lock (LAST of them read by power_mw and spur_dbc),
-# then the reference stepped LEAD_NS early for STEP_CYCLES, over which the model is compared
-LOCK_CYCLES = LAST + 1
-STEP_CYCLES = 15
+# the two-run form's transistor loop: compared edges in lock, of which power_mw and spur_dbc read the last
+# LAST (the first 11 let the start's few ps of pull-in settle: the spur's rectangular window reads a phase
+# wander of 6 ps as -80 dBc at tt), then the reference stepped LEAD_NS early for STEP_CYCLES, over which
+# the model is compared (the largest difference fell 2 to 4 cycles after the step at tt)
+LOCK_CYCLES = LAST + 11
+STEP_CYCLES = 12
 BLOCKS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_ring", "pll_div", "pll_gate", "pll_buf"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
