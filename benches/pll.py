@@ -172,6 +172,19 @@ BEH_CURVE = []
 BEH_LINE = "{beh_f0} + {beh_kv}*(v(vctrl,vss) - {beh_v0})"
 
 
+def smooth_curve(curve, step=0.01):
+    """The band's curve [(vctrl, f)] on a monotone cubic through its points, sampled every step (V): the
+    behavioural ring's pwl then has no slope steps at the ring deck's points, 0.1 to 0.45 V apart, and
+    crosses the target where the transistor loop's lock point lies (measure.lock_vctrl)."""
+    from scipy.interpolate import PchipInterpolator
+
+    points = sorted(curve)
+    v = np.array([p[0] for p in points], float)
+    f = np.array([p[1] for p in points], float)
+    grid = np.unique(np.round(np.r_[np.arange(v[0], v[-1], step), v], 9))
+    return list(zip(map(float, grid), map(float, PchipInterpolator(v, f)(grid))))
+
+
 def netlist(behavioural):
     """The cells' netlist with the named blocks replaced by their behavioural models, whose ring is
     fitted by BEH_PARAMS (set from the ring deck at the corner)."""
@@ -188,7 +201,7 @@ def netlist(behavioural):
         ring = beh["pll_ring"]
         if BEH_LINE not in ring:
             raise BenchError("the behavioural ring has no frequency line to replace by the measured curve")
-        pwl = "pwl(v(vctrl,vss), " + ", ".join(f"{v:.4f}, {f * 1e9:.6e}" for v, f in BEH_CURVE) + ")"
+        pwl = "pwl(v(vctrl,vss), " + ", ".join(f"{v:.4f}, {f * 1e9:.6e}" for v, f in smooth_curve(BEH_CURVE)) + ")"
         swapped[behavioural.index("pll_ring")] = ring.replace(BEH_LINE, pwl)
     globals_ = [line for line in beh_text.splitlines() if line.lower().startswith(".global")] if behavioural else []
     return "\n".join(globals_ + [params] + kept + swapped) + "\n"
@@ -635,8 +648,8 @@ def main(argv):
         band, v_lock, slope, f_mid = choose(parts, list(zip(*bare.ring[band])), vdd)
         lag = fit.lag_at(lags, v_lock)
         v_start, _ = measure.lock_vctrl(BEH_CURVE, F_TARGET_GHZ, WINDOW[0], vdd - 0.45)
-        print(f"lock_vctrl_v = {v_start:.4f}  (band {band}'s settled curve on a monotone cubic, where the transistor "
-              f"loop starts in lock; the behavioural ring's straight segments cross at {v_lock:.4f} V)")
+        print(f"lock_vctrl_v = {v_start:.4f}  (band {band}'s settled curve on a monotone cubic, which the behavioural "
+              f"ring follows and where the transistor loop starts in lock; straight segments cross at {v_lock:.4f} V)")
         print("ring: lag behind vctrl " + ", ".join(f"{tau * 1e9:.1f} ns at {v:.3f} V" for v, tau in lags))
         print(f"ring_lag_ns = {lag * 1e9:.2f}  (band {band}'s settled curve run, at the lock point {v_lock:.4f} V)")
         if mode == "loop":

@@ -68,7 +68,9 @@ def test_behavioural_ring_follows_the_measured_curve(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(pll, "BEH_CURVE", [(0.45, 1.0), (0.9, 1.2), (1.35, 1.35)])
     ring = pll.subckts(pll.netlist(["pll_ring", "pll_div"]))["pll_ring"]
-    assert "pwl(v(vctrl,vss), 0.4500, 1.000000e+09, 0.9000, 1.200000e+09, 1.3500, 1.350000e+09)" in ring
+    # the points of the curve, with a monotone cubic's samples every 10 mV between them
+    assert "pwl(v(vctrl,vss), 0.4500, 1.000000e+09, 0.4600, " in ring
+    assert ", 0.9000, 1.200000e+09, 0.9100, " in ring and ", 1.3500, 1.350000e+09)" in ring
     assert pll.BEH_LINE not in ring
     monkeypatch.setattr(pll, "BEH_CURVE", [])
     assert pll.BEH_LINE in pll.subckts(pll.netlist(["pll_ring"]))["pll_ring"]
@@ -283,3 +285,16 @@ def test_run_child_reads_the_childs_own_cpu(tmp_path):
     with open(tmp_path / "out.log", "w") as out:
         pll.run_child([sys.executable, "-c", burn], tmp_path, out, 60)
     assert pll.measure.cpu_seconds() - before >= 0.4
+
+
+def test_smooth_curve_keeps_the_points_and_has_no_slope_steps():
+    curve = [(0.45, 1.09064), (0.55, 1.11076), (0.675, 1.14993), (0.9, 1.23503), (1.125, 1.32562), (1.8, 1.52487)]
+    dense = pll.smooth_curve(curve)
+    v, f = map(np.asarray, zip(*dense))
+    for point in curve:
+        assert point[1] == pytest.approx(float(np.interp(point[0], v, f)), abs=1e-12)
+    assert np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0) and np.max(np.diff(v)) <= 0.01 + 1e-12
+    slope = np.diff(f) / np.diff(v)
+    assert np.max(np.abs(np.diff(slope))) < 0.05        # GHz/V from one 10 mV segment to the next
+    # the dense curve crosses 1.2 GHz where lock_vctrl puts the lock point
+    assert float(np.interp(1.2, f, v)) == pytest.approx(pll.measure.lock_vctrl(curve, 1.2, 0.45, 1.35)[0], abs=2e-5)
