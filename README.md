@@ -96,13 +96,14 @@ Runs of the final tree's changed parts, one bench at one corner, 2026-12-22:
 
   | corner | residual_pct | step_error_pct | spur_dbc | power_mw | static phase error |
   |---|---|---|---|---|---|
-  | tt | TT_RES | TT_STEP | TT_SPUR | TT_POWER | TT_STATIC ps |
+  | tt | 0.336 | 2.938 | −77.74 | 3.823 | −2.7 ps |
   | ss_cold | 0.848 (0.341 on the smooth curve, settling run alone) | 7.460 | −74.40 | 3.259 | −42.1 ps |
-  | ff_hot | 0.327 (straight segments) | 6.314 | −61.65 | 4.704 | +28.9 ps |
+  | ff_hot | 0.327 (0.130 on the smooth curve, settling run alone) | 6.314 | −61.65 | 4.704 | +28.9 ps |
 
   The spur reads the rectangular window's leakage of the phase error's last few ps of pull-in towards
-  its static value, so it bounds the spur from above. ss_cold and ff_hot ran before the behavioural
-  ring followed the smooth curve (commit 98195f8).
+  its static value, so it bounds the spur from above. The whole transistor run at tt read −89.84 dBc
+  over its last 20 cycles, 1.5 µs later, with the same 2.7 ps peak to peak. ss_cold and ff_hot ran
+  before the behavioural ring followed the smooth curve (commit 98195f8).
 - `loop` at ss_cold on the loop bench's own line of work (R3 at 16.4 kΩ, before the bias repair):
   model_agreement 11.7 % (39.7 % in the last landing's pre-run), residual 0.070 %, spur −93.3 dBc.
 - `model` at ss_cold before the R3 change (20.0 kΩ): bandwidth 1.84 … 2.42 MHz, phase margin 54.2°,
@@ -206,14 +207,14 @@ form. Each run times its own reference from the divider's first edge (ngspice's 
 
 | corner | before | after | fit | settling run | transistor run |
 |---|---|---|---|---|---|
-| tt | 1,608 (whole form) | TT_AFTER | TT_FIT | TT_SETTLE | TT_LOOP |
+| tt | 1,608 (whole form) | 1,131 | 241 | 176 | 706 |
 | ss_cold | about 2,700 in the last CI run | 1,025 | 248 | 185 | 584 |
 | ff_hot | | 1,092 | 262 | 185 | 637 |
 
-The 600 CPU-s bound is not met. The transistor run alone costs 560 to 640 CPU-s: its ring starts under byp
+The 600 CPU-s bound is not met. The transistor run alone costs 580 to 710 CPU-s: its ring starts under byp
 for 0.5 µs before the loop closes, which is 210 to 240 of them, and the 43 compared cycles that its rows
 need take the rest. The fit takes 230 to 260, most of it the band's settled curve (170), and the
-behavioural settling run 185 to 210. The whole CI total was not measured after this change.
+behavioural settling run 175 to 210. The whole CI total was not measured after this change.
 
 ## The drawn ring
 
