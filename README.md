@@ -99,6 +99,7 @@ Runs of the final tree's changed parts, one bench at one corner, 2026-12-22:
   | tt | 0.336 | 2.938 | −77.74 | 3.823 | −2.7 ps |
   | ss_cold | 0.848 (0.341 on the smooth curve, settling run alone) | 7.460 | −74.40 | 3.259 | −42.1 ps |
   | ff_hot | 0.327 (0.130 on the smooth curve, settling run alone) | 6.314 | −61.65 | 4.704 | +28.9 ps |
+  | ss_hot | 0.114 | 6.488 | −57.37 | 3.414 | −52.8 ps |
 
   The spur reads the rectangular window's leakage of the phase error's last few ps of pull-in towards
   its static value, so it bounds the spur from above. The whole transistor run at tt read −89.84 dBc
@@ -210,11 +211,12 @@ form. Each run times its own reference from the divider's first edge (ngspice's 
 | tt | 1,608 (whole form) | 1,131 | 241 | 176 | 706 |
 | ss_cold | about 2,700 in the last CI run | 1,025 | 248 | 185 | 584 |
 | ff_hot | | 1,092 | 262 | 185 | 637 |
+| ss_hot | | 820 | 226 | 122 | 465 |
 
-The 600 CPU-s bound is not met. The transistor run alone costs 580 to 710 CPU-s: its ring starts under byp
+The 600 CPU-s bound is not met. The transistor run alone costs 470 to 710 CPU-s: its ring starts under byp
 for 0.5 µs before the loop closes, which is 210 to 240 of them, and the 43 compared cycles that its rows
 need take the rest. The fit takes 230 to 260, most of it the band's settled curve (170), and the
-behavioural settling run 175 to 210. The whole CI total was not measured after this change.
+behavioural settling run 120 to 210. The whole CI total was not measured after this change.
 
 ## The drawn ring
 
