@@ -47,7 +47,7 @@ loop loop-cost swaps ring div gate model jitter logic ring-settled: extract
 
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where the fit and that run would pass
-# the bench's CPU bound (LOOP_CPU_MAX_S, from CI's 8,000 CPU-s); residual_pct, step_error_pct (against
+# the bench's CPU bound (LOOP_CPU_MAX_S, the specification's 30 minutes a corner); residual_pct, step_error_pct (against
 # the sampled model), power_mw, spur_dbc, band, start, run lengths, CPU and wall times, each naming its run. signoff sim exits non-zero when any of the corner's rows fails: the
 # target passes when the loop's figures are printed, and fails when they are not.
 loop: $(PY)

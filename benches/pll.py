@@ -78,10 +78,11 @@ SETTLE_SHARE = 0.005
 # the child's own user and system time, which does not grow when other runs share the cores; 0.599 us in
 # 224 CPU-s, 2026-12-22)
 CPU_SEC_PER_US = 374.0
-# CI's whole run must stay within 8,000 CPU-s, of which the loop bench at its five corners may take 3,000,
-# so a corner may take 600 with its fit: the whole run is chosen where the fit and the whole deck's
-# length at CPU_SEC_PER_US stay within this, the two-run form elsewhere
-LOOP_CPU_MAX_S = 600
+# the specification's 30 minutes a corner, as one thread's CPU: the whole run is chosen where the fit and
+# the whole deck's length at CPU_SEC_PER_US stay within this, the two-run form elsewhere. The two-run form
+# saved only about 10 % (820 to 1,131 CPU-s a corner against 908 to 1,258 estimated for the whole run,
+# 2026-12-22) and reads its spur on a window that the loop's pull-in still moves
+LOOP_CPU_MAX_S = 1800
 # the two-run form's transistor loop: compared edges in lock, of which power_mw and spur_dbc read the last
 # LAST (the first 11 let the start's few ps of pull-in settle: the spur's rectangular window reads a phase
 # wander of 6 ps as -80 dBc at tt), then the reference stepped LEAD_NS early for STEP_CYCLES, over which

@@ -271,25 +271,27 @@ because the ring deck's run of band 0 at 0.55 V aborted at ff_hot on ngspice's l
 left the model bench without a figure there (`doc/failures/ring-deck-last-step.md`, mended since: the
 ring and model benches at ff_hot then met every row, `signoff sim`, 2026-12-22, phase margin 55.3°).
 
-The loop bench may take 600 CPU-s a corner with its fit: CI's 8,000 CPU-s, of which its five corners
-may use 3,000. It chooses the whole transistor run from the preset start only where the fit's own CPU and
-that deck's length at 374 CPU-s a simulated µs (`make loop-cost` at tt on an idle machine) stay within
-600, which no corner does (about 1,150 to 1,260 CPU-s). Elsewhere it takes the specification's two-run
-form. Each run times its own reference from the divider's first edge (ngspice's `stop`, `alter` and
-`resume`), so the ring's start is no longer simulated twice. Measured with `/usr/bin/time` around
-`signoff sim signoff/jampll.toml loop --corner C` on a shared machine (2026-12-22):
+The loop bench takes the whole transistor run from the preset start wherever the fit's own CPU and that
+deck's length at 374 CPU-s a simulated µs (`make loop-cost` at tt on an idle machine) stay within the
+specification's 30 minutes a corner of one thread (1,800 CPU-s), which every corner does (about 910 to
+1,260 CPU-s estimated). Each run times its own reference from the divider's first edge (ngspice's `stop`,
+`alter` and `resume`), so the ring's start is no longer simulated twice (`doc/failures/loop-pre-run-cost.md`).
+The two-run form was measured with a bound of 600 CPU-s, to see whether it would bring the loop within a
+share of CI's 8,000 (`/usr/bin/time` around `signoff sim signoff/jampll.toml loop --corner C`, shared
+machine, 2026-12-22):
 
-| corner | before | after | fit | settling run | transistor run |
+| corner | whole form before | two-run form | fit | settling run | transistor run |
 |---|---|---|---|---|---|
-| tt | 1,608 (whole form) | 1,131 | 241 | 176 | 706 |
+| tt | 1,608 | 1,131 | 241 | 176 | 706 |
 | ss_cold | about 2,700 in the last CI run | 1,025 | 248 | 185 | 584 |
 | ff_hot | | 1,092 | 262 | 185 | 637 |
 | ss_hot | | 820 | 226 | 122 | 465 |
 
-The 600 CPU-s bound is not met. The transistor run alone costs 470 to 710 CPU-s: its ring starts under byp
-for 0.5 µs before the loop closes, which is 210 to 240 of them, and the 43 compared cycles that its rows
-need take the rest. The fit takes 230 to 260, most of it the band's settled curve (170), and the
-behavioural settling run 120 to 210. The whole CI total was not measured after this change.
+It saved about 10 % against the whole run without its pre-run, and it read the spur on 20 cycles in lock
+that the loop's pull-in towards its static phase error still moved by 4 to 23 ps (−57 to −78 dBc, against
+−90 dBc on the settled whole run at tt), so the bench keeps the whole form. The transistor run in lock
+alone cost 470 to 710 CPU-s: its ring starts under byp for 0.5 µs before the loop closes (210 to 240 of
+them). The fit takes 230 to 260, most of it the band's settled curve (170).
 
 ## The drawn ring
 
