@@ -508,7 +508,9 @@ def run_loop(workdir, behavioural, band, vctrl_ic, preset, t_stop_after, name, v
     if abs(errors[0] - lead) > LEAD_TOL:
         raise BenchError(f"run {name}: the reference leads by {errors[0] * 1e9:.3f} ns at its first compared edge, "
                          f"not {lead * 1e9:.3f} ns")
-    vctrl_close = float(np.interp(times[0], wave["time"], wave["v(xcore.vctrl)"]))
+    # read vctrl 0.5 ns before CLOSE, under the preset or hold: once CLOSE releases them, the pump node steps
+    # by about 40 mV (tt) through R2 before the first compared edge, which C2 does not hold
+    vctrl_close = float(np.interp(times[0] - 3.5e-9, wave["time"], wave["v(xcore.vctrl)"]))
     run = Run(name, behavioural, band, vctrl_ic, preset, times[0], wave["time"][-1], wave, times, errors, wall,
               vctrl_close, cpu, step, step_at or 0)
     run.save(workdir)
@@ -745,7 +747,7 @@ def main(argv):
         print(f"loop_lock_mean_ps = {lock.mean() * 1e12:.2f}  (run loop, the same edges: the static phase error)")
     if settle is not None:
         print(f"settle_run_us = {(settle.t_stop - settle.t_ref1) * 1e6:.3f}  (run settle)")
-        print(f"settle_vctrl_start_v = {settle.vctrl_close:.4f}  (run settle, at its first compared edge)")
+        print(f"settle_vctrl_start_v = {settle.vctrl_close:.4f}  (run settle, 0.5 ns before CLOSE)")
         print(f"settle_start_error_ns = {settle.errors[0] * 1e9:.4f}  (run settle)")
         print(f"residual_settle_pct = {measure.residual_pct(settle.errors, LAST):.4f}  (run settle)")
     cycles, dv = check_count_and_sign(run, vdd)
@@ -761,7 +763,7 @@ def main(argv):
               "against the stopped ring's operating point)")
         print(f"gate_step_at_release_mv = {run.gate_step[1] * 1e3:.4f}  (the same {GATE_READ_AFTER * 1e9:g} ns "
               "after, byp's switch let go: what the run carries)")
-    print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop)")
+    print(f"loop_vctrl_start_v = {run.vctrl_close:.4f}  (run loop, 0.5 ns before CLOSE)")
     print(f"loop_start_error_ns = {run.errors[0] * 1e9:.4f}  (run loop, its own timing: the reference's lead at the "
           "first compared edge)")
     if k:
@@ -785,7 +787,7 @@ def main(argv):
     print(f"loop_wall_s = {run.wall:.0f}")
     print(f"loop_cpu_s = {run.cpu:.0f}  (run loop, ngspice's own user and system time)")
     print(f"loop_cpu_sec_per_us = {run.cpu / (run.t_stop * 1e6):.1f}  (run loop's simulated time from t = 0)")
-    vctrl_step = float(np.interp(run.times[k], wave["time"], wave["v(xcore.vctrl)"]))
+    vctrl_step = run.vctrl_close if not k else float(np.interp(run.times[k], wave["time"], wave["v(xcore.vctrl)"]))
     ref = np.asarray(loop.phase_step(params, N_RATIO, band, vctrl_step, float(run.errors[k]),
                                      run.errors.size - k), float)
     np.savetxt(workdir / "loop" / "model_step.txt", np.c_[run.times[k:], ref[: run.times.size - k]],
