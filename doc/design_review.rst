@@ -223,7 +223,9 @@ on the extracted ring, 2026-12-21.
        sharing the cores. One thread's CPU is 245 s/µs, so the whole run (1.3 to 2.4 µs) fits
        30 minutes at every corner, yet the two-run form was taken at four.
      - medium
-     - The form is chosen from one thread's measured CPU (the ngspice children's rusage).
+     - The form is chosen from one thread's measured CPU (the ngspice children's rusage): 374 CPU-s a
+       simulated µs at tt, against the specification's 30 minutes a corner. Each run times its own
+       reference from the divider's first edge, so no pre-run repeats the ring's start.
        ``make loop-cost`` prints CPU seconds a µs.
      - Loop bench, five corners (its form and ``cpu_s`` at each).
    * - X2
@@ -251,8 +253,10 @@ on the extracted ring, 2026-12-21.
    * - X5
      - The R2 fault reran the model bench at five corners, about 2,200 CPU-s.
      - low
-     - The start-up decks hold the ring stopped under its clamp until 1 µs before byp's release, so the
-       bias and the band filter settle in long steps.
+     - The start-up decks hold the ring stopped under its clamp until 0.5 µs before byp's release and
+       run it 0.7 µs after, so the bias and the band filter settle in long steps. The fit builds its own
+       pump deck (the windows at P = 4 to 6, the comparators and the preset) and detector deck (±0.9
+       periods) from the bench decks' lines, and the logic bench fits only what its cases read.
      - ``model`` bench, five corners (start-up figures and CPU).
    * - X6
      - Nothing reported CPU, and a CI machine may have two cores.
