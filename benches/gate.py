@@ -13,8 +13,8 @@ itself at the ring's 1.2 GHz lock point at the corner, into the 100 fF lane.
        4 ps from +64 to +100 ps after the falling edge (the flop closes one to two inverter delays after
        it), and 16 phases across the whole period. The phases reached are measured afterwards against
        ck: a gap over 2 ps within -20 .. +50 ps of the falling edge, over 5 ps on to +90 ps, over
-       5.5 ps within +-15 ps of the rising edge, or over a sixteenth of a period anywhere is filled by a
-       second run, and a gap still open fails the bench;
+       5.5 ps within +-15 ps of the rising edge, or over a sixteenth of a period anywhere is filled by
+       another run (at most FILL_RUNS), and a gap still open after them fails the bench;
     3. in the same run after the sweep: steady enabled output (duty, edges); case (c) a stopped input:
        the ring's en dropped at 10 phases with the gate's rstn and gate_en held high, so that ck stops
        under an open gate, then the restart in the core's order (the gate cleared by its rstn, which is
@@ -64,11 +64,12 @@ T_TRIM = 40e-9         # a trim run's length
 T_PROBE = 30e-9        # a band-search run's length
 KV_GUESS = 0.3         # GHz/V, the plan's gain, for the first trim step only
 BURST, BURST_ON = 6, 3  # a sweep burst: gate_en high for 3 ck periods, low for 3
+FILL_RUNS = 3          # fill runs at most after the sweep, each for the gaps still over their limit
 EDGE = 60e-12          # controller edges (0-100 %)
 FINE = (-26e-12, 60e-12, 1.5e-12)  # phases about ck's falling edge, fine steps (the phases reached, read
                                    # between time steps, scatter by up to about 0.8 ps from burst to
                                    # burst: planned 1.6 ps left 1.86 ps at tt, and 1.5 ps left up to
-                                   # 2.42 ps at ss_hot, which the second run fills)
+                                   # 2.42 ps at ss_hot, which the fill runs fill)
 MID = (64e-12, 100e-12, 4.0e-12)   # later: the flop closes one to two inverter delays after the edge
 RISE_FINE = (-28e-12, 28e-12, 4.0e-12)  # phases about ck's rising edge (planned 4.67 ps left 5.01 ps at tt)
 
@@ -233,22 +234,24 @@ def main():
         sweep_run("sweep", phases, True)
     startup += n_start
     n_bursts = len(phases)
-    for attempt in ("first", "filled"):
+    attempts = ["first"] + [f"fill {k}" for k in range(1, FILL_RUNS + 1)]
+    for attempt in attempts:
         gaps = [cm.largest_gap(got if on_fall else rise_ph, lo, hi) for (lo, hi), _, on_fall in spans]
         print(f"sweep coverage ({attempt}): largest gap {gaps[0] * 1e12:.2f} ps within -20 .. +50 ps of ck's "
               f"fall, {gaps[1] * 1e12:.2f} ps within +50 .. +90 ps, {gaps[2] * 1e12:.2f} ps within +-23 ps of its "
               f"rise, {gaps[3] * 1e12:.1f} ps over the period")
         if all(g <= lim for g, (_, lim, _) in zip(gaps, spans)):
             break
-        if attempt == "filled":
+        if attempt == attempts[-1]:
             raise BenchError("the sweep's phases, measured on the runs' own ck, leave a gap wider than planned")
-        # fill each gap wider than allowed, in a run of its own, with bursts at most 0.6 of the allowed
-        # gap apart: the new phases scatter by under half a picosecond about their plan
+        # fill each gap wider than allowed, in a run of its own, with bursts at most 0.4 of the allowed
+        # gap apart: the phases reached scatter by up to 0.8 ps about their plan (ss_hot), so a gap may
+        # need a second fill
         fill = []
         for ((lo, hi), lim, on_fall), g in zip(spans, gaps):
             if g > lim:
                 fill += [("fall" if on_fall else "rise", x)
-                         for x in fill_phases(got if on_fall else rise_ph, lo, hi, lim, 0.6 * lim)]
+                         for x in fill_phases(got if on_fall else rise_ph, lo, hi, lim, 0.4 * lim)]
         print(f"sweep: {len(fill)} bursts more, in the gaps")
         got2, rise2, fails2, n_start2, (p2, t2, kind2), _, _ = sweep_run("fill", fill, False)
         got, rise_ph = np.concatenate([got, got2]), np.concatenate([rise_ph, rise2])
