@@ -36,3 +36,9 @@ each. The first runs left 2.12 ps within -20 .. +50 ps at tt, 2.10 ps at ss_cold
 2.28 ps at ff_cold, and 1.68 ps at ff_hot. The fill runs (11, 2, 6 and 7 bursts) brought them to 1.97,
 1.96, 1.89 and 1.74 ps (`signoff sim signoff/jampll.toml gate --corner C`, extracted ring, 2026-12-22;
 the ss_hot run still spaced its fill a third of the limit apart).
+
+**Later: one fill was not enough.** In the fresh-clone CI run of 29df6a5 (2026-12-22) the ss_hot fill
+put 3 bursts 0.6 of the limit apart and still left 2.36 ps within -20 .. +50 ps, so the bench failed
+and no_runt had no figure there. The bursts' own scatter (up to 0.8 ps) can open a gap again beside
+them. The bench now runs up to three fill runs, each for the gaps still over their limit, with bursts
+at most 0.4 of the limit apart, and fails only when a gap is still open after the third.
