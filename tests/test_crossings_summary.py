@@ -7,7 +7,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "crossings"))
 import summary  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "crossings"
+SOURCE = ROOT / "tests" / "cases" / "crossings"
+
+
+def _cases():
+    """The hand-written logs, copied under the BENCH.CORNER.log names that summary.py reads."""
+    import shutil
+    import tempfile
+    folder = Path(tempfile.mkdtemp(prefix="crossings-cases-"))
+    for case in SOURCE.glob("*.txt"):
+        shutil.copy(case, folder / (case.stem + ".log"))
+    return folder
+
+
+CASES = _cases()
 
 
 def test_met_rows_pass():
