@@ -745,30 +745,16 @@ def write_cells(workdir):
     return path, ring
 
 
-# The detector's transfer runs of the model fit, cut to -0.9 .. +0.9 periods and the four small
-# phases: the fit reads no point at or beyond a whole period (slope inside +-0.8, no fall inside +-1).
-PFD_SPAN_EDITS = (
-    ("(31 points, -1.5 ... 1.5)", "(19 points, -0.9 ... 0.9)"),
-    ("let ph = vector(35)", "let ph = vector(23)"),
-    ("while ii < 31\n  let ph[ii] = (ii - 15) * 0.1", "while ii < 19\n  let ph[ii] = (ii - 9) * 0.1"),
-    ("let ph[31] = ", "let ph[19] = "),
-    ("let ph[32] = ", "let ph[20] = "),
-    ("let ph[33] = ", "let ph[21] = "),
-    ("let ph[34] = ", "let ph[22] = "),
-    ("while ii < 35", "while ii < 23"),
-)
-PFD_SPAN = 0.9                # periods
+PFD_SPAN = 0.9                # periods: the fit reads no point at or beyond a whole period
 
 
 def pfd_span_deck():
-    """The model fit's detector deck (its transfer runs only) with the phases cut to +-PFD_SPAN periods;
-    fails when the deck's transfer block has changed."""
-    body = pfd_transfer_deck()
-    for old, new in PFD_SPAN_EDITS:
-        if body.count(old) != 1:
-            raise BenchError(f"benches/pfd.sp's transfer block no longer holds {old.splitlines()[0]!r} once")
-        body = body.replace(old, new)
-    return body
+    """The model fit's detector deck, its transfer cut to +-PFD_SPAN periods and the four small phases
+    (model.fit.pfd_transfer_deck, which fails when the deck's transfer block has changed)."""
+    try:
+        return pfd_transfer_deck(round(PFD_SPAN * 10))
+    except FitError as error:
+        raise BenchError(f"benches/pfd.sp's transfer block no longer holds its lines: {error}") from None
 
 
 def pfd_span_points(err, period=T_REF):

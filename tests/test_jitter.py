@@ -166,8 +166,9 @@ def test_pfd_span_deck_cuts_the_transfer_and_refuses_a_changed_deck(monkeypatch)
     assert "let ph[ii] = (ii - 9) * 0.1" in body and "let ph[22] = -20e-12 / 20e-9" in body
     assert "let ph[31]" not in body and "while ii < 35" not in body
     assert "* ---------- frequency offsets" not in body          # the fit's deck: transfer runs only
-    changed = jitter.pfd_transfer_deck().replace("while ii < 31", "while ii < 33")
-    monkeypatch.setattr(jitter, "pfd_transfer_deck", lambda: changed)
+    import model.fit as fit
+    changed = fit.deck_body(fit.ROOT / "benches/pfd.sp").replace("while ii < 31", "while ii < 33")
+    monkeypatch.setattr(fit, "deck_body", lambda path: changed)
     with pytest.raises(jitter.BenchError, match="no longer holds"):
         jitter.pfd_span_deck()
 
