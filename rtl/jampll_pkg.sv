@@ -11,7 +11,7 @@ package jampll_pkg;
   localparam int SEARCH_SETTLE_CYCLES = 5;    // 0.1 us after each band change before a count
   localparam int SEARCH_COUNT_CYCLES  = 32;   // reference cycles a SAR trial counts divider edges over
   localparam int PICK_COUNT_CYCLES    = 64;   // reference cycles each of bands c and c+1 is counted in PICK
-  localparam int CHECK_TOL_COUNTS     = 21;   // CHECK at N = 16: |count - PICK_COUNT_CYCLES| within this, else a failed search; >= the largest band reach (19.95 at ff_cold, R1); x 16/N at N = 20, 24 (jampll_seq)
+  localparam int CHECK_TOL_COUNTS     = 22;   // CHECK at N = 16: |count - PICK_COUNT_CYCLES| within this, else a failed search; >= the largest band reach (21.47 at ff_cold, extracted ring); x 16/N at N = 20, 24 (jampll_seq)
   localparam int LOCK_WINDOW_CYCLES   = 32;   // lockdet window
   localparam int LOCK_WINDOWS         = 2;    // consecutive good windows to declare lock
   localparam int LOCK_TOL_COUNTS      = 1;    // counts differ by >= LOCK_TOL_COUNTS + 1: loss of lock

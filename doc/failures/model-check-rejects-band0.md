@@ -22,3 +22,9 @@ the same record (`python -m model.bench` on that run's params.json): N = 16 lock
 the shifted rings give 7 CAL_FAILs, none by CHECK; the two in which a band still reaches (shifts +0.20
 and +0.25 of a band step) fail on the vlo rail, their lock points 0.545 and 0.535 V, within 0.02 V of the threshold (the
 ring's low end at ff_cold, not the search).
+
+On the extracted ring the largest reach grew to 21.47 counts (ff_cold, band 0), above 21, so the
+package now holds CHECK_TOL_COUNTS = 22 (22, 17 and 14 counts at N = 16, 20 and 24). The model bench at
+ff_cold then read check_rejects_reachable_count = 0 and cold_start_us = 12.11, and the logic bench passed
+its 38 cases with failures = 0 (`signoff sim signoff/jampll.toml model --corner ff_cold` and
+`signoff sim signoff/jampll.toml logic`, 2026-12-22).
