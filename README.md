@@ -13,6 +13,8 @@ that it has no gain-inversion region (beyond ±2π it holds UP or DN fully on wi
 charge pump whose current is set by the same ratio bits as the divider (Icp = 10 µA × N), so that the loop
 gain Icp·Kvco/N does not move with the ratio.
 
+If you integrate the IP, read its datasheet first (`doc/datasheet.md`): pins, registers, start-up, results and the model in Python.
+
 ## Block diagram
 
 ```
