@@ -93,7 +93,8 @@ def results(rows, runs, entries):
             key = pending_key(name, entries)
             if key is None:
                 raise TableError(f"row {name} has no figure and no pending row that says why")
-            lines.append(f"| {label} | {limit_text(low, high, unit)} | not measured | | | | {bench} | {source} | "
+            state = "not measured (a stretch row gates nothing)" if stretch else "not measured, so not met"
+            lines.append(f"| {label} | {limit_text(low, high, unit)} | {state} | | | | {bench} | {source} | "
                          f"pending: `{key}` |")
             continue
         run, points = runs[name]

@@ -70,12 +70,12 @@ def test_a_missed_row_has_a_negative_margin(tmp_path):
 
 def test_a_row_without_figures_names_its_pending_row(tmp_path):
     rows = results([(CASES / "values.csv", "case run")], tmp_path=tmp_path)
-    assert rows["duty_cycle (stretch)"][2] == "not measured" and rows["duty_cycle (stretch)"][8] == "pending: `duty-bench`"
+    assert rows["duty_cycle (stretch)"][2] == "not measured (a stretch row gates nothing)" and rows["duty_cycle (stretch)"][8] == "pending: `duty-bench`"
     fewer = tmp_path / "values.csv"
     fewer.write_text("row,where,value,unit,netlist\nrange_high,tt,1.6,GHz,extracted\npower,tt,3.8,mW,schematic\n")
     rows = results([(fewer, "case run")], pending_text=PENDING + "jampll:spec:jitter  its bench failed\n",
                    tmp_path=tmp_path)
-    assert rows["jitter"][2] == "not measured" and rows["jitter"][8] == "pending: `jampll:spec:jitter`"
+    assert rows["jitter"][2] == "not measured, so not met" and rows["jitter"][8] == "pending: `jampll:spec:jitter`"
 
 
 def test_a_row_without_figures_or_reason_fails(tmp_path):

@@ -9,7 +9,7 @@ macro, searches the ring's band, closes the loop, and watches the lock and the r
 
 The detector keeps a missed edge in memory, so it has no gain inversion. Beyond ±2π it holds UP or DN
 fully on with the right sign. The pump's current follows the divider's ratio bits (Icp = 10 µA × N), so
-the loop gain Icp·Kvco/N, and with it the bandwidth, does not move with the ratio.
+the loop gain Icp·Kvco/N does not move with the ratio.
 
 Every figure below names the run that made it and says whether it comes from the model, from
 schematics or from the extracted ring. Only the ring is drawn. Every other block is simulated from its
@@ -33,8 +33,8 @@ schematic.
 
 ## Macro pins
 
-`circuits/jampll_core.spice`. Both supplies are 1.8 V, and every logic pin swings between vss and its
-block's supply. The controller drives each macro input with a full-rail level. The reset column gives the
+`circuits/jampll_core.spice`. Both supplies are 1.8 V, and every logic pin is a full-rail level or clock.
+The controller drives each macro input with a full-rail level. The reset column gives the
 level that the controller drives while presetn is low.
 
 | pin | direction | supply | connects to | at reset |
@@ -70,7 +70,7 @@ rises, and the register block's flops take presetn directly.
 |---|---|---|---|---|
 | ref_clk | in | ref_clk | | 50 MHz reference |
 | div | in | div | | divided clock from the macro |
-| vlo, vhi | in | none (two flops on ref_clk) | | window comparators |
+| vlo, vhi | in | asynchronous (two flops on ref_clk) | | window comparators |
 | bias_en | out | ref_clk | 0 | |
 | ring_en | out | ref_clk | 0 | |
 | byp | out | ref_clk | 0 | |
@@ -129,7 +129,7 @@ reference cycles of 20 ns.
 | 0 | OFF | bias_en, ring_en, byp, preset and div_rstn low, hold and pfd_rst high | until enable |
 | 1 | BIAS | bias_en, ring_en, byp, hold, preset and pfd_rst high, divider held, band 4; byp falls after BYP_RELEASE_CYCLES = 200 (4.0 µs) | BIAS_WAIT_CYCLES = 250 (5.0 µs) |
 | 2 | SEARCH | divider released, pump still held at vdd/2; successive approximation over the three band bits, a band whose count is short keeping its bit | 3 × (SEARCH_SETTLE_CYCLES 5 + SEARCH_COUNT_CYCLES 32) = 111 |
-| 3 | PICK | bands c and c+1 counted, the count nearer 64 kept; CHECK refuses a count more than CHECK_TOL_COUNTS = 21 × 16/N from 64 (CAL_FAIL) | 2 × (5 + PICK_COUNT_CYCLES 64) = 138, or 69 when c is band 7 |
+| 3 | PICK | bands c and c+1 counted, the count nearer 64 kept; CHECK refuses a count more than CHECK_TOL_COUNTS = 21 × 16/N from 64 (21, 16 and 14 at N = 16, 20, 24), which ends in CAL_FAIL | 2 × (5 + PICK_COUNT_CYCLES 64) = 138, or 69 when c is band 7 |
 | 4 | CLOSE | preset low; then the divider held for CLOSE_RESTART_CYCLES = 2 and released on a reference edge together with hold and pfd_rst | 4 |
 | 5 | ACQUIRE | loop closed; windows of LOCK_WINDOW_CYCLES = 32, and LOCK_WINDOWS = 2 windows in a row within LOCK_TOL_COUNTS = 1 of 32 declare lock | up to ACQUIRE_TIMEOUT_CYCLES = 256 |
 | 6 | LOCKED | gate_en and lock high, each 3 falling div edges after the request | |
@@ -153,9 +153,9 @@ ACQUIRE or LOCKED, the sequencer goes to CLOSE with the band and vctrl kept and 
 or PICK it searches again from PRESET.
 
 The cold start below is the model's, from the CTRL write to the lock pin at the worst of the three ratios,
-with the controller's own constants and flop latencies (`model/loop.py`). It reads 605.5 reference cycles
-at every corner: 4 for the write to reach BIAS, 250 BIAS, 111 SEARCH, 138 PICK, 4 CLOSE, 32 of ACQUIRE
-of ACQUIRE, 64 for the two lock windows and 2.5 for lock to reach its pin. The 32 cycles of ACQUIRE are
+with the controller's own constants and flop latencies (`model/loop.py`). The model bench fits the model at
+each corner to the block decks, which simulate the extracted ring and the other blocks' schematics. It reads 605.5 reference cycles
+at every corner: 4 for the write to reach BIAS, 250 BIAS, 111 SEARCH, 138 PICK, 4 CLOSE, 32 of ACQUIRE, 64 for the two lock windows and 2.5 for lock to reach its pin. The 32 cycles of ACQUIRE are
 one window that misses: lockdet's count lags the divider by 1.5 cycles, so the first window after the
 divider's restart holds 30 edges.
 
@@ -183,7 +183,8 @@ ff at 1.89 V, each at −40 and 125 °C, with resistors and capacitors at their 
 
 The runs:
 - CI run of 29df6a5: the fresh-clone `.ci/run` of commit 29df6a5 (2026-12-22). It ended in SIGNOFF FAIL on one
-  item, no_runt at ss_hot, where the gate bench stopped without a figure. That run's own values.csv was not
+  item, no_runt at ss_hot, where the gate bench stopped without a figure (the three rows of the
+  controller's flow failed too, and stand in `signoff/pending`). That run's own values.csv was not
   kept. The worst point of each row is read from `tests/cases/results/ci_29df6a5_worst.csv`, copied from
   the README's Results table, which `doc/results_table.py` made from that values.csv.
 - gate runs of 7d8d430: one `signoff sim signoff/jampll.toml gate --corner C` at each corner of commit
@@ -217,11 +218,11 @@ Generated by `doc/datasheet_tables.py` from the CI run of 29df6a5, the gate runs
 | logic_failures | ≤ 0 cases | 0 cases | tt | 0 cases | schematic | `logic` command | RTL in Icarus against the model | CI run of 29df6a5 |
 | logic_cases | ≥ 8 cases | 38 cases | tt | 30 cases | schematic | `logic` command | RTL in Icarus against the model | CI run of 29df6a5 |
 | reset_unknowns | ≤ 0 outputs | 0 outputs | tt | 0 outputs | schematic | `logic` command | RTL in Icarus | CI run of 29df6a5 |
-| setup_slack | ≥ 0 ns | not measured | | | | `flow` command | routed controller | pending: `jampll:spec:setup_slack` |
-| hold_slack | ≥ 0 ns | not measured | | | | `flow` command | routed controller | pending: `jampll:spec:hold_slack` |
-| routed_clean | ≤ 0 violations | not measured | | | | `flow` command | routed controller | pending: `jampll:spec:routed_clean` |
-| static_phase_error (stretch) | ≤ 150 ps | not measured | | | | `offset` deck | schematic, mismatch | pending: `offset-bench` |
-| duty_cycle (stretch) | 48 … 52 % | not measured | | | | `duty` deck | schematic, mismatch | pending: `duty-bench` |
+| setup_slack | ≥ 0 ns | not measured, so not met | | | | `flow` command | routed controller | pending: `jampll:spec:setup_slack` |
+| hold_slack | ≥ 0 ns | not measured, so not met | | | | `flow` command | routed controller | pending: `jampll:spec:hold_slack` |
+| routed_clean | ≤ 0 violations | not measured, so not met | | | | `flow` command | routed controller | pending: `jampll:spec:routed_clean` |
+| static_phase_error (stretch) | ≤ 150 ps | not measured (a stretch row gates nothing) | | | | `offset` deck | schematic, mismatch | pending: `offset-bench` |
+| duty_cycle (stretch) | 48 … 52 % | not measured (a stretch row gates nothing) | | | | `duty` deck | schematic, mismatch | pending: `duty-bench` |
 | extracted_range_high | ≥ 1.2 GHz | 1.319 GHz | ss_hot | 0.119 GHz | layout | `ring` deck of `signoff/ring.toml` | extracted ring | CI run of 29df6a5 |
 <!-- datasheet_tables results end -->
 
@@ -237,10 +238,10 @@ of this page were made with the two files named above in place of the CI's.
 
 ## Open items
 
-Every item below is in `signoff/pending` and is still run and printed by CI. The rows of the locked
-limits in the first table are not met, because their bench does not exist yet. The stretch rows
-static_phase_error and duty_cycle are not built (offset-bench and duty-bench). The crossing items are
-failures at corners between the locked ones, which signoff does not judge.
+Every item below stands in `signoff/pending`, which CI prints after each run. The rows of the locked
+limits in the first table are not met, because their bench is not built yet. The stretch rows
+static_phase_error and duty_cycle are not built either (offset-bench and duty-bench). The crossing items
+are failures at corners between the locked ones, from `make crossings`, which CI does not run.
 
 <!-- datasheet_tables pending begin -->
 Generated by `doc/datasheet_tables.py` from `signoff/pending`; edit that list and rerun the generator.
@@ -327,8 +328,8 @@ Its record is then `build/signoff/model_tt/spec/model/tt/params.json`:
 The example below runs a cold start at each ratio, then holds a locked loop through a 2 µs loss of the
 reference and closes it again as the controller does in CLOSE. It was run from the tree's root on the
 synthetic parameters of the model's tests (`tests/model_cases.py`: every band 400 MHz/V, bands 1.12 apart,
-160 to 240 µA of pump current), not on parameters fitted at a corner. For a corner's figures, replace the
-first line of parameters with `Params.from_json(open(PATH).read())`.
+160 to 240 µA of pump current), not on parameters fitted at a corner. For a corner's figures, replace
+`model_cases.params()` with `Params.from_json(open(PATH).read())` (`Params` from `model.params`).
 
 ```
 .venv/bin/python - <<'EOF'
@@ -379,8 +380,8 @@ relock after the reference's return: locked after 96 reference cycles (2.00 us w
 ```
 
 In the relock the pump is held from the reference's first missing edge, and CLOSE takes its shortest
-wait. In the controller, refloss holds the pump after 4 to 8 div samples, and CLOSE waits for the loss to
-be acknowledged.
+wait. In the controller, refloss holds the pump 4 to 5 div cycles after the last reference edge while lock
+is declared, and CLOSE waits for the loss to be acknowledged.
 
 ## Plots
 
