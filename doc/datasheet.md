@@ -103,12 +103,12 @@ addresses and reset values are constants of `rtl/jampll_pkg.sv`.
 | 0 | CTRL | power-down | 1 | read/write | 0 | stops the macro, also with enable set |
 | 0 | CTRL | override | 2 | read/write | 0 | skip the search and lock on BAND's band |
 | 0 | CTRL | relock | 3 | write 1, reads 0 | 0 | a new search while running |
-| 1 | RATIO | p1p0 | 1:0 | read/write | 10 | 00, 01, 10 for N = 16, 20, 24; 11 is refused with pslverr and the old ratio kept |
+| 1 | RATIO | p1p0 | 1:0 | read/write | 10 | 00, 01, 10 for N = 16, 20, 24 (11 is refused with pslverr, and the old ratio kept) |
 | 2 | BAND | band | 2:0 | read/write | 000 | the override band |
 | 3 | STATUS | lock | 0 | read only | 0 | lock declared |
 | 3 | STATUS | ref_lost | 1 | read only | 0 | reference lost |
 | 3 | STATUS | cal_fail | 2 | read only | 0 | the search cannot succeed (CAL_FAIL) |
-| 3 | STATUS | loss of lock | 3 | sticky, write 1 to clear | 0 | lock was lost since the last clear; a new loss wins over the clear |
+| 3 | STATUS | loss of lock | 3 | sticky, write 1 to clear | 0 | lock was lost since the last clear (a loss in the same cycle as the clear wins) |
 | 3 | STATUS | band | 6:4 | read only | 100 | band in use |
 | 4 | STATE | state | 3:0 | read only (a write is refused) | 0 | the sequencer's state, as in the table under Start-up |
 
@@ -127,11 +127,11 @@ reference cycles of 20 ns.
 | STATE | state | what it drives | length |
 |---|---|---|---|
 | 0 | OFF | bias_en, ring_en, byp, preset and div_rstn low, hold and pfd_rst high | until enable |
-| 1 | BIAS | bias_en, ring_en, byp, hold, preset and pfd_rst high, divider held, band 4; byp falls after BYP_RELEASE_CYCLES = 200 (4.0 µs) | BIAS_WAIT_CYCLES = 250 (5.0 µs) |
-| 2 | SEARCH | divider released, pump still held at vdd/2; successive approximation over the three band bits, a band whose count is short keeping its bit | 3 × (SEARCH_SETTLE_CYCLES 5 + SEARCH_COUNT_CYCLES 32) = 111 |
-| 3 | PICK | bands c and c+1 counted, the count nearer 64 kept; CHECK refuses a count more than CHECK_TOL_COUNTS = 21 × 16/N from 64 (21, 16 and 14 at N = 16, 20, 24), which ends in CAL_FAIL | 2 × (5 + PICK_COUNT_CYCLES 64) = 138, or 69 when c is band 7 |
-| 4 | CLOSE | preset low; then the divider held for CLOSE_RESTART_CYCLES = 2 and released on a reference edge together with hold and pfd_rst | 4 |
-| 5 | ACQUIRE | loop closed; windows of LOCK_WINDOW_CYCLES = 32, and LOCK_WINDOWS = 2 windows in a row within LOCK_TOL_COUNTS = 1 of 32 declare lock | up to ACQUIRE_TIMEOUT_CYCLES = 256 |
+| 1 | BIAS | bias_en, ring_en, byp, hold, preset and pfd_rst high, divider held, band 4, and byp low again after BYP_RELEASE_CYCLES = 200 (4.0 µs) | BIAS_WAIT_CYCLES = 250 (5.0 µs) |
+| 2 | SEARCH | divider released with the pump still held at vdd/2, and a successive approximation over the three band bits, in which a band whose count is short keeps its bit | 3 × (SEARCH_SETTLE_CYCLES 5 + SEARCH_COUNT_CYCLES 32) = 111 |
+| 3 | PICK | bands c and c+1 counted and the count nearer 64 kept, then CHECK, which ends in CAL_FAIL for a count more than CHECK_TOL_COUNTS = 21 × 16/N from 64 (21, 16 and 14 at N = 16, 20, 24) | 2 × (5 + PICK_COUNT_CYCLES 64) = 138, or 69 when c is band 7 |
+| 4 | CLOSE | preset low, then the divider held for CLOSE_RESTART_CYCLES = 2 and released on a reference edge together with hold and pfd_rst | 4 |
+| 5 | ACQUIRE | loop closed, with lock declared after LOCK_WINDOWS = 2 windows of LOCK_WINDOW_CYCLES = 32 in a row, each within LOCK_TOL_COUNTS = 1 of 32 | up to ACQUIRE_TIMEOUT_CYCLES = 256 |
 | 6 | LOCKED | gate_en and lock high, each 3 falling div edges after the request | |
 | 7 | CAL_FAIL | output closed, pump held and preset, divider held (from ACQUIRE, after STOP_TIMEOUT_CYCLES = 32 and once no loss is latched) | until a write of CTRL, RATIO or BAND |
 | 8 | STOP | gate_en low | at least STOP_WAIT_CYCLES = 8, then SHUTDOWN_GATE_DIV = 4 div cycles of closed gate, or STOP_TIMEOUT_CYCLES = 32 |
@@ -178,8 +178,9 @@ drawn ring's own row from `signoff/ring.limits.toml`). "Worst" is the corner nea
 margin is its distance to that limit (negative when missed). The netlist column is signoff's: it reads
 "schematic" when any block of the bench was simulated from its schematic, and "layout" when the bench
 ran on the drawn cell alone. The "from" column says what was simulated: the model fitted at the corner
-to the block decks, schematics, or the ring's extracted layout. The five corners are tt; ss at 1.71 V and
-ff at 1.89 V, each at −40 and 125 °C, with resistors and capacitors at their matching corner.
+to the block decks, schematics, or the ring's extracted layout. The five corners are tt, ss at 1.71 V and
+ff at 1.89 V, each of the last two at −40 and 125 °C, with resistors and capacitors at their matching
+corner.
 
 The runs:
 - CI run of 29df6a5: the fresh-clone `.ci/run` of commit 29df6a5 (2026-12-22). It ended in SIGNOFF FAIL on one
@@ -297,7 +298,7 @@ outputs are not in it. The table below gives what is measured of the parts.
 
 | part | area | power | source |
 |---|---|---|---|
-| `pll_ring` (drawn) | 348.4 × 92.2 µm, 32,122 µm² (`pll_ring.area_um2`) | 1.26 mW at tt, vdda, at the window point nearest 1.2 GHz | area: Magic layout of `layout/ring.tcl`, CI run of 29df6a5 (`signoff/ring.toml`); power: ring deck on the extracted ring, CI pre-run of ed16fc5, before the clamp repair |
+| `pll_ring` (drawn) | 348.4 × 92.2 µm, 32,122 µm² (`pll_ring.area_um2`) | 1.26 mW at tt, vdda, at the window point nearest 1.2 GHz | Area from the Magic layout of `layout/ring.tcl` in the CI run of 29df6a5 (`signoff/ring.toml`). Power from the ring deck on the extracted ring in the CI pre-run of ed16fc5, before the clamp repair. |
 | the other analog blocks | not drawn | not measured alone | |
 | `jampll_ctrl` | not yet measured | not yet measured | its OpenROAD flow is being built (`logic-flow` in Open items) |
 
