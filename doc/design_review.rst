@@ -256,8 +256,12 @@ on the extracted ring, 2026-12-21.
      - The start-up decks hold the ring stopped under its clamp until 0.5 µs before byp's release and
        run it 0.7 µs after, so the bias and the band filter settle in long steps. The fit builds its own
        pump deck (the windows at P = 4 to 6, the comparators and the preset) and detector deck (±0.9
-       periods) from the bench decks' lines, and the logic bench fits only what its cases read.
-     - ``model`` bench, five corners (start-up figures and CPU).
+       periods) from the bench decks' lines, and the logic bench fits only what its cases read. The
+       fault itself runs the model bench at tt alone, as its command (``signoff sim``), where the
+       phase margin falls to 38.6°, so signoff runs that bench twice (clean and faulted) in place of
+       five times.
+     - ``model`` bench, five corners (start-up figures and CPU); the fault check on that command,
+       466 CPU-s (``signoff run --only faults``, 2026-12-22).
    * - X6
      - Nothing reported CPU, and a CI machine may have two cores.
      - medium
