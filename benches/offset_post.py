@@ -151,9 +151,9 @@ def analyse(folder):
     """Every figure and data line of the bench, as lines to print.
 
     static_phase_ps is the crossing's magnitude (row static_phase_error) and static_phase_signed_ps the
-    crossing itself. bracket_ps is the phase span of the two points used, charge_gain_ua their charge per
-    phase (uA) and charge_gain_ratio that over the setting. vctrl_v is vctrl's mean over the read window
-    of the run nearest the crossing.
+    crossing itself. bracket_ps is the phase span of the two points used. charge_gain_ua is the charge per
+    phase (uA) from the lowest phase to the highest, and charge_gain_ratio that over the setting. vctrl_v
+    is vctrl's mean over the read window of the run nearest the crossing.
     """
     folder = Path(folder)
     runs = read_manifest(folder / "offset_runs.txt")
@@ -166,7 +166,8 @@ def analyse(folder):
         points.append((phase, charge, level))
         out.append(f"point phase_ps {phase * 1e12:.3f} charge_fc {charge * 1e15:.4f} vctrl_v {level:.5f}")
     zero, first, second, bracketed = crossing([(phase, charge) for phase, charge, _ in points])
-    gain = (second[1] - first[1]) / (second[0] - first[0])
+    low, high = min(points), max(points)
+    gain = (high[1] - low[1]) / (high[0] - low[0])
     nearest = min(points, key=lambda point: abs(point[0] - zero))
     out.append(f"static_phase_ps = {abs(zero) * 1e12:.3f}")
     out.append(f"static_phase_signed_ps = {zero * 1e12:.3f}")
