@@ -98,7 +98,7 @@ while nrun < 3
   let tstop = t_r + ncyc * tp
   let from = tstop - tp - 0.5e-9
   let to = tstop - 0.5e-9
-  tran 2p $&tstop 0 300p
+  tran 2p $&tstop 0 1n
 
 * read the charge from the running integral, because meas integ gave wrong charges in this deck
   let running = integ(i(vm))
