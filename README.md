@@ -95,6 +95,29 @@ at ff_cold. Every other row was met, all three faults of `signoff/jampll.toml` w
 | duty_cycle (stretch) | 48 … 52 % | not measured | | | `duty` deck | schematic, mismatch |
 | extracted_range_high | ≥ 1.2 GHz | 1.319 GHz | ss_hot | 1.319 … 2.045 | `ring` deck of `signoff/ring.toml` (range_high's point alone) | extracted ring |
 
+static_phase_error comes from the `offset` deck, on the schematic with mismatch. pll_pfd drives pll_cp at
+N = 24, fed by its own pll_bias, into pll_lf, whose capacitors start at 0.514 vdd, midway between the window
+comparators' thresholds. ref and div come through 100 ohm with 80 ps edges, and the controller's levels
+through kit buffer cells. Each sample runs three static phases (div edge minus ref edge) of two reference
+cycles each, from a cleared detector: −20 ps, +20 ps, and the phase at which the line through those two
+gives zero charge. The net charge into the filter over each run's second cycle is integrated, and the
+phase at which it is zero, where the loop settles, is interpolated between the neighbouring phases of
+opposite charge, or extrapolated by at most 2.6 ps where none bracket it (`benches/offset_post.py`). The
+figure is that phase's magnitude. The row names no corners, so signoff draws its 20 samples at tt alone,
+and CI runs 20 decks (99 CPU-s, about 5 a deck). The table gives the five corners, each from `signoff sim
+signoff/jampll.toml offset --corner C` with its 20 samples, and the figure without mismatch from the same
+command with `--samples 0` (commit 1dcab38, 2026-12-22, CPU-s by `/usr/bin/time` on a shared machine).
+The five corners' 100 decks took 510 CPU-s. Near lock the charge per ps of phase is 1.20 to 1.92 times
+the pump's setting of 240 µA, from −20 ps to the highest phase run.
+
+| corner | worst, ps | crossing over the samples, ps | samples with div after ref | without mismatch, ps | CPU-s, 20 samples |
+|---|---|---|---|---|---|
+| tt | 41.99 | −9.76 … 41.99 | 18 | 19.73 | 99 |
+| ss_hot | 39.34 | −39.34 … 39.13 | 12 | 6.19 | 107 |
+| ss_cold | 47.05 | −20.03 … 47.05 | 18 | 17.47 | 104 |
+| ff_hot | 39.49 | −6.24 … 39.49 | 19 | 17.92 | 98 |
+| ff_cold | 45.81 | 5.38 … 45.81 | 20 | 26.93 | 102 |
+
 The loop bench took its whole form (every block on transistors, from the preset start) at every corner.
 Each run now times its own reference with `stop`, `alter` and `resume` in place of a pre-run. At tt the
 residual moved from 0.028 % (the bench with its pre-run, `signoff sim`, 2026-12-22) to 0.123 %, about
