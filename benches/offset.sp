@@ -5,18 +5,18 @@ offset bench: static phase error of pll_pfd and pll_cp in lock, from the net cha
 .param tdd = 2n
 .param vlock = {0.514*vdd}   $ midway between the comparators' thresholds, 0.306 vdd and 0.722 vdd
 
-* supplies: the controller's level cells have their own
+* supplies, one of them for the controller's level cells
 vddd vddd 0 {vdd}
 vdda vdda 0 {vdd}
 vctl vctl 0 {vdd}
 
-* reference and divided clock: 80 ps edges through 100 ohm
+* reference and divided clock, 80 ps edges through 100 ohm
 vref rs 0 pulse(0 {vdd} {tdr} 80p 80p {tref/2-80p} {tref})
 rref rs ref 100
 vdiv ds 0 pulse(0 {vdd} {tdd} 80p 80p {tref/2-80p} {tref})
 rdiv ds div 100
 
-* controller levels through kit buffer cells: pfd_rst falls at 1 ns, N = 24, hold and preset low
+* controller levels through kit buffer cells (pfd_rst falls at 1 ns, N = 24, hold and preset low)
 vrst rst_in 0 pwl(0 {vdd} 1n {vdd} 1.08n 0)
 vben ben_in 0 {vdd}
 vp0 p0_in 0 0
