@@ -5,7 +5,8 @@ first it took that charge from `meas tran ... integ i(vm) from=... to=...`. At t
 a static phase of +20 ps, it gave −2.76 fC for the window from 21.5 to 41.5 ns. The trapezoidal integral
 of the written record gives +0.090 fC there, and vctrl's step over the run agrees with the record. The
 same measure over 21.5 to 23 ns and 23 to 41.5 ns gave −0.094 and −5.78 fC, which do not add up to the
-whole window. On a plain pulse into a resistor, under the same start-up file, the measure was right.
+whole window. The deck then had a 300 ps maximum step. With 1 ns the same measure agreed with the
+record (0.116 fC both), and on a plain pulse into a resistor, under the same start-up file, it was right.
 The cause was not traced.
 
 A looser truncation tolerance also moved the charge. With `trtol` at its default of 7 the charge at
