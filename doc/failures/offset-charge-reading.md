@@ -18,6 +18,6 @@ between 19.5 and 20.0 ps.
 window's two ends (`meas ... find ... at=`), which matches the record's integral to 0.001 fC, and it
 uses that reading only to place its third phase. The figure is formed from the written records by
 `benches/offset_post.py`. The deck keeps `trtol=1`, as the detector deck does, with a 1 ns maximum
-step. On the sample that gave tt's worst figure, 300 ps in place of 1 ns read 42.04 ps in place of
-41.90 ps, against 42.02 ps from two further phases placed at the crossing (300 ps step), and cost 5.1 CPU-s in place
-of 4.6. The charge still carries about 0.3 fC of noise, about 1 ps of phase.
+step. On tt's sample 16, the worst with 300 ps, that step read 42.04 ps and 1 ns read 41.90 ps,
+against 42.02 ps from two further phases placed at the crossing (300 ps step), and the run cost 5.1
+CPU-s in place of 4.6. The charge still carries about 0.3 fC of noise, about 1 ps of phase.
