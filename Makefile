@@ -102,6 +102,12 @@ crossings: $(PY) extract
 	  xargs -P 2 -n 1 sh crossings/run_one.sh
 	$(PY) crossings/summary.py build/crossings $(CROSSING_BENCHES) -- $(CROSSING_CORNERS)
 
+# the controller through the kit's stock OpenROAD flow into build/flow (reports in build/flow/reports,
+# metrics in build/flow/logs); `signoff sim signoff/jampll.toml flow` judges the same run in its own folder
+.PHONY: flow
+flow:
+	flow/run.sh
+
 pending:
 	@cat signoff/pending
 

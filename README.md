@@ -381,6 +381,38 @@ core) fails LVS.
 `doc/plots/ring_layout.png`: the drawn ring, bank on the left and core on the right (`make layout-png`,
 KLayout, from the built GDS).
 
+## Controller flow
+
+`make flow` runs `jampll_ctrl` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform sky130hd) into `build/flow/`: `flow/run.sh` points the flow at `flow/config.mk`
+and `flow/constraint.sdc`, then `flow/power.tcl` reads the routed design. The reports are in
+`build/flow/reports/` (`6_finish.rpt`, `5_route_drc.rpt`, `7_power.rpt`), and the metrics and logs in
+`build/flow/logs/`. The flow repairs and times two libraries in one run, slow
+(sky130_fd_sc_hd__ss_n40C_1v60) and fast (ff_n40C_1v95), with a 5 % derate. The kit has no library at
+the locked corners' 1.71 and 1.89 V, and at 1.60 V the cold slow library is the slower one. The clocks
+are ref_clk at 20 ns, div at 5.5 ns and pclk at 10 ns, which covers an APB host of up to 100 MHz. The
+crossings are those of `doc/flow-constraints.md`.
+
+The `flow` bench of `signoff/jampll.toml` runs the same script in its own folder and reads its figures
+from those reports. Its run by `signoff sim signoff/jampll.toml flow` (2026-12-22, NUM_CORES=2):
+
+| figure | value |
+|---|---|
+| setup_slack_ns | -6.254 (missed) |
+| hold_slack_ns | 0.103 |
+| route_violations | 0 |
+| ctrl_power_mw | 1.620 |
+| ctrl_area_um2 (die) | 34,040 |
+| ctrl_cell_area_um2 | 17,155 |
+| cpu_s | 545 |
+
+Setup misses on two paths that the RTL gives half a clock period, from lockdet's falling-edge count into
+the sequencer and within refloss (`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at
+the typical library in lock at N = 24. div and ref run at 50 MHz, pclk at 100 MHz with the bus idle,
+and every data net toggles at 0.1 of ref's cycles. The flow uses 545 CPU-s at NUM_CORES=2 and 1,334 at
+NUM_CORES=8 (the machine shared with other runs), where global placement alone takes 632 CPU-s in place of
+11. The bench therefore runs at 2.
+
 ## Tools the project needs
 
 - **signoff**, the project's sign-off command (installed on the machine; `signoff help`). It runs every

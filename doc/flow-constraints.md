@@ -18,14 +18,17 @@ table then shows as a violation.
 
 ## Crossings
 
+The names are those of the flat netlist that synthesis writes. Synthesis merges the top bit of each Gray
+count into the equal top bit of its binary count, so that bit starts from `ref_bin[2]` and `u_lockdet.bin_q[9]`.
+
 | from | to | constraint | reason |
 |---|---|---|---|
-| `ref_gray[2:0]` (ref) | `u_refloss/rise_s1*`, `u_refloss/fall_s1*` (div, both edges) | `set_max_delay -datapath_only 1.5` | see below |
-| `u_lockdet/gray_q*` (div) | `u_lockdet/s1*` (ref, falling edge) | `set_max_delay -datapath_only 1.5` | one Gray bit changes at a time only if the bits arrive within a div period of each other |
-| `u_seq/div_rstn` (ref) | clear pins of `u_refloss/fresh*`, `run*`, `l1`, `l2` | `set_max_delay -datapath_only 2.0` in place of the recovery check | these flops are cleared while the divider is held. div does not run then, and its first edge comes at least 8 ring cycles (3.2 ns at 2.5 GHz) after div_rstn rises |
-| `u_cfg/sent*` (pclk) | `u_cfg/dst_data*` (ref) | `set_max_delay -datapath_only 20` | read two ref cycles after the request toggles |
-| `u_status/sent*` (ref) | `u_status/dst_data*` (pclk) | `set_max_delay -datapath_only` one pclk period | read two pclk cycles after the request toggles |
-| single-bit synchronisers (`u_sync_*/s1`, `u_cfg/u_req/s1`, `u_cfg/u_ack/s1`, `u_status/u_req/s1`, `u_status/u_ack/s1`, `lost_s1`) | | `set_max_delay -datapath_only` one period of the receiving clock | two flops, no logic between them |
+| `ref_gray[1:0]`, `ref_bin[2]` (ref) | `u_refloss.rise_s1*`, `u_refloss.fall_s1*` (div, both edges) | `set_max_delay -datapath_only 1.5` | see below |
+| `u_lockdet.gray_q[8:0]`, `u_lockdet.bin_q[9]` (div) | `u_lockdet.s1*` (ref, falling edge) | `set_max_delay -datapath_only 1.5` | one Gray bit changes at a time only if the bits arrive within a div period of each other |
+| `u_seq.div_rstn` (ref) | clear pins of `u_refloss.fresh*`, `run*`, `l1`, `l2` | `set_max_delay -datapath_only 2.0` in place of the recovery check | these flops are cleared while the divider is held. div does not run then, and its first edge comes at least 8 ring cycles (3.2 ns at 2.5 GHz) after div_rstn rises |
+| `u_cfg.sent*` (pclk) | `u_cfg.dst_data*` (ref) | `set_max_delay -datapath_only 20` | read two ref cycles after the request toggles |
+| `u_status.sent*` (ref) | `u_status.dst_data*` (pclk) | `set_max_delay -datapath_only` one pclk period | read two pclk cycles after the request toggles |
+| single-bit synchronisers (`u_sync_*.s1`, `u_cfg.u_req.s1`, `u_cfg.u_ack.s1`, `u_status.u_req.s1`, `u_status.u_ack.s1`, `lost_s1`) | | `set_max_delay -datapath_only` one period of the receiving clock | two flops, no logic between them |
 
 The Gray count of reference cycles is the one crossing with a tight bound. Its three bits must reach both
 first flops of refloss within 1.5 ns of the launching edge. That keeps two things true at the fastest
