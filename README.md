@@ -404,7 +404,7 @@ from those reports. Its run by `signoff sim signoff/jampll.toml flow` (2026-12-2
 | ctrl_power_mw | 1.620 |
 | ctrl_area_um2 (die) | 34,040 |
 | ctrl_cell_area_um2 | 17,155 |
-| cpu_s | 545 |
+| cpu_s | 545 (527 in a second run, same figures) |
 
 Setup misses on two paths that the RTL gives half a clock period, from lockdet's falling-edge count into
 the sequencer and within refloss (`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at
