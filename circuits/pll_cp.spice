@@ -144,19 +144,26 @@ xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                     
 * the outer switch's leakage flows into dmy, which the buffer absorbs. (A transmission gate at vctrl,
 * the first cut, sat near mid-rail with V_GS ~ V_T at ss_cold and stretched the settling; see
 * doc/failures/pump-preset-tgate.md.)
-xiprp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}   $ drives ~0.3 pF of switch gates
-xiprn presetb preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ preset inverter NFET, half the PFET W
+* Release both halves from one edge: presetb (the PFETs' gates) comes from a driver sized for their 0.3 pF,
+* and the NFETs' gates from a second inverter after presetb, whose weak pull-down lets the bottom half go
+* about when the top half's PFETs pass their threshold. With preset on the NFETs directly and a small
+* inverter on the PFETs, the top half alone pulled vctrl up for about 0.75 ns at each release
+* (doc/failures/pump-preset-release-step.md).
+xiprp presetb preset  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ turn-off edge of the PFET switches: 0.3 pF rises in about 0.1 ns
+xiprn presetb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ turn-on edge, half the PFET W
+xinrp presetn presetb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ NFET switches' turn-on, about 70 fF of gates
+xinrn presetn presetb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ weak turn-off, trimmed so the PFETs' larger charge into ua is met from ub (release step within 1 mV at every corner)
 xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
 xpt2  ua presetb ta   vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm; V_SD ~ 0 when released
-xnb1  tb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
-xnb2  ub preset  tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ ~40 ohm, as xnb1; V_DS ~ 0 when released
+xnb1  tb presetn vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
+xnb2  ub presetn tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ ~40 ohm, as xnb1; V_DS ~ 0 when released
 xrtop ua vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm: 325 ohm/sq x (8.4+0.247)/1.409 + 221 ohm heads
 xrbot vctrl ub vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm, as xrtop (equal halves set vdd/2)
 * park switches (transmission gates, on while preset is low; they carry only leakage)
 xkan  ta presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
-xkap  ta preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkap  ta presetn dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
-xkbp  tb preset  dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkbp  tb presetn dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 
 * ---------------- window comparators, thresholds from a ladder 100k : 150k : 110k (5 uA)
 * vlo sits above the ring's V-to-I knee: at ss_cold its lvt follower turns on near 0.55 V, and band 3 locked
