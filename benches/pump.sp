@@ -21,8 +21,8 @@
 *   mp_p<P>_<case>.dat      matched pulses: one UP and one DN pulse of 300 ps at 2 ns (run to 6 ns), vctrl at vdd/2,
 *                           from the idle state (both off, as between a locked loop's pulses); case m = equal
 *                           widths, u = UP 100 ps wider, d = DN 100 ps wider: time, current into vctrl
-*   preset.dat              preset into the real pll_lf from 0 V (DUT 2): time, preset input, vctrl, C2 node,
-*                           preset drive current
+*   preset.dat              preset into the real pll_lf from 0 V (DUT 2), then its release with hold, as CLOSE
+*                           releases them: time, preset input, vctrl, C2 node, preset drive current, hold input
 *
 * DUT 2 is DUT 1's pump and pll_bias moved from vctrl's source onto the filter. A second copy would be
 * solved at every point and time step of the other runs, where it cost more than half of the DC sweeps and
@@ -32,7 +32,7 @@
 .param vmid = {vdd/2}
 .param tw = 300p          $ matched pulse width: the detector's reset pulse, 150-300 ps (pll_pfd)
 .param tper = 20n         $ 50 MHz reference period
-.param rsrc = 1m rfilt = 1e15 tpre = 1
+.param rsrc = 1m rfilt = 1e15 tpre = 1 trel = 2
 .csparam vddc = {vdd}
 
 * ---------------- DUT 1: window, comparators, power, tristate, matched pulses (vctrl held by a source)
@@ -50,7 +50,7 @@ vdn  dn_s  0 pulse(0 0 2n 50p 50p {tw} {tper})
 vdnb dnb_s 0 pulse({vdd} {vdd} 2n 50p 50p {tw} {tper})
 vp0  p0_s  0 0
 vp1  p1_s  0 {vdd}
-vpr  pr_s  0 pwl(0 0 {tpre} 0 {tpre+50p} {vdd})
+vpr  pr_s  0 pwl(0 0 {tpre} 0 {tpre+50p} {vdd} {trel} {vdd} {trel+50p} 0)
 vhold hold_s 0 pulse(0 {vdd} 1n 50p 50p 1u 2u)
 rup  up_s  up  100
 rupb upb_s upb 100
@@ -239,21 +239,23 @@ foreach code 4 5 6
   end
 end
 
-* ---- preset: DUT 2 from 0 V
+* ---- preset: DUT 2 from 0 V, then the release
 * move the pump onto the filter, preset rising at 10 ns; hold high, UP and DN off, N = 24
+* release preset and hold together at 3 us, with vctrl settled at vdd/2, and run 30 ns past it
 alterparam rsrc = 1e15
 alterparam rfilt = 1m
 alterparam tpre = 10n
+alterparam trel = 3u
 reset
-alter @vhold[pulse] = [ $&vd $&vd 1n 50p 50p 1u 2u ]
+alter @vhold[pulse] = [ $&vd 0 3u 50p 50p 1u 2u ]
 alter @vup[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
 alter @vupb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter @vdn[pulse] = [ 0 0 2n 50p 50p 300p 20n ]
 alter @vdnb[pulse] = [ $&vd $&vd 2n 50p 50p 300p 20n ]
 alter vp0 dc = 0
 alter vp1 dc = $&vd
-tran 10n 3u
+tran 10n 3.03u
 let ipre = vm2#branch
-wrdata preset.dat v(pr) v(cp2) v(xlf.nc2) ipre
+wrdata preset.dat v(pr) v(cp2) v(xlf.nc2) ipre v(hold)
 .endc
 .end

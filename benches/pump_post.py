@@ -34,6 +34,9 @@ Figures
     preset_settle_ns      preset crossing vdd/2 -> vctrl within 10 mV of vdd/2 for good, the real pll_lf
                           charged from 0 V; preset_c2_settle_ns the same for the C2 node behind R2
     preset_drive_ma       the largest preset drive current; preset_final_v, vctrl at the end of the run
+    preset_release_step_mv   vctrl 20 ns after preset and hold fall together (the preset input crossing vdd/2)
+                          less vctrl 1 ns before it, the filter settled under the preset; the preset figures
+                          above are read on the record up to that 1 ns mark
 """
 
 import os
@@ -50,6 +53,9 @@ PULSE_DT_S = 100e-12           # the deck widens one pulse by 100 ps for the gai
 PERIOD_S = 20e-9               # one reference period
 CHARGE_WINDOW_S = (1e-9, 5.8e-9)   # from 1 ns before the pulse at 2 ns to 3.8 ns after it (the record ends at 6 ns)
 PRESET_TOL_V = 0.01
+RELEASE_BEFORE_S = 1e-9        # the release step: vctrl 1 ns before the preset input falls through vdd/2
+RELEASE_AFTER_S = 20e-9        # and 20 ns after it
+RELEASE_HOLD_S = 1e-9          # hold must fall within this of the preset input (the controller's CLOSE)
 
 
 class DataError(Exception):
@@ -213,6 +219,42 @@ def comparator_threshold(v, out, vdd, falling):
     return crossing(v, out, vdd / 2, rising=not falling)
 
 
+def preset_release(t, pre, hold, vcp, vdd):
+    """The preset's release: (release time, vctrl step in V). The release is the preset input's first
+    falling crossing of vdd/2 after its rise; hold must fall through vdd/2 within RELEASE_HOLD_S of it, and
+    the record must reach RELEASE_AFTER_S past it."""
+    t_rise = crossing(t, pre, vdd / 2, rising=True)
+    t_rel = crossing(t, pre, vdd / 2, rising=False, after=t_rise)
+    t_hold = crossing(t, hold, vdd / 2, rising=False, after=t_rise)
+    if abs(t_hold - t_rel) > RELEASE_HOLD_S:
+        raise DataError(f"release: hold falls {(t_hold - t_rel) * 1e9:.3g} ns from the preset, not with it")
+    if t_rel - RELEASE_BEFORE_S <= t_rise:
+        raise DataError("release: the preset falls before it has been on")
+    if t[-1] < t_rel + RELEASE_AFTER_S:
+        raise DataError(f"release: the record ends {(t[-1] - t_rel) * 1e9:.3g} ns after the release")
+    v0 = float(np.interp(t_rel - RELEASE_BEFORE_S, t, vcp))
+    v1 = float(np.interp(t_rel + RELEASE_AFTER_S, t, vcp))
+    return t_rel, v1 - v0
+
+
+def preset_figures(a, vdd):
+    """The preset run's figures from its record (columns: time, preset input, vctrl, C2 node, preset drive
+    current, hold input): the release step, then the preset's own figures on the record up to
+    RELEASE_BEFORE_S before the release."""
+    t, pre, vcp, vc2, ipre, hold = (a[:, k] for k in range(6))
+    figs = {}
+    t_rel, step = preset_release(t, pre, hold, vcp, vdd)
+    keep = t <= t_rel - RELEASE_BEFORE_S
+    t, pre, vcp, vc2, ipre = (x[keep] for x in (t, pre, vcp, vc2, ipre))
+    tp = crossing(t, pre, vdd / 2, rising=True)
+    figs["preset_settle_ns"] = settle_time(t, vcp, vdd / 2, PRESET_TOL_V, tp) * 1e9
+    figs["preset_c2_settle_ns"] = settle_time(t, vc2, vdd / 2, PRESET_TOL_V, tp) * 1e9
+    figs["preset_drive_ma"] = float(np.max(ipre)) * 1e3
+    figs["preset_final_v"] = float(vcp[-1])
+    figs["preset_release_step_mv"] = step * 1e3
+    return figs
+
+
 def main(run_dir, vdd):
     def f(name):
         return os.path.join(run_dir, name)
@@ -255,13 +297,7 @@ def main(run_dir, vdd):
             q[(p, c)] = charge(a[:, 0], a[:, 1], *CHARGE_WINDOW_S)
     figs.update(pulse_figures(q))
 
-    a = load_columns(f("preset.dat"), 5)
-    t, pre, vcp, vc2, ipre = (a[:, k] for k in range(5))
-    tp = crossing(t, pre, vdd / 2, rising=True)
-    figs["preset_settle_ns"] = settle_time(t, vcp, vdd / 2, PRESET_TOL_V, tp) * 1e9
-    figs["preset_c2_settle_ns"] = settle_time(t, vc2, vdd / 2, PRESET_TOL_V, tp) * 1e9
-    figs["preset_drive_ma"] = float(np.max(ipre)) * 1e3
-    figs["preset_final_v"] = float(vcp[-1])
+    figs.update(preset_figures(load_columns(f("preset.dat"), 6), vdd))
 
     # data lines: the up and down currents over the window, per ratio
     for p in RATIOS:

@@ -257,3 +257,68 @@ def test_load_columns_missing_and_garbled(tmp_path):
 def test_main_missing_file_fails(tmp_path):
     with pytest.raises(pp.DataError):
         pp.main(str(tmp_path), VDD)
+
+
+# ---------------- preset release
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "pump")
+
+
+def release_record():
+    return pp.load_columns(os.path.join(CASES, "preset_release.dat"), 6)
+
+
+def test_preset_figures_known_case():
+    # preset rises through vdd/2 at 10.05 ns and falls with hold at 3000.05 ns; vctrl reads 0.9004 V 1 ns
+    # before the fall and 0.92 - 0.008 x 18.05/28 V 20 ns after it
+    figs = pp.preset_figures(release_record(), VDD)
+    assert figs["preset_release_step_mv"] == pytest.approx((0.92 - 0.008 * 18.05 / 28 - 0.9004) * 1e3, abs=1e-6)
+    t_settle = 1e-6 + (0.05 - 0.01) / (0.05 - 0.005) * 1e-6
+    assert figs["preset_settle_ns"] == pytest.approx((t_settle - 10.05e-9) * 1e9, abs=1e-6)
+    t_c2 = 1e-6 + (0.1 - 0.01) / (0.1 - 0.007) * 1e-6
+    assert figs["preset_c2_settle_ns"] == pytest.approx((t_c2 - 10.05e-9) * 1e9, abs=1e-6)
+    assert figs["preset_drive_ma"] == pytest.approx(0.8, abs=1e-9)
+    assert figs["preset_final_v"] == pytest.approx(0.9004, abs=1e-9)
+
+
+def test_preset_release_step_sign():
+    a = release_record()
+    a[7:, 2] = 2 * 0.9004 - a[7:, 2]          # the same step, downwards
+    figs = pp.preset_figures(a, VDD)
+    assert figs["preset_release_step_mv"] == pytest.approx(-(0.92 - 0.008 * 18.05 / 28 - 0.9004) * 1e3, abs=1e-6)
+
+
+def test_preset_figures_ignore_the_release():
+    # vctrl ends 12 mV from vdd/2 after the release: the settling figures read only the record before it
+    a = release_record()
+    assert abs(a[-1, 2] - VDD / 2) > pp.PRESET_TOL_V
+    with pytest.raises(pp.DataError):
+        pp.settle_time(a[:, 0], a[:, 2], VDD / 2, pp.PRESET_TOL_V, 10.05e-9)
+    assert pp.preset_figures(a, VDD)["preset_settle_ns"] < 2000
+
+
+def test_preset_release_without_hold_fails():
+    a = release_record()
+    a[:, 5] = VDD                              # hold never falls
+    with pytest.raises(pp.DataError):
+        pp.preset_figures(a, VDD)
+
+
+def test_preset_release_hold_apart_fails():
+    a = release_record()
+    a[7:9, 5] = VDD                            # hold falls about 16 ns after the preset
+    with pytest.raises(pp.DataError):
+        pp.preset_figures(a, VDD)
+
+
+def test_preset_never_released_fails():
+    a = release_record()
+    a[7:, 1] = VDD
+    with pytest.raises(pp.DataError):
+        pp.preset_figures(a, VDD)
+
+
+def test_preset_release_record_too_short_fails():
+    a = release_record()[:-1]                  # ends 2 ns after the release
+    with pytest.raises(pp.DataError):
+        pp.preset_figures(a, VDD)
