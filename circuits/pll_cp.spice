@@ -152,7 +152,7 @@ xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                     
 xiprp presetb preset  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ turn-off edge of the PFET switches: 0.3 pF rises in about 0.1 ns
 xiprn presetb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ turn-on edge, half the PFET W
 xinrp presetn presetb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ NFET switches' turn-on, about 70 fF of gates
-xinrn presetn presetb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ weak turn-off, trimmed so the PFETs' larger charge into ua is met from ub (release step within 1 mV at every corner)
+xinrn presetn presetb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ weak turn-off, trimmed so the PFETs' larger charge into ua is met from ub (release step within 1.2 mV at every corner)
 xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
 xpt2  ua presetb ta   vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm; V_SD ~ 0 when released
 xnb1  tb presetn vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
