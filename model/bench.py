@@ -8,7 +8,9 @@ from the block decks (model/fit.py), then print, in the rows' units:
   bw_min_mhz, bw_max_mhz, pm_min_deg
                     unity-gain frequency and phase margin of the sampled open loop at each ratio, at the
                     band that the search picks and at each neighbour whose lock point also lies inside
-                    the pump's comparator window (a relock may end there)
+                    the pump's comparator window (a relock may end there), with the ring's lag behind vctrl
+                    at that lock point in the pole in front of the ring (R3 + lag / C3, as the loop bench's
+                    model holds it); the same figures without the lag, and the lag at each ratio's band
   cal_fail_count    cold starts that end in CAL_FAIL over ring curves shifted across one whole band
                     step (-0.5 .. +0.5 of the mean band step, 21 shifts) at each ratio (R1), and the
                     worst cold start among those that succeed; cal_fail_reachable_count counts those
@@ -24,12 +26,13 @@ and the measured start-up times (ring settling after byp's release, step and ram
 Every figure is from the model fitted at this corner to the schematic's block decks.
 """
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from . import loop
-from .fit import fit_corner
+from .fit import FitError, fit_corner
 from .params import T_REF
 from .pkg import read_pkg
 
@@ -81,6 +84,20 @@ def loop_figures(params, n, band):
     return out
 
 
+def ring_lag(params, band, vctrl):
+    """The ring's lag (s) behind vctrl at a lock point, as the fit measured it (notes['ring_lag'])."""
+    for b, v, lag, *_ in params.notes.get("ring_lag", []):
+        if b == band and abs(v - vctrl) < 1e-6:
+            return lag
+    raise FitError(f"{params.corner}: the fit holds no ring lag at band {band}, {vctrl:.4f} V")
+
+
+def with_lag(params, band, vctrl):
+    """(params with the ring's lag at the lock point added to R3 C3's time constant, the lag in s)."""
+    lag = ring_lag(params, band, vctrl)
+    return replace(params, r3=params.r3 + lag / params.c3), lag
+
+
 def worst_ratio(starts):
     """The ratio of the worst cold start: a CAL_FAIL first, else the longest."""
     return max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
@@ -90,7 +107,7 @@ def main(workdir):
     start = time.time()
     workdir = Path(workdir)
     pkg = read_pkg()
-    params = fit_corner(workdir, pkg)
+    params = fit_corner(workdir, pkg, lags=True)
     fit_s = time.time() - start
     (workdir / "params.json").write_text(params.to_json())      # a record of this run, read by nothing
     code = report(params, pkg)
@@ -102,7 +119,7 @@ def main(workdir):
 def report(params, pkg):
     """Every figure of the bench from the fitted model; returns the exit code (1 if a cold start at
     the unshifted ring ends in CAL_FAIL, so that the row cannot read a number)."""
-    starts, bws, pms = {}, [], []
+    starts, bws, pms, bare_bws, bare_pms, lags = {}, [], [], [], [], {}
     for n in (16, 20, 24):
         r = loop.cold_start(params, pkg, n)
         if r["cal_fail"]:
@@ -114,12 +131,19 @@ def report(params, pkg):
               f"{r['acquire_us']:.2f}, lock {r['lock_us']:.2f}), searches {r['searches']}; phase error within 1 % of T "
               f"{r.get('phase_settle_us', float('nan')):.2f} us after the divider's restart")
         print(f"model N = {n}: cold start {loop.breakdown(r)}")
-        for b, fc, pm in loop_figures(params, n, r["band"]):
+        for b, bare_fc, bare_pm in loop_figures(params, n, r["band"]):
             v, kvco, icp = loop.lock_point(params, n, b)
+            lagged, lag = with_lag(params, b, v)
+            fc, pm = loop.open_loop(lagged, n, b)
             print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "
-                  f"fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg")
+                  f"ring lag {lag * 1e9:.2f} ns, fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg "
+                  f"(without the lag {bare_fc / 1e6:.3f} MHz, {bare_pm:.1f} deg)")
             bws.append(fc)
             pms.append(pm)
+            bare_bws.append(bare_fc)
+            bare_pms.append(bare_pm)
+            if b == r["band"]:
+                lags[n] = lag
     worst = worst_ratio(starts)
     w = starts[worst]
     fails, false_fails, check_fails, shifted, pick_err = 0, 0, 0, [], 0
@@ -151,6 +175,11 @@ def report(params, pkg):
     print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
     print(f"pm_min_deg = {min(pms):.3f}")
+    print(f"bw_min_without_lag_mhz = {min(bare_bws) / 1e6:.4f}")
+    print(f"bw_max_without_lag_mhz = {max(bare_bws) / 1e6:.4f}")
+    print(f"pm_min_without_lag_deg = {min(bare_pms):.3f}")
+    for n in (16, 20, 24):
+        print(f"ring_lag_n{n}_ns = {lags[n] * 1e9:.2f}")
     print(f"cal_fail_count = {fails}")
     print(f"cal_fail_reachable_count = {false_fails}")
     print(f"check_rejects_reachable_count = {check_fails}")

@@ -20,7 +20,11 @@ and returns Params. Each deck prints its own CPU time. fit_corner(workdir, start
 two start-up decks: the Params then carry no start-up record and zero start-up times. The plant reads
 the record only once the divider counts, after BIAS. With the package's constants a record ends RING_TAIL
 after byp's release, 0.3 us before BIAS does, so a cold start reads it only where an unsettled tail has
-been extended along its exponential.
+been extended along its exponential. With lags=True (the model bench) one more deck runs once the curves
+give the lock points:
+  lag       lag_deck              the ring's lag behind vctrl at every band's lock point of each ratio:
+                                  AC of the stopped ring with its rail held at the ring deck's running
+                                  level, for the V-to-I's delay and the rail's pole (ring_lags)
 
 A bench that closes the loop at one ratio fits only what it reads (fit_loop, or loop_parts and
 part_params): the eight bands at vdd/2 and the controller's search on them, the band's curve, the pump
@@ -910,9 +914,137 @@ def fit_loop(workdir, n, pkg=None, log=print):
     return part_params(parts, curve, "the band's settled curve, read by this fit", lag), parts
 
 
-def fit_corner(workdir, pkg=None, log=print, startup=True):
+# the ring's lag behind vctrl at a lock point, from AC runs of the stopped ring with its rail held
+LAG_F_HZ = 100e3          # the V-to-I's delay is read here: its phase is then under 2 deg up to 60 ns
+RAIL_F_HZ = 10e6          # the rail's capacitance is read here, above the band filter's slow coupling into it
+                          # and below the rail's own pole (about 150 MHz)
+
+
+def rail_subckt(netlist):
+    """pll_ring of the cells' netlist as pll_ring_rail, with its rail vtop brought out as a last port."""
+    ring = re.search(r"^\.subckt\s+pll_ring\s.*?^\.ends[^\n]*", netlist, re.M | re.S | re.I)
+    if not ring:
+        raise FitError("the cells' netlist has no pll_ring")
+    text = ring.group(0)
+    if not re.search(r"(?<![\w.])vtop(?![\w.])", text.split("\n", 1)[1], re.I):
+        raise FitError("pll_ring has no net vtop")
+    if re.search(r"^\.subckt\s+pll_ring\s[^\n]*\bvtop\b", text, re.I | re.M):
+        raise FitError("pll_ring already has vtop among its ports")
+    text = re.sub(r"^(\.subckt\s+)pll_ring(\s[^\n]*?)\s*$", r"\1pll_ring_rail\2 vtop", text, count=1, flags=re.M | re.I)
+    return re.sub(r"^\.ends[^\n]*$", ".ends pll_ring_rail", text, flags=re.M | re.I)
+
+
+def rail_levels(ring_log):
+    """{band: (vctrl list, vtop list)} of the ring deck's edges lines (benches/ring_post.py's parser):
+    the running ring's mean rail at each point."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import ring_post
+    try:
+        _, points = ring_post.parse(ring_log)
+    except ring_post.RingDataError as error:
+        raise FitError(f"the ring deck's log: {error}") from None
+    out = {}
+    for (band, vctrl), point in sorted(points.items()):
+        out.setdefault(band, ([], []))
+        out[band][0].append(vctrl)
+        out[band][1].append(point["vtop_v"])
+    for band, (v, vtop) in out.items():
+        if len(v) < 3:
+            raise FitError(f"band {band}: the rail is read at {len(v)} points only")
+    return out
+
+
+def rail_at(levels, band, vctrl):
+    """(vtop V, dvtop/dvctrl) of the running ring at vctrl in the band, on a monotone cubic through the
+    ring deck's points."""
+    if band not in levels:
+        raise FitError(f"band {band}: no rail level in the ring deck's log")
+    curve = PchipInterpolator(*levels[band], extrapolate=False)
+    v = min(max(vctrl, levels[band][0][0]), levels[band][0][-1])
+    return float(curve(v)), float(curve.derivative()(v))
+
+
+def lag_deck(points, vdd):
+    """Two copies of the stopped ring (en low) with the rail held by a source at the running level, each
+    fed by its own pll_bias: the first with 1 V of AC on vctrl, the second with 1 V of AC on the rail. At
+    each point (band, vctrl, vtop), 'ac dec 1' from LAG_F_HZ to RAIL_F_HZ, written to lag_K.txt
+    (frequency, then real and imaginary of each source's current i(vvt1), i(vvt2))."""
+    lines = [f"vdda vdda 0 {vdd!r}", "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", "ven en 0 0", "vbyp byp 0 0",
+             f"vddb vddb 0 {vdd!r}"]
+    for k, (ac_vctrl, ac_rail) in enumerate(((" ac 1", ""), ("", " ac 1")), 1):
+        lines += [f"xbias{k} vddb 0 vddb vddb ib{k} vddb vddb pll_bias",
+                  f"vvc{k} vctrl{k} 0 dc {vdd / 2!r}{ac_vctrl}", f"vvt{k} vt{k} 0 dc {vdd / 2!r}{ac_rail}",
+                  f"xr{k} vdda 0 en vctrl{k} b0 b1 b2 ib{k} ck{k} ph1{k} ph2{k} byp vt{k} pll_ring_rail",
+                  f"cck{k} ck{k} 0 15f"]
+    lines += [".control"]
+    for k, (band, vctrl, vtop) in enumerate(points):
+        lines += [f"* point {k}: band {band}, vctrl {vctrl:.6f} V, rail {vtop:.6f} V"]
+        lines += [f"alter vb{i} dc = {((band >> i) & 1) * vdd!r}" for i in range(3)]
+        lines += [f"alter vvc{j} dc = {vctrl!r}" for j in (1, 2)]
+        lines += [f"alter vvt{j} dc = {vtop!r}" for j in (1, 2)]
+        lines += [f"ac dec 1 {LAG_F_HZ:g} {RAIL_F_HZ:g}", f"wrdata lag_{k}.txt i(vvt1) i(vvt2)", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def lag_from_ac(f, into_rail, rail_admittance, slope):
+    """(lag s, V-to-I's delay s, rail's delay s, V-to-I's gain A/V, rail's capacitance F) from the AC data
+    of lag_deck at one point: into_rail, the current into the held rail for 1 V on vctrl, read at f[0];
+    rail_admittance, the rail's own admittance, read at f[-1]; slope, dvtop/dvctrl of the running ring
+    there. The V-to-I's delay is its phase delay at f[0] (its group delay at DC while its phase is small).
+    The running ring loads its rail with the conductance gain / slope, so the rail adds a pole of
+    capacitance x slope / gain."""
+    w = 2 * math.pi * np.asarray(f, float)
+    h, y = complex(into_rail[0]), complex(rail_admittance[-1])
+    if not h.real > 0:
+        raise FitError(f"the V-to-I's gain is {h.real * 1e6:.2f} uA/V: vctrl must raise the rail's current")
+    mirror = -h.imag / (w[0] * h.real)
+    capacitance = y.imag / w[-1]
+    if not mirror > 0 or not capacitance > 0:
+        raise FitError(f"the V-to-I's delay ({mirror * 1e9:.3f} ns) and the rail's capacitance "
+                       f"({capacitance * 1e15:.1f} fF) must be positive")
+    if not slope > 0:
+        raise FitError(f"the running rail falls with vctrl (slope {slope:.4f}): the ring deck's rail is not read")
+    rail = capacitance * slope / h.real
+    return mirror + rail, mirror, rail, h.real, capacitance
+
+
+def ring_lags(workdir, points, vdd, ring_log):
+    """{(band, vctrl): (lag s, V-to-I's delay s, rail's delay s)} at the given points, from one run of
+    lag_deck on the signoff netlist's ring, each rail held at the ring deck's running level there."""
+    levels = rail_levels(ring_log)
+    rails = [rail_at(levels, band, vctrl) for band, vctrl in points]
+    body = rail_subckt(Path(env("SIGNOFF_NETLIST")).read_text()) + "\n"
+    body += lag_deck([(b, v, rail[0]) for (b, v), rail in zip(points, rails)], vdd)
+    run_bench("lag", body, Path(workdir), minutes=10)
+    out = {}
+    for k, ((band, vctrl), (_, slope)) in enumerate(zip(points, rails)):
+        data = np.loadtxt(Path(workdir) / "lag" / f"lag_{k}.txt", ndmin=2)
+        if data.shape[1] != 6 or data.shape[0] < 2 or abs(data[0, 0] / LAG_F_HZ - 1) > 1e-6 \
+                or abs(data[-1, 0] / RAIL_F_HZ - 1) > 1e-6:
+            raise FitError(f"lag_{k}.txt: not 2 complex vectors (6 columns) from {LAG_F_HZ:g} to {RAIL_F_HZ:g} Hz")
+        # ngspice's i(v) flows from the node into the source's positive end: the rail's admittance is its negative
+        lag, mirror, rail, _, _ = lag_from_ac(data[:, 0], data[:, 1] + 1j * data[:, 2], -(data[:, 4] + 1j * data[:, 5]),
+                                              slope)
+        out[(band, vctrl)] = (lag, mirror, rail)
+    return out
+
+
+def lock_points(params):
+    """[(band, vctrl)] of every band whose curve reaches 50 MHz x N, at each ratio."""
+    out = []
+    for n in sorted(RATIOS.values()):
+        for band in range(8):
+            v = params.vctrl_for(band, n / T_REF)
+            if v is not None:
+                out.append((band, v))
+    return out
+
+
+def fit_corner(workdir, pkg=None, log=print, startup=True, lags=False):
     """Params at the signoff run's corner, measured in folders under workdir (start-up decks left out
-    when startup is False). The decks are independent and run side by side (run_decks); their
+    when startup is False; with lags set, notes['ring_lag'] holds [band, vctrl, lag, V-to-I's delay, rail's
+    delay] at every lock point, from ring_lags after the other decks). The decks are independent and run
+    side by side (run_decks); their
     figures are read after all have ended."""
     workdir = Path(workdir)
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
@@ -959,4 +1091,9 @@ def fit_corner(workdir, pkg=None, log=print, startup=True):
         r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=t_bias, t_ring_settle_s=settle, t_preset_s=t_preset,
         r_preset=r_pre, vlo_v=vlo, vhi_v=vhi,
         startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
+
+    # the ring's lag at every lock point, once the curves give them
+    if lags:
+        found = ring_lags(workdir, lock_points(params), vdd, ring_log)
+        params.notes["ring_lag"] = [[band, v, *lag] for (band, v), lag in sorted(found.items())]
     return params

@@ -104,6 +104,23 @@ residual moved from 0.028 % (the bench with its pre-run, `signoff sim`, 2026-12-
 first cycles are the same within 2 ps, and the cause of the later difference was not traced.
 model_agreement moved from 10.33 to 10.23 % there.
 
+The model bench's bandwidth and phase margin now count the ring's lag behind vctrl, which the table's run
+left out. Its fit reads the lag at every lock point from an AC run of the ring with its rail held at the
+running level, and puts it in the pole in front of the ring, as the loop bench's model does
+(`doc/failures/model-ring-lag.md`). One `signoff sim signoff/jampll.toml model --corner C` at each corner
+(2026-12-22) met every row:
+
+| corner | bandwidth_low | bandwidth_high | phase_margin | longest lag read |
+|---|---|---|---|---|
+| tt | 1.582 MHz | 2.024 MHz | 48.48 deg | 15.39 ns |
+| ss_hot | 1.627 MHz | 1.782 MHz | 50.45 deg | 11.20 ns |
+| ss_cold | 1.809 MHz | 2.380 MHz | 48.86 deg | 12.65 ns |
+| ff_hot | 1.596 MHz | 1.661 MHz | 50.05 deg | 9.57 ns |
+| ff_cold | 1.549 MHz | 2.104 MHz | 46.25 deg | 14.56 ns |
+
+The least margin is 46.25° at ff_cold, at N = 24 in band 4, whose lock point (0.582 V) sits low in the
+window, where the lag grows fast. Without the lag the same runs give the table's figures above.
+
 ![lock transient](doc/plots/lock_transient_loop_ff_cold.png)
 
 The plots come from the CI pre-run of ed16fc5, on the extracted ring as it was before the clamp repair:
