@@ -110,7 +110,7 @@ running level, and puts it in the pole in front of the ring, as the loop bench's
 (`doc/failures/model-ring-lag.md`). One `signoff sim signoff/jampll.toml model --corner C` at each corner
 (2026-12-22) met every row:
 
-| corner | bandwidth_low | bandwidth_high | phase_margin | longest lag read |
+| corner | bandwidth_low | bandwidth_high | phase_margin | longest lag at a judged lock point |
 |---|---|---|---|---|
 | tt | 1.582 MHz | 2.024 MHz | 48.48 deg | 15.39 ns |
 | ss_hot | 1.627 MHz | 1.782 MHz | 50.45 deg | 11.20 ns |
