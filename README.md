@@ -162,7 +162,7 @@ in `tests/faults/` that signoff applies to a copy, and its first lines say that 
 
 | fault | where | caught by |
 |---|---|---|
-| R2 on the wide res_high_po body with the length computed for the narrow one, so half its value | `pll_lf` | `model` bench at tt (`signoff sim`, as the fault's command), phase_margin: 38.6° against 45° |
+| R2 on the wide res_high_po body with the length computed for the narrow one, so half its value | `pll_lf` | `model` bench at tt (`signoff sim`, as the fault's command), phase_margin: 32.6° against 45° (38.6° without the ring's lag) |
 | Group C's UP mirror of the pump with half its fingers | `pll_cp` | `pump` bench, pump_window |
 | refloss releasing its overrides on the first reference edge seen, without the sequencer's acknowledge | `rtl/jampll_refloss.sv` | `logic` bench, logic_failures (six stop cases) |
 | the rail wire vtop ends 1 um short of the core | `layout/ring.tcl` | LVS of `signoff/ring.toml` |
