@@ -258,7 +258,7 @@ on the extracted ring, 2026-12-21.
        pump deck (the windows at P = 4 to 6, the comparators and the preset) and detector deck (±0.9
        periods) from the bench decks' lines, and the logic bench fits only what its cases read. The
        fault itself runs the model bench at tt alone, as its command (``signoff sim``), where the
-       phase margin falls to 38.6°, so signoff runs that bench twice (clean and faulted) in place of
+       phase margin falls to 32.6° (38.6° without the ring's lag), so signoff runs that bench twice (clean and faulted) in place of
        five times.
      - ``model`` bench, five corners (start-up figures and CPU); the fault check on that command,
        466 CPU-s (``signoff run --only faults``, 2026-12-22).
