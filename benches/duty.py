@@ -31,6 +31,9 @@ PROBE_STEPS = 50
 PROBE_CYCLES = 4
 T_ON = 0.5e-9
 T_BYP = float(os.environ.get("DUTY_BYP", 8e-9))
+# The divider is released after byp, as the controller does. Held in reset, it also gives the operating
+# point in 49 iterations, where a running one failed gmin and source stepping in some samples.
+T_DIV = T_BYP + 1e-9
 T_READ_AFTER = 7e-9
 CYCLES = 8
 # At 50 steps a cycle the edges scatter by about 1 ps, so each period's duty by 0.15 points.
@@ -106,7 +109,8 @@ def run(workdir, name, band, vcp, vdd, t_stop, steps=STEPS):
              f".csparam tstop={t_stop:.6e}",
              f".csparam tmax={1 / (steps * F_GHZ * 1e9):.6e}",
              pwl("vre", "rens", [(T_ON, 1)], vdd),
-             pwl("vbyp", "byps", [(T_BYP, 0)], vdd, start=1)]
+             pwl("vbyp", "byps", [(T_BYP, 0)], vdd, start=1),
+             pwl("vdr", "divrs", [(T_DIV, 1)], vdd)]
     (d / "stim.spice").write_text("\n".join(lines) + "\n")
     chain.ngspice(chain.deck(f"duty bench, {name} run", chain.ROOT / "benches/duty.sp"), "duty", d)
     wave = measure.read_raw(d / "duty.raw")

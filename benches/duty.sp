@@ -1,6 +1,6 @@
 duty bench: pll_bias, pll_ring, pll_gate and pll_buf into the 100 fF lane
 * benches/duty.py puts the corner's models, the mismatch sample and the cells above this body, and
-* writes stim.spice: band, pump-node voltage, ring_en, byp, stop time and largest step.
+* writes stim.spice: band, pump-node voltage, ring_en, byp, div_rstn, stop time and largest step.
 
 .include stim.spice
 
@@ -20,7 +20,6 @@ vge gens 0 {vdd}
 rge gens gate_en 100
 vp0 p0 0 0
 vp1 p1 0 {vdd}
-vdr divrs 0 {vdd}
 rdr divrs div_rstn 100
 
 * bias, and the pump node held at the point's voltage
