@@ -41,7 +41,8 @@ STEPS = int(os.environ.get("DUTY_STEPS", 200))
 T_GATE_READ = 1e-9
 EDGE = 60e-12
 
-# band, pump-node voltage (V) and ck's gain there (GHz/V) of each corner's 1.2 GHz point
+# band, pump-node voltage (V) and ck's gain there (GHz/V) of each corner's 1.2 GHz point, the gain from
+# the search's last two runs. Each sample's trim starts here, so a point a few mV off still serves.
 POINTS = {
     "tt": (5, 0.8132, 0.383),
     "ss_hot": (7, 0.8919, 0.311),
@@ -145,14 +146,14 @@ def search(workdir, vdd):
 
     # trim the pump node
     v0, f0 = vmid, f_at[band]
-    v1, gain = vmid + (F_GHZ - f0) / 0.3, 0.3
+    v1 = vmid + (F_GHZ - f0) / 0.3
     for k in range(6):
         f1 = ck_ghz(workdir, f"trim{k}", band, v1, vdd)
-        print(f"trim {k}: band {band} pump node {v1:.5f} V -> ck {f1:.5f} GHz", flush=True)
+        gain = (f1 - f0) / (v1 - v0)
+        print(f"trim {k}: band {band} pump node {v1:.5f} V -> ck {f1:.5f} GHz, {gain:.3f} GHz/V", flush=True)
         if abs(f1 - F_GHZ) / F_GHZ < 0.002:
             print(f'point: "{env("SIGNOFF_CORNER")}": ({band}, {v1:.4f}, {gain:.3f}),')
             return 0
-        gain = (f1 - f0) / (v1 - v0)
         if gain <= 0.01:
             raise BenchError(f"band {band}: ck does not rise with vctrl near {v1:.3f} V")
         v0, f0, v1 = v1, f1, v1 + (F_GHZ - f1) / gain

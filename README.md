@@ -102,6 +102,22 @@ residual moved from 0.028 % (the bench with its pre-run, `signoff sim`, 2026-12-
 first cycles are the same within 2 ps, and the cause of the later difference was not traced.
 model_agreement moved from 10.33 to 10.23 % there.
 
+The duty bench (`duty` command, `benches/duty.py` with `benches/duty.sp`) reads the stretch row
+duty_cycle on the extracted ring, with schematic gate and buffer, pll_bias, pll_lf and the divider on
+ck, into the 100 fF lane. Each run is one mismatch sample at the corner's 1.2 GHz point. The band and
+pump-node voltage come from the bench's own search on its deck, which you can rerun with
+`DUTY_SEARCH=1 signoff sim signoff/jampll.toml duty --corner C --samples 0`. Each sample trims the pump
+node on a 50-step probe until ck is within 0.5 % of 1.2 GHz. The ring starts under byp, which falls at
+8 ns, and the bench reads 8 periods from 15 ns at 200 steps a cycle. duty_pct is the period farthest
+from 50 %. `doc/failures/duty-bench-step-and-start.md` compares this start with byp held 0.5 µs, and
+200 steps with 50. signoff runs a row with samples at the typical corner only, so CI runs the 20 samples
+at tt. In the runs of `signoff sim signoff/jampll.toml duty --corner C` (2026-12-22, 20 samples a
+corner), duty_pct spans 45.93 … 51.27 % at tt, 41.57 … 48.42 at ss_hot, 42.54 … 49.31 at ss_cold,
+44.16 … 50.03 at ff_hot and 48.20 … 52.66 at ff_cold. The row misses at every corner
+(`doc/failures/duty-cycle-under-mismatch.md`). A run costs 16 to 31 CPU-s, its probe included. The 20
+samples of a corner took 335 to 452 CPU-s under `/usr/bin/time` (353 at tt, which is CI's share), and
+1,933 for the five corners.
+
 ![lock transient](doc/plots/lock_transient_loop_ff_cold.png)
 
 The plots come from the CI pre-run of ed16fc5, on the extracted ring as it was before the clamp repair:
