@@ -38,7 +38,7 @@ SOURCES = {
     "hold_slack": ("`flow` command", "routed controller"),
     "routed_clean": ("`flow` command", "routed controller"),
     "static_phase_error": ("`offset` deck", "schematic, mismatch"),
-    "duty_cycle": ("`duty` deck", "schematic, mismatch"),
+    "duty_cycle": ("`duty` command", "extracted ring, schematic gate and buffer, mismatch"),
 }
 
 
