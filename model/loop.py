@@ -349,9 +349,9 @@ def check_tol(pkg, n):
 ENABLE_CYCLES = 4
 # CLOSE's first step, before the divider is held (jampll_seq: its timer must leave zero first)
 CLOSE_WAIT_CYCLES = 2
-# lockdet's count as the sequencer reads it on a rising edge was taken on ref's falling edge through two
-# flops, so it holds the divider's edges up to 1.5 cycles before
-LOCKDET_LAG_CYCLES = 1.5
+# lockdet's count is taken on ref's falling edge through two flops and registered on the rising edge
+# after them, so the sequencer holds the divider's edges up to 2.5 cycles before
+LOCKDET_LAG_CYCLES = 2.5
 # vlo and vhi reach the sequencer through two flops
 RAIL_SYNC_CYCLES = 2
 # lock_req to the lock pin: two synchroniser flops and the output flop on div's falling edges (jampll_refloss)

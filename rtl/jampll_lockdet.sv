@@ -38,7 +38,7 @@ module jampll_lockdet
     end
   end
 
-  // Gray to binary (s2 holds from one falling edge of ref to the next)
+  // Gray to binary
   function automatic logic [W-1:0] to_bin(input logic [W-1:0] g);
     logic [W-1:0] b;
     b[W-1] = g[W-1];
@@ -46,5 +46,10 @@ module jampll_lockdet
     return b;
   endfunction
 
-  assign cnt = to_bin(s2);
+  // Register the decoded count on ref's rising edge: the sequencer's count arithmetic then has a whole
+  // reference cycle, and both readings of every window move by the same cycle.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) cnt <= '0;
+    else            cnt <= to_bin(s2);
+  end
 endmodule

@@ -58,16 +58,23 @@ module jampll_refloss
   assign same_new = (rise_s2 == fall_s2);
   assign changed  = counting && !(same_old && same_new);
 
+  // The run as it grows if the newest sample repeats. rise_s2 comes from div's rising edge, so
+  // same_new has half a div cycle to the falling-edge flops: it only gates what is formed here.
+  logic [RW-1:0] run_grow;
+  logic          grow_lost, grow_locked;
   always_comb begin
-    if (!counting || !same_new) run_n = '0;
-    else if (!same_old)         run_n = RW'(1);
-    else if (run >= RUN_MAX - 1) run_n = RUN_MAX;
-    else                        run_n = run + RW'(2);
+    if (!counting)               run_grow = '0;
+    else if (!same_old)          run_grow = RW'(1);
+    else if (run >= RUN_MAX - 1) run_grow = RUN_MAX;
+    else                         run_grow = run + RW'(2);
   end
 
   // In LOCKED the divider is within a few per cent of ref, so fewer misses suffice for hold
-  assign lost_now = (run_n >= LOST_N);
-  assign hold_now = lost_now || (l2 && (run_n >= LOCKED_N));
+  assign grow_lost   = (run_grow >= LOST_N);
+  assign grow_locked = l2 && (run_grow >= LOCKED_N);
+  assign run_n    = same_new ? run_grow : '0;
+  assign lost_now = same_new && grow_lost;
+  assign hold_now = same_new && (grow_lost || grow_locked);
 
   // Cleared while the divider is held: div does not run then, and its first edge comes N ring
   // cycles after div_rstn rises.
