@@ -39,9 +39,18 @@ module jampll_refloss
   // Gray count sampled on both edges, two flops each. The first flops are the only ones that see
   // ref_gray change; see doc/flow-constraints.md for the delay they need.
   logic [2:0] rise_s1, rise_s2, fall_s1, fall_s2, rise_last;
+  // same_new is rise_s2 == fall_s2, formed with rise_s2 on div's rising edge: fall_s2 changes only on
+  // falling edges, so the flop holds the compare that the falling edge reads, and the half cycle to
+  // the falling-edge flops starts from a flop, not from the compare.
+  logic same_new;
   always_ff @(posedge div or negedge rst_div_n) begin
-    if (!rst_div_n) {rise_s1, rise_s2} <= '0;
-    else            {rise_s1, rise_s2} <= {ref_gray, rise_s1};
+    if (!rst_div_n) begin
+      {rise_s1, rise_s2} <= '0;
+      same_new <= 1'b1;
+    end else begin
+      {rise_s1, rise_s2} <= {ref_gray, rise_s1};
+      same_new <= (rise_s1 == fall_s2);
+    end
   end
 
   // Misses are counted on falling edges, two samples at a time: rise_last, fall_s2, rise_s2 are
@@ -51,15 +60,13 @@ module jampll_refloss
   logic [1:0]    fresh;      // falling edges since the divider started; samples are stale before 2
   logic [RW-1:0] run, run_n;
   logic          l1, l2;     // lock_req, synchronised
-  logic          same_old, same_new, counting, changed, lost_now, hold_now;
+  logic          same_old, counting, changed, lost_now, hold_now;
 
   assign counting = (fresh == 2'd2);
   assign same_old = (fall_s2 == rise_last);
-  assign same_new = (rise_s2 == fall_s2);
   assign changed  = counting && !(same_old && same_new);
 
-  // The run as it grows if the newest sample repeats. rise_s2 comes from div's rising edge, so
-  // same_new has half a div cycle to the falling-edge flops: it only gates what is formed here.
+  // The run as it grows if the newest sample repeats; same_new only gates what is formed here.
   logic [RW-1:0] run_grow;
   logic          grow_lost, grow_locked;
   always_comb begin
