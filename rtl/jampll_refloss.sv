@@ -39,17 +39,17 @@ module jampll_refloss
   // Gray count sampled on both edges, two flops each. The first flops are the only ones that see
   // ref_gray change; see doc/flow-constraints.md for the delay they need.
   logic [2:0] rise_s1, rise_s2, fall_s1, fall_s2, rise_last;
-  // same_new is rise_s2 == fall_s2, formed with rise_s2 on div's rising edge: fall_s2 changes only on
-  // falling edges, so the flop holds the compare that the falling edge reads, and the half cycle to
-  // the falling-edge flops starts from a flop, not from the compare.
-  logic same_new;
+  // differ is rise_s2 != fall_s2, formed with rise_s2 on div's rising edge. fall_s2 changes only on
+  // falling edges, so the flop holds the compare that the next falling edge reads, and the half cycle
+  // to the falling-edge flops starts at a flop and enters their logic at its last gate.
+  logic differ;
   always_ff @(posedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       {rise_s1, rise_s2} <= '0;
-      same_new <= 1'b1;
+      differ <= 1'b0;
     end else begin
       {rise_s1, rise_s2} <= {ref_gray, rise_s1};
-      same_new <= (rise_s1 == fall_s2);
+      differ <= (rise_s1 != fall_s2);
     end
   end
 
@@ -64,11 +64,11 @@ module jampll_refloss
 
   assign counting = (fresh == 2'd2);
   assign same_old = (fall_s2 == rise_last);
-  assign changed  = counting && !(same_old && same_new);
+  assign changed  = counting && (differ || !same_old);
 
-  // The run as it grows if the newest sample repeats; same_new only gates what is formed here.
+  // The run as it grows if the newest sample repeats; differ only gates what is formed here.
   logic [RW-1:0] run_grow;
-  logic          grow_lost, grow_locked;
+  logic          grow_lost, grow_hold;
   always_comb begin
     if (!counting)               run_grow = '0;
     else if (!same_old)          run_grow = RW'(1);
@@ -77,11 +77,11 @@ module jampll_refloss
   end
 
   // In LOCKED the divider is within a few per cent of ref, so fewer misses suffice for hold
-  assign grow_lost   = (run_grow >= LOST_N);
-  assign grow_locked = l2 && (run_grow >= LOCKED_N);
-  assign run_n    = same_new ? run_grow : '0;
-  assign lost_now = same_new && grow_lost;
-  assign hold_now = same_new && (grow_lost || grow_locked);
+  assign grow_lost = (run_grow >= LOST_N);
+  assign grow_hold = grow_lost || (l2 && (run_grow >= LOCKED_N));
+  assign run_n     = differ ? '0 : run_grow;
+  assign lost_now  = !differ && grow_lost;
+  assign hold_now  = !differ && grow_hold;
 
   // Cleared while the divider is held: div does not run then, and its first edge comes N ring
   // cycles after div_rstn rises.
