@@ -99,8 +99,10 @@ module jampll_refloss
     end
   end
 
-  logic k1, k2, g1, g2;
+  logic k1, k2, g1, g2, gate_ok, lock_ok;
   logic [SW-1:0] shut_cnt;
+  assign gate_ok = g2 && !ovr;
+  assign lock_ok = l2 && !ovr;
   always_ff @(negedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       {fall_s1, fall_s2, rise_last} <= '0;
@@ -124,8 +126,9 @@ module jampll_refloss
       if (lost_now)                          ref_lost <= 1'b1;
       else if (ref_lost && k2 && changed)    ref_lost <= 1'b0;
 
-      gate_en <= g2 && !ovr && !hold_now;
-      lock    <= l2 && !ovr && !hold_now;
+      // !hold_now written out, so that differ passes two gates
+      gate_en <= gate_ok && (differ || !grow_hold);
+      lock    <= lock_ok && (differ || !grow_hold);
 
       if (gate_en)                  shut_cnt <= '0;
       else if (shut_cnt != SHUT_N)  shut_cnt <= shut_cnt + 1'b1;
