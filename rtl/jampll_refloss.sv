@@ -67,8 +67,9 @@ module jampll_refloss
   assign changed  = counting && (differ || !same_old);
 
   // The run as it grows if the newest sample repeats; differ only gates what is formed here.
+  // keep: synthesis would otherwise fold differ into the run's compares, in front of them
   logic [RW-1:0] run_grow;
-  logic          grow_lost, grow_hold;
+  (* keep *) logic grow_lost, grow_hold;
   always_comb begin
     if (!counting)               run_grow = '0;
     else if (!same_old)          run_grow = RW'(1);
@@ -99,7 +100,8 @@ module jampll_refloss
     end
   end
 
-  logic k1, k2, g1, g2, gate_ok, lock_ok;
+  logic k1, k2, g1, g2;
+  (* keep *) logic gate_ok, lock_ok;
   logic [SW-1:0] shut_cnt;
   assign gate_ok = g2 && !ovr;
   assign lock_ok = l2 && !ovr;
