@@ -419,24 +419,27 @@ are ref_clk at 20 ns, div at 5.5 ns and pclk at 10 ns, which covers an APB host 
 crossings are those of `doc/flow-constraints.md`.
 
 The `flow` bench of `signoff/jampll.toml` runs the same script in its own folder and reads its figures
-from those reports. Its run by `signoff sim signoff/jampll.toml flow` (2026-12-22, NUM_CORES=2):
+from those reports. Its run by `signoff sim signoff/jampll.toml flow` (2026-12-22, NUM_CORES=2, on the
+controller with both half-cycle paths mended):
 
 | figure | value |
 |---|---|
-| setup_slack_ns | -6.254 (missed) |
-| hold_slack_ns | 0.103 |
+| setup_slack_ns | 0.157 |
+| hold_slack_ns | 0.102 |
 | route_violations | 0 |
-| ctrl_power_mw | 1.620 |
-| ctrl_area_um2 (die) | 34,040 |
-| ctrl_cell_area_um2 | 17,155 |
-| cpu_s | 545 (527 in a second run, same figures) |
+| ctrl_power_mw | 1.52 |
+| ctrl_area_um2 (die) | 34,408 |
+| ctrl_cell_area_um2 | 15,525 |
+| cpu_s | 463 |
 
-Setup misses on two paths that the RTL gives half a clock period, from lockdet's falling-edge count into
-the sequencer and within refloss (`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at
-the typical library in lock at N = 24. div and ref run at 50 MHz, pclk at 100 MHz with the bus idle,
-and every data net toggles at 0.1 of ref's cycles. The flow uses 545 CPU-s at NUM_CORES=2 and 1,334 at
-NUM_CORES=8 (the machine shared with other runs), where global placement alone takes 632 CPU-s in place of
-11. The bench therefore runs at 2.
+The first runs missed setup by 6.25 ns on two paths that the RTL gave half a clock period, from
+lockdet's falling-edge count into the sequencer and within refloss. lockdet now registers its count on
+ref's rising edge, and refloss forms its newest-sample compare on div's rising edge
+(`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at the typical library in lock at
+N = 24. div and ref run at 50 MHz, pclk at 100 MHz with the bus idle, and every data net toggles at 0.1
+of ref's cycles. The flow used 545 CPU-s at NUM_CORES=2 and 1,334 at NUM_CORES=8 (the machine shared
+with other runs), where global placement alone takes 632 CPU-s in place of 11. The bench therefore runs
+at 2.
 
 ## Tools the project needs
 

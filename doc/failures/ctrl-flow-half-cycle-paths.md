@@ -21,9 +21,22 @@ div's rising edge and the miss count and its compares feed flops on div's fallin
 repair either path by sizing, so its repair after global routing runs to its end
 (50 s of wall time in the global-routing step, which takes 168 CPU-s on two threads).
 
-**Fix (in the RTL, not yet made).** Give each path a whole cycle. In lockdet, add a flop on ref's rising
-edge after s2 (or store the binary count in s2), so that the sequencer reads a registered count one
-reference cycle later, which shifts both readings of every window alike. In refloss, compare the
-samples in the falling-edge domain, for example by taking rise_s2 into a falling-edge flop (as
-rise_last already is) before the compare, and check that the miss threshold still counts the same
-samples.
+**Fix.** Each path now starts at a flop and carries little logic:
+- lockdet registers the decoded count on ref's rising edge after s2. The sequencer's arithmetic gets a
+  whole reference cycle, and it reads each count one cycle later, as both readings of a window do. The
+  model's lockdet lag is 2.5 cycles in place of 1.5 (`model/loop.py`).
+- refloss forms its newest-sample compare on div's rising edge, as the flop `differ` (rise_s1 against
+  fall_s2, which holds until the next falling edge), and gate_en and lock take it through two gates.
+  Its own terms are kept as wires, because synthesis otherwise folded differ into the run's compares,
+  in front of them (-0.83 and -0.36 ns in the two runs before).
+
+The refloss change is cycle-exact. An Icarus co-simulation of the old and new modules side by side
+(random Gray-count stops, resets, requests and div periods from 4 to 62 ns, seven seeds of about
+100,000 edges each, 2026-12-22) compared every output and the run count at every edge and found no
+difference. Three planted variants of the new module differed in 4,699 to 79,939 checks. A Yosys
+equivalence run of the first, combinational restructure proved it equal before the compare moved to
+the rising edge.
+
+Runs after the fix (`signoff sim signoff/jampll.toml flow` and `... logic`, 2026-12-22): setup slack
++0.157 ns, hold slack +0.102 ns, no route or antenna violation, and the logic bench's 38 cases pass with
+ref_loss_cycles 7.
