@@ -39,9 +39,18 @@ module jampll_refloss
   // Gray count sampled on both edges, two flops each. The first flops are the only ones that see
   // ref_gray change; see doc/flow-constraints.md for the delay they need.
   logic [2:0] rise_s1, rise_s2, fall_s1, fall_s2, rise_last;
+  // differ is rise_s2 != fall_s2, formed with rise_s2 on div's rising edge. fall_s2 changes only on
+  // falling edges, so the flop holds the compare that the next falling edge reads, and the half cycle
+  // to the falling-edge flops starts at a flop and enters their logic at its last gate.
+  logic differ;
   always_ff @(posedge div or negedge rst_div_n) begin
-    if (!rst_div_n) {rise_s1, rise_s2} <= '0;
-    else            {rise_s1, rise_s2} <= {ref_gray, rise_s1};
+    if (!rst_div_n) begin
+      {rise_s1, rise_s2} <= '0;
+      differ <= 1'b0;
+    end else begin
+      {rise_s1, rise_s2} <= {ref_gray, rise_s1};
+      differ <= (rise_s1 != fall_s2);
+    end
   end
 
   // Misses are counted on falling edges, two samples at a time: rise_last, fall_s2, rise_s2 are
@@ -51,23 +60,29 @@ module jampll_refloss
   logic [1:0]    fresh;      // falling edges since the divider started; samples are stale before 2
   logic [RW-1:0] run, run_n;
   logic          l1, l2;     // lock_req, synchronised
-  logic          same_old, same_new, counting, changed, lost_now, hold_now;
+  logic          same_old, counting, changed, lost_now, hold_now;
 
   assign counting = (fresh == 2'd2);
   assign same_old = (fall_s2 == rise_last);
-  assign same_new = (rise_s2 == fall_s2);
-  assign changed  = counting && !(same_old && same_new);
+  assign changed  = counting && (differ || !same_old);
 
+  // The run as it grows if the newest sample repeats; differ only gates what is formed here.
+  // keep: synthesis would otherwise fold differ into the run's compares, in front of them
+  logic [RW-1:0] run_grow;
+  (* keep *) logic grow_lost, grow_hold;
   always_comb begin
-    if (!counting || !same_new) run_n = '0;
-    else if (!same_old)         run_n = RW'(1);
-    else if (run >= RUN_MAX - 1) run_n = RUN_MAX;
-    else                        run_n = run + RW'(2);
+    if (!counting)               run_grow = '0;
+    else if (!same_old)          run_grow = RW'(1);
+    else if (run >= RUN_MAX - 1) run_grow = RUN_MAX;
+    else                         run_grow = run + RW'(2);
   end
 
   // In LOCKED the divider is within a few per cent of ref, so fewer misses suffice for hold
-  assign lost_now = (run_n >= LOST_N);
-  assign hold_now = lost_now || (l2 && (run_n >= LOCKED_N));
+  assign grow_lost = (run_grow >= LOST_N);
+  assign grow_hold = grow_lost || (l2 && (run_grow >= LOCKED_N));
+  assign run_n     = differ ? '0 : run_grow;
+  assign lost_now  = !differ && grow_lost;
+  assign hold_now  = !differ && grow_hold;
 
   // Cleared while the divider is held: div does not run then, and its first edge comes N ring
   // cycles after div_rstn rises.
@@ -86,7 +101,10 @@ module jampll_refloss
   end
 
   logic k1, k2, g1, g2;
+  (* keep *) logic gate_ok, lock_ok;
   logic [SW-1:0] shut_cnt;
+  assign gate_ok = g2 && !ovr;
+  assign lock_ok = l2 && !ovr;
   always_ff @(negedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       {fall_s1, fall_s2, rise_last} <= '0;
@@ -110,8 +128,9 @@ module jampll_refloss
       if (lost_now)                          ref_lost <= 1'b1;
       else if (ref_lost && k2 && changed)    ref_lost <= 1'b0;
 
-      gate_en <= g2 && !ovr && !hold_now;
-      lock    <= l2 && !ovr && !hold_now;
+      // !hold_now written out, so that differ passes two gates
+      gate_en <= gate_ok && (differ || !grow_hold);
+      lock    <= lock_ok && (differ || !grow_hold);
 
       if (gate_en)                  shut_cnt <= '0;
       else if (shut_cnt != SHUT_N)  shut_cnt <= shut_cnt + 1'b1;
