@@ -73,7 +73,10 @@ def read_values(path):
 
 
 def worst(points, low, high):
-    """The (corner, value) nearest its limit: the largest under a max, the smallest under a min."""
+    """The (corner, value) nearest its limit: the largest under a max, the smallest under a min, and
+    under both the one with the least room to either (or the farthest outside)."""
+    if low is not None and high is not None:
+        return min(points, key=lambda p: min(p[1] - low, high - p[1]))
     if high is not None:
         return max(points, key=lambda p: p[1])
     if low is not None:

@@ -37,6 +37,12 @@ def test_a_row_without_values_is_not_measured():
     assert row[1] == "48 … 52 %" and row[2] == "not measured"
 
 
+def test_worst_of_a_two_sided_row_is_the_nearest_to_either_bound():
+    points = [("s1", 51.27), ("s2", 45.93), ("s3", 49.0)]
+    assert results_table.worst(points, 48, 52) == ("s2", 45.93)
+    assert results_table.worst([("s1", 51.9), ("s2", 48.5)], 48, 52) == ("s1", 51.9)
+
+
 def test_a_garbled_value_fails(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text("row,where,value,unit,netlist\njitter,tt,n/a,ps,schematic\n")

@@ -7,7 +7,7 @@ Three fresh-clone runs, each after a round of cuts, printed far more:
 |---|---|---|---|
 | 1 | KLU in every transient deck; the pump deck's DC sweeps outside the kit's compatibility mode; the ring deck's step and length from each point's frequency; the model's decks side by side | 208ae54, 2026-12-22 | 33,241 |
 | 2 | each bench fits only what it uses; the loop, gate and div benches without their pre-runs; three ISF transients in the jitter bench; one copy of the pump in the pump deck; the model's start-up decks with the ring stopped until 0.5 µs before byp's release; `signoff/ring.toml` on its one point | 29df6a5, 2026-12-22 | 17,978 |
-| 3 | the R2 fault runs the model bench at tt alone (its command, `signoff sim`) in place of the phase_margin row at five corners, about 1,200 CPU-s less | ATTEMPT3_RUN | ATTEMPT3_CPU |
+| 3 | the R2 fault runs the model bench at tt alone (its command, `signoff sim`) in place of the phase_margin row at five corners, about 1,200 CPU-s less | 37b9754, 2026-12-22 | 18,716, of which the controller's flow (444), the duty bench (421) and the offset bench (about 99), added in the same round, about 960 |
 
 No check, case, corner, sweep or step accuracy was eased in any of them.
 
@@ -28,9 +28,10 @@ inflate the figure. That is 323 to 374 CPU-s a µs, and 900 to 1,100 CPU-s a cor
 What the rest must cover then does not fit in what is left:
 - Every bench that runs the ring starts it as the controller does, under byp, before it reads it.
 - Benches share no results, and every row is judged at five corners.
-- The gate, div, jitter and model benches took 209 to 444 CPU-s a corner each, and the detector bench
-  434 (CI run of 29df6a5).
-- The controller's flow and the two 20-sample stretch benches still had to be added.
+- The gate, div, jitter and model benches took 241 to 517 CPU-s a corner each in the run of 37b9754,
+  and the detector bench about 434.
+- The controller's flow and the two stretch benches add about 960 more. signoff draws a row's samples at
+  tt alone, so each stretch bench runs 20 decks, not 100.
 
 The two-run form of the loop, measured at 820 to 1,131 CPU-s a corner, would save only about a tenth
 of the loop's cost. Its spur was also read on a window that was not settled (`loop-pre-run-cost.md`).
