@@ -475,7 +475,8 @@ lockdet's falling-edge count into the sequencer and within refloss. lockdet now 
 ref's rising edge, and refloss forms its newest-sample compare on div's rising edge
 (`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at the typical library in lock at
 N = 24. div and ref run at 50 MHz, pclk at 100 MHz with the bus idle, and every data net toggles at 0.1
-of ref's cycles. The flow used 545 CPU-s at NUM_CORES=2 and 1,334 at NUM_CORES=8 (the machine shared
+of ref's cycles. With the macro's 3.824 mW at 1.2 GHz (the power row, loop bench at tt, both supplies),
+the clock IP takes about 5.3 mW. The datasheet's power table gives the parts that are measured alone. The flow used 545 CPU-s at NUM_CORES=2 and 1,334 at NUM_CORES=8 (the machine shared
 with other runs), where global placement alone takes 632 CPU-s in place of 11. The bench therefore runs
 at 2.
 
