@@ -12,9 +12,16 @@ flow's SDC must carry the clocks and crossings below in addition to the usual in
 | `pclk` | the host's | the register buses cross by handshake, so any pclk works |
 
 The three clocks are asynchronous to each other, and every path between them is one of the crossings
-below. Constrain each with `set_max_delay -datapath_only` and do not cut the clocks with
+below. Bound each by its own delay, without the clock latencies, and do not cut the clocks with
 `set_clock_groups` or `set_false_path`, which would override these bounds. A crossing missing from the
-table then shows as a violation.
+table then shows as a violation. The bounds are written below as `set_max_delay -datapath_only`. OpenSTA
+has no such option, so `flow/constraint.sdc` writes each as `set_max_delay -ignore_clock_latency` with a
+zero `set_min_delay -ignore_clock_latency`, and drops only the removal check of the div_rstn clears
+(`doc/failures/flow-datapath-only.md`).
+
+refloss forms its newest-sample compare (`u_refloss.differ`) on div's rising edge from `rise_s1` and
+`fall_s2`, and that flop enters the falling-edge flops' logic at its last gates. Those half-cycle paths
+then meet half of div's period (`doc/failures/ctrl-flow-half-cycle-paths.md`).
 
 ## Crossings
 
