@@ -10,7 +10,7 @@ the controller does.
 |---|---|---|
 | `jampll_regs` | pclk | APB3 registers |
 | `jampll_seq` | ref_clk | start-up and relock sequence |
-| `jampll_lockdet` | div, read on ref_clk's falling edge | counts divider periods for the search and the lock windows |
+| `jampll_lockdet` | div, sampled on ref_clk's falling edge and registered on its rising edge | counts divider periods for the search and the lock windows |
 | `jampll_refloss` | div, both edges | detects a lost reference, holds the pump and closes the output |
 | `jampll_handshake` | pclk and ref_clk | hands the configuration and the status over between them |
 
