@@ -218,7 +218,9 @@ venv 21, tests 22, layout 9, `signoff run signoff/jampll.toml` 18,420 (its fault
 `signoff run signoff/ring.toml` 243. That is more than twice the 8,000 that the whole run may use, so
 `ci-cpu` stays in `signoff/pending` (`doc/failures/ci-cpu-budget.md` gives the three rounds of cuts and
 why the budget is out of reach with the loop's whole transistor run at five corners). The command benches'
-own `cpu_s` in that run:
+own `cpu_s` in that run are below. A second fresh-clone run, of e82a579 (documentation changes after
+37b9754, 2026-12-23), also ended in SIGNOFF PASS on both configurations and used 19,402 CPU-s in 2,899 s,
+so the whole run's CPU moves by about 4 % from run to run.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
