@@ -10,11 +10,19 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 import bench  # noqa: E402  (flow/bench.py)
 
+# the route logs are kept as .txt and copied under the name that the flow writes
 CASES = ROOT / "tests" / "cases" / "flow"
 
 
-def test_clean_run_known_answer():
-    figures = bench.collect(CASES / "clean")
+def copy_case(tmp_path, name="clean"):
+    work = tmp_path / name
+    shutil.copytree(CASES / name, work)
+    (work / "logs" / "5_2_route.txt").rename(work / "logs" / "5_2_route.log")
+    return work
+
+
+def test_clean_run_known_answer(tmp_path):
+    figures = bench.collect(copy_case(tmp_path))
     assert figures["setup_slack_ns"] == pytest.approx(-3.19247)
     assert figures["hold_slack_ns"] == pytest.approx(0.0127897)
     assert figures["route_violations"] == 0
@@ -24,18 +32,12 @@ def test_clean_run_known_answer():
     assert figures["activity"].startswith("div 50.0 MHz")
 
 
-def test_last_iteration_and_last_antenna_check_are_counted():
+def test_last_iteration_and_last_antenna_check_are_counted(tmp_path):
     # two DRC violations after the last iteration, one antenna net after the last repair
-    figures = bench.collect(CASES / "dirty")
+    figures = bench.collect(copy_case(tmp_path, "dirty"))
     assert figures["route_drc"] == 2
     assert figures["route_antenna"] == 1
     assert figures["route_violations"] == 3
-
-
-def copy_case(tmp_path, name="clean"):
-    work = tmp_path / name
-    shutil.copytree(CASES / name, work)
-    return work
 
 
 @pytest.mark.parametrize("missing", ["logs/6_report.json", "logs/5_2_route.log", "reports/5_route_drc.rpt",
