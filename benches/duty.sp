@@ -18,8 +18,10 @@ rre rens ring_en 100
 * gate_en high from the start: the lane runs once ck's first edges pass the synchroniser
 vge gens 0 {vdd}
 rge gens gate_en 100
-vp0 p0 0 0
-vp1 p1 0 {vdd}
+vp0 p0s 0 0
+rp0 p0s p0 100
+vp1 p1s 0 {vdd}
+rp1 p1s p1 100
 rdr divrs div_rstn 100
 
 * bias, and the pump node held at the point's voltage

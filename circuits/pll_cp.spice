@@ -151,19 +151,19 @@ xcd   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=2                     
 * (doc/failures/pump-preset-release-step.md).
 xiprp presetb preset  vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ turn-off edge of the PFET switches: 0.3 pF rises in about 0.1 ns
 xiprn presetb preset  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}   $ turn-on edge, half the PFET W
-xinrp presetn presetb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ NFET switches' turn-on, about 70 fF of gates
-xinrn presetn presetb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ weak turn-off, trimmed so the PFETs' larger charge into ua is met from ub (release step within 1.2 mV at every corner)
+xinrp presetd presetb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}   $ NFET switches' turn-on, about 70 fF of gates
+xinrn presetd presetb vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}   $ weak turn-off, trimmed so the PFETs' larger charge into ua is met from ub (release step within 1.2 mV at every corner)
 xpt1  ta presetb vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm on (full V_SG)
 xpt2  ua presetb ta   vdda sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad={90*0.29} as={90*0.29} pd={2*(90+0.29)} ps={2*(90+0.29)}  $ ~40 ohm; V_SD ~ 0 when released
-xnb1  tb presetn vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
-xnb2  ub presetn tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ ~40 ohm, as xnb1; V_DS ~ 0 when released
+xnb1  tb presetd vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}  $ ~40 ohm on; W ratio 4.5:1 balances the drops at tt
+xnb2  ub presetd tb   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}   $ ~40 ohm, as xnb1; V_DS ~ 0 when released
 xrtop ua vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm: 325 ohm/sq x (8.4+0.247)/1.409 + 221 ohm heads
 xrbot vctrl ub vss sky130_fd_pr__res_high_po_1p41 l=8.4   $ about 2.2 kohm, as xrtop (equal halves set vdd/2)
 * park switches (transmission gates, on while preset is low; they carry only leakage)
 xkan  ta presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
-xkap  ta presetn dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkap  ta presetd dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 xkbn  tb presetb dmy vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
-xkbp  tb presetn dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
+xkbp  tb presetd dmy vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}   $ park switch: carries only leakage, minimum-ish
 
 * ---------------- window comparators, thresholds from a ladder 100k : 150k : 110k (5 uA)
 * vlo sits above the ring's V-to-I knee: at ss_cold its lvt follower turns on near 0.55 V, and band 3 locked
