@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pfd_post import BenchError, integral, read_record  # noqa: E402
+
 WINDOW_LEAD = 0.5e-9    # a cycle window starts this long before its ref edge
 FIELDS = ("tref", "tr", "td", "tstop", "vdd", "icp")
 CROSSING_SPREAD = 1e-12  # crossings closer than this are one crossing split by simulator noise
-
-
-class BenchError(Exception):
-    """The deck's records are missing, garbled, or do not hold what the figures need."""
 
 
 def read_manifest(path):
@@ -72,33 +71,7 @@ def read_manifest(path):
 
 def read_wave(path, tstop):
     """Time, current into the filter and vctrl of one run's record, which must cover 0 .. tstop."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise BenchError(f"{path}: garbled: {exc}") from exc
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        raise BenchError(f"{path}: expected 3 columns and 2 rows at least, read {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite values")
-    t, current, vctrl = data.T
-    if np.any(np.diff(t) <= 0):
-        raise BenchError(f"{path}: time does not increase")
-    if t[0] > 1e-15 or t[-1] < tstop * (1 - 1e-9):
-        raise BenchError(f"{path}: covers {t[0]:.4g} .. {t[-1]:.4g} s, the run was to {tstop:.4g} s")
-    return t, current, vctrl
-
-
-def integral(t, v, a, b):
-    """Integral of the piecewise-linear v(t) from a to b."""
-    if not (t[0] <= a < b <= t[-1]):
-        raise BenchError(f"integral window {a:.4g} .. {b:.4g} outside the record")
-    inner = (t > a) & (t < b)
-    ts = np.concatenate([[a], t[inner], [b]])
-    vs = np.concatenate([[np.interp(a, t, v)], v[inner], [np.interp(b, t, v)]])
-    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)))
+    return read_record(path, 3, tstop)
 
 
 def read_window(run):

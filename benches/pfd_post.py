@@ -97,8 +97,8 @@ def read_manifest(path, need=None):
     return runs
 
 
-def read_wave(path, tstop):
-    """Time, v(up), v(dn) from a wrdata file (time, up, time, dn); must cover [0, tstop]."""
+def read_record(path, columns, tstop):
+    """The columns of a wrdata record, time first, which must rise and cover [0, tstop]."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
@@ -106,17 +106,23 @@ def read_wave(path, tstop):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as exc:
         raise BenchError(f"{path}: garbled: {exc}") from exc
-    if data.shape[0] < 2 or data.shape[1] != 4:
-        raise BenchError(f"{path}: expected 4 columns and at least 2 rows, read {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BenchError(f"{path}: expected {columns} columns and at least 2 rows, read {data.shape}")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: non-finite values")
-    t, up, t2, dn = data.T
-    if not np.array_equal(t, t2):
-        raise BenchError(f"{path}: the two time columns differ")
+    t = data[:, 0]
     if np.any(np.diff(t) <= 0):
         raise BenchError(f"{path}: time does not increase")
     if t[0] > 1e-15 or t[-1] < tstop * (1 - 1e-9):
         raise BenchError(f"{path}: covers {t[0]:.4g} .. {t[-1]:.4g} s, the run was to {tstop:.4g} s")
+    return data.T
+
+
+def read_wave(path, tstop):
+    """Time, v(up), v(dn) from a wrdata file (time, up, time, dn); must cover [0, tstop]."""
+    t, up, t2, dn = read_record(path, 4, tstop)
+    if not np.array_equal(t, t2):
+        raise BenchError(f"{path}: the two time columns differ")
     return t, up, dn
 
 
