@@ -220,7 +220,7 @@ venv 21, tests 22, layout 9, `signoff run signoff/jampll.toml` 18,420 (its fault
 why the budget is out of reach with the loop's whole transistor run at five corners). The command benches'
 own `cpu_s` in that run are below. A second fresh-clone run, of e82a579 (documentation changes after
 37b9754, 2026-12-23), also ended in SIGNOFF PASS on both configurations and used 19,402 CPU-s in 2,899 s,
-so the whole run's CPU moves by about 4 % from run to run.
+so the whole run's CPU moves by about 4 % from run to run. A third, of 7e73a56 (the review's small mends, 2026-12-23), also ended in SIGNOFF PASS on both and used 17,502 CPU-s in 2,533 s.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
