@@ -10,7 +10,13 @@ from the block decks (model/fit.py), then print, in the rows' units:
                     band that the search picks and at each neighbour whose lock point also lies inside
                     the pump's comparator window (a relock may end there), with the ring's lag behind vctrl
                     at that lock point in the pole in front of the ring (R3 + lag / C3, as the loop bench's
-                    model holds it); the same figures without the lag, and the lag at each ratio's band
+                    model holds it) and the detector and pump's gain at lock (the lock gain deck's slope of
+                    charge per cycle against phase at the balance point); the same figures without the
+                    lag, and the lag at each ratio's band
+  lock_gain_ua_nN, lock_gain_ratio_nN, lock_gain_over_dc_nN
+                    that gain at each ratio, over the setting (10 uA x N) and over the pump's DC current;
+                    transfer_gain_ratio is the gain that the plant's pulses keep (cold start, relock), the
+                    transfer's slope over +-0.8 periods times the DC current at vdd/2, over the setting
   cal_fail_count    cold starts that end in CAL_FAIL over ring curves shifted across one whole band
                     step (-0.5 .. +0.5 of the mean band step, 21 shifts) at each ratio (R1), and the
                     worst cold start among those that succeed; cal_fail_reachable_count counts those
@@ -33,7 +39,7 @@ import numpy as np
 
 from . import loop
 from .fit import FitError, fit_corner
-from .params import T_REF
+from .params import T_REF, UNITS
 from .pkg import read_pkg
 
 SHIFTS = np.linspace(-0.5, 0.5, 21)
@@ -98,6 +104,18 @@ def with_lag(params, band, vctrl):
     return replace(params, r3=params.r3 + lag / params.c3), lag
 
 
+def figure_of(params, name):
+    """A figure of the lock gain deck's lines, which the fit keeps in its notes."""
+    lines = params.notes.get("lock_gain_lines")
+    if not lines:
+        raise FitError(f"{params.corner}: the fit holds no lock gain figures")
+    for line in lines.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name and value:
+            return float(value)
+    raise FitError(f"{params.corner}: the lock gain figures lack {name}")
+
+
 def worst_ratio(starts):
     """The ratio of the worst cold start: a CAL_FAIL first, else the longest."""
     return max(starts, key=lambda n: (starts[n]["cal_fail"], starts[n]["total_us"]))
@@ -107,7 +125,7 @@ def main(workdir):
     start = time.time()
     workdir = Path(workdir)
     pkg = read_pkg()
-    params = fit_corner(workdir, pkg, lags=True)
+    params = fit_corner(workdir, pkg, lags=True, lock_gain=True)
     fit_s = time.time() - start
     (workdir / "params.json").write_text(params.to_json())      # a record of this run, read by nothing
     code = report(params, pkg)
@@ -135,9 +153,9 @@ def report(params, pkg):
             v, kvco, icp = loop.lock_point(params, n, b)
             lagged, lag = with_lag(params, b, v)
             fc, pm = loop.open_loop(lagged, n, b)
-            print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.1f} uA, "
-                  f"ring lag {lag * 1e9:.2f} ns, fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg "
-                  f"(without the lag {bare_fc / 1e6:.3f} MHz, {bare_pm:.1f} deg)")
+            print(f"loop N = {n} band {b}: vctrl {v:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, "
+                  f"Icp at lock {icp * 1e6:.1f} uA, ring lag {lag * 1e9:.2f} ns, "
+                  f"fc {fc / 1e6:.3f} MHz, pm {pm:.1f} deg (without the lag {bare_fc / 1e6:.3f} MHz, {bare_pm:.1f} deg)")
             bws.append(fc)
             pms.append(pm)
             bare_bws.append(bare_fc)
@@ -172,6 +190,16 @@ def report(params, pkg):
         print(f"cold_start_{part}_us = {w[part + '_us']:.3f}")
     for n in (16, 20, 24):
         print(f"cold_start_n{n}_us = {starts[n]['total_us']:.3f}")
+    # the detector and pump's gain at lock against the setting, and the transfer's that the plant keeps
+    setting = {n: 10e-6 * n for n in (16, 20, 24)}
+    for n in (16, 20, 24):
+        units = UNITS[n]
+        slope = figure_of(params, f"lock_gain_ua_p{units}") * 1e-6
+        print(f"lock_gain_ua_n{n} = {slope * 1e6:.2f}")
+        print(f"lock_gain_ratio_n{n} = {slope / setting[n]:.4f}")
+        print(f"lock_gain_over_dc_n{n} = {params.pfd_lock_gain[units]:.4f}")
+    up, dn = params.icp(6, params.vdd / 2)
+    print(f"transfer_gain_ratio = {0.5 * (up + dn) * params.pfd_gain / setting[24]:.4f}")
     print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
     print(f"pm_min_deg = {min(pms):.3f}")

@@ -12,6 +12,10 @@ $SIGNOFF_VDD), each in its own folder under workdir and nothing shared or cached
                                   beyond are the pfd bench's, not the model's), figures by the bench's
                                   own post script, benches/pfd_post.py
   filter    an AC deck of pll_lf  C1, C2, R2, C3, R3 at the corner (the kit's models at that corner)
+  lock_gain benches/lock_gain.sp  (with lock_gain=True, the model bench) the detector and pump's charge per
+                                  reference cycle against phase at the balance point, at P = 4, 5, 6,
+                                  into pll_lf with real edges, read by benches/lock_gain_post.py: the
+                                  gain that the linearised loop takes at lock (pfd_lock_gain)
   ringstart benches/ringstart.sp  the ring's frequency from bias_en, byp released at
                                   BYP_RELEASE_CYCLES, from a step and from a 10 us supply ramp; the
                                   ring is stopped under its clamp until RING_RUN before the release
@@ -237,6 +241,39 @@ def pfd_transfer_deck(tenths=None):
         if n != 1:
             raise FitError(f"benches/pfd.sp's transfer block has {n} lines matching {pattern!r}, not 1")
     return body
+
+
+def lock_gain_deck():
+    """The lock gain deck with the kit's buffer cells that it names, which the netlist of a command bench
+    does not carry."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pll  # the loop bench's reader of the kit's cells
+    try:
+        cells = pll.kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"],
+                              Path(env("SIGNOFF_NETLIST")).read_text())
+    except pll.BenchError as error:
+        raise FitError(str(error)) from None
+    return cells + deck_body(ROOT / "benches/lock_gain.sp")
+
+
+def lock_gains(folder, grid, up, dn):
+    """{P: slope at the balance over the pump's DC current (mean of up and down) at the vctrl read}, and
+    the figures' lines, from a run of lock_gain_deck (benches/lock_gain_post.py's analysis)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lock_gain_post
+    try:
+        lines = lock_gain_post.analyse(folder)
+    except lock_gain_post.BenchError as error:
+        raise FitError(f"the lock gain runs in {folder}: {error}") from None
+    text = "\n".join(lines) + "\n"
+    (Path(folder) / "post.log").write_text(text)
+    gains = {}
+    for p_units in (4, 5, 6):
+        slope = figure(text, f"lock_gain_ua_p{p_units}") * 1e-6
+        v = figure(text, f"vctrl_v_p{p_units}")
+        dc = 0.5 * (np.interp(v, grid, up[p_units]) + np.interp(v, grid, dn[p_units]))
+        gains[p_units] = float(slope / dc)
+    return gains, text
 
 
 def parse_pfd(log):
@@ -1040,12 +1077,12 @@ def lock_points(params):
     return out
 
 
-def fit_corner(workdir, pkg=None, log=print, startup=True, lags=False):
+def fit_corner(workdir, pkg=None, log=print, startup=True, lags=False, lock_gain=False):
     """Params at the signoff run's corner, measured in folders under workdir (start-up decks left out
     when startup is False; with lags set, notes['ring_lag'] holds [band, vctrl, lag, V-to-I's delay, rail's
-    delay] at every lock point, from ring_lags after the other decks). The decks are independent and run
-    side by side (run_decks); their
-    figures are read after all have ended."""
+    delay] at every lock point, from ring_lags after the other decks; with lock_gain set, the lock gain
+    deck runs too and fills pfd_lock_gain). The decks are independent and run side by side (run_decks);
+    their figures are read after all have ended."""
     workdir = Path(workdir)
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     pkg = pkg or read_pkg()
@@ -1062,6 +1099,8 @@ def fit_corner(workdir, pkg=None, log=print, startup=True, lags=False):
     if startup:
         for ramp in (False, True):
             jobs["ringstart_ramp" if ramp else "ringstart_step"] = (startup_deck(pkg, ramp)[0], 60)
+    if lock_gain:
+        jobs["lock_gain"] = (lock_gain_deck(), 40)
     logs = run_decks(workdir, jobs)
     ring_log = logs["ring"]
     ring = parse_ring(ring_log)
@@ -1084,13 +1123,16 @@ def fit_corner(workdir, pkg=None, log=print, startup=True, lags=False):
         settle, t_rel, rel, t_bias = 0.0, [], [], 0.0
         notes["startup"] = "not measured in this fit (startup=False): the ring is taken as settled"
     notes["f_div_max_source"] = "1.15 x f_top: the divider_count row's tested range (R3)"
+    lock = {}
+    if lock_gain:
+        lock, notes["lock_gain_lines"] = lock_gains(workdir / "lock_gain", grid, up, dn)
     params = Params(
         corner=corner, vdd=vdd, ring=ring, icp_vctrl_v=grid, icp_up_a=up, icp_dn_a=dn,
         pfd_err_s=err, pfd_net_s=net, pfd_gain=gain, pfd_offset_s=offset,
         pfd_reset_s=figure(pfd_log, "reset_ps") * 1e-12, c1=lf["c1"], c2=lf["c2"], c3=lf["c3"], r2=lf["r2"],
         r3=lf["r3"], f_div_max_hz=1.15 * f_top, t_bias_s=t_bias, t_ring_settle_s=settle, t_preset_s=t_preset,
         r_preset=r_pre, vlo_v=vlo, vhi_v=vhi,
-        startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), notes=notes)
+        startup_t_s=list(map(float, t_rel)), startup_rel=list(map(float, rel)), pfd_lock_gain=lock, notes=notes)
 
     # the ring's lag at every lock point, once the curves give them
     if lags:

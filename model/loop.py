@@ -25,7 +25,9 @@ The analog macro (Plant) advances one reference period T = 20 ns a call:
 
 The sampled loop at a lock point (open_loop, loop_gain) is the same equations linearised: a charge
 Icp e_k enters C1 at each reference edge, and e_{k+1} follows by the exact exponential of
-[v1 v2 v3 integral(v3)] over one period.
+[v1 v2 v3 integral(v3)] over one period. Icp there is the gain that the loop has at lock, the slope of
+the charge per cycle against phase at the balance point, where the fit measured it (pfd_lock_gain);
+the plant's pulses keep the transfer's slope, fitted over +-0.8 periods.
 """
 import bisect
 import math
@@ -248,13 +250,16 @@ class Plant:
 
 # ---------------------------------------------------------------- the sampled loop, linearised
 def lock_point(params, n, band):
-    """vctrl (V) of 50 MHz x N in the band, Kvco there (Hz/V), and Icp (mean of up and down, A)."""
+    """vctrl (V) of 50 MHz x N in the band, Kvco there (Hz/V), and the detector and pump's gain there (A,
+    charge per reference cycle over phase): the pump's DC current (mean of up and down) times the gain
+    measured at lock where the fit has it (pfd_lock_gain), else times the transfer's slope."""
     f = n / T_REF
     v = params.vctrl_for(band, f)
     if v is None:
         raise ModelError(f"{params.corner}: band {band} does not reach {f / 1e9:.3f} GHz")
     up, dn = params.icp(UNITS[n], v)
-    kvco, icp = params.kvco(band, v), 0.5 * (up + dn) * params.pfd_gain
+    scale = params.pfd_lock_gain.get(UNITS[n], params.pfd_gain)
+    kvco, icp = params.kvco(band, v), 0.5 * (up + dn) * scale
     if not kvco > 0:
         raise ModelError(f"{params.corner}: Kvco {kvco / 1e6:.1f} MHz/V at the lock point of band {band} "
                          f"({v:.3f} V): the ring must speed up with vctrl")

@@ -27,7 +27,8 @@ class Params:
     icp_up_a: dict
     icp_dn_a: dict
     # detector: measured static transfer, phase error (s) -> net UP-minus-DN on-time (s), the slope and
-    # offset fitted to its linear part, and the reset pulse (both on)
+    # offset fitted to its linear part, and the reset pulse (both on). The slope scales the plant's pulses,
+    # and the linearised loop's gain where pfd_lock_gain holds no figure
     pfd_err_s: list
     pfd_net_s: list
     pfd_gain: float
@@ -55,12 +56,17 @@ class Params:
     # (ring start-up deck, byp released at BYP_RELEASE_CYCLES): f(t) = f_settled * (1 + rel)
     startup_t_s: list = field(default_factory=list)
     startup_rel: list = field(default_factory=list)
+    # the detector and pump's gain at lock: P -> the slope of the charge per reference cycle against
+    # phase at the balance point (lock_gain deck), over the pump's DC current (mean of up and down) at
+    # the vctrl where it was read. Empty where the fit did not measure it.
+    pfd_lock_gain: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.ring = {int(b): (list(map(float, c[0])), list(map(float, c[1]))) for b, c in self.ring.items()}
         self.icp_up_a = {int(k): list(map(float, v)) for k, v in self.icp_up_a.items()}
         self.icp_dn_a = {int(k): list(map(float, v)) for k, v in self.icp_dn_a.items()}
+        self.pfd_lock_gain = {int(k): float(v) for k, v in self.pfd_lock_gain.items()}
         self.check()
         self._curves = {}
 
@@ -90,6 +96,9 @@ class Params:
         for name in ("c1", "c2", "c3", "r2", "r3", "f_div_max_hz", "r_preset", "pfd_gain"):
             if not getattr(self, name) > 0:
                 raise ParamsError(f"{self.corner}: {name} = {getattr(self, name)} is not positive")
+        for p, gain in self.pfd_lock_gain.items():
+            if p not in (4, 5, 6) or not gain > 0:
+                raise ParamsError(f"{self.corner}: lock gain {gain} at P = {p}")
         if len(self.startup_t_s) != len(self.startup_rel):
             raise ParamsError(f"{self.corner}: start-up record of unequal lengths")
 

@@ -1,13 +1,15 @@
 """Known-answer tests of the model's fitting code (model/fit.py): parsers, the detector's transfer,
 the ring's start-up settling, the filter's AC fit and the preset's resistance."""
 import math
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
@@ -474,3 +476,31 @@ def test_part_params_fold_the_lag_into_the_pole_before_the_ring():
     _, pm_bare = model_loop.open_loop(bare, 24, 5)
     _, pm_lag = model_loop.open_loop(lagged, 24, 5)
     assert pm_lag < pm_bare - 1
+
+
+def test_lock_gains_over_the_pumps_dc_current(tmp_path):
+    # the known case's slopes (1.6, 1.45, 1.75 x P x 40 uA at vctrl 0.92508 V) over a pump whose DC current
+    # there is 0.95 x P x 40 uA (up 0.9, down 1.0)
+    folder = tmp_path / "lock_gain"
+    shutil.copytree(ROOT / "tests/cases/lock_gain/known", folder)
+    grid = [0.45 + 0.05 * k for k in range(19)]
+    up = {p: [0.9 * p * 40e-6] * 19 for p in (4, 5, 6)}
+    dn = {p: [1.0 * p * 40e-6] * 19 for p in (4, 5, 6)}
+    gains, text = fit.lock_gains(folder, grid, up, dn)
+    print(f"lock gains over the DC current: {gains}")
+    assert gains == pytest.approx({6: 1.6 / 0.95, 5: 1.45 / 0.95, 4: 1.75 / 0.95}, rel=1e-3)
+    assert "lock_gain_ratio_p5 = 1.4500" in text and (folder / "post.log").read_text() == text
+    (folder / "lock_gain_run_5").unlink()
+    with pytest.raises(FitError, match="missing"):
+        fit.lock_gains(folder, grid, up, dn)
+
+
+def test_lock_gain_deck_brings_the_kit_buffers_it_names(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n.subckt pll_lf cp vco vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = fit.lock_gain_deck()
+    assert deck.count(".subckt sky130_fd_sc_hd__buf_1 ") == 1
+    assert ".subckt sky130_fd_sc_hd__buf_2 " not in deck
+    assert "xbdiv ds 0 0 vddd vddd div sky130_fd_sc_hd__buf_1" in deck and ".control" in deck
+    assert not deck.startswith("lock gain bench")

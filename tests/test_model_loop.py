@@ -1,4 +1,5 @@
 """Known-answer tests of the sampled model's equations (model/loop.py, model/params.py, model/pkg.py)."""
+import json
 import math
 import sys
 from pathlib import Path
@@ -52,6 +53,22 @@ def test_params_round_trip_and_bad_input():
         mc.params(c2=0.0)
 
 
+def test_lock_gain_round_trips_and_old_records_still_load():
+    p = mc.params(pfd_lock_gain={4: 1.4, 5: 1.5, 6: 1.6})
+    q = Params.from_json(p.to_json())
+    print(f"lock gain after the round trip: {q.pfd_lock_gain}")
+    assert q.pfd_lock_gain == {4: 1.4, 5: 1.5, 6: 1.6}
+    assert Params.from_json(q.to_json()).to_json() == q.to_json()
+    # a record written before the field existed reads as no lock gain
+    data = json.loads(mc.params().to_json())
+    del data["pfd_lock_gain"]
+    assert Params.from_json(json.dumps(data)).pfd_lock_gain == {}
+    with pytest.raises(ParamsError):
+        mc.params(pfd_lock_gain={7: 1.5})
+    with pytest.raises(ParamsError):
+        mc.params(pfd_lock_gain={6: 0.0})
+
+
 # ---- the filter's exact exponential against its closed form
 def test_filter_step_matches_closed_form():
     p = mc.params(c3=1e-18, r3=1.0)            # R3-C3 negligible: v1 is C1 || (R2 + C2) alone
@@ -93,6 +110,32 @@ def test_loop_gain_known_crossover():
     # twice the pump current: twice the bandwidth
     q = mc.params(c1=1e-15, c2=1e-6, c3=1e-16, r3=10.0, r2=4.0e3)
     assert loop.open_loop(q, n, band)[0] == pytest.approx(2 * fc, rel=0.03)
+
+
+def test_lock_gain_scales_the_linearised_loop_only():
+    # the same crossover case: a gain of 1.5 at P = 6 scales Icp by 1.5 and the unity-gain frequency with it
+    base = dict(c1=1e-15, c2=1e-6, c3=1e-16, r3=10.0, r2=2.0e3, pfd_gain=1.1)
+    p = mc.params(**base)
+    q = mc.params(**base, pfd_lock_gain={6: 1.5})
+    n, band = 24, 6
+    v, _, icp = loop.lock_point(p, n, band)
+    _, _, icp_lock = loop.lock_point(q, n, band)
+    up, dn = p.icp(6, v)
+    print(f"Icp {icp * 1e6:.1f} uA with the transfer's slope, {icp_lock * 1e6:.1f} uA at lock")
+    assert icp == pytest.approx(0.5 * (up + dn) * 1.1, rel=1e-12)
+    assert icp_lock == pytest.approx(0.5 * (up + dn) * 1.5, rel=1e-12)
+    fc, _ = loop.open_loop(p, n, band)
+    fc_lock, _ = loop.open_loop(q, n, band)
+    assert fc_lock == pytest.approx(fc * 1.5 / 1.1, rel=0.03)
+    # a ratio without a measured gain keeps the transfer's slope
+    assert loop.lock_point(q, 16, 3)[2] == pytest.approx(loop.lock_point(p, 16, 3)[2], rel=1e-12)
+    # the plant's pulses keep the transfer's slope
+    ctrl = loop.idle(2, band)
+    plant_p, plant_q = loop.Plant(p, n), loop.Plant(q, n)
+    for plant in (plant_p, plant_q):
+        plant.d = 1
+    assert plant_q.source(ctrl, 0.9) == plant_p.source(ctrl, 0.9)
+    assert plant_p.source(ctrl, 0.9)[0] == pytest.approx(1.1 * up, rel=1e-12)
 
 
 def test_sampled_gain_meets_continuous_gain_at_low_frequency():
