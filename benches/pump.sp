@@ -18,7 +18,7 @@
 *                           the pump (its own source), current into vctrl
 *   tri_<up|dn>_<lo|hi>.dat tristate: UP (or DN) on at N = 24 with vctrl at the window's low (or high) end,
 *                           hold rises at 1 ns: time, hold, current into vctrl
-*   mp_p<P>_<case>.dat      matched pulses: one UP and one DN pulse of 300 ps at 2 ns (run to 6 ns), vctrl at vdd/2,
+*   mp_p<P>_<case>.dat      matched pulses: one UP and one DN pulse of 450 ps at 2 ns (run to 6 ns), vctrl at vdd/2,
 *                           from the idle state (both off, as between a locked loop's pulses); case m = equal
 *                           widths, u = UP 100 ps wider, d = DN 100 ps wider: time, current into vctrl
 *   preset.dat              preset into the real pll_lf from 0 V (DUT 2), then its release with hold, as CLOSE
@@ -30,7 +30,7 @@
 * run swaps them with alterparam and reset.
 
 .param vmid = {vdd/2}
-.param tw = 300p          $ matched pulse width: the detector's reset pulse, 150-300 ps (pll_pfd)
+.param tw = 450p          $ matched pulse width: the detector's reset pulse, 330-580 ps (pll_pfd)
 .param tper = 20n         $ 50 MHz reference period
 .param rsrc = 1m rfilt = 1e15 tpre = 1 trel = 2
 .csparam vddc = {vdd}
@@ -91,8 +91,8 @@ let vhi_w = vd - 0.45
 let vh2 = vd/2
 let wstep = (vhi_w - vlo_w)/45
 * pulse widths (vectors made here, before any analysis, stay visible from every later plot)
-let wm = 300e-12
-let wx = 400e-12
+let wm = 450e-12
+let wx = 550e-12
 
 * Run the DC sweeps without the compatibility mode that signoff sets (ngbehavior=hsa). Under hs, ngspice
 * solves every point of a dc sweep as a cold operating point, and the pump's dummy buffer (a unity-gain

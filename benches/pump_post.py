@@ -22,7 +22,7 @@ Figures
                           P x 40 uA (row hold_tristate)
     tristate_<up|dn>_<lo|hi>_ns   each case
     net_charge_ps         worst over P = 4, 5, 6 of |Q| / (P x 40 uA), Q the net charge into vctrl from 1 ns
-                          before to 3.8 ns after matched 300 ps UP and DN pulses, vctrl at vdd/2
+                          before to 3.8 ns after matched 450 ps UP and DN pulses, vctrl at vdd/2
     net_charge_p<P>_fc, net_charge_p<P>_ps   signed, each ratio (positive = net UP)
     gain_up_ratio_p<P>    (Q(UP 100 ps wider) - Q(matched)) / (100 ps x P x 40 uA): the detector-to-pump gain
                           just above zero phase error, as a share of the setting (1 is ideal)

@@ -18,10 +18,10 @@
 * alone: wrong-sign charge just below +2 pi (the first cut's failure, doc/failures/pfd-blind-reset-
 * wrong-sign.md). Here mu takes that edge, so UP stays on and the count stays right.
 *
-* Near +-2 pi (bench pfd, static sweep in 20 ps steps, five corners, schematic, 2026-12-20): within about
+* Near +-2 pi (bench pfd, static sweep in 20 ps steps, five corners, schematic, 2026-12-23): within about
 * 1 ns of +-2 pi a late edge may be taken by the memory (one count more), so the settled net lies between
-* the linear value minus one reset width and the held maximum: at most 0.24 ns below the linear value
-* (ss_hot) short of 2 pi, at least 19.76 ns of 20 ns past it, never of the wrong sign.
+* the linear value minus one reset width and the held maximum: at most 0.31 ns below the linear value
+* (ss_hot) short of 2 pi, at least 19.69 ns of 20 ns past it, never of the wrong sign.
 *
 * Main flops (qu, qd): a true-single-phase edge-triggered stage with data tied high:
 *   x  (armed node)  precharged high while clk is low, through a series pFET for each clear input;
@@ -45,12 +45,16 @@
 * derived from the cleared state of both flops, so the clear lasts long enough at every corner by
 * construction (no minimum-pulse-width race, unlike a NOR/AOI that releases on the first Q to fall).
 * The UP/DN overlap (the reset pulse) is y fall + ua rise + cb fall + c rise + x fall + y rise, plus the
-* output stages' rise/fall difference: about 7 gate delays of real transistors, no added delay line.
-* Its width is set by two devices: cb's series nFET pair (L = 0.25 um, an nFET stack: slower when hot) and
-* c's pull-up pFET (W = 0.84 um: slower when cold at ss and 1.71 V); together they keep the hot/cold swing
-* small, and the rest of the spread is process and supply (ss at 1.71 V against ff at 1.89 V, about 1.7x
-* for any chain of gates), centred on the 150-300 ps window. Figures per corner: bench pfd, reset_ps
-* (doc/failures/pfd-reset-margin.md).
+* output stages' rise/fall difference, plus a delay of two long-channel inverters (L = 0.4 um) between cb
+* and c's driver: about 9 gate delays, 330 to 580 ps over the corners. The pump needs that long. As a pulse
+* starts, its UP units' common source node rises about 110 mV while the steering pair changes over, and
+* empties into vctrl over some 200 ps, so a pulse's charge grows faster than its width until it has. With
+* the first cut's 160 to 275 ps overlap, the charge per ps of phase at lock was the pump's current at the
+* end of that half-emptied pulse, 1.4 to 1.8 times its setting (doc/failures/pfd-pump-gain-near-lock.md).
+* Now it is the pump's current. The delay lengthens both the clear and its release, so an edge that lands
+* in the longer reset is taken by its memory, as before. cb's series nFET pair (L = 0.25 um, an nFET
+* stack: slower when hot) and c's pull-up pFET (W = 0.84 um: slower when cold at ss and 1.71 V)
+* keep the hot/cold swing of the gate chain small. Figures per corner: bench pfd, reset_ps.
 *
 * Dynamic nodes: x and y of each flop, and the free flags fd, fu, are held by charge for at most one clock
 * phase, then driven again. cb floats high for as long as only one main flop is set (for the whole of a
@@ -66,8 +70,8 @@
 *
 * Devices: kit 1.8 V FETs only. Diffusion 0.29 um each side: ad = as = W*0.29, pd = ps = 2*(W+0.29)
 * (um, um^2). Transistor count: 8 input buffers + 2 x 10 main flops + 2 x 20 memories (with their output
-* inverter) + 6 reset C-element and driver + 2 x 16 consume pulses + 2 x 3 free flags + 2 x 14 outputs
-* = 140.
+* inverter) + 10 reset C-element, delay and driver + 2 x 16 consume pulses + 2 x 3 free flags + 2 x 14
+* outputs = 144.
 
 .subckt pll_pfd vddd vss ref div rst up upb dn dnb
 
@@ -109,14 +113,18 @@ xqd4n yd  di  sd   vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 xqd5n sd  xd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 2-stack
 cw_yd yd vss 1f $ estimated wire load
 
-* ---- reset: cb = C-element(ua, da), c = !cb (see the header): falls when both flops are set, and
-* rises only when both are cleared again.
+* ---- reset: cb = C-element(ua, da), c = !cb after two delay inverters (see the header): c rises when
+* both flops are set, and falls only after both are cleared again.
 xc1n cb  ua  kc2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.25: an nFET stack, slower when hot; with xc3p sets the reset width (header)
 xc2n kc2 da  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
 xc1p kc1 ua  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release once both flops are clear: prompt
 xc2p cb  da  kc1  vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
-xc3n c   cb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clear of two flops (~5 fF)
-xc3p c   cb  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c rise starts the clear: W = 0.84 (1x n) so that it is slower when cold at ss, against xc1n's hot
+xc4n cd1 cb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset delay: L = 0.4 sets the added overlap (about 100 ps an inverter at tt)
+xc4p cd1 cb  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, equal rise and fall
+xc5n cd2 cd1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset delay, as xc4n
+xc5p cd2 cd1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+xc3n c   cd2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clear of two flops (~5 fF)
+xc3p c   cd2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c rise starts the clear: W = 0.84 (1x n) so that it is slower when cold at ss, against xc1n's hot
 cw_c c vss 1f $ estimated wire load: reset net to two flops
 
 * ---- consume pulses: pv high for a few gate delays, starting 6 gate delays after each di rising edge
