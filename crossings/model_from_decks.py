@@ -80,7 +80,7 @@ def main(argv):
     print(f"model_from_decks: {corner}, from {folder}{', loop only' if loop_only else ''}", flush=True)
     if not loop_only:
         return model.bench.main(folder)
-    return loop_report(model.fit.fit_corner(folder, model.bench.read_pkg(), startup=False))
+    return loop_report(model.fit.fit_corner(folder, model.bench.read_pkg(), startup=False, lock_gain=True))
 
 
 def loop_report(params):
