@@ -372,3 +372,24 @@ on the extracted ring, 2026-12-21.
      - medium
      - Every target that simulates the ring depends on ``extract``.
      - ``tests/test_make_extract.py`` (``make -n`` on a tree without ``build/``).
+
+Review of the loop at lock (Y1)
+-------------------------------
+
+One reader ran the detector and pump near lock at the corners, on the tree of the controller's flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - At lock the detector and pump gave 1.3 to 1.7 times their setting: 38.6° and 3.61 MHz at
+       ss_cold.
+     - high
+     - Reset lengthened to 330 to 580 ps, past the pump's settling.
+     - ``model`` bench's lock gain deck, five corners and the crossings.
