@@ -36,7 +36,7 @@ Blocks (one a file in `circuits/`, wired by `circuits/jampll_core.spice`):
 | block | ports | what it is |
 |---|---|---|
 | `pll_bias` | vdda vss en ib_cp ib_ring ib_div ib_pfd | β-multiplier (res_high_po) with start-up; ib_ring adds a V_GS/R branch for a current flat in temperature, and its output pair (W/L 64/4) stays saturated on the ring's own diode at ss_cold; ib_cp comes from a cell of its own, (Vsg of an lvt PFET − Vgs of an NFET)/R, whose voltage follows the process corner as the resistor does, so that the pump's current holds over the paired corners (not at the crossings: see below) |
-| `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with pending-edge memories (UP = qu or mu, DN = qd or md), each edge taken once, and a C-element reset through a transistor delay: no gain inversion |
+| `pll_pfd` | vddd vss ref div rst up upb dn dnb | tri-state detector with pending-edge memories (UP = qu or mu, DN = qd or md), each edge taken once, and a C-element reset through a transistor delay, 330 to 580 ps so that the pump has settled before a pulse ends: no gain inversion |
 | `pll_cp` | vdda vss up upb dn dnb hold preset p0 p1 ib vctrl vlo vhi | current-steering pump, (4 + p0 + 2·p1) × 40 µA, two-stage matched switch drive, unity-gain dummy buffer sinking 320 µA, hold (tristate), preset (vdd/2), window comparators (vlo 0.306 vdd, vhi 0.722 vdd) |
 | `pll_lf` | cp vco vss | C1 ∥ (R2 + C2), R3–C3; cap_mim_m3_1 and res_high_po |
 | `pll_ring` | vdda vss en vctrl b0 b1 b2 ib ck ph1 ph2 byp | three current-fed lvt stages on one rail; a band bank of degenerated PFET units (filtered mirror gate, bypassed by `byp`) and a keep-alive source the rail directly, with a band-scaled V-to-I of vctrl; AC-coupled slicer restorers for a duty near 50 %; a stopped-state clamp (an lvt switch and diode) that holds the rail at its running level, so that a start does not kick the band filter's gate; en stops the stage at once, so ck's last pulse ends whole, and the restorers hold ck low about 2 ns later |
@@ -125,22 +125,34 @@ CLOSE released the preset at tt (`doc/failures/pump-preset-release-step.md`). mo
 went from 10.23 % to 4.10 % (`signoff sim`, 2026-12-22). In the CI run above it is 2.24 to 5.65 % over
 the five corners.
 
-The model bench's bandwidth and phase margin count the ring's lag behind vctrl. Its fit reads the lag at
-every lock point from an AC run of the ring with its rail held at the running level, and puts it in the
-pole in front of the ring, as the loop bench's model does (`doc/failures/model-ring-lag.md`). One
-`signoff sim signoff/jampll.toml model --corner C` at each corner (2026-12-22) gave the same figures as
-the CI run:
+The model bench's bandwidth and phase margin take the loop as it is at lock. The detector and pump's
+gain there is the slope of the pump's charge per reference cycle against phase at the balance point,
+which the fit reads at each ratio from the lock gain deck (`benches/lock_gain.sp`: pll_pfd driving pll_cp,
+fed by pll_bias, into pll_lf, with ref and div through kit buffers, seven runs a ratio of which five lie
+within 30 ps of the balance, figures by `benches/lock_gain_post.py`). The bench prints that gain over the
+setting and over the pump's DC current (`lock_gain_ratio_nN`, `lock_gain_over_dc_nN`), and
+`transfer_gain_ratio`, the detector's transfer over ±0.8 periods that the model's time-domain pulses keep
+for cold start, relock and the loop bench's phase step. The two agree within 3 % at every corner, so the
+time-domain model keeps its fit. The lock deck costs about 120 to 190 CPU-s a corner. The first-cut
+detector's reset was shorter than the pump takes to settle, and its gain at lock was 1.3 to 1.7 times
+the setting (`doc/failures/pfd-pump-gain-near-lock.md`).
 
-| corner | bandwidth_low | bandwidth_high | phase_margin | longest lag at a judged lock point |
-|---|---|---|---|---|
-| tt | 1.582 MHz | 2.024 MHz | 48.48 deg | 15.39 ns |
-| ss_hot | 1.627 MHz | 1.782 MHz | 50.45 deg | 11.20 ns |
-| ss_cold | 1.809 MHz | 2.380 MHz | 48.86 deg | 12.65 ns |
-| ff_hot | 1.596 MHz | 1.661 MHz | 50.05 deg | 9.57 ns |
-| ff_cold | 1.549 MHz | 2.104 MHz | 46.25 deg | 14.56 ns |
+The fit also reads the ring's lag behind vctrl at every lock point from an AC run of the ring with its
+rail held at the running level, and puts it in the pole in front of the ring, as the loop bench's model
+does (`doc/failures/model-ring-lag.md`). One `signoff sim signoff/jampll.toml model` at the five corners
+(2026-12-23, commit 98c96eb) gave:
 
-The least margin is 46.25° at ff_cold, at N = 24 in band 4, whose lock point (0.582 V) sits low in the
-window, where the lag grows fast. Without the lag the margin was 54.1 to 56.9° (the bench prints both).
+| corner | lock gain over the setting, N = 16 / 20 / 24 | bandwidth_low | bandwidth_high | phase_margin | longest lag at a judged lock point |
+|---|---|---|---|---|---|
+| tt | 1.023 / 1.033 / 1.034 | 1.556 MHz | 1.992 MHz | 48.53 deg | 15.39 ns |
+| ss_hot | 0.987 / 0.988 / 0.992 | 1.626 MHz | 1.790 MHz | 50.45 deg | 11.20 ns |
+| ss_cold | 0.993 / 1.006 / 1.022 | 1.817 MHz | 2.392 MHz | 48.77 deg | 12.65 ns |
+| ff_hot | 1.025 / 1.016 / 1.014 | 1.570 MHz | 1.636 MHz | 49.97 deg | 9.57 ns |
+| ff_cold | 1.032 / 1.031 / 1.040 | 1.551 MHz | 2.107 MHz | 46.26 deg | 14.56 ns |
+
+The least margin is 46.26° at ff_cold, at N = 24 in band 4, whose lock point (0.582 V) sits low in the
+window, where the lag grows fast. Without the lag the margin is 54.1 to 56.8° (the bench prints both).
+The supply and temperature crossings of each process are in `doc/crossings.md` (`make crossings-loop`).
 
 The duty bench (`duty` command, `benches/duty.py` with `benches/duty.sp`) reads the stretch row
 duty_cycle on the extracted ring, with schematic gate and buffer, pll_bias, pll_lf and the divider on
@@ -510,9 +522,11 @@ and extraction first. Other targets:
   read 12 µs later, at the five corners (`settled/ring_settled.toml`, about three hours on two cores);
 - `make crossings`: each block's shortest bench at seven corners between the locked ones
   (`crossings/crossings.toml`, `doc/crossings.md`);
+- `make crossings-loop`: the model and pump benches at the supply and temperature crossings of tt, ss
+  and ff (1.71 and 1.89 V, −40 and 125 °C), for the loop's bandwidth and margin (`doc/crossings.md`);
 - `make signoff`: the whole sign-off, as CI runs it.
 
-CI is `.ci/run`. Neither `make ring-settled` nor `make crossings` is part of it.
+CI is `.ci/run`. None of `make ring-settled`, `make crossings` and `make crossings-loop` is part of it.
 
 ## Layout of the tree
 

@@ -313,3 +313,31 @@ above are the ones worth adding to the corners that CI judges: ss_cold_rc_low an
 ff_hot_low_vdd_rc_high (the passives against the devices), fs_hot_low_vdd (the weakest pump, the lowest
 bandwidth and phase margin, and the slowest bias start-up), sf_cold_high_vdd (the strongest pump),
 sf_hot_low_vdd (the detector), and fs_cold_high_vdd (the cut pulse). ff_hot_low_vdd met every row.
+
+## The loop at the supply and temperature crossings
+
+The loop's bandwidth and phase margin are judged by the model bench at the locked corners. Its rows
+must also hold where supply and temperature cross within each process, so `make crossings-loop` runs
+the model and pump benches at tt, ss and ff, each at 1.71 and 1.89 V and at −40 and 125 °C, with the
+passives at the process's own corner (ss with resistors and capacitors high, ff with them low). Four of
+those twelve are the locked ss_cold, ss_hot, ff_cold and ff_hot. The other eight are in
+`crossings/crossings.toml` (ff_hot_low_vdd was already there). The figures below are from
+`make crossings-loop`'s runs (`crossings/run_one.sh`, five at a time, 2026-12-23, commit 98c96eb, the
+detector with its 330 to 580 ps reset). The model bench reads the detector and pump's gain at lock with
+its lock gain deck, so the bandwidth and margin are those of the loop at lock. Every row was met.
+
+| corner | lock gain over the setting, N = 16 / 20 / 24 | bandwidth_low | bandwidth_high | phase_margin | pump_window |
+|---|---|---|---|---|---|
+| tt_cold_low_vdd | 0.949 / 0.949 / 0.953 | 1.672 MHz | 2.094 MHz | 49.66° | 4.06 % |
+| tt_hot_low_vdd | 0.976 / 0.964 / 0.967 | 1.529 MHz | 1.660 MHz | 50.72° | 5.29 % |
+| tt_cold_high_vdd | 1.009 / 1.017 / 1.019 | 1.916 MHz | 2.185 MHz | 50.74° | 2.97 % |
+| tt_hot_high_vdd | 0.981 / 0.980 / 0.998 | 1.456 MHz | 1.686 MHz | 49.42° | 2.38 % |
+| ss_cold_high_vdd | 1.077 / 1.071 / 1.069 | 1.805 MHz | 2.321 MHz | 48.13° | 8.05 % |
+| ss_hot_high_vdd | 1.062 / 1.077 / 1.080 | 1.716 MHz | 1.886 MHz | 49.14° | 6.82 % |
+| ff_cold_low_vdd | 1.005 / 0.988 / 0.984 | 1.544 MHz | 2.079 MHz | 46.38° | 2.13 % |
+| ff_hot_low_vdd | 0.968 / 0.964 / 0.965 | 1.428 MHz | 1.575 MHz | 48.26° | 2.84 % |
+
+The least margin of the crossings, 46.38° at ff_cold_low_vdd, lies beside the locked ff_cold's 46.26°
+(model bench, same commit). cold_start read 12.11 µs and hold_tristate at most 0.48 ns at every one of
+them. The sections above, and the skewed and passive crossings in them, were run on the first-cut
+detector, whose reset was 160 to 275 ps; they were not run again with the longer reset.

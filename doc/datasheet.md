@@ -299,17 +299,19 @@ The sampled model (`model/`) advances the macro one reference cycle at a time un
 levels, on parameters measured at one corner. A system team can use it to time a start or a relock
 without a simulator.
 - `model/params.py`: `Params`, the parameters of one corner (the ring's measured tuning curves, the pump's
-  currents over the window, the detector's transfer, the filter, the start-up records).
+  currents over the window, the detector's transfer, the detector and pump's gain at lock, the filter,
+  the start-up records).
   `Params.from_json` reads the `params.json` that the model bench writes into its run folder.
 - `model/loop.py`: `Plant.cycle(ctrl)` advances one cycle under the controller's levels (bias_en,
   ring_en, byp, band, p, hold, preset, pfd_rst, div_rstn, gate_en, ref_ok) and returns the divider's
   edges, vlo, vhi and vctrl. `cold_start` runs the controller's whole start on it, `open_loop` gives the
-  bandwidth and phase margin at a lock point, and `phase_step` gives the closed loop's phase error from a
+  bandwidth and phase margin at a lock point with the gain at lock, and `phase_step` gives the closed loop's phase error from a
   phase step.
 - `model/bench.py`: the model bench's figures. `python -m model.bench PARAMS.json` prints them again
   from a run's record.
 
-To get the fitted parameters of a corner, run the model bench there (about 260 to 450 CPU-s a corner).
+To get the fitted parameters of a corner, run the model bench there (about 260 to 450 CPU-s a corner
+before its lock gain deck was added, which takes 120 to 190 more).
 Its record is then `build/signoff/model_tt/spec/model/tt/params.json`:
 
     signoff sim signoff/jampll.toml model --corner tt --out build/signoff/model_tt
