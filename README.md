@@ -104,26 +104,35 @@ gives zero charge. The net charge into the filter over each run's second cycle i
 phase at which it is zero, where the loop settles, is interpolated between the neighbouring phases of
 opposite charge, or extrapolated by at most 2.6 ps where none bracket it (`benches/offset_post.py`). The
 figure is that phase's magnitude. The row names no corners, so signoff draws its 20 samples at tt alone,
-and CI runs 20 decks (99 CPU-s, about 5 a deck). The table gives the five corners, each from `signoff sim
+and CI runs 20 decks. The table gives the five corners, each from `signoff sim
 signoff/jampll.toml offset --corner C` with its 20 samples, and the figure without mismatch from the same
-command with `--samples 0` (commit 1dcab38, 2026-12-22, CPU-s by `/usr/bin/time` on a shared machine).
-The five corners' 100 decks took 510 CPU-s. Near lock the charge per ps of phase is 1.20 to 1.92 times
-the pump's setting of 240 µA, from −20 ps to the highest phase run.
+command with `--samples 0` (commit 98c96eb, 2026-12-23, CPU-s by `/usr/bin/time`). Near lock the charge
+per ps of phase is 0.96 to 1.01 times the pump's setting of 240 µA (the runs without mismatch).
 
-| corner | worst, ps | crossing over the samples, ps | samples with div after ref | without mismatch, ps | CPU-s, 20 samples |
-|---|---|---|---|---|---|
-| tt | 41.99 | −9.76 … 41.99 | 18 | 19.73 | 99 |
-| ss_hot | 39.34 | −39.34 … 39.13 | 12 | 6.19 | 107 |
-| ss_cold | 47.05 | −20.03 … 47.05 | 18 | 17.47 | 104 |
-| ff_hot | 39.49 | −6.24 … 39.49 | 19 | 17.92 | 98 |
-| ff_cold | 45.81 | 5.38 … 45.81 | 20 | 26.93 | 102 |
+| corner | worst, ps | crossing over the samples, ps | without mismatch, ps | CPU-s, 20 samples |
+|---|---|---|---|---|
+| tt | 30.33 | −30.33 … 20.56 | −9.77 | 262 |
+| ss_hot | 57.71 | −57.71 … 9.95 | −28.67 | 257 |
+| ss_cold | 58.31 | −58.31 … 12.58 | −31.91 | 273 |
+| ff_hot | 25.51 | −18.81 … 25.51 | 2.97 | 270 |
+| ff_cold | 33.92 of 19 samples | −8.23 … 33.92 | 7.03 | 307 |
+
+At ff_cold sample 11 gave no figure: its crossing lay at about +20.2 ps, so the third phase fell 0.17 ps
+from the second, and the two charges nearest the crossing, both within 0.1 fC of zero, did not rise with
+phase, which `benches/offset_post.py` refuses (`signoff/pending`, offset-extrapolation).
 
 The loop bench took its whole form (every block on transistors, from the preset start) at every corner.
 Each run times its own reference with `stop`, `alter` and `resume`, in place of a pre-run. The pump's
 preset now releases both halves of its divider from one edge. Before that, vctrl stepped by +44 mV as
 CLOSE released the preset at tt (`doc/failures/pump-preset-release-step.md`). model_agreement at tt
 went from 10.23 % to 4.10 % (`signoff sim`, 2026-12-22). In the CI run above it is 2.24 to 5.65 % over
-the five corners.
+the five corners. With the detector's longer reset it read 3.40 (ff_cold) to 8.17 % (tt)
+(`signoff sim signoff/jampll.toml loop`, five corners, 2026-12-23, on the tree of commit cd9350d, whose
+circuits are those of 98c96eb). At tt the transistor loop's first undershoot runs about 170 ps, 7 % of
+the step, past the model's, and it settles about 33 ps from the model's balance, on the detector and
+pump's own static phase error. The charge per ns of phase between 0.6 and 3 ns, 1.7 % lower than with
+the first-cut reset in a deck of the detector and pump alone, does not account for the undershoot, and
+its cause was not traced further.
 
 The model bench's bandwidth and phase margin take the loop as it is at lock. The detector and pump's
 gain there is the slope of the pump's charge per reference cycle against phase at the balance point,
