@@ -61,6 +61,10 @@ cycle, and reads reset_ps of 435.7 (tt), 579.8 (ss_hot), 548.1 (ss_cold), 378.7 
 −28.7 (ss_hot), −31.9 (ss_cold), +3.0 (ff_hot) and +7.0 ps (ff_cold), and its charge per ps near lock at
 0.96 to 1.01 times the setting, where it read 1.20 to 1.92 before.
 
+The loop bench (`signoff sim signoff/jampll.toml loop`, five corners, 2026-12-23, commit cd9350d, the same
+circuits) met every row: lock 0.117 to 0.357 %, ref_spur −81.4 to −63.3 dBc, power 3.825 mW at tt, and
+model_agreement 3.40 to 8.17 %, above the 2.24 to 5.65 % of the first cut (the README's loop paragraph).
+
 The longer reset costs the in-band noise of both pump halves for a longer share of each cycle, which the
 jitter bench counts through the detector's reset_ps, and the reference spur of the pump's up and down
 mismatch over a longer overlap.
