@@ -373,10 +373,11 @@ on the extracted ring, 2026-12-21.
      - Every target that simulates the ring depends on ``extract``.
      - ``tests/test_make_extract.py`` (``make -n`` on a tree without ``build/``).
 
-Review of the loop at lock (Y1)
--------------------------------
+Review of the loop at lock (Y1, Y2)
+-----------------------------------
 
-One reader ran the detector and pump near lock at the corners, on the tree of the controller's flow.
+One reader ran the detector and pump near lock at the corners, on the tree of the controller's flow
+(Y1), and then with div from the divider's flop, on the tree with the longer reset (Y2).
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +394,9 @@ One reader ran the detector and pump near lock at the corners, on the tree of th
      - high
      - Reset lengthened to 330 to 580 ps, past the pump's settling.
      - ``model`` bench's lock gain deck, five corners and the crossings.
+   * - Y2
+     - The static phase figures, read with div faster than the divider's own edge, were called where
+       the loop settles; the divider's edge moves it further.
+     - medium
+     - README and datasheet limit them to that drive.
+     - None; documents only.

@@ -97,14 +97,18 @@ samples lists the sample.
 
 static_phase_error comes from the `offset` deck, on the schematic with mismatch. pll_pfd drives pll_cp at
 N = 24, fed by its own pll_bias, into pll_lf, whose capacitors start at 0.514 vdd, midway between the window
-comparators' thresholds. ref and div come through 100 ohm with 80 ps edges, and the controller's levels
-through kit buffer cells. Each sample runs three static phases (div edge minus ref edge) of two reference
-cycles each, from a cleared detector: −20 ps, +20 ps, and the phase at which the line through those two
-gives zero charge. The net charge into the filter over each run's second cycle is integrated, and the
-phase at which it is zero, where the loop settles, is interpolated between the neighbouring phases of
-opposite charge, or extrapolated by at most 2.6 ps where none bracket it (`benches/offset_post.py`). The
-figure is that phase's magnitude. The row names no corners, so signoff draws its 20 samples at tt alone,
-and CI runs 20 decks. The table gives the five corners, each from `signoff sim
+comparators' thresholds. ref and div come from 100 ohm sources with 80 ps edges, and the controller's
+levels through kit buffer cells. Each sample runs three static phases (div edge minus ref edge) of two
+reference cycles each, from a cleared detector: −20 ps, +20 ps, and the phase at which the line through
+those two gives zero charge. The net charge into the filter over each run's second cycle is integrated,
+and the phase at which it is zero is interpolated between the neighbouring phases of opposite charge, or
+extrapolated by at most 2.6 ps where none bracket it (`benches/offset_post.py`). The figure is that
+phase's magnitude, for that drive only. div's 80 ps edge is faster than the divider's own output, and
+the divider's slower edge moves the zero-charge phase further from zero (the design review, "Review of
+the loop at lock", Y2), so the macro's static phase error is larger than these figures. The loop bench's
+transistor run, with div from pll_div, writes its phase error at each compared edge to
+`phase_error.txt` in its run folder, and no row reads it. The row names no corners, so signoff draws
+its 20 samples at tt alone, and CI runs 20 decks. The table gives the five corners, each from `signoff sim
 signoff/jampll.toml offset --corner C` with its 20 samples, and the figure without mismatch from the same
 command with `--samples 0` (commit 98c96eb, 2026-12-23, CPU-s by `/usr/bin/time`). Near lock the charge
 per ps of phase is 0.96 to 1.01 times the pump's setting of 240 µA (the runs without mismatch).
