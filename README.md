@@ -183,6 +183,19 @@ corner), duty_pct spans 45.93 … 51.27 % at tt, 41.57 … 48.42 at ss_hot, 42.5
 samples of a corner took 335 to 452 CPU-s under `/usr/bin/time` (353 at tt, which is CI's share), and
 1,933 for the five corners.
 
+Three findings of the benches that no row judges, and on which nothing fails:
+- The jitter bench reads each kick's shift 7 cycles after it, while the shift is still settling.
+  Extrapolating the tail puts the rail's sensitivity about 0.6 % higher than read (jitter bench runs,
+  2026-12-22).
+- `layout/merge_parallel.py` writes a group of parallel units as one device with m=N and no mult=N, and
+  the schematics' own m= groups do the same. The kit scales mismatch by sqrt(l w mult), so such a group
+  draws one unit's mismatch for all N units, and the duty and offset benches overstate mismatch there.
+  Two tt duty samples rerun with mult=N moved duty_pct by 0.02 and 0.09 points (`signoff sim`,
+  2026-12-22, `doc/failures/duty-cycle-under-mismatch.md`).
+- The div bench reads byp_release_step_mv −18.77 mV at ss_cold (band 7 at vdd, byp released 8 ns after
+  the start). The bench does not judge it, since it measures the frequency on ck in each run. The ring
+  deck fails such a point above 3 mV and reruns it with byp held 1 µs.
+
 ![lock transient](doc/plots/lock_transient_loop_ff_cold.png)
 
 The plots come from the CI pre-run of ed16fc5, on the extracted ring as it was before the clamp repair:
@@ -245,7 +258,11 @@ venv 21, tests 22, layout 9, `signoff run signoff/jampll.toml` 18,420 (its fault
 why the budget is out of reach with the loop's whole transistor run at five corners). The command benches'
 own `cpu_s` in that run are below. A second fresh-clone run, of e82a579 (documentation changes after
 37b9754, 2026-12-23), also ended in SIGNOFF PASS on both configurations and used 19,402 CPU-s in 2,899 s,
-so the whole run's CPU moves by about 4 % from run to run. A third, of 7e73a56 (the review's small mends, 2026-12-23), also ended in SIGNOFF PASS on both and used 17,502 CPU-s in 2,533 s.
+so the whole run's CPU moves by about 4 % from run to run. A third, of 7e73a56 (the review's small mends, 2026-12-23), also ended in SIGNOFF PASS on both and used 17,502 CPU-s in 2,533 s. The fresh-clone
+run of 53a7320 (the static phase error's documents, 2026-12-24, this machine) also ended in SIGNOFF PASS
+on both and used 45,951 CPU-s in 6,456 s. Every command bench's own `cpu_s` in it was 1.9 to 3.3 times
+its figure below, the div bench's too (804 at tt), though its script and cells did not change after
+37b9754, so the rise looks like the machine's CPU rather than the design. It was not traced further.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|

@@ -243,9 +243,10 @@ of this page were made from `doc/runs/ci_37b9754_values.csv`, which holds both f
 ## Open items
 
 Every item below stands in `signoff/pending`, which CI prints after each run. Every row of the locked
-limits is met, so the items are parts not yet built, finds that no row judges, and CI's cost. The
-crossing items are failures at corners between the locked ones, from `make crossings`, which CI does
-not run. The stretch row duty_cycle is missed under mismatch (see the results above). It gates nothing,
+limits is met, so the items are parts not yet built, failures that no row of the locked limits
+judges, and CI's cost. The crossing items are failures at corners between the locked ones, from `make
+crossings`, which CI does not run. Findings of the benches on which nothing fails are in the README,
+section Results, not here. The stretch row duty_cycle is missed under mismatch (see the results above). It gates nothing,
 so it stands in no list.
 
 <!-- datasheet_tables pending begin -->
@@ -262,17 +263,14 @@ Parts of the specification not built yet, or not in this tree (project keys):
 | `crossing-pfd-sf` | pll_pfd at sf_hot_low_vdd: 42 wrong-sign cycles (no_gain_inversion), the pending edge lost where ref and div pass within about 0.4 ns of 2 pi; cause not yet traced (make crossings, doc/crossings.md) |
 | `crossing-gate-fs` | pll_ring's stop under an open gate at fs_cold_high_vdd: no_runt 28.77 %, one ck pulse cut and passed to the lane (gate bench case c); not yet traced (make crossings, doc/crossings.md) |
 | `crossing-model-fit` | model/fit.py at ss_cold_rc_low: the start-up fit stops on the ring's bias-current ripple (2.5 % in the record's last tenth) against its 2 % settling band, so cold_start has no figure there (make crossings, doc/crossings.md) |
-| `crossings-lag` | make crossings was not rerun since the model bench's fit gained its lag deck: the model at the crossings now carries the ring's lag (which rises steeply below about 0.6 V), and crossings/model_from_decks.py's full mode, its refit of a model run that stops after its decks, calls the model bench without $SIGNOFF_NETLIST, which the lag deck reads |
-| `mismatch-mult` | layout/merge_parallel.py writes a group of parallel units as one device with m=N and no mult=N, and the schematics' own m= groups do the same; the kit scales mismatch by sqrt(l w mult), so each such group draws one unit's mismatch for all N units and the duty and offset benches overstate mismatch there (two tt duty samples with mult=N moved the duty by 0.02 and 0.09 points, signoff sim, 2026-12-22) |
-| `jitter-rail-tail` | the jitter bench reads each kick's shift 7 cycles after it, while the shift is still settling; extrapolating the tail puts the rail's sensitivity about 0.6 % higher than read (jitter bench runs, 2026-12-22) |
-| `pfd-gain-near-lock` | the offset bench reads the detector and pump's charge per ps of phase near lock at 1.20 to 1.92 times the pump's 240 uA setting (1.53 at tt without mismatch; signoff sim signoff/jampll.toml offset, five corners, 2026-12-22); the model takes its detector gain from the transfer over +-0.9 periods and has not been checked against this |
-| `div-start-step` | the div bench reads byp_release_step_mv -18.77 mV at ss_cold (band 7 at vdd, byp released 8 ns after the start), the same on the tree before its last change; the bench does not judge it (its frequency is measured on ck in each run), but the ring deck fails such a point above 3 mV and reruns it with byp held 1 us |
+| `crossings-lag` | make crossings was not rerun since the model bench's fit gained its lag deck: the model at the crossings now carries the ring's lag (which rises steeply below about 0.6 V), and crossings/model_from_decks.py's refit of a model run that stops after its decks calls the fit without $SIGNOFF_NETLIST, which the lag deck and the lock gain deck read |
+| `offset-extrapolation` | benches/offset_post.py extrapolates an unbracketed crossing from the two phases nearest it; where the deck's third phase lands within a fraction of a ps of the second, simulator noise can make their charges fall with phase and the sample gives no figure (ff_cold sample 11, crossing at about +20.2 ps, signoff sim signoff/jampll.toml offset --corner ff_cold, 2026-12-23); CI draws its samples at tt, where all 20 gave figures |
 
 CI's own cost:
 
 | item | reason |
 |---|---|
-| `ci-cpu` | the fresh-clone .ci/run of 37b9754 (2026-12-22) used 18,716 CPU-s against the 8,000 that the whole run may use (17,978 at 29df6a5, 33,241 at 208ae54): the loop bench's whole transistor run takes 1,015-1,461 a corner (about 6,600 of the whole), so the budget is out of reach while it runs at five corners; three rounds of cuts, the figures and the analysis are in doc/failures/ci-cpu-budget.md |
+| `ci-cpu` | the fresh-clone .ci/run of 53a7320 (2026-12-24) used 45,951 CPU-s against the 8,000 that the whole run may use (18,716 at 37b9754, 17,978 at 29df6a5, 33,241 at 208ae54); every bench's own cpu_s rose by 1.9 to 3.3 times since 37b9754, the div bench too, whose script and cells did not change (804 against 241 at tt), so the rise looks like this machine's CPU and not the design, not traced further; the loop bench's whole transistor run is its largest share (2,727-3,764 a corner in that run, 1,015-1,461 at 37b9754), so the budget is out of reach while it runs at five corners; three rounds of cuts, the figures and the analysis are in doc/failures/ci-cpu-budget.md |
 <!-- datasheet_tables pending end -->
 
 ## Power and area
