@@ -4,7 +4,7 @@ CORNER ?= tt
 PY     := .venv/bin/python
 CONFIG := signoff/jampll.toml
 
-.PHONY: venv test layout extract layout-png loop loop-cost swaps ring pump pfd div bias gate model jitter logic ring-settled signoff crossings crossings-loop pending clean
+.PHONY: venv test layout extract layout-png loop loop-whole loop-cost swaps ring pump pfd div bias gate model jitter logic ring-settled signoff crossings crossings-loop pending clean
 
 venv: $(PY)
 $(PY):
@@ -43,7 +43,7 @@ layout-png: build/layout/pll_ring.gds
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pll_ring.gds doc/plots/ring_layout.png 1000
 
 # every bench whose cells hold pll_ring simulates its extracted netlist, so it needs the layout and extraction
-loop loop-cost swaps ring div gate model jitter logic ring-settled: extract
+loop loop-whole loop-cost swaps ring div gate model jitter logic ring-settled: extract
 
 # the loop bench at one corner (default typical), from the preset start after the controller's search:
 # the whole transistor loop, or the specification's two-run form where the fit and that run would pass
@@ -54,6 +54,14 @@ loop: $(PY)
 	@mkdir -p build
 	-signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-$(CORNER).log
 	@grep -q 'residual_pct=' build/loop-$(CORNER).log || { echo "make loop: no residual_pct was printed"; exit 1; }
+
+# the whole transistor loop from the preset start at one corner, whatever it costs (CI's loop bench takes
+# the two-run form where that run passes the specification's 30 minutes a corner); the same figures as
+# make loop. A result is recorded in the README, a failure too.
+loop-whole: $(PY)
+	@mkdir -p build
+	-JAMPLL_MODE=whole signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-whole-$(CORNER).log
+	@grep -q 'residual_pct=' build/loop-whole-$(CORNER).log || { echo "make loop-whole: no residual_pct was printed"; exit 1; }
 
 # CPU seconds of one ngspice thread per simulated microsecond of the whole transistor loop (preset start)
 # (signoff sim exits non-zero here because the loop's rows get no figure from this mode: the target

@@ -20,6 +20,8 @@
                     cycles in lock before the step and, against the sampled model's phase_step from the
                     step, step_error_pct. Every figure names its run; cpu_s is the bench's own CPU with
                     its ngspice runs.
+    pll.py whole    as loop, but the whole transistor loop from the preset start at any cost (make loop-whole;
+                    longer than the specification's 30 minutes a corner on the machines that CI has had).
     pll.py cost     the whole transistor deck from the preset start for JAMPLL_COST_US (default 0.2) us
                     after its first compared edge: cpu_sec_per_us, ngspice's own CPU over every simulated us.
     pll.py swaps    the lock re-run after each block is swapped from behavioural to transistors.
@@ -74,14 +76,16 @@ LAST = 20              # cycles in the residual
 # first preset-start run, `signoff sim signoff/jampll.toml loop --corner tt`, schematic, 2026-12-20, run
 # for 1.25 x its 1 % settling time, read 0.70 %)
 SETTLE_SHARE = 0.005
-# CPU seconds of one ngspice thread per simulated us of the whole transistor loop (make loop-cost at tt:
-# the child's own user and system time, which does not grow when other runs share the cores; 0.599 us in
-# 224 CPU-s, 2026-12-22)
-CPU_SEC_PER_US = 374.0
+# CPU seconds of one ngspice thread per simulated us of the whole transistor loop: the least of the five
+# corners' loop_cpu_sec_per_us (1,098 at ss_cold to 1,290 at tt) in the fresh-clone CI run of fa3bca7
+# (2026-12-24, eight benches side by side; 374 on 2026-12-22, make loop-cost at tt, idle machine). Alone,
+# the deck's first 60 ns at tt took 1,075 CPU-s a us on 2026-12-24.
+CPU_SEC_PER_US = 1098.0
 # the specification's 30 minutes a corner, as one thread's CPU: the whole run is chosen where the fit and
-# the whole deck's length at CPU_SEC_PER_US stay within this, the two-run form elsewhere. The two-run form
-# saved only about 10 % (820 to 1,131 CPU-s a corner against 908 to 1,258 estimated for the whole run,
-# 2026-12-22) and reads its spur on a window that the loop's pull-in still moves
+# the whole deck's length at CPU_SEC_PER_US stay within this, the two-run form elsewhere, which is every
+# corner at 1,098 CPU-s a us (2,600 to 3,500 CPU-s estimated). Its spur is read on a window that the loop's
+# pull-in still moves (-62.25 dBc at tt against -81.38 on the settled whole run); make loop-whole runs
+# the whole form
 LOOP_CPU_MAX_S = 1800
 # the two-run form's transistor loop: compared edges in lock, of which power_mw and spur_dbc read the last
 # LAST (the first 11 let the start's few ps of pull-in settle: the spur's rectangular window reads a phase
@@ -619,7 +623,7 @@ def check_count_and_sign(run, vdd):
 
 def main(argv):
     mode = os.environ.get("JAMPLL_MODE") or (argv[1] if len(argv) > 1 else "")
-    if mode not in ("loop", "cost", "swaps", "model"):
+    if mode not in ("loop", "whole", "cost", "swaps", "model"):
         print(__doc__)
         return 2
     vdd = float(env("SIGNOFF_VDD"))
@@ -640,7 +644,7 @@ def main(argv):
     t0 = time.time()
     cpu0 = measure.cpu_seconds()
     parts = fit.loop_parts(workdir / "fit", N_RATIO, read_pkg(), log=lambda *a, **k: print(*a, file=sys.stderr),
-                           search_only=mode != "loop")
+                           search_only=mode not in ("loop", "whole"))
     band = parts["band"]
     params, v_lock = None, None
     if mode != "cost":
@@ -655,7 +659,7 @@ def main(argv):
               f"ring follows and where the transistor loop starts in lock; straight segments cross at {v_lock:.4f} V)")
         print("ring: lag behind vctrl " + ", ".join(f"{tau * 1e9:.1f} ns at {v:.3f} V" for v, tau in lags))
         print(f"ring_lag_ns = {lag * 1e9:.2f}  (band {band}'s settled curve run, at the lock point {v_lock:.4f} V)")
-        if mode == "loop":
+        if mode in ("loop", "whole"):
             params = fit.part_params(parts, curve, "the band's settled curve, read in this run's fit", lag)
             for name, model_params in (("", params), ("_without_lag", bare)):
                 fc, pm = loop.open_loop(model_params, N_RATIO, band)
@@ -708,8 +712,8 @@ def main(argv):
     whole_s = fit_cpu + simulated * 1e6 * CPU_SEC_PER_US
     print(f"whole_run_us = {t_run * 1e6:.3f}  (the preset start's run length after the first compared edge)")
     print(f"whole_run_estimate_cpu_s = {whole_s:.0f}  (this fit's {fit_cpu:.0f} and {simulated * 1e6:.3f} us of the "
-          f"transistor deck at {CPU_SEC_PER_US:g} CPU-s/us, make loop-cost; the bound is {LOOP_CPU_MAX_S} CPU-s)")
-    if whole_s <= LOOP_CPU_MAX_S:
+          f"transistor deck at {CPU_SEC_PER_US:g} CPU-s/us; the bound is {LOOP_CPU_MAX_S} CPU-s)")
+    if whole_s <= LOOP_CPU_MAX_S or mode == "whole":
         # ---- one run: the whole transistor loop from the preset start
         run = run_loop(workdir / "loop", [], band, v_preset, True, t_run, "loop", vdd)
         form = "whole"

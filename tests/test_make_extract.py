@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-RING_TARGETS = ["loop", "loop-cost", "swaps", "ring", "div", "gate", "model", "jitter", "logic", "ring-settled"]
+RING_TARGETS = ["loop", "loop-whole", "loop-cost", "swaps", "ring", "div", "gate", "model", "jitter", "logic", "ring-settled"]
 EXTRACT = "signoff extract signoff/ring.toml pll_ring"
 
 
