@@ -12,7 +12,8 @@
                     the whole transistor loop would take more than LOOP_CPU_MAX_S of one thread's CPU
                     (CPU_SEC_PER_US, make loop-cost), the specification's two-run form: a settling run
                     with a behavioural ring (the band's measured curve), divider, gate and buffer from
-                    the preset start, whose residual the lock rows take, and the transistor loop alone,
+                    the preset start for twice the model's settling time, whose residual the lock rows
+                    take, and the transistor loop alone,
                     started in lock (the band's lock point, the reference on the divider's edge) for
                     LOCK_CYCLES, then with the reference stepped 2 ns early for STEP_CYCLES. The
                     transistor run shows the right count (N clk_out edges in every divided period) and a
@@ -93,6 +94,11 @@ LOOP_CPU_MAX_S = 1800
 # the model is compared (the largest difference fell 2 to 4 cycles after the step at tt)
 LOCK_CYCLES = LAST + 11
 STEP_CYCLES = 12
+# the two-run form's settling run lasts this many times the model's settling time (and the 22 cycles):
+# the behavioural loop's tail runs a few cycles behind the model's, so at 1.25 times it had not met its own
+# settling test at ss_cold and ff_hot, where its residual read 0.65 and 0.97 % (signoff sim, 2026-12-24).
+# It runs beside the transistor run, which takes longer, so its length costs CPU but no wall time.
+SETTLE_RUN_FACTOR = 2.0
 BLOCKS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_ring", "pll_div", "pll_gate", "pll_buf"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -728,7 +734,8 @@ def main(argv):
         t_loop = (LOCK_CYCLES + STEP_CYCLES) * T_REF
         t0 = time.time()
         with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_run, timed=False)
+            t_settling = SETTLE_RUN_FACTOR * t_settle + (LAST + 2) * T_REF
+            settling = pool.submit(settle_run, workdir / "settle", band, v_preset, True, vdd, t_settling, timed=False)
             looping = pool.submit(run_loop, workdir / "loop", [], band, v_start, False, t_loop, "loop", vdd,
                                   lead=0.0, step_at=LOCK_CYCLES)
         # a run that failed raises here, once both have ended
