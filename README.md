@@ -201,7 +201,8 @@ Three findings of the benches that no row judges, and on which nothing fails:
 The plots come from the CI pre-run of ed16fc5, on the extracted ring as it was before the clamp repair:
 - `doc/plots/lock_transient_loop_ff_cold.png`: phase error per reference cycle (the whole transistor loop
   and the fitted model from the same start) and vctrl. It is the loop bench at ff_cold from the preset
-  start, the corner whose whole run stays under 30 minutes (`benches/plots.py lock`, from the loop folder).
+  start, the corner whose whole run then stayed under 30 minutes (`benches/plots.py lock`, from the loop
+  folder).
 - `doc/plots/ring_tuning_tt.png`: the ring's eight bands fed by `pll_bias`, ring deck at tt
   (`benches/plots.py ring`, from the ring log).
 - `doc/plots/phase_noise_by_source_<corner>.png`: phase noise by source at 1.2 GHz, an estimate from
@@ -262,7 +263,15 @@ so the whole run's CPU moves by about 4 % from run to run. A third, of 7e73a56 (
 run of 53a7320 (the static phase error's documents, 2026-12-24, this machine) also ended in SIGNOFF PASS
 on both and used 45,951 CPU-s in 6,456 s. Every command bench's own `cpu_s` in it was 1.9 to 3.3 times
 its figure below, the div bench's too (804 at tt), though its script and cells did not change after
-37b9754, so the rise looks like the machine's CPU rather than the design. It was not traced further.
+37b9754, so the rise looks like the machine's CPU rather than the design. A fresh-clone run of fa3bca7
+(the pending list's pruning) ended the same way in 46,231 CPU-s and 6,501 s. CI's own run of fa3bca7 did
+not land: it was cut off at 7,200 s as `signoff run signoff/ring.toml` was ending, after
+`signoff run signoff/jampll.toml` had passed in 6,970 s and 51,034 CPU-s. The loop bench's whole form took
+45 to 64 minutes a corner there and ran last, so the bench now takes the two-run form at every corner
+(`doc/failures/ci-run-past-two-hours.md`). The fresh-clone run of 74463bf, which has it, used
+44,407 CPU-s in 6,085 s (venv 28, tests 32, layout 12, `signoff run signoff/jampll.toml` 43,917 in 5,814 s
+(its spec part 5,254 s, its faults 559 s) and `signoff run signoff/ring.toml` 418; both ended in SIGNOFF
+PASS, every row met).
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -385,27 +394,40 @@ because the ring deck's run of band 0 at 0.55 V aborted at ff_hot on ngspice's l
 left the model bench without a figure there (`doc/failures/ring-deck-last-step.md`, mended since: the
 ring and model benches at ff_hot then met every row, `signoff sim`, 2026-12-22, phase margin 55.3°).
 
-The loop bench takes the whole transistor run from the preset start wherever the fit's own CPU and that
-deck's length at 374 CPU-s a simulated µs (`make loop-cost` at tt on an idle machine) stay within the
-specification's 30 minutes a corner of one thread (1,800 CPU-s), which every corner does (about 910 to
-1,260 CPU-s estimated). Each run times its own reference from the divider's first edge (ngspice's `stop`,
-`alter` and `resume`), so the ring's start is no longer simulated twice (`doc/failures/loop-pre-run-cost.md`).
-The two-run form was measured with a bound of 600 CPU-s, to see whether it would bring the loop within a
-share of CI's 8,000 (`/usr/bin/time` around `signoff sim signoff/jampll.toml loop --corner C`, shared
-machine, 2026-12-22):
+The loop bench chooses its form from the fit's own CPU and the whole transistor deck's length at
+1,098 CPU-s a simulated µs (the least of the five corners in the fresh-clone CI run of fa3bca7,
+2026-12-24), against the specification's 30 minutes a corner of one thread (1,800 CPU-s). At that rate
+every corner is past it (2,600 to 3,500 CPU-s estimated; in that run the whole form took 2,714 to 3,792
+CPU-s and 45 to 64 minutes a corner), so CI's loop bench takes the specification's two-run form at every
+corner. The settling run (behavioural ring on the band's settled curve, divider, gate and buffer; bias,
+detector, pump and filter on transistors) starts from the preset start, and the lock rows take its
+residual; it runs for twice the model's settling time from that start and the 22 cycles that it reads
+(`doc/failures/ci-run-past-two-hours.md`). The transistor loop, started in lock after the ring's start
+under byp, runs 31 compared edges in lock and then 12 more after the reference steps 2 ns early. It
+shows the count and the first correction's sign, gives power_mw and spur_dbc over the 20 cycles in lock
+before the step, and the model is compared with it over the 12 cycles after the step. The two runs go
+side by side. Each run times its own reference from the divider's first edge (ngspice's `stop`, `alter`
+and `resume`, `doc/failures/loop-pre-run-cost.md`).
 
-| corner | whole form before | two-run form | fit | settling run | transistor run |
-|---|---|---|---|---|---|
-| tt | 1,608 | 1,131 | 241 | 176 | 706 |
-| ss_cold | about 2,700 in the last CI run | 1,025 | 248 | 185 | 584 |
-| ff_hot | | 1,092 | 262 | 185 | 637 |
-| ss_hot | | 820 | 226 | 122 | 465 |
+Each cell gives the whole form, from the fresh-clone CI run of fa3bca7, then the two-run form, from the
+fresh-clone CI run of 74463bf (both 2026-12-24, this machine, eight benches side by side, extracted
+ring). The residual is the whole transistor loop's in the first and the settling run's in the second:
 
-It saved about 10 % against the whole run without its pre-run, and it read the spur on 20 cycles in lock
-that the loop's pull-in towards its static phase error still moved by 4 to 23 ps (−57 to −78 dBc, against
-−90 dBc on the settled whole run at tt), so the bench keeps the whole form. The transistor run in lock
-alone cost 470 to 710 CPU-s: its ring starts under byp for 0.5 µs before the loop closes (210 to 240 of
-them). The fit takes 230 to 260, most of it the band's settled curve (170).
+| corner | lock residual, whole / two-run | model_agreement | ref_spur, dBc | power, mW | cpu_s | wall, s | two-run: fit, settling run, transistor run (CPU-s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1287 / 0.3390 % | 8.165 / 3.059 % | −81.38 / −62.25 | 3.825 / 3.826 | 3,792 / 3,130 | 3,850 / 2,734 | 601, 779, 1,746 |
+| ss_hot | 0.1415 / 0.2516 % | 5.092 / 7.615 % | −75.46 / −53.75 | 3.417 / 3.417 | 2,714 / 2,655 | 2,701 / 2,525 | 520, 543, 1,589 |
+| ss_cold | 0.1165 / 0.3402 % | 5.408 / 8.657 % | −77.28 / −54.74 | 3.262 / 3.261 | 3,705 / 3,032 | 3,730 / 2,610 | 488, 824, 1,717 |
+| ff_hot | 0.3569 / 0.1268 % | 7.608 / 6.566 % | −66.62 / −62.60 | 4.708 / 4.708 | 3,582 / 3,101 | 3,584 / 2,778 | 623, 722, 1,753 |
+| ff_cold | 0.1478 / 0.5296 % | 3.403 / 3.278 % | −63.30 / −60.78 | 4.390 / 4.389 | 3,051 / 3,249 | 3,058 / 3,111 | 625, 570, 2,051 |
+
+The two-run form reads its spur on 20 cycles in lock that the loop's pull-in towards its static phase
+error still moves (13 to 35 ps peak to peak, `loop_lock_pp_ps`), so it reads −54 to −63 dBc where the
+settled whole run read −63 to −81 dBc; both are far inside −35 dBc. Its settling run met its own settling
+test (0.5 % of the start) at four corners, at ss_cold after 2.78 µs. At ff_cold its last windows read
+0.53 %: the behavioural divider's edges, placed on 50 ps steps, wander by a few ps there (−6 to −17 ps
+over its last 50 cycles). `make loop-whole` runs the whole form
+at one corner; the table's whole-form figures are its recorded results.
 
 ## The drawn ring
 
@@ -520,7 +542,8 @@ ref's rising edge, and refloss forms its newest-sample compare on div's rising e
 (`doc/failures/ctrl-flow-half-cycle-paths.md`). The power is read at the typical library in lock at
 N = 24. div and ref run at 50 MHz, pclk at 100 MHz with the bus idle, and every data net toggles at 0.1
 of ref's cycles. With the macro's 3.824 mW at 1.2 GHz (the power row, loop bench at tt, both supplies),
-the clock IP takes about 5.3 mW. The datasheet's power table gives the parts that are measured alone. The flow used 545 CPU-s at NUM_CORES=2 and 1,334 at NUM_CORES=8 (the machine shared
+the clock IP takes about 5.3 mW. The datasheet's power table gives the parts that are measured alone. The
+flow used 545 CPU-s at NUM_CORES=2 and 1,334 at NUM_CORES=8 (the machine shared
 with other runs), where global placement alone takes 632 CPU-s in place of 11. The bench therefore runs
 at 2.
 
@@ -544,6 +567,8 @@ at 2.
 and extraction first. Other targets:
 - `make ring`, `pump`, `pfd`, `div`, `gate`, `bias`, `model`, `jitter`: one bench at `CORNER`;
 - `make logic`: the controller's bench, at tt;
+- `make loop-whole`: the loop bench in its whole form (every block on transistors from the preset start)
+  at `CORNER`, which CI's loop bench no longer takes (about an hour a corner on one thread);
 - `make loop-cost`: one thread's CPU seconds per simulated µs of the whole loop;
 - `make swaps`: the lock re-run as each block is swapped from behavioural to transistors;
 - `make layout`, `make extract`, `make layout-png`: the drawn ring, the netlist that the benches simulate,
@@ -556,7 +581,8 @@ and extraction first. Other targets:
   and ff (1.71 and 1.89 V, −40 and 125 °C), for the loop's bandwidth and margin (`doc/crossings.md`);
 - `make signoff`: the whole sign-off, as CI runs it.
 
-CI is `.ci/run`. None of `make ring-settled`, `make crossings` and `make crossings-loop` is part of it.
+CI is `.ci/run`. None of `make loop-whole`, `make ring-settled`, `make crossings` and `make crossings-loop`
+is part of it.
 
 ## Layout of the tree
 

@@ -60,3 +60,50 @@ Each bench's output stayed the same to the digit at tt and its own wall time hal
 (`signoff sim signoff/jampll.toml BENCH --corner tt`, schematic, 2026-12-21). But in `.ci/run` on a fresh
 clone of that commit the spec part took 5164 s against 4837 s: with every core already busy, more runs
 at once finish no sooner. The benches are back to running those decks one after another.
+
+## Again, at fa3bca7 (2026-12-24)
+
+**What failed.** CI's run of fa3bca7 was cut off at 7,200 s, as `signoff run signoff/ring.toml` was
+ending. `signoff run signoff/jampll.toml` had passed (spec 26 of 26, faults 3 of 3) in 6,970 s: its spec
+part 6,325 s, its faults 644 s, 51,034 CPU-s in all. A fresh-clone run of the same commit on this
+machine had ended with rc 0 in 6,501 s and 46,231 CPU-s.
+
+**Cause.** The machine, not the tree: every bench's CPU rose by 1.9 to 3.3 times between 2026-12-23 and
+2026-12-24 (`ci-cpu-budget.md`). Measured on 2026-12-24 (`ngspice -b`, `rusage all`):
+- The loop deck's first 60 ns at tt took 62.2 s of analysis alone: 15,178 iterations at 3.06 ms of
+  device load each, against 0.91 ms on 2026-12-22. Its time points (3,712) and iterations a point (4.1)
+  were those of 2026-12-22.
+- The div bench at tt took 535 CPU-s alone (`signoff sim signoff/jampll.toml div --corner tt`), 804
+  with eight benches side by side in CI, and 241 in the run of 37b9754.
+- A copy of 400 MB in numpy ran at 2.9 GB/s, and a random read over 8 MB took 14.8 ns against 3.7 ns
+  over 240 kB; `perf` showed ngspice's time in the kit's device equations (exp, log), with no sign of a
+  fault in the run. The device evaluation looks bound by the memory, which the machine now shares
+  more slowly. It was not traced further.
+
+signoff keeps eight benches running and starts them in the order of the locked rows, so the loop
+bench's five corners began after 26 other runs and ended last. In the fresh-clone run of fa3bca7 on
+this machine each took 45 to 64 minutes, from 1,722 to 5,714 s into the spec part.
+
+**Fix.** No check, case, corner, sweep or step accuracy was eased. At 1,098 CPU-s a simulated µs (the
+least of the five corners in the run of fa3bca7) the whole transistor loop from the preset start takes
+more than the specification's 30 minutes a corner at every corner, so the loop bench now takes the
+specification's two-run form there: the settling run (behavioural ring, divider, gate and buffer) and
+the transistor loop, started in lock, side by side. The whole form stays as `make loop-whole`, with the
+figures of the run of fa3bca7 recorded in the README.
+
+At 1.25 times the model's settling time the settling run had not met its own settling test at ss_cold
+and ff_hot, whose residuals read 0.65 and 0.97 % against the lock rows' 1 % (`signoff sim
+signoff/jampll.toml loop --corner C`, five corners, 2026-12-24). The behavioural loop's tail runs a few
+cycles behind the model's. The same settling decks, run for twice the model's settling time, settled
+within it (0.127 % at ff_hot, 0.340 % at ss_cold), so the settling run now lasts that long. It runs
+beside the transistor loop, which takes longer.
+
+**Measured.** The fresh-clone `.ci/run` of 74463bf (2026-12-24, this machine, empty HOME) ended with
+SIGNOFF PASS on both configurations: 44,407 CPU-s in 6,085 s, against 46,231 CPU-s in 6,501 s for fa3bca7.
+Its spec part took 5,254 s against 5,720, and the loop bench 2,525 to 3,111 s a corner against 2,701 to
+3,850. The loop bench saved less CPU than wall time (15,167 CPU-s over five corners against 16,844), since
+its settling run and the ring's start in the transistor run cost as much as part of what they replace.
+CI's own machine ran the spec part of fa3bca7 about 11 % slower than this one (6,325 s against 5,720),
+which would put this run near 6,750 s: within 7,200, with a margin of under 10 %. The whole run is still
+bound by CPU (eight benches at once), so a further cut must come out of the benches' CPU, not their order.
+Every lock residual was 0.13 to 0.53 %; the README's loop table gives each corner.
