@@ -13,8 +13,8 @@
                     (CPU_SEC_PER_US, make loop-cost), the specification's two-run form: a settling run
                     with a behavioural ring (the band's measured curve), divider, gate and buffer from
                     the preset start for twice the model's settling time, whose residual the lock rows
-                    take, and the transistor loop alone,
-                    started in lock (the band's lock point, the reference on the divider's edge) for
+                    take, and the transistor loop alone, started in lock (the band's lock point, the
+                    reference on the divider's edge) for
                     LOCK_CYCLES, then with the reference stepped 2 ns early for STEP_CYCLES. The
                     transistor run shows the right count (N clk_out edges in every divided period) and a
                     correction of the right sign after the step, gives power_mw and spur_dbc over its 20
@@ -97,7 +97,9 @@ STEP_CYCLES = 12
 # the two-run form's settling run lasts this many times the model's settling time (and the 22 cycles):
 # the behavioural loop's tail runs a few cycles behind the model's, so at 1.25 times it had not met its own
 # settling test at ss_cold and ff_hot, where its residual read 0.65 and 0.97 % (signoff sim, 2026-12-24).
-# It runs beside the transistor run, which takes longer, so its length costs CPU but no wall time.
+# It runs beside the transistor run, which takes longer, so its length costs CPU but no wall time. At twice
+# it (fresh-clone CI run of 74463bf) four corners met the test; ff_cold's last windows read 0.53 %, the
+# behavioural divider's edges wandering by a few ps on their 50 ps steps.
 SETTLE_RUN_FACTOR = 2.0
 BLOCKS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_ring", "pll_div", "pll_gate", "pll_buf"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
